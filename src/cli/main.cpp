@@ -1,0 +1,196 @@
+// ifpac: the ifpac_12t layout generator.
+#include "io/layout.hpp"
+#include "pcell/pcell.hpp"
+#include "tech/tech.hpp"
+
+#include <chrono>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <sys/stat.h>
+
+using namespace ifpac;
+
+namespace {
+
+constexpr int kExitBadInput = 2;
+
+struct UsageError : std::runtime_error { using std::runtime_error::runtime_error; };
+
+const char* kUsage =
+    "usage:\n"
+    "  ifpac pcell KIND [key=value ...] --out DIR [--name NAME] [tech options] [fault options]\n"
+    "  ifpac pcell KIND --help           list the parameters of KIND and their defaults\n"
+    "  ifpac batch FILE --out DIR [tech options]\n"
+    "      FILE: one instance a line, 'NAME KIND key=value ...'; prints the generation time\n"
+    "tech options: --rules FILE --template FILE --layers FILE (default: the tech/ folder)\n"
+    "fault options (for tests that must see a check fail):\n"
+    "  --omit LAYER            drop every shape of LAYER (a layer map name, e.g. mcon)\n"
+    "  --cut X1,Y1,X2,Y2       clear every layer inside the box (um)\n"
+    "kinds: fet tap guard_ring via_stack\n";
+
+struct Options {
+    std::string out, name, rules, tmpl, layers, omit, cut;
+    std::vector<std::string> positional;
+    bool help = false;
+};
+
+Options parseOptions(int argc, char** argv, int first) {
+    Options o;
+    for (int i = first; i < argc; ++i) {
+        std::string a = argv[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= argc) throw UsageError("option " + a + " needs a value");
+            return argv[++i];
+        };
+        if (a == "--out") o.out = value();
+        else if (a == "--name") o.name = value();
+        else if (a == "--rules") o.rules = value();
+        else if (a == "--template") o.tmpl = value();
+        else if (a == "--layers") o.layers = value();
+        else if (a == "--omit") o.omit = value();
+        else if (a == "--cut") o.cut = value();
+        else if (a == "--help" || a == "-h") o.help = true;
+        else if (a.rfind("--", 0) == 0) throw UsageError("unknown option " + a);
+        else o.positional.push_back(a);
+    }
+    return o;
+}
+
+std::map<std::string, std::string> parseKeyValues(const std::vector<std::string>& args, size_t first) {
+    std::map<std::string, std::string> kv;
+    for (size_t i = first; i < args.size(); ++i) {
+        auto eq = args[i].find('=');
+        if (eq == std::string::npos || eq == 0) throw UsageError("expected key=value, got '" + args[i] + "'");
+        std::string k = args[i].substr(0, eq);
+        if (kv.count(k)) throw UsageError("parameter '" + k + "' given twice");
+        kv[k] = args[i].substr(eq + 1);
+    }
+    return kv;
+}
+
+void applyFaults(Cell& c, const Options& o, const Tech& tech) {
+    if (!o.omit.empty()) {
+        Layer l;
+        if (!layerFromName(o.omit, &l)) throw UsageError("--omit: unknown layer '" + o.omit + "'");
+        c.on(l) = Region();
+    }
+    if (!o.cut.empty()) {
+        double v[4];
+        char comma;
+        std::istringstream in(o.cut);
+        if (!(in >> v[0] >> comma >> v[1] >> comma >> v[2] >> comma >> v[3]))
+            throw UsageError("--cut expects X1,Y1,X2,Y2 in um, got '" + o.cut + "'");
+        Coord g = tech.rules.grid();
+        Region window(Rect(snapToGrid(v[0], g), snapToGrid(v[1], g), snapToGrid(v[2], g), snapToGrid(v[3], g)));
+        for (auto& s : c.shapes) s = s - window;
+    }
+}
+
+void ensureDir(const std::string& dir) {
+    if (dir.empty()) throw UsageError("--out DIR is required");
+    struct stat st;
+    if (stat(dir.c_str(), &st) != 0 && mkdir(dir.c_str(), 0777) != 0) throw TechError("cannot create '" + dir + "'");
+}
+
+void writeViews(const Cell& cell, const Tech& tech, const std::string& dir) {
+    Library lib;
+    lib.name = cell.name;
+    lib.cells.push_back(std::make_shared<Cell>(cell));
+    for (auto& w : {makeGdsWriter(tech.layers), makeMagWriter(tech.layers)})
+        w->write(lib, dir + "/" + cell.name + "." + w->extension());
+}
+
+void printParams(const PCell& pc, const Tech& tech) {
+    std::cout << pc.kind() << " parameters (default):\n";
+    for (auto& s : pc.defaults(tech)) {
+        std::cout << "  " << s.name << " = " << s.value;
+        if (!s.choices.empty()) {
+            std::cout << "  {";
+            for (size_t i = 0; i < s.choices.size(); ++i) std::cout << (i ? "|" : "") << s.choices[i];
+            std::cout << "}";
+        }
+        std::cout << "  " << s.doc << "\n";
+    }
+}
+
+std::unique_ptr<PCell> pcellOrThrow(const std::string& kind) {
+    auto pc = makePCell(kind);
+    if (!pc) throw UsageError("unknown PCell kind '" + kind + "' (kinds: fet tap guard_ring via_stack)");
+    return pc;
+}
+
+Tech loadTech(const Options& o) { return Tech::load(o.rules, o.tmpl, o.layers); }
+
+int cmdPcell(const Options& o) {
+    if (o.positional.empty()) throw UsageError("pcell needs a KIND");
+    auto pc = pcellOrThrow(o.positional[0]);
+    Tech tech = loadTech(o);
+    if (o.help) { printParams(*pc, tech); return 0; }
+    Params p = pc->resolve(parseKeyValues(o.positional, 1), tech);
+    ensureDir(o.out);
+    Cell cell = pc->draw(p, tech, o.name.empty() ? pc->kind() : o.name);
+    applyFaults(cell, o, tech);
+    writeViews(cell, tech, o.out);
+    std::cout << cell.name << ": " << pc->kind() << " " << p.describe() << "\n";
+    return 0;
+}
+
+int cmdBatch(const Options& o) {
+    if (o.positional.size() != 1) throw UsageError("batch needs one FILE");
+    std::ifstream in(o.positional[0]);
+    if (!in) throw UsageError("cannot open '" + o.positional[0] + "'");
+    Tech tech = loadTech(o);
+    ensureDir(o.out);
+    std::string line;
+    int count = 0, lineNo = 0;
+    double drawSeconds = 0, totalSeconds = 0;
+    while (std::getline(in, line)) {
+        ++lineNo;
+        std::istringstream ls(line);
+        std::vector<std::string> words;
+        for (std::string w; ls >> w;) words.push_back(w);
+        if (words.empty() || words[0][0] == '#') continue;
+        if (words.size() < 2) throw UsageError(o.positional[0] + ":" + std::to_string(lineNo) + ": expected NAME KIND key=value ...");
+        auto t0 = std::chrono::steady_clock::now();
+        auto pc = pcellOrThrow(words[1]);
+        Params p = pc->resolve(parseKeyValues(words, 2), tech);
+        Cell cell = pc->draw(p, tech, words[0]);
+        auto t1 = std::chrono::steady_clock::now();
+        writeViews(cell, tech, o.out);
+        auto t2 = std::chrono::steady_clock::now();
+        drawSeconds += std::chrono::duration<double>(t1 - t0).count();
+        totalSeconds += std::chrono::duration<double>(t2 - t0).count();
+        ++count;
+    }
+    std::printf("generated %d instances: %.3f ms per instance to draw, %.3f ms with writing (%.1f ms in all)\n", count,
+                1e3 * drawSeconds / std::max(count, 1), 1e3 * totalSeconds / std::max(count, 1), 1e3 * totalSeconds);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) { std::cerr << kUsage; return kExitBadInput; }
+    std::string cmd = argv[1];
+    try {
+        Options o = parseOptions(argc, argv, 2);
+        if (cmd == "pcell") return cmdPcell(o);
+        if (cmd == "batch") return cmdBatch(o);
+        if (cmd == "--help" || cmd == "-h" || cmd == "help") { std::cout << kUsage; return 0; }
+        throw UsageError("unknown command '" + cmd + "'");
+    } catch (const PCellError& e) {
+        std::cerr << "ifpac: error: " << e.what() << "\n";
+        return kExitBadInput;
+    } catch (const UsageError& e) {
+        std::cerr << "ifpac: error: " << e.what() << "\n" << kUsage;
+        return kExitBadInput;
+    } catch (const TechError& e) {
+        std::cerr << "ifpac: error: " << e.what() << "\n";
+        return kExitBadInput;
+    } catch (const std::exception& e) {
+        std::cerr << "ifpac: internal error: " << e.what() << "\n";
+        return 1;
+    }
+}

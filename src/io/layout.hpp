@@ -1,0 +1,67 @@
+// A cell: merged shapes per layer, text labels (ports), references to other cells.
+#pragma once
+#include "geom/geom.hpp"
+#include "tech/tech.hpp"
+
+#include <array>
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+namespace ifpac {
+
+struct Label {
+    std::string text;
+    Layer layer;            // a label or pin purpose layer, e.g. Layer::Li1Pin
+    Rect box;
+    int port = 0;           // 0: plain label; >0: port number
+    std::string portClass;  // input, output, inout, bidirectional
+    std::string portUse;    // signal, power, ground
+};
+
+struct Instance {
+    std::string cell;
+    std::string name;
+    Coord x = 0, y = 0;
+    bool mirrorX = false;   // mirror about the x axis before placing (a flipped row)
+};
+
+struct Cell {
+    std::string name;
+    std::array<Region, size_t(Layer::Count)> shapes;
+    std::vector<Label> labels;
+    std::vector<Instance> instances;
+    Rect boundary;                                // cell outline (FIXED_BBOX, prBoundary)
+    std::map<std::string, std::string> properties;  // Magic/LEF properties
+
+    explicit Cell(std::string n = "") : name(std::move(n)) {}
+    Region& on(Layer l) { return shapes[size_t(l)]; }
+    const Region& on(Layer l) const { return shapes[size_t(l)]; }
+    void add(Layer l, const Rect& r) { on(l).add(r); }
+    Rect bbox() const;
+};
+
+// Cells in writing order; references resolve by name within the library.
+struct Library {
+    std::string name;
+    std::vector<std::shared_ptr<Cell>> cells;
+    const Cell* find(const std::string& n) const;
+};
+
+// One interface for every layout writer; each takes its layers from the layer map.
+class LayoutWriter {
+public:
+    virtual ~LayoutWriter() = default;
+    virtual std::string extension() const = 0;
+    // Writes the library's top cell (the last one) and what it references into `path`.
+    virtual void write(const Library& lib, const std::string& path) const = 0;
+};
+
+std::unique_ptr<LayoutWriter> makeGdsWriter(const LayerMap& layers);
+std::unique_ptr<LayoutWriter> makeMagWriter(const LayerMap& layers);
+
+// Writes to a temporary name, then renames, so a failed run leaves no partial file.
+void writeFileAtomically(const std::string& path, const std::string& content);
+
+}  // namespace ifpac
