@@ -40,6 +40,9 @@ def magic_drc(gds=(), magdir=None, cells=(), log=None):
         p = run_magic(os.path.join(HERE, "magic_drc.tcl"), env)
         if log:
             open(log, "w").write(p.stdout + p.stderr)
+        if "off lambda grid" in p.stdout + p.stderr:   # Magic snaps silently and rescales; DRC then misses it
+            print("warning: Magic snapped off-grid GDS input to its grid (KLayout *_OFFGRID catches it)",
+                  file=sys.stderr)
         if not os.path.exists(out):
             return {}, ["magic produced no result (rc=%d): %s" % (p.returncode, p.stderr[-2000:])]
         res, errs, cur, done = {}, [], None, False

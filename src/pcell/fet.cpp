@@ -157,7 +157,8 @@ public:
         if (isP) c.on(Layer::Nwell).add(diff.grown(r.len("difftap.8")));
         if (type == "pfet_01v8_hvt") c.add(Layer::Hvtp, diff.grown(r.len("hvtp.3")));
         // One nwell rectangle over device and n-taps, so no notch is left between them.
-        if (!c.on(Layer::Nwell).empty()) c.on(Layer::Nwell) = Region(c.on(Layer::Nwell).bbox());
+        if (!c.on(Layer::Nwell).empty())
+            c.on(Layer::Nwell) = Region(growToWidth(c.on(Layer::Nwell).bbox(), r.len("nwell.1"), g));
 
         addPortLabel(c, Layer::Li1Label, gateLi, "G", 1, "signal", "input");
         addPortLabel(c, Layer::Li1Label, sdLi[0], "S", 2);

@@ -45,6 +45,12 @@ Rect growToArea(const Rect& r, int64_t minArea, bool alongX, Coord grid) {
     return g;
 }
 
+Rect growToWidth(const Rect& r, Coord minWidth, Coord grid) {
+    Coord dx = r.width() < minWidth ? ceilToGrid((minWidth - r.width() + 1) / 2, grid) : 0;
+    Coord dy = r.height() < minWidth ? ceilToGrid((minWidth - r.height() + 1) / 2, grid) : 0;
+    return r.grown(dx, dy);
+}
+
 CutRule liconOnDiff(const Rules& r) {
     return {r.len("licon.1"), r.len("licon.2"), r.len("licon.5a"), r.len("licon.5c")};
 }
@@ -72,7 +78,7 @@ void tapImplantAndWell(Cell& c, const Region& tap, TapType t, const Rules& r) {
         c.on(Layer::Psdm).add(tap.grown(r.len("psd.5a")));
     } else {
         c.on(Layer::Nsdm).add(tap.grown(r.len("nsd.5a")));
-        c.on(Layer::Nwell).add(tap.grown(r.len("difftap.10")));
+        c.on(Layer::Nwell).add(growToWidth(tap.bbox().grown(r.len("difftap.10")), r.len("nwell.1"), r.grid()));
     }
 }
 }  // namespace
@@ -109,7 +115,7 @@ Rect drawGuardRing(Cell& c, const Rect& inner, Coord width, TapType t, const Rul
         c.on(Layer::Psdm).add(Region(outer.grown(r.len("psd.5a"))) - Region(inner.grown(-r.len("psd.5a"))));
     } else {
         c.on(Layer::Nsdm).add(Region(outer.grown(r.len("nsd.5a"))) - Region(inner.grown(-r.len("nsd.5a"))));
-        c.on(Layer::Nwell).add(outer.grown(r.len("difftap.10")));
+        c.on(Layer::Nwell).add(growToWidth(outer.grown(r.len("difftap.10")), r.len("nwell.1"), r.grid()));
     }
     return Rect(outer.x1 + inset, inner.y1, inner.x1 - inset, inner.y2);
 }

@@ -16,6 +16,9 @@ Rect boundsOf(const std::vector<Rect>& rs);
 // Grows `r` symmetrically (on the grid) until its area reaches `minArea`, along the given axis.
 Rect growToArea(const Rect& r, int64_t minArea, bool alongX, Coord grid);
 
+// Grows `r` symmetrically (on the grid) until both sides reach `minWidth`.
+Rect growToWidth(const Rect& r, Coord minWidth, Coord grid);
+
 // Rule-derived cut recipes.
 CutRule liconOnDiff(const Rules& r);     // licon.1/2, licon.5c along y, licon.5a along x
 CutRule liconOnTap(const Rules& r);      // licon.7 along the strip, licon.5a across

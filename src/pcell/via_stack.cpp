@@ -73,7 +73,7 @@ public:
         if (base == "ptap") c.add(Layer::Psdm, box.grown(r.len("psd.5a")));
         if (base == "ntap") {
             c.add(Layer::Nsdm, box.grown(r.len("nsd.5a")));
-            c.add(Layer::Nwell, box.grown(r.len("difftap.10")));
+            c.add(Layer::Nwell, growToWidth(box.grown(r.len("difftap.10")), r.len("nwell.1"), r.grid()));
         }
         // Labels at opposite corners, on the bottom and top conductors, for the continuity test.
         Coord g = r.grid();

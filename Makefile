@@ -1,0 +1,40 @@
+# ifpac_12t: `make` installs what is missing, builds the generator and generates every layout;
+# `make test` runs every check. Parallel: make -j$(nproc).
+PYTHON   ?= python3
+BUILD    := build
+IFPAC    := $(BUILD)/ifpac
+NPROC    := $(shell nproc)
+export OMP_NUM_THREADS := 1
+
+.PHONY: all deps generator pcells test unit pcell-tests clean
+
+all: generator pcells
+
+# pip packages the project imports; installed only when an import fails.
+deps: $(BUILD)/.deps-ok
+$(BUILD)/.deps-ok: requirements.txt
+	@mkdir -p $(BUILD)
+	@$(PYTHON) -c "import z3, ortools, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+$(BUILD)/Makefile: CMakeLists.txt $(BUILD)/.deps-ok
+	cmake -S . -B $(BUILD) -DPython3_EXECUTABLE=$$(command -v $(PYTHON)) -Wno-dev > /dev/null
+
+generator: $(BUILD)/Makefile
+	$(MAKE) -C $(BUILD) -j$(NPROC) --no-print-directory
+
+# The PCell sweep and the other PCell cases the checks run on.
+pcells: generator
+	$(PYTHON) tests/flow/pcell_cases.py --ifpac $(IFPAC) --out $(BUILD)/pcells
+
+unit: generator
+	cd $(BUILD) && ctest --output-on-failure -j$(NPROC)
+
+pcell-tests: pcells
+	$(PYTHON) tests/flow/test_pcells.py --ifpac $(IFPAC) --cases $(BUILD)/pcells --jobs $(NPROC)
+
+test: unit pcell-tests
+	@echo "make test: all checks passed"
+
+clean:
+	rm -rf $(BUILD)
