@@ -20,8 +20,10 @@ from magic_extract import extract  # noqa: E402
 
 
 def ext_nets(path):
-    """Union-find over node / equiv / merge lines of one .ext file -> find()."""
-    parent = {}
+    """Union-find over node / equiv / merge lines of one .ext file -> (find, parent, empty).
+    empty: nodes with zero area and perimeter on every layer, i.e. a label that is on no shape
+    (Magic still makes a node for it, e.g. a label box sitting on a shape's outer corner)."""
+    parent, empty = {}, set()
 
     def find(a):
         parent.setdefault(a, a)
@@ -34,9 +36,11 @@ def ext_nets(path):
             continue
         if t[0] in ("node", "substrate"):
             find(t[1])
+            if t[0] == "node" and all(x == "0" for x in t[7:]):
+                empty.add(t[1])
         elif t[0] in ("equiv", "merge"):
             parent[find(t[1])] = find(t[2])
-    return find, parent
+    return find, parent, empty
 
 
 def main():
@@ -65,10 +69,18 @@ def main():
         ext = os.path.join(tmp, "ext", cell + ".ext")
         if errs or not os.path.exists(ext):
             print("error: extraction failed: %s" % "; ".join(errs or ["no " + ext]), file=sys.stderr); return 2
-        find, parent = ext_nets(ext)
+        find, parent, empty = ext_nets(ext)
     missing = [l for l in (l1, l2) if l not in parent]
     if missing:
         print("error: label(s) %s not on any extracted net of %s" % (", ".join(missing), cell), file=sys.stderr)
+        return 2
+    nets = {}
+    for n in parent:
+        nets.setdefault(find(n), set()).add(n)
+    loose = [l for l in (l1, l2) if nets[find(l)] <= empty]
+    if loose:
+        print("error: label(s) %s of %s touch no shape (label on a corner/edge? put it inside the shape)"
+              % (", ".join(loose), cell), file=sys.stderr)
         return 2
     ok = find(l1) == find(l2)
     print("%s: %s and %s %s" % (cell, l1, l2, "connected" if ok else "not connected"))

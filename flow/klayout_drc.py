@@ -30,7 +30,7 @@ def klayout(args, log):
     with open(log, "w") as f:
         f.write(p.stdout + p.stderr)
     if p.returncode:
-        raise ToolError("klayout %s failed (rc=%d), see %s:\n%s" % (args[1], p.returncode, log, p.stderr[-1500:]))
+        raise ToolError("klayout %s failed (rc=%d), log %s (kept with --keep):\n%s" % (args[1], p.returncode, log, p.stderr[-1500:]))
 
 
 def run_deck(gds, top, work, thr):

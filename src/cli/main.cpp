@@ -1,9 +1,16 @@
 // ifpac: the ifpac_12t layout generator.
+#include "cellgen/draw.hpp"
+#include "cellgen/model.hpp"
+#include "cellgen/spec.hpp"
 #include "io/layout.hpp"
 #include "pcell/pcell.hpp"
 #include "tech/tech.hpp"
 
+#include <atomic>
 #include <chrono>
+#include <dirent.h>
+#include <mutex>
+#include <thread>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -23,6 +30,10 @@ const char* kUsage =
     "  ifpac pcell KIND [key=value ...] --out DIR [--name NAME] [tech options] [fault options]\n"
     "  ifpac pcell KIND --help           list the parameters of KIND and their defaults\n"
     "  ifpac batch FILE --out DIR [tech options]\n"
+    "  ifpac cell NAME [--cells DIR] [--out DIR] [--timeout S] [tech options]\n"
+    "      solve, save NAME.json and NAME.smt2, then draw NAME.gds and NAME.mag from the saved JSON\n"
+    "  ifpac library [--cells DIR] [--out DIR] [-j N] [--timeout S] [tech options]\n"
+    "  ifpac draw SOLUTION.json [--out DIR] [tech options]\n"
     "      FILE: one instance a line, 'NAME KIND key=value ...'; prints the generation time\n"
     "tech options: --rules FILE --template FILE --layers FILE (default: the tech/ folder)\n"
     "fault options (for tests that must see a check fail):\n"
@@ -31,7 +42,9 @@ const char* kUsage =
     "kinds: fet tap guard_ring via_stack\n";
 
 struct Options {
-    std::string out, name, rules, tmpl, layers, omit, cut;
+    std::string out, name, rules, tmpl, layers, omit, cut, cells;
+    double timeout = 10;
+    int jobs = 1;
     std::vector<std::string> positional;
     bool help = false;
 };
@@ -51,6 +64,9 @@ Options parseOptions(int argc, char** argv, int first) {
         else if (a == "--layers") o.layers = value();
         else if (a == "--omit") o.omit = value();
         else if (a == "--cut") o.cut = value();
+        else if (a == "--cells") o.cells = value();
+        else if (a == "--timeout") o.timeout = std::atof(value().c_str());
+        else if (a == "-j" || a == "--jobs") o.jobs = std::max(1, std::atoi(value().c_str()));
         else if (a == "--help" || a == "-h") o.help = true;
         else if (a.rfind("--", 0) == 0) throw UsageError("unknown option " + a);
         else o.positional.push_back(a);
@@ -169,6 +185,109 @@ int cmdBatch(const Options& o) {
     return 0;
 }
 
+std::string cellsDir(const Options& o) { return o.cells.empty() ? Tech::defaultDir() + "/../cells" : o.cells; }
+
+std::string slurp(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw UsageError("cannot open '" + path + "'");
+    std::stringstream ss;
+    ss << in.rdbuf();
+    return ss.str();
+}
+
+// Solve, save the solution, and draw the views from the saved file only.
+Solution buildCell(const std::string& name, const Tech& tech, const Options& o) {
+    CellSpec spec = readSchematic(cellsDir(o) + "/" + name + ".spice", tech.tmpl.grid);
+    if (spec.name != name) throw TechError(name + ".spice defines '" + spec.name + "'");
+    SolveOptions so;
+    so.timeLimit = o.timeout;
+    so.smt2Path = o.out + "/" + name + ".smt2";
+    Solution sol = solveCell(spec, tech, so);
+    std::string jsonPath = o.out + "/" + name + ".json";
+    writeFileAtomically(jsonPath, sol.toJson());
+    if (sol.status == "unsat" || sol.status == "timeout") {
+        std::string core;
+        for (auto& c : sol.core) core += " " + c;
+        throw TechError(name + ": " + sol.status + " (proven width >= " + std::to_string(sol.bound) + " sites; core:" + core + ")");
+    }
+    Solution saved = Solution::fromJson(slurp(jsonPath));
+    writeViews(drawCell(saved, tech), tech, o.out);
+    return sol;
+}
+
+std::string describe(const Solution& s) {
+    char buf[160];
+    std::snprintf(buf, sizeof buf, "%-24s %3d sites  bound %3d  %-8s %7.3f s", s.cell.c_str(), s.sites, s.bound,
+                  s.status.c_str(), s.seconds);
+    return buf;
+}
+
+int cmdCell(const Options& o) {
+    if (o.positional.size() != 1) throw UsageError("cell needs one NAME");
+    Tech tech = loadTech(o);
+    ensureDir(o.out);
+    std::cout << describe(buildCell(o.positional[0], tech, o)) << "\n";
+    return 0;
+}
+
+std::vector<std::string> libraryCells(const Options& o) {
+    std::vector<std::string> names;
+    DIR* d = opendir(cellsDir(o).c_str());
+    if (!d) throw UsageError("cannot read cells folder '" + cellsDir(o) + "'");
+    while (dirent* e = readdir(d)) {
+        std::string n = e->d_name;
+        if (n.size() > 6 && n.compare(n.size() - 6, 6, ".spice") == 0) names.push_back(n.substr(0, n.size() - 6));
+    }
+    closedir(d);
+    std::sort(names.begin(), names.end());
+    return names;
+}
+
+int cmdLibrary(const Options& o) {
+    Tech tech = loadTech(o);
+    ensureDir(o.out);
+    auto names = libraryCells(o);
+    std::atomic<size_t> next{0};
+    std::mutex mu;
+    std::vector<std::string> failures;
+    int done = 0;
+    auto t0 = std::chrono::steady_clock::now();
+    double solveTotal = 0;
+    auto worker = [&] {
+        for (size_t i; (i = next++) < names.size();) {
+            std::string line;
+            try {
+                Solution s = buildCell(names[i], tech, o);
+                line = describe(s);
+                std::lock_guard<std::mutex> lock(mu);
+                solveTotal += s.seconds;
+            } catch (const std::exception& e) {
+                line = names[i] + ": FAILED: " + e.what();
+                std::lock_guard<std::mutex> lock(mu);
+                failures.push_back(line);
+            }
+            std::lock_guard<std::mutex> lock(mu);
+            std::printf("[%2d/%zu] %s\n", ++done, names.size(), line.c_str());
+            std::fflush(stdout);
+        }
+    };
+    std::vector<std::thread> pool;
+    for (int j = 0; j < std::min<int>(o.jobs, int(names.size())); ++j) pool.emplace_back(worker);
+    for (auto& t : pool) t.join();
+    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    std::printf("library: %zu cells, %zu failed; solve time %.2f s in all, wall %.2f s with %d jobs\n", names.size(),
+                failures.size(), solveTotal, wall, o.jobs);
+    return failures.empty() ? 0 : 1;
+}
+
+int cmdDraw(const Options& o) {
+    if (o.positional.size() != 1) throw UsageError("draw needs one SOLUTION.json");
+    Tech tech = loadTech(o);
+    ensureDir(o.out);
+    writeViews(drawCell(Solution::fromJson(slurp(o.positional[0])), tech), tech, o.out);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -178,6 +297,9 @@ int main(int argc, char** argv) {
         Options o = parseOptions(argc, argv, 2);
         if (cmd == "pcell") return cmdPcell(o);
         if (cmd == "batch") return cmdBatch(o);
+        if (cmd == "cell") return cmdCell(o);
+        if (cmd == "library") return cmdLibrary(o);
+        if (cmd == "draw") return cmdDraw(o);
         if (cmd == "--help" || cmd == "-h" || cmd == "help") { std::cout << kUsage; return 0; }
         throw UsageError("unknown command '" + cmd + "'");
     } catch (const PCellError& e) {

@@ -42,7 +42,7 @@ public:
                 Coord need = cut.size + 2 * (dim[0] == 'w' ? cut.encX : cut.encY);
                 if (p.len(dim) < need)
                     throw PCellError(dim, std::string("via_stack: ") + dim + " = " + fmtUm(p.len(dim)) + " um cannot hold one cut of " +
-                                              rule + " with its enclosure (needs " + fmtUm(need) + " um)", rule);
+                                              rule + " with its enclosure: needs " + fmtUm(need) + " um (" + rule + ")", rule);
             }
         }
         int64_t a = int64_t(p.len("w")) * p.len("h");
@@ -75,11 +75,15 @@ public:
             c.add(Layer::Nsdm, box.grown(r.len("nsd.5a")));
             c.add(Layer::Nwell, growToWidth(box.grown(r.len("difftap.10")), r.len("nwell.1"), r.grid()));
         }
-        // Labels at opposite corners, on the bottom and top conductors, for the continuity test.
+        // Labels just inside opposite corners, on the bottom and top conductors, for the continuity test;
+        // Magic attaches a label only to paint under its whole box.
         Coord g = r.grid();
         Layer topLabel = lv.size() == 3 ? Layer::Met2Label : lv.size() == 2 ? Layer::Met1Label : Layer::Li1Label;
-        addPortLabel(c, baseLayer == Layer::Poly ? Layer::PolyLabel : Layer::TapLabel, Rect(box.x1, box.y1, box.x1 + g, box.y1 + g), "BOT", 1);
-        addPortLabel(c, topLabel, Rect(box.x2 - g, box.y2 - g, box.x2, box.y2), "TOP", 2);
+        // Magic reads every tap-purpose text as one tap type, so an n-tap's label goes on its nwell.
+        Layer botLabel = base == "poly" ? Layer::PolyLabel : base == "ptap" ? Layer::TapLabel : Layer::NwellLabel;
+        addPortLabel(c, botLabel,
+                     Rect(box.x1 + g, box.y1 + g, box.x1 + 2 * g, box.y1 + 2 * g), "BOT", 1);
+        addPortLabel(c, topLabel, Rect(box.x2 - 2 * g, box.y2 - 2 * g, box.x2 - g, box.y2 - g), "TOP", 2);
         c.properties["parameters"] = "{" + p.describe() + "}";
         return c;
     }

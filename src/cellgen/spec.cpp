@@ -1,0 +1,125 @@
+#include "cellgen/spec.hpp"
+#include "tech/tech.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+namespace ifpac {
+
+bool Device::isP() const { return model.find("pfet") != std::string::npos; }
+
+bool isSupply(const std::string& n) { return n == "VPWR" || n == "VGND" || n == "VPB" || n == "VNB"; }
+
+namespace {
+
+// SPICE values: plain um ("0.65"), with a "u" suffix, or in metres ("6.5e-07").
+Coord parseLength(const std::string& v, Coord grid, const std::string& where) {
+    std::string t = v;
+    double scale = 1.0;
+    if (!t.empty() && (t.back() == 'u' || t.back() == 'U')) t.pop_back();
+    char* end = nullptr;
+    double x = std::strtod(t.c_str(), &end);
+    if (t.empty() || *end != '\0') throw TechError(where + ": bad length '" + v + "'");
+    if (x < 1e-3) scale = 1e6;   // given in metres
+    bool exact = false;
+    Coord c = snapToGrid(x * scale, grid, &exact);
+    if (!exact) throw TechError(where + ": length '" + v + "' is off the manufacturing grid (x.1b)", "x.1b");
+    return c;
+}
+
+std::string upper(std::string s) {
+    for (auto& ch : s) ch = char(std::toupper((unsigned char)ch));
+    return s;
+}
+
+}  // namespace
+
+CellSpec readSchematic(const std::string& path, Coord grid) {
+    std::ifstream in(path);
+    if (!in) throw TechError("cannot open schematic '" + path + "'");
+    CellSpec spec;
+    std::string raw, logical;
+    std::vector<std::string> lines;
+    while (std::getline(in, raw)) {
+        if (!raw.empty() && raw[0] == '+') { if (!lines.empty()) lines.back() += " " + raw.substr(1); continue; }
+        lines.push_back(raw);
+    }
+    bool inside = false;
+    int lineNo = 0;
+    for (auto& line : lines) {
+        ++lineNo;
+        auto star = line.find_first_of("*;$");
+        std::string body = line.substr(0, star == 0 ? 0 : line.size());
+        std::istringstream ls(body);
+        std::vector<std::string> w;
+        for (std::string t; ls >> t;) w.push_back(t);
+        if (w.empty()) continue;
+        std::string key = upper(w[0]);
+        std::string where = path + ":" + std::to_string(lineNo);
+        if (key == ".SUBCKT") {
+            if (w.size() < 2) throw TechError(where + ": .subckt needs a name");
+            spec.name = w[1];
+            spec.pins.assign(w.begin() + 2, w.end());
+            inside = true;
+        } else if (key == ".ENDS") {
+            inside = false;
+        } else if (inside && (key[0] == 'X' || key[0] == 'M')) {
+            Device d;
+            d.name = w[0];
+            std::vector<std::string> nodes;
+            for (size_t i = 1; i < w.size(); ++i) {
+                auto eq = w[i].find('=');
+                if (eq == std::string::npos) { nodes.push_back(w[i]); continue; }
+                std::string k = upper(w[i].substr(0, eq)), v = w[i].substr(eq + 1);
+                if (k == "W") d.w = parseLength(v, grid, where);
+                else if (k == "L") d.l = parseLength(v, grid, where);
+                else if (k == "M" || k == "MULT" || k == "NF")
+                    if (v != "1") throw TechError(where + ": " + k + "=" + v + " is not supported: give the total W");
+            }
+            if (nodes.size() != 5) throw TechError(where + ": device '" + d.name + "' needs D G S B and a model");
+            d.d = nodes[0]; d.g = nodes[1]; d.s = nodes[2]; d.b = nodes[3]; d.model = nodes[4];
+            if (d.model.find("fet") == std::string::npos) throw TechError(where + ": unsupported device model '" + d.model + "'");
+            if (d.w <= 0 || d.l <= 0) throw TechError(where + ": device '" + d.name + "' needs w= and l=");
+            spec.devices.push_back(d);
+        }
+    }
+    if (spec.name.empty()) throw TechError(path + ": no .subckt found");
+    for (auto& p : spec.pins)
+        if (!isSupply(p)) spec.signalPins.push_back(p);
+
+    // Source is the rail side of each device (a decap ties both sides to its rail).
+    for (auto& d : spec.devices) {
+        const char* rail = d.isP() ? kVpwr : kVgnd;
+        if (d.d == rail && d.s != rail) std::swap(d.d, d.s);
+        if (d.s != rail) throw TechError(path + ": device '" + d.name + "' has no terminal on " + rail +
+                                         " (only rail-sourced stages are supported)");
+    }
+    // One stage per gate net and row pairing, in order of first appearance.
+    for (auto& d : spec.devices) {
+        auto it = std::find_if(spec.stages.begin(), spec.stages.end(), [&](const Stage& s) {
+            return s.gate == d.g && s.l == d.l && (d.isP() ? !s.hasP : !s.hasN);
+        });
+        if (it == spec.stages.end()) {
+            spec.stages.push_back(Stage{d.g});
+            it = spec.stages.end() - 1;
+            it->l = d.l;
+        }
+        if (d.isP()) { it->hasP = true; it->pS = d.s; it->pD = d.d; it->wp = d.w; }
+        else { it->hasN = true; it->nS = d.s; it->nD = d.d; it->wn = d.w; }
+    }
+    auto base = spec.name.substr(spec.name.find("__") == std::string::npos ? 0 : spec.name.find("__") + 2);
+    if (base.rfind("tap", 0) == 0) spec.kind = CellKind::Tap;
+    else if (base.rfind("fill", 0) == 0) spec.kind = CellKind::Fill;
+    if (spec.kind == CellKind::Fill) {
+        auto us = base.rfind('_');
+        spec.sites = std::atoi(base.c_str() + us + 1);
+        if (spec.sites < 1) throw TechError(path + ": fill cell name must end in _<sites>");
+    }
+    if (spec.kind == CellKind::Logic && spec.stages.empty()) throw TechError(path + ": logic cell with no devices");
+    return spec;
+}
+
+}  // namespace ifpac

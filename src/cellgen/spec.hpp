@@ -1,0 +1,45 @@
+// What a cell must contain, read from its hand-written SPICE schematic: stages of transistors that
+// share a gate net, with the nets on the n and p rows. The layout follows the schematic, never the reverse.
+#pragma once
+#include "geom/geom.hpp"
+
+#include <string>
+#include <vector>
+
+namespace ifpac {
+
+struct Device {
+    std::string name, model, d, g, s, b;
+    Coord w = 0, l = 0;
+    bool isP() const;
+};
+
+// One gate net driving an nfet and/or a pfet. Each finger of the stage is a gate column holding
+// one n finger and one p finger (a row may be absent, as in a decap or a split tie cell).
+struct Stage {
+    std::string gate;
+    bool hasN = false, hasP = false;
+    std::string nS, nD, pS, pD;   // source (rail side) and drain nets per row
+    Coord wn = 0, wp = 0, l = 0;  // total widths and gate length
+};
+
+enum class CellKind { Logic, Tap, Fill };
+
+struct CellSpec {
+    std::string name;
+    CellKind kind = CellKind::Logic;
+    std::vector<std::string> pins;        // subckt port order
+    std::vector<std::string> signalPins;  // non-supply pins
+    std::vector<Device> devices;
+    std::vector<Stage> stages;
+    int sites = 0;                        // fixed width for fill cells (from the name), else 0
+};
+
+constexpr const char* kVpwr = "VPWR";
+constexpr const char* kVgnd = "VGND";
+bool isSupply(const std::string& net);   // VPWR VGND VPB VNB
+
+// Reads `.subckt NAME pins` ... `.ends` (devices as X lines with w= l=); groups devices into stages.
+CellSpec readSchematic(const std::string& path, Coord grid);
+
+}  // namespace ifpac
