@@ -25,13 +25,15 @@ void drawTemplate(Ctx& x, bool logicImplants) {
     for (Coord y : {Coord(0), H}) {
         c.add(Layer::Met1, Rect(0, y - t.railWidth / 2, W, y + t.railWidth / 2));
         c.add(Layer::Li1, Rect(0, y - x.liRail / 2, W, y + x.liRail / 2));
+        // One mcon per site under each rail, or per few sites if ct.2 asks for more room.
         Coord cut = x.r.len("ct.1");
-        for (Coord xc = t.siteWidth / 2; xc < W; xc += t.siteWidth)
+        Coord step = t.siteWidth * ((cut + x.r.len("ct.2") + t.siteWidth - 1) / t.siteWidth);
+        for (Coord xc = t.siteWidth / 2; xc < W; xc += step)
             c.add(Layer::Mcon, Rect(xc - cut / 2, y - cut / 2, xc + cut / 2, y + cut / 2));
     }
     // The nwell overhangs the outline like the kit's cells, so it merges with neighbours and rows above.
     Coord over = x.r.len("difftap.10");
-    c.add(Layer::Nwell, Rect(-over, t.wellEdgeY, W + over, H + over));
+    c.add(Layer::Nwell, growToWidth(Rect(-over, t.wellEdgeY, W + over, H + over), x.r.len("nwell.1"), t.grid));
     if (logicImplants) {
         c.add(Layer::Nsdm, Rect(0, 0, W, t.wellEdgeY));
         c.add(Layer::Psdm, Rect(0, t.wellEdgeY, W, H));
@@ -84,7 +86,7 @@ void drawLogic(Ctx& x) {
     std::map<Coord, Column> columns;
     Region npc;
     for (auto& st : s.stages) {
-        Coord pitch = std::max(x.lc + 2 * r.len("licon.11") + st.l, r.len("poly.2") + st.l);
+        Coord pitch = st.pitch;
         Coord xEnd = st.x0 + st.fingers * pitch + x.lc;
         Coord wnF = st.wn / st.fingers, wpF = st.wp / st.fingers;
         if (st.hasN) c.add(Layer::Diff, Rect(st.x0 - endExt, s.nTop - wnF, xEnd + endExt, s.nTop));

@@ -100,7 +100,7 @@ void Model::buildVertical() {
     require(pcY - num(rule("licon.8")) >= nTop + num(rule("poly.4")), "poly.4", "poly bar to n diffusion");
     require(pcY - num(rule("licon.15")) >= nTop - num(rule("licon.5c")) + num(rule("licon.4")), "licon.4", "npc to n contacts");
     require(pBot >= pcY + num(lc + rule("licon.14")), "licon.14", "gate contact to p diffusion");
-    require(pBot >= pcY + num(lc + rule("licon.9") + r_.len("psd.5a") / t_.tmpl.grid), "licon.9", "gate contact to psdm");
+    require(pBot >= pcY + num(lc + rule("licon.9") + rule("psd.5a")), "licon.9", "gate contact to psdm");
     require(pBot + num(rule("licon.5c") - rule("li.5") - rule("li.3")) >= pcY + num(liW_), "li.3", "channel li1 to p strips");
     require(pBot - num(rule("poly.4")) >= pcY + num(lc + rule("licon.8")), "poly.4", "poly bar to p diffusion");
     require(pBot + num(rule("licon.5c") - rule("licon.4")) >= pcY + num(lc + rule("licon.15")), "licon.4", "npc to p contacts");
@@ -116,7 +116,9 @@ void Model::buildStages() {
         StageVars v{&st, {}, {}, intVar(p + "f"), intVar(p + "wn"), intVar(p + "wp"), intVar(p + "x"),
                     ctx_.bool_const((p + "flip").c_str()), intVar(p + "pos"), intVar(p + "pad"), 0, 0, 0, 0};
         v.l = g(st.l);
-        v.pitch = std::max(lc + 2 * l11 + v.l, rule("poly.2") + v.l);
+        // Column pitch: contact, gate and contact, and neither the gates, the cuts nor the li1 strips
+        // of neighbouring columns may come closer than their spacing rules.
+        v.pitch = std::max({lc + 2 * l11 + v.l, rule("poly.2") + v.l, lc + rule("licon.2"), liW_ + rule("li.3")});
         v.gateOff = lc + l11;
         v.endExt = std::max(rule("licon.5a"), rule("poly.7") - l11 - lc);
         long wn = g(st.wn), wp = g(st.wp);
@@ -174,13 +176,18 @@ void Model::buildStages() {
                         if (an == bn && ap == bp)
                             compatible = compatible || ((rightIsD(A) == ctx_.bool_val(ra)) && (B.flip == ctx_.bool_val(rb)));
                     }
-            z3::expr shared = compatible && B.x == colX(A, A.f);
+            // A shared column joins the two diffusions; equal finger widths keep the edge straight (poly.4).
+            z3::expr sameRows = ctx_.bool_val(true);
+            if (sa.hasN) sameRows = sameRows && A.wn == B.wn;
+            if (sa.hasP) sameRows = sameRows && A.wp == B.wp;
+            z3::expr shared = compatible && sameRows && B.x == colX(A, A.f);
             require(z3::implies(adjacent, shared || diffX1(B) >= diffX2(A) + num(rule("difftap.3"))), "difftap.3",
                     "diffusion break between stages");
             s_.add(z3::implies(B.pos > A.pos, B.x >= colX(A, A.f)));
-            if (sa.gate != sb.gate)
-                require(z3::implies(B.pos > A.pos, barL(B) >= barR(A) + num(rule("poly.2"))), "poly.2",
-                        "gate bars of different nets");
+            // Bars of one net may merge; otherwise they keep poly.2.
+            z3::expr apart = barL(B) >= barR(A) + num(rule("poly.2"));
+            if (sa.gate == sb.gate) apart = apart || barL(B) <= barR(A);
+            require(z3::implies(B.pos > A.pos, apart), "poly.2", "gate bars of neighbouring stages");
         }
 }
 
@@ -293,13 +300,13 @@ Solution Model::extract(const z3::model& m, int sites) {
         p.fingers = int(m.eval(v.f, true).get_numeral_int64());
         p.flip = m.eval(v.flip, true).is_true();
         p.x0 = val(v.x);
+        p.pitch = v.pitch * t_.tmpl.grid;
         p.wn = st.wn;
         p.wp = st.wp;
         p.l = st.l;
         p.pad = val(v.pad);
         sol.stages.push_back(p);
     }
-    sol.pitch = sv_.empty() ? 0 : sv_[0].pitch * t_.tmpl.grid;
     for (auto& n : nets_)
         sol.channel.push_back({n.name, val(n.lo), val(n.hi), n.drop ? val(n.dropX) : -1, !m.eval(n.out, true).is_true()});
     sol.pins = spec_.signalPins;
@@ -385,7 +392,9 @@ Solution solveTap(const CellSpec& spec, const Tech& t, const SolveOptions& opt) 
     Coord tw = std::max(r.len("licon.1"), r.len("difftap.1"));
     Coord th = ceilToGrid(std::max<Coord>(r.len("licon.1") + 2 * r.len("licon.7"),
                                           Coord((std::max(r.area("psd.10b"), r.area("nsd.10b")) + tw - 1) / tw)), grid);
-    Coord margin = std::max(ceilToGrid((r.len("difftap.3") + 1) / 2, grid), std::max(r.len("psd.5a"), r.len("nsd.5a")));
+    Coord liW = std::max(r.len("li.1"), r.len("licon.1"));
+    Coord margin = std::max({ceilToGrid((r.len("difftap.3") + 1) / 2, grid), r.len("psd.5a"), r.len("nsd.5a"),
+                             ceilToGrid((r.len("li.3") + 1) / 2, grid) + (liW - tw) / 2});
     o.add(x >= num(margin));
     o.add(x + num(tw + margin) <= sites * num(tp.siteWidth));
     o.add(sites >= 1);

@@ -100,7 +100,7 @@ std::string Solution::toJson() const {
       << ",\n  \"sites\": " << sites << ",\n  \"bound\": " << bound << ",\n  \"gap\": " << (sites - bound)
       << ",\n  \"seconds\": " << seconds << ",\n  \"width_um\": " << fmtUm(width) << ",\n  \"width\": " << width
       << ",\n  \"height\": " << height << ",\n  \"n_top\": " << nTop << ",\n  \"p_bot\": " << pBot << ",\n  \"pc_y\": " << pcY
-      << ",\n  \"pitch\": " << pitch << ",\n  \"tap\": {\"x\": " << tapX << ", \"w\": " << tapW << ", \"h\": " << tapH
+      << " ,\n  \"tap\": {\"x\": " << tapX << ", \"w\": " << tapW << ", \"h\": " << tapH
       << ", \"psdm_top\": " << psdmTop << ", \"nsdm_bottom\": " << nsdmBottom << "},\n  \"fingers\": [";
     for (size_t i = 0; i < stages.size(); ++i) o << (i ? ", " : "") << stages[i].fingers;
     o << "],\n  \"stages\": [";
@@ -109,7 +109,7 @@ std::string Solution::toJson() const {
         o << (i ? "," : "") << "\n    {\"gate\": " << quote(s.gate) << ", \"nS\": " << quote(s.nS) << ", \"nD\": " << quote(s.nD)
           << ", \"pS\": " << quote(s.pS) << ", \"pD\": " << quote(s.pD) << ", \"has_n\": " << (s.hasN ? "true" : "false")
           << ", \"has_p\": " << (s.hasP ? "true" : "false") << ", \"fingers\": " << s.fingers
-          << ", \"flip\": " << (s.flip ? "true" : "false") << ", \"x0\": " << s.x0 << ", \"wn\": " << s.wn
+          << ", \"flip\": " << (s.flip ? "true" : "false") << ", \"x0\": " << s.x0 << ", \"pitch\": " << s.pitch << ", \"wn\": " << s.wn
           << ", \"wp\": " << s.wp << ", \"l\": " << s.l << ", \"pad\": " << s.pad
           << ", \"pad_used\": " << (s.padUsed ? "true" : "false") << "}";
     }
@@ -139,7 +139,6 @@ Solution Solution::fromJson(const std::string& text) {
     s.nTop = j.at("n_top").coord();
     s.pBot = j.at("p_bot").coord();
     s.pcY = j.at("pc_y").coord();
-    s.pitch = j.at("pitch").coord();
     const Json& tap = j.at("tap");
     s.tapX = tap.at("x").coord(); s.tapW = tap.at("w").coord(); s.tapH = tap.at("h").coord();
     s.psdmTop = tap.at("psdm_top").coord(); s.nsdmBottom = tap.at("nsdm_bottom").coord();
@@ -149,7 +148,7 @@ Solution Solution::fromJson(const std::string& text) {
         p.pS = st.at("pS").str; p.pD = st.at("pD").str;
         p.hasN = st.at("has_n").b; p.hasP = st.at("has_p").b;
         p.fingers = int(st.at("fingers").num); p.flip = st.at("flip").b;
-        p.x0 = st.at("x0").coord(); p.wn = st.at("wn").coord(); p.wp = st.at("wp").coord(); p.l = st.at("l").coord();
+        p.x0 = st.at("x0").coord(); p.pitch = st.at("pitch").coord(); p.wn = st.at("wn").coord(); p.wp = st.at("wp").coord(); p.l = st.at("l").coord();
         p.pad = st.at("pad").coord(); p.padUsed = st.at("pad_used").b;
         s.stages.push_back(p);
     }

@@ -13,6 +13,7 @@ struct StagePlacement {
     int fingers = 0;
     bool flip = false;                   // true: column 0 is a drain
     Coord x0 = 0;                        // x1 of contact column 0
+    Coord pitch = 0;                     // contact column pitch
     Coord wn = 0, wp = 0, l = 0;         // total widths (split over the fingers), gate length
     Coord pad = 0;                       // x1 of the gate contact (licon) on the poly bar
     bool padUsed = true;
@@ -28,7 +29,6 @@ struct Solution {
     double seconds = 0;
     Coord width = 0, height = 0;
     Coord nTop = 0, pBot = 0, pcY = 0;   // n diffusion top, p diffusion bottom, gate contact row
-    Coord pitch = 0;                     // contact-gate-contact column pitch
     // Tap cell: one p-tap near VGND and one n-tap near VPWR in column tapX, with implant bands.
     Coord tapX = 0, tapW = 0, tapH = 0, psdmTop = 0, nsdmBottom = 0;
     std::vector<StagePlacement> stages;

@@ -2,6 +2,7 @@
 #include "cellgen/draw.hpp"
 #include "cellgen/model.hpp"
 #include "cellgen/spec.hpp"
+#include "drc/rulecheck.hpp"
 #include "io/layout.hpp"
 #include "pcell/pcell.hpp"
 #include "tech/tech.hpp"
@@ -34,6 +35,8 @@ const char* kUsage =
     "      solve, save NAME.json and NAME.smt2, then draw NAME.gds and NAME.mag from the saved JSON\n"
     "  ifpac library [--cells DIR] [--out DIR] [-j N] [--timeout S] [tech options]\n"
     "  ifpac draw SOLUTION.json [--out DIR] [tech options]\n"
+    "  ifpac check FILE.gds --name CELL [tech options]\n"
+    "      width and spacing rules of the rule table on the cell's shapes; exit 1 on any violation\n"
     "      FILE: one instance a line, 'NAME KIND key=value ...'; prints the generation time\n"
     "tech options: --rules FILE --template FILE --layers FILE (default: the tech/ folder)\n"
     "fault options (for tests that must see a check fail):\n"
@@ -67,6 +70,7 @@ Options parseOptions(int argc, char** argv, int first) {
         else if (a == "--cells") o.cells = value();
         else if (a == "--timeout") o.timeout = std::atof(value().c_str());
         else if (a == "-j" || a == "--jobs") o.jobs = std::max(1, std::atoi(value().c_str()));
+        else if (a.rfind("-j", 0) == 0 && a.size() > 2) o.jobs = std::max(1, std::atoi(a.c_str() + 2));
         else if (a == "--help" || a == "-h") o.help = true;
         else if (a.rfind("--", 0) == 0) throw UsageError("unknown option " + a);
         else o.positional.push_back(a);
@@ -280,6 +284,18 @@ int cmdLibrary(const Options& o) {
     return failures.empty() ? 0 : 1;
 }
 
+int cmdCheck(const Options& o) {
+    if (o.positional.size() != 1 || o.name.empty()) throw UsageError("check needs FILE.gds and --name CELL");
+    Tech tech = loadTech(o);
+    auto v = checkCell(cellFromGds(o.positional[0], o.name, tech.layers), tech.rules);
+    for (auto& x : v)
+        std::printf("%s: %s on %s at (%s,%s)-(%s,%s): %s um < %s um\n", o.name.c_str(), x.rule.c_str(), layerName(x.layer),
+                    fmtUm(x.where.x1).c_str(), fmtUm(x.where.y1).c_str(), fmtUm(x.where.x2).c_str(), fmtUm(x.where.y2).c_str(),
+                    fmtUm(x.measured).c_str(), fmtUm(x.required).c_str());
+    std::printf("%s: %zu rule violation(s) against %s\n", o.name.c_str(), v.size(), tech.rules.table().source().c_str());
+    return v.empty() ? 0 : 1;
+}
+
 int cmdDraw(const Options& o) {
     if (o.positional.size() != 1) throw UsageError("draw needs one SOLUTION.json");
     Tech tech = loadTech(o);
@@ -300,6 +316,7 @@ int main(int argc, char** argv) {
         if (cmd == "cell") return cmdCell(o);
         if (cmd == "library") return cmdLibrary(o);
         if (cmd == "draw") return cmdDraw(o);
+        if (cmd == "check") return cmdCheck(o);
         if (cmd == "--help" || cmd == "-h" || cmd == "help") { std::cout << kUsage; return 0; }
         throw UsageError("unknown command '" + cmd + "'");
     } catch (const PCellError& e) {
