@@ -6,9 +6,9 @@ IFPAC    := $(BUILD)/ifpac
 NPROC    := $(shell nproc)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps generator pcells test unit pcell-tests clean
+.PHONY: all deps generator pcells cells test unit pcell-tests cell-tests tightening crosscheck sizing clean
 
-all: generator pcells
+all: generator pcells cells
 
 # pip packages the project imports; installed only when an import fails.
 deps: $(BUILD)/.deps-ok
@@ -27,13 +27,31 @@ generator: $(BUILD)/Makefile
 pcells: generator
 	$(PYTHON) tests/flow/pcell_cases.py --ifpac $(IFPAC) --out $(BUILD)/pcells
 
+# Every library cell: z3 solves, the solution is saved, the layout is drawn from it; then the report.
+cells: generator
+	$(IFPAC) library --out $(BUILD)/cells -j$(NPROC)
+	$(PYTHON) flow/cell_report.py --cells $(BUILD)/cells --out reports
+
 unit: generator
 	cd $(BUILD) && ctest --output-on-failure -j$(NPROC)
 
 pcell-tests: pcells
 	$(PYTHON) tests/flow/test_pcells.py --ifpac $(IFPAC) --cases $(BUILD)/pcells --jobs $(NPROC)
 
-test: unit pcell-tests
+cell-tests: cells
+	$(PYTHON) tests/flow/test_cells.py --cells $(BUILD)/cells --schematics cells --jobs $(NPROC)
+
+tightening: cells
+	$(PYTHON) tests/flow/test_tightening.py --ifpac $(IFPAC) --baseline $(BUILD)/cells --out $(BUILD)/tighten --jobs $(NPROC)
+
+crosscheck: cells
+	$(PYTHON) tests/flow/cpsat_crosscheck.py --cells cells --solutions $(BUILD)/cells --jobs $(NPROC)
+
+# Drive strength and balance against the kit, tie swing, decap capacitance (ngspice, one process per cell).
+sizing:
+	$(PYTHON) flow/sizing_bench.py
+
+test: unit pcell-tests tightening crosscheck sizing
 	@echo "make test: all checks passed"
 
 clean:

@@ -23,6 +23,7 @@ using namespace ifpac;
 namespace {
 
 constexpr int kExitBadInput = 2;
+constexpr const char* kLibraryName = "ifpac_12t";   // also the SITE name
 
 struct UsageError : std::runtime_error { using std::runtime_error::runtime_error; };
 
@@ -200,7 +201,7 @@ std::string slurp(const std::string& path) {
 }
 
 // Solve, save the solution, and draw the views from the saved file only.
-Solution buildCell(const std::string& name, const Tech& tech, const Options& o) {
+Solution buildCell(const std::string& name, const Tech& tech, const Options& o, Cell* drawn = nullptr) {
     CellSpec spec = readSchematic(cellsDir(o) + "/" + name + ".spice", tech.tmpl.grid);
     if (spec.name != name) throw TechError(name + ".spice defines '" + spec.name + "'");
     SolveOptions so;
@@ -215,7 +216,9 @@ Solution buildCell(const std::string& name, const Tech& tech, const Options& o) 
         throw TechError(name + ": " + sol.status + " (proven width >= " + std::to_string(sol.bound) + " sites; core:" + core + ")");
     }
     Solution saved = Solution::fromJson(slurp(jsonPath));
-    writeViews(drawCell(saved, tech), tech, o.out);
+    Cell cell = drawCell(saved, tech);
+    writeViews(cell, tech, o.out);
+    if (drawn) *drawn = cell;
     return sol;
 }
 
@@ -254,6 +257,7 @@ int cmdLibrary(const Options& o) {
     std::atomic<size_t> next{0};
     std::mutex mu;
     std::vector<std::string> failures;
+    std::vector<std::shared_ptr<Cell>> drawn(names.size());
     int done = 0;
     auto t0 = std::chrono::steady_clock::now();
     double solveTotal = 0;
@@ -261,7 +265,9 @@ int cmdLibrary(const Options& o) {
         for (size_t i; (i = next++) < names.size();) {
             std::string line;
             try {
-                Solution s = buildCell(names[i], tech, o);
+                auto cell = std::make_shared<Cell>();
+                Solution s = buildCell(names[i], tech, o, cell.get());
+                drawn[i] = cell;
                 line = describe(s);
                 std::lock_guard<std::mutex> lock(mu);
                 solveTotal += s.seconds;
@@ -281,7 +287,14 @@ int cmdLibrary(const Options& o) {
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     std::printf("library: %zu cells, %zu failed; solve time %.2f s in all, wall %.2f s with %d jobs\n", names.size(),
                 failures.size(), solveTotal, wall, o.jobs);
-    return failures.empty() ? 0 : 1;
+    if (!failures.empty()) return 1;
+    Library lib;
+    lib.name = kLibraryName;
+    for (auto& c : drawn) lib.cells.push_back(c);
+    std::string lef = o.out + "/" + kLibraryName + ".lef";
+    makeLefWriter(tech.tmpl)->write(lib, lef);
+    std::printf("library: wrote %s\n", lef.c_str());
+    return 0;
 }
 
 int cmdCheck(const Options& o) {

@@ -111,6 +111,19 @@ int Region::pieceCount() const {
     return int(polys.size());
 }
 
+Region Region::piecesTouching(const Rect& r) const {
+    std::vector<gtl::polygon_90_with_holes_data<Coord>> polys;
+    set_.get_polygons(polys);
+    Region out;
+    Region probe(r);
+    for (auto& p : polys) {
+        Region piece;
+        piece.set_.insert(p);
+        if (!(piece & probe).empty()) out.add(piece);
+    }
+    return out;
+}
+
 // Holes are the pieces of the complement that do not reach the outside (the grown bounding box).
 int Region::holeCount() const {
     if (empty()) return 0;

@@ -61,6 +61,8 @@ public:
     std::vector<Rect> rects() const;
     // Number of connected pieces and, in total, of holes (closed loops) in them.
     int pieceCount() const;
+    // The connected pieces that overlap `r`.
+    Region piecesTouching(const Rect& r) const;
     int holeCount() const;
 
 private:

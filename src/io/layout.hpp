@@ -60,6 +60,8 @@ public:
 
 std::unique_ptr<LayoutWriter> makeGdsWriter(const LayerMap& layers);
 std::unique_ptr<LayoutWriter> makeMagWriter(const LayerMap& layers);
+// LEF of every cell in the library, with the SITE named after the library.
+std::unique_ptr<LayoutWriter> makeLefWriter(const Template& tmpl);
 
 // Writes to a temporary name, then renames, so a failed run leaves no partial file.
 void writeFileAtomically(const std::string& path, const std::string& content);

@@ -1,0 +1,122 @@
+// LEF abstract of library cells: the SITE, then one MACRO per cell. Signal pins are the li1 pieces under
+// their labels, supply pins the met1 rails and the wells; the rest of li1 and met1 is obstruction.
+#include "io/layout.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <sstream>
+
+namespace ifpac {
+
+namespace {
+
+Layer drawingLayerOf(Layer label) {
+    switch (label) {
+        case Layer::Li1Label: return Layer::Li1;
+        case Layer::Met1Label: return Layer::Met1;
+        case Layer::Met2Label: return Layer::Met2;
+        case Layer::NwellLabel: return Layer::Nwell;
+        default: return Layer::Count;
+    }
+}
+
+// The kit's tech LEF names for our drawing layers.
+const char* lefLayerName(Layer l) {
+    switch (l) {
+        case Layer::Li1: return "li1";
+        case Layer::Met1: return "met1";
+        case Layer::Met2: return "met2";
+        case Layer::Nwell: return "nwell";
+        case Layer::PwellPin: return "pwell";
+        default: return nullptr;
+    }
+}
+
+std::string um(Coord v) {
+    std::string s = fmtUm(v);
+    if (s.find('.') == std::string::npos) s += ".0";
+    return s;
+}
+
+void rects(std::ostringstream& o, Layer l, const Region& r, const char* indent) {
+    if (r.empty()) return;
+    o << indent << "LAYER " << lefLayerName(l) << " ;\n";
+    for (auto& b : r.rects())
+        o << indent << "  RECT " << um(b.x1) << ' ' << um(b.y1) << ' ' << um(b.x2) << ' ' << um(b.y2) << " ;\n";
+}
+
+std::string upper(std::string s) {
+    for (auto& c : s) c = char(std::toupper((unsigned char)c));
+    return s;
+}
+
+class LefWriter : public LayoutWriter {
+public:
+    explicit LefWriter(const Template& t) : t_(t) {}
+    std::string extension() const override { return "lef"; }
+
+    void write(const Library& lib, const std::string& path) const override {
+        std::ostringstream o;
+        o << "VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
+        o << "SITE " << lib.name << "\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE " << um(t_.siteWidth) << " BY "
+          << um(t_.rowHeight) << " ;\nEND " << lib.name << "\n\n";
+        for (auto& c : lib.cells) macro(o, *c, lib.name);
+        o << "END LIBRARY\n";
+        writeFileAtomically(path, o.str());
+    }
+
+private:
+    void macro(std::ostringstream& o, const Cell& c, const std::string& site) const {
+        if (c.boundary.empty()) throw TechError("LEF: cell '" + c.name + "' has no boundary");
+        auto prop = [&](const char* k, const char* d) {
+            auto it = c.properties.find(k);
+            return it == c.properties.end() ? std::string(d) : it->second;
+        };
+        o << "MACRO " << c.name << "\n  CLASS " << prop("LEFclass", "CORE") << " ;\n  ORIGIN 0.0 0.0 ;\n  FOREIGN " << c.name
+          << " 0.0 0.0 ;\n  SIZE " << um(c.boundary.width()) << " BY " << um(c.boundary.height()) << " ;\n  SYMMETRY "
+          << prop("LEFsymmetry", "X Y") << " ;\n  SITE " << site << " ;\n";
+        Region pinLi, pinM1;
+        std::vector<const Label*> ports;
+        for (auto& l : c.labels)
+            if (l.port > 0) ports.push_back(&l);
+        std::sort(ports.begin(), ports.end(), [](const Label* a, const Label* b) { return a->port < b->port; });
+        for (const Label* l : ports) {
+            Layer draw = drawingLayerOf(l->layer);
+            Region shape;
+            if (l->layer == Layer::PwellLabel) {
+                draw = Layer::PwellPin;
+                shape = Region(l->box);
+            } else if (draw == Layer::Nwell) {
+                shape = c.on(Layer::Nwell).piecesTouching(l->box) & Region(c.boundary);
+            } else if (draw != Layer::Count) {
+                shape = c.on(draw).piecesTouching(l->box);
+            }
+            if (shape.empty()) throw TechError("LEF: pin " + l->text + " of " + c.name + " is on no shape");
+            if (draw == Layer::Li1) pinLi.add(shape);
+            if (draw == Layer::Met1) pinM1.add(shape);
+            bool supply = l->portUse == "power" || l->portUse == "ground";
+            o << "  PIN " << l->text << "\n    DIRECTION " << upper(l->portClass == "bidirectional" ? "inout" : l->portClass)
+              << " ;\n    USE " << upper(l->portUse) << " ;\n";
+            if (supply && draw == Layer::Met1) o << "    SHAPE ABUTMENT ;\n";
+            o << "    PORT\n";
+            rects(o, draw, shape, "      ");
+            o << "    END\n  END " << l->text << "\n";
+        }
+        Region obsLi = c.on(Layer::Li1) - pinLi, obsM1 = c.on(Layer::Met1) - pinM1;
+        if (!obsLi.empty() || !obsM1.empty()) {
+            o << "  OBS\n";
+            rects(o, Layer::Li1, obsLi, "    ");
+            rects(o, Layer::Met1, obsM1, "    ");
+            o << "  END\n";
+        }
+        o << "END " << c.name << "\n\n";
+    }
+
+    const Template& t_;
+};
+
+}  // namespace
+
+std::unique_ptr<LayoutWriter> makeLefWriter(const Template& t) { return std::make_unique<LefWriter>(t); }
+
+}  // namespace ifpac
