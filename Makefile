@@ -6,7 +6,7 @@ IFPAC    := $(BUILD)/ifpac
 NPROC    := $(shell nproc)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps generator pcells cells test unit pcell-tests cell-tests tightening crosscheck sizing clean
+.PHONY: all deps generator pcells cells views test unit pcell-tests cell-tests tightening crosscheck sizing clean
 
 all: generator pcells cells
 
@@ -31,6 +31,11 @@ pcells: generator
 cells: generator
 	$(IFPAC) library --out $(BUILD)/cells -j$(NPROC)
 	$(PYTHON) flow/cell_report.py --cells $(BUILD)/cells --out reports
+
+# The committed views (views/) are what `make` regenerates into build/; the tests compare the two.
+# After a deliberate change, `make views` copies the regenerated ones over the committed ones.
+views: cells
+	cp $(BUILD)/cells/ifpac_12t.lef views/lef/ifpac_12t.lef
 
 unit: generator
 	cd $(BUILD) && ctest --output-on-failure -j$(NPROC)
