@@ -95,6 +95,10 @@ void Model::buildVertical() {
     long well = g(tp.wellEdgeY), lc = rule("licon.1");
     require(nTop <= num(well - rule("difftap.9")), "difftap.9", "n diffusion below the nwell edge");
     require(pBot >= num(well + rule("difftap.8")), "difftap.8", "nwell enclosure of p diffusion");
+    // The channel's li1 is centred on a met1 track, so the router lands an mcon on any pin there.
+    long m1 = g(tp.met1Pitch);
+    z3::expr track = intVar("channel_track");
+    s_.add(pcY + num(liW_ / 2) == num(m1 / 2) + track * num(m1));
     require(pcY >= nTop + num(rule("licon.14")), "licon.14", "gate contact to n diffusion");
     require(pcY >= nTop - num(rule("licon.5c")) + num(rule("li.5") + rule("li.3")), "li.3", "channel li1 to n strips");
     require(pcY - num(rule("licon.8")) >= nTop + num(rule("poly.4")), "poly.4", "poly bar to n diffusion");

@@ -60,6 +60,7 @@ class Tech:
         self.site_width = tp["site_width"]
         self.well_edge_y = tp["well_edge_y"]
         self.li1_pin_pitch = tp["li1_pin_pitch"]
+        self.met1_pitch = tp["met1_pitch"]
 
     def g(self, nm: int) -> int:
         """ceil to grid steps"""
@@ -194,6 +195,9 @@ def solve_cell(cell: Cell, t: Tech, workers: int, time_limit: float):
     pc_y = m.NewIntVar(0, H, "pc_y")
     m.Add(n_top <= well - R("difftap.9"))                                   # difftap.9
     m.Add(p_bot >= well + R("difftap.8"))                                   # difftap.8
+    m1 = t.g(t.met1_pitch)                                                  # channel li1 centred on a met1 track
+    ch_track = m.NewIntVar(0, H, "channel_track")
+    m.Add(pc_y + liW // 2 == m1 // 2 + ch_track * m1)
     m.Add(pc_y >= n_top + R("licon.14"))                                    # licon.14 (n)
     m.Add(pc_y >= n_top - R("licon.5c") + li5 + R("li.3"))                  # li.3 channel / n strips
     m.Add(pc_y - R("licon.8") >= n_top + R("poly.4"))                       # poly.4 (n)

@@ -20,7 +20,7 @@ MACRO ifpac_12t__buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.0 0.7 1.17 ;
+        RECT 1.865 1.105 2.195 1.275 ;
     END
   END A
   PIN X
@@ -28,7 +28,9 @@ MACRO ifpac_12t__buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.375 1.695 2.73 ;
+        RECT 0.575 0.48 0.745 1.105 ;
+        RECT 0.145 1.105 0.745 1.275 ;
+        RECT 0.575 1.275 0.745 2.73 ;
     END
   END X
   PIN VPWR
@@ -68,12 +70,12 @@ MACRO ifpac_12t__buf_1
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.3 0.085 ;
-      RECT 0.44 0.085 0.61 0.705 ;
-      RECT 1.955 0.085 2.125 0.705 ;
-      RECT 0.87 0.375 1.04 1.0 ;
-      RECT 0.87 1.0 1.355 1.17 ;
-      RECT 0.87 1.17 1.04 2.73 ;
-      RECT 0.44 2.06 0.61 3.995 ;
+      RECT 1.005 0.085 1.175 0.81 ;
+      RECT 1.955 0.085 2.125 0.81 ;
+      RECT 1.525 0.48 1.695 1.105 ;
+      RECT 1.21 1.105 1.695 1.275 ;
+      RECT 1.525 1.275 1.695 2.73 ;
+      RECT 1.005 2.06 1.175 3.995 ;
       RECT 1.955 2.06 2.125 3.995 ;
       RECT 0.0 3.995 2.3 4.165 ;
   END
@@ -91,7 +93,7 @@ MACRO ifpac_12t__buf_12
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.085 1.605 5.415 1.775 ;
+        RECT 5.085 1.785 5.415 1.955 ;
     END
   END A
   PIN X
@@ -99,15 +101,15 @@ MACRO ifpac_12t__buf_12
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.65 0.34 0.82 1.605 ;
-        RECT 1.51 0.34 1.68 1.605 ;
-        RECT 2.37 0.34 2.54 1.605 ;
-        RECT 3.23 0.34 3.4 1.605 ;
-        RECT 0.65 1.605 3.4 1.775 ;
-        RECT 0.65 1.775 0.82 3.44 ;
-        RECT 1.51 1.775 1.68 3.44 ;
-        RECT 2.37 1.775 2.54 3.44 ;
-        RECT 3.23 1.775 3.4 3.44 ;
+        RECT 0.65 0.34 0.82 1.785 ;
+        RECT 1.51 0.34 1.68 1.785 ;
+        RECT 2.37 0.34 2.54 1.785 ;
+        RECT 3.23 0.34 3.4 1.785 ;
+        RECT 0.65 1.785 3.4 1.955 ;
+        RECT 0.65 1.955 0.82 3.55 ;
+        RECT 1.51 1.955 1.68 3.55 ;
+        RECT 2.37 1.955 2.54 3.55 ;
+        RECT 3.23 1.955 3.4 3.55 ;
     END
   END X
   PIN VPWR
@@ -153,17 +155,17 @@ MACRO ifpac_12t__buf_12
       RECT 2.8 0.085 2.97 1.35 ;
       RECT 4.315 0.085 4.485 1.305 ;
       RECT 5.175 0.085 5.345 1.305 ;
-      RECT 3.885 0.635 4.055 1.605 ;
-      RECT 4.745 0.635 4.915 1.605 ;
-      RECT 3.57 1.605 4.915 1.775 ;
-      RECT 3.885 1.775 4.055 3.12 ;
-      RECT 4.745 1.775 4.915 3.12 ;
-      RECT 0.22 2.09 0.39 3.995 ;
-      RECT 1.08 2.09 1.25 3.995 ;
-      RECT 1.94 2.09 2.11 3.995 ;
-      RECT 2.8 2.09 2.97 3.995 ;
-      RECT 4.315 2.11 4.485 3.995 ;
-      RECT 5.175 2.11 5.345 3.995 ;
+      RECT 3.885 0.635 4.055 1.785 ;
+      RECT 4.745 0.635 4.915 1.785 ;
+      RECT 3.57 1.785 4.915 1.955 ;
+      RECT 3.885 1.955 4.055 3.23 ;
+      RECT 4.745 1.955 4.915 3.23 ;
+      RECT 0.22 2.2 0.39 3.995 ;
+      RECT 1.08 2.2 1.25 3.995 ;
+      RECT 1.94 2.2 2.11 3.995 ;
+      RECT 2.8 2.2 2.97 3.995 ;
+      RECT 4.315 2.22 4.485 3.995 ;
+      RECT 5.175 2.22 5.345 3.995 ;
       RECT 0.0 3.995 5.52 4.165 ;
   END
 END ifpac_12t__buf_12
@@ -180,7 +182,7 @@ MACRO ifpac_12t__buf_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.645 0.435 1.815 ;
+        RECT 0.105 1.785 0.435 1.955 ;
     END
   END A
   PIN X
@@ -188,17 +190,17 @@ MACRO ifpac_12t__buf_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.55 0.36 2.72 1.645 ;
-        RECT 3.41 0.36 3.58 1.645 ;
-        RECT 4.27 0.36 4.44 1.645 ;
-        RECT 5.13 0.36 5.3 1.645 ;
-        RECT 5.99 0.36 6.16 1.645 ;
-        RECT 2.55 1.645 6.16 1.815 ;
-        RECT 2.55 1.815 2.72 3.465 ;
-        RECT 3.41 1.815 3.58 3.465 ;
-        RECT 4.27 1.815 4.44 3.465 ;
-        RECT 5.13 1.815 5.3 3.465 ;
-        RECT 5.99 1.815 6.16 3.465 ;
+        RECT 2.55 0.36 2.72 1.785 ;
+        RECT 3.41 0.36 3.58 1.785 ;
+        RECT 4.27 0.36 4.44 1.785 ;
+        RECT 5.13 0.36 5.3 1.785 ;
+        RECT 5.99 0.36 6.16 1.785 ;
+        RECT 2.55 1.785 6.295 1.955 ;
+        RECT 2.55 1.955 2.72 3.575 ;
+        RECT 3.41 1.955 3.58 3.575 ;
+        RECT 4.27 1.955 4.44 3.575 ;
+        RECT 5.13 1.955 5.3 3.575 ;
+        RECT 5.99 1.955 6.16 3.575 ;
     END
   END X
   PIN VPWR
@@ -246,19 +248,19 @@ MACRO ifpac_12t__buf_16
       RECT 4.7 0.085 4.87 1.37 ;
       RECT 5.56 0.085 5.73 1.37 ;
       RECT 6.42 0.085 6.59 1.37 ;
-      RECT 0.605 0.45 0.775 1.645 ;
-      RECT 1.465 0.45 1.635 1.645 ;
-      RECT 0.605 1.645 2.38 1.815 ;
-      RECT 0.605 1.815 0.775 3.185 ;
-      RECT 1.465 1.815 1.635 3.185 ;
-      RECT 2.98 2.115 3.15 3.995 ;
-      RECT 3.84 2.115 4.01 3.995 ;
-      RECT 4.7 2.115 4.87 3.995 ;
-      RECT 5.56 2.115 5.73 3.995 ;
-      RECT 6.42 2.115 6.59 3.995 ;
-      RECT 0.175 2.175 0.345 3.995 ;
-      RECT 1.035 2.175 1.205 3.995 ;
-      RECT 1.895 2.175 2.065 3.995 ;
+      RECT 0.605 0.45 0.775 1.785 ;
+      RECT 1.465 0.45 1.635 1.785 ;
+      RECT 0.605 1.785 2.38 1.955 ;
+      RECT 0.605 1.955 0.775 3.295 ;
+      RECT 1.465 1.955 1.635 3.295 ;
+      RECT 2.98 2.225 3.15 3.995 ;
+      RECT 3.84 2.225 4.01 3.995 ;
+      RECT 4.7 2.225 4.87 3.995 ;
+      RECT 5.56 2.225 5.73 3.995 ;
+      RECT 6.42 2.225 6.59 3.995 ;
+      RECT 0.175 2.285 0.345 3.995 ;
+      RECT 1.035 2.285 1.205 3.995 ;
+      RECT 1.895 2.285 2.065 3.995 ;
       RECT 0.0 3.995 6.9 4.165 ;
   END
 END ifpac_12t__buf_16
@@ -275,7 +277,7 @@ MACRO ifpac_12t__buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.325 1.13 2.655 1.3 ;
+        RECT 0.105 1.445 0.435 1.615 ;
     END
   END A
   PIN X
@@ -283,9 +285,11 @@ MACRO ifpac_12t__buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.035 0.27 1.205 1.13 ;
-        RECT 0.605 1.13 1.205 1.3 ;
-        RECT 1.035 1.3 1.205 2.815 ;
+        RECT 1.26 0.585 1.43 1.445 ;
+        RECT 2.12 0.585 2.29 1.445 ;
+        RECT 1.26 1.445 2.29 1.615 ;
+        RECT 1.26 1.615 1.43 2.815 ;
+        RECT 2.12 1.615 2.29 2.815 ;
     END
   END X
   PIN VPWR
@@ -325,15 +329,13 @@ MACRO ifpac_12t__buf_2
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
-      RECT 0.605 0.085 0.775 0.94 ;
-      RECT 1.465 0.085 1.635 0.94 ;
-      RECT 2.415 0.085 2.585 0.89 ;
-      RECT 1.985 0.56 2.155 1.13 ;
-      RECT 1.375 1.13 2.155 1.3 ;
-      RECT 1.985 1.3 2.155 2.5 ;
-      RECT 0.605 2.145 0.775 3.995 ;
-      RECT 1.465 2.145 1.635 3.995 ;
-      RECT 2.415 2.17 2.585 3.995 ;
+      RECT 0.175 0.085 0.345 1.205 ;
+      RECT 1.69 0.085 1.86 1.255 ;
+      RECT 0.605 0.875 0.775 1.445 ;
+      RECT 0.605 1.445 1.09 1.615 ;
+      RECT 0.605 1.615 0.775 2.5 ;
+      RECT 1.69 2.145 1.86 3.995 ;
+      RECT 0.175 2.17 0.345 3.995 ;
       RECT 0.0 3.995 2.76 4.165 ;
   END
 END ifpac_12t__buf_2
@@ -350,7 +352,7 @@ MACRO ifpac_12t__buf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.085 1.35 0.435 1.52 ;
+        RECT 0.105 1.445 0.435 1.615 ;
     END
   END A
   PIN X
@@ -358,11 +360,11 @@ MACRO ifpac_12t__buf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.555 0.38 1.725 1.35 ;
-        RECT 2.415 0.38 2.585 1.35 ;
-        RECT 1.555 1.35 2.585 1.52 ;
-        RECT 1.555 1.52 1.725 3.12 ;
-        RECT 2.415 1.52 2.585 3.12 ;
+        RECT 1.555 0.475 1.725 1.445 ;
+        RECT 2.415 0.475 2.585 1.445 ;
+        RECT 1.555 1.445 2.585 1.615 ;
+        RECT 1.555 1.615 1.725 3.12 ;
+        RECT 2.415 1.615 2.585 3.12 ;
     END
   END X
   PIN VPWR
@@ -402,12 +404,12 @@ MACRO ifpac_12t__buf_4
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
-      RECT 0.175 0.085 0.345 1.16 ;
-      RECT 1.125 0.085 1.295 1.05 ;
-      RECT 1.985 0.085 2.155 1.05 ;
-      RECT 0.605 0.49 0.775 1.35 ;
-      RECT 0.605 1.35 1.385 1.52 ;
-      RECT 0.605 1.52 0.775 2.815 ;
+      RECT 0.175 0.085 0.345 1.255 ;
+      RECT 1.125 0.085 1.295 1.145 ;
+      RECT 1.985 0.085 2.155 1.145 ;
+      RECT 0.605 0.585 0.775 1.445 ;
+      RECT 0.605 1.445 1.385 1.615 ;
+      RECT 0.605 1.615 0.775 2.815 ;
       RECT 1.125 2.11 1.295 3.995 ;
       RECT 1.985 2.11 2.155 3.995 ;
       RECT 0.175 2.145 0.345 3.995 ;
@@ -427,7 +429,7 @@ MACRO ifpac_12t__buf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.705 1.53 4.035 1.7 ;
+        RECT 3.615 1.785 3.995 1.955 ;
     END
   END A
   PIN X
@@ -435,13 +437,13 @@ MACRO ifpac_12t__buf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.265 0.3 0.435 1.53 ;
-        RECT 1.125 0.3 1.295 1.53 ;
-        RECT 1.985 0.3 2.155 1.53 ;
-        RECT 0.265 1.53 2.155 1.7 ;
-        RECT 0.265 1.7 0.435 3.225 ;
-        RECT 1.125 1.7 1.295 3.225 ;
-        RECT 1.985 1.7 2.155 3.225 ;
+        RECT 0.175 0.52 0.345 1.785 ;
+        RECT 1.035 0.52 1.205 1.785 ;
+        RECT 1.895 0.52 2.065 1.785 ;
+        RECT 0.175 1.785 2.065 1.955 ;
+        RECT 0.175 1.955 0.345 3.335 ;
+        RECT 1.035 1.955 1.205 3.335 ;
+        RECT 1.895 1.955 2.065 3.335 ;
     END
   END X
   PIN VPWR
@@ -481,19 +483,19 @@ MACRO ifpac_12t__buf_8
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 4.14 0.085 ;
-      RECT 0.695 0.085 0.865 1.31 ;
-      RECT 1.555 0.085 1.725 1.31 ;
-      RECT 2.415 0.085 2.585 1.31 ;
-      RECT 2.935 0.085 3.105 1.345 ;
-      RECT 3.795 0.085 3.965 1.345 ;
-      RECT 3.365 0.335 3.535 1.53 ;
-      RECT 2.325 1.53 3.535 1.7 ;
-      RECT 3.365 1.7 3.535 3.185 ;
-      RECT 2.935 2.175 3.105 3.995 ;
-      RECT 3.795 2.175 3.965 3.995 ;
-      RECT 0.695 2.215 0.865 3.995 ;
-      RECT 1.555 2.215 1.725 3.995 ;
-      RECT 2.415 2.215 2.585 3.995 ;
+      RECT 0.605 0.085 0.775 1.53 ;
+      RECT 1.465 0.085 1.635 1.53 ;
+      RECT 2.325 0.085 2.495 1.53 ;
+      RECT 2.845 0.085 3.015 1.565 ;
+      RECT 3.705 0.085 3.875 1.565 ;
+      RECT 3.275 0.555 3.445 1.785 ;
+      RECT 2.53 1.785 3.445 1.955 ;
+      RECT 3.275 1.955 3.445 3.295 ;
+      RECT 2.845 2.285 3.015 3.995 ;
+      RECT 3.705 2.285 3.875 3.995 ;
+      RECT 0.605 2.325 0.775 3.995 ;
+      RECT 1.465 2.325 1.635 3.995 ;
+      RECT 2.325 2.325 2.495 3.995 ;
       RECT 0.0 3.995 4.14 4.165 ;
   END
 END ifpac_12t__buf_8
@@ -510,7 +512,7 @@ MACRO ifpac_12t__clkbuf_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.155 0.435 1.325 ;
+        RECT 0.105 1.445 0.435 1.615 ;
     END
   END A
   PIN X
@@ -518,19 +520,19 @@ MACRO ifpac_12t__clkbuf_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.12 0.285 2.29 1.155 ;
-        RECT 2.98 0.285 3.15 1.155 ;
-        RECT 3.84 0.285 4.01 1.155 ;
-        RECT 4.7 0.285 4.87 1.155 ;
-        RECT 5.56 0.285 5.73 1.155 ;
-        RECT 6.42 0.285 6.59 1.155 ;
-        RECT 2.12 1.155 6.59 1.325 ;
-        RECT 2.12 1.325 2.29 3.575 ;
-        RECT 2.98 1.325 3.15 3.575 ;
-        RECT 3.84 1.325 4.01 3.575 ;
-        RECT 4.7 1.325 4.87 3.575 ;
-        RECT 5.56 1.325 5.73 3.575 ;
-        RECT 6.42 1.325 6.59 3.575 ;
+        RECT 2.12 0.575 2.29 1.445 ;
+        RECT 2.98 0.575 3.15 1.445 ;
+        RECT 3.84 0.575 4.01 1.445 ;
+        RECT 4.7 0.575 4.87 1.445 ;
+        RECT 5.56 0.575 5.73 1.445 ;
+        RECT 6.42 0.575 6.59 1.445 ;
+        RECT 2.12 1.445 6.59 1.615 ;
+        RECT 2.12 1.615 2.29 3.575 ;
+        RECT 2.98 1.615 3.15 3.575 ;
+        RECT 3.84 1.615 4.01 3.575 ;
+        RECT 4.7 1.615 4.87 3.575 ;
+        RECT 5.56 1.615 5.73 3.575 ;
+        RECT 6.42 1.615 6.59 3.575 ;
     END
   END X
   PIN VPWR
@@ -570,18 +572,18 @@ MACRO ifpac_12t__clkbuf_16
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 6.9 0.085 ;
-      RECT 0.175 0.085 0.345 0.84 ;
-      RECT 1.035 0.085 1.205 0.84 ;
-      RECT 2.55 0.085 2.72 0.955 ;
-      RECT 3.41 0.085 3.58 0.955 ;
-      RECT 4.27 0.085 4.44 0.955 ;
-      RECT 5.13 0.085 5.3 0.955 ;
-      RECT 5.99 0.085 6.16 0.955 ;
-      RECT 0.605 0.51 0.775 1.155 ;
-      RECT 1.465 0.51 1.635 1.155 ;
-      RECT 0.605 1.155 1.95 1.325 ;
-      RECT 0.605 1.325 0.775 3.445 ;
-      RECT 1.465 1.325 1.635 3.445 ;
+      RECT 0.175 0.085 0.345 1.13 ;
+      RECT 1.035 0.085 1.205 1.13 ;
+      RECT 2.55 0.085 2.72 1.245 ;
+      RECT 3.41 0.085 3.58 1.245 ;
+      RECT 4.27 0.085 4.44 1.245 ;
+      RECT 5.13 0.085 5.3 1.245 ;
+      RECT 5.99 0.085 6.16 1.245 ;
+      RECT 0.605 0.8 0.775 1.445 ;
+      RECT 1.465 0.8 1.635 1.445 ;
+      RECT 0.605 1.445 1.95 1.615 ;
+      RECT 0.605 1.615 0.775 3.445 ;
+      RECT 1.465 1.615 1.635 3.445 ;
       RECT 0.175 2.095 0.345 3.995 ;
       RECT 1.035 2.095 1.205 3.995 ;
       RECT 2.55 2.225 2.72 3.995 ;
@@ -605,7 +607,7 @@ MACRO ifpac_12t__clkbuf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.325 0.895 2.655 1.065 ;
+        RECT 2.325 1.105 2.655 1.275 ;
     END
   END A
   PIN X
@@ -613,7 +615,7 @@ MACRO ifpac_12t__clkbuf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.325 0.775 3.1 ;
+        RECT 0.605 0.535 0.775 3.1 ;
     END
   END X
   PIN VPWR
@@ -653,12 +655,12 @@ MACRO ifpac_12t__clkbuf_2
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
-      RECT 0.175 0.085 0.345 0.655 ;
-      RECT 1.035 0.085 1.205 0.655 ;
-      RECT 1.555 0.085 1.725 0.655 ;
-      RECT 1.985 0.325 2.155 0.895 ;
-      RECT 0.945 0.895 2.155 1.065 ;
-      RECT 1.985 1.065 2.155 3.1 ;
+      RECT 0.175 0.085 0.345 0.865 ;
+      RECT 1.035 0.085 1.205 0.865 ;
+      RECT 1.555 0.085 1.725 0.865 ;
+      RECT 1.985 0.535 2.155 1.105 ;
+      RECT 0.945 1.105 2.155 1.275 ;
+      RECT 1.985 1.275 2.155 3.1 ;
       RECT 0.175 2.09 0.345 3.995 ;
       RECT 1.035 2.09 1.205 3.995 ;
       RECT 1.555 2.09 1.725 3.995 ;
@@ -678,7 +680,7 @@ MACRO ifpac_12t__clkbuf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.085 1.04 0.435 1.21 ;
+        RECT 0.105 1.105 0.435 1.275 ;
     END
   END A
   PIN X
@@ -686,11 +688,11 @@ MACRO ifpac_12t__clkbuf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.555 0.395 1.725 1.04 ;
-        RECT 2.415 0.395 2.585 1.04 ;
-        RECT 1.555 1.04 2.585 1.21 ;
-        RECT 1.555 1.21 1.725 3.445 ;
-        RECT 2.415 1.21 2.585 3.445 ;
+        RECT 1.555 0.46 1.725 1.105 ;
+        RECT 2.415 0.46 2.585 1.105 ;
+        RECT 1.555 1.105 2.585 1.275 ;
+        RECT 1.555 1.275 1.725 3.445 ;
+        RECT 2.415 1.275 2.585 3.445 ;
     END
   END X
   PIN VPWR
@@ -730,12 +732,12 @@ MACRO ifpac_12t__clkbuf_4
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
-      RECT 0.175 0.085 0.345 0.8 ;
-      RECT 1.125 0.085 1.295 0.725 ;
-      RECT 1.985 0.085 2.155 0.725 ;
-      RECT 0.605 0.47 0.775 1.04 ;
-      RECT 0.605 1.04 1.385 1.21 ;
-      RECT 0.605 1.21 0.775 3.1 ;
+      RECT 0.175 0.085 0.345 0.865 ;
+      RECT 1.125 0.085 1.295 0.79 ;
+      RECT 1.985 0.085 2.155 0.79 ;
+      RECT 0.605 0.535 0.775 1.105 ;
+      RECT 0.605 1.105 1.385 1.275 ;
+      RECT 0.605 1.275 0.775 3.1 ;
       RECT 0.175 2.09 0.345 3.995 ;
       RECT 1.125 2.095 1.295 3.995 ;
       RECT 1.985 2.095 2.155 3.995 ;
@@ -755,7 +757,7 @@ MACRO ifpac_12t__clkbuf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.085 1.155 0.435 1.325 ;
+        RECT 3.615 1.445 3.995 1.615 ;
     END
   END A
   PIN X
@@ -763,13 +765,13 @@ MACRO ifpac_12t__clkbuf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.075 0.285 2.245 1.155 ;
-        RECT 2.935 0.285 3.105 1.155 ;
-        RECT 3.795 0.285 3.965 1.155 ;
-        RECT 1.985 1.155 3.965 1.325 ;
-        RECT 2.075 1.325 2.245 3.75 ;
-        RECT 2.935 1.325 3.105 3.75 ;
-        RECT 3.795 1.325 3.965 3.75 ;
+        RECT 0.175 0.285 0.345 1.445 ;
+        RECT 1.035 0.285 1.205 1.445 ;
+        RECT 1.895 0.285 2.065 1.445 ;
+        RECT 0.175 1.445 2.065 1.615 ;
+        RECT 0.175 1.615 0.345 3.75 ;
+        RECT 1.035 1.615 1.205 3.75 ;
+        RECT 1.895 1.615 2.065 3.75 ;
     END
   END X
   PIN VPWR
@@ -809,19 +811,19 @@ MACRO ifpac_12t__clkbuf_8
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 4.14 0.085 ;
-      RECT 0.175 0.085 0.345 0.915 ;
-      RECT 1.035 0.085 1.205 0.915 ;
-      RECT 1.645 0.085 1.815 0.955 ;
-      RECT 2.505 0.085 2.675 0.955 ;
-      RECT 3.365 0.085 3.535 0.955 ;
-      RECT 0.605 0.585 0.775 1.155 ;
-      RECT 0.605 1.155 1.52 1.325 ;
-      RECT 0.605 1.325 0.775 3.1 ;
-      RECT 1.645 2.06 1.815 3.995 ;
-      RECT 2.505 2.06 2.675 3.995 ;
-      RECT 3.365 2.06 3.535 3.995 ;
-      RECT 0.175 2.09 0.345 3.995 ;
-      RECT 1.035 2.09 1.205 3.995 ;
+      RECT 0.605 0.085 0.775 0.955 ;
+      RECT 1.465 0.085 1.635 0.955 ;
+      RECT 2.325 0.085 2.495 0.955 ;
+      RECT 2.845 0.085 3.015 0.915 ;
+      RECT 3.705 0.085 3.875 0.915 ;
+      RECT 3.275 0.585 3.445 1.445 ;
+      RECT 2.235 1.445 3.445 1.615 ;
+      RECT 3.275 1.615 3.445 3.1 ;
+      RECT 0.605 2.06 0.775 3.995 ;
+      RECT 1.465 2.06 1.635 3.995 ;
+      RECT 2.325 2.06 2.495 3.995 ;
+      RECT 2.845 2.09 3.015 3.995 ;
+      RECT 3.705 2.09 3.875 3.995 ;
       RECT 0.0 3.995 4.14 4.165 ;
   END
 END ifpac_12t__clkbuf_8
@@ -838,7 +840,7 @@ MACRO ifpac_12t__clkinv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.945 0.935 1.275 1.105 ;
+        RECT 0.945 1.105 1.275 1.275 ;
     END
   END A
   PIN Y
@@ -846,9 +848,7 @@ MACRO ifpac_12t__clkinv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.345 0.775 0.935 ;
-        RECT 0.085 0.935 0.775 1.105 ;
-        RECT 0.605 1.105 0.775 3.185 ;
+        RECT 0.605 0.515 0.775 3.185 ;
     END
   END Y
   PIN VPWR
@@ -888,8 +888,8 @@ MACRO ifpac_12t__clkinv_2
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.38 0.085 ;
-      RECT 0.175 0.085 0.345 0.675 ;
-      RECT 1.035 0.085 1.205 0.675 ;
+      RECT 0.175 0.085 0.345 0.845 ;
+      RECT 1.035 0.085 1.205 0.845 ;
       RECT 0.175 2.175 0.345 3.995 ;
       RECT 1.035 2.175 1.205 3.995 ;
       RECT 0.0 3.995 1.38 4.165 ;
@@ -908,7 +908,7 @@ MACRO ifpac_12t__clkinv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.375 1.095 1.705 1.265 ;
+        RECT 1.405 1.105 1.735 1.275 ;
     END
   END A
   PIN Y
@@ -916,11 +916,11 @@ MACRO ifpac_12t__clkinv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.255 0.345 1.095 ;
-        RECT 1.035 0.255 1.205 1.095 ;
-        RECT 0.085 1.095 1.205 1.265 ;
-        RECT 0.175 1.265 0.345 3.56 ;
-        RECT 1.035 1.265 1.205 3.56 ;
+        RECT 0.205 0.265 0.375 1.105 ;
+        RECT 1.065 0.265 1.235 1.105 ;
+        RECT 0.205 1.105 1.235 1.275 ;
+        RECT 0.205 1.275 0.375 3.56 ;
+        RECT 1.065 1.275 1.235 3.56 ;
     END
   END Y
   PIN VPWR
@@ -960,10 +960,10 @@ MACRO ifpac_12t__clkinv_4
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.84 0.085 ;
-      RECT 0.605 0.085 0.775 0.925 ;
-      RECT 1.465 0.085 1.635 0.925 ;
-      RECT 0.605 2.21 0.775 3.995 ;
-      RECT 1.465 2.21 1.635 3.995 ;
+      RECT 0.635 0.085 0.805 0.935 ;
+      RECT 1.495 0.085 1.665 0.935 ;
+      RECT 0.635 2.21 0.805 3.995 ;
+      RECT 1.495 2.21 1.665 3.995 ;
       RECT 0.0 3.995 1.84 4.165 ;
   END
 END ifpac_12t__clkinv_4
@@ -980,7 +980,7 @@ MACRO ifpac_12t__clkinv_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.085 1.095 0.435 1.265 ;
+        RECT 2.785 1.105 3.115 1.275 ;
     END
   END A
   PIN Y
@@ -988,13 +988,13 @@ MACRO ifpac_12t__clkinv_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.255 0.775 1.095 ;
-        RECT 1.465 0.255 1.635 1.095 ;
-        RECT 2.325 0.255 2.495 1.095 ;
-        RECT 0.605 1.095 2.495 1.265 ;
-        RECT 0.605 1.265 0.775 3.555 ;
-        RECT 1.465 1.265 1.635 3.555 ;
-        RECT 2.325 1.265 2.495 3.555 ;
+        RECT 0.605 0.265 0.775 1.105 ;
+        RECT 1.465 0.265 1.635 1.105 ;
+        RECT 2.325 0.265 2.495 1.105 ;
+        RECT 0.085 1.105 2.615 1.275 ;
+        RECT 0.605 1.275 0.775 3.555 ;
+        RECT 1.465 1.275 1.635 3.555 ;
+        RECT 2.325 1.275 2.495 3.555 ;
     END
   END Y
   PIN VPWR
@@ -1034,10 +1034,10 @@ MACRO ifpac_12t__clkinv_8
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 3.22 0.085 ;
-      RECT 0.175 0.085 0.345 0.925 ;
-      RECT 1.035 0.085 1.205 0.925 ;
-      RECT 1.895 0.085 2.065 0.925 ;
-      RECT 2.755 0.085 2.925 0.925 ;
+      RECT 0.175 0.085 0.345 0.935 ;
+      RECT 1.035 0.085 1.205 0.935 ;
+      RECT 1.895 0.085 2.065 0.935 ;
+      RECT 2.755 0.085 2.925 0.935 ;
       RECT 0.175 2.205 0.345 3.995 ;
       RECT 1.035 2.205 1.205 3.995 ;
       RECT 1.895 2.205 2.065 3.995 ;
@@ -1089,8 +1089,8 @@ MACRO ifpac_12t__decap_4
   END VNB
   OBS
     LAYER li1 ;
+      RECT 0.085 -0.255 0.73 -0.085 ;
       RECT 0.0 -0.085 1.84 0.085 ;
-      RECT 0.085 0.085 1.44 0.17 ;
       RECT 0.175 2.095 0.345 3.995 ;
       RECT 1.495 2.095 1.665 3.995 ;
       RECT 0.0 3.995 1.84 4.165 ;
@@ -1140,8 +1140,8 @@ MACRO ifpac_12t__decap_8
   END VNB
   OBS
     LAYER li1 ;
+      RECT 0.085 -0.255 0.73 -0.085 ;
       RECT 0.0 -0.085 3.68 0.085 ;
-      RECT 0.085 0.085 3.28 0.17 ;
       RECT 0.175 2.095 0.345 3.995 ;
       RECT 3.335 2.095 3.505 3.995 ;
       RECT 0.0 3.995 3.68 4.165 ;
@@ -1352,7 +1352,7 @@ MACRO ifpac_12t__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.085 1.13 0.435 1.3 ;
+        RECT 0.085 1.445 0.435 1.615 ;
     END
   END A
   PIN Y
@@ -1360,7 +1360,7 @@ MACRO ifpac_12t__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.27 0.775 2.815 ;
+        RECT 0.605 0.585 0.775 2.815 ;
     END
   END Y
   PIN VPWR
@@ -1400,7 +1400,7 @@ MACRO ifpac_12t__inv_1
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.38 0.085 ;
-      RECT 1.035 0.085 1.205 0.94 ;
+      RECT 1.035 0.085 1.205 1.255 ;
       RECT 1.035 2.145 1.205 3.995 ;
       RECT 0.0 3.995 1.38 4.165 ;
   END
@@ -1418,7 +1418,7 @@ MACRO ifpac_12t__inv_12
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.095 1.605 3.535 1.775 ;
+        RECT 3.245 1.785 3.575 1.955 ;
     END
   END A
   PIN Y
@@ -1426,15 +1426,15 @@ MACRO ifpac_12t__inv_12
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.34 0.345 1.605 ;
-        RECT 1.035 0.34 1.205 1.605 ;
-        RECT 1.895 0.34 2.065 1.605 ;
-        RECT 2.755 0.34 2.925 1.605 ;
-        RECT 0.085 1.605 2.925 1.775 ;
-        RECT 0.175 1.775 0.345 3.44 ;
-        RECT 1.035 1.775 1.205 3.44 ;
-        RECT 1.895 1.775 2.065 3.44 ;
-        RECT 2.755 1.775 2.925 3.44 ;
+        RECT 0.325 0.34 0.495 1.785 ;
+        RECT 1.185 0.34 1.355 1.785 ;
+        RECT 2.045 0.34 2.215 1.785 ;
+        RECT 2.905 0.34 3.075 1.785 ;
+        RECT 0.145 1.785 3.075 1.955 ;
+        RECT 0.325 1.955 0.495 3.55 ;
+        RECT 1.185 1.955 1.355 3.55 ;
+        RECT 2.045 1.955 2.215 3.55 ;
+        RECT 2.905 1.955 3.075 3.55 ;
     END
   END Y
   PIN VPWR
@@ -1474,14 +1474,14 @@ MACRO ifpac_12t__inv_12
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 3.68 0.085 ;
-      RECT 0.605 0.085 0.775 1.35 ;
-      RECT 1.465 0.085 1.635 1.35 ;
-      RECT 2.325 0.085 2.495 1.35 ;
-      RECT 3.185 0.085 3.355 1.35 ;
-      RECT 0.605 2.09 0.775 3.995 ;
-      RECT 1.465 2.09 1.635 3.995 ;
-      RECT 2.325 2.09 2.495 3.995 ;
-      RECT 3.185 2.09 3.355 3.995 ;
+      RECT 0.755 0.085 0.925 1.35 ;
+      RECT 1.615 0.085 1.785 1.35 ;
+      RECT 2.475 0.085 2.645 1.35 ;
+      RECT 3.335 0.085 3.505 1.35 ;
+      RECT 0.755 2.2 0.925 3.995 ;
+      RECT 1.615 2.2 1.785 3.995 ;
+      RECT 2.475 2.2 2.645 3.995 ;
+      RECT 3.335 2.2 3.505 3.995 ;
       RECT 0.0 3.995 3.68 4.165 ;
   END
 END ifpac_12t__inv_12
@@ -1498,7 +1498,7 @@ MACRO ifpac_12t__inv_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.955 1.645 4.455 1.815 ;
+        RECT 4.165 1.785 4.495 1.955 ;
     END
   END A
   PIN Y
@@ -1506,17 +1506,17 @@ MACRO ifpac_12t__inv_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.36 0.345 1.645 ;
-        RECT 1.035 0.36 1.205 1.645 ;
-        RECT 1.895 0.36 2.065 1.645 ;
-        RECT 2.755 0.36 2.925 1.645 ;
-        RECT 3.615 0.36 3.785 1.645 ;
-        RECT 0.085 1.645 3.785 1.815 ;
-        RECT 0.175 1.815 0.345 3.465 ;
-        RECT 1.035 1.815 1.205 3.465 ;
-        RECT 1.895 1.815 2.065 3.465 ;
-        RECT 2.755 1.815 2.925 3.465 ;
-        RECT 3.615 1.815 3.785 3.465 ;
+        RECT 0.385 0.465 0.555 1.785 ;
+        RECT 1.245 0.465 1.415 1.785 ;
+        RECT 2.105 0.465 2.275 1.785 ;
+        RECT 2.965 0.465 3.135 1.785 ;
+        RECT 3.825 0.465 3.995 1.785 ;
+        RECT 0.145 1.785 3.995 1.955 ;
+        RECT 0.385 1.955 0.555 3.575 ;
+        RECT 1.245 1.955 1.415 3.575 ;
+        RECT 2.105 1.955 2.275 3.575 ;
+        RECT 2.965 1.955 3.135 3.575 ;
+        RECT 3.825 1.955 3.995 3.575 ;
     END
   END Y
   PIN VPWR
@@ -1556,16 +1556,16 @@ MACRO ifpac_12t__inv_16
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 4.6 0.085 ;
-      RECT 0.605 0.085 0.775 1.37 ;
-      RECT 1.465 0.085 1.635 1.37 ;
-      RECT 2.325 0.085 2.495 1.37 ;
-      RECT 3.185 0.085 3.355 1.37 ;
-      RECT 4.045 0.085 4.215 1.37 ;
-      RECT 0.605 2.115 0.775 3.995 ;
-      RECT 1.465 2.115 1.635 3.995 ;
-      RECT 2.325 2.115 2.495 3.995 ;
-      RECT 3.185 2.115 3.355 3.995 ;
-      RECT 4.045 2.115 4.215 3.995 ;
+      RECT 0.815 0.085 0.985 1.475 ;
+      RECT 1.675 0.085 1.845 1.475 ;
+      RECT 2.535 0.085 2.705 1.475 ;
+      RECT 3.395 0.085 3.565 1.475 ;
+      RECT 4.255 0.085 4.425 1.475 ;
+      RECT 0.815 2.225 0.985 3.995 ;
+      RECT 1.675 2.225 1.845 3.995 ;
+      RECT 2.535 2.225 2.705 3.995 ;
+      RECT 3.395 2.225 3.565 3.995 ;
+      RECT 4.255 2.225 4.425 3.995 ;
       RECT 0.0 3.995 4.6 4.165 ;
   END
 END ifpac_12t__inv_16
@@ -1582,7 +1582,7 @@ MACRO ifpac_12t__inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.945 1.13 1.275 1.3 ;
+        RECT 0.945 1.445 1.275 1.615 ;
     END
   END A
   PIN Y
@@ -1590,9 +1590,7 @@ MACRO ifpac_12t__inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.27 0.775 1.13 ;
-        RECT 0.085 1.13 0.775 1.3 ;
-        RECT 0.605 1.3 0.775 2.815 ;
+        RECT 0.605 0.585 0.775 2.815 ;
     END
   END Y
   PIN VPWR
@@ -1632,8 +1630,8 @@ MACRO ifpac_12t__inv_2
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.38 0.085 ;
-      RECT 0.175 0.085 0.345 0.94 ;
-      RECT 1.035 0.085 1.205 0.94 ;
+      RECT 0.175 0.085 0.345 1.255 ;
+      RECT 1.035 0.085 1.205 1.255 ;
       RECT 0.175 2.145 0.345 3.995 ;
       RECT 1.035 2.145 1.205 3.995 ;
       RECT 0.0 3.995 1.38 4.165 ;
@@ -1652,7 +1650,7 @@ MACRO ifpac_12t__inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.375 1.35 1.705 1.52 ;
+        RECT 1.405 1.445 1.735 1.615 ;
     END
   END A
   PIN Y
@@ -1660,11 +1658,11 @@ MACRO ifpac_12t__inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.38 0.345 1.35 ;
-        RECT 1.035 0.38 1.205 1.35 ;
-        RECT 0.085 1.35 1.205 1.52 ;
-        RECT 0.175 1.52 0.345 3.12 ;
-        RECT 1.035 1.52 1.205 3.12 ;
+        RECT 0.205 0.475 0.375 1.445 ;
+        RECT 1.065 0.475 1.235 1.445 ;
+        RECT 0.205 1.445 1.235 1.615 ;
+        RECT 0.205 1.615 0.375 3.12 ;
+        RECT 1.065 1.615 1.235 3.12 ;
     END
   END Y
   PIN VPWR
@@ -1704,10 +1702,10 @@ MACRO ifpac_12t__inv_4
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.84 0.085 ;
-      RECT 0.605 0.085 0.775 1.05 ;
-      RECT 1.465 0.085 1.635 1.05 ;
-      RECT 0.605 2.11 0.775 3.995 ;
-      RECT 1.465 2.11 1.635 3.995 ;
+      RECT 0.635 0.085 0.805 1.145 ;
+      RECT 1.495 0.085 1.665 1.145 ;
+      RECT 0.635 2.11 0.805 3.995 ;
+      RECT 1.495 2.11 1.665 3.995 ;
       RECT 0.0 3.995 1.84 4.165 ;
   END
 END ifpac_12t__inv_4
@@ -1724,7 +1722,7 @@ MACRO ifpac_12t__inv_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.235 1.53 2.615 1.7 ;
+        RECT 2.325 1.785 2.655 1.955 ;
     END
   END A
   PIN Y
@@ -1732,13 +1730,13 @@ MACRO ifpac_12t__inv_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.3 0.345 1.53 ;
-        RECT 1.035 0.3 1.205 1.53 ;
-        RECT 1.895 0.3 2.065 1.53 ;
-        RECT 0.085 1.53 2.065 1.7 ;
-        RECT 0.175 1.7 0.345 3.225 ;
-        RECT 1.035 1.7 1.205 3.225 ;
-        RECT 1.895 1.7 2.065 3.225 ;
+        RECT 0.265 0.52 0.435 1.785 ;
+        RECT 1.125 0.52 1.295 1.785 ;
+        RECT 1.985 0.52 2.155 1.785 ;
+        RECT 0.265 1.785 2.155 1.955 ;
+        RECT 0.265 1.955 0.435 3.335 ;
+        RECT 1.125 1.955 1.295 3.335 ;
+        RECT 1.985 1.955 2.155 3.335 ;
     END
   END Y
   PIN VPWR
@@ -1778,12 +1776,12 @@ MACRO ifpac_12t__inv_8
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
-      RECT 0.605 0.085 0.775 1.31 ;
-      RECT 1.465 0.085 1.635 1.31 ;
-      RECT 2.325 0.085 2.495 1.31 ;
-      RECT 0.605 2.215 0.775 3.995 ;
-      RECT 1.465 2.215 1.635 3.995 ;
-      RECT 2.325 2.215 2.495 3.995 ;
+      RECT 0.695 0.085 0.865 1.53 ;
+      RECT 1.555 0.085 1.725 1.53 ;
+      RECT 2.415 0.085 2.585 1.53 ;
+      RECT 0.695 2.325 0.865 3.995 ;
+      RECT 1.555 2.325 1.725 3.995 ;
+      RECT 2.415 2.325 2.585 3.995 ;
       RECT 0.0 3.995 2.76 4.165 ;
   END
 END ifpac_12t__inv_8
@@ -1890,9 +1888,9 @@ MACRO ifpac_12t__tiehi_1
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.38 0.085 ;
-      RECT 1.035 0.085 1.205 0.65 ;
-      RECT 0.605 0.32 0.775 0.885 ;
-      RECT 0.085 0.885 0.98 1.055 ;
+      RECT 1.035 0.085 1.205 0.87 ;
+      RECT 0.605 0.54 0.775 1.105 ;
+      RECT 0.085 1.105 0.98 1.275 ;
       RECT 1.035 2.215 1.205 3.995 ;
       RECT 0.0 3.995 1.38 4.165 ;
   END
@@ -1910,7 +1908,7 @@ MACRO ifpac_12t__tielo_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.32 0.775 0.65 ;
+        RECT 0.605 0.54 0.775 0.87 ;
     END
   END LO
   PIN VPWR
@@ -1950,9 +1948,9 @@ MACRO ifpac_12t__tielo_1
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.38 0.085 ;
-      RECT 1.035 0.085 1.205 0.65 ;
-      RECT 0.085 0.885 0.98 1.055 ;
-      RECT 0.605 1.055 0.775 2.455 ;
+      RECT 1.035 0.085 1.205 0.87 ;
+      RECT 0.085 1.105 0.98 1.275 ;
+      RECT 0.605 1.275 0.775 2.455 ;
       RECT 1.035 2.125 1.205 3.995 ;
       RECT 0.0 3.995 1.38 4.165 ;
   END
