@@ -35,8 +35,9 @@ private:
     z3::expr num(long v) { return ctx_.int_val(int64_t(v)); }
     z3::expr intVar(const std::string& n) { return ctx_.int_const(n.c_str()); }
     void require(const z3::expr& e, const std::string& ruleId, const std::string& what) {
-        std::string name = ruleId + "|" + what + "#" + std::to_string(tracked_++);
+        std::string name = ruleId + ": " + what + " #" + std::to_string(tracked_++);
         s_.add(e, ctx_.bool_const(name.c_str()));
+        trackers_.push_back(name);
     }
     static z3::expr zmin(const z3::expr& a, const z3::expr& b) { return z3::ite(a < b, a, b); }
     static z3::expr zmax(const z3::expr& a, const z3::expr& b) { return z3::ite(a > b, a, b); }
@@ -71,6 +72,7 @@ private:
     z3::context ctx_;
     z3::solver s_;
     int tracked_ = 0;
+    std::vector<std::string> trackers_;
     std::vector<StageVars> sv_;
     struct Net { std::string name; z3::expr lo, hi; bool drop; z3::expr dropX; z3::expr out; };
     std::vector<Net> nets_;
@@ -112,8 +114,6 @@ void Model::buildVertical() {
 
 void Model::buildStages() {
     long lc = rule("licon.1"), l11 = rule("licon.11");
-    long hnMax = g(t_.tmpl.wellEdgeY) - rule("difftap.9") - yNmin_;
-    long hpMax = height_ - yNmin_ - g(t_.tmpl.wellEdgeY) - rule("difftap.8");
     for (size_t k = 0; k < spec_.stages.size(); ++k) {
         const Stage& st = spec_.stages[k];
         std::string p = "s" + std::to_string(k) + "_";
@@ -127,17 +127,18 @@ void Model::buildStages() {
         v.endExt = std::max(rule("licon.5a"), rule("poly.7") - l11 - lc);
         long wn = g(st.wn), wp = g(st.wp);
         // Fingers are equal: a step in a diffusion edge between gates at minimum pitch would break
-        // poly.4 or poly.7, so both widths must split evenly on the grid.
+        // poly.4 or poly.7, so both widths must split evenly on the grid. Whether a finger fits the row
+        // is left to the solver, so that an unsat core names the rules that forbid it.
         for (int f = 1; f <= 64; ++f) {
             bool ok = true;
-            if (st.hasN) ok = ok && wn % f == 0 && wn / f >= rule("difftap.2") && wn / f <= hnMax;
-            if (st.hasP) ok = ok && wp % f == 0 && wp / f >= rule("difftap.2") && wp / f <= hpMax;
+            if (st.hasN) ok = ok && wn % f == 0 && wn / f >= rule("difftap.2");
+            if (st.hasP) ok = ok && wp % f == 0 && wp / f >= rule("difftap.2");
             if (ok) v.options.push_back(f);
         }
         if (v.options.empty())
             throw TechError(spec_.name + ": stage on gate '" + st.gate + "' (wn " + fmtUm(st.wn) + ", wp " + fmtUm(st.wp) +
                                 ") has no finger count that splits both widths evenly on the grid into fingers of at "
-                                "least difftap.2 that fit the row", "difftap.2");
+                                "least difftap.2", "difftap.2");
         z3::expr_vector sel(ctx_);
         z3::expr fSum = num(0), wnSum = num(0), wpSum = num(0);
         for (int f : v.options) {
@@ -322,11 +323,41 @@ Solution Model::solve(const SolveOptions& opt) {
     build();
     if (!opt.smt2Path.empty()) {
         std::ofstream out(opt.smt2Path);
-        out << "; ifpac_12t cell " << spec_.name << ": assertions are named RULE|what#n\n" << s_.to_smt2();
+        // Each rule assertion is guarded by a literal named after the rule (for unsat cores); asserting
+        // the literals makes the file the complete model. Add (assert (= sites N)) to check a width.
+        out << "; ifpac_12t cell " << spec_.name << ": assertions are guarded by literals named 'RULE: what #n'\n"
+            << s_.to_smt2();
+        for (auto& t : trackers_) out << "(assert |" << t << "|)\n";
     }
     auto remaining = [&] { return opt.timeLimit - std::chrono::duration<double>(Clock::now() - start).count(); };
     int lower = 1;          // every width below is proven unsat
     std::vector<std::string> core;
+    auto coreIds = [&] {
+        std::set<std::string> ids;
+        for (auto e : s_.unsat_core()) {
+            std::string n = e.decl().name().str();
+            if (n.find(':') != std::string::npos) ids.insert(n.substr(0, n.find(':')));   // rule literals only
+        }
+        return std::vector<std::string>(ids.begin(), ids.end());
+    };
+    {
+        // First: is there any width at all? If not, the core names the rules that conflict.
+        z3::params p(ctx_);
+        p.set("timeout", unsigned(std::max(1.0, remaining() * 1000)));
+        s_.set(p);
+        z3::expr_vector assume(ctx_);
+        assume.push_back(*sitesVar_ <= opt.maxSites);
+        if (s_.check(assume) == z3::unsat) {
+            Solution sol;
+            sol.cell = spec_.name;
+            sol.kind = "logic";
+            sol.status = "unsat";
+            sol.bound = opt.maxSites + 1;
+            sol.core = coreIds();
+            sol.seconds = std::chrono::duration<double>(Clock::now() - start).count();
+            return sol;
+        }
+    }
     for (int k = 1; k <= opt.maxSites; ++k) {
         double left = remaining();
         if (left <= 0) break;
@@ -338,13 +369,7 @@ Solution Model::solve(const SolveOptions& opt) {
         z3::check_result r = s_.check(assume);
         if (r == z3::unsat) {
             lower = k + 1;
-            core.clear();
-            std::set<std::string> ids;
-            for (auto e : s_.unsat_core()) {
-                std::string n = e.decl().name().str();
-                ids.insert(n.substr(0, n.find('|')));
-            }
-            core.assign(ids.begin(), ids.end());
+            core = coreIds();
             continue;
         }
         if (r == z3::sat) {

@@ -213,7 +213,8 @@ Solution buildCell(const std::string& name, const Tech& tech, const Options& o, 
     if (sol.status == "unsat" || sol.status == "timeout") {
         std::string core;
         for (auto& c : sol.core) core += " " + c;
-        throw TechError(name + ": " + sol.status + " (proven width >= " + std::to_string(sol.bound) + " sites; core:" + core + ")");
+        throw TechError(name + ": " + sol.status + " (no layout narrower than " + std::to_string(sol.bound) +
+                        " sites; rules in the unsat core:" + core + ")");
     }
     Solution saved = Solution::fromJson(slurp(jsonPath));
     Cell cell = drawCell(saved, tech);

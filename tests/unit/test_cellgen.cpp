@@ -1,0 +1,82 @@
+#include "cellgen/draw.hpp"
+#include "cellgen/model.hpp"
+#include "cellgen/spec.hpp"
+#include "check.hpp"
+
+#include <fstream>
+#include <sstream>
+
+using namespace ifpac;
+
+namespace {
+Tech& tech() { static Tech t = Tech::load(); return t; }
+CellSpec spec(const char* name) { return readSchematic(std::string("tests/cases/") + name + ".spice", 5); }
+Tech tightened(const std::string& rule, const std::string& value) {
+    std::ifstream in(Tech::defaultDir() + "/sky130_12t.rules");
+    std::stringstream ss;
+    ss << in.rdbuf();
+    std::string text = ss.str();
+    auto at = text.find("\n" + rule + " ");
+    auto end = text.find('#', at);
+    text.replace(at + 1, end - at - 1, rule + " " + value + " ");
+    Tech t = tech();
+    t.rules = Rules(ValueTable::parse(text, "tightened"), 5);
+    return t;
+}
+}  // namespace
+
+TEST(schematic_becomes_stages) {
+    CellSpec s = spec("inv_test");
+    CHECK_EQ(s.stages.size(), size_t(1));
+    CHECK_EQ(s.stages[0].gate, std::string("A"));
+    CHECK_EQ(s.stages[0].nD, std::string("Y"));
+    CHECK_EQ(s.stages[0].pS, std::string("VPWR"));
+    CHECK_EQ(s.stages[0].wn, 1300);
+    CHECK_EQ(s.signalPins.size(), size_t(2));
+    CellSpec t = spec("tie_test");
+    CHECK_EQ(t.stages.size(), size_t(1));
+    CHECK_EQ(t.stages[0].nD, std::string("net1"));
+    CHECK_EQ(t.stages[0].pD, std::string("HI"));
+}
+
+TEST(solver_proves_its_width) {
+    Solution s = solveCell(spec("inv_test"), tech(), SolveOptions{});
+    CHECK_EQ(s.status, std::string("optimal"));
+    CHECK_EQ(s.bound, s.sites);
+    CHECK(s.sites >= 2);
+    CHECK(!s.core.empty());   // the rules that forbid one site less
+    CHECK_EQ(s.stages[0].fingers * (s.stages[0].wn / s.stages[0].fingers), s.stages[0].wn);
+}
+
+TEST(solution_round_trips_through_json) {
+    Solution s = solveCell(spec("tie_test"), tech(), SolveOptions{});
+    Solution r = Solution::fromJson(s.toJson());
+    CHECK_EQ(r.toJson(), s.toJson());
+    CHECK_EQ(r.stages.size(), s.stages.size());
+}
+
+TEST(drawing_follows_the_solution) {
+    Solution s = solveCell(spec("inv_test"), tech(), SolveOptions{});
+    Cell c = drawCell(s, tech());
+    CHECK((c.boundary == Rect(0, 0, s.width, tech().tmpl.rowHeight)));
+    Region gates = c.on(Layer::Diff) & c.on(Layer::Poly);
+    CHECK_EQ(gates.pieceCount(), 2 * s.stages[0].fingers);   // each finger gates an n and a p diffusion
+    int pins = 0;
+    for (auto& l : c.labels) pins += l.text == "A" || l.text == "Y";
+    CHECK_EQ(pins, 2);
+}
+
+TEST(tightened_rule_never_narrows_and_infeasible_rule_is_in_core) {
+    Solution base = solveCell(spec("inv_test"), tech(), SolveOptions{});
+    Solution wider = solveCell(spec("inv_test"), tightened("poly.2", "0.4"), SolveOptions{});
+    CHECK(wider.sites >= base.sites);
+    Solution none = solveCell(spec("inv_test"), tightened("li.3", "0.9"), SolveOptions{});
+    CHECK_EQ(none.status, std::string("unsat"));
+    CHECK(std::find(none.core.begin(), none.core.end(), "li.3") != none.core.end());
+}
+
+TEST(bad_schematic_is_rejected) {
+    CHECK_THROWS(readSchematic("tests/cases/does_not_exist.spice", 5));
+}
+
+TEST_MAIN
