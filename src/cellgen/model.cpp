@@ -47,6 +47,7 @@ private:
     void buildStages();
     void buildChannel();
     Solution extract(const z3::model& m, int sites);
+    z3::model tidy(int sites, double seconds);
 
     // Column helpers (grid steps).
     z3::expr colX(const StageVars& v, const z3::expr& idx) { return v.x + idx * num(v.pitch); }
@@ -318,6 +319,23 @@ Solution Model::extract(const z3::model& m, int sites) {
     return sol;
 }
 
+// At the proven width, keep every li1 channel span as short as its net needs (less li1, less
+// capacitance, and a reproducible layout among the equally narrow ones).
+z3::model Model::tidy(int sites, double seconds) {
+    z3::model fallback = s_.get_model();
+    z3::optimize o(ctx_);
+    for (auto a : s_.assertions()) o.add(a);
+    for (auto& t : trackers_) o.add(ctx_.bool_const(t.c_str()));
+    o.add(*sitesVar_ == sites);
+    z3::expr span = num(0);
+    for (auto& n : nets_) span = span + (n.hi - n.lo);
+    o.minimize(span);
+    z3::params p(ctx_);
+    p.set("timeout", unsigned(std::max(1.0, std::min(seconds, 2.0) * 1000)));
+    o.set(p);
+    return o.check() == z3::sat ? o.get_model() : fallback;
+}
+
 Solution Model::solve(const SolveOptions& opt) {
     auto start = Clock::now();
     build();
@@ -373,7 +391,7 @@ Solution Model::solve(const SolveOptions& opt) {
             continue;
         }
         if (r == z3::sat) {
-            Solution sol = extract(s_.get_model(), k);
+            Solution sol = extract(tidy(k, remaining()), k);
             sol.bound = lower;
             sol.status = lower == k ? "optimal" : "feasible";
             sol.core = core;

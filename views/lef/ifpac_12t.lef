@@ -20,7 +20,7 @@ MACRO ifpac_12t__buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.865 1.105 2.195 1.275 ;
+        RECT 0.105 1.105 0.435 1.275 ;
     END
   END A
   PIN X
@@ -28,9 +28,7 @@ MACRO ifpac_12t__buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.575 0.48 0.745 1.105 ;
-        RECT 0.145 1.105 0.745 1.275 ;
-        RECT 0.575 1.275 0.745 2.73 ;
+        RECT 1.525 0.48 1.695 2.73 ;
     END
   END X
   PIN VPWR
@@ -70,12 +68,12 @@ MACRO ifpac_12t__buf_1
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.3 0.085 ;
-      RECT 1.005 0.085 1.175 0.81 ;
+      RECT 0.175 0.085 0.345 0.81 ;
       RECT 1.955 0.085 2.125 0.81 ;
-      RECT 1.525 0.48 1.695 1.105 ;
-      RECT 1.21 1.105 1.695 1.275 ;
-      RECT 1.525 1.275 1.695 2.73 ;
-      RECT 1.005 2.06 1.175 3.995 ;
+      RECT 0.605 0.48 0.775 1.105 ;
+      RECT 0.605 1.105 1.09 1.275 ;
+      RECT 0.605 1.275 0.775 2.73 ;
+      RECT 0.175 2.06 0.345 3.995 ;
       RECT 1.955 2.06 2.125 3.995 ;
       RECT 0.0 3.995 2.3 4.165 ;
   END
@@ -93,7 +91,7 @@ MACRO ifpac_12t__buf_12
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.085 1.785 5.415 1.955 ;
+        RECT 0.105 1.785 0.435 1.955 ;
     END
   END A
   PIN X
@@ -101,15 +99,15 @@ MACRO ifpac_12t__buf_12
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.65 0.34 0.82 1.785 ;
-        RECT 1.51 0.34 1.68 1.785 ;
-        RECT 2.37 0.34 2.54 1.785 ;
-        RECT 3.23 0.34 3.4 1.785 ;
-        RECT 0.65 1.785 3.4 1.955 ;
-        RECT 0.65 1.955 0.82 3.55 ;
-        RECT 1.51 1.955 1.68 3.55 ;
-        RECT 2.37 1.955 2.54 3.55 ;
-        RECT 3.23 1.955 3.4 3.55 ;
+        RECT 2.415 0.34 2.585 1.785 ;
+        RECT 3.275 0.34 3.445 1.785 ;
+        RECT 4.135 0.34 4.305 1.785 ;
+        RECT 4.995 0.34 5.165 1.785 ;
+        RECT 2.415 1.785 5.165 1.955 ;
+        RECT 2.415 1.955 2.585 3.55 ;
+        RECT 3.275 1.955 3.445 3.55 ;
+        RECT 4.135 1.955 4.305 3.55 ;
+        RECT 4.995 1.955 5.165 3.55 ;
     END
   END X
   PIN VPWR
@@ -149,23 +147,23 @@ MACRO ifpac_12t__buf_12
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 5.52 0.085 ;
-      RECT 0.22 0.085 0.39 1.35 ;
-      RECT 1.08 0.085 1.25 1.35 ;
-      RECT 1.94 0.085 2.11 1.35 ;
-      RECT 2.8 0.085 2.97 1.35 ;
-      RECT 4.315 0.085 4.485 1.305 ;
-      RECT 5.175 0.085 5.345 1.305 ;
-      RECT 3.885 0.635 4.055 1.785 ;
-      RECT 4.745 0.635 4.915 1.785 ;
-      RECT 3.57 1.785 4.915 1.955 ;
-      RECT 3.885 1.955 4.055 3.23 ;
-      RECT 4.745 1.955 4.915 3.23 ;
-      RECT 0.22 2.2 0.39 3.995 ;
-      RECT 1.08 2.2 1.25 3.995 ;
-      RECT 1.94 2.2 2.11 3.995 ;
-      RECT 2.8 2.2 2.97 3.995 ;
-      RECT 4.315 2.22 4.485 3.995 ;
-      RECT 5.175 2.22 5.345 3.995 ;
+      RECT 0.175 0.085 0.345 1.305 ;
+      RECT 1.035 0.085 1.205 1.305 ;
+      RECT 1.985 0.085 2.155 1.35 ;
+      RECT 2.845 0.085 3.015 1.35 ;
+      RECT 3.705 0.085 3.875 1.35 ;
+      RECT 4.565 0.085 4.735 1.35 ;
+      RECT 0.605 0.635 0.775 1.785 ;
+      RECT 1.465 0.635 1.635 1.785 ;
+      RECT 0.605 1.785 1.95 1.955 ;
+      RECT 0.605 1.955 0.775 3.23 ;
+      RECT 1.465 1.955 1.635 3.23 ;
+      RECT 1.985 2.2 2.155 3.995 ;
+      RECT 2.845 2.2 3.015 3.995 ;
+      RECT 3.705 2.2 3.875 3.995 ;
+      RECT 4.565 2.2 4.735 3.995 ;
+      RECT 0.175 2.22 0.345 3.995 ;
+      RECT 1.035 2.22 1.205 3.995 ;
       RECT 0.0 3.995 5.52 4.165 ;
   END
 END ifpac_12t__buf_12
@@ -182,7 +180,7 @@ MACRO ifpac_12t__buf_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.785 0.435 1.955 ;
+        RECT 0.145 1.785 0.475 1.955 ;
     END
   END A
   PIN X
@@ -190,17 +188,17 @@ MACRO ifpac_12t__buf_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.55 0.36 2.72 1.785 ;
-        RECT 3.41 0.36 3.58 1.785 ;
-        RECT 4.27 0.36 4.44 1.785 ;
-        RECT 5.13 0.36 5.3 1.785 ;
-        RECT 5.99 0.36 6.16 1.785 ;
-        RECT 2.55 1.785 6.295 1.955 ;
-        RECT 2.55 1.955 2.72 3.575 ;
-        RECT 3.41 1.955 3.58 3.575 ;
-        RECT 4.27 1.955 4.44 3.575 ;
-        RECT 5.13 1.955 5.3 3.575 ;
-        RECT 5.99 1.955 6.16 3.575 ;
+        RECT 3.115 0.465 3.285 1.785 ;
+        RECT 3.975 0.465 4.145 1.785 ;
+        RECT 4.835 0.465 5.005 1.785 ;
+        RECT 5.695 0.465 5.865 1.785 ;
+        RECT 6.555 0.465 6.725 1.785 ;
+        RECT 3.115 1.785 6.725 1.955 ;
+        RECT 3.115 1.955 3.285 3.575 ;
+        RECT 3.975 1.955 4.145 3.575 ;
+        RECT 4.835 1.955 5.005 3.575 ;
+        RECT 5.695 1.955 5.865 3.575 ;
+        RECT 6.555 1.955 6.725 3.575 ;
     END
   END X
   PIN VPWR
@@ -240,27 +238,27 @@ MACRO ifpac_12t__buf_16
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 6.9 0.085 ;
-      RECT 0.175 0.085 0.345 1.46 ;
-      RECT 1.035 0.085 1.205 1.46 ;
-      RECT 1.895 0.085 2.065 1.46 ;
-      RECT 2.98 0.085 3.15 1.37 ;
-      RECT 3.84 0.085 4.01 1.37 ;
-      RECT 4.7 0.085 4.87 1.37 ;
-      RECT 5.56 0.085 5.73 1.37 ;
-      RECT 6.42 0.085 6.59 1.37 ;
-      RECT 0.605 0.45 0.775 1.785 ;
-      RECT 1.465 0.45 1.635 1.785 ;
-      RECT 0.605 1.785 2.38 1.955 ;
-      RECT 0.605 1.955 0.775 3.295 ;
-      RECT 1.465 1.955 1.635 3.295 ;
-      RECT 2.98 2.225 3.15 3.995 ;
-      RECT 3.84 2.225 4.01 3.995 ;
-      RECT 4.7 2.225 4.87 3.995 ;
-      RECT 5.56 2.225 5.73 3.995 ;
-      RECT 6.42 2.225 6.59 3.995 ;
-      RECT 0.175 2.285 0.345 3.995 ;
-      RECT 1.035 2.285 1.205 3.995 ;
-      RECT 1.895 2.285 2.065 3.995 ;
+      RECT 0.215 0.085 0.385 1.565 ;
+      RECT 1.075 0.085 1.245 1.565 ;
+      RECT 1.935 0.085 2.105 1.565 ;
+      RECT 2.685 0.085 2.855 1.475 ;
+      RECT 3.545 0.085 3.715 1.475 ;
+      RECT 4.405 0.085 4.575 1.475 ;
+      RECT 5.265 0.085 5.435 1.475 ;
+      RECT 6.125 0.085 6.295 1.475 ;
+      RECT 0.645 0.555 0.815 1.785 ;
+      RECT 1.505 0.555 1.675 1.785 ;
+      RECT 0.645 1.785 2.42 1.955 ;
+      RECT 0.645 1.955 0.815 3.295 ;
+      RECT 1.505 1.955 1.675 3.295 ;
+      RECT 2.685 2.225 2.855 3.995 ;
+      RECT 3.545 2.225 3.715 3.995 ;
+      RECT 4.405 2.225 4.575 3.995 ;
+      RECT 5.265 2.225 5.435 3.995 ;
+      RECT 6.125 2.225 6.295 3.995 ;
+      RECT 0.215 2.285 0.385 3.995 ;
+      RECT 1.075 2.285 1.245 3.995 ;
+      RECT 1.935 2.285 2.105 3.995 ;
       RECT 0.0 3.995 6.9 4.165 ;
   END
 END ifpac_12t__buf_16
@@ -277,7 +275,7 @@ MACRO ifpac_12t__buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.445 0.435 1.615 ;
+        RECT 1.895 1.445 2.225 1.615 ;
     END
   END A
   PIN X
@@ -285,11 +283,7 @@ MACRO ifpac_12t__buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.26 0.585 1.43 1.445 ;
-        RECT 2.12 0.585 2.29 1.445 ;
-        RECT 1.26 1.445 2.29 1.615 ;
-        RECT 1.26 1.615 1.43 2.815 ;
-        RECT 2.12 1.615 2.29 2.815 ;
+        RECT 0.605 0.27 0.775 2.815 ;
     END
   END X
   PIN VPWR
@@ -329,13 +323,15 @@ MACRO ifpac_12t__buf_2
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
-      RECT 0.175 0.085 0.345 1.205 ;
-      RECT 1.69 0.085 1.86 1.255 ;
-      RECT 0.605 0.875 0.775 1.445 ;
-      RECT 0.605 1.445 1.09 1.615 ;
-      RECT 0.605 1.615 0.775 2.5 ;
-      RECT 1.69 2.145 1.86 3.995 ;
-      RECT 0.175 2.17 0.345 3.995 ;
+      RECT 0.175 0.085 0.345 0.94 ;
+      RECT 1.035 0.085 1.205 0.94 ;
+      RECT 1.985 0.085 2.155 0.89 ;
+      RECT 1.555 0.56 1.725 1.445 ;
+      RECT 1.24 1.445 1.725 1.615 ;
+      RECT 1.555 1.615 1.725 2.5 ;
+      RECT 0.175 2.145 0.345 3.995 ;
+      RECT 1.035 2.145 1.205 3.995 ;
+      RECT 1.985 2.17 2.155 3.995 ;
       RECT 0.0 3.995 2.76 4.165 ;
   END
 END ifpac_12t__buf_2
@@ -352,7 +348,7 @@ MACRO ifpac_12t__buf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.445 0.435 1.615 ;
+        RECT 2.325 1.445 2.655 1.615 ;
     END
   END A
   PIN X
@@ -360,11 +356,11 @@ MACRO ifpac_12t__buf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.555 0.475 1.725 1.445 ;
-        RECT 2.415 0.475 2.585 1.445 ;
-        RECT 1.555 1.445 2.585 1.615 ;
-        RECT 1.555 1.615 1.725 3.12 ;
-        RECT 2.415 1.615 2.585 3.12 ;
+        RECT 0.175 0.38 0.345 1.445 ;
+        RECT 1.035 0.38 1.205 1.445 ;
+        RECT 0.175 1.445 1.205 1.615 ;
+        RECT 0.175 1.615 0.345 3.12 ;
+        RECT 1.035 1.615 1.205 3.12 ;
     END
   END X
   PIN VPWR
@@ -404,15 +400,15 @@ MACRO ifpac_12t__buf_4
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
-      RECT 0.175 0.085 0.345 1.255 ;
-      RECT 1.125 0.085 1.295 1.145 ;
-      RECT 1.985 0.085 2.155 1.145 ;
-      RECT 0.605 0.585 0.775 1.445 ;
-      RECT 0.605 1.445 1.385 1.615 ;
-      RECT 0.605 1.615 0.775 2.815 ;
-      RECT 1.125 2.11 1.295 3.995 ;
-      RECT 1.985 2.11 2.155 3.995 ;
-      RECT 0.175 2.145 0.345 3.995 ;
+      RECT 0.605 0.085 0.775 1.05 ;
+      RECT 1.465 0.085 1.635 1.05 ;
+      RECT 2.415 0.085 2.585 1.16 ;
+      RECT 1.985 0.49 2.155 1.445 ;
+      RECT 1.67 1.445 2.155 1.615 ;
+      RECT 1.985 1.615 2.155 2.815 ;
+      RECT 0.605 2.11 0.775 3.995 ;
+      RECT 1.465 2.11 1.635 3.995 ;
+      RECT 2.415 2.145 2.585 3.995 ;
       RECT 0.0 3.995 2.76 4.165 ;
   END
 END ifpac_12t__buf_4
@@ -429,7 +425,7 @@ MACRO ifpac_12t__buf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.615 1.785 3.995 1.955 ;
+        RECT 0.105 1.785 0.435 1.955 ;
     END
   END A
   PIN X
@@ -437,13 +433,13 @@ MACRO ifpac_12t__buf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.52 0.345 1.785 ;
-        RECT 1.035 0.52 1.205 1.785 ;
-        RECT 1.895 0.52 2.065 1.785 ;
-        RECT 0.175 1.785 2.065 1.955 ;
-        RECT 0.175 1.955 0.345 3.335 ;
-        RECT 1.035 1.955 1.205 3.335 ;
-        RECT 1.895 1.955 2.065 3.335 ;
+        RECT 1.985 0.3 2.155 1.785 ;
+        RECT 2.845 0.3 3.015 1.785 ;
+        RECT 3.705 0.3 3.875 1.785 ;
+        RECT 1.985 1.785 3.875 1.955 ;
+        RECT 1.985 1.955 2.155 3.335 ;
+        RECT 2.845 1.955 3.015 3.335 ;
+        RECT 3.705 1.955 3.875 3.335 ;
     END
   END X
   PIN VPWR
@@ -483,19 +479,19 @@ MACRO ifpac_12t__buf_8
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 4.14 0.085 ;
-      RECT 0.605 0.085 0.775 1.53 ;
-      RECT 1.465 0.085 1.635 1.53 ;
-      RECT 2.325 0.085 2.495 1.53 ;
-      RECT 2.845 0.085 3.015 1.565 ;
-      RECT 3.705 0.085 3.875 1.565 ;
-      RECT 3.275 0.555 3.445 1.785 ;
-      RECT 2.53 1.785 3.445 1.955 ;
-      RECT 3.275 1.955 3.445 3.295 ;
-      RECT 2.845 2.285 3.015 3.995 ;
-      RECT 3.705 2.285 3.875 3.995 ;
-      RECT 0.605 2.325 0.775 3.995 ;
-      RECT 1.465 2.325 1.635 3.995 ;
-      RECT 2.325 2.325 2.495 3.995 ;
+      RECT 0.175 0.085 0.345 1.345 ;
+      RECT 1.035 0.085 1.205 1.345 ;
+      RECT 1.555 0.085 1.725 1.31 ;
+      RECT 2.415 0.085 2.585 1.31 ;
+      RECT 3.275 0.085 3.445 1.31 ;
+      RECT 0.605 0.335 0.775 1.785 ;
+      RECT 0.605 1.785 1.52 1.955 ;
+      RECT 0.605 1.955 0.775 3.295 ;
+      RECT 0.175 2.285 0.345 3.995 ;
+      RECT 1.035 2.285 1.205 3.995 ;
+      RECT 1.555 2.325 1.725 3.995 ;
+      RECT 2.415 2.325 2.585 3.995 ;
+      RECT 3.275 2.325 3.445 3.995 ;
       RECT 0.0 3.995 4.14 4.165 ;
   END
 END ifpac_12t__buf_8
@@ -520,19 +516,17 @@ MACRO ifpac_12t__clkbuf_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.12 0.575 2.29 1.445 ;
-        RECT 2.98 0.575 3.15 1.445 ;
-        RECT 3.84 0.575 4.01 1.445 ;
-        RECT 4.7 0.575 4.87 1.445 ;
-        RECT 5.56 0.575 5.73 1.445 ;
-        RECT 6.42 0.575 6.59 1.445 ;
-        RECT 2.12 1.445 6.59 1.615 ;
-        RECT 2.12 1.615 2.29 3.575 ;
-        RECT 2.98 1.615 3.15 3.575 ;
-        RECT 3.84 1.615 4.01 3.575 ;
-        RECT 4.7 1.615 4.87 3.575 ;
-        RECT 5.56 1.615 5.73 3.575 ;
-        RECT 6.42 1.615 6.59 3.575 ;
+        RECT 2.415 0.575 2.585 1.445 ;
+        RECT 3.275 0.575 3.445 1.445 ;
+        RECT 4.135 0.575 4.305 1.445 ;
+        RECT 4.995 0.575 5.165 1.445 ;
+        RECT 5.855 0.575 6.025 1.445 ;
+        RECT 2.415 1.445 6.025 1.615 ;
+        RECT 2.415 1.615 2.585 3.575 ;
+        RECT 3.275 1.615 3.445 3.575 ;
+        RECT 4.135 1.615 4.305 3.575 ;
+        RECT 4.995 1.615 5.165 3.575 ;
+        RECT 5.855 1.615 6.025 3.575 ;
     END
   END X
   PIN VPWR
@@ -574,11 +568,12 @@ MACRO ifpac_12t__clkbuf_16
       RECT 0.0 -0.085 6.9 0.085 ;
       RECT 0.175 0.085 0.345 1.13 ;
       RECT 1.035 0.085 1.205 1.13 ;
-      RECT 2.55 0.085 2.72 1.245 ;
-      RECT 3.41 0.085 3.58 1.245 ;
-      RECT 4.27 0.085 4.44 1.245 ;
-      RECT 5.13 0.085 5.3 1.245 ;
-      RECT 5.99 0.085 6.16 1.245 ;
+      RECT 1.985 0.085 2.155 1.245 ;
+      RECT 2.845 0.085 3.015 1.245 ;
+      RECT 3.705 0.085 3.875 1.245 ;
+      RECT 4.565 0.085 4.735 1.245 ;
+      RECT 5.425 0.085 5.595 1.245 ;
+      RECT 6.285 0.085 6.455 1.245 ;
       RECT 0.605 0.8 0.775 1.445 ;
       RECT 1.465 0.8 1.635 1.445 ;
       RECT 0.605 1.445 1.95 1.615 ;
@@ -586,11 +581,12 @@ MACRO ifpac_12t__clkbuf_16
       RECT 1.465 1.615 1.635 3.445 ;
       RECT 0.175 2.095 0.345 3.995 ;
       RECT 1.035 2.095 1.205 3.995 ;
-      RECT 2.55 2.225 2.72 3.995 ;
-      RECT 3.41 2.225 3.58 3.995 ;
-      RECT 4.27 2.225 4.44 3.995 ;
-      RECT 5.13 2.225 5.3 3.995 ;
-      RECT 5.99 2.225 6.16 3.995 ;
+      RECT 1.985 2.225 2.155 3.995 ;
+      RECT 2.845 2.225 3.015 3.995 ;
+      RECT 3.705 2.225 3.875 3.995 ;
+      RECT 4.565 2.225 4.735 3.995 ;
+      RECT 5.425 2.225 5.595 3.995 ;
+      RECT 6.285 2.225 6.455 3.995 ;
       RECT 0.0 3.995 6.9 4.165 ;
   END
 END ifpac_12t__clkbuf_16
@@ -607,7 +603,7 @@ MACRO ifpac_12t__clkbuf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.325 1.105 2.655 1.275 ;
+        RECT 0.535 1.105 0.865 1.275 ;
     END
   END A
   PIN X
@@ -615,7 +611,7 @@ MACRO ifpac_12t__clkbuf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.535 0.775 3.1 ;
+        RECT 1.985 0.535 2.155 3.1 ;
     END
   END X
   PIN VPWR
@@ -655,15 +651,15 @@ MACRO ifpac_12t__clkbuf_2
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
-      RECT 0.175 0.085 0.345 0.865 ;
-      RECT 1.035 0.085 1.205 0.865 ;
+      RECT 0.605 0.085 0.775 0.865 ;
       RECT 1.555 0.085 1.725 0.865 ;
-      RECT 1.985 0.535 2.155 1.105 ;
-      RECT 0.945 1.105 2.155 1.275 ;
-      RECT 1.985 1.275 2.155 3.1 ;
-      RECT 0.175 2.09 0.345 3.995 ;
-      RECT 1.035 2.09 1.205 3.995 ;
+      RECT 2.415 0.085 2.585 0.865 ;
+      RECT 1.035 0.535 1.205 1.105 ;
+      RECT 1.035 1.105 1.52 1.275 ;
+      RECT 1.035 1.275 1.205 3.1 ;
+      RECT 0.605 2.09 0.775 3.995 ;
       RECT 1.555 2.09 1.725 3.995 ;
+      RECT 2.415 2.09 2.585 3.995 ;
       RECT 0.0 3.995 2.76 4.165 ;
   END
 END ifpac_12t__clkbuf_2
@@ -680,7 +676,7 @@ MACRO ifpac_12t__clkbuf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.105 0.435 1.275 ;
+        RECT 2.325 1.105 2.655 1.275 ;
     END
   END A
   PIN X
@@ -688,11 +684,11 @@ MACRO ifpac_12t__clkbuf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.555 0.46 1.725 1.105 ;
-        RECT 2.415 0.46 2.585 1.105 ;
-        RECT 1.555 1.105 2.585 1.275 ;
-        RECT 1.555 1.275 1.725 3.445 ;
-        RECT 2.415 1.275 2.585 3.445 ;
+        RECT 0.175 0.395 0.345 1.105 ;
+        RECT 1.035 0.395 1.205 1.105 ;
+        RECT 0.175 1.105 1.205 1.275 ;
+        RECT 0.175 1.275 0.345 3.445 ;
+        RECT 1.035 1.275 1.205 3.445 ;
     END
   END X
   PIN VPWR
@@ -732,15 +728,15 @@ MACRO ifpac_12t__clkbuf_4
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
-      RECT 0.175 0.085 0.345 0.865 ;
-      RECT 1.125 0.085 1.295 0.79 ;
-      RECT 1.985 0.085 2.155 0.79 ;
-      RECT 0.605 0.535 0.775 1.105 ;
-      RECT 0.605 1.105 1.385 1.275 ;
-      RECT 0.605 1.275 0.775 3.1 ;
-      RECT 0.175 2.09 0.345 3.995 ;
-      RECT 1.125 2.095 1.295 3.995 ;
-      RECT 1.985 2.095 2.155 3.995 ;
+      RECT 0.605 0.085 0.775 0.725 ;
+      RECT 1.465 0.085 1.635 0.725 ;
+      RECT 2.415 0.085 2.585 0.8 ;
+      RECT 1.985 0.47 2.155 1.105 ;
+      RECT 1.67 1.105 2.155 1.275 ;
+      RECT 1.985 1.275 2.155 3.1 ;
+      RECT 2.415 2.09 2.585 3.995 ;
+      RECT 0.605 2.095 0.775 3.995 ;
+      RECT 1.465 2.095 1.635 3.995 ;
       RECT 0.0 3.995 2.76 4.165 ;
   END
 END ifpac_12t__clkbuf_4
@@ -757,7 +753,7 @@ MACRO ifpac_12t__clkbuf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.615 1.445 3.995 1.615 ;
+        RECT 0.105 1.445 0.435 1.615 ;
     END
   END A
   PIN X
@@ -765,13 +761,13 @@ MACRO ifpac_12t__clkbuf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.285 0.345 1.445 ;
-        RECT 1.035 0.285 1.205 1.445 ;
-        RECT 1.895 0.285 2.065 1.445 ;
-        RECT 0.175 1.445 2.065 1.615 ;
-        RECT 0.175 1.615 0.345 3.75 ;
-        RECT 1.035 1.615 1.205 3.75 ;
-        RECT 1.895 1.615 2.065 3.75 ;
+        RECT 1.985 0.575 2.155 1.445 ;
+        RECT 2.845 0.575 3.015 1.445 ;
+        RECT 3.705 0.575 3.875 1.445 ;
+        RECT 1.985 1.445 3.875 1.615 ;
+        RECT 1.985 1.615 2.155 3.75 ;
+        RECT 2.845 1.615 3.015 3.75 ;
+        RECT 3.705 1.615 3.875 3.75 ;
     END
   END X
   PIN VPWR
@@ -811,19 +807,19 @@ MACRO ifpac_12t__clkbuf_8
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 4.14 0.085 ;
-      RECT 0.605 0.085 0.775 0.955 ;
-      RECT 1.465 0.085 1.635 0.955 ;
-      RECT 2.325 0.085 2.495 0.955 ;
-      RECT 2.845 0.085 3.015 0.915 ;
-      RECT 3.705 0.085 3.875 0.915 ;
-      RECT 3.275 0.585 3.445 1.445 ;
-      RECT 2.235 1.445 3.445 1.615 ;
-      RECT 3.275 1.615 3.445 3.1 ;
-      RECT 0.605 2.06 0.775 3.995 ;
-      RECT 1.465 2.06 1.635 3.995 ;
-      RECT 2.325 2.06 2.495 3.995 ;
-      RECT 2.845 2.09 3.015 3.995 ;
-      RECT 3.705 2.09 3.875 3.995 ;
+      RECT 0.175 0.085 0.345 1.205 ;
+      RECT 1.035 0.085 1.205 1.205 ;
+      RECT 1.555 0.085 1.725 1.245 ;
+      RECT 2.415 0.085 2.585 1.245 ;
+      RECT 3.275 0.085 3.445 1.245 ;
+      RECT 0.605 0.875 0.775 1.445 ;
+      RECT 0.605 1.445 1.52 1.615 ;
+      RECT 0.605 1.615 0.775 3.1 ;
+      RECT 1.555 2.06 1.725 3.995 ;
+      RECT 2.415 2.06 2.585 3.995 ;
+      RECT 3.275 2.06 3.445 3.995 ;
+      RECT 0.175 2.09 0.345 3.995 ;
+      RECT 1.035 2.09 1.205 3.995 ;
       RECT 0.0 3.995 4.14 4.165 ;
   END
 END ifpac_12t__clkbuf_8
@@ -840,7 +836,7 @@ MACRO ifpac_12t__clkinv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.945 1.105 1.275 1.275 ;
+        RECT 0.105 1.105 0.435 1.275 ;
     END
   END A
   PIN Y
@@ -848,7 +844,7 @@ MACRO ifpac_12t__clkinv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.515 0.775 3.185 ;
+        RECT 0.605 0.345 0.775 3.185 ;
     END
   END Y
   PIN VPWR
@@ -888,8 +884,8 @@ MACRO ifpac_12t__clkinv_2
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.38 0.085 ;
-      RECT 0.175 0.085 0.345 0.845 ;
-      RECT 1.035 0.085 1.205 0.845 ;
+      RECT 0.175 0.085 0.345 0.675 ;
+      RECT 1.035 0.085 1.205 0.675 ;
       RECT 0.175 2.175 0.345 3.995 ;
       RECT 1.035 2.175 1.205 3.995 ;
       RECT 0.0 3.995 1.38 4.165 ;
@@ -908,7 +904,7 @@ MACRO ifpac_12t__clkinv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.405 1.105 1.735 1.275 ;
+        RECT 1.405 1.785 1.735 1.955 ;
     END
   END A
   PIN Y
@@ -916,11 +912,11 @@ MACRO ifpac_12t__clkinv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.205 0.265 0.375 1.105 ;
-        RECT 1.065 0.265 1.235 1.105 ;
-        RECT 0.205 1.105 1.235 1.275 ;
-        RECT 0.205 1.275 0.375 3.56 ;
-        RECT 1.065 1.275 1.235 3.56 ;
+        RECT 0.205 0.91 0.375 1.785 ;
+        RECT 1.065 0.91 1.235 1.785 ;
+        RECT 0.205 1.785 1.235 1.955 ;
+        RECT 0.205 1.955 0.375 3.67 ;
+        RECT 1.065 1.955 1.235 3.67 ;
     END
   END Y
   PIN VPWR
@@ -960,10 +956,10 @@ MACRO ifpac_12t__clkinv_4
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.84 0.085 ;
-      RECT 0.635 0.085 0.805 0.935 ;
-      RECT 1.495 0.085 1.665 0.935 ;
-      RECT 0.635 2.21 0.805 3.995 ;
-      RECT 1.495 2.21 1.665 3.995 ;
+      RECT 0.635 0.085 0.805 1.58 ;
+      RECT 1.495 0.085 1.665 1.58 ;
+      RECT 0.635 2.32 0.805 3.995 ;
+      RECT 1.495 2.32 1.665 3.995 ;
       RECT 0.0 3.995 1.84 4.165 ;
   END
 END ifpac_12t__clkinv_4
@@ -980,7 +976,7 @@ MACRO ifpac_12t__clkinv_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.785 1.105 3.115 1.275 ;
+        RECT 2.785 1.785 3.115 1.955 ;
     END
   END A
   PIN Y
@@ -988,13 +984,13 @@ MACRO ifpac_12t__clkinv_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.265 0.775 1.105 ;
-        RECT 1.465 0.265 1.635 1.105 ;
-        RECT 2.325 0.265 2.495 1.105 ;
-        RECT 0.085 1.105 2.615 1.275 ;
-        RECT 0.605 1.275 0.775 3.555 ;
-        RECT 1.465 1.275 1.635 3.555 ;
-        RECT 2.325 1.275 2.495 3.555 ;
+        RECT 0.725 0.91 0.895 1.785 ;
+        RECT 1.585 0.91 1.755 1.785 ;
+        RECT 2.445 0.91 2.615 1.785 ;
+        RECT 0.725 1.785 2.615 1.955 ;
+        RECT 0.725 1.955 0.895 3.665 ;
+        RECT 1.585 1.955 1.755 3.665 ;
+        RECT 2.445 1.955 2.615 3.665 ;
     END
   END Y
   PIN VPWR
@@ -1034,14 +1030,14 @@ MACRO ifpac_12t__clkinv_8
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 3.22 0.085 ;
-      RECT 0.175 0.085 0.345 0.935 ;
-      RECT 1.035 0.085 1.205 0.935 ;
-      RECT 1.895 0.085 2.065 0.935 ;
-      RECT 2.755 0.085 2.925 0.935 ;
-      RECT 0.175 2.205 0.345 3.995 ;
-      RECT 1.035 2.205 1.205 3.995 ;
-      RECT 1.895 2.205 2.065 3.995 ;
-      RECT 2.755 2.205 2.925 3.995 ;
+      RECT 0.295 0.085 0.465 1.58 ;
+      RECT 1.155 0.085 1.325 1.58 ;
+      RECT 2.015 0.085 2.185 1.58 ;
+      RECT 2.875 0.085 3.045 1.58 ;
+      RECT 0.295 2.315 0.465 3.995 ;
+      RECT 1.155 2.315 1.325 3.995 ;
+      RECT 2.015 2.315 2.185 3.995 ;
+      RECT 2.875 2.315 3.045 3.995 ;
       RECT 0.0 3.995 3.22 4.165 ;
   END
 END ifpac_12t__clkinv_8
@@ -1089,8 +1085,8 @@ MACRO ifpac_12t__decap_4
   END VNB
   OBS
     LAYER li1 ;
-      RECT 0.085 -0.255 0.73 -0.085 ;
       RECT 0.0 -0.085 1.84 0.085 ;
+      RECT 0.405 0.085 0.735 0.255 ;
       RECT 0.175 2.095 0.345 3.995 ;
       RECT 1.495 2.095 1.665 3.995 ;
       RECT 0.0 3.995 1.84 4.165 ;
@@ -1140,8 +1136,8 @@ MACRO ifpac_12t__decap_8
   END VNB
   OBS
     LAYER li1 ;
-      RECT 0.085 -0.255 0.73 -0.085 ;
       RECT 0.0 -0.085 3.68 0.085 ;
+      RECT 0.405 0.085 0.735 0.255 ;
       RECT 0.175 2.095 0.345 3.995 ;
       RECT 3.335 2.095 3.505 3.995 ;
       RECT 0.0 3.995 3.68 4.165 ;
@@ -1352,236 +1348,6 @@ MACRO ifpac_12t__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.085 1.445 0.435 1.615 ;
-    END
-  END A
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        RECT 0.605 0.585 0.775 2.815 ;
-    END
-  END Y
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.0 3.84 1.38 4.32 ;
-    END
-  END VPWR
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.0 -0.24 1.38 0.24 ;
-    END
-  END VGND
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT 0.0 1.9 1.38 4.08 ;
-    END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.21 0.0 0.25 0.04 ;
-    END
-  END VNB
-  OBS
-    LAYER li1 ;
-      RECT 0.0 -0.085 1.38 0.085 ;
-      RECT 1.035 0.085 1.205 1.255 ;
-      RECT 1.035 2.145 1.205 3.995 ;
-      RECT 0.0 3.995 1.38 4.165 ;
-  END
-END ifpac_12t__inv_1
-
-MACRO ifpac_12t__inv_12
-  CLASS CORE ;
-  ORIGIN 0.0 0.0 ;
-  FOREIGN ifpac_12t__inv_12 0.0 0.0 ;
-  SIZE 3.68 BY 4.08 ;
-  SYMMETRY X Y ;
-  SITE ifpac_12t ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        RECT 3.245 1.785 3.575 1.955 ;
-    END
-  END A
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        RECT 0.325 0.34 0.495 1.785 ;
-        RECT 1.185 0.34 1.355 1.785 ;
-        RECT 2.045 0.34 2.215 1.785 ;
-        RECT 2.905 0.34 3.075 1.785 ;
-        RECT 0.145 1.785 3.075 1.955 ;
-        RECT 0.325 1.955 0.495 3.55 ;
-        RECT 1.185 1.955 1.355 3.55 ;
-        RECT 2.045 1.955 2.215 3.55 ;
-        RECT 2.905 1.955 3.075 3.55 ;
-    END
-  END Y
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.0 3.84 3.68 4.32 ;
-    END
-  END VPWR
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.0 -0.24 3.68 0.24 ;
-    END
-  END VGND
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT 0.0 1.9 3.68 4.08 ;
-    END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.21 0.0 0.25 0.04 ;
-    END
-  END VNB
-  OBS
-    LAYER li1 ;
-      RECT 0.0 -0.085 3.68 0.085 ;
-      RECT 0.755 0.085 0.925 1.35 ;
-      RECT 1.615 0.085 1.785 1.35 ;
-      RECT 2.475 0.085 2.645 1.35 ;
-      RECT 3.335 0.085 3.505 1.35 ;
-      RECT 0.755 2.2 0.925 3.995 ;
-      RECT 1.615 2.2 1.785 3.995 ;
-      RECT 2.475 2.2 2.645 3.995 ;
-      RECT 3.335 2.2 3.505 3.995 ;
-      RECT 0.0 3.995 3.68 4.165 ;
-  END
-END ifpac_12t__inv_12
-
-MACRO ifpac_12t__inv_16
-  CLASS CORE ;
-  ORIGIN 0.0 0.0 ;
-  FOREIGN ifpac_12t__inv_16 0.0 0.0 ;
-  SIZE 4.6 BY 4.08 ;
-  SYMMETRY X Y ;
-  SITE ifpac_12t ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        RECT 4.165 1.785 4.495 1.955 ;
-    END
-  END A
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        RECT 0.385 0.465 0.555 1.785 ;
-        RECT 1.245 0.465 1.415 1.785 ;
-        RECT 2.105 0.465 2.275 1.785 ;
-        RECT 2.965 0.465 3.135 1.785 ;
-        RECT 3.825 0.465 3.995 1.785 ;
-        RECT 0.145 1.785 3.995 1.955 ;
-        RECT 0.385 1.955 0.555 3.575 ;
-        RECT 1.245 1.955 1.415 3.575 ;
-        RECT 2.105 1.955 2.275 3.575 ;
-        RECT 2.965 1.955 3.135 3.575 ;
-        RECT 3.825 1.955 3.995 3.575 ;
-    END
-  END Y
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.0 3.84 4.6 4.32 ;
-    END
-  END VPWR
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.0 -0.24 4.6 0.24 ;
-    END
-  END VGND
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT 0.0 1.9 4.6 4.08 ;
-    END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.21 0.0 0.25 0.04 ;
-    END
-  END VNB
-  OBS
-    LAYER li1 ;
-      RECT 0.0 -0.085 4.6 0.085 ;
-      RECT 0.815 0.085 0.985 1.475 ;
-      RECT 1.675 0.085 1.845 1.475 ;
-      RECT 2.535 0.085 2.705 1.475 ;
-      RECT 3.395 0.085 3.565 1.475 ;
-      RECT 4.255 0.085 4.425 1.475 ;
-      RECT 0.815 2.225 0.985 3.995 ;
-      RECT 1.675 2.225 1.845 3.995 ;
-      RECT 2.535 2.225 2.705 3.995 ;
-      RECT 3.395 2.225 3.565 3.995 ;
-      RECT 4.255 2.225 4.425 3.995 ;
-      RECT 0.0 3.995 4.6 4.165 ;
-  END
-END ifpac_12t__inv_16
-
-MACRO ifpac_12t__inv_2
-  CLASS CORE ;
-  ORIGIN 0.0 0.0 ;
-  FOREIGN ifpac_12t__inv_2 0.0 0.0 ;
-  SIZE 1.38 BY 4.08 ;
-  SYMMETRY X Y ;
-  SITE ifpac_12t ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
         RECT 0.945 1.445 1.275 1.615 ;
     END
   END A
@@ -1631,7 +1397,237 @@ MACRO ifpac_12t__inv_2
     LAYER li1 ;
       RECT 0.0 -0.085 1.38 0.085 ;
       RECT 0.175 0.085 0.345 1.255 ;
-      RECT 1.035 0.085 1.205 1.255 ;
+      RECT 0.175 2.145 0.345 3.995 ;
+      RECT 0.0 3.995 1.38 4.165 ;
+  END
+END ifpac_12t__inv_1
+
+MACRO ifpac_12t__inv_12
+  CLASS CORE ;
+  ORIGIN 0.0 0.0 ;
+  FOREIGN ifpac_12t__inv_12 0.0 0.0 ;
+  SIZE 3.68 BY 4.08 ;
+  SYMMETRY X Y ;
+  SITE ifpac_12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.105 1.785 0.435 1.955 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.755 0.34 0.925 1.785 ;
+        RECT 1.615 0.34 1.785 1.785 ;
+        RECT 2.475 0.34 2.645 1.785 ;
+        RECT 3.335 0.34 3.505 1.785 ;
+        RECT 0.755 1.785 3.505 1.955 ;
+        RECT 0.755 1.955 0.925 3.55 ;
+        RECT 1.615 1.955 1.785 3.55 ;
+        RECT 2.475 1.955 2.645 3.55 ;
+        RECT 3.335 1.955 3.505 3.55 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.0 3.84 3.68 4.32 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.0 -0.24 3.68 0.24 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.0 1.9 3.68 4.08 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.21 0.0 0.25 0.04 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.0 -0.085 3.68 0.085 ;
+      RECT 0.325 0.085 0.495 1.35 ;
+      RECT 1.185 0.085 1.355 1.35 ;
+      RECT 2.045 0.085 2.215 1.35 ;
+      RECT 2.905 0.085 3.075 1.35 ;
+      RECT 0.325 2.2 0.495 3.995 ;
+      RECT 1.185 2.2 1.355 3.995 ;
+      RECT 2.045 2.2 2.215 3.995 ;
+      RECT 2.905 2.2 3.075 3.995 ;
+      RECT 0.0 3.995 3.68 4.165 ;
+  END
+END ifpac_12t__inv_12
+
+MACRO ifpac_12t__inv_16
+  CLASS CORE ;
+  ORIGIN 0.0 0.0 ;
+  FOREIGN ifpac_12t__inv_16 0.0 0.0 ;
+  SIZE 4.6 BY 4.08 ;
+  SYMMETRY X Y ;
+  SITE ifpac_12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.105 1.785 0.435 1.955 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.465 0.775 1.785 ;
+        RECT 1.465 0.465 1.635 1.785 ;
+        RECT 2.325 0.465 2.495 1.785 ;
+        RECT 3.185 0.465 3.355 1.785 ;
+        RECT 4.045 0.465 4.215 1.785 ;
+        RECT 0.605 1.785 4.215 1.955 ;
+        RECT 0.605 1.955 0.775 3.575 ;
+        RECT 1.465 1.955 1.635 3.575 ;
+        RECT 2.325 1.955 2.495 3.575 ;
+        RECT 3.185 1.955 3.355 3.575 ;
+        RECT 4.045 1.955 4.215 3.575 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.0 3.84 4.6 4.32 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.0 -0.24 4.6 0.24 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.0 1.9 4.6 4.08 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.21 0.0 0.25 0.04 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.0 -0.085 4.6 0.085 ;
+      RECT 0.175 0.085 0.345 1.475 ;
+      RECT 1.035 0.085 1.205 1.475 ;
+      RECT 1.895 0.085 2.065 1.475 ;
+      RECT 2.755 0.085 2.925 1.475 ;
+      RECT 3.615 0.085 3.785 1.475 ;
+      RECT 0.175 2.225 0.345 3.995 ;
+      RECT 1.035 2.225 1.205 3.995 ;
+      RECT 1.895 2.225 2.065 3.995 ;
+      RECT 2.755 2.225 2.925 3.995 ;
+      RECT 3.615 2.225 3.785 3.995 ;
+      RECT 0.0 3.995 4.6 4.165 ;
+  END
+END ifpac_12t__inv_16
+
+MACRO ifpac_12t__inv_2
+  CLASS CORE ;
+  ORIGIN 0.0 0.0 ;
+  FOREIGN ifpac_12t__inv_2 0.0 0.0 ;
+  SIZE 1.38 BY 4.08 ;
+  SYMMETRY X Y ;
+  SITE ifpac_12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.105 1.445 0.435 1.615 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.27 0.775 2.815 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.0 3.84 1.38 4.32 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.0 -0.24 1.38 0.24 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.0 1.9 1.38 4.08 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.21 0.0 0.25 0.04 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.0 -0.085 1.38 0.085 ;
+      RECT 0.175 0.085 0.345 0.94 ;
+      RECT 1.035 0.085 1.205 0.94 ;
       RECT 0.175 2.145 0.345 3.995 ;
       RECT 1.035 2.145 1.205 3.995 ;
       RECT 0.0 3.995 1.38 4.165 ;
@@ -1650,7 +1646,7 @@ MACRO ifpac_12t__inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.405 1.445 1.735 1.615 ;
+        RECT 0.135 1.445 0.465 1.615 ;
     END
   END A
   PIN Y
@@ -1658,11 +1654,11 @@ MACRO ifpac_12t__inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.205 0.475 0.375 1.445 ;
-        RECT 1.065 0.475 1.235 1.445 ;
-        RECT 0.205 1.445 1.235 1.615 ;
-        RECT 0.205 1.615 0.375 3.12 ;
-        RECT 1.065 1.615 1.235 3.12 ;
+        RECT 0.635 0.38 0.805 1.445 ;
+        RECT 1.495 0.38 1.665 1.445 ;
+        RECT 0.635 1.445 1.665 1.615 ;
+        RECT 0.635 1.615 0.805 3.12 ;
+        RECT 1.495 1.615 1.665 3.12 ;
     END
   END Y
   PIN VPWR
@@ -1702,10 +1698,10 @@ MACRO ifpac_12t__inv_4
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.84 0.085 ;
-      RECT 0.635 0.085 0.805 1.145 ;
-      RECT 1.495 0.085 1.665 1.145 ;
-      RECT 0.635 2.11 0.805 3.995 ;
-      RECT 1.495 2.11 1.665 3.995 ;
+      RECT 0.205 0.085 0.375 1.05 ;
+      RECT 1.065 0.085 1.235 1.05 ;
+      RECT 0.205 2.11 0.375 3.995 ;
+      RECT 1.065 2.11 1.235 3.995 ;
       RECT 0.0 3.995 1.84 4.165 ;
   END
 END ifpac_12t__inv_4
@@ -1722,7 +1718,7 @@ MACRO ifpac_12t__inv_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.325 1.785 2.655 1.955 ;
+        RECT 0.145 1.785 0.475 1.955 ;
     END
   END A
   PIN Y
@@ -1730,13 +1726,13 @@ MACRO ifpac_12t__inv_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.265 0.52 0.435 1.785 ;
-        RECT 1.125 0.52 1.295 1.785 ;
-        RECT 1.985 0.52 2.155 1.785 ;
-        RECT 0.265 1.785 2.155 1.955 ;
-        RECT 0.265 1.955 0.435 3.335 ;
-        RECT 1.125 1.955 1.295 3.335 ;
-        RECT 1.985 1.955 2.155 3.335 ;
+        RECT 0.695 0.3 0.865 1.785 ;
+        RECT 1.555 0.3 1.725 1.785 ;
+        RECT 2.415 0.3 2.585 1.785 ;
+        RECT 0.695 1.785 2.585 1.955 ;
+        RECT 0.695 1.955 0.865 3.335 ;
+        RECT 1.555 1.955 1.725 3.335 ;
+        RECT 2.415 1.955 2.585 3.335 ;
     END
   END Y
   PIN VPWR
@@ -1776,12 +1772,12 @@ MACRO ifpac_12t__inv_8
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
-      RECT 0.695 0.085 0.865 1.53 ;
-      RECT 1.555 0.085 1.725 1.53 ;
-      RECT 2.415 0.085 2.585 1.53 ;
-      RECT 0.695 2.325 0.865 3.995 ;
-      RECT 1.555 2.325 1.725 3.995 ;
-      RECT 2.415 2.325 2.585 3.995 ;
+      RECT 0.265 0.085 0.435 1.31 ;
+      RECT 1.125 0.085 1.295 1.31 ;
+      RECT 1.985 0.085 2.155 1.31 ;
+      RECT 0.265 2.325 0.435 3.995 ;
+      RECT 1.125 2.325 1.295 3.995 ;
+      RECT 1.985 2.325 2.155 3.995 ;
       RECT 0.0 3.995 2.76 4.165 ;
   END
 END ifpac_12t__inv_8
@@ -1888,10 +1884,10 @@ MACRO ifpac_12t__tiehi_1
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.38 0.085 ;
-      RECT 1.035 0.085 1.205 0.87 ;
+      RECT 0.175 0.085 0.345 0.87 ;
       RECT 0.605 0.54 0.775 1.105 ;
-      RECT 0.085 1.105 0.98 1.275 ;
-      RECT 1.035 2.215 1.205 3.995 ;
+      RECT 0.605 1.105 0.935 1.275 ;
+      RECT 0.175 2.215 0.345 3.995 ;
       RECT 0.0 3.995 1.38 4.165 ;
   END
 END ifpac_12t__tiehi_1
@@ -1948,10 +1944,10 @@ MACRO ifpac_12t__tielo_1
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.38 0.085 ;
-      RECT 1.035 0.085 1.205 0.87 ;
-      RECT 0.085 1.105 0.98 1.275 ;
+      RECT 0.175 0.085 0.345 0.87 ;
+      RECT 0.605 1.105 0.935 1.275 ;
       RECT 0.605 1.275 0.775 2.455 ;
-      RECT 1.035 2.125 1.205 3.995 ;
+      RECT 0.175 2.125 0.345 3.995 ;
       RECT 0.0 3.995 1.38 4.165 ;
   END
 END ifpac_12t__tielo_1
