@@ -56,7 +56,7 @@ crosscheck: cells
 sizing:
 	$(PYTHON) flow/sizing_bench.py
 
-test: unit pcell-tests tightening crosscheck sizing
+test: unit pcell-tests cell-tests tightening crosscheck sizing
 	@echo "make test: all checks passed"
 
 clean:

@@ -9,6 +9,8 @@ top cells to check). Prints JSON {cell: {"total": N, "rules": {why: count}}}.
 "total" is Magic's 'drc list count total'; rule counts are the number of error
 boxes from 'drc listall why' (these depend on tile fragmentation, so use
 "total"/the rule names, not the exact per-rule numbers, in tests).
+--boxes N (magic_drc(boxes=N)): also "boxes": {why: [[x0, y0, x1, y1], ...]} (um, in the checked cell's
+frame), at most N per rule.
 Exit 0 if all cells are clean, 1 if any DRC error, 2 on tool/input error.
 """
 import argparse, json, os, subprocess, sys, tempfile
@@ -26,7 +28,7 @@ def run_magic(tcl, env_extra, timeout=3600):
     return p
 
 
-def magic_drc(gds=(), magdir=None, cells=(), log=None):
+def magic_drc(gds=(), magdir=None, cells=(), log=None, boxes=0):
     """Return ({cell: {"total", "rules"}}, [errors])."""
     with tempfile.TemporaryDirectory(prefix="mdrc") as tmp:
         out = os.path.join(tmp, "res.txt")
@@ -37,6 +39,8 @@ def magic_drc(gds=(), magdir=None, cells=(), log=None):
             env["FLOW_MAGDIR"] = os.path.abspath(magdir)
         if cells:
             env["FLOW_CELLS"] = " ".join(cells)
+        if boxes:
+            env["FLOW_BOXES"] = str(int(boxes))
         p = run_magic(os.path.join(HERE, "magic_drc.tcl"), env)
         if log:
             open(log, "w").write(p.stdout + p.stderr)
@@ -45,14 +49,18 @@ def magic_drc(gds=(), magdir=None, cells=(), log=None):
                   file=sys.stderr)
         if not os.path.exists(out):
             return {}, ["magic produced no result (rc=%d): %s" % (p.returncode, p.stderr[-2000:])]
-        res, errs, cur, done = {}, [], None, False
+        res, errs, cur, done, why = {}, [], None, False, None
         for line in open(out):
             key, _, rest = line.rstrip("\n").partition(" ")
             if key == "CELL":
                 cur = rest; res[cur] = {"total": 0, "rules": {}}
+                if boxes:
+                    res[cur]["boxes"] = {}
             elif key == "RULE":
                 n, _, why = rest.partition(" ")
                 res[cur]["rules"][why] = res[cur]["rules"].get(why, 0) + int(n)
+            elif key == "BOX":
+                res[cur]["boxes"].setdefault(why, []).append([float(v) for v in rest.split()])
             elif key == "TOTAL":
                 res[cur]["total"] = int(rest)
             elif key == "ERROR":
@@ -71,6 +79,7 @@ def main():
     ap.add_argument("--cells", nargs="+", default=[], help="cell names")
     ap.add_argument("-o", "--out", help="write JSON here too")
     ap.add_argument("--log", help="write Magic's stdout/stderr here")
+    ap.add_argument("--boxes", type=int, default=0, help="list up to N error boxes (um) per rule")
     a = ap.parse_args()
     if bool(a.gds) == bool(a.magdir) or (a.magdir and not a.cells):
         ap.error("give GDS files, or --magdir DIR with --cells")
@@ -78,7 +87,7 @@ def main():
         if not os.path.isfile(g):
             print("error: no such file: " + g, file=sys.stderr); return 2
     try:
-        res, errs = magic_drc(a.gds, a.magdir, a.cells, a.log)
+        res, errs = magic_drc(a.gds, a.magdir, a.cells, a.log, a.boxes)
     except (OSError, subprocess.SubprocessError) as e:
         print("error: cannot run magic: %s" % e, file=sys.stderr); return 2
     txt = json.dumps(res, indent=1, sort_keys=True)

@@ -5,6 +5,7 @@
 #   FLOW_OUT=res.txt FLOW_MAGDIR=dir FLOW_CELLS="a b" magic ... magic_drc.tcl </dev/null
 # Cells default to the GDS file stems. Writes to FLOW_OUT, one record per line:
 #   CELL <name> | RULE <count> <why> | TOTAL <n> | ERROR <msg> ; then DONE.
+# Optional FLOW_BOXES=N: after each RULE line, up to N lines "BOX x0 y0 x1 y1" (the error boxes, um, top frame).
 # Magic has no 'clock' and may drop to its prompt on an uncaught error, so
 # everything runs under catch and we always end with 'quit -noprompt'.
 set out [open $::env(FLOW_OUT) w]
@@ -21,6 +22,9 @@ if {[info exists ::env(FLOW_GDS)]} {
 if {[info exists ::env(FLOW_MAGDIR)]} { addpath $::env(FLOW_MAGDIR) }
 drc style drc(full)      ;# default style is drc(fast), which misses nwell.4/LU.*
 drc euclidean on
+set nbox 0
+if {[info exists ::env(FLOW_BOXES)]} { set nbox $::env(FLOW_BOXES) }
+set um [cif scale out]   ;# um per internal unit
 foreach c $cells {
     emit "CELL $c"
     # 'load' of an unknown name silently creates an empty cell: refuse it.
@@ -33,7 +37,12 @@ foreach c $cells {
         select top cell
         drc check
         drc catchup
-        foreach {why boxes} [drc listall why] { emit "RULE [llength $boxes] $why" }
+        foreach {why boxes} [drc listall why] {
+            emit "RULE [llength $boxes] $why"
+            foreach b [lrange $boxes 0 [expr {$nbox - 1}]] {
+                emit "BOX [join [lmap v $b {format %.3f [expr {$v * $um}]}] { }]"
+            }
+        }
         emit "TOTAL [drc list count total]"
     } msg]} { emit "ERROR $msg" }
 }

@@ -119,6 +119,7 @@ void drawLogic(Ctx& x) {
         c.add(Layer::Poly, Rect(barL, barY1, barR, barY2));
         Rect pc(st.pad, s.pcY, st.pad + x.lc, s.pcY + x.lc);
         c.add(Layer::Licon1, pc);
+        if (s.tallPads) c.add(Layer::Li1, pc.grown(0, r.len("li.5")));
         npc.add(pc.grown(r.len("licon.15")));
     }
     auto inChannel = [&](const std::string& net) {
@@ -166,8 +167,8 @@ void drawTap(Ctx& x) {
     const Solution& s = x.s;
     const Rules& r = x.r;
     Cell& c = x.c;
-    Coord H = x.t.rowHeight, y0 = ceilToGrid((r.len("difftap.3") + 1) / 2, x.t.grid);
-    Rect ptap(s.tapX, y0, s.tapX + s.tapW, y0 + s.tapH), ntap(s.tapX, H - y0 - s.tapH, s.tapX + s.tapW, H - y0);
+    Coord H = x.t.rowHeight;
+    Rect ptap(s.tapX, s.ptapY, s.tapX + s.tapW, s.ptapY + s.tapH), ntap(s.tapX, s.ntapY, s.tapX + s.tapW, s.ntapY + s.tapH);
     for (auto [tap, toTop] : {std::pair<Rect, bool>{ptap, false}, {ntap, true}}) {
         c.add(Layer::Tap, tap);
         auto cuts = cutRow(tap, x.lc, r.len("licon.2"), r.len("licon.7"), false, x.t.grid);
@@ -178,10 +179,12 @@ void drawTap(Ctx& x) {
                                 : Rect(xl, -x.liRail / 2, xl + x.liW, b.y2 + r.len("li.5")));
     }
     Coord W = s.width, well = x.t.wellEdgeY;
-    c.add(Layer::Psdm, Rect(0, 0, W, s.psdmTop));
-    c.add(Layer::Nsdm, Rect(0, s.psdmTop, W, well));
-    c.add(Layer::Psdm, Rect(0, well, W, s.nsdmBottom));
-    c.add(Layer::Nsdm, Rect(0, s.nsdmBottom, W, H));
+    c.add(Layer::Nsdm, Rect(0, 0, W, s.psdmY1));
+    c.add(Layer::Psdm, Rect(0, s.psdmY1, W, s.psdmY2));
+    c.add(Layer::Nsdm, Rect(0, s.psdmY2, W, well));
+    c.add(Layer::Psdm, Rect(0, well, W, s.nsdmY1));
+    c.add(Layer::Nsdm, Rect(0, s.nsdmY1, W, s.nsdmY2));
+    c.add(Layer::Psdm, Rect(0, s.nsdmY2, W, H));
 }
 
 }  // namespace

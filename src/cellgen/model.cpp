@@ -77,7 +77,7 @@ private:
     std::vector<StageVars> sv_;
     struct Net { std::string name; z3::expr lo, hi; bool drop; z3::expr dropX; z3::expr out; };
     std::vector<Net> nets_;
-    std::unique_ptr<z3::expr> sitesVar_, nTop_, pBot_, pcY_, width_;
+    std::unique_ptr<z3::expr> sitesVar_, nTop_, pBot_, pcY_, width_, tall_;
     long yNmin_ = 0, height_ = 0, liW_ = 0;
 };
 
@@ -103,13 +103,27 @@ void Model::buildVertical() {
     z3::expr track = intVar("channel_track");
     s_.add(pcY + num(liW_ / 2) == num(m1 / 2) + track * num(m1));
     require(pcY >= nTop + num(rule("licon.14")), "licon.14", "gate contact to n diffusion");
-    require(pcY >= nTop - num(rule("licon.5c")) + num(rule("li.5") + rule("li.3")), "li.3", "channel li1 to n strips");
+    // Gate contacts take their li.5 enclosure across the channel (wide pads) or along it (tall pads,
+    // narrower, reaching li.5 above and below the channel).
+    tall_ = std::make_unique<z3::expr>(ctx_.bool_const("tall_pads"));
+    z3::expr reach = z3::ite(*tall_, num(rule("li.5")), num(0));
+    require(pcY - reach >= nTop - num(rule("licon.5c")) + num(rule("li.5") + rule("li.3")), "li.3", "channel li1 to n strips");
     require(pcY - num(rule("licon.8")) >= nTop + num(rule("poly.4")), "poly.4", "poly bar to n diffusion");
     require(pcY - num(rule("licon.15")) >= nTop - num(rule("licon.5c")) + num(rule("licon.4")), "licon.4", "npc to n contacts");
     require(pBot >= pcY + num(lc + rule("licon.14")), "licon.14", "gate contact to p diffusion");
     require(pBot >= pcY + num(lc + rule("licon.9") + rule("psd.5a")), "licon.9", "gate contact to psdm");
-    require(pBot + num(rule("licon.5c") - rule("li.5") - rule("li.3")) >= pcY + num(liW_), "li.3", "channel li1 to p strips");
+    require(pBot + num(rule("licon.5c") - rule("li.5") - rule("li.3")) >= pcY + num(liW_) + reach, "li.3",
+            "channel li1 to p strips");
     require(pBot - num(rule("poly.4")) >= pcY + num(lc + rule("licon.8")), "poly.4", "poly bar to p diffusion");
+    // The channel keeps off the rows above and below (mirrored neighbours): poly, li1 and npc.
+    long mPoly = (rule("poly.2") + 1) / 2, mNpc = (rule("npc.2") + 1) / 2;
+    long liRail = std::max(rule("li.1"), rule("ct.1")) / 2;
+    require(pcY - num(rule("licon.8")) >= num(mPoly), "poly.2", "poly bar to the bottom cell edge");
+    require(pcY + num(lc + rule("licon.8") + mPoly) <= num(height_), "poly.2", "poly bar to the top cell edge");
+    require(pcY - reach >= num(liRail + rule("li.3")), "li.3", "channel li1 to the VGND rail li1");
+    require(pcY + reach + num(liW_ + liRail + rule("li.3")) <= num(height_), "li.3", "channel li1 to the VPWR rail li1");
+    require(pcY - num(rule("licon.15")) >= num(mNpc), "npc.2", "npc to the bottom cell edge");
+    require(pcY + num(lc + rule("licon.15") + mNpc) <= num(height_), "npc.2", "npc to the top cell edge");
     require(pBot + num(rule("licon.5c") - rule("licon.4")) >= pcY + num(lc + rule("licon.15")), "licon.4", "npc to p contacts");
 }
 
@@ -158,12 +172,20 @@ void Model::buildStages() {
         sv_.push_back(v);
     }
     z3::expr wc = *sitesVar_ * num(g(t_.tmpl.siteWidth));
-    long mDiff = (rule("difftap.3") + 1) / 2, mPoly = (rule("poly.2") + 1) / 2;
+    long mDiff = (rule("difftap.3") + 1) / 2, mPoly = (rule("poly.2") + 1) / 2, mNpc = (rule("npc.2") + 1) / 2;
     for (auto& v : sv_) {
         require(diffX1(v) >= num(mDiff), "difftap.3", "diffusion to the left cell edge");
         require(diffX2(v) + num(mDiff) <= wc, "difftap.3", "diffusion to the right cell edge");
         require(barL(v) >= num(mPoly), "poly.2", "poly to the left cell edge");
         require(barR(v) + num(mPoly) <= wc, "poly.2", "poly to the right cell edge");
+        // npc around the gate contact stays half its spacing from the side edges, so neighbours' npc
+        // at another height never comes closer than npc.2.
+        require(v.pad - num(rule("licon.15")) >= num(mNpc), "npc.2", "npc to the left cell edge");
+        require(v.pad + num(rule("licon.1") + rule("licon.15") + mNpc) <= wc, "npc.2", "npc to the right cell edge");
+        if (v.st->hasN)
+            require(*nTop_ - v.wn - num(rule("poly.8")) >= num(mPoly), "poly.2", "gate endcap to the bottom cell edge");
+        if (v.st->hasP)
+            require(*pBot_ + v.wp + num(rule("poly.8") + mPoly) <= num(height_), "poly.2", "gate endcap to the top cell edge");
     }
     // Order, sharing of the facing contact column, or a diffusion break.
     for (size_t a = 0; a < sv_.size(); ++a)
@@ -234,14 +256,34 @@ void Model::buildChannel() {
         for (auto& v : sv_) {
             const Stage& st = *v.st;
             if (st.gate == name) {
-                require(net.lo <= v.pad - num(li5), "li.5", name + " channel covers its gate contact li1");
-                require(net.hi >= v.pad + num(lc + li5), "li.5", name + " channel covers its gate contact li1");
+                z3::expr wide = z3::ite(*tall_, num(0), num(li5));
+                require(net.lo <= v.pad - wide, "li.5", name + " channel covers its gate contact li1");
+                require(net.hi >= v.pad + num(lc) + wide, "li.5", name + " channel covers its gate contact li1");
             }
             bool n = st.hasN && st.nD == name && !isSupply(name), p = st.hasP && st.pD == name && !isSupply(name);
             if (n || p) {
                 require(z3::implies(!net.out, net.lo <= colX(v, firstD(v))), "li.1", name + " channel covers its drain strips");
                 require(z3::implies(!net.out, net.hi >= colX(v, lastD(v)) + num(liW_)), "li.1",
                         name + " channel covers its drain strips");
+            }
+        }
+        // A tall pad sticks out of the channel beside its own net's strips: it must join them or keep li.3
+        // (else the li1 of one net forms a notch narrower than li.3).
+        auto clearOrJoin = [&](const z3::expr& pad, const z3::expr& x1) {
+            return pad + num(lc + rule("li.3")) <= x1 || pad >= x1 + num(liW_ + rule("li.3")) ||
+                   (pad <= x1 + num(liW_) && pad + num(lc) >= x1);
+        };
+        for (auto& v : sv_) {
+            if (v.st->gate != name) continue;
+            for (auto& w : sv_) {
+                bool n = w.st->hasN && w.st->nD == name, p = w.st->hasP && w.st->pD == name;
+                if (!n && !p) continue;
+                for (size_t i = 0; i < w.options.size(); ++i)
+                    for (int j = 0; j <= w.options[i]; ++j) {
+                        z3::expr drain = j % 2 == 0 ? w.flip : !w.flip;
+                        require(z3::implies(*tall_ && w.sel[i] && drain, clearOrJoin(v.pad, w.x + num(long(j) * w.pitch))),
+                                "li.3", "tall gate contact of " + name + " beside its drain strip");
+                    }
             }
         }
         if (isSupply(name)) {
@@ -258,6 +300,9 @@ void Model::buildChannel() {
             }
             if (!placed) throw TechError(spec_.name + ": gate tied to " + name + " needs a stage with that row empty");
             require(net.lo <= net.dropX && net.hi >= net.dropX + num(liW_), "li.1", name + " channel covers its rail drop");
+            for (auto& v : sv_)
+                if (v.st->gate == name)
+                    require(z3::implies(*tall_, clearOrJoin(v.pad, net.dropX)), "li.3", "tall gate contact beside its rail drop");
         }
         require(net.lo >= num(mLi), "li.3", name + " channel to the left cell edge");
         require(net.hi + num(mLi) <= wc, "li.3", name + " channel to the right cell edge");
@@ -297,6 +342,7 @@ Solution Model::extract(const z3::model& m, int sites) {
     sol.nTop = val(*nTop_);
     sol.pBot = val(*pBot_);
     sol.pcY = val(*pcY_);
+    sol.tallPads = m.eval(*tall_, true).is_true();
     for (auto& v : sv_) {
         StagePlacement p;
         const Stage& st = *v.st;
@@ -462,10 +508,16 @@ Solution solveTap(const CellSpec& spec, const Tech& t, const SolveOptions& opt) 
     sol.tapX = Coord(m.eval(x).get_numeral_int64()) * grid;
     sol.tapW = tw;
     sol.tapH = th;
-    Coord yN = ceilToGrid((r.len("difftap.3") + 1) / 2, grid);
-    sol.psdmTop = std::max(yN + th + r.len("psd.5a"), r.len("psd.1"));
-    sol.nsdmBottom = std::min(tp.rowHeight - yN - th - r.len("nsd.5a"), tp.rowHeight - r.len("nsd.1"));
-    if (tp.wellEdgeY - sol.psdmTop < r.len("nsd.1") || sol.nsdmBottom - tp.wellEdgeY < r.len("psd.1"))
+    // Every rail edge keeps a full-width strip of the logic cells' implant (nsdm at VGND, psdm at VPWR),
+    // so taps in neighbouring rows never meet an implant of the other kind corner to corner.
+    Coord H = tp.rowHeight, well = tp.wellEdgeY;
+    sol.psdmY1 = r.len("nsd.1");
+    sol.ptapY = sol.psdmY1 + r.len("psd.5a");
+    sol.psdmY2 = std::max(sol.ptapY + th + r.len("psd.5a"), sol.psdmY1 + r.len("psd.1"));
+    sol.nsdmY2 = H - r.len("psd.1");
+    sol.ntapY = sol.nsdmY2 - r.len("nsd.5a") - th;
+    sol.nsdmY1 = std::min(sol.ntapY - r.len("nsd.5a"), sol.nsdmY2 - r.len("nsd.1"));
+    if (well - sol.psdmY2 < r.len("nsd.1") || sol.nsdmY1 - well < r.len("psd.1"))
         throw TechError(spec.name + ": tap implant bands leave no room for the well-edge split (nsd.1/psd.1)", "nsd.1");
     sol.seconds = std::chrono::duration<double>(Clock::now() - start).count();
     return sol;

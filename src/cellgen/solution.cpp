@@ -99,9 +99,10 @@ std::string Solution::toJson() const {
     o << "{\n  \"cell\": " << quote(cell) << ",\n  \"kind\": " << quote(kind) << ",\n  \"status\": " << quote(status)
       << ",\n  \"sites\": " << sites << ",\n  \"bound\": " << bound << ",\n  \"gap\": " << (sites - bound)
       << ",\n  \"seconds\": " << seconds << ",\n  \"width_um\": " << fmtUm(width) << ",\n  \"width\": " << width
-      << ",\n  \"height\": " << height << ",\n  \"n_top\": " << nTop << ",\n  \"p_bot\": " << pBot << ",\n  \"pc_y\": " << pcY
+      << ",\n  \"height\": " << height << ",\n  \"n_top\": " << nTop << ",\n  \"p_bot\": " << pBot << ",\n  \"pc_y\": " << pcY << ",\n  \"tall_pads\": " << (tallPads ? "true" : "false")
       << " ,\n  \"tap\": {\"x\": " << tapX << ", \"w\": " << tapW << ", \"h\": " << tapH
-      << ", \"psdm_top\": " << psdmTop << ", \"nsdm_bottom\": " << nsdmBottom << "},\n  \"fingers\": [";
+      << ", \"ptap_y\": " << ptapY << ", \"ntap_y\": " << ntapY << ", \"psdm\": [" << psdmY1 << ", " << psdmY2
+      << "], \"nsdm\": [" << nsdmY1 << ", " << nsdmY2 << "]},\n  \"fingers\": [";
     for (size_t i = 0; i < stages.size(); ++i) o << (i ? ", " : "") << stages[i].fingers;
     o << "],\n  \"stages\": [";
     for (size_t i = 0; i < stages.size(); ++i) {
@@ -139,9 +140,12 @@ Solution Solution::fromJson(const std::string& text) {
     s.nTop = j.at("n_top").coord();
     s.pBot = j.at("p_bot").coord();
     s.pcY = j.at("pc_y").coord();
+    s.tallPads = j.at("tall_pads").b;
     const Json& tap = j.at("tap");
     s.tapX = tap.at("x").coord(); s.tapW = tap.at("w").coord(); s.tapH = tap.at("h").coord();
-    s.psdmTop = tap.at("psdm_top").coord(); s.nsdmBottom = tap.at("nsdm_bottom").coord();
+    s.ptapY = tap.at("ptap_y").coord(); s.ntapY = tap.at("ntap_y").coord();
+    s.psdmY1 = tap.at("psdm").arr.at(0).coord(); s.psdmY2 = tap.at("psdm").arr.at(1).coord();
+    s.nsdmY1 = tap.at("nsdm").arr.at(0).coord(); s.nsdmY2 = tap.at("nsdm").arr.at(1).coord();
     for (auto& st : j.at("stages").arr) {
         StagePlacement p;
         p.gate = st.at("gate").str; p.nS = st.at("nS").str; p.nD = st.at("nD").str;

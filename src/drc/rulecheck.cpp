@@ -46,7 +46,11 @@ std::vector<Violation> checkCell(const Cell& cell, const Rules& rules) {
             for (auto& r : thin.rects()) out.push_back({lr.id, lr.layers[0], r, std::min(r.width(), r.height()), v});
             continue;
         }
-        // Spacing between distinct merged pieces: the closest pair of their rectangles.
+        // Facing edges closer than the rule, between pieces and within one (notches).
+        for (auto& gap : reg.narrowGaps(v))
+            out.push_back({lr.id, lr.layers[0], gap, std::min(gap.width(), gap.height()), v});
+        // Spacing between distinct merged pieces, corners included: the closest pair of their rectangles
+        // (pairs whose facing edges overlap were reported above).
         std::vector<std::vector<Rect>> pieces;
         {
             std::vector<Rect> rs = reg.rects();
@@ -75,7 +79,14 @@ std::vector<Violation> checkCell(const Cell& cell, const Rules& rules) {
                         double d = rectDistance(ra, rb);
                         if (d < best) { best = d; at = ra.unite(rb); }
                     }
-                if (best < v) out.push_back({lr.id, lr.layers[0], at, Coord(std::floor(best)), v});
+                bool facing = false;
+                for (auto& ra : pieces[a])
+                    for (auto& rb : pieces[b]) {
+                        bool xo = std::min(ra.x2, rb.x2) > std::max(ra.x1, rb.x1);
+                        bool yo = std::min(ra.y2, rb.y2) > std::max(ra.y1, rb.y1);
+                        if ((xo || yo) && rectDistance(ra, rb) < v) facing = true;
+                    }
+                if (best < v && !facing) out.push_back({lr.id, lr.layers[0], at, Coord(std::floor(best)), v});
             }
     }
     return out;

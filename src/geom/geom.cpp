@@ -111,6 +111,49 @@ int Region::pieceCount() const {
     return int(polys.size());
 }
 
+std::vector<Rect> Region::narrowGaps(Coord space) const {
+    struct Edge { Coord at, lo, hi; bool interiorBefore; };   // interior below (horizontal) / left (vertical)
+    std::vector<Edge> hor, ver;
+    std::vector<gtl::polygon_90_with_holes_data<Coord>> polys;
+    set_.get_polygons(polys);
+    auto inside = [&](Coord x, Coord y) { return !(*this & Region(Rect(x, y, x + 1, y + 1))).empty(); };
+    auto addRing = [&](auto begin, auto end) {
+        std::vector<gtl::point_data<Coord>> pts(begin, end);
+        for (size_t i = 0; i < pts.size(); ++i) {
+            auto a = pts[i], b = pts[(i + 1) % pts.size()];
+            if (a.y() == b.y() && a.x() != b.x()) {
+                Coord lo = std::min(a.x(), b.x()), hi = std::max(a.x(), b.x()), mid = lo + (hi - lo) / 2;
+                hor.push_back({a.y(), lo, hi, inside(mid, a.y() - 1)});
+            } else if (a.x() == b.x() && a.y() != b.y()) {
+                Coord lo = std::min(a.y(), b.y()), hi = std::max(a.y(), b.y()), mid = lo + (hi - lo) / 2;
+                ver.push_back({a.x(), lo, hi, inside(a.x() - 1, mid)});
+            }
+        }
+    };
+    for (auto& p : polys) {
+        addRing(gtl::begin_points(p), gtl::end_points(p));
+        for (auto h = gtl::begin_holes(p); h != gtl::end_holes(p); ++h) addRing(gtl::begin_points(*h), gtl::end_points(*h));
+    }
+    std::vector<Rect> gaps;
+    auto scan = [&](std::vector<Edge>& es, bool horizontal) {
+        for (auto& a : es)
+            for (auto& b : es) {
+                // a: interior before it (exterior after); b: exterior before it, further on.
+                if (!a.interiorBefore || b.interiorBefore || b.at <= a.at || b.at - a.at >= space) continue;
+                Coord lo = std::max(a.lo, b.lo), hi = std::min(a.hi, b.hi);
+                if (lo >= hi) continue;
+                gaps.push_back(horizontal ? Rect(lo, a.at, hi, b.at) : Rect(a.at, lo, b.at, hi));
+            }
+    };
+    scan(hor, true);
+    scan(ver, false);
+    // A facing pair with other shape in between is not a gap: keep only empty ones.
+    std::vector<Rect> out;
+    for (auto& g : gaps)
+        if ((*this & Region(g)).empty()) out.push_back(g);
+    return out;
+}
+
 Region Region::piecesTouching(const Rect& r) const {
     std::vector<gtl::polygon_90_with_holes_data<Coord>> polys;
     set_.get_polygons(polys);

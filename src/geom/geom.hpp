@@ -61,6 +61,9 @@ public:
     std::vector<Rect> rects() const;
     // Number of connected pieces and, in total, of holes (closed loops) in them.
     int pieceCount() const;
+    // Facing edge pairs closer than `space` (exterior between them, projections overlapping): the
+    // gaps between pieces and the notches inside one piece. Each gap is returned as a rectangle.
+    std::vector<Rect> narrowGaps(Coord space) const;
     // The connected pieces that overlap `r`.
     Region piecesTouching(const Rect& r) const;
     int holeCount() const;

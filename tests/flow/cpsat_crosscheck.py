@@ -199,14 +199,23 @@ def solve_cell(cell: Cell, t: Tech, workers: int, time_limit: float):
     ch_track = m.NewIntVar(0, H, "channel_track")
     m.Add(pc_y + liW // 2 == m1 // 2 + ch_track * m1)
     m.Add(pc_y >= n_top + R("licon.14"))                                    # licon.14 (n)
-    m.Add(pc_y >= n_top - R("licon.5c") + li5 + R("li.3"))                  # li.3 channel / n strips
+    tall = m.NewBoolVar("tall_pads")                                        # pad li1 enclosure along the channel
+    reach = li5 * tall                                                      # ... reaching li.5 above and below it
+    m.Add(pc_y - reach >= n_top - R("licon.5c") + li5 + R("li.3"))          # li.3 channel / n strips
     m.Add(pc_y - R("licon.8") >= n_top + R("poly.4"))                       # poly.4 (n)
     m.Add(pc_y - R("licon.15") >= n_top - R("licon.5c") + R("licon.4"))     # licon.4 npc / n contacts
     m.Add(p_bot >= pc_y + lc + R("licon.14"))                               # licon.14 (p)
     m.Add(p_bot >= pc_y + lc + R("licon.9") + t.rules["psd.5a"] // t.grid)  # licon.9 + psd.5a
-    m.Add(p_bot + R("licon.5c") - li5 - R("li.3") >= pc_y + liW)            # li.3 channel / p strips
+    m.Add(p_bot + R("licon.5c") - li5 - R("li.3") >= pc_y + liW + reach)    # li.3 channel / p strips
     m.Add(p_bot - R("poly.4") >= pc_y + lc + R("licon.8"))                  # poly.4 (p)
     m.Add(p_bot + R("licon.5c") - R("licon.4") >= pc_y + lc + R("licon.15"))  # licon.4 npc / p contacts
+    mPolyV, mNpc = (R("poly.2") + 1) // 2, (R("npc.2") + 1) // 2            # keep off mirrored neighbour rows
+    m.Add(pc_y - R("licon.8") >= mPolyV)                                    # poly.2 bar / bottom edge
+    m.Add(pc_y + lc + R("licon.8") + mPolyV <= H)                           # poly.2 bar / top edge
+    m.Add(pc_y - reach >= li_rail_top + R("li.3"))                          # li.3 channel / VGND rail li1
+    m.Add(pc_y + reach + liW + li_rail_top + R("li.3") <= H)                # li.3 channel / VPWR rail li1
+    m.Add(pc_y - R("licon.15") >= mNpc)                                     # npc.2 / bottom edge
+    m.Add(pc_y + lc + R("licon.15") + mNpc <= H)                            # npc.2 / top edge
 
     # --- stages ---------------------------------------------------------------------------
     hnMax = well - R("difftap.9") - yNmin
@@ -239,9 +248,13 @@ def solve_cell(cell: Cell, t: Tech, workers: int, time_limit: float):
         f = m.NewIntVar(min(opts), max(opts), f"s{k}_f")
         m.Add(f == sum(o * b for o, b in zip(opts, sel)))
         if st.has_n:
-            m.Add(n_top - sum((wn // o) * b for o, b in zip(opts, sel)) >= yNmin)
+            wnf = sum((wn // o) * b for o, b in zip(opts, sel))
+            m.Add(n_top - wnf >= yNmin)
+            m.Add(n_top - wnf - R("poly.8") >= mPolyV)                      # poly.2 endcap / bottom edge
         if st.has_p:
-            m.Add(p_bot + sum((wp // o) * b for o, b in zip(opts, sel)) <= H - yNmin)
+            wpf = sum((wp // o) * b for o, b in zip(opts, sel))
+            m.Add(p_bot + wpf <= H - yNmin)
+            m.Add(p_bot + wpf + R("poly.8") + mPolyV <= H)                  # poly.2 endcap / top edge
         flip = m.NewBoolVar(f"s{k}_flip")          # true: column 0 is a drain
         even = m.NewBoolVar(f"s{k}_even")
         m.Add(even == sum(b for o, b in zip(opts, sel) if o % 2 == 0))
@@ -269,6 +282,8 @@ def solve_cell(cell: Cell, t: Tech, workers: int, time_limit: float):
         m.Add(v["diffX2"] + mDiff <= wc)
         m.Add(v["barL"] >= mPoly)
         m.Add(v["barR"] + mPoly <= wc)
+        m.Add(v["pad"] - R("licon.15") >= mNpc)                             # npc.2 / left edge
+        m.Add(v["pad"] + lc + R("licon.15") + mNpc <= wc)                   # npc.2 / right edge
 
     if n > 1:
         m.AddAllDifferent([v["pos"] for v in S])
@@ -362,11 +377,29 @@ def solve_cell(cell: Cell, t: Tech, workers: int, time_limit: float):
         for v in S:
             st = v["st"]
             if st.gate == name:
-                m.Add(lo <= v["pad"] - li5)
-                m.Add(hi >= v["pad"] + lc + li5)
+                m.Add(lo <= v["pad"] - li5 * (1 - tall))
+                m.Add(hi >= v["pad"] + lc + li5 * (1 - tall))
             if (st.has_n and st.nD == name) or (st.has_p and st.pD == name):
                 m.Add(lo <= v["firstD"]).OnlyEnforceIf(out.Not())
                 m.Add(hi >= v["lastD"] + liW).OnlyEnforceIf(out.Not())
+        # A tall pad beside a drain strip of its own net joins it or keeps li.3 (no li1 notch).
+        for v in S:
+            if v["st"].gate != name:
+                continue
+            for w in S:
+                sw = w["st"]
+                if not ((sw.has_n and sw.nD == name) or (sw.has_p and sw.pD == name)):
+                    continue
+                for o, b in zip(w["opts"], w["sel"]):
+                    for j in range(o + 1):
+                        x1 = w["x"] + j * w["pitch"]
+                        drain = w["flip"] if j % 2 == 0 else w["flip"].Not()
+                        left, right, join = (m.NewBoolVar("") for _ in range(3))
+                        m.Add(v["pad"] + lc + R("li.3") <= x1).OnlyEnforceIf(left)
+                        m.Add(v["pad"] >= x1 + liW + R("li.3")).OnlyEnforceIf(right)
+                        m.Add(v["pad"] <= x1 + liW).OnlyEnforceIf(join)
+                        m.Add(v["pad"] + lc >= x1).OnlyEnforceIf(join)
+                        m.AddBoolOr([tall.Not(), b.Not(), drain.Not(), left, right, join])
         m.Add(lo >= mLi)
         m.Add(hi + mLi <= wc)
         if name in cell.signal_pins:

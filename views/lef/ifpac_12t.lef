@@ -20,7 +20,7 @@ MACRO ifpac_12t__buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.105 0.435 1.275 ;
+        RECT 1.525 1.025 1.695 1.355 ;
     END
   END A
   PIN X
@@ -28,7 +28,9 @@ MACRO ifpac_12t__buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.48 1.695 2.73 ;
+        RECT 0.175 0.375 0.345 1.105 ;
+        RECT 0.145 1.105 0.345 1.275 ;
+        RECT 0.175 1.275 0.345 2.73 ;
     END
   END X
   PIN VPWR
@@ -68,13 +70,15 @@ MACRO ifpac_12t__buf_1
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.3 0.085 ;
-      RECT 0.175 0.085 0.345 0.81 ;
-      RECT 1.955 0.085 2.125 0.81 ;
-      RECT 0.605 0.48 0.775 1.105 ;
-      RECT 0.605 1.105 1.09 1.275 ;
-      RECT 0.605 1.275 0.775 2.73 ;
-      RECT 0.175 2.06 0.345 3.995 ;
-      RECT 1.955 2.06 2.125 3.995 ;
+      RECT 0.605 0.085 0.775 0.705 ;
+      RECT 1.615 0.085 1.785 0.705 ;
+      RECT 1.185 0.375 1.355 1.105 ;
+      RECT 0.845 1.025 1.015 1.105 ;
+      RECT 0.845 1.105 1.355 1.275 ;
+      RECT 0.845 1.275 1.015 1.355 ;
+      RECT 1.185 1.275 1.355 2.73 ;
+      RECT 0.605 2.06 0.775 3.995 ;
+      RECT 1.615 2.06 1.785 3.995 ;
       RECT 0.0 3.995 2.3 4.165 ;
   END
 END ifpac_12t__buf_1
@@ -91,7 +95,9 @@ MACRO ifpac_12t__buf_12
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.785 0.435 1.955 ;
+        RECT 0.235 1.705 0.405 1.785 ;
+        RECT 0.145 1.785 0.405 1.955 ;
+        RECT 0.235 1.955 0.405 2.035 ;
     END
   END A
   PIN X
@@ -99,15 +105,15 @@ MACRO ifpac_12t__buf_12
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.415 0.34 2.585 1.785 ;
-        RECT 3.275 0.34 3.445 1.785 ;
-        RECT 4.135 0.34 4.305 1.785 ;
-        RECT 4.995 0.34 5.165 1.785 ;
-        RECT 2.415 1.785 5.165 1.955 ;
-        RECT 2.415 1.955 2.585 3.55 ;
-        RECT 3.275 1.955 3.445 3.55 ;
-        RECT 4.135 1.955 4.305 3.55 ;
-        RECT 4.995 1.955 5.165 3.55 ;
+        RECT 2.145 0.34 2.315 1.785 ;
+        RECT 3.005 0.34 3.175 1.785 ;
+        RECT 3.865 0.34 4.035 1.785 ;
+        RECT 4.725 0.34 4.895 1.785 ;
+        RECT 2.145 1.785 4.895 1.955 ;
+        RECT 2.145 1.955 2.315 3.585 ;
+        RECT 3.005 1.955 3.175 3.585 ;
+        RECT 3.865 1.955 4.035 3.585 ;
+        RECT 4.725 1.955 4.895 3.585 ;
     END
   END X
   PIN VPWR
@@ -149,21 +155,23 @@ MACRO ifpac_12t__buf_12
       RECT 0.0 -0.085 5.52 0.085 ;
       RECT 0.175 0.085 0.345 1.305 ;
       RECT 1.035 0.085 1.205 1.305 ;
-      RECT 1.985 0.085 2.155 1.35 ;
-      RECT 2.845 0.085 3.015 1.35 ;
-      RECT 3.705 0.085 3.875 1.35 ;
-      RECT 4.565 0.085 4.735 1.35 ;
+      RECT 2.575 0.085 2.745 1.35 ;
+      RECT 3.435 0.085 3.605 1.35 ;
+      RECT 4.295 0.085 4.465 1.35 ;
+      RECT 5.155 0.085 5.325 1.35 ;
       RECT 0.605 0.635 0.775 1.785 ;
       RECT 1.465 0.635 1.635 1.785 ;
-      RECT 0.605 1.785 1.95 1.955 ;
-      RECT 0.605 1.955 0.775 3.23 ;
-      RECT 1.465 1.955 1.635 3.23 ;
-      RECT 1.985 2.2 2.155 3.995 ;
-      RECT 2.845 2.2 3.015 3.995 ;
-      RECT 3.705 2.2 3.875 3.995 ;
-      RECT 4.565 2.2 4.735 3.995 ;
-      RECT 0.175 2.22 0.345 3.995 ;
-      RECT 1.035 2.22 1.205 3.995 ;
+      RECT 1.805 1.705 1.975 1.785 ;
+      RECT 0.605 1.785 1.975 1.955 ;
+      RECT 0.605 1.955 0.775 3.265 ;
+      RECT 1.465 1.955 1.635 3.265 ;
+      RECT 1.805 1.955 1.975 2.035 ;
+      RECT 2.575 2.235 2.745 3.995 ;
+      RECT 3.435 2.235 3.605 3.995 ;
+      RECT 4.295 2.235 4.465 3.995 ;
+      RECT 5.155 2.235 5.325 3.995 ;
+      RECT 0.175 2.255 0.345 3.995 ;
+      RECT 1.035 2.255 1.205 3.995 ;
       RECT 0.0 3.995 5.52 4.165 ;
   END
 END ifpac_12t__buf_12
@@ -180,7 +188,9 @@ MACRO ifpac_12t__buf_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.785 0.475 1.955 ;
+        RECT 6.495 1.705 6.665 1.785 ;
+        RECT 6.495 1.785 6.755 1.955 ;
+        RECT 6.495 1.955 6.665 2.035 ;
     END
   END A
   PIN X
@@ -188,17 +198,17 @@ MACRO ifpac_12t__buf_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.115 0.465 3.285 1.785 ;
-        RECT 3.975 0.465 4.145 1.785 ;
-        RECT 4.835 0.465 5.005 1.785 ;
-        RECT 5.695 0.465 5.865 1.785 ;
-        RECT 6.555 0.465 6.725 1.785 ;
-        RECT 3.115 1.785 6.725 1.955 ;
-        RECT 3.115 1.955 3.285 3.575 ;
-        RECT 3.975 1.955 4.145 3.575 ;
-        RECT 4.835 1.955 5.005 3.575 ;
-        RECT 5.695 1.955 5.865 3.575 ;
-        RECT 6.555 1.955 6.725 3.575 ;
+        RECT 0.605 0.42 0.775 1.785 ;
+        RECT 1.465 0.42 1.635 1.785 ;
+        RECT 2.325 0.42 2.495 1.785 ;
+        RECT 3.185 0.42 3.355 1.785 ;
+        RECT 4.045 0.42 4.215 1.785 ;
+        RECT 0.605 1.785 4.215 1.955 ;
+        RECT 0.605 1.955 0.775 3.61 ;
+        RECT 1.465 1.955 1.635 3.61 ;
+        RECT 2.325 1.955 2.495 3.61 ;
+        RECT 3.185 1.955 3.355 3.61 ;
+        RECT 4.045 1.955 4.215 3.61 ;
     END
   END X
   PIN VPWR
@@ -238,27 +248,29 @@ MACRO ifpac_12t__buf_16
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 6.9 0.085 ;
-      RECT 0.215 0.085 0.385 1.565 ;
-      RECT 1.075 0.085 1.245 1.565 ;
-      RECT 1.935 0.085 2.105 1.565 ;
-      RECT 2.685 0.085 2.855 1.475 ;
-      RECT 3.545 0.085 3.715 1.475 ;
-      RECT 4.405 0.085 4.575 1.475 ;
-      RECT 5.265 0.085 5.435 1.475 ;
-      RECT 6.125 0.085 6.295 1.475 ;
-      RECT 0.645 0.555 0.815 1.785 ;
-      RECT 1.505 0.555 1.675 1.785 ;
-      RECT 0.645 1.785 2.42 1.955 ;
-      RECT 0.645 1.955 0.815 3.295 ;
-      RECT 1.505 1.955 1.675 3.295 ;
-      RECT 2.685 2.225 2.855 3.995 ;
-      RECT 3.545 2.225 3.715 3.995 ;
-      RECT 4.405 2.225 4.575 3.995 ;
-      RECT 5.265 2.225 5.435 3.995 ;
-      RECT 6.125 2.225 6.295 3.995 ;
-      RECT 0.215 2.285 0.385 3.995 ;
-      RECT 1.075 2.285 1.245 3.995 ;
-      RECT 1.935 2.285 2.105 3.995 ;
+      RECT 0.175 0.085 0.345 1.43 ;
+      RECT 1.035 0.085 1.205 1.43 ;
+      RECT 1.895 0.085 2.065 1.43 ;
+      RECT 2.755 0.085 2.925 1.43 ;
+      RECT 3.615 0.085 3.785 1.43 ;
+      RECT 4.62 0.085 4.79 1.52 ;
+      RECT 5.48 0.085 5.65 1.52 ;
+      RECT 6.34 0.085 6.51 1.52 ;
+      RECT 5.05 0.51 5.22 1.785 ;
+      RECT 5.91 0.51 6.08 1.785 ;
+      RECT 4.385 1.705 4.555 1.785 ;
+      RECT 4.385 1.785 6.08 1.955 ;
+      RECT 4.385 1.955 4.555 2.035 ;
+      RECT 5.05 1.955 5.22 3.33 ;
+      RECT 5.91 1.955 6.08 3.33 ;
+      RECT 0.175 2.26 0.345 3.995 ;
+      RECT 1.035 2.26 1.205 3.995 ;
+      RECT 1.895 2.26 2.065 3.995 ;
+      RECT 2.755 2.26 2.925 3.995 ;
+      RECT 3.615 2.26 3.785 3.995 ;
+      RECT 4.62 2.32 4.79 3.995 ;
+      RECT 5.48 2.32 5.65 3.995 ;
+      RECT 6.34 2.32 6.51 3.995 ;
       RECT 0.0 3.995 6.9 4.165 ;
   END
 END ifpac_12t__buf_16
@@ -275,7 +287,7 @@ MACRO ifpac_12t__buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.895 1.445 2.225 1.615 ;
+        RECT 0.605 1.365 0.775 1.695 ;
     END
   END A
   PIN X
@@ -283,7 +295,7 @@ MACRO ifpac_12t__buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.27 0.775 2.815 ;
+        RECT 1.985 0.27 2.155 2.815 ;
     END
   END X
   PIN VPWR
@@ -323,15 +335,17 @@ MACRO ifpac_12t__buf_2
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
-      RECT 0.175 0.085 0.345 0.94 ;
-      RECT 1.035 0.085 1.205 0.94 ;
-      RECT 1.985 0.085 2.155 0.89 ;
-      RECT 1.555 0.56 1.725 1.445 ;
-      RECT 1.24 1.445 1.725 1.615 ;
-      RECT 1.555 1.615 1.725 2.5 ;
-      RECT 0.175 2.145 0.345 3.995 ;
-      RECT 1.035 2.145 1.205 3.995 ;
-      RECT 1.985 2.17 2.155 3.995 ;
+      RECT 0.515 0.085 0.685 0.89 ;
+      RECT 1.555 0.085 1.725 0.94 ;
+      RECT 2.415 0.085 2.585 0.94 ;
+      RECT 0.945 0.56 1.115 1.445 ;
+      RECT 1.285 1.365 1.455 1.445 ;
+      RECT 0.945 1.445 1.455 1.615 ;
+      RECT 0.945 1.615 1.115 2.5 ;
+      RECT 1.285 1.615 1.455 1.695 ;
+      RECT 1.555 2.145 1.725 3.995 ;
+      RECT 2.415 2.145 2.585 3.995 ;
+      RECT 0.515 2.17 0.685 3.995 ;
       RECT 0.0 3.995 2.76 4.165 ;
   END
 END ifpac_12t__buf_2
@@ -348,7 +362,9 @@ MACRO ifpac_12t__buf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.325 1.445 2.655 1.615 ;
+        RECT 0.235 2.045 0.405 2.125 ;
+        RECT 0.145 2.125 0.405 2.295 ;
+        RECT 0.235 2.295 0.405 2.375 ;
     END
   END A
   PIN X
@@ -356,11 +372,11 @@ MACRO ifpac_12t__buf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.38 0.345 1.445 ;
-        RECT 1.035 0.38 1.205 1.445 ;
-        RECT 0.175 1.445 1.205 1.615 ;
-        RECT 0.175 1.615 0.345 3.12 ;
-        RECT 1.035 1.615 1.205 3.12 ;
+        RECT 1.555 0.78 1.725 2.125 ;
+        RECT 2.415 0.78 2.585 2.125 ;
+        RECT 1.555 2.125 2.585 2.295 ;
+        RECT 1.555 2.295 1.725 3.605 ;
+        RECT 2.415 2.295 2.585 3.605 ;
     END
   END X
   PIN VPWR
@@ -400,15 +416,17 @@ MACRO ifpac_12t__buf_4
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
-      RECT 0.605 0.085 0.775 1.05 ;
-      RECT 1.465 0.085 1.635 1.05 ;
-      RECT 2.415 0.085 2.585 1.16 ;
-      RECT 1.985 0.49 2.155 1.445 ;
-      RECT 1.67 1.445 2.155 1.615 ;
-      RECT 1.985 1.615 2.155 2.815 ;
-      RECT 0.605 2.11 0.775 3.995 ;
-      RECT 1.465 2.11 1.635 3.995 ;
-      RECT 2.415 2.145 2.585 3.995 ;
+      RECT 0.175 0.085 0.345 1.56 ;
+      RECT 1.125 0.085 1.295 1.45 ;
+      RECT 1.985 0.085 2.155 1.45 ;
+      RECT 0.605 0.89 0.775 2.125 ;
+      RECT 0.945 2.045 1.115 2.125 ;
+      RECT 0.605 2.125 1.115 2.295 ;
+      RECT 0.605 2.295 0.775 3.3 ;
+      RECT 0.945 2.295 1.115 2.375 ;
+      RECT 1.125 2.595 1.295 3.995 ;
+      RECT 1.985 2.595 2.155 3.995 ;
+      RECT 0.175 2.63 0.345 3.995 ;
       RECT 0.0 3.995 2.76 4.165 ;
   END
 END ifpac_12t__buf_4
@@ -425,7 +443,9 @@ MACRO ifpac_12t__buf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.785 0.435 1.955 ;
+        RECT 0.235 1.705 0.405 1.785 ;
+        RECT 0.145 1.785 0.405 1.955 ;
+        RECT 0.235 1.955 0.405 2.035 ;
     END
   END A
   PIN X
@@ -433,13 +453,13 @@ MACRO ifpac_12t__buf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 0.3 2.155 1.785 ;
-        RECT 2.845 0.3 3.015 1.785 ;
-        RECT 3.705 0.3 3.875 1.785 ;
-        RECT 1.985 1.785 3.875 1.955 ;
-        RECT 1.985 1.955 2.155 3.335 ;
-        RECT 2.845 1.955 3.015 3.335 ;
-        RECT 3.705 1.955 3.875 3.335 ;
+        RECT 1.645 0.3 1.815 1.785 ;
+        RECT 2.505 0.3 2.675 1.785 ;
+        RECT 3.365 0.3 3.535 1.785 ;
+        RECT 1.645 1.785 3.535 1.955 ;
+        RECT 1.645 1.955 1.815 3.67 ;
+        RECT 2.505 1.955 2.675 3.67 ;
+        RECT 3.365 1.955 3.535 3.67 ;
     END
   END X
   PIN VPWR
@@ -481,17 +501,19 @@ MACRO ifpac_12t__buf_8
       RECT 0.0 -0.085 4.14 0.085 ;
       RECT 0.175 0.085 0.345 1.345 ;
       RECT 1.035 0.085 1.205 1.345 ;
-      RECT 1.555 0.085 1.725 1.31 ;
-      RECT 2.415 0.085 2.585 1.31 ;
-      RECT 3.275 0.085 3.445 1.31 ;
+      RECT 2.075 0.085 2.245 1.31 ;
+      RECT 2.935 0.085 3.105 1.31 ;
+      RECT 3.795 0.085 3.965 1.31 ;
       RECT 0.605 0.335 0.775 1.785 ;
-      RECT 0.605 1.785 1.52 1.955 ;
-      RECT 0.605 1.955 0.775 3.295 ;
-      RECT 0.175 2.285 0.345 3.995 ;
-      RECT 1.035 2.285 1.205 3.995 ;
-      RECT 1.555 2.325 1.725 3.995 ;
-      RECT 2.415 2.325 2.585 3.995 ;
-      RECT 3.275 2.325 3.445 3.995 ;
+      RECT 1.27 1.705 1.44 1.785 ;
+      RECT 0.605 1.785 1.44 1.955 ;
+      RECT 0.605 1.955 0.775 3.63 ;
+      RECT 1.27 1.955 1.44 2.035 ;
+      RECT 0.175 2.62 0.345 3.995 ;
+      RECT 1.035 2.62 1.205 3.995 ;
+      RECT 2.075 2.66 2.245 3.995 ;
+      RECT 2.935 2.66 3.105 3.995 ;
+      RECT 3.795 2.66 3.965 3.995 ;
       RECT 0.0 3.995 4.14 4.165 ;
   END
 END ifpac_12t__buf_8
@@ -508,7 +530,9 @@ MACRO ifpac_12t__clkbuf_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.445 0.435 1.615 ;
+        RECT 6.495 1.365 6.665 1.445 ;
+        RECT 6.495 1.445 6.755 1.615 ;
+        RECT 6.495 1.615 6.665 1.695 ;
     END
   END A
   PIN X
@@ -516,17 +540,17 @@ MACRO ifpac_12t__clkbuf_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.415 0.575 2.585 1.445 ;
-        RECT 3.275 0.575 3.445 1.445 ;
-        RECT 4.135 0.575 4.305 1.445 ;
-        RECT 4.995 0.575 5.165 1.445 ;
-        RECT 5.855 0.575 6.025 1.445 ;
-        RECT 2.415 1.445 6.025 1.615 ;
-        RECT 2.415 1.615 2.585 3.575 ;
-        RECT 3.275 1.615 3.445 3.575 ;
-        RECT 4.135 1.615 4.305 3.575 ;
-        RECT 4.995 1.615 5.165 3.575 ;
-        RECT 5.855 1.615 6.025 3.575 ;
+        RECT 0.875 0.285 1.045 1.445 ;
+        RECT 1.735 0.285 1.905 1.445 ;
+        RECT 2.595 0.285 2.765 1.445 ;
+        RECT 3.455 0.285 3.625 1.445 ;
+        RECT 4.315 0.285 4.485 1.445 ;
+        RECT 0.875 1.445 4.485 1.615 ;
+        RECT 0.875 1.615 1.045 3.66 ;
+        RECT 1.735 1.615 1.905 3.66 ;
+        RECT 2.595 1.615 2.765 3.66 ;
+        RECT 3.455 1.615 3.625 3.66 ;
+        RECT 4.315 1.615 4.485 3.66 ;
     END
   END X
   PIN VPWR
@@ -566,27 +590,29 @@ MACRO ifpac_12t__clkbuf_16
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 6.9 0.085 ;
-      RECT 0.175 0.085 0.345 1.13 ;
-      RECT 1.035 0.085 1.205 1.13 ;
-      RECT 1.985 0.085 2.155 1.245 ;
-      RECT 2.845 0.085 3.015 1.245 ;
-      RECT 3.705 0.085 3.875 1.245 ;
-      RECT 4.565 0.085 4.735 1.245 ;
-      RECT 5.425 0.085 5.595 1.245 ;
-      RECT 6.285 0.085 6.455 1.245 ;
-      RECT 0.605 0.8 0.775 1.445 ;
-      RECT 1.465 0.8 1.635 1.445 ;
-      RECT 0.605 1.445 1.95 1.615 ;
-      RECT 0.605 1.615 0.775 3.445 ;
-      RECT 1.465 1.615 1.635 3.445 ;
-      RECT 0.175 2.095 0.345 3.995 ;
-      RECT 1.035 2.095 1.205 3.995 ;
-      RECT 1.985 2.225 2.155 3.995 ;
-      RECT 2.845 2.225 3.015 3.995 ;
-      RECT 3.705 2.225 3.875 3.995 ;
-      RECT 4.565 2.225 4.735 3.995 ;
-      RECT 5.425 2.225 5.595 3.995 ;
-      RECT 6.285 2.225 6.455 3.995 ;
+      RECT 0.445 0.085 0.615 0.955 ;
+      RECT 1.305 0.085 1.475 0.955 ;
+      RECT 2.165 0.085 2.335 0.955 ;
+      RECT 3.025 0.085 3.195 0.955 ;
+      RECT 3.885 0.085 4.055 0.955 ;
+      RECT 4.745 0.085 4.915 0.955 ;
+      RECT 5.695 0.085 5.865 0.84 ;
+      RECT 6.555 0.085 6.725 0.84 ;
+      RECT 5.265 0.51 5.435 1.445 ;
+      RECT 6.125 0.51 6.295 1.445 ;
+      RECT 4.925 1.365 5.095 1.445 ;
+      RECT 4.925 1.445 6.295 1.615 ;
+      RECT 4.925 1.615 5.095 1.695 ;
+      RECT 5.265 1.615 5.435 3.53 ;
+      RECT 6.125 1.615 6.295 3.53 ;
+      RECT 5.695 2.18 5.865 3.995 ;
+      RECT 6.555 2.18 6.725 3.995 ;
+      RECT 0.445 2.31 0.615 3.995 ;
+      RECT 1.305 2.31 1.475 3.995 ;
+      RECT 2.165 2.31 2.335 3.995 ;
+      RECT 3.025 2.31 3.195 3.995 ;
+      RECT 3.885 2.31 4.055 3.995 ;
+      RECT 4.745 2.31 4.915 3.995 ;
       RECT 0.0 3.995 6.9 4.165 ;
   END
 END ifpac_12t__clkbuf_16
@@ -603,7 +629,7 @@ MACRO ifpac_12t__clkbuf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.535 1.105 0.865 1.275 ;
+        RECT 0.605 1.025 0.775 1.355 ;
     END
   END A
   PIN X
@@ -611,7 +637,7 @@ MACRO ifpac_12t__clkbuf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 0.535 2.155 3.1 ;
+        RECT 1.985 0.325 2.155 3.79 ;
     END
   END X
   PIN VPWR
@@ -651,15 +677,17 @@ MACRO ifpac_12t__clkbuf_2
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
-      RECT 0.605 0.085 0.775 0.865 ;
-      RECT 1.555 0.085 1.725 0.865 ;
-      RECT 2.415 0.085 2.585 0.865 ;
-      RECT 1.035 0.535 1.205 1.105 ;
-      RECT 1.035 1.105 1.52 1.275 ;
-      RECT 1.035 1.275 1.205 3.1 ;
-      RECT 0.605 2.09 0.775 3.995 ;
-      RECT 1.555 2.09 1.725 3.995 ;
-      RECT 2.415 2.09 2.585 3.995 ;
+      RECT 0.515 0.085 0.685 0.655 ;
+      RECT 1.555 0.085 1.725 0.655 ;
+      RECT 2.415 0.085 2.585 0.655 ;
+      RECT 0.945 0.325 1.115 1.105 ;
+      RECT 1.285 1.025 1.455 1.105 ;
+      RECT 0.945 1.105 1.455 1.275 ;
+      RECT 0.945 1.275 1.115 3.79 ;
+      RECT 1.285 1.275 1.455 1.355 ;
+      RECT 0.515 2.78 0.685 3.995 ;
+      RECT 1.555 2.78 1.725 3.995 ;
+      RECT 2.415 2.78 2.585 3.995 ;
       RECT 0.0 3.995 2.76 4.165 ;
   END
 END ifpac_12t__clkbuf_2
@@ -676,7 +704,9 @@ MACRO ifpac_12t__clkbuf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.325 1.105 2.655 1.275 ;
+        RECT 0.235 1.705 0.405 1.785 ;
+        RECT 0.145 1.785 0.405 1.955 ;
+        RECT 0.235 1.955 0.405 2.035 ;
     END
   END A
   PIN X
@@ -684,11 +714,11 @@ MACRO ifpac_12t__clkbuf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.395 0.345 1.105 ;
-        RECT 1.035 0.395 1.205 1.105 ;
-        RECT 0.175 1.105 1.205 1.275 ;
-        RECT 0.175 1.275 0.345 3.445 ;
-        RECT 1.035 1.275 1.205 3.445 ;
+        RECT 1.555 1.06 1.725 1.785 ;
+        RECT 2.415 1.06 2.585 1.785 ;
+        RECT 1.555 1.785 2.585 1.955 ;
+        RECT 1.555 1.955 1.725 3.79 ;
+        RECT 2.415 1.955 2.585 3.79 ;
     END
   END X
   PIN VPWR
@@ -728,15 +758,17 @@ MACRO ifpac_12t__clkbuf_4
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
-      RECT 0.605 0.085 0.775 0.725 ;
-      RECT 1.465 0.085 1.635 0.725 ;
-      RECT 2.415 0.085 2.585 0.8 ;
-      RECT 1.985 0.47 2.155 1.105 ;
-      RECT 1.67 1.105 2.155 1.275 ;
-      RECT 1.985 1.275 2.155 3.1 ;
-      RECT 2.415 2.09 2.585 3.995 ;
-      RECT 0.605 2.095 0.775 3.995 ;
-      RECT 1.465 2.095 1.635 3.995 ;
+      RECT 0.175 0.085 0.345 1.465 ;
+      RECT 1.125 0.085 1.295 1.39 ;
+      RECT 1.985 0.085 2.155 1.39 ;
+      RECT 0.605 1.135 0.775 1.785 ;
+      RECT 0.945 1.705 1.115 1.785 ;
+      RECT 0.605 1.785 1.115 1.955 ;
+      RECT 0.605 1.955 0.775 3.445 ;
+      RECT 0.945 1.955 1.115 2.035 ;
+      RECT 0.175 2.435 0.345 3.995 ;
+      RECT 1.125 2.44 1.295 3.995 ;
+      RECT 1.985 2.44 2.155 3.995 ;
       RECT 0.0 3.995 2.76 4.165 ;
   END
 END ifpac_12t__clkbuf_4
@@ -753,7 +785,9 @@ MACRO ifpac_12t__clkbuf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.445 0.435 1.615 ;
+        RECT 3.735 1.365 3.905 1.445 ;
+        RECT 3.735 1.445 3.995 1.615 ;
+        RECT 3.735 1.615 3.905 1.695 ;
     END
   END A
   PIN X
@@ -761,13 +795,13 @@ MACRO ifpac_12t__clkbuf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 0.575 2.155 1.445 ;
-        RECT 2.845 0.575 3.015 1.445 ;
-        RECT 3.705 0.575 3.875 1.445 ;
-        RECT 1.985 1.445 3.875 1.615 ;
-        RECT 1.985 1.615 2.155 3.75 ;
-        RECT 2.845 1.615 3.015 3.75 ;
-        RECT 3.705 1.615 3.875 3.75 ;
+        RECT 0.605 0.495 0.775 1.445 ;
+        RECT 1.465 0.495 1.635 1.445 ;
+        RECT 2.325 0.495 2.495 1.445 ;
+        RECT 0.605 1.445 2.495 1.615 ;
+        RECT 0.605 1.615 0.775 3.75 ;
+        RECT 1.465 1.615 1.635 3.75 ;
+        RECT 2.325 1.615 2.495 3.75 ;
     END
   END X
   PIN VPWR
@@ -807,19 +841,21 @@ MACRO ifpac_12t__clkbuf_8
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 4.14 0.085 ;
-      RECT 0.175 0.085 0.345 1.205 ;
-      RECT 1.035 0.085 1.205 1.205 ;
-      RECT 1.555 0.085 1.725 1.245 ;
-      RECT 2.415 0.085 2.585 1.245 ;
-      RECT 3.275 0.085 3.445 1.245 ;
-      RECT 0.605 0.875 0.775 1.445 ;
-      RECT 0.605 1.445 1.52 1.615 ;
-      RECT 0.605 1.615 0.775 3.1 ;
-      RECT 1.555 2.06 1.725 3.995 ;
-      RECT 2.415 2.06 2.585 3.995 ;
-      RECT 3.275 2.06 3.445 3.995 ;
-      RECT 0.175 2.09 0.345 3.995 ;
-      RECT 1.035 2.09 1.205 3.995 ;
+      RECT 0.175 0.085 0.345 1.165 ;
+      RECT 1.035 0.085 1.205 1.165 ;
+      RECT 1.895 0.085 2.065 1.165 ;
+      RECT 2.9 0.085 3.07 1.125 ;
+      RECT 3.76 0.085 3.93 1.125 ;
+      RECT 3.33 0.795 3.5 1.445 ;
+      RECT 2.665 1.365 2.835 1.445 ;
+      RECT 2.665 1.445 3.5 1.615 ;
+      RECT 2.665 1.615 2.835 1.695 ;
+      RECT 3.33 1.615 3.5 3.1 ;
+      RECT 0.175 2.06 0.345 3.995 ;
+      RECT 1.035 2.06 1.205 3.995 ;
+      RECT 1.895 2.06 2.065 3.995 ;
+      RECT 2.9 2.09 3.07 3.995 ;
+      RECT 3.76 2.09 3.93 3.995 ;
       RECT 0.0 3.995 4.14 4.165 ;
   END
 END ifpac_12t__clkbuf_8
@@ -836,7 +872,9 @@ MACRO ifpac_12t__clkinv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.105 0.435 1.275 ;
+        RECT 0.235 2.045 0.405 2.125 ;
+        RECT 0.145 2.125 0.405 2.295 ;
+        RECT 0.235 2.295 0.405 2.375 ;
     END
   END A
   PIN Y
@@ -844,7 +882,7 @@ MACRO ifpac_12t__clkinv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.345 0.775 3.185 ;
+        RECT 0.605 0.345 0.775 3.705 ;
     END
   END Y
   PIN VPWR
@@ -886,8 +924,8 @@ MACRO ifpac_12t__clkinv_2
       RECT 0.0 -0.085 1.38 0.085 ;
       RECT 0.175 0.085 0.345 0.675 ;
       RECT 1.035 0.085 1.205 0.675 ;
-      RECT 0.175 2.175 0.345 3.995 ;
-      RECT 1.035 2.175 1.205 3.995 ;
+      RECT 0.175 2.695 0.345 3.995 ;
+      RECT 1.035 2.695 1.205 3.995 ;
       RECT 0.0 3.995 1.38 4.165 ;
   END
 END ifpac_12t__clkinv_2
@@ -904,7 +942,9 @@ MACRO ifpac_12t__clkinv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.405 1.785 1.735 1.955 ;
+        RECT 0.235 1.365 0.405 1.445 ;
+        RECT 0.145 1.445 0.405 1.615 ;
+        RECT 0.235 1.615 0.405 1.695 ;
     END
   END A
   PIN Y
@@ -912,11 +952,11 @@ MACRO ifpac_12t__clkinv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.205 0.91 0.375 1.785 ;
-        RECT 1.065 0.91 1.235 1.785 ;
-        RECT 0.205 1.785 1.235 1.955 ;
-        RECT 0.205 1.955 0.375 3.67 ;
-        RECT 1.065 1.955 1.235 3.67 ;
+        RECT 0.605 0.255 0.775 1.445 ;
+        RECT 1.465 0.255 1.635 1.445 ;
+        RECT 0.605 1.445 1.635 1.615 ;
+        RECT 0.605 1.615 0.775 3.675 ;
+        RECT 1.465 1.615 1.635 3.675 ;
     END
   END Y
   PIN VPWR
@@ -956,10 +996,10 @@ MACRO ifpac_12t__clkinv_4
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.84 0.085 ;
-      RECT 0.635 0.085 0.805 1.58 ;
-      RECT 1.495 0.085 1.665 1.58 ;
-      RECT 0.635 2.32 0.805 3.995 ;
-      RECT 1.495 2.32 1.665 3.995 ;
+      RECT 0.175 0.085 0.345 0.925 ;
+      RECT 1.035 0.085 1.205 0.925 ;
+      RECT 0.175 2.325 0.345 3.995 ;
+      RECT 1.035 2.325 1.205 3.995 ;
       RECT 0.0 3.995 1.84 4.165 ;
   END
 END ifpac_12t__clkinv_4
@@ -976,7 +1016,9 @@ MACRO ifpac_12t__clkinv_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.785 1.785 3.115 1.955 ;
+        RECT 2.815 1.365 2.985 1.445 ;
+        RECT 2.815 1.445 3.075 1.615 ;
+        RECT 2.815 1.615 2.985 1.695 ;
     END
   END A
   PIN Y
@@ -984,13 +1026,13 @@ MACRO ifpac_12t__clkinv_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.725 0.91 0.895 1.785 ;
-        RECT 1.585 0.91 1.755 1.785 ;
-        RECT 2.445 0.91 2.615 1.785 ;
-        RECT 0.725 1.785 2.615 1.955 ;
-        RECT 0.725 1.955 0.895 3.665 ;
-        RECT 1.585 1.955 1.755 3.665 ;
-        RECT 2.445 1.955 2.615 3.665 ;
+        RECT 0.725 0.525 0.895 1.445 ;
+        RECT 1.585 0.525 1.755 1.445 ;
+        RECT 2.445 0.525 2.615 1.445 ;
+        RECT 0.725 1.445 2.615 1.615 ;
+        RECT 0.725 1.615 0.895 3.555 ;
+        RECT 1.585 1.615 1.755 3.555 ;
+        RECT 2.445 1.615 2.615 3.555 ;
     END
   END Y
   PIN VPWR
@@ -1030,14 +1072,14 @@ MACRO ifpac_12t__clkinv_8
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 3.22 0.085 ;
-      RECT 0.295 0.085 0.465 1.58 ;
-      RECT 1.155 0.085 1.325 1.58 ;
-      RECT 2.015 0.085 2.185 1.58 ;
-      RECT 2.875 0.085 3.045 1.58 ;
-      RECT 0.295 2.315 0.465 3.995 ;
-      RECT 1.155 2.315 1.325 3.995 ;
-      RECT 2.015 2.315 2.185 3.995 ;
-      RECT 2.875 2.315 3.045 3.995 ;
+      RECT 0.295 0.085 0.465 1.195 ;
+      RECT 1.155 0.085 1.325 1.195 ;
+      RECT 2.015 0.085 2.185 1.195 ;
+      RECT 2.875 0.085 3.045 1.195 ;
+      RECT 0.295 2.205 0.465 3.995 ;
+      RECT 1.155 2.205 1.325 3.995 ;
+      RECT 2.015 2.205 2.185 3.995 ;
+      RECT 2.875 2.205 3.045 3.995 ;
       RECT 0.0 3.995 3.22 4.165 ;
   END
 END ifpac_12t__clkinv_8
@@ -1086,9 +1128,9 @@ MACRO ifpac_12t__decap_4
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.84 0.085 ;
-      RECT 0.405 0.085 0.735 0.255 ;
-      RECT 0.175 2.095 0.345 3.995 ;
-      RECT 1.495 2.095 1.665 3.995 ;
+      RECT 0.485 0.085 0.655 0.675 ;
+      RECT 0.175 2.1 0.345 3.995 ;
+      RECT 1.495 2.1 1.665 3.995 ;
       RECT 0.0 3.995 1.84 4.165 ;
   END
 END ifpac_12t__decap_4
@@ -1137,9 +1179,9 @@ MACRO ifpac_12t__decap_8
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 3.68 0.085 ;
-      RECT 0.405 0.085 0.735 0.255 ;
-      RECT 0.175 2.095 0.345 3.995 ;
-      RECT 3.335 2.095 3.505 3.995 ;
+      RECT 0.485 0.085 0.655 0.675 ;
+      RECT 0.175 2.1 0.345 3.995 ;
+      RECT 3.335 2.1 3.505 3.995 ;
       RECT 0.0 3.995 3.68 4.165 ;
   END
 END ifpac_12t__decap_8
@@ -1348,7 +1390,7 @@ MACRO ifpac_12t__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.945 1.445 1.275 1.615 ;
+        RECT 0.605 2.385 0.775 2.715 ;
     END
   END A
   PIN Y
@@ -1356,7 +1398,9 @@ MACRO ifpac_12t__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.585 0.775 2.815 ;
+        RECT 0.175 0.89 0.345 2.465 ;
+        RECT 0.145 2.465 0.345 2.635 ;
+        RECT 0.175 2.635 0.345 3.64 ;
     END
   END Y
   PIN VPWR
@@ -1396,8 +1440,8 @@ MACRO ifpac_12t__inv_1
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.38 0.085 ;
-      RECT 0.175 0.085 0.345 1.255 ;
-      RECT 0.175 2.145 0.345 3.995 ;
+      RECT 0.605 0.085 0.775 1.56 ;
+      RECT 0.605 2.97 0.775 3.995 ;
       RECT 0.0 3.995 1.38 4.165 ;
   END
 END ifpac_12t__inv_1
@@ -1414,7 +1458,9 @@ MACRO ifpac_12t__inv_12
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.785 0.435 1.955 ;
+        RECT 3.275 1.705 3.445 1.785 ;
+        RECT 3.275 1.785 3.535 1.955 ;
+        RECT 3.275 1.955 3.445 2.035 ;
     END
   END A
   PIN Y
@@ -1422,15 +1468,15 @@ MACRO ifpac_12t__inv_12
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.755 0.34 0.925 1.785 ;
-        RECT 1.615 0.34 1.785 1.785 ;
-        RECT 2.475 0.34 2.645 1.785 ;
-        RECT 3.335 0.34 3.505 1.785 ;
-        RECT 0.755 1.785 3.505 1.955 ;
-        RECT 0.755 1.955 0.925 3.55 ;
-        RECT 1.615 1.955 1.785 3.55 ;
-        RECT 2.475 1.955 2.645 3.55 ;
-        RECT 3.335 1.955 3.505 3.55 ;
+        RECT 0.325 0.34 0.495 1.785 ;
+        RECT 1.185 0.34 1.355 1.785 ;
+        RECT 2.045 0.34 2.215 1.785 ;
+        RECT 2.905 0.34 3.075 1.785 ;
+        RECT 0.325 1.785 3.075 1.955 ;
+        RECT 0.325 1.955 0.495 3.79 ;
+        RECT 1.185 1.955 1.355 3.79 ;
+        RECT 2.045 1.955 2.215 3.79 ;
+        RECT 2.905 1.955 3.075 3.79 ;
     END
   END Y
   PIN VPWR
@@ -1470,14 +1516,14 @@ MACRO ifpac_12t__inv_12
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 3.68 0.085 ;
-      RECT 0.325 0.085 0.495 1.35 ;
-      RECT 1.185 0.085 1.355 1.35 ;
-      RECT 2.045 0.085 2.215 1.35 ;
-      RECT 2.905 0.085 3.075 1.35 ;
-      RECT 0.325 2.2 0.495 3.995 ;
-      RECT 1.185 2.2 1.355 3.995 ;
-      RECT 2.045 2.2 2.215 3.995 ;
-      RECT 2.905 2.2 3.075 3.995 ;
+      RECT 0.755 0.085 0.925 1.35 ;
+      RECT 1.615 0.085 1.785 1.35 ;
+      RECT 2.475 0.085 2.645 1.35 ;
+      RECT 3.335 0.085 3.505 1.35 ;
+      RECT 0.755 2.44 0.925 3.995 ;
+      RECT 1.615 2.44 1.785 3.995 ;
+      RECT 2.475 2.44 2.645 3.995 ;
+      RECT 3.335 2.44 3.505 3.995 ;
       RECT 0.0 3.995 3.68 4.165 ;
   END
 END ifpac_12t__inv_12
@@ -1494,7 +1540,9 @@ MACRO ifpac_12t__inv_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.785 0.435 1.955 ;
+        RECT 4.195 1.705 4.365 1.785 ;
+        RECT 4.195 1.785 4.455 1.955 ;
+        RECT 4.195 1.955 4.365 2.035 ;
     END
   END A
   PIN Y
@@ -1502,17 +1550,17 @@ MACRO ifpac_12t__inv_16
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.465 0.775 1.785 ;
-        RECT 1.465 0.465 1.635 1.785 ;
-        RECT 2.325 0.465 2.495 1.785 ;
-        RECT 3.185 0.465 3.355 1.785 ;
-        RECT 4.045 0.465 4.215 1.785 ;
-        RECT 0.605 1.785 4.215 1.955 ;
-        RECT 0.605 1.955 0.775 3.575 ;
-        RECT 1.465 1.955 1.635 3.575 ;
-        RECT 2.325 1.955 2.495 3.575 ;
-        RECT 3.185 1.955 3.355 3.575 ;
-        RECT 4.045 1.955 4.215 3.575 ;
+        RECT 0.175 0.42 0.345 1.785 ;
+        RECT 1.035 0.42 1.205 1.785 ;
+        RECT 1.895 0.42 2.065 1.785 ;
+        RECT 2.755 0.42 2.925 1.785 ;
+        RECT 3.615 0.42 3.785 1.785 ;
+        RECT 0.175 1.785 3.785 1.955 ;
+        RECT 0.175 1.955 0.345 3.61 ;
+        RECT 1.035 1.955 1.205 3.61 ;
+        RECT 1.895 1.955 2.065 3.61 ;
+        RECT 2.755 1.955 2.925 3.61 ;
+        RECT 3.615 1.955 3.785 3.61 ;
     END
   END Y
   PIN VPWR
@@ -1552,16 +1600,16 @@ MACRO ifpac_12t__inv_16
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 4.6 0.085 ;
-      RECT 0.175 0.085 0.345 1.475 ;
-      RECT 1.035 0.085 1.205 1.475 ;
-      RECT 1.895 0.085 2.065 1.475 ;
-      RECT 2.755 0.085 2.925 1.475 ;
-      RECT 3.615 0.085 3.785 1.475 ;
-      RECT 0.175 2.225 0.345 3.995 ;
-      RECT 1.035 2.225 1.205 3.995 ;
-      RECT 1.895 2.225 2.065 3.995 ;
-      RECT 2.755 2.225 2.925 3.995 ;
-      RECT 3.615 2.225 3.785 3.995 ;
+      RECT 0.605 0.085 0.775 1.43 ;
+      RECT 1.465 0.085 1.635 1.43 ;
+      RECT 2.325 0.085 2.495 1.43 ;
+      RECT 3.185 0.085 3.355 1.43 ;
+      RECT 4.045 0.085 4.215 1.43 ;
+      RECT 0.605 2.26 0.775 3.995 ;
+      RECT 1.465 2.26 1.635 3.995 ;
+      RECT 2.325 2.26 2.495 3.995 ;
+      RECT 3.185 2.26 3.355 3.995 ;
+      RECT 4.045 2.26 4.215 3.995 ;
       RECT 0.0 3.995 4.6 4.165 ;
   END
 END ifpac_12t__inv_16
@@ -1578,7 +1626,9 @@ MACRO ifpac_12t__inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.445 0.435 1.615 ;
+        RECT 0.975 2.385 1.145 2.465 ;
+        RECT 0.975 2.465 1.235 2.635 ;
+        RECT 0.975 2.635 1.145 2.715 ;
     END
   END A
   PIN Y
@@ -1586,7 +1636,7 @@ MACRO ifpac_12t__inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.27 0.775 2.815 ;
+        RECT 0.605 0.27 0.775 3.74 ;
     END
   END Y
   PIN VPWR
@@ -1628,8 +1678,8 @@ MACRO ifpac_12t__inv_2
       RECT 0.0 -0.085 1.38 0.085 ;
       RECT 0.175 0.085 0.345 0.94 ;
       RECT 1.035 0.085 1.205 0.94 ;
-      RECT 0.175 2.145 0.345 3.995 ;
-      RECT 1.035 2.145 1.205 3.995 ;
+      RECT 0.175 3.07 0.345 3.995 ;
+      RECT 1.035 3.07 1.205 3.995 ;
       RECT 0.0 3.995 1.38 4.165 ;
   END
 END ifpac_12t__inv_2
@@ -1646,7 +1696,9 @@ MACRO ifpac_12t__inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.135 1.445 0.465 1.615 ;
+        RECT 0.235 1.365 0.405 1.445 ;
+        RECT 0.145 1.445 0.405 1.615 ;
+        RECT 0.235 1.615 0.405 1.695 ;
     END
   END A
   PIN Y
@@ -1654,11 +1706,11 @@ MACRO ifpac_12t__inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 0.38 0.805 1.445 ;
-        RECT 1.495 0.38 1.665 1.445 ;
-        RECT 0.635 1.445 1.665 1.615 ;
-        RECT 0.635 1.615 0.805 3.12 ;
-        RECT 1.495 1.615 1.665 3.12 ;
+        RECT 0.605 0.395 0.775 1.445 ;
+        RECT 1.465 0.395 1.635 1.445 ;
+        RECT 0.605 1.445 1.635 1.615 ;
+        RECT 0.605 1.615 0.775 3.12 ;
+        RECT 1.465 1.615 1.635 3.12 ;
     END
   END Y
   PIN VPWR
@@ -1698,10 +1750,10 @@ MACRO ifpac_12t__inv_4
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.84 0.085 ;
-      RECT 0.205 0.085 0.375 1.05 ;
-      RECT 1.065 0.085 1.235 1.05 ;
-      RECT 0.205 2.11 0.375 3.995 ;
-      RECT 1.065 2.11 1.235 3.995 ;
+      RECT 0.175 0.085 0.345 1.065 ;
+      RECT 1.035 0.085 1.205 1.065 ;
+      RECT 0.175 2.11 0.345 3.995 ;
+      RECT 1.035 2.11 1.205 3.995 ;
       RECT 0.0 3.995 1.84 4.165 ;
   END
 END ifpac_12t__inv_4
@@ -1718,7 +1770,9 @@ MACRO ifpac_12t__inv_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.785 0.475 1.955 ;
+        RECT 2.355 1.705 2.525 1.785 ;
+        RECT 2.355 1.785 2.615 1.955 ;
+        RECT 2.355 1.955 2.525 2.035 ;
     END
   END A
   PIN Y
@@ -1726,13 +1780,13 @@ MACRO ifpac_12t__inv_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.695 0.3 0.865 1.785 ;
-        RECT 1.555 0.3 1.725 1.785 ;
-        RECT 2.415 0.3 2.585 1.785 ;
-        RECT 0.695 1.785 2.585 1.955 ;
-        RECT 0.695 1.955 0.865 3.335 ;
-        RECT 1.555 1.955 1.725 3.335 ;
-        RECT 2.415 1.955 2.585 3.335 ;
+        RECT 0.265 0.3 0.435 1.785 ;
+        RECT 1.125 0.3 1.295 1.785 ;
+        RECT 1.985 0.3 2.155 1.785 ;
+        RECT 0.265 1.785 2.155 1.955 ;
+        RECT 0.265 1.955 0.435 3.67 ;
+        RECT 1.125 1.955 1.295 3.67 ;
+        RECT 1.985 1.955 2.155 3.67 ;
     END
   END Y
   PIN VPWR
@@ -1772,12 +1826,12 @@ MACRO ifpac_12t__inv_8
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
-      RECT 0.265 0.085 0.435 1.31 ;
-      RECT 1.125 0.085 1.295 1.31 ;
-      RECT 1.985 0.085 2.155 1.31 ;
-      RECT 0.265 2.325 0.435 3.995 ;
-      RECT 1.125 2.325 1.295 3.995 ;
-      RECT 1.985 2.325 2.155 3.995 ;
+      RECT 0.695 0.085 0.865 1.31 ;
+      RECT 1.555 0.085 1.725 1.31 ;
+      RECT 2.415 0.085 2.585 1.31 ;
+      RECT 0.695 2.66 0.865 3.995 ;
+      RECT 1.555 2.66 1.725 3.995 ;
+      RECT 2.415 2.66 2.585 3.995 ;
       RECT 0.0 3.995 2.76 4.165 ;
   END
 END ifpac_12t__inv_8
@@ -1826,8 +1880,8 @@ MACRO ifpac_12t__tap_1
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 0.46 0.085 ;
-      RECT 0.135 0.085 0.305 0.505 ;
-      RECT 0.135 3.57 0.305 3.995 ;
+      RECT 0.135 0.085 0.305 0.875 ;
+      RECT 0.135 3.2 0.305 3.995 ;
       RECT 0.0 3.995 0.46 4.165 ;
   END
 END ifpac_12t__tap_1
@@ -1884,9 +1938,8 @@ MACRO ifpac_12t__tiehi_1
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.38 0.085 ;
-      RECT 0.175 0.085 0.345 0.87 ;
-      RECT 0.605 0.54 0.775 1.105 ;
-      RECT 0.605 1.105 0.935 1.275 ;
+      RECT 0.175 0.085 0.345 0.79 ;
+      RECT 0.605 0.46 0.775 1.355 ;
       RECT 0.175 2.215 0.345 3.995 ;
       RECT 0.0 3.995 1.38 4.165 ;
   END
@@ -1904,7 +1957,7 @@ MACRO ifpac_12t__tielo_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.54 0.775 0.87 ;
+        RECT 0.605 1.185 0.775 1.515 ;
     END
   END LO
   PIN VPWR
@@ -1944,10 +1997,9 @@ MACRO ifpac_12t__tielo_1
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 1.38 0.085 ;
-      RECT 0.175 0.085 0.345 0.87 ;
-      RECT 0.605 1.105 0.935 1.275 ;
-      RECT 0.605 1.275 0.775 2.455 ;
-      RECT 0.175 2.125 0.345 3.995 ;
+      RECT 1.035 0.085 1.205 1.515 ;
+      RECT 0.605 2.725 0.775 3.62 ;
+      RECT 1.035 3.29 1.205 3.995 ;
       RECT 0.0 3.995 1.38 4.165 ;
   END
 END ifpac_12t__tielo_1
