@@ -6,7 +6,7 @@ IFPAC    := $(BUILD)/ifpac
 NPROC    := $(shell nproc)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps generator pcells cells views test unit pcell-tests cell-tests tightening crosscheck sizing clean
+.PHONY: all deps generator pcells cells views faults test unit pcell-tests cell-tests tightening crosscheck sizing clean
 
 all: generator pcells cells
 
@@ -56,7 +56,15 @@ crosscheck: cells
 sizing:
 	$(PYTHON) flow/sizing_bench.py
 
-test: unit pcell-tests cell-tests tightening crosscheck sizing
+include flow/block/Makefile.inc
+
+# Faults the gate must catch; the LEF and Liberty gates add their own fault rows.
+faults: cells pcells
+	rm -f $(BUILD)/faults.jsonl
+	$(PYTHON) tests/flow/test_lef.py --lef views/lef/ifpac_12t.lef --cells $(BUILD)/cells --fault-json $(BUILD)/faults.jsonl > /dev/null || true
+	$(PYTHON) tests/flow/test_faults.py --cells $(BUILD)/cells --pcells $(BUILD)/pcells --ifpac $(IFPAC) --extra-faults $(BUILD)/faults.jsonl
+
+test: unit pcell-tests cell-tests tightening crosscheck sizing lef-test block-test faults
 	@echo "make test: all checks passed"
 
 clean:

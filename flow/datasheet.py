@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Datasheet of ifpac_12t: a KLayout picture of every cell (and of the routed clock_tree block when it has been
+built), with size and pins from the LEF, the generator's solution (JSON) and, when views/lib has them, the
+Liberty numbers.  Writes build/datasheet/<cell>.png, clock_tree.png and datasheet.md.
+
+  datasheet.py [--lef views/lef/ifpac_12t.lef] [--cells build/cells] [--lib-dir views/lib]
+               [--block build/block/ifpac_12t/clock_tree.gds] [--out build/datasheet]
+Pictures: klayout -zz with pya.LayoutView (flow/block/render.py), layer colours from the kit's
+sky130hd.lyp (ORFS, read in place).
+"""
+import argparse, glob, json, os, re, subprocess, sys, time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+sys.path.insert(0, os.path.join(ROOT, "tests", "flow"))
+from test_lef import parse_lef  # noqa: E402  (one LEF reader for the test and the datasheet)
+
+SLEW_NS, LOAD_PF = 0.1, 0.01      # the datasheet's operating point for delays
+
+
+def lef_details(text):
+    """{macro: {"class", "pins": {pin: (direction, use, layers)}}}"""
+    out, cur, pin = {}, None, None
+    for line in text.splitlines():
+        t = line.split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            cur = out.setdefault(t[1], {"class": "", "pins": {}}); pin = None
+        elif cur is None:
+            continue
+        elif t[0] == "CLASS" and pin is None:
+            cur["class"] = " ".join(t[1:]).rstrip(" ;")
+        elif t[0] == "PIN":
+            pin = t[1]; cur["pins"][pin] = ["", "", []]
+        elif t[0] == "DIRECTION" and pin:
+            cur["pins"][pin][0] = t[1]
+        elif t[0] == "USE" and pin:
+            cur["pins"][pin][1] = t[1]
+        elif t[0] == "LAYER" and pin:
+            if t[1] not in cur["pins"][pin][2]:
+                cur["pins"][pin][2].append(t[1])
+        elif t[0] == "END" and len(t) > 1 and t[1] == pin:
+            pin = None
+        elif t[0] == "OBS":
+            pin = None
+    return out
+
+
+def blocks(text, kind):
+    """Yield (name, body) of every 'kind (name) { ... }' group at any depth (brace matched)."""
+    for m in re.finditer(r"\b%s\s*\(\s*\"?([^\")]+)\"?\s*\)\s*\{" % kind, text):
+        i, depth = m.end(), 1
+        while depth and i < len(text):
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            i += 1
+        yield m.group(1), text[m.end():i - 1]
+
+
+def floats(s):
+    return [float(x) for x in re.findall(r"-?[0-9.]+(?:[eE][-+]?[0-9]+)?", s)]
+
+
+def interp(body, name, x, y):
+    m = re.search(r"\b%s\s*\([^)]*\)\s*\{(.*?)\}" % name, body, re.S)
+    if not m:
+        return None
+    b = m.group(1)
+    i1 = floats(re.search(r"index_1\s*\(\s*\"([^\"]*)\"", b).group(1))
+    i2 = floats(re.search(r"index_2\s*\(\s*\"([^\"]*)\"", b).group(1))
+    vals = floats(" ".join(re.findall(r"\"([^\"]*)\"", re.search(r"values\s*\((.*?)\)\s*;", b, re.S).group(1))))
+    if len(vals) != len(i1) * len(i2):
+        return None
+
+    def seg(ix, v):
+        k = max(0, min(len(ix) - 2, sum(1 for a in ix if a <= v) - 1))
+        return k, (v - ix[k]) / (ix[k + 1] - ix[k])
+    (a, fa), (b2, fb) = seg(i1, x), seg(i2, y)
+    g = lambda r, c: vals[r * len(i2) + c]
+    return (g(a, b2) * (1 - fa) * (1 - fb) + g(a + 1, b2) * fa * (1 - fb) + g(a, b2 + 1) * (1 - fa) * fb
+            + g(a + 1, b2 + 1) * fa * fb)
+
+
+def liberty(path):
+    """{cell: {"area", "leakage", "caps": {pin: pF}, "arcs": [(from, to, rise_ns, fall_ns)]}}"""
+    text = open(path).read()
+    out = {}
+    for cname, body in blocks(text, "cell"):
+        c = {"area": None, "leakage": None, "caps": {}, "arcs": []}
+        m = re.search(r"\barea\s*:\s*([0-9.eE+-]+)", body)
+        c["area"] = float(m.group(1)) if m else None
+        m = re.search(r"\bcell_leakage_power\s*:\s*([0-9.eE+-]+)", body)
+        c["leakage"] = float(m.group(1)) if m else None
+        for pname, pb in blocks(body, "pin"):
+            m = re.search(r"\bcapacitance\s*:\s*([0-9.eE+-]+)", pb)
+            if m and re.search(r"direction\s*:\s*input", pb):
+                c["caps"][pname] = float(m.group(1))
+            for m_ in re.finditer(r"timing\s*\(\s*\)\s*\{", pb):
+                i, depth = m_.end(), 1
+                while depth and i < len(pb):
+                    depth += {"{": 1, "}": -1}.get(pb[i], 0)
+                    i += 1
+                tb = pb[m_.end():i - 1]
+                rp = re.search(r"related_pin\s*:\s*\"?(\w+)", tb)
+                c["arcs"].append((rp.group(1) if rp else "?", pname, interp(tb, "cell_rise", SLEW_NS, LOAD_PF),
+                                  interp(tb, "cell_fall", SLEW_NS, LOAD_PF)))
+        out[cname] = c
+    return out
+
+
+def render(jobs, out_dir):
+    jf = os.path.join(out_dir, "render_jobs.txt")
+    with open(jf, "w") as f:
+        for j in jobs:
+            f.write(" ".join(str(x) for x in j) + "\n")
+    lyp = os.path.join(FLOW_HOME, "platforms", "sky130hd", "sky130hd.lyp")
+    p = subprocess.run(["klayout", "-zz", "-rd", "jobs=" + jf, "-rd", "lyp=" + (lyp if os.path.isfile(lyp) else ""),
+                        "-r", os.path.join(ROOT, "flow", "block", "render.py")], capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    if p.returncode:
+        raise RuntimeError("klayout render failed: " + (p.stdout + p.stderr)[-1500:])
+    return p.stdout.count("PNG ")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--lef", default=os.path.join(ROOT, "views", "lef", "ifpac_12t.lef"))
+    ap.add_argument("--cells", default=os.path.join(ROOT, "build", "cells"))
+    ap.add_argument("--lib-dir", default=os.path.join(ROOT, "views", "lib"))
+    ap.add_argument("--block", default=os.path.join(ROOT, "build", "block", "ifpac_12t", "clock_tree.gds"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "datasheet"))
+    a = ap.parse_args()
+    t0 = time.time()
+    os.makedirs(a.out, exist_ok=True)
+    text = open(a.lef).read()
+    geo, det = parse_lef(text), lef_details(text)
+    libs = {}
+    for lp in sorted(glob.glob(os.path.join(a.lib_dir, "ifpac_12t__*.lib"))):
+        corner = os.path.basename(lp)[len("ifpac_12t__"):-4]
+        libs[corner] = liberty(lp)
+    jobs = []
+    for name in sorted(geo):
+        g = os.path.join(a.cells, name + ".gds")
+        if os.path.isfile(g):
+            jobs.append((os.path.abspath(g), name, os.path.join(os.path.abspath(a.out), name + ".png"), 360))
+    block = os.path.isfile(a.block)
+    if block:
+        jobs.append((os.path.abspath(a.block), "clock_tree", os.path.join(os.path.abspath(a.out), "clock_tree.png"), 1400))
+    n = render(jobs, a.out)
+    L = ["# ifpac_12t datasheet", "",
+         "SKY130 standard cells on a 12-track row: SITE `ifpac_12t` 0.46 x 4.08 um. Generated by `flow/datasheet.py`"
+         " (`make datasheet`) from `%s`, the generator's solutions in `%s` and %s." %
+         (os.path.relpath(a.lef, ROOT), os.path.relpath(a.cells, ROOT),
+          ("the Liberty `%s` (delays at input slew %g ns, load %g pF, bilinear in the NLDM tables)" %
+           (", ".join(sorted(libs)), SLEW_NS, LOAD_PF)) if libs else "no Liberty (views/lib/*.lib not present yet)"), ""]
+    if block:
+        L += ["## Routed block: clock_tree", "", "![clock_tree](clock_tree.png)", "",
+              "Results: `reports/clock_tree.md`.", ""]
+    L += ["## Cells", "", "| cell | class | size (um) | sites | area (um^2) | pins |", "|---|---|---|---|---|---|"]
+    for name in sorted(geo):
+        w, h = geo[name]["size"]
+        pins = ", ".join("%s %s" % (p, (d[0] or d[1]).lower()) for p, d in det[name]["pins"].items())
+        L.append("| [%s](#%s) | %s | %.2f x %.2f | %d | %.3f | %s |" % (name, name, det[name]["class"], w, h, round(w / 0.46), w * h, pins))
+    L.append("")
+    for name in sorted(geo):
+        w, h = geo[name]["size"]
+        L += ["### %s" % name, "", "<a id=\"%s\"></a>" % name, "",
+              "![%s](%s.png)" % (name, name), "",
+              "- class `%s`, size %.2f x %.2f um (%d sites), area %.3f um^2" % (det[name]["class"], w, h, round(w / 0.46), w * h)]
+        L.append("- pins:")
+        for p, (d, u, lays) in det[name]["pins"].items():
+            nrect = len(geo[name]["pins"].get(p, []))
+            L.append("  - `%s` %s %s on %s (%d rect%s)" % (p, d.lower(), u.lower(), "/".join(lays), nrect, "" if nrect == 1 else "s"))
+        js = os.path.join(a.cells, name + ".json")
+        if os.path.isfile(js):
+            try:
+                j = json.load(open(js))
+                st = j.get("stages", [])
+                dev = "; ".join("stage %s: %s finger%s, wn %.3f / wp %.3f um" % (s.get("gate", "?"), s.get("fingers", "?"),
+                                "" if s.get("fingers") == 1 else "s", s.get("wn", 0) / 1e3, s.get("wp", 0) / 1e3)
+                                for s in st if "wn" in s)
+                L.append("- generator: %s, solver %s, %.3f s%s" % (j.get("kind", "?"), j.get("status", "?"),
+                                                                  float(j.get("seconds", 0)), ("; " + dev) if dev else ""))
+            except (ValueError, TypeError) as e:
+                L.append("- generator JSON unreadable: %s" % e)
+        for corner, lib in sorted(libs.items()):
+            c = lib.get(name)
+            if not c:
+                L.append("- %s: not in the Liberty" % corner); continue
+            caps = ", ".join("%s %.2f fF" % (p, v * 1e3) for p, v in sorted(c["caps"].items()))
+            arcs = ", ".join("%s->%s rise %s / fall %s ps" % (f, t, "%.1f" % (r * 1e3) if r is not None else "-",
+                             "%.1f" % (fl * 1e3) if fl is not None else "-") for f, t, r, fl in c["arcs"])
+            L.append("- %s: %s%s%s" % (corner, ("input cap " + caps) if caps else "no inputs",
+                                      ("; " + arcs) if arcs else "",
+                                      ("; leakage %g" % c["leakage"]) if c["leakage"] is not None else ""))
+        L.append("")
+    md = os.path.join(a.out, "datasheet.md")
+    open(md, "w").write("\n".join(L) + "\n")
+    print("datasheet: %d pictures, %s (%.1f s)" % (n, md, time.time() - t0))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

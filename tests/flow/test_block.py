@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""Block regression: tests/cases/clock_tree.v placed, routed, merged, checked and timed on the ifpac_12t
+platform, and the same tree on the kit's sky130hd platform (flow/block/run_block.py), then reports/clock_tree.md.
+
+  test_block.py [--out build/block] [--reuse]      (--reuse: check the results of the last run, do not rerun)
+
+Checks: the netlist simulates right (iverilog, when on PATH); 0 detailed-route violations (both platforms);
+the tree is untouched (same logic instances in the routed netlist as in the source: no CTS, no buffering);
+merged GDS complete; Magic drc(full) 0 and KLayout sky130A_mr (feol beol offgrid) 0 on the merged GDS; netgen
+LVS 'Circuits match uniquely' without property errors; latency and skew at the 64 leaves present and sane at
+tt and ss for both platforms; the report written.  Prints the flow's wall time; last line 'N passed, M failed'.
+"""
+import argparse, json, os, re, shutil, subprocess, sys, tempfile, time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+RUN = os.path.join(ROOT, "flow", "block", "run_block.py")
+DESIGN = os.path.join(ROOT, "tests", "cases", "clock_tree.v")
+REPORT = os.path.join(ROOT, "reports", "clock_tree.md")
+
+TB = r"""
+`timescale 1ns/1ps
+module tb;
+  reg clk = 0, d = 0;
+  wire [63:0] leaf; wire q, hi, lo;
+  integer errors = 0;
+  clock_tree dut (.clk(clk), .d(d), .leaf(leaf), .q(q), .tie_hi_q(hi), .tie_lo_q(lo));
+  task check; begin
+    #1;
+    if (leaf !== {64{clk}}) begin errors = errors + 1; $display("leaf %h clk %b", leaf, clk); end
+    if (q !== ~d) begin errors = errors + 1; $display("q %b d %b", q, d); end
+    if (hi !== 1'b0 || lo !== 1'b1) begin errors = errors + 1; $display("tie_hi_q %b tie_lo_q %b", hi, lo); end
+  end endtask
+  initial begin
+    repeat (2) begin clk = 0; d = 0; check; clk = 1; check; d = 1; check; clk = 0; check; end
+    if (errors == 0) $display("SIM_PASS"); else $display("SIM_FAIL %0d", errors);
+    $finish;
+  end
+endmodule
+"""
+
+
+class T:
+    def __init__(self):
+        self.rows = []
+
+    def check(self, name, ok, detail=""):
+        self.rows.append((name, bool(ok), detail))
+        print("%s  %-58s %s" % ("PASS" if ok else "FAIL", name, detail))
+
+
+def sim(t):
+    if not shutil.which("iverilog"):
+        print("note: iverilog not on PATH, functional check skipped")
+        return
+    with tempfile.TemporaryDirectory(prefix="cttb") as d:
+        tb = os.path.join(d, "tb.v")
+        open(tb, "w").write(TB)
+        exe = os.path.join(d, "sim")
+        p = subprocess.run(["iverilog", "-o", exe, "-s", "tb", os.path.join(ROOT, "views", "verilog", "ifpac_12t.v"), DESIGN, tb],
+                           capture_output=True, text=True)
+        if p.returncode:
+            t.check("netlist simulates (leaves = clk, q = !d, ties)", False, p.stderr[-300:]); return
+        p = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True)
+        msg = [l for l in p.stdout.splitlines() if l.startswith("SIM_")]
+        t.check("netlist simulates (leaves = clk, q = !d, ties)", "SIM_PASS" in p.stdout, msg[0] if msg else p.stderr[-200:])
+
+
+def logic_instances(verilog, prefix):
+    s = open(verilog).read()
+    return sorted(re.findall(r"^\s*(%s\w+)\s+(\w+)\s*\(" % re.escape(prefix), s, re.M))
+
+
+def sane_sta(t, plat, r):
+    for corner in ("tt", "ss"):
+        s = r.get("sta", {}).get(corner)
+        if not s:
+            t.check("%s %s: latency and skew reported" % (plat, corner), False, "no STA result"); continue
+        ok, det = s.get("leaves") == 64, []
+        for e in ("rise", "fall"):
+            for pin in ("A", "Y"):
+                x = s.get("%s_%s" % (e, pin), {})
+                mx, mn, sk = x.get("max_ps"), x.get("min_ps"), x.get("skew_ps")
+                good = all(isinstance(v, (int, float)) for v in (mx, mn, sk)) and 0 < mn <= mx < 5000 and 0 <= sk < mx \
+                    and abs((mx - mn) - sk) < 0.05
+                ok = ok and good
+                det.append("%s@%s %s/%s/%s" % (e, pin, mx, mn, sk))
+        t.check("%s %s: latency/skew at 64 leaves present and sane" % (plat, corner), ok, "; ".join(det[:2]) + " ps (max/min/skew)")
+    tt, ss = r.get("sta", {}).get("tt"), r.get("sta", {}).get("ss")
+    if tt and ss:
+        t.check("%s: ss slower than tt" % plat, ss["rise_A"]["max_ps"] > tt["rise_A"]["max_ps"] and ss["fall_A"]["max_ps"] > tt["fall_A"]["max_ps"],
+                "rise latency tt %s ps, ss %s ps" % (tt["rise_A"]["max_ps"], ss["rise_A"]["max_ps"]))
+        t.check("%s: switched capacitance and energy reported" % plat,
+                all(isinstance(x.get("energy_per_edge_fJ"), float) and x["energy_per_edge_fJ"] > 0 for x in (tt, ss)),
+                "tt %s fJ/edge (%s fF)" % (tt.get("energy_per_edge_fJ"), tt.get("switched_cap_fF")))
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "block"))
+    ap.add_argument("--reuse", action="store_true")
+    a = ap.parse_args()
+    T0 = time.time()
+    t = T()
+    sim(t)
+    flow_wall = None
+    if not a.reuse:
+        for plat in ("ifpac_12t", "sky130hd"):
+            f = os.path.join(a.out, plat, "results.json")
+            if os.path.exists(f):
+                os.remove(f)
+        t1 = time.time()
+        p = subprocess.run([sys.executable, RUN, "run", "--out", a.out, "--md", REPORT], capture_output=True, text=True,
+                           stdin=subprocess.DEVNULL)
+        flow_wall = time.time() - t1
+        sys.stdout.write(p.stdout)
+        if p.returncode == 2:
+            t.check("block flow ran", False, p.stderr.strip()[-800:])
+    R = {}
+    for plat in ("ifpac_12t", "sky130hd"):
+        f = os.path.join(a.out, plat, "results.json")
+        R[plat] = json.load(open(f)) if os.path.isfile(f) else None
+        t.check("%s: flow finished" % plat, R[plat] is not None, f)
+    us, kit = R["ifpac_12t"], R["sky130hd"]
+    if us:
+        t.check("ifpac_12t: 0 detailed-route violations", us.get("route_violations") == 0, "%s" % us.get("route_violations"))
+        src = logic_instances(DESIGN, "ifpac_12t__")
+        routed = logic_instances(os.path.join(a.out, "ifpac_12t", "clock_tree.v"), "ifpac_12t__")
+        routed = [x for x in routed if not re.match(r"ifpac_12t__(tap|fill|decap)_", x[0])]
+        t.check("ifpac_12t: tree untouched (no CTS/buffering/resizing)", src == routed, "%d logic instances" % len(src))
+        if us.get("liberty_provisional"):
+            print("note: ifpac_12t timing used the PROVISIONAL stand-in Liberty (views/lib/*.lib missing)")
+        g = us.get("gds", {})
+        t.check("ifpac_12t: merged GDS complete (def2stream)", g.get("ok"), "; ".join(g.get("errors", [])) or "all LEF cells have GDS")
+        d = us.get("drc", {})
+        for deck, label in (("magic_full", "Magic drc(full)"), ("klayout_mr", "KLayout sky130A_mr feol beol offgrid")):
+            x = d.get(deck, {})
+            t.check("ifpac_12t: %s = 0 on the merged GDS" % label, x.get("total") == 0, "%s %s" % (x.get("total"), x.get("rules") or ""))
+        lv = us.get("lvs", {})
+        t.check("ifpac_12t: LVS matches uniquely (no property errors)", lv.get("match"), lv.get("final", ""))
+        sane_sta(t, "ifpac_12t", us)
+    if kit:
+        t.check("sky130hd: 0 detailed-route violations", kit.get("route_violations") == 0, "%s" % kit.get("route_violations"))
+        sane_sta(t, "sky130hd", kit)
+    if os.path.isfile(REPORT):
+        txt = open(REPORT).read()
+        t.check("reports/clock_tree.md written with both platforms", "sky130_fd_sc_hd" in txt and re.search(r"skew at leaf A \(ps\) \| [0-9.]+ \| [0-9.]+", txt),
+                os.path.relpath(REPORT, ROOT))
+    else:
+        t.check("reports/clock_tree.md written", False, "missing")
+    if us and kit:
+        print("flow wall time: %s s (ifpac_12t %s s, sky130hd %s s, run side by side)" %
+              ("%.1f" % flow_wall if flow_wall is not None else "(reused)", us.get("wall_s"), kit.get("wall_s")))
+        print("ifpac_12t stages: %s" % json.dumps(us.get("stages_s")))
+    print("test wall time %.1f s" % (time.time() - T0))
+    np_ = sum(1 for r in t.rows if r[1])
+    nf = len(t.rows) - np_
+    print("%d passed, %d failed" % (np_, nf))
+    return 1 if nf else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

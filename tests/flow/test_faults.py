@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+"""The landing gate's fault catalogue: damage copies of cells in build/faults/, run the check that
+must catch each fault on the damaged copy AND on the pristine cell (which must pass, so no check is
+vacuous), and print the table fault / check / caught. Any fault not caught fails the run.
+
+Usage: test_faults.py --cells build/cells --pcells build/pcells --ifpac build/ifpac [--extra-faults FILE]"""
+import argparse
+import concurrent.futures as cf
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+
+import gdstk
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, HERE)
+from test_cells import netgen  # noqa: E402  (netgen LVS with the kit setup, .out and .json read)
+
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
+LIB = os.path.join(PDK, "libs.tech", "combined", "sky130.lib.spice")
+SPINIT = os.path.join(PDK, "libs.tech", "combined", "spinit")
+L_LI, L_LICON, L_POLY, L_DIFF = (67, 20), (66, 44), (66, 20), (65, 20)
+UM = 1e-3
+
+
+def run(cmd, **kw):
+    return subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL, **kw)
+
+
+def load(gds, name):
+    lib = gdstk.read_gds(gds)
+    return lib, next(c for c in lib.cells if c.name == name)
+
+
+def rects(cell, ld):
+    return [p for p in cell.polygons if (p.layer, p.datatype) == ld]
+
+
+def bbox(p):
+    (x1, y1), (x2, y2) = p.bounding_box()
+    return x1, y1, x2, y2
+
+
+def overlaps(a, b):
+    return min(a[2], b[2]) > max(a[0], b[0]) and min(a[3], b[3]) > max(a[1], b[1])
+
+
+def damaged_copy(src_dir, name, out_dir, edit):
+    os.makedirs(out_dir, exist_ok=True)
+    lib, cell = load(os.path.join(src_dir, name + ".gds"), name)
+    what = edit(cell)
+    lib.write_gds(os.path.join(out_dir, name + ".gds"))
+    return what
+
+
+# ------------------------------------------------------------------------------------------------ checks
+def drc_wrapped(cells, gds_dir, name, work):
+    """Magic drc(full) and KLayout mr on tap | cell | tap; returns (clean, detail)."""
+    os.makedirs(work, exist_ok=True)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    tap = gdstk.read_gds(os.path.join(cells, "ifpac_12t__tap_1.gds"))["ifpac_12t__tap_1"]
+    cell = gdstk.read_gds(os.path.join(gds_dir, name + ".gds"))[name]
+    lib.add(tap, cell)
+    tw = json.load(open(os.path.join(cells, "ifpac_12t__tap_1.json")))["width"] * UM
+    w = json.load(open(os.path.join(cells, name + ".json")))["width"] * UM
+    top = lib.new_cell("wrap")
+    top.add(gdstk.Reference(tap, (0, 0)), gdstk.Reference(cell, (tw, 0)), gdstk.Reference(tap, (tw + w, 0)))
+    gds = os.path.join(work, "wrap.gds")
+    lib.write_gds(gds)
+    mj, kj = os.path.join(work, "magic.json"), os.path.join(work, "klayout.json")
+    run([sys.executable, os.path.join(ROOT, "flow", "magic_drc.py"), "-o", mj, gds, "--cells", "wrap"])
+    run([sys.executable, os.path.join(ROOT, "flow", "klayout_drc.py"), "-o", kj, "--top", "wrap", gds])
+    m = json.load(open(mj))["wrap"]
+    k = json.load(open(kj))["wrap"]
+    detail = f"Magic {m['total']} {sorted(m['rules'])[:2]}, KLayout {k['total']} {sorted(k['rules'])[:2]}"
+    return m["total"] == 0 and k["total"] == 0, detail
+
+
+def lvs(gds_dir, name, work):
+    os.makedirs(work, exist_ok=True)
+    r = run([sys.executable, os.path.join(ROOT, "flow", "magic_extract.py"), "-d", work, os.path.join(gds_dir, name + ".gds")])
+    lay = os.path.join(work, name + ".spice")
+    if not os.path.exists(lay):
+        return False, "extraction failed: " + r.stderr[-200:]
+    return netgen(lay, name, os.path.join(ROOT, "cells", name + ".spice"), name, os.path.join(work, "lvs.out"))
+
+
+def buffer_function(gds_dir, name, work):
+    """ngspice on the extracted netlist: X follows A (high and low), tt, 1.8 V."""
+    os.makedirs(work, exist_ok=True)
+    run([sys.executable, os.path.join(ROOT, "flow", "magic_extract.py"), "-d", work, os.path.join(gds_dir, name + ".gds")])
+    net = os.path.join(work, name + ".spice")
+    if not os.path.exists(net):
+        return False, "extraction failed"
+    pins = next(l.split()[2:] for l in open(net) if l.lower().startswith(".subckt"))
+    conn = {"A": "a", "X": "x", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+    shutil.copy(SPINIT, os.path.join(work, ".spiceinit"))
+    deck = os.path.join(work, "func.sp")
+    with open(deck, "w") as f:
+        f.write(f"* {name} function\n.lib \"{LIB}\" tt\n.include \"{net}\"\nVdd vdd 0 1.8\n"
+                f"Va a 0 pwl(0 0 1n 0 1.05n 1.8 3n 1.8 3.05n 0)\n"
+                f"X1 {' '.join(conn[p] for p in pins)} {name}\nC1 x 0 5f\n.tran 10p 5n\n"
+                f".control\nrun\nmeas tran hi find v(x) at=2.5n\nmeas tran lo find v(x) at=4.5n\n"
+                f"echo RESULT $&hi $&lo\n.endc\n.end\n")
+    r = run(["ngspice", "-b", deck], cwd=work, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    line = next((l for l in r.stdout.splitlines() if l.startswith("RESULT")), None)
+    if not line:
+        return False, "no simulation result"
+    hi, lo = (float(v) for v in line.split()[1:3])
+    return hi > 1.62 and lo < 0.18, f"X = {hi:.3f} V with A high, {lo:.3f} V with A low"
+
+
+# ------------------------------------------------------------------------------------------------ faults
+def narrow_li_gap(cell):
+    """Grow one li1 strip sideways until it is 0.16 um from its neighbour (li.3 is 0.17)."""
+    lis = sorted((bbox(p) for p in rects(cell, L_LI)), key=lambda b: b[0])
+    for a in lis:
+        for b in lis:
+            gap = b[0] - a[2]
+            if 0.2 < gap < 0.4 and min(a[3], b[3]) - max(a[1], b[1]) > 0.3 and a[1] > 0.2:
+                cell.add(gdstk.rectangle((a[2], a[1]), (b[0] - 0.16, a[3]), layer=L_LI[0], datatype=L_LI[1]))
+                return f"li1 at x={a[2]:.3f} widened to 0.16 um from the next strip"
+    raise RuntimeError("no li1 pair to narrow")
+
+
+def remove_gate_contact(cell):
+    """Delete the only licon on poly (the gate contact) of a one-stage cell."""
+    diffs = [bbox(p) for p in rects(cell, L_DIFF)]
+    pcs = [p for p in rects(cell, L_LICON) if not any(overlaps(bbox(p), d) for d in diffs)]
+    polys = [bbox(p) for p in rects(cell, L_POLY)]
+    pcs = [p for p in pcs if any(overlaps(bbox(p), q) for q in polys)]
+    if len(pcs) != 1:
+        raise RuntimeError(f"expected one gate contact, found {len(pcs)}")
+    cell.remove(pcs[0])
+    return f"gate licon at {bbox(pcs[0])[0]:.3f},{bbox(pcs[0])[1]:.3f} removed"
+
+
+def cut_inner_node(sol):
+    """Delete the gate contact of the buffer's second stage: the node between the stages is cut."""
+    st2 = next(s for s in sol["stages"] if s["gate"] != "A")
+    x = st2["pad"] * UM
+
+    def edit(cell):
+        hit = [p for p in rects(cell, L_LICON) if abs(bbox(p)[0] - x) < 1e-4 and abs(bbox(p)[1] - sol["pc_y"] * UM) < 1e-4]
+        if len(hit) != 1:
+            raise RuntimeError("second-stage gate contact not found")
+        cell.remove(hit[0])
+        return f"stage-2 gate licon at x={x:.3f} removed (net {st2['gate']} cut)"
+    return edit
+
+
+def strip_drain_contacts(sol):
+    """Delete every licon of one n-row drain column of the output stage."""
+    st = max(sol["stages"], key=lambda s: s["fingers"])
+    j = 0 if st["flip"] else 1
+    x1 = (st["x0"] + j * st["pitch"]) * UM
+    y1, y2 = (sol["n_top"] - st["wn"] / st["fingers"]) * UM, sol["n_top"] * UM
+
+    def edit(cell):
+        hit = [p for p in rects(cell, L_LICON) if abs(bbox(p)[0] - x1) < 1e-4 and y1 - 1e-4 <= bbox(p)[1] and bbox(p)[3] <= y2 + 1e-4]
+        if not hit:
+            raise RuntimeError("drain contacts not found")
+        for p in hit:
+            cell.remove(p)
+        return f"{len(hit)} licon(s) of the n drain column at x={x1:.3f} removed"
+    return edit
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--cells", required=True)
+    ap.add_argument("--pcells", required=True)
+    ap.add_argument("--ifpac", required=True)
+    ap.add_argument("--extra-faults", action="append", default=[],
+                    help="JSON lines {fault, check, pristine_ok, damaged_ok, detail} from other gates")
+    a = ap.parse_args()
+    t0 = time.time()
+    work = os.path.join(os.path.dirname(os.path.abspath(a.cells)), "faults")
+    shutil.rmtree(work, ignore_errors=True)
+    rows = []
+    pool = cf.ThreadPoolExecutor(os.cpu_count())
+    pending = []
+
+    def case(fault, check, pristine, damaged):
+        """pristine/damaged: futures of (passes, detail). Caught = pristine passes and damaged fails."""
+        pending.append((fault, check, pristine, damaged))
+
+    sol = lambda n: json.load(open(os.path.join(a.cells, f"ifpac_12t__{n}.json")))  # noqa: E731
+    # 1. a spacing cut below its rule
+    n = "ifpac_12t__inv_4"
+    d = os.path.join(work, "spacing")
+    what = damaged_copy(a.cells, n, d, narrow_li_gap)
+    case(f"li1 spacing cut below li.3 in inv_4 ({what})", "DRC: Magic drc(full) + KLayout mr, tap|cell|tap",
+         pool.submit(drc_wrapped, a.cells, a.cells, n, os.path.join(d, "pristine")),
+         pool.submit(drc_wrapped, a.cells, d, n, os.path.join(d, "damaged")))
+    # 2. the only contact of a node removed
+    n = "ifpac_12t__inv_1"
+    d = os.path.join(work, "contact")
+    what = damaged_copy(a.cells, n, d, remove_gate_contact)
+    case(f"only contact of node A removed in inv_1 ({what})", "LVS: netgen vs cells/ schematic",
+         pool.submit(lvs, a.cells, n, os.path.join(d, "pristine")), pool.submit(lvs, d, n, os.path.join(d, "damaged")))
+    # 3. the inner node of buf_4 cut
+    n = "ifpac_12t__buf_4"
+    d = os.path.join(work, "inner")
+    what = damaged_copy(a.cells, n, d, cut_inner_node(sol("buf_4")))
+    case(f"inner node of buf_4 cut ({what})", "LVS: netgen vs cells/ schematic",
+         pool.submit(lvs, a.cells, n, os.path.join(d, "pristine")), pool.submit(lvs, d, n, os.path.join(d, "damaged")))
+    case(f"inner node of buf_4 cut ({what})", "extracted simulation: X follows A (ngspice, tt)",
+         pool.submit(buffer_function, a.cells, n, os.path.join(d, "sim_pristine")), pool.submit(buffer_function, d, n, os.path.join(d, "sim_damaged")))
+    # 4. every contact on one drain strip of buf_8 deleted
+    n = "ifpac_12t__buf_8"
+    d = os.path.join(work, "drain")
+    what = damaged_copy(a.cells, n, d, strip_drain_contacts(sol("buf_8")))
+    case(f"drain strip contacts of buf_8 deleted ({what})", "LVS: netgen W / topology mismatch",
+         pool.submit(lvs, a.cells, n, os.path.join(d, "pristine")), pool.submit(lvs, d, n, os.path.join(d, "damaged")))
+    # 5. a guard ring with a one-site break; 6. a via stack without its mcon (PCell cases)
+    def tool(script, *args):
+        """(passes, last line); exit 2 is a tool error, which neither passes nor counts as a catch."""
+        r = run([sys.executable, os.path.join(ROOT, "flow", script)] + list(args))
+        last = (r.stdout.strip().splitlines() or [r.stderr.strip()])[-1][-90:]
+        if r.returncode == 2:
+            raise RuntimeError(f"{script}: tool error: {last}")
+        return r.returncode == 0, last
+    pc = lambda f: os.path.join(a.pcells, f + ".gds")  # noqa: E731
+    case("guard ring with a one-site (0.46 um) break", "ring continuity (tap, li1 closed loops)",
+         pool.submit(tool, "ring_check.py", pc("ring_ptap_200x120")), pool.submit(tool, "ring_check.py", pc("fault_ring_break")))
+    case("via stack with its mcon deleted", "extracted continuity BOT-TOP",
+         pool.submit(tool, "continuity.py", pc("via_poly_60x60"), "BOT", "TOP"),
+         pool.submit(tool, "continuity.py", pc("fault_via_no_mcon"), "BOT", "TOP"))
+    for fault, check, pristine, damaged in pending:
+        p, dmg = pristine.result(), damaged.result()
+        rows.append((fault, check, p[0], not dmg[0], dmg[1], p[1]))
+    # Faults whose checks live in other gates (LEF, Liberty) report through --extra-faults.
+    for path in a.extra_faults:
+        lines = [l for l in open(path)] if os.path.exists(path) else []
+        if not any(l.strip() for l in lines):
+            rows.append((f"fault rows expected from {path}", "the gate that writes them did not report", False, False, "", "missing"))
+        for line in lines:
+            if line.strip():
+                e = json.loads(line)
+                rows.append((e["fault"], e["check"], e["pristine_ok"], not e["damaged_ok"], e.get("detail", ""), ""))
+    rows.append(("two inputs of an asymmetric cell swapped", "not applicable: no cell has two non-equivalent inputs",
+                 None, None, "", ""))
+
+    print(f"{'fault':<72} {'check':<52} caught")
+    passed = failed = 0
+    for fault, check, pristine_ok, caught, det, pdet in rows:
+        if pristine_ok is None:
+            print(f"{fault[:72]:<72} {check[:52]:<52} n/a")
+            continue
+        ok = pristine_ok and caught
+        passed += ok
+        failed += not ok
+        verdict = "yes" if ok else ("NO (pristine fails: " + pdet + ")" if not pristine_ok else "NO")
+        print(f"{fault[:72]:<72} {check[:52]:<52} {verdict}")
+        print(f"    damaged: {det}")
+    print(f"fault gate: {len(rows)} rows in {time.time() - t0:.1f} s")
+    print(f"{passed} passed, {failed} failed")
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
