@@ -137,6 +137,25 @@ void drawLogic(Ctx& x) {
     c.on(Layer::Npc) = npc.grown(half).grown(-half);
     for (auto& ch : s.channel) {
         if (!ch.inChannel) continue;
+        if (ch.met1) {
+            // Each piece keeps its li1; an mcon on each and a met1 strip join them.
+            Coord wide = s.tallPads ? 0 : r.len("li.5"), cut = r.len("ct.1");
+            auto join = [&](Coord lo, Coord hi, Coord mcon) {
+                c.add(Layer::Li1, Rect(lo, s.pcY, hi, s.pcY + x.liW));
+                c.add(Layer::Mcon, Rect(mcon, s.pcY, mcon + cut, s.pcY + cut));
+            };
+            for (auto& st : s.stages) {
+                if (st.gate == ch.net) join(st.pad - wide, st.pad + x.lc + wide, st.pad);
+                if ((st.hasN && st.nD == ch.net) || (st.hasP && st.pD == ch.net)) {
+                    int first = st.flip ? 0 : 1;
+                    bool rightIsD = (st.fingers % 2 == 0) == st.flip;
+                    int last = rightIsD ? st.fingers : st.fingers - 1;
+                    join(st.x0 + first * st.pitch, st.x0 + last * st.pitch + x.liW, st.x0 + first * st.pitch);
+                }
+            }
+            c.add(Layer::Met1, Rect(ch.lo, s.pcY - r.len("m1.4"), ch.hi, s.pcY + cut + r.len("m1.4")));
+            continue;
+        }
         c.add(Layer::Li1, Rect(ch.lo, s.pcY, ch.hi, s.pcY + x.liW));
         if (ch.drop >= 0) {
             bool fromTop = ch.net == kVpwr;

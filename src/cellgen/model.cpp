@@ -74,8 +74,11 @@ private:
     z3::solver s_;
     int tracked_ = 0;
     std::vector<std::string> trackers_;
+    std::vector<z3::expr> pinCentres_;
     std::vector<StageVars> sv_;
-    struct Net { std::string name; z3::expr lo, hi; bool drop; z3::expr dropX; z3::expr out; };
+    // A net's channel span [lo, hi] in li1, or (m1) its items joined by a met1 strip over [lo, hi].
+    struct Item { z3::expr lo, hi, mcon; };
+    struct Net { std::string name; z3::expr lo, hi; bool drop; z3::expr dropX; z3::expr out; z3::expr m1; std::vector<Item> items; };
     std::vector<Net> nets_;
     std::unique_ptr<z3::expr> sitesVar_, nTop_, pBot_, pcY_, width_, tall_;
     long yNmin_ = 0, height_ = 0, liW_ = 0;
@@ -232,7 +235,8 @@ void Model::buildChannel() {
     }
     for (auto& name : names) {
         Net net{name, intVar("ch_" + name + "_lo"), intVar("ch_" + name + "_hi"), false, intVar("ch_" + name + "_drop"),
-                ctx_.bool_val(false)};
+                ctx_.bool_val(false), ctx_.bool_val(false), {}};
+        bool isPin = std::find(spec_.signalPins.begin(), spec_.signalPins.end(), name) != spec_.signalPins.end();
         // A net held by the drain strips of one row of one stage only may stay in its row (out of the
         // channel) when that stage has a single drain column.
         int pads = 0, groups = 0;
@@ -257,15 +261,34 @@ void Model::buildChannel() {
             const Stage& st = *v.st;
             if (st.gate == name) {
                 z3::expr wide = z3::ite(*tall_, num(0), num(li5));
-                require(net.lo <= v.pad - wide, "li.5", name + " channel covers its gate contact li1");
-                require(net.hi >= v.pad + num(lc) + wide, "li.5", name + " channel covers its gate contact li1");
+                net.items.push_back({v.pad - wide, v.pad + num(lc) + wide, v.pad});
             }
             bool n = st.hasN && st.nD == name && !isSupply(name), p = st.hasP && st.pD == name && !isSupply(name);
-            if (n || p) {
-                require(z3::implies(!net.out, net.lo <= colX(v, firstD(v))), "li.1", name + " channel covers its drain strips");
-                require(z3::implies(!net.out, net.hi >= colX(v, lastD(v)) + num(liW_)), "li.1",
-                        name + " channel covers its drain strips");
+            if (n || p) net.items.push_back({colX(v, firstD(v)), colX(v, lastD(v)) + num(liW_), colX(v, firstD(v))});
+        }
+        // An internal net with gate contacts and drains may join its pieces with a met1 strip instead of
+        // one li1 span, so other nets' li1 may pass between them.
+        if (!isPin && !isSupply(name) && pads > 0 && groups > 0) net.m1 = ctx_.bool_const(("ch_" + name + "_met1").c_str());
+        for (auto& it : net.items) {
+            require(z3::implies(!net.out && !net.m1, net.lo <= it.lo && net.hi >= it.hi), "li.1",
+                    name + " channel covers its drain strips and gate contacts");
+            require(z3::implies(net.m1, net.lo <= it.mcon - num(rule("m1.5")) && net.hi >= it.mcon + num(lc + rule("m1.5"))),
+                    "m1.5", name + " met1 covers its mcons");
+        }
+        for (size_t i = 0; i < net.items.size(); ++i)
+            for (size_t j = i + 1; j < net.items.size(); ++j) {
+                const Item &a = net.items[i], &b = net.items[j];
+                require(z3::implies(net.m1, a.hi + num(rule("li.3")) <= b.lo || b.hi + num(rule("li.3")) <= a.lo), "li.3",
+                        name + " pieces joined in met1 keep li.3");
+                require(z3::implies(net.m1, a.mcon + num(lc + rule("ct.2")) <= b.mcon || b.mcon + num(lc + rule("ct.2")) <= a.mcon),
+                        "ct.2", name + " mcons keep ct.2");
             }
+        if (!net.items.empty()) {
+            long m1h = rule("ct.1") + 2 * rule("m1.4");
+            long minLen = long((r_.area("m1.6") / (t_.tmpl.grid * t_.tmpl.grid) + m1h - 1) / m1h);
+            long mM1 = (rule("m1.2") + 1) / 2;
+            require(z3::implies(net.m1, net.hi - net.lo >= num(minLen)), "m1.6", name + " met1 strip area");
+            require(z3::implies(net.m1, net.lo >= num(mM1) && net.hi + num(mM1) <= wc), "m1.2", name + " met1 off the cell edges");
         }
         // A tall pad sticks out of the channel beside its own net's strips: it must join them or keep li.3
         // (else the li1 of one net forms a notch narrower than li.3).
@@ -306,21 +329,39 @@ void Model::buildChannel() {
         }
         require(net.lo >= num(mLi), "li.3", name + " channel to the left cell edge");
         require(net.hi + num(mLi) <= wc, "li.3", name + " channel to the right cell edge");
-        if (std::find(spec_.signalPins.begin(), spec_.signalPins.end(), name) != spec_.signalPins.end()) {
+        if (isPin) {
             z3::expr track = intVar("pin_" + name + "_track");
             s_.add(track >= 0);
             z3::expr centre = num(pinPitch / 2) + track * num(pinPitch);
             require(net.lo <= centre - num(halfCut) && net.hi >= centre + num(halfCut), "ct.1",
                     "pin " + name + " holds an mcon on an li1 track");
             require(z3::implies(net.out, net.lo + num(liW_ / 2) == centre), "ct.1", "pin " + name + " strip on an li1 track");
+            pinCentres_.push_back(centre);
         }
         nets_.push_back(net);
     }
+    // The router lands met1 on every pin's window: an internal met1 strip keeps clear of it.
+    long landing = rule("ct.1") / 2 + rule("m1.5") + rule("m1.2");
+    for (auto& n : nets_)
+        for (auto& c : pinCentres_)
+            require(z3::implies(n.m1, c + num(landing) <= n.lo || c - num(landing) >= n.hi), "m1.2",
+                    n.name + " met1 clear of the pin windows");
+    // li1 of different nets in the channel: spans apart, or each met1-joined piece apart from the span.
+    auto apart = [&](const z3::expr& alo, const z3::expr& ahi, const z3::expr& blo, const z3::expr& bhi) {
+        return ahi + num(rule("li.3")) <= blo || bhi + num(rule("li.3")) <= alo;
+    };
     for (size_t a = 0; a < nets_.size(); ++a)
-        for (size_t b = a + 1; b < nets_.size(); ++b)
-            require(nets_[a].out || nets_[b].out || nets_[a].hi + num(rule("li.3")) <= nets_[b].lo ||
-                        nets_[b].hi + num(rule("li.3")) <= nets_[a].lo,
-                    "li.3", "channel li1 of " + nets_[a].name + " and " + nets_[b].name);
+        for (size_t b = 0; b < nets_.size(); ++b) {
+            if (a == b) continue;
+            const Net &A = nets_[a], &B = nets_[b];
+            if (a < b)
+                require(A.out || B.out || A.m1 || B.m1 || apart(A.lo, A.hi, B.lo, B.hi), "li.3",
+                        "channel li1 of " + A.name + " and " + B.name);
+            if (a < b) s_.add(!(A.m1 && B.m1));   // one met1-joined net per cell
+            for (auto& it : A.items)
+                require(z3::implies(A.m1 && !B.out && !B.m1, apart(it.lo, it.hi, B.lo, B.hi)), "li.3",
+                        "met1-joined " + A.name + " piece beside " + B.name);
+        }
 }
 
 void Model::build() {
@@ -360,21 +401,27 @@ Solution Model::extract(const z3::model& m, int sites) {
         sol.stages.push_back(p);
     }
     for (auto& n : nets_)
-        sol.channel.push_back({n.name, val(n.lo), val(n.hi), n.drop ? val(n.dropX) : -1, !m.eval(n.out, true).is_true()});
+        sol.channel.push_back({n.name, val(n.lo), val(n.hi), n.drop ? val(n.dropX) : -1, !m.eval(n.out, true).is_true(),
+                               m.eval(n.m1, true).is_true()});
     sol.pins = spec_.signalPins;
     return sol;
 }
 
-// At the proven width, keep every li1 channel span as short as its net needs (less li1, less
-// capacitance, and a reproducible layout among the equally narrow ones).
+// At the proven width, prefer li1 to met1 and keep every channel span as short as its net needs (less
+// capacitance, met1 left to the router, and a reproducible layout among the equally narrow ones).
 z3::model Model::tidy(int sites, double seconds) {
     z3::model fallback = s_.get_model();
     z3::optimize o(ctx_);
     for (auto a : s_.assertions()) o.add(a);
     for (auto& t : trackers_) o.add(ctx_.bool_const(t.c_str()));
     o.add(*sitesVar_ == sites);
-    z3::expr span = num(0);
-    for (auto& n : nets_) span = span + (n.hi - n.lo);
+    // First as little in-cell met1 as the width allows (met1 is the router's), then short spans.
+    z3::expr met1 = num(0), span = num(0);
+    for (auto& n : nets_) {
+        met1 = met1 + z3::ite(n.m1, num(1), num(0));
+        span = span + (n.hi - n.lo);
+    }
+    o.minimize(met1);
     o.minimize(span);
     z3::params p(ctx_);
     p.set("timeout", unsigned(std::max(1.0, std::min(seconds, 2.0) * 1000)));

@@ -117,7 +117,8 @@ std::string Solution::toJson() const {
     o << "\n  ],\n  \"channel\": [";
     for (size_t i = 0; i < channel.size(); ++i)
         o << (i ? "," : "") << "\n    {\"net\": " << quote(channel[i].net) << ", \"lo\": " << channel[i].lo << ", \"hi\": "
-          << channel[i].hi << ", \"drop\": " << channel[i].drop << ", \"in_channel\": " << (channel[i].inChannel ? "true" : "false") << "}";
+          << channel[i].hi << ", \"drop\": " << channel[i].drop << ", \"in_channel\": " << (channel[i].inChannel ? "true" : "false")
+          << ", \"met1\": " << (channel[i].met1 ? "true" : "false") << "}";
     o << "\n  ],\n  \"pins\": [";
     for (size_t i = 0; i < pins.size(); ++i) o << (i ? ", " : "") << quote(pins[i]);
     o << "],\n  \"unsat_core_below_bound\": [";
@@ -157,7 +158,8 @@ Solution Solution::fromJson(const std::string& text) {
         s.stages.push_back(p);
     }
     for (auto& c : j.at("channel").arr)
-        s.channel.push_back({c.at("net").str, c.at("lo").coord(), c.at("hi").coord(), c.at("drop").coord(), c.at("in_channel").b});
+        s.channel.push_back({c.at("net").str, c.at("lo").coord(), c.at("hi").coord(), c.at("drop").coord(), c.at("in_channel").b,
+                             c.at("met1").b});
     for (auto& p : j.at("pins").arr) s.pins.push_back(p.str);
     for (auto& c : j.at("unsat_core_below_bound").arr) s.core.push_back(c.str);
     return s;

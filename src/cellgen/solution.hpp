@@ -21,7 +21,9 @@ struct StagePlacement {
 
 // One net's li1 span in the gate-contact channel; drop: x1 of a strip from its rail; a net that stays in
 // its row (inChannel false) spans its one drain strip.
-struct ChannelSpan { std::string net; Coord lo = 0, hi = 0; Coord drop = -1; bool inChannel = true; };
+// met1: the net's pieces (drain strips per stage, gate contacts) keep their own li1 and a met1 strip over
+// [lo, hi] joins them through an mcon on each.
+struct ChannelSpan { std::string net; Coord lo = 0, hi = 0; Coord drop = -1; bool inChannel = true; bool met1 = false; };
 
 struct Solution {
     std::string cell, kind, status;      // status: optimal, feasible (time limit), unsat

@@ -343,7 +343,7 @@ def solve_cell(cell: Cell, t: Tech, workers: int, time_limit: float):
         for which, net in (("g", st.gate), ("n", st.nD), ("p", st.pD)):
             if net and (net not in SUPPLIES or which == "g") and net not in names:
                 names.append(net)
-    nets = []
+    nets, centres = [], []
     for name in names:
         if name in SUPPLIES:
             raise NotImplementedError(f"supply gate net {name} (decap) is out of scope")
@@ -374,14 +374,37 @@ def solve_cell(cell: Cell, t: Tech, workers: int, time_limit: float):
             m.Add(hi == lo + liW).OnlyEnforceIf(out)
         else:
             m.Add(out == 0)
+        # Pieces of the net: gate-contact li1 and each stage's drain strips, with the x of an mcon on each.
+        items = []
         for v in S:
             st = v["st"]
             if st.gate == name:
-                m.Add(lo <= v["pad"] - li5 * (1 - tall))
-                m.Add(hi >= v["pad"] + lc + li5 * (1 - tall))
+                items.append((v["pad"] - li5 * (1 - tall), v["pad"] + lc + li5 * (1 - tall), v["pad"]))
             if (st.has_n and st.nD == name) or (st.has_p and st.pD == name):
-                m.Add(lo <= v["firstD"]).OnlyEnforceIf(out.Not())
-                m.Add(hi >= v["lastD"] + liW).OnlyEnforceIf(out.Not())
+                items.append((v["firstD"], v["lastD"] + liW, v["firstD"]))
+        # An internal net with gate contacts and drains may join its pieces in met1 instead of one li1 span.
+        m1 = m.NewBoolVar(f"ch_{name}_met1")
+        if name in cell.signal_pins or pads == 0 or groups == 0:
+            m.Add(m1 == 0)
+        for ilo, ihi, mc in items:
+            m.Add(lo <= ilo).OnlyEnforceIf([out.Not(), m1.Not()])
+            m.Add(hi >= ihi).OnlyEnforceIf([out.Not(), m1.Not()])
+            m.Add(lo <= mc - R("m1.5")).OnlyEnforceIf(m1)
+            m.Add(hi >= mc + lc + R("m1.5")).OnlyEnforceIf(m1)
+        for i in range(len(items)):
+            for j in range(i + 1, len(items)):
+                (alo, ahi, am), (blo, bhi, bm) = items[i], items[j]
+                l1, r1, l2, r2 = (m.NewBoolVar("") for _ in range(4))
+                m.Add(ahi + R("li.3") <= blo).OnlyEnforceIf(l1)
+                m.Add(bhi + R("li.3") <= alo).OnlyEnforceIf(r1)
+                m.Add(am + lc + R("ct.2") <= bm).OnlyEnforceIf(l2)
+                m.Add(bm + lc + R("ct.2") <= am).OnlyEnforceIf(r2)
+                m.AddBoolOr([m1.Not(), l1, r1])
+                m.AddBoolOr([m1.Not(), l2, r2])
+        m1h = R("ct.1") + 2 * R("m1.4")
+        m.Add(hi - lo >= -(-t.rules["m1.6"] // (t.grid * t.grid) // m1h)).OnlyEnforceIf(m1)  # m1.6 area
+        m.Add(lo >= (R("m1.2") + 1) // 2).OnlyEnforceIf(m1)
+        m.Add(hi + (R("m1.2") + 1) // 2 <= wc).OnlyEnforceIf(m1)
         # A tall pad beside a drain strip of its own net joins it or keeps li.3 (no li1 notch).
         for v in S:
             if v["st"].gate != name:
@@ -408,16 +431,33 @@ def solve_cell(cell: Cell, t: Tech, workers: int, time_limit: float):
             m.Add(lo <= centre - half_cut)
             m.Add(hi >= centre + half_cut)
             m.Add(lo + liW // 2 == centre).OnlyEnforceIf(out)
-        nets.append((name, lo, hi, out))
+            centres.append(centre)
+        nets.append((name, lo, hi, out, m1, items))
+    landing = R("ct.1") // 2 + R("m1.5") + R("m1.2")        # the router's met1 on a pin window
+    for _, lo, hi, _, m1, _ in nets:
+        for c in centres:
+            l1, r1 = m.NewBoolVar(""), m.NewBoolVar("")
+            m.Add(c + landing <= lo).OnlyEnforceIf(l1)
+            m.Add(c - landing >= hi).OnlyEnforceIf(r1)
+            m.AddBoolOr([m1.Not(), l1, r1])
     for i in range(len(nets)):
-        for j in range(i + 1, len(nets)):
-            _, loa, hia, outa = nets[i]
-            _, lob, hib, outb = nets[j]
-            left = m.NewBoolVar(f"sep{i}_{j}_l")
-            right = m.NewBoolVar(f"sep{i}_{j}_r")
-            m.Add(hia + R("li.3") <= lob).OnlyEnforceIf(left)
-            m.Add(hib + R("li.3") <= loa).OnlyEnforceIf(right)
-            m.AddBoolOr([outa, outb, left, right])
+        for j in range(len(nets)):
+            if i == j:
+                continue
+            _, loa, hia, outa, m1a, itemsa = nets[i]
+            _, lob, hib, outb, m1b, _ = nets[j]
+            if i < j:
+                left = m.NewBoolVar(f"sep{i}_{j}_l")
+                right = m.NewBoolVar(f"sep{i}_{j}_r")
+                m.Add(hia + R("li.3") <= lob).OnlyEnforceIf(left)
+                m.Add(hib + R("li.3") <= loa).OnlyEnforceIf(right)
+                m.AddBoolOr([outa, outb, m1a, m1b, left, right])
+                m.AddBoolOr([m1a.Not(), m1b.Not()])            # one met1-joined net per cell
+            for ilo, ihi, _ in itemsa:                          # met1-joined pieces beside another span
+                l1, r1 = m.NewBoolVar(""), m.NewBoolVar("")
+                m.Add(ihi + R("li.3") <= lob).OnlyEnforceIf(l1)
+                m.Add(hib + R("li.3") <= ilo).OnlyEnforceIf(r1)
+                m.AddBoolOr([m1a.Not(), outb, m1b, l1, r1])
 
     m.Minimize(sites)
     solver = cp_model.CpSolver()
