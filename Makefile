@@ -37,24 +37,26 @@ cells: generator
 views: cells
 	cp $(BUILD)/cells/ifpac_12t.lef views/lef/ifpac_12t.lef
 
+STAGE := flow/stage.sh
+
 unit: generator
-	cd $(BUILD) && ctest --output-on-failure -j$(NPROC)
+	$(STAGE) unit sh -c 'cd $(BUILD) && ctest --output-on-failure -j$(NPROC)'
 
 pcell-tests: pcells
-	$(PYTHON) tests/flow/test_pcells.py --ifpac $(IFPAC) --cases $(BUILD)/pcells --jobs $(NPROC)
+	$(STAGE) pcell-tests $(PYTHON) tests/flow/test_pcells.py --ifpac $(IFPAC) --cases $(BUILD)/pcells --jobs $(NPROC)
 
 cell-tests: cells
-	$(PYTHON) tests/flow/test_cells.py --cells $(BUILD)/cells --schematics cells --jobs $(NPROC)
+	$(STAGE) cell-tests $(PYTHON) tests/flow/test_cells.py --cells $(BUILD)/cells --schematics cells --jobs $(NPROC)
 
 tightening: cells
-	$(PYTHON) tests/flow/test_tightening.py --ifpac $(IFPAC) --baseline $(BUILD)/cells --out $(BUILD)/tighten --jobs $(NPROC)
+	$(STAGE) tightening $(PYTHON) tests/flow/test_tightening.py --ifpac $(IFPAC) --baseline $(BUILD)/cells --out $(BUILD)/tighten --jobs $(NPROC)
 
 crosscheck: cells
-	$(PYTHON) tests/flow/cpsat_crosscheck.py --cells cells --solutions $(BUILD)/cells --jobs $(NPROC)
+	$(STAGE) crosscheck $(PYTHON) tests/flow/cpsat_crosscheck.py --cells cells --solutions $(BUILD)/cells --jobs $(NPROC)
 
 # Drive strength and balance against the kit, tie swing, decap capacitance (ngspice, one process per cell).
 sizing:
-	$(PYTHON) flow/sizing_bench.py
+	$(STAGE) sizing $(PYTHON) flow/sizing_bench.py
 
 include flow/block/Makefile.inc
 
@@ -62,9 +64,10 @@ include flow/block/Makefile.inc
 faults: cells pcells
 	rm -f $(BUILD)/faults.jsonl
 	$(PYTHON) tests/flow/test_lef.py --lef views/lef/ifpac_12t.lef --cells $(BUILD)/cells --fault-json $(BUILD)/faults.jsonl > /dev/null || true
-	$(PYTHON) tests/flow/test_faults.py --cells $(BUILD)/cells --pcells $(BUILD)/pcells --ifpac $(IFPAC) --extra-faults $(BUILD)/faults.jsonl
+	$(STAGE) faults $(PYTHON) tests/flow/test_faults.py --cells $(BUILD)/cells --pcells $(BUILD)/pcells --ifpac $(IFPAC) --extra-faults $(BUILD)/faults.jsonl
 
 test: unit pcell-tests cell-tests tightening crosscheck sizing lef-test block-test faults
+	@echo "make test: stage wall times"; cat $(BUILD)/stage_times.txt; rm -f $(BUILD)/stage_times.txt
 	@echo "make test: all checks passed"
 
 clean:
