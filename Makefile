@@ -59,14 +59,16 @@ sizing:
 	$(STAGE) sizing $(PYTHON) flow/sizing_bench.py
 
 include flow/block/Makefile.inc
+include flow/charlib/Makefile.inc
 
 # Faults the gate must catch; the LEF and Liberty gates add their own fault rows.
-faults: cells pcells
-	rm -f $(BUILD)/faults.jsonl
-	$(PYTHON) tests/flow/test_lef.py --lef views/lef/ifpac_12t.lef --cells $(BUILD)/cells --fault-json $(BUILD)/faults.jsonl > /dev/null || true
-	$(STAGE) faults $(PYTHON) tests/flow/test_faults.py --cells $(BUILD)/cells --pcells $(BUILD)/pcells --ifpac $(IFPAC) --extra-faults $(BUILD)/faults.jsonl
+faults: cells pcells liberty-tests
+	rm -f $(BUILD)/faults_lef.jsonl
+	$(PYTHON) tests/flow/test_lef.py --lef views/lef/ifpac_12t.lef --cells $(BUILD)/cells --fault-json $(BUILD)/faults_lef.jsonl > /dev/null || true
+	$(STAGE) faults $(PYTHON) tests/flow/test_faults.py --cells $(BUILD)/cells --pcells $(BUILD)/pcells --ifpac $(IFPAC) \
+	    --extra-faults $(BUILD)/faults_lef.jsonl --extra-faults $(BUILD)/faults_liberty.jsonl
 
-test: unit pcell-tests cell-tests tightening crosscheck sizing lef-test block-test faults
+test: unit pcell-tests cell-tests tightening crosscheck sizing lef-test block-test liberty-tests faults
 	@echo "make test: stage wall times"; cat $(BUILD)/stage_times.txt; rm -f $(BUILD)/stage_times.txt
 	@echo "make test: all checks passed"
 

@@ -15,8 +15,7 @@ One script for both platforms; the platform's own config.mk gives every file and
   5 lvs      Magic extraction of the merged GDS vs write_verilog -include_pwr_gnd (netgen, cells/*.spice)
   6 sta      OpenSTA with the SPEF at tt and ss: latency/skew at the 64 leaves, switched capacitance
 Results: <out>/<platform>/results.json; logs beside it.  Exit 1 when a check fails, 2 on tool errors.
-Liberty: views/lib/*.lib; while they are missing a PROVISIONAL stand-in is written to <out>/lib_provisional
-(flow/block/standin_lib.py) and every result is marked provisional.
+Liberty: views/lib/*.lib (the characterised views; the flow stops if they are missing).
 """
 import argparse, glob, json, os, re, shutil, subprocess, sys, time
 import xml.etree.ElementTree as ET
@@ -88,15 +87,13 @@ def platform_vars(name, libdir=None, lef=None):
 
 
 def lib_dir(out):
-    """views/lib when the characterised Liberty is there, else a provisional stand-in in build/."""
+    """views/lib: the characterised Liberty (a missing file is an error, never replaced by a stand-in)."""
     real = os.path.join(ROOT, "views", "lib")
     need = ["ifpac_12t__tt_025C_1v80.lib", "ifpac_12t__ss_125C_1v62.lib"]
-    if all(os.path.isfile(os.path.join(real, n)) for n in need):
-        return real, False
-    d = os.path.join(out, "lib_provisional")
-    subprocess.run([sys.executable, os.path.join(HERE, "standin_lib.py"), "--lef", os.path.join(ROOT, "build", "cells", "ifpac_12t.lef"),
-                    "--spice-dir", os.path.join(ROOT, "cells"), "--out-dir", d], check=True, capture_output=True)
-    return d, True
+    missing = [n for n in need if not os.path.isfile(os.path.join(real, n))]
+    if missing:
+        sys.exit("run_block: missing %s in views/lib (make lib)" % ", ".join(missing))
+    return real, False
 
 
 def map_netlist(src, dst, prefix):
@@ -353,11 +350,6 @@ def write_report(out, md):
     w("")
     w("Written by `flow/block/run_block.py report` from `build/block/*/results.json` (`make block`). Do not edit.")
     w("")
-    if us.get("liberty_provisional"):
-        w("> **PROVISIONAL timing and energy for ifpac_12t:** `views/lib/*.lib` were not there, so the flow used the")
-        w("> uncharacterised stand-in written by `flow/block/standin_lib.py` into `build/block/lib_provisional/`.")
-        w("> Latency, skew and energy of ifpac_12t below are NOT library numbers; rerun `make block` once the Liberty is in.")
-        w("")
     w("Design `tests/cases/clock_tree.v`: clk -> clkbuf_16 -> 4 x clkbuf_8 -> 16 x clkinv_4 -> 64 x inv_1 -> leaf[63:0]")
     w("(fanout 4 per level, leaves in phase with clk), plus every other logic and tie cell off the tree. The tree is the")
     w("design: no CTS, no resizing, no buffering. Same script, same utilization (%d %%), same SDC for both platforms" % CORE_UTILIZATION)
@@ -385,7 +377,7 @@ def write_report(out, md):
     w("| quantity | " + " | ".join(c for c, _ in cols) + " |")
     w("|---|" + "---|" * len(cols))
     for corner in ("tt", "ss"):
-        w("| **%s** liberty | " % corner + " | ".join("`%s`" % os.path.basename(r["corners"][corner]) + (" (PROVISIONAL)" if r.get("liberty_provisional") else "") for _, r in cols) + " |")
+        w("| **%s** liberty | " % corner + " | ".join("`%s`" % os.path.basename(r["corners"][corner]) for _, r in cols) + " |")
         for e in ("rise", "fall"):
             for pin in ("A", "Y"):
                 w("| %s, clk %s: latency max / min at leaf %s (ps) | " % (corner, e, pin) +
@@ -410,7 +402,7 @@ def write_report(out, md):
     w("driver-pin load reported by OpenSTA (Liberty pin caps + SPEF wire caps); energy per edge = 1/2 C V^2 (a")
     w("rising edge draws C V^2 from the supply, a falling one none, so 1/2 C V^2 per edge on average). It leaves out")
     w("the cells' internal (short-circuit and internal-node) energy; `report_power` includes it where the Liberty has")
-    w("power tables (the kit's do; the provisional stand-in has none), at a 10 ns period, 2 edges per period.")
+    w("power tables (both libraries have them), at a 10 ns period, 2 edges per period.")
     w("")
     if kit:
         w("Corners: ours tt_025C_1v80 and ss_125C_1v62; the kit has no 125 C / 1.62 V library, so its ss column is")

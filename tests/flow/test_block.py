@@ -127,8 +127,8 @@ def main():
         routed = logic_instances(os.path.join(a.out, "ifpac_12t", "clock_tree.v"), "ifpac_12t__")
         routed = [x for x in routed if not re.match(r"ifpac_12t__(tap|fill|decap)_", x[0])]
         t.check("ifpac_12t: tree untouched (no CTS/buffering/resizing)", src == routed, "%d logic instances" % len(src))
-        if us.get("liberty_provisional"):
-            print("note: ifpac_12t timing used the PROVISIONAL stand-in Liberty (views/lib/*.lib missing)")
+        t.check("ifpac_12t: timed with the characterised Liberty (views/lib)", not us.get("liberty_provisional"),
+                "views/lib" if not us.get("liberty_provisional") else "stand-in used")
         g = us.get("gds", {})
         t.check("ifpac_12t: merged GDS complete (def2stream)", g.get("ok"), "; ".join(g.get("errors", [])) or "all LEF cells have GDS")
         d = us.get("drc", {})

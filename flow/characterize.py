@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""Characterise the ifpac_12t library and write its Liberty views (and, with --reports, the timing reports).
+
+  python3 flow/characterize.py [--corners tt_025C_1v80 ss_125C_1v62 ff_n40C_1v98] [--jobs N]
+                               [--out views/lib] [--no-extract] [--reports]
+
+Steps: (1) Magic extraction of every cell's layout (build/cells/<cell>.mag) with parasitic C and extresist
+R into build/char/<cell>/ (flow/charlib/extract.py); (2) per corner, one ngspice session per driver cell
+(a .control loop over the 7x7 slew x load grid, flow/charlib/bench.py) plus one session for the tie and
+physical cells, in a process pool of --jobs (default nproc), OMP_NUM_THREADS=1; (3) the Liberty file
+<out>/ifpac_12t__<corner>.lib and the raw results build/char/results/<corner>.json.
+--reports additionally characterises the report-only corner ss_n40C_1v62, the kit's hd cells of the same
+drives at tt (their layouts extracted from the kit GDS in place, into build/char/kit/), the C-only netlists
+of the biggest cells (extraction decision), and writes reports/timing.md and reports/char_extraction.md.
+Prints "corner <name>: <s> s wall" per corner.  Exit 1 on any failure.
+"""
+import argparse
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from charlib import bench as B  # noqa: E402
+from charlib import common as C  # noqa: E402
+from charlib import extract as X  # noqa: E402
+from charlib import liberty as LIB  # noqa: E402
+
+RESULTS = os.path.join(C.CHAR_DIR, "results")
+PIN_CAP_POINT = (3, 3)        # grid point whose input charge gives the pin capacitance (see reports)
+
+
+def do_extract(kit=False):
+    if kit:
+        cells = [C.cell_name(f"{k}_{n}", C.KIT) for k, n in C.DRIVERS]
+        return X.extract(cells, kit=True, log=os.path.join(C.CHAR_DIR, "magic_kit.log"))
+    cells = [C.cell_name(s) for s in C.all_cells()]
+    skip = [C.cell_name(s) for s in C.PHYSICAL if not s.startswith("decap")]   # no devices: C only
+    return X.extract(cells, log=os.path.join(C.CHAR_DIR, "magic.log"), rc_skip=skip)
+
+
+def grid_task(short, corner, lib=C.LIBNAME, kind=None, tag="", tmax_div=None, slews_ns=None, loads_pf=None):
+    k, n = short.rsplit("_", 1)
+    info = C.driver_info(k, int(n))
+    full = C.cell_name(short, lib)
+    kit = lib != C.LIBNAME
+    wd = os.path.join(X.out_dir(full, kit), corner + tag)
+    r = B.run_grid(full, X.netlist(full, kind, kit), int(n), info["inverting"], corner, wd,
+                   two_stage=not info["inverting"], slews_ns=slews_ns, loads_pf=loads_pf, tmax_div=tmax_div)
+    i, j = min(PIN_CAP_POINT[0], len(r["slews"]) - 1), min(PIN_CAP_POINT[1], len(r["loads"]) - 1)
+    r["cin_rise_pf"], r["cin_fall_pf"] = r["cin_rise"][i][j], r["cin_fall"][i][j]
+    return r
+
+
+def static_task(corner):
+    cells = []
+    for t, _, _ in C.TIES:
+        cells.append(f"{t}_1")
+    cells += list(C.PHYSICAL)
+    spec = []
+    for s in cells:
+        full = C.cell_name(s)
+        path = X.netlist(full, "RC" if os.path.exists(X.netlist(full, "RC")) else "C")
+        spec.append((s, full, path))
+    return B.run_static(corner, spec, os.path.join(C.CHAR_DIR, "static", corner))
+
+
+def characterise_corner(corner, jobs, lib=C.LIBNAME, kind=None, tag="", cells=None, static=True):
+    """Returns (results dict, errors, wall seconds)."""
+    t0 = time.time()
+    shorts = cells or [f"{k}_{n}" for k, n in C.DRIVERS]
+    errs, drivers, st = [], {}, {}
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        fst = ex.submit(static_task, corner) if static else None
+        # longest sessions first (two-stage, big drives), so the pool does not end on one long tail
+        order = sorted(shorts, key=lambda s: (("buf" in s), int(s.rsplit("_", 1)[1])), reverse=True)
+        futs = {s: ex.submit(grid_task, s, corner, lib, kind, tag) for s in order}
+        futs = {s: futs[s] for s in shorts}
+        for s, f in futs.items():
+            try:
+                drivers[s] = f.result()
+            except (RuntimeError, ValueError, OSError) as e:
+                errs.append(str(e))
+        if fst:
+            try:
+                st = fst.result()
+            except (RuntimeError, ValueError, OSError) as e:
+                errs.append(str(e))
+    return dict(corner=corner, lib=lib, drivers=drivers, static=st), errs, time.time() - t0
+
+
+def save_results(res, name):
+    os.makedirs(RESULTS, exist_ok=True)
+    with open(os.path.join(RESULTS, name + ".json"), "w") as f:
+        json.dump(res, f, indent=0, sort_keys=True)
+
+
+def load_results(name):
+    with open(os.path.join(RESULTS, name + ".json")) as f:
+        return json.load(f)
+
+
+def write_lib(res, outdir):
+    os.makedirs(outdir, exist_ok=True)
+    path = os.path.join(outdir, f"{C.LIBNAME}__{res['corner']}.lib")
+    with open(path, "w") as f:
+        f.write(LIB.library(res["corner"], res["drivers"], res["static"]))
+    return path
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--corners", nargs="*", default=list(C.CORNERS))
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--out", default=C.LIB_DIR)
+    ap.add_argument("--no-extract", action="store_true", help="reuse build/char/ netlists")
+    ap.add_argument("--reports", action="store_true")
+    ap.add_argument("--reports-only", action="store_true",
+                    help="rewrite the reports from the results of the last --reports run (no simulation)")
+    a = ap.parse_args()
+    for c in a.corners:
+        if c not in C.CORNERS:
+            ap.error(f"unknown corner {c} (known: {' '.join(C.CORNERS)})")
+    errs = []
+    t0 = time.time()
+    if a.reports_only:
+        from charlib import reports as R
+        errs = R.make_all(a.jobs, characterise_corner, save_results, load_results, reuse=True)
+        for x in errs:
+            print("ERROR:", x, file=sys.stderr)
+        return 1 if errs else 0
+    if not a.no_extract:
+        e = do_extract()
+        if a.reports:
+            e += do_extract(kit=True)
+        print(f"extraction: {time.time() - t0:.1f} s wall{'' if not e else ' FAILED'}", flush=True)
+        if e:
+            for x in e:
+                print("ERROR:", x, file=sys.stderr)
+            return 1
+    walls = {}
+    for c in a.corners:
+        res, e, wall = characterise_corner(c, a.jobs)
+        walls[c] = wall
+        errs += e
+        if not e:
+            save_results(res, c)
+            print(f"corner {c}: {wall:.1f} s wall -> {write_lib(res, a.out)}", flush=True)
+        else:
+            print(f"corner {c}: {wall:.1f} s wall FAILED", flush=True)
+    if a.reports and not errs:
+        from charlib import reports as R
+        errs += R.make_all(a.jobs, characterise_corner, save_results, load_results)
+    for x in errs:
+        print("ERROR:", x, file=sys.stderr)
+    print(f"characterize: {len(a.corners)} corner(s) in {time.time() - t0:.1f} s: {'FAIL' if errs else 'OK'}")
+    return 1 if errs else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

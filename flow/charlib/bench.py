@@ -1,0 +1,208 @@
+"""ngspice benches of the characterisation: one session per (cell, corner) with a .control loop over the
+(input slew x output load) grid, plus leakage per input state.
+
+Per grid point the input gets one linear rising ramp then one falling ramp, each lasting slew/0.4
+(so its 30-70 % time equals the slew index); the load is a capacitor on the output.  Measured per edge:
+  delay   50 % input -> 50 % output
+  slew    30 % <-> 70 % of the output
+  energy  from VPWR (VPWR and VPB share the supply), over the window from the start of the input ramp to
+          the start of the next one, minus the static (DC) current of the state the window ends in x window length;
+          internal energy = that energy - C_load x VDD^2 for a rising output, = that energy for a falling one
+          (the load term uses the output level reached at the window end;
+          so internal_rise + internal_fall + C_load VDD^2 = energy per cycle; the C VDD^2 part is the
+          switching power an STA tool adds from the net capacitance)
+  charge  delivered by the input source over the window -> input capacitance Q / VDD
+  settle  the output at the window end is checked to be within 0.2 % of its rail (else the point fails)
+"""
+import os
+import re
+
+from . import common as C
+
+PORTMAP = {"A": "a", "Y": "y", "X": "y", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+T0 = 0.1e-9
+SETTLE_TOL = 0.002     # output within 0.2 % of its rail at the end of each window
+
+
+# pessimistic switch resistance x drive (ohm) per process section: above the weakest edge (drive-1 pull-up,
+# Rd/0.69) of every driver; the window after each ramp lasts 8 of these time constants (plus a floor).
+REST = {"tt": 12e3, "ff": 9e3, "ss": 20e3}
+
+
+def point_times(slew_ns, load_pf, drive, two_stage, proc="ss"):
+    """(t_rise_start, t_rise_end, t_fall_start, t_fall_end, t_stop, ramp) of the input for one grid point."""
+    ramp = slew_ns * 1e-9 * C.RAMP_FULL_PER_SLEW
+    rest = REST[proc] / drive
+    settle = 0.4e-9 + (0.4e-9 if two_stage else 0) + 8 * rest * (load_pf * 1e-12 + drive * 3e-15) + 0.5 * ramp
+    q = lambda t: round(t / 1e-12) * 1e-12    # every breakpoint on the 1 ps grid (ngspice prints 6 digits)
+    ta = T0
+    tb = q(ta + ramp)
+    tc = q(tb + settle)
+    td = q(tc + ramp)
+    te = q(td + settle)
+    return ta, tb, tc, td, te, ramp
+
+
+def grid_deck(cell, dut, drive, inverting, corner, slews_ns, loads_pf, two_stage, tmax_div=None):
+    """Deck text with the .control loop over every (slew, load) pair; index k = i_slew * nload + j_load."""
+    ports = C.subckt_ports(dut, cell)
+    L, vdd = C.deck_header(corner, [dut], f"{cell} timing/power grid")
+    L += ["Vpwr vpwr 0 {vdd}", "Vin a 0 pwl(0 0 1n 0)", C.instance("X1", cell, ports, PORTMAP), "Cl y 0 1f"]
+    pts = []
+    for s in slews_ns:
+        for c in loads_pf:
+            ta, tb, tc, td, te, ramp = point_times(s, c, drive, two_stage, C.corner(corner)[0])
+            pts.append((c * 1e-12, ta, tb, tc, td, te, C.tmax_for(ramp, c * 1e-12, drive, tmax_div)))
+    cols = list(zip(*pts))
+    names = ("vcl", "vta", "vtb", "vtc", "vtd", "vte", "vtmax")
+    vh, v3, v7 = vdd / 2, C.SLEW_LO * vdd, C.SLEW_HI * vdd
+    e_out1 = "fall" if inverting else "rise"     # output edge for the rising input
+    e_out2 = "rise" if inverting else "fall"
+    ctl = [".control", "set noaskquit"]
+    for n, col in zip(names, cols):
+        ctl.append(f"compose {n} values " + " ".join(f"{x:.6e}" for x in col))
+    ctl += [f"let npt = {len(pts)}", "let k = 0", "while k < npt",
+            "  let cl = vcl[k]", "  let ta = vta[k]", "  let tb = vtb[k]", "  let tc = vtc[k]",
+            "  let td = vtd[k]", "  let te = vte[k]", "  let tf = te - 2e-12", "  let tm = vtmax[k]",
+            "  alter cl = $&cl",
+            f"  alter @vin[pwl] = [ 0 0 $&ta 0 $&tb {vdd:g} $&tc {vdd:g} $&td 0 ]",
+            f"  tran {C.TSTEP:g} $&te 0 $&tm",
+            ]
+    meas = [
+        ("d1", f"trig v(a) val={vh:g} rise=1 targ v(y) val={vh:g} {e_out1}=1"),
+        ("s1", (f"trig v(y) val={v7:g} fall=1 targ v(y) val={v3:g} fall=1" if inverting else
+                f"trig v(y) val={v3:g} rise=1 targ v(y) val={v7:g} rise=1")),
+        ("d2", f"trig v(a) val={vh:g} fall=1 targ v(y) val={vh:g} {e_out2}=1"),
+        ("s2", (f"trig v(y) val={v3:g} rise=1 targ v(y) val={v7:g} rise=1" if inverting else
+                f"trig v(y) val={v7:g} fall=1 targ v(y) val={v3:g} fall=1")),
+        ("q1", "integ i(vpwr) from=$&ta to=$&tc"),
+        ("q2", "integ i(vpwr) from=$&tc to=$&tf"),
+        ("c1", "integ i(vin) from=$&ta to=$&tc"),
+        ("c2", "integ i(vin) from=$&tc to=$&tf"),
+        ("y1", "find v(y) at=$&tc"),
+        ("y2", "find v(y) at=$&tf"),
+    ]
+    for n, m in meas:
+        ctl.append(f"  let {n} = -999")
+        ctl.append(f"  meas tran {n} {m}")
+    ctl.append('  echo "PT $&k ' + " ".join(f"$&{n}" for n, _ in meas) + '"')
+    ctl += ["  destroy all", "  let k = k + 1", "end",
+            # leakage per input state (DC), VPWR current; the default gmin (1e-12 S per junction) would add
+            # pA-level currents of the same size as the leakage itself
+            f"option gmin={C.LEAK_GMIN:g} abstol={C.LEAK_ABSTOL:g}",
+            f"dc vin 0 {vdd:g} {vdd:g}",
+            "let il0 = i(vpwr)[0]", "let il1 = i(vpwr)[1]", "let ia0 = i(vin)[0]", "let ia1 = i(vin)[1]",
+            'echo "LEAK $&il0 $&il1 $&ia0 $&ia1"', "quit", ".endc"]
+    return "\n".join(L + [".tran 1p 1n"] + ctl + [".end"]) + "\n", pts, [n for n, _ in meas]
+
+
+def run_grid(cell, dut, drive, inverting, corner, workdir, two_stage, slews_ns=None, loads_pf=None, tmax_div=None):
+    """Simulate the grid; returns dict with tables (ns, pF, pJ) and leakage, or raises RuntimeError."""
+    slews_ns = tuple(slews_ns or C.SLEWS_NS)
+    loads_pf = tuple(loads_pf or C.loads_pf(drive))
+    text, pts, names = grid_deck(cell, dut, drive, inverting, corner, slews_ns, loads_pf, two_stage, tmax_div)
+    out, dt, rc = C.run_ngspice(workdir, "grid.sp", text)
+    vdd = C.corner(corner)[2]
+    rows = {}
+    for m in re.finditer(r"^PT\s+(\d+)\s+(.*)$", out, re.M):
+        vals = m.group(2).split()
+        if len(vals) == len(names):
+            rows[int(m.group(1))] = dict(zip(names, map(float, vals)))
+    errs = []
+    if rc != 0:
+        errs.append(f"ngspice rc={rc}")
+    lk = re.search(r"^LEAK\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", out, re.M)
+    if not lk:
+        errs.append("leakage not measured")
+    il0, il1 = (float(lk.group(1)), float(lk.group(2))) if lk else (0.0, 0.0)
+    ns, nl = len(slews_ns), len(loads_pf)
+    T = {k: [[None] * nl for _ in range(ns)] for k in
+         ("d_in_rise", "s_in_rise", "d_in_fall", "s_in_fall", "e_in_rise", "e_in_fall", "cin_rise", "cin_fall")}
+    for i in range(ns):
+        for j in range(nl):
+            k = i * nl + j
+            r = rows.get(k)
+            if r is None:
+                errs.append(f"point {k} (slew {slews_ns[i]} ns, load {loads_pf[j]} pF): no result")
+                continue
+            bad = [n for n in names if r[n] == -999]
+            if bad:
+                errs.append(f"point {k} (slew {slews_ns[i]} ns, load {loads_pf[j]} pF): failed {bad}")
+                continue
+            cl, ta, tb, tc, td, te, _ = pts[k]
+            y1_rail = 0.0 if inverting else vdd
+            y2_rail = vdd if inverting else 0.0
+            for yv, rail, tag in ((r["y1"], y1_rail, "first"), (r["y2"], y2_rail, "second")):
+                if abs(yv - rail) > SETTLE_TOL * vdd:
+                    errs.append(f"point {k}: output not settled after the {tag} edge ({yv:.3f} V)")
+            # static current of the state each window ends in (DC sweep below), times the window
+            e1 = -vdd * (r["q1"] - il1 * (tc - ta))              # J, window of the rising input (ends A=1)
+            e2 = -vdd * (r["q2"] - il0 * (te - 2e-12 - tc))      # J, window of the falling input (ends A=0)
+            # output rises on the falling input for an inverter, on the rising input for a buffer
+            # minus the charge that went into the load capacitor (rail -> level at the window end)
+            if inverting:
+                e2 -= cl * vdd * r["y2"]
+            else:
+                e1 -= cl * vdd * r["y1"]
+            T["d_in_rise"][i][j] = r["d1"] * 1e9
+            T["s_in_rise"][i][j] = r["s1"] * 1e9
+            T["d_in_fall"][i][j] = r["d2"] * 1e9
+            T["s_in_fall"][i][j] = r["s2"] * 1e9
+            T["e_in_rise"][i][j] = e1 * 1e12
+            T["e_in_fall"][i][j] = e2 * 1e12
+            T["cin_rise"][i][j] = -r["c1"] / vdd * 1e12
+            T["cin_fall"][i][j] = r["c2"] / vdd * 1e12
+    if errs:
+        raise RuntimeError(f"{cell} {corner}: " + "; ".join(errs[:6]) + f" (see {workdir}/grid.sp.log)")
+    # map input edges to output edges
+    if inverting:
+        res = dict(cell_fall=T["d_in_rise"], fall_transition=T["s_in_rise"], fall_power=T["e_in_rise"],
+                   cell_rise=T["d_in_fall"], rise_transition=T["s_in_fall"], rise_power=T["e_in_fall"])
+    else:
+        res = dict(cell_rise=T["d_in_rise"], rise_transition=T["s_in_rise"], rise_power=T["e_in_rise"],
+                   cell_fall=T["d_in_fall"], fall_transition=T["s_in_fall"], fall_power=T["e_in_fall"])
+    res.update(slews=list(slews_ns), loads=list(loads_pf), cin_rise=T["cin_rise"], cin_fall=T["cin_fall"],
+               leak_A0=C.leak_nw(-il0 * vdd), leak_A1=C.leak_nw(-il1 * vdd),
+               runtime_s=round(dt, 2))
+    return res
+
+
+# ------------------------------------------------------------------------------------------------ static cells
+def static_deck(corner, cells):
+    """One deck for the tie and physical cells: each instance has its own VPWR source (VPB = VPWR,
+    VGND = VNB = 0); DC operating point -> supply current (leakage), AC 1 MHz -> VPWR-VGND capacitance.
+    cells: list of (short, full name, netlist path).  Tie outputs are left open."""
+    L, vdd = C.deck_header(corner, sorted({p for _, _, p in cells}), "static: ties, tap, fill, decap")
+    ctl = [".control", "set noaskquit", f"option gmin={C.LEAK_GMIN:g} abstol={C.LEAK_ABSTOL:g}", "op"]
+    for short, full, path in cells:
+        ports = C.subckt_ports(path, full)
+        conn = {"VPWR": f"p_{short}", "VPB": f"p_{short}", "VGND": "0", "VNB": "0", "HI": f"o_{short}",
+                "LO": f"o_{short}"}
+        L.append(f"V_{short} p_{short} 0 dc {vdd:g} ac 1")
+        L.append(C.instance(f"X_{short}", full, ports, conn))
+        ctl.append(f'let i_{short} = i(v_{short})')
+        ctl.append(f'echo "DC {short} $&i_{short}"')
+    ctl.append("ac lin 1 1e6 1e6")
+    for short, _, _ in cells:
+        ctl.append(f"let c_{short} = -imag(i(v_{short}))/(2*pi*1e6)")
+        ctl.append(f'echo "AC {short} $&c_{short}"')
+    ctl += ["quit", ".endc"]
+    return "\n".join(L + ctl + [".end"]) + "\n"
+
+
+def run_static(corner, cells, workdir):
+    """Returns {short: {"leak_nW": .., "cap_pF": ..}}."""
+    out, dt, rc = C.run_ngspice(workdir, "static.sp", static_deck(corner, cells))
+    vdd = C.corner(corner)[2]
+    res = {}
+    for m in re.finditer(r"^(DC|AC)\s+(\S+)\s+(\S+)$", out, re.M):
+        d = res.setdefault(m.group(2), {})
+        if m.group(1) == "DC":
+            d["leak_nW"] = C.leak_nw(-float(m.group(3)) * vdd)
+            d["i_vpwr_A"] = -float(m.group(3))
+        else:
+            d["cap_pF"] = float(m.group(3)) * 1e12
+    missing = [s for s, _, _ in cells if set(res.get(s, {})) != {"leak_nW", "i_vpwr_A", "cap_pF"}]
+    if rc != 0 or missing:
+        raise RuntimeError(f"static {corner}: rc={rc}, missing {missing} (see {workdir}/static.sp.log)")
+    return res

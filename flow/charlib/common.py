@@ -1,0 +1,175 @@
+"""Shared definitions of the ifpac_12t characterisation: paths, corners, cells, table grids, ngspice runner.
+
+Everything numeric that decides what goes into the Liberty files lives here (grids, thresholds, sim steps),
+so the flow, the reports and tests/flow/test_liberty.py agree by construction.
+"""
+import json
+import os
+import re
+import shutil
+import subprocess
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
+SPICE_LIB = os.path.join(PDK, "libs.tech/combined/sky130.lib.spice")
+SPINIT = os.path.join(PDK, "libs.tech/combined/spinit")
+MAGICRC = os.path.join(PDK, "libs.tech/magic/sky130A.magicrc")
+KIT = "sky130_fd_sc_hd"
+KIT_GDS = os.path.join(PDK, f"libs.ref/{KIT}/gds/{KIT}.gds")
+KIT_LIB_TT = os.path.join(PDK, f"libs.ref/{KIT}/lib/{KIT}__tt_025C_1v80.lib")
+
+LIBNAME = "ifpac_12t"
+ROW_H = 4.08          # um
+SITE_W = 0.46         # um
+
+CELLS_DIR = os.path.join(ROOT, "build", "cells")       # generator output (.mag/.gds/.json)
+CHAR_DIR = os.path.join(ROOT, "build", "char")         # extraction + benches
+LIB_DIR = os.path.join(ROOT, "views", "lib")
+REPORTS = os.path.join(ROOT, "reports")
+VERILOG = os.path.join(ROOT, "views", "verilog", "ifpac_12t.v")
+SCHEMATICS = os.path.join(ROOT, "cells")
+
+# name -> (process section of sky130.lib.spice, temperature C, VDD V)
+CORNERS = {
+    "tt_025C_1v80": ("tt", 25.0, 1.80),
+    "ss_125C_1v62": ("ss", 125.0, 1.62),
+    "ff_n40C_1v98": ("ff", -40.0, 1.98),
+}
+# report-only corner (temperature inversion): ss process and voltage, cold
+EXTRA_CORNERS = {"ss_n40C_1v62": ("ss", -40.0, 1.62)}
+
+
+def corner(name):
+    return CORNERS.get(name) or EXTRA_CORNERS[name]
+
+
+# ------------------------------------------------------------------------------------------------ cells
+DRIVERS = ([("inv", n) for n in (1, 2, 4, 8, 12, 16)] + [("buf", n) for n in (1, 2, 4, 8, 12, 16)] +
+           [("clkinv", n) for n in (2, 4, 8)] + [("clkbuf", n) for n in (2, 4, 8, 16)])
+TIES = (("tiehi", "HI", "1"), ("tielo", "LO", "0"))
+PHYSICAL = ("tap_1", "fill_1", "fill_2", "fill_4", "fill_8", "decap_4", "decap_8")
+
+
+def cell_name(short, lib=LIBNAME):
+    return f"{lib}__{short}"
+
+
+def driver_info(kind, n):
+    """Logic view of a driver: output pin, inverting, Liberty function."""
+    inv = kind in ("inv", "clkinv")
+    out = "Y" if inv else "X"
+    return dict(kind=kind, drive=n, short=f"{kind}_{n}", inp="A", out=out, inverting=inv,
+                function=f"!A" if inv else "A")
+
+
+def all_cells():
+    """Short names of the 28 cells in library order."""
+    return ([f"{k}_{n}" for k, n in DRIVERS] + [f"{t}_1" for t, _, _ in TIES] + list(PHYSICAL))
+
+
+def cell_width_um(short):
+    with open(os.path.join(CELLS_DIR, cell_name(short) + ".json")) as f:
+        return float(json.load(f)["width_um"])
+
+
+def cell_area(short):
+    return round(cell_width_um(short) * ROW_H, 6)
+
+
+# ------------------------------------------------------------------------------------------------ grids
+# Input slew index (ns, 30-70 % of VDD): the same for every cell -- it is set by whatever drives the pin.
+SLEWS_NS = (0.01, 0.025, 0.06, 0.15, 0.35, 0.7, 1.4)
+# Output load index (pF) = drive x these (fF per unit drive): the table spans from almost no load to the
+# load where a drive-1 output at the ss corner slews ~1 ns (30-70 %), i.e. the useful range of each drive.
+LOADS_FF_PER_DRIVE = (0.5, 1.2, 3.0, 7.0, 15.0, 32.0, 70.0)
+SLEW_LO, SLEW_HI = 0.3, 0.7       # slew thresholds (fraction of VDD)
+RAMP_FULL_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)   # linear ramp 0-100 % lasts slew / 0.4
+MAX_TRANSITION_NS = SLEWS_NS[-1]
+
+
+def loads_pf(drive):
+    return tuple(round(drive * c * 1e-3, 7) for c in LOADS_FF_PER_DRIVE)
+
+
+# Transient settings of every timing bench (the characterisation loop and the independent re-simulation).
+# ngspice's truncation-error control alone lets 50 %/30-70 % crossings drift by >10 % when the output edge is
+# much faster than the input ramp (measured on inv_16 at tt: a max step of ramp/10 moved a 14 ps
+# transition by 14 %), so the largest internal step is
+# bounded by the fastest edge of the point: 1/8 of min(input ramp, estimated output 30-70 % time), where the
+# estimate uses a strong pull (2.2 kohm / drive, about the ff fall) on the load plus 2 fF per unit of drive.
+TSTEP = 1e-12
+TMAX_DIV = 8.0
+TMAX_MIN, TMAX_MAX = 1e-12, 25e-12
+
+
+def tmax_for(ramp, load_f, drive, div=None):
+    out = 1.2 * (2.2e3 / drive) * (load_f + drive * 2e-15)
+    return min(TMAX_MAX, max(TMAX_MIN, min(ramp, out) / (div or TMAX_DIV)))
+
+
+# Leakage: DC with gmin 1e-15 S (the default 1e-12 S per junction adds pA, as large as the leakage of a
+# small cell); below LEAK_RES_NW (~5 fA at 1.8 V) a value is numerical residue and is written as 0.
+LEAK_GMIN = 1e-15
+LEAK_ABSTOL = 1e-16
+LEAK_RES_NW = 1e-5
+
+
+def leak_nw(watts):
+    nw = watts * 1e9
+    return 0.0 if abs(nw) < LEAK_RES_NW else nw
+
+
+# ------------------------------------------------------------------------------------------------ formatting
+def sig(x, n=4):
+    """Round to n significant digits, printed without exponent noise (stable text for regeneration)."""
+    if x == 0 or x != x:
+        return "0"
+    s = f"{float(f'{x:.{n}g}'):.12f}".rstrip("0").rstrip(".")
+    if s in ("-0", ""):
+        s = "0"
+    return s
+
+
+# ------------------------------------------------------------------------------------------------ netlists
+def subckt_ports(path, name):
+    """Ports of .subckt NAME in PATH (handles '+' continuation lines)."""
+    text = open(path).read().replace("\n+", " ")
+    m = re.search(r"^\.subckt\s+" + re.escape(name) + r"\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise ValueError(f".subckt {name} not in {path}")
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+def instance(iname, sub, ports, conn):
+    """X line: ports mapped through conn (unmapped port -> error)."""
+    return f"{iname} " + " ".join(conn[p] for p in ports) + f" {sub}"
+
+
+# ------------------------------------------------------------------------------------------------ ngspice
+NG_ENV = dict(OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE", GOMP_SPINCOUNT="0")
+
+
+def run_ngspice(workdir, deck="bench.sp", text=None):
+    """Run `ngspice -b deck` in workdir (with the kit's spinit as .spiceinit). Returns (stdout, seconds, rc).
+    The log goes to workdir/<deck>.log."""
+    os.makedirs(workdir, exist_ok=True)
+    if text is not None:
+        with open(os.path.join(workdir, deck), "w") as f:
+            f.write(text)
+    shutil.copy(SPINIT, os.path.join(workdir, ".spiceinit"))
+    env = dict(os.environ, **NG_ENV)
+    t0 = time.time()
+    p = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=env, capture_output=True, text=True)
+    dt = time.time() - t0
+    with open(os.path.join(workdir, deck + ".log"), "w") as f:
+        f.write(p.stdout + "\n---- stderr ----\n" + p.stderr)
+    return p.stdout, dt, p.returncode
+
+
+def deck_header(corner_name, includes, title):
+    proc, temp, vdd = corner(corner_name)
+    L = [f"* {title} -- corner {corner_name}", f'.lib "{SPICE_LIB}" {proc}']
+    L += [f'.include "{p}"' for p in includes]
+    L += [f".temp {temp:g}", f".param vdd={vdd:g}", ".option noinit klu"]
+    return L, vdd

@@ -1,0 +1,73 @@
+"""Parasitic extraction for characterisation (Magic, one session for all cells; extract_char.tcl).
+
+Ours:  build/cells/<cell>.mag  ->  build/char/<cell>/<cell>.pexC.spice, <cell>.pexRC.spice
+Kit:   $PDK_ROOT/.../sky130_fd_sc_hd.gds read in place  ->  build/char/kit/<cell>/...
+The '**FLOATING' markers ext2spice puts on some C lines (ngspice in hsa mode rejects them) are stripped;
+nothing else is changed.  The netlist the characterisation uses is chosen by NETLIST_KIND (see
+reports/char_extraction.md for the measurement behind that choice).
+"""
+import os
+import re
+import subprocess
+import tempfile
+
+from . import common as C
+
+# Which extracted view the characterisation simulates: "RC" = extresist R network + all C (see the report).
+NETLIST_KIND = "RC"
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+
+def out_dir(cell, kit=False):
+    return os.path.join(C.CHAR_DIR, "kit", cell) if kit else os.path.join(C.CHAR_DIR, cell)
+
+
+def netlist(cell, kind=None, kit=False):
+    return os.path.join(out_dir(cell, kit), f"{cell}.pex{kind or NETLIST_KIND}.spice")
+
+
+def _clean(raw, dst):
+    text = open(raw).read()
+    text = re.sub(r"[ \t]*\*\*FLOATING[ \t]*$", "", text, flags=re.M)
+    with open(dst, "w") as f:
+        f.write(text)
+
+
+def extract(cells, kit=False, log=None, rc_skip=()):
+    """Extract C and RC netlists of `cells` (full names). Returns list of error strings."""
+    os.makedirs(C.CHAR_DIR, exist_ok=True)
+    base = os.path.join(C.CHAR_DIR, "kit") if kit else C.CHAR_DIR
+    with tempfile.TemporaryDirectory(prefix="charx", dir=C.CHAR_DIR) as tmp:
+        res = os.path.join(tmp, "res.txt")
+        env = dict(os.environ, CHAR_RES=res, CHAR_OUT=base, CHAR_RC="1", CHAR_CELLS=" ".join(cells),
+                   CHAR_RC_SKIP=" ".join(rc_skip))
+        if kit:
+            env["CHAR_GDS"] = C.KIT_GDS
+        else:
+            env["CHAR_MAGDIR"] = C.CELLS_DIR
+        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", C.MAGICRC,
+                            os.path.join(HERE, "extract_char.tcl")], cwd=tmp, env=env,
+                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        if log:
+            with open(log, "w") as f:
+                f.write(p.stdout + p.stderr)
+        if not os.path.exists(res):
+            return [f"magic produced no result (rc={p.returncode}): {p.stderr[-1500:]}"]
+        errs, cur, done, got = [], None, False, {}
+        for line in open(res):
+            key, _, rest = line.rstrip("\n").partition(" ")
+            if key == "CELL":
+                cur = rest
+            elif key in ("C", "RC"):
+                got.setdefault(cur, set()).add(key)
+                _clean(rest, rest.replace(".raw.spice", ".spice"))
+            elif key == "ERROR":
+                errs.append(f"{cur}: {rest}")
+            elif key == "DONE":
+                done = True
+        if not done:
+            errs.append(f"magic stopped early (rc={p.returncode})")
+        for c in cells:
+            if got.get(c) != ({"C"} if c in rc_skip else {"C", "RC"}):
+                errs.append(f"{c}: extraction incomplete ({sorted(got.get(c, []))})")
+        return errs

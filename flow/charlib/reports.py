@@ -1,0 +1,367 @@
+"""Reports of the characterisation (written by `flow/characterize.py --reports`):
+
+reports/timing.md           Rdh/Rdl per driver and corner (slope of the delay tables against load, with fit
+                            error); clk cells rise/fall imbalance; temperature inversion (ss 1.62 V at -40 C
+                            vs 125 C); the linear model delay = Rout x C_load against the tables; our cells
+                            beside the kit's hd cells of the same drive on the same bench (tt).
+reports/char_extraction.md  C-only vs RC extraction on the biggest cells (the extraction decision) and the
+                            transient step check.
+"""
+import math
+import os
+import re
+
+from . import common as C
+
+SLEW_FIT_IDX = 1            # Rd fit on the 25 ps (30-70 %) slew row, all 7 loads
+REF_POINT = (2, 3)          # kit comparison point: slew 0.06 ns, load 7 fF x drive
+BIG = ("inv_16", "buf_16", "clkinv_8", "clkbuf_16")
+STEP_CHECK = ("inv_16", "buf_16")
+STEP_DIV_FINE = 4.0         # step check: the characterisation's max step divided by this
+SHORTS = [f"{k}_{n}" for k, n in C.DRIVERS]
+MIN_DELAY = 0.02            # ns: ratios only where both delays exceed this
+
+
+def fit(xs, ys):
+    """Least squares y = a + b x -> (b, a, rms residual, max |residual|)."""
+    n = len(xs)
+    mx, my = sum(xs) / n, sum(ys) / n
+    b = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sum((x - mx) ** 2 for x in xs)
+    a = my - b * mx
+    res = [y - (a + b * x) for x, y in zip(xs, ys)]
+    return b, a, math.sqrt(sum(r * r for r in res) / n), max(abs(r) for r in res)
+
+
+def rd(r, key, row=SLEW_FIT_IDX):
+    """Rd in ohm (ns/pF = kohm) from table `key` at slew row `row`; fit error as % of the largest delay."""
+    b, a, rms, mx = fit(r["loads"], r[key][row])
+    return dict(R=b * 1e3, d0_ps=a * 1e3, rms_pct=100 * rms / r[key][row][-1], max_pct=100 * mx / r[key][row][-1])
+
+
+def kit_areas():
+    txt = open(C.KIT_LIB_TT).read()
+    out = {}
+    for s in SHORTS:
+        k = txt.find(f'cell ("{C.cell_name(s, C.KIT)}")')
+        m = re.compile(r"^\s*area\s*:\s*([0-9.]+)", re.M).search(txt, k) if k >= 0 else None
+        out[s] = float(m.group(1)) if m else float("nan")
+    return out
+
+
+def f(x, d=1):
+    return "n/a" if x is None or x != x else f"{x:.{d}f}"
+
+
+def section_rd(res):
+    L = ["## Output resistance Rdh / Rdl per corner", "",
+         f"Rd = least-squares slope of the 50 % delay against the output load on the {C.SLEWS_NS[SLEW_FIT_IDX]} ns "
+         "input-slew row of the table, over its 7 loads (ohm; Rdh from cell_rise, Rdl from cell_fall). "
+         "Fit error = rms / max residual as % of the delay at the largest load.", ""]
+    cs = [c for c in C.CORNERS if c in res]
+    L.append("| cell | " + " | ".join(f"{c} Rdh / Rdl (ohm) | fit err rms/max (%)" for c in cs) + " |")
+    L.append("|---|" + "---|---|" * len(cs))
+    for s in SHORTS:
+        row = [s]
+        for c in cs:
+            r = res[c]["drivers"][s]
+            h, lo = rd(r, "cell_rise"), rd(r, "cell_fall")
+            row.append(f"{h['R']:.0f} / {lo['R']:.0f}")
+            row.append(f"{h['rms_pct']:.1f}/{h['max_pct']:.1f} , {lo['rms_pct']:.1f}/{lo['max_pct']:.1f}")
+        L.append("| " + " | ".join(row) + " |")
+    return L + [""]
+
+
+def section_clk(res):
+    L = ["## Clock cells: rise against fall", "",
+         "Imbalance = (cell_rise - cell_fall) / min(cell_rise, cell_fall) over the table points where both "
+         f"delays are above {MIN_DELAY * 1e3:g} ps (at slow input slews and small loads the delays approach 0 and "
+         "a ratio means nothing; the absolute difference covers all 49 points), and at the middle point "
+         "(slew 0.15 ns, load index 4); the same for the transitions (all points).", "",
+         "| cell | corner | delay Tr-Tf min .. max (ps) | delay imbalance min .. max (%) | at mid (%) | "
+         "transition imbalance min .. max (%) | at mid (%) |",
+         "|---|---|---|---|---|---|---|"]
+    for s in SHORTS:
+        if not s.startswith("clk"):
+            continue
+        for c in [c for c in C.CORNERS if c in res]:
+            r = res[c]["drivers"][s]
+            dd = [(x - y) * 1e3 for ra, rb in zip(r["cell_rise"], r["cell_fall"]) for x, y in zip(ra, rb)]
+            out = [f"{min(dd):+.1f} .. {max(dd):+.1f}"]
+            for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+                v = [(x - y) / min(x, y) * 100 for ra, rb in zip(r[a], r[b]) for x, y in zip(ra, rb)
+                     if min(x, y) > MIN_DELAY]
+                mid = (r[a][3][3] - r[b][3][3]) / min(r[a][3][3], r[b][3][3]) * 100
+                out += [f"{min(v):+.1f} .. {max(v):+.1f}", f"{mid:+.1f}"]
+            L.append(f"| {s} | {c} | " + " | ".join(out) + " |")
+    return L + [""]
+
+
+def section_tinv(hot, cold):
+    L = ["## Temperature inversion: ss, 1.62 V, -40 C against 125 C (reported only)", "",
+         "Per driver and edge: the number of the 49 table points where the delay at -40 C is larger than at 125 C, "
+         "the largest difference cold - hot (ps) and where it occurs (input slew ns, load pF), and the cold/hot "
+         f"ratio range over the points where both delays are above {MIN_DELAY * 1e3:g} ps.", "",
+         "| cell | edge | points cold > hot | max cold - hot (ps) | at (slew, load) | cold/hot min .. max |",
+         "|---|---|---|---|---|---|"]
+    total, anyc = 0, []
+    for s in SHORTS:
+        h, c = hot["drivers"][s], cold["drivers"][s]
+        for key in ("cell_rise", "cell_fall"):
+            diff, ratio = [], []
+            for i, (rh, rc) in enumerate(zip(h[key], c[key])):
+                for j, (x, y) in enumerate(zip(rh, rc)):
+                    diff.append(((y - x) * 1e3, i, j))
+                    if x > MIN_DELAY and y > MIN_DELAY:
+                        ratio.append(y / x)
+            n = sum(1 for d, _, _ in diff if d > 0)
+            total += n
+            dmax, i, j = max(diff)
+            if n:
+                anyc.append(f"{s} {key.split('_')[1]} ({n})")
+            L.append(f"| {s} | {key} | {n} | {dmax:+.1f} | ({C.sig(h['slews'][i])}, {C.sig(h['loads'][j])}) | "
+                     f"{min(ratio):.2f} .. {max(ratio):.2f} |")
+    full = [a for a in anyc if a.endswith("(49)")]
+    L += ["", (f"Delay is larger at -40 C than at 125 C at {total} of {len(SHORTS) * 98} table points: "
+               + ", ".join(anyc) + ". Slower cold at all 49 points: " + (", ".join(full) or "none") + "."
+               if total else "Delay is never larger at -40 C than at 125 C on these tables (no inversion at 1.62 V).")]
+    kc = kit_inversion()
+    if kc:
+        L += ["", "For reference, the kit's own Liberty files (ss_n40C_1v60 against ss_100C_1v60, read in place), "
+              "points where the cold delay is larger: " + ", ".join(kc) + "."]
+    return L + [""]
+
+
+def kit_tables(path, cell):
+    """{cell_rise: rows, cell_fall: rows} of one kit cell (plain parse of its Liberty text)."""
+    txt = open(path).read()
+    k = txt.find(f'cell ("{cell}")')
+    end = txt.find("\n    cell (", k + 10)
+    body = txt[k:end]
+    out = {}
+    for key in ("cell_rise", "cell_fall"):
+        m = re.search(key + r' \("[^"]*"\) \{.*?values\s*\((.*?)\);', body, re.S)
+        if m:
+            out[key] = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', m.group(1))]
+    return out
+
+
+def kit_inversion():
+    d = os.path.join(C.PDK, f"libs.ref/{C.KIT}/lib")
+    cold, hot = os.path.join(d, f"{C.KIT}__ss_n40C_1v60.lib"), os.path.join(d, f"{C.KIT}__ss_100C_1v60.lib")
+    if not (os.path.exists(cold) and os.path.exists(hot)):
+        return []
+    out = []
+    for s in ("inv_1", "inv_4", "buf_1", "clkinv_2"):
+        a, b = kit_tables(cold, C.cell_name(s, C.KIT)), kit_tables(hot, C.cell_name(s, C.KIT))
+        for key in ("cell_rise", "cell_fall"):
+            if key in a and key in b:
+                n = sum(1 for ra, rb in zip(a[key], b[key]) for x, y in zip(ra, rb) if x > y)
+                out.append(f"{s} {key.split('_')[1]} {n}/{sum(len(r) for r in a[key])}")
+    return out
+
+
+def section_linear(res):
+    L = ["## Linear model against the tables (tt)", "",
+         "Model: delay = Rout x (Cwire + sum Cin) = Rd x C_load, with Rd the fitted slope above (per edge) and "
+         "C_load the table's load index. Gap = (table - model) / table over the points with a table delay "
+         "above 5 ps: mean |gap| over the whole table, and the gap at the largest load for the fastest and the "
+         "slowest input slew. The model has no intrinsic delay and no slew term; with the fitted intercept "
+         "added (d0 + Rd C) the gap is the last column.", "",
+         "| cell | edge | mean abs gap (%) | gap at max load, fastest / slowest slew (%) | mean abs gap with intercept, fastest slew row (%) |",
+         "|---|---|---|---|---|"]
+    r0 = res["tt_025C_1v80"]["drivers"]
+    for s in SHORTS:
+        r = r0[s]
+        for key in ("cell_rise", "cell_fall"):
+            fr = rd(r, key)
+            R = fr["R"] * 1e-3
+            gaps = [(d - R * c) / d for row in r[key] for d, c in zip(row, r["loads"]) if d > 0.005]
+            g0 = (r[key][0][-1] - R * r["loads"][-1]) / r[key][0][-1]
+            g6 = (r[key][-1][-1] - R * r["loads"][-1]) / r[key][-1][-1]
+            wi = [abs(d - (fr["d0_ps"] * 1e-3 + R * c)) / d for d, c in zip(r[key][0], r["loads"]) if d > 0.005]
+            L.append(f"| {s} | {key} | {100 * sum(map(abs, gaps)) / len(gaps):.1f} | {100 * g0:+.1f} / {100 * g6:+.1f} | "
+                     f"{100 * sum(wi) / len(wi):.1f} |")
+    return L + [""]
+
+
+def section_kit(res, kit):
+    areas = kit_areas()
+    i, j = REF_POINT
+    r_tt = res["tt_025C_1v80"]["drivers"]
+    k_tt = kit["drivers"]
+    sl, ld = C.SLEWS_NS[i], C.LOADS_FF_PER_DRIVE[j]
+    L = ["## Beside the kit (sky130_fd_sc_hd, tt 25 C 1.8 V, same bench)", "",
+         "The kit cells' layouts were read in place from `libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds` and "
+         "extracted (Magic, the same C + extresist RC flow) into `build/char/kit/`, then simulated on the same "
+         "grid as ours (same drive => same load index). Values at the reference point: input slew "
+         f"{sl} ns, load {ld:g} fF x drive. Energy = internal energy per output transition (mean of rise and "
+         "fall, the C_load VDD^2 part excluded). Leakage = mean over the input states. Rout = (Rdh + Rdl) / 2. "
+         "Each cell: ours / kit.", "",
+         "| cell | Rdh (ohm) | Rdl (ohm) | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | "
+         "Cin (fF) | energy (fJ) | leakage (nW) | area (um2) | area x Rout (um2 kohm) | ratio ours/kit |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for s in SHORTS:
+        a, b = r_tt[s], k_tt[s]
+        row = [s]
+        ar = {"o": C.cell_area(s), "k": areas[s]}
+        rout = {}
+        for tag, r in (("o", a), ("k", b)):
+            rout[tag] = (rd(r, "cell_rise")["R"] + rd(r, "cell_fall")["R"]) / 2
+        row.append(f"{rd(a, 'cell_rise')['R']:.0f} / {rd(b, 'cell_rise')['R']:.0f}")
+        row.append(f"{rd(a, 'cell_fall')['R']:.0f} / {rd(b, 'cell_fall')['R']:.0f}")
+        for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            row.append(f"{a[key][i][j] * 1e3:.1f} / {b[key][i][j] * 1e3:.1f}")
+        row.append(f"{(a['cin_rise_pf'] + a['cin_fall_pf']) * 500:.2f} / {(b['cin_rise_pf'] + b['cin_fall_pf']) * 500:.2f}")
+        ea = (a["rise_power"][i][j] + a["fall_power"][i][j]) * 500
+        eb = (b["rise_power"][i][j] + b["fall_power"][i][j]) * 500
+        row.append(f"{ea:.2f} / {eb:.2f}")
+        row.append(f"{C.sig((a['leak_A0'] + a['leak_A1']) / 2, 3)} / {C.sig((b['leak_A0'] + b['leak_A1']) / 2, 3)}")
+        row.append(f"{ar['o']:.3f} / {ar['k']:.3f}")
+        ax = {t: ar[t] * rout[t] * 1e-3 for t in ("o", "k")}
+        row.append(f"{ax['o']:.2f} / {ax['k']:.2f}")
+        row.append(f"{ax['o'] / ax['k']:.2f}")
+        L.append("| " + " | ".join(row) + " |")
+    L += ["", "Our pfets are `pfet_01v8` (svt), the kit's `pfet_01v8_hvt`: this is the leakage difference in the "
+          "output-low state.", ""]
+    return L
+
+
+def section_static(res):
+    cs = [c for c in C.CORNERS if c in res]
+    L = ["## Tie and physical cells", "",
+         "Leakage = VPWR current x VDD at DC (VPB = VPWR, VNB = VGND, tie outputs open; gmin 1e-15 S; below "
+         f"{C.LEAK_RES_NW:g} nW written as 0). Decap capacitance = small-signal VPWR-VGND capacitance at 1 MHz "
+         "on the extracted netlist (also a comment in the Liberty cell).", "",
+         "| cell | area (um2) | " + " | ".join(f"{c} leakage (nW)" for c in cs) + " | " +
+         " | ".join(f"{c} C (fF)" for c in cs) + " |", "|---|---|" + "---|" * (2 * len(cs))]
+    for s in [f"{t}_1" for t, _, _ in C.TIES] + list(C.PHYSICAL):
+        row = [s, f"{C.cell_area(s):.4f}"] + [C.sig(res[c]["static"][s]["leak_nW"], 3) for c in cs]
+        row += [f"{res[c]['static'][s]['cap_pF'] * 1e3:.2f}" if s.startswith("decap") else "" for c in cs]
+        L.append("| " + " | ".join(row) + " |")
+    return L + [""]
+
+
+def timing_md(res, cold, kit):
+    L = ["# ifpac_12t timing views: fits, balance, temperature, linear model, kit", "",
+         "Generated by `python3 flow/characterize.py --reports` from the characterisation results "
+         "(`build/char/results/*.json`, the same numbers as `views/lib/*.lib` before rounding). "
+         "Delays at 50 %, slews 30-70 %, loads = total output net capacitance.", "",
+         "Method, in short: Magic RC extraction of each layout (reports/char_extraction.md); one ngspice session "
+         "per cell and corner loops over the 7 x 7 grid (input slews "
+         + ", ".join(C.sig(x) for x in C.SLEWS_NS) + " ns for every cell; loads "
+         + ", ".join(C.sig(x) for x in C.LOADS_FF_PER_DRIVE) + " fF x drive). The input is a linear ramp lasting "
+         "slew / 0.4. Internal energy = energy from VPWR over the edge's window minus the static current, minus "
+         "C_load x VDD x (output swing) for a rising output. Pin capacitance = charge delivered by the input "
+         "source over the whole edge / VDD (rise and fall separately) at the grid point slew 0.15 ns, load "
+         "index 4; it includes the Miller charge of the full output swing.", ""]
+    L += section_rd(res)
+    L += section_clk(res)
+    L += section_tinv(res["ss_125C_1v62"], cold)
+    L += section_linear(res)
+    L += section_kit(res, kit)
+    L += section_static(res)
+    return "\n".join(L)
+
+
+def cmp_tables(a, b, keys=("cell_rise", "cell_fall", "rise_transition", "fall_transition"), floor=MIN_DELAY):
+    """Largest and mean |a-b|/|b| over points with |b| > floor (ns)."""
+    d = [abs(x - y) / abs(y) for k in keys for ra, rb in zip(a[k], b[k]) for x, y in zip(ra, rb) if abs(y) > floor]
+    return 100 * max(d), 100 * sum(d) / len(d)
+
+
+def extraction_md(res_tt, conly, fine, fine_ref):
+    L = ["# Extraction and step decisions for characterisation", "",
+         "Generated by `python3 flow/characterize.py --reports` (tt, 25 C, 1.8 V).", "",
+         "## C-only against RC (extresist) netlists, biggest cells", "",
+         "Both netlists come from the same Magic run (`flow/charlib/extract_char.tcl`): C = devices + every "
+         "coupling/ground capacitance (`ext2spice cthresh 0`); RC = the same plus the `extresist` network "
+         "(tolerance 10). Change = |C-only - RC| / RC over the 49 points of cell_rise, cell_fall, rise_transition, "
+         "fall_transition (points above 20 ps).", "",
+         "| cell | max change (%) | mean change (%) | cell_rise C-only / RC at slew 0.025 ns, load index 4 (ns) |",
+         "|---|---|---|---|"]
+    worst = 0
+    for s in BIG:
+        mx, mn = cmp_tables(conly[s], res_tt[s])
+        worst = max(worst, mx)
+        L.append(f"| {s} | {mx:.1f} | {mn:.1f} | {C.sig(conly[s]['cell_rise'][1][3])} / "
+                 f"{C.sig(res_tt[s]['cell_rise'][1][3])} |")
+    L += ["", f"Decision: the largest change is {worst:.0f} % (> 1 %), so every logic cell is characterised on its "
+          "RC netlist (`build/char/<cell>/<cell>.pexRC.spice`). The resistance is mostly contacts and diffusion: "
+          "the sky130A Magic tech gives licon on p-diffusion 585 ohm and on n-diffusion 185 ohm per cut, poly "
+          "contacts 152 ohm, diffusion 120-197 ohm/sq and li1 12.8 ohm/sq, in series with every finger's "
+          "source and drain; the kit's own cells show the same size of terminal resistance when extracted the "
+          "same way. Tap and fill cells have no devices and get the C netlist (Magic's extresist crashes on a "
+          "cell without devices); the decaps get RC.", "",
+          "## Transient step", "",
+          "The largest internal step of each grid point is 1/8 of the faster of the input ramp and an estimate "
+          "of the output 30-70 % time (flow/charlib/common.py). Check: the grid re-run with a step "
+          f"{STEP_DIV_FINE:g}x smaller on a 4 x 3 sub-grid (slews 0.01, 0.06, 0.35, 1.4 ns; loads index 1, 4, 7):",
+          "", "| cell | max change delay/transition (%) | mean (%) | max change energy (%) |", "|---|---|---|---|"]
+    for s in STEP_CHECK:
+        mx, mn = cmp_tables(fine_ref[s], fine[s])
+        me, _ = cmp_tables(fine_ref[s], fine[s], keys=("rise_power", "fall_power"), floor=1e-4)
+        L.append(f"| {s} | {mx:.2f} | {mn:.2f} | {me:.2f} |")
+    L.append("")
+    return "\n".join(L)
+
+
+def make_all(jobs, characterise_corner, save_results, load_results, reuse=False):
+    """Run what the reports need beyond the Liberty corners (or, with reuse, load it from the last run) and
+    write the two reports. Returns errors."""
+    errs = []
+    res = {}
+    for c in C.CORNERS:
+        try:
+            res[c] = load_results(c)
+        except OSError:
+            pass
+    for need in ("tt_025C_1v80", "ss_125C_1v62"):
+        if need not in res:
+            return [f"reports need the {need} results: run characterize.py --corners {need} first"]
+    if reuse:
+        try:
+            cold, kit = load_results("ss_n40C_1v62"), load_results("kit_tt_025C_1v80")
+            extra = load_results("report_extra")
+        except OSError as x:
+            return [f"--reports-only needs a previous --reports run: {x}"]
+        conly, fine, fine_ref = extra["conly"], extra["fine"], extra["fine_ref"]
+    else:
+        cold, e, w = characterise_corner("ss_n40C_1v62", jobs, static=False)
+        print(f"corner ss_n40C_1v62 (report only): {w:.1f} s wall", flush=True)
+        errs += e
+        kit, e, w = characterise_corner("tt_025C_1v80", jobs, lib=C.KIT, static=False)
+        print(f"kit at tt: {w:.1f} s wall", flush=True)
+        errs += e
+        co, e, w = characterise_corner("tt_025C_1v80", jobs, kind="C", tag="_Conly", cells=list(BIG), static=False)
+        print(f"C-only netlists at tt: {w:.1f} s wall", flush=True)
+        errs += e
+        conly = co["drivers"]
+        # step check: the same sub-grid at the normal and at a finer step
+        fine, fine_ref = {}, {}
+        from concurrent.futures import ThreadPoolExecutor
+        import characterize as CH
+        with ThreadPoolExecutor(max_workers=jobs) as ex:
+            futs = {}
+            for s in STEP_CHECK:
+                ld = C.loads_pf(int(s.rsplit("_", 1)[1]))
+                kw = dict(slews_ns=(0.01, 0.06, 0.35, 1.4), loads_pf=(ld[0], ld[3], ld[6]))
+                futs[(s, 0)] = ex.submit(CH.grid_task, s, "tt_025C_1v80", tag="_stepN", **kw)
+                futs[(s, 1)] = ex.submit(CH.grid_task, s, "tt_025C_1v80", tag="_stepF",
+                                         tmax_div=C.TMAX_DIV * STEP_DIV_FINE, **kw)
+            for (s, k), fu in futs.items():
+                try:
+                    (fine if k == 0 else fine_ref)[s] = fu.result()
+                except RuntimeError as x:
+                    errs.append(str(x))
+        if errs:
+            return errs
+        save_results(cold, "ss_n40C_1v62")
+        save_results(kit, "kit_tt_025C_1v80")
+        save_results(dict(conly=conly, fine=fine, fine_ref=fine_ref), "report_extra")
+    os.makedirs(C.REPORTS, exist_ok=True)
+    with open(os.path.join(C.REPORTS, "timing.md"), "w") as fh:
+        fh.write(timing_md(res, cold, kit))
+    with open(os.path.join(C.REPORTS, "char_extraction.md"), "w") as fh:
+        fh.write(extraction_md(res["tt_025C_1v80"]["drivers"], conly, fine, fine_ref))
+    print("reports: reports/timing.md reports/char_extraction.md", flush=True)
+    return errs
