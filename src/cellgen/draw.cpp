@@ -206,6 +206,19 @@ void drawTap(Ctx& x) {
     c.add(Layer::Psdm, Rect(0, s.nsdmY2, W, H));
 }
 
+// The LEF class from what the cell is: a tap, a spacer (fill, or a decap with no signal pin), a tie
+// (one output, HI or LO, and no input), or a core cell.
+std::string lefClass(const Solution& s) {
+    if (s.kind == "tap") return "CORE WELLTAP";
+    if (s.kind == "fill" || s.pins.empty()) return "CORE SPACER";
+    bool hasInput = std::any_of(s.pins.begin(), s.pins.end(), [&](const std::string& p) {
+        return std::any_of(s.stages.begin(), s.stages.end(), [&](const StagePlacement& st) { return st.gate == p; });
+    });
+    if (!hasInput && s.pins.size() == 1 && s.pins[0] == "HI") return "CORE TIEHIGH";
+    if (!hasInput && s.pins.size() == 1 && s.pins[0] == "LO") return "CORE TIELOW";
+    return "CORE";
+}
+
 }  // namespace
 
 Cell drawCell(const Solution& s, const Tech& tech) {
@@ -223,7 +236,7 @@ Cell drawCell(const Solution& s, const Tech& tech) {
     for (auto& l : c.labels) port = std::max(port, l.port);
     for (auto& l : c.labels)
         if (l.port == 0) l.port = ++port;
-    c.properties["LEFclass"] = s.kind == "tap" ? "CORE WELLTAP" : s.kind == "fill" ? "CORE SPACER" : "CORE";
+    c.properties["LEFclass"] = lefClass(s);
     c.properties["LEFsite"] = "ifpac_12t";
     c.properties["LEFsymmetry"] = "X Y";
     return c;

@@ -1085,7 +1085,7 @@ MACRO ifpac_12t__clkinv_8
 END ifpac_12t__clkinv_8
 
 MACRO ifpac_12t__decap_4
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   ORIGIN 0.0 0.0 ;
   FOREIGN ifpac_12t__decap_4 0.0 0.0 ;
   SIZE 1.84 BY 4.08 ;
@@ -1136,7 +1136,7 @@ MACRO ifpac_12t__decap_4
 END ifpac_12t__decap_4
 
 MACRO ifpac_12t__decap_8
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   ORIGIN 0.0 0.0 ;
   FOREIGN ifpac_12t__decap_8 0.0 0.0 ;
   SIZE 3.68 BY 4.08 ;
@@ -1887,7 +1887,7 @@ MACRO ifpac_12t__tap_1
 END ifpac_12t__tap_1
 
 MACRO ifpac_12t__tiehi_1
-  CLASS CORE ;
+  CLASS CORE TIEHIGH ;
   ORIGIN 0.0 0.0 ;
   FOREIGN ifpac_12t__tiehi_1 0.0 0.0 ;
   SIZE 1.38 BY 4.08 ;
@@ -1946,7 +1946,7 @@ MACRO ifpac_12t__tiehi_1
 END ifpac_12t__tiehi_1
 
 MACRO ifpac_12t__tielo_1
-  CLASS CORE ;
+  CLASS CORE TIELOW ;
   ORIGIN 0.0 0.0 ;
   FOREIGN ifpac_12t__tielo_1 0.0 0.0 ;
   SIZE 1.38 BY 4.08 ;

@@ -75,6 +75,6 @@ ss_100C_1v60 (read in place from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 | platform | pnr | gds | drc | lvs | sta | total |
 |---|---|---|---|---|---|---|
-| ifpac_12t | 2.8 s | 2.4 s | 5.2 s | 0.9 s | 0.3 s | 10.8 s |
-| sky130_fd_sc_hd | 7.3 s | - | - | - | 1.4 s | 8.7 s |
+| ifpac_12t | 5.3 s | 3.1 s | 19.5 s | 1.5 s | 1.4 s | 29.4 s |
+| sky130_fd_sc_hd | 11.8 s | - | - | - | 4.4 s | 16.2 s |
 
