@@ -13,6 +13,6 @@
 .subckt ifpac_12t__buf_1 A VGND VNB VPB VPWR X
 XMN1 net1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.535 l=0.15
 XMP1 net1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.635 l=0.15
-XMN2 X net1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.535 l=0.15
+XMN2 X net1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.56 l=0.15
 XMP2 X net1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.635 l=0.15
 .ends

@@ -74,10 +74,20 @@ saved JSON. `tests/flow/cpsat_crosscheck.py` solves the same placement with OR-T
 | `sizing` | ngspice: drive at least the kit's (Rdh, Rdl), clock balance, tie swing, decap capacitance |
 | `lef-test` | LEF pins on their labelled shapes, SIZE = outline, committed LEF = regenerated |
 | `block-test` | a 64-leaf clock tree routed in OpenROAD on our platform: 0 violations, both DRC decks 0, LVS, STA at tt and ss, beside the kit |
+| `liberty-tests` | extracted (RC) cells against the Verilog at tt and ss, tie swing, physical-cell DC tests, one arc per cell re-simulated within 10 % of its table, committed Liberty = regenerated, OpenSTA reads it with no warning |
 | `faults` | damaged copies (spacing, lost contact, cut node, stripped drain, broken ring, via without mcon, moved LEF pin, halved Liberty delay) are each caught by the right check |
 
-`make views` copies regenerated views over the committed ones after a deliberate change; `make datasheet`
-renders each cell and the routed block into `build/datasheet/`.
+`make views` copies the regenerated LEF over the committed one after a deliberate change, `make lib`
+re-characterises tt, ss and ff into `views/lib/`, `make lib-reports` also rewrites `reports/timing.md`
+(fits, balance, temperature inversion, linear model, the kit beside us), `make ff` runs the Liberty checks at
+ff, `make block` the routed clock tree (`reports/clock_tree.md`), and `make datasheet` renders each cell and
+the routed block into `build/datasheet/`.
+
+## Using the library in OpenROAD
+
+`platform/ifpac_12t/config.mk` is an ORFS platform: point a design's `PLATFORM_DIR` at it. It reads the kit's
+tech LEF in place, `views/lef/ifpac_12t.lef` and `views/lib/*.lib`, places our tap every 13 um (latch-up),
+fills with `decap_*`/`fill_*`, and routes signals on met1 and above (never li1: the cells' rails have li1).
 
 ## Packages
 
