@@ -20,7 +20,7 @@ MACRO ifpac_12t__buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 2.385 0.775 2.715 ;
+        RECT 1.525 2.385 1.695 2.715 ;
     END
   END A
   PIN X
@@ -28,9 +28,9 @@ MACRO ifpac_12t__buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.955 1.125 2.125 2.465 ;
-        RECT 1.955 2.465 2.155 2.635 ;
-        RECT 1.955 2.635 2.125 3.555 ;
+        RECT 0.175 1.115 0.345 2.465 ;
+        RECT 0.145 2.465 0.345 2.635 ;
+        RECT 0.175 2.635 0.345 3.555 ;
     END
   END X
   PIN VPWR
@@ -70,15 +70,15 @@ MACRO ifpac_12t__buf_1
   OBS
     LAYER li1 ;
       RECT 0.0 -0.085 2.3 0.085 ;
-      RECT 0.54 0.085 0.71 1.455 ;
-      RECT 1.525 0.085 1.695 1.455 ;
-      RECT 0.97 1.125 1.14 2.465 ;
-      RECT 1.31 2.385 1.48 2.465 ;
-      RECT 0.97 2.465 1.48 2.635 ;
-      RECT 0.97 2.635 1.14 3.555 ;
-      RECT 1.31 2.635 1.48 2.715 ;
-      RECT 0.54 2.885 0.71 3.995 ;
-      RECT 1.525 2.885 1.695 3.995 ;
+      RECT 0.605 0.085 0.775 1.445 ;
+      RECT 1.615 0.085 1.785 1.455 ;
+      RECT 1.185 1.125 1.355 2.465 ;
+      RECT 0.845 2.385 1.015 2.465 ;
+      RECT 0.845 2.465 1.355 2.635 ;
+      RECT 0.845 2.635 1.015 2.715 ;
+      RECT 1.185 2.635 1.355 3.555 ;
+      RECT 0.605 2.885 0.775 3.995 ;
+      RECT 1.615 2.885 1.785 3.995 ;
       RECT 0.0 3.995 2.3 4.165 ;
   END
 END ifpac_12t__buf_1
@@ -714,8 +714,8 @@ MACRO ifpac_12t__clkbuf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.555 0.72 1.725 1.445 ;
-        RECT 2.415 0.72 2.585 1.445 ;
+        RECT 1.555 0.71 1.725 1.445 ;
+        RECT 2.415 0.71 2.585 1.445 ;
         RECT 1.555 1.445 2.585 1.615 ;
         RECT 1.555 1.615 1.725 3.445 ;
         RECT 2.415 1.615 2.585 3.445 ;
@@ -759,8 +759,8 @@ MACRO ifpac_12t__clkbuf_4
     LAYER li1 ;
       RECT 0.0 -0.085 2.76 0.085 ;
       RECT 0.175 0.085 0.345 1.125 ;
-      RECT 1.125 0.085 1.295 1.05 ;
-      RECT 1.985 0.085 2.155 1.05 ;
+      RECT 1.125 0.085 1.295 1.04 ;
+      RECT 1.985 0.085 2.155 1.04 ;
       RECT 0.605 0.795 0.775 1.445 ;
       RECT 0.945 1.365 1.115 1.445 ;
       RECT 0.605 1.445 1.115 1.615 ;
