@@ -470,9 +470,9 @@ def main():
     ap.add_argument("--vdd", type=float, default=VDD)
     a = ap.parse_args()
     CORNER, TEMP, VDD = a.corner, a.temp, a.vdd
-    if (CORNER, TEMP, VDD) != ("tt", 25, 1.8):
-        # keep the sign-off report (tt) untouched; other corners go to build/
-        tag = f"{CORNER}_{TEMP:g}C_{VDD:g}V"
+    if (CORNER, TEMP, VDD) != ("tt", 25, 1.8) or a.cells:
+        # the sign-off report (all cells at tt) is written only by a full tt run; others go to build/
+        tag = f"{CORNER}_{TEMP:g}C_{VDD:g}V" + ("_subset" if a.cells else "")
         SCRATCH = os.path.join(ROOT, "build", "sizing_bench_" + tag)
         REPORTS = os.path.join(SCRATCH, "reports")
     t0 = time.time()
