@@ -56,6 +56,8 @@ from continuity import ext_nets  # noqa: E402
 from klayout_drc import ToolError, drc_many, read_rdb  # noqa: E402
 from magic_drc import magic_drc  # noqa: E402
 from magic_extract import devices, extract, parse_spice  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from stagetable import Stage, run, short, timed  # noqa: E402
 
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
 SETUP = os.path.join(PDK, "libs.tech", "netgen", "sky130A_setup.tcl")
@@ -66,44 +68,6 @@ ROW_H, SITE = 4080, 460
 LU_MAX = 12000                    # nm, outline distance from a tap (LU.2/LU.3: < 15 um)
 POWER = ["VGND", "VPWR", "VPB", "VNB"]
 PY = sys.executable
-
-
-class Stage:
-    def __init__(self, title):
-        self.title = title
-        self.checks = []          # (name, ok, count, detail)
-        self.t0 = self.t1 = None
-        self.notes = []
-
-    def check(self, name, ok, count="", detail=""):
-        self.checks.append((name, bool(ok), str(count), detail))
-        return ok
-
-    def span(self, t0, t1):
-        self.t0 = t0 if self.t0 is None else min(self.t0, t0)
-        self.t1 = t1 if self.t1 is None else max(self.t1, t1)
-
-    @property
-    def wall(self):
-        return (self.t1 - self.t0) if self.t0 is not None else 0.0
-
-
-def timed(fn, *a, **k):
-    t0 = time.time()
-    try:
-        r = fn(*a, **k)
-    except Exception as e:  # a crash in a task is a failed check, never a silent pass
-        r = e
-    return r, t0, time.time()
-
-
-def run(cmd, **kw):
-    return subprocess.run(cmd, stdin=subprocess.DEVNULL, capture_output=True, text=True, **kw)
-
-
-def short(lst, n=6):
-    lst = list(lst)
-    return ", ".join(map(str, lst[:n])) + (" ... (+%d)" % (len(lst) - n) if len(lst) > n else "")
 
 
 def sn(name):

@@ -37,6 +37,8 @@ FLOW = os.path.join(ROOT, "flow")
 sys.path.insert(0, FLOW)
 from magic_drc import RC, magic_drc  # noqa: E402
 from magic_extract import devices, extract  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from stagetable import Stage, run, short, timed  # noqa: E402
 
 GRID = 0.005
 N_SWEEP = 128
@@ -59,44 +61,6 @@ BAD_PARAMS = [
     ("guard_ring w=0.1", ["w"], True),
 ]
 RULE_IN_PARENS = re.compile(r"\(([a-z][a-z0-9]*\.[0-9][0-9a-z.]*)\)")
-
-
-class Stage:
-    def __init__(self, key, title):
-        self.key, self.title = key, title
-        self.checks = []          # (name, ok, count, detail)
-        self.t0 = self.t1 = None
-        self.notes = []
-
-    def check(self, name, ok, count="", detail=""):
-        self.checks.append((name, bool(ok), str(count), detail))
-        return ok
-
-    def span(self, t0, t1):
-        self.t0 = t0 if self.t0 is None else min(self.t0, t0)
-        self.t1 = t1 if self.t1 is None else max(self.t1, t1)
-
-    @property
-    def wall(self):
-        return (self.t1 - self.t0) if self.t0 is not None else 0.0
-
-
-def timed(fn, *a, **k):
-    t0 = time.time()
-    try:
-        r = fn(*a, **k)
-    except Exception as e:  # a crash in a task is a failed check, never a silent pass
-        r = e
-    return r, t0, time.time()
-
-
-def run(cmd, **kw):
-    return subprocess.run(cmd, stdin=subprocess.DEVNULL, capture_output=True, text=True, **kw)
-
-
-def short(lst, n=6):
-    lst = list(lst)
-    return ", ".join(map(str, lst[:n])) + (" ... (+%d)" % (len(lst) - n) if len(lst) > n else "")
 
 
 # ------------------------------------------------------------------------------------------------ tasks
@@ -338,7 +302,7 @@ def main():
     os.makedirs(work, exist_ok=True)
     gds = lambda n: os.path.join(a.cases, n + ".gds")
 
-    stages = {k: Stage(k, t) for k, t in [
+    stages = {k: Stage(t, key=k) for k, t in [
         ("inputs", "0 inputs"), ("magic_drc", "1 Magic drc(full)"), ("klayout_drc", "2 KLayout mr"),
         ("extract", "3 FET extraction"), ("xor", "4 Magic GDS XOR"), ("continuity", "5 continuity"),
         ("ring", "6 guard ring"), ("bad_params", "7 bad parameters"), ("timing", "8 timing")]}
