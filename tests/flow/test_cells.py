@@ -105,6 +105,9 @@ def check_inputs(cells_dir, names):
             bad.append("width=%s sites=%s" % (j.get("width"), j.get("sites")))
         if j.get("kind") != expected_kind(n):
             bad.append("kind=%s (expected %s)" % (j.get("kind"), expected_kind(n)))
+        named = re.match(r".*__(?:fill|decap)_(\d+)$", n)
+        if named and j.get("sites") != int(named.group(1)):   # a filler or decap fills the width its name says
+            bad.append("sites=%s, the name says %s" % (j.get("sites"), named.group(1)))
         r["json"] = (not bad, "; ".join(bad) or j.get("status"))
         try:
             lib = gdstk.read_gds(os.path.join(cells_dir, n + ".gds"), unit=1e-6)
