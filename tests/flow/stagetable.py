@@ -40,3 +40,24 @@ def run(cmd, **kw):
 def short(lst, n=6):
     lst = list(lst)
     return ", ".join(map(str, lst[:n])) + (" ... (+%d)" % (len(lst) - n) if len(lst) > n else "")
+
+
+def print_table(stages, check_width):
+    """The check table of all stages (stage, wall, PASS/FAIL, count, check, detail), then their notes."""
+    rows = []
+    for s in stages:
+        for i, (name, ok, count, detail) in enumerate(s.checks):
+            rows.append((s.title if i == 0 else "", ("%.2f s" % s.wall) if i == 0 and s.t0 is not None else "",
+                         "PASS" if ok else "FAIL", count, name, detail))
+    w = [max(len(r[i]) for r in rows + [("stage", "wall", "result", "count", "check", "")]) for i in range(5)]
+    w[4] = min(w[4], check_width)
+    fmt = "%-{}s  %{}s  %-{}s  %{}s  %-{}s  %s".format(*w)
+    print(fmt % ("stage", "wall", "result", "count", "check", "detail"))
+    print("-" * (sum(w) + 20))
+    for r in rows:
+        print((fmt % r).rstrip())
+    print()
+    for s in stages:
+        for n in s.notes:
+            if n:
+                print("%s: %s" % (s.title, n))

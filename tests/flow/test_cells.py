@@ -57,7 +57,7 @@ from klayout_drc import ToolError, drc_many, read_rdb  # noqa: E402
 from magic_drc import magic_drc  # noqa: E402
 from magic_extract import devices, extract, parse_spice  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from stagetable import Stage, run, short, timed  # noqa: E402
+from stagetable import Stage, print_table, run, short, timed  # noqa: E402
 
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
 SETUP = os.path.join(PDK, "libs.tech", "netgen", "sky130A_setup.tcl")
@@ -545,23 +545,7 @@ def finish(S, table, names, js, T0, work, keep, diag):
     lvsd = [(sn(n), table[n]["lvs"][1]) for n in names if "lvs" in table[n] and table[n]["lvs"][0]]
     # check table
     print()
-    crow = []
-    for s in S.values():
-        for i, (name, ok, count, detail) in enumerate(s.checks):
-            crow.append((s.title if i == 0 else "", ("%.2f s" % s.wall) if i == 0 and s.t0 is not None else "",
-                         "PASS" if ok else "FAIL", count, name, detail))
-    w = [max(len(r[i]) for r in crow + [("stage", "wall", "result", "count", "check", "")]) for i in range(5)]
-    w[4] = min(w[4], 70)
-    fmt = "%-{}s  %{}s  %-{}s  %{}s  %-{}s  %s".format(*w)
-    print(fmt % ("stage", "wall", "result", "count", "check", "detail"))
-    print("-" * (sum(w) + 20))
-    for r in crow:
-        print((fmt % r).rstrip())
-    print()
-    for s in S.values():
-        for n in s.notes:
-            if n:
-                print("%s: %s" % (s.title, n))
+    print_table(S.values(), 70)
     if diag:
         print("\narray DRC diagnosis (markers mapped to the instances they touch; local x in the cell's frame):")
         for l in diag:

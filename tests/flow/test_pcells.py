@@ -38,7 +38,7 @@ sys.path.insert(0, FLOW)
 from magic_drc import RC, magic_drc  # noqa: E402
 from magic_extract import devices, extract  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from stagetable import Stage, run, short, timed  # noqa: E402
+from stagetable import Stage, print_table, run, short, timed  # noqa: E402
 
 GRID = 0.005
 N_SWEEP = 128
@@ -416,28 +416,14 @@ def main():
 
 
 def finish(stages, T0, work, keep):
-    rows = []
-    for s in stages.values():
-        for i, (name, ok, count, detail) in enumerate(s.checks):
-            rows.append((s.title if i == 0 else "", ("%.2f s" % s.wall) if i == 0 and s.t0 is not None else "",
-                         "PASS" if ok else "FAIL", count, name, detail))
-    w = [max(len(r[i]) for r in rows + [("stage", "wall", "result", "count", "check", "")]) for i in range(5)]
-    w[4] = min(w[4], 62)
-    fmt = "%-{}s  %{}s  %-{}s  %{}s  %-{}s  %s".format(*w)
-    print(fmt % ("stage", "wall", "result", "count", "check", "detail"))
-    print("-" * (sum(w) + 20))
-    for r in rows:
-        print((fmt % r).rstrip())
-    print()
-    for s in stages.values():
-        for n in s.notes:
-            print("%s: %s" % (s.title, n))
+    print_table(stages.values(), 62)
     if not keep:
         shutil.rmtree(work, ignore_errors=True)
     else:
         print("scratch files kept in %s" % work)
-    npass = sum(1 for r in rows if r[2] == "PASS")
-    nfail = len(rows) - npass
+    checks = [ok for s in stages.values() for _, ok, _, _ in s.checks]
+    npass = sum(checks)
+    nfail = len(checks) - npass
     print("total wall time %.2f s" % (time.time() - T0))
     print("%d passed, %d failed" % (npass, nfail))
     return 1 if nfail else 0
