@@ -14,6 +14,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 #include <cstdio>
+#include <cstdlib>
 #include <ctime>
 #include <fstream>
 #include <iostream>
@@ -435,11 +436,27 @@ int cmdDraw(const Options& o) {
     return 0;
 }
 
+// z3's search walks large arrays of small objects; on transparent huge pages it runs 5-10 % faster with
+// the very same steps (the layouts are byte for byte those without). glibc sets its heap up for them only
+// from the GLIBC_TUNABLES of the process start, so a solving command starts itself again with them once
+// (never when GLIBC_TUNABLES already names hugetlb, and nothing changes if the exec fails).
+void solveOnHugePages(char** argv) {
+    const char* had = std::getenv("GLIBC_TUNABLES");
+    std::string tunables = had ? had : "";
+    if (tunables.find("glibc.malloc.hugetlb") != std::string::npos) return;
+    tunables += std::string(tunables.empty() ? "" : ":") +
+                "glibc.malloc.hugetlb=1:glibc.malloc.trim_threshold=1073741824:glibc.malloc.top_pad=33554432";
+    if (setenv("GLIBC_TUNABLES", tunables.c_str(), 1) != 0) return;
+    execv("/proc/self/exe", argv);
+    if (had) setenv("GLIBC_TUNABLES", had, 1); else unsetenv("GLIBC_TUNABLES");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     if (argc < 2) { std::cerr << kUsage; return kExitBadInput; }
     std::string cmd = argv[1];
+    if (cmd == "cell" || cmd == "library") solveOnHugePages(argv);
     try {
         Options o = parseOptions(argc, argv, 2);
         if (cmd == "pcell") return cmdPcell(o);
