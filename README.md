@@ -114,7 +114,10 @@ written as `NAME.smt2` (self-contained; add `(assert (= sites N))` to check a wi
 tightening test uses it). `IFPAC_TRACE=1` prints every solver call with its resource count.
 Solve times (CPU seconds per cell: building the model, the scan and the tidy step; writing the SMT-LIB2
 file is not counted) go to `build/cells/solve_times.tsv`, never into committed files. z3 runs its legacy
-simplex (`arith.solver` 2), about a fifth faster on these models than the default.
+simplex (`arith.solver` 2), about a fifth faster on these models than the default. `ifpac cell` and
+`ifpac library` start themselves again with glibc's heap on transparent huge pages (`GLIBC_TUNABLES`
+`glibc.malloc.hugetlb=1`, unless the variable already names it): z3 takes the same steps, 5-13 % faster
+on the large cells.
 
 `tests/flow/cpsat_crosscheck.py` translates each dumped model term by term into OR-Tools CP-SAT and
 has CP-SAT find a layout at z3's width, prove none exists one site narrower, and accept z3's layout.
