@@ -12,6 +12,7 @@
 #include <map>
 #include <memory>
 #include <set>
+#include <sstream>
 
 namespace ifpac {
 
@@ -58,7 +59,9 @@ class Model {
 public:
     // `reach`: the widest cell (sites) this model will be asked about; finger splits that cannot fit in
     // it are left out (they are infeasible at every width the model checks).
-    Model(const CellSpec& spec, const Tech& tech, int reach) : spec_(spec), t_(tech), r_(tech.rules), s_(ctx_), reach_(reach) {}
+    // `start`: when solving the cell began (IFPAC_TRACE times its calls from there).
+    Model(const CellSpec& spec, const Tech& tech, int reach, Clock::time_point start = Clock::now())
+        : spec_(spec), t_(tech), r_(tech.rules), s_(ctx_), reach_(reach), start_(start) {}
     void build(const SolveOptions& opt);
     double dump(const std::string& path);   // the model as SMT-LIB2; returns the CPU seconds it took
     // Checks the widths from..to in turn; returns the first satisfiable one drawn into *out (tidied), or
@@ -161,6 +164,7 @@ private:
     Solution extract(const z3::model& m, int sites);
     std::vector<std::string> coreIds();
     std::string tidy(int sites, unsigned rlimit, z3::model* best);
+    E liLength();   // the tidy step's objective: li1 length of the net routes (grid steps)
 
     const CellSpec& spec_;
     const Tech& t_;
@@ -176,6 +180,7 @@ private:
     std::vector<std::pair<std::string, Box>> pinWindows_;
     std::unique_ptr<E> sites_, width_, nTop_, pBot_;
     int reach_;
+    Clock::time_point start_;
     unsigned rlimit_ = 0;   // per call, for the scan
     long lc_ = 0, l11_ = 0, liW_ = 0, liOff_ = 0, endExt_ = 0, height_ = 0, railLi_ = 0, minLiLen_ = 0, npcHalf_ = 0;
 };
@@ -748,12 +753,17 @@ bool Model::reuse(const Solution& old, Solution* out) {
 // the solver with a bound on it, every probe under the resource limit: the result is reproducible
 // whatever the load. Returns "optimal", or "limited" when a probe hit the limit (the best layout found
 // so far is kept).
-std::string Model::tidy(int sites, unsigned rlimit, z3::model* best) {
+E Model::liLength() {
     E li = num(0);
     for (auto& r : routes_) {
         li = li + (r.hiL - r.loL) + z3::ite(r.split, (r.hiU - r.loU) + (r.yU - r.yL), num(0));
         if (r.supply) li = li + (r.net == kVgnd ? r.yL : num(height_) - r.yL);
     }
+    return li;
+}
+
+std::string Model::tidy(int sites, unsigned rlimit, z3::model* best) {
+    E li = liLength();
     // The tidy step has a budget of resource units; each probe may spend what is left of it, up to a
     // third of the budget (so one hard probe cannot take it all).
     unsigned long spent0 = rlimitUsed(), budget = rlimit;
@@ -817,6 +827,8 @@ void Model::build(const SolveOptions& opt) {
 
 // Each rule assertion is guarded by a literal named after the rule (for unsat cores); asserting the
 // literals makes the file the complete model. Add (assert (= sites N)) to check a width.
+// The file ends with the tidy step's objective as a defined integer `objective.li1` (an equation on a
+// fresh variable, so it constrains nothing): another solver can minimise the same secondary objective.
 double Model::dump(const std::string& path) {
     if (path.empty()) return 0;
     std::clock_t c0 = std::clock();
@@ -824,6 +836,21 @@ double Model::dump(const std::string& path) {
     out << "; ifpac_12t cell " << spec_.name << ": assertions are guarded by literals named after their rule IDs;\n"
         << "; finger splits that cannot fit in " << reach_ << " sites are left out\n" << s_.to_smt2();
     for (auto& [id, lit] : guards_) out << "(assert |" << id << "|)\n";
+    // Printed by the same SMT-LIB2 printer from a solver of its own (never the one that solves); its
+    // declarations of the model's variables are already above, so only the new one is kept.
+    const char* obj = "objective.li1";
+    z3::solver defs(ctx_);
+    defs.add(intVar(obj) == liLength());
+    std::istringstream text(defs.to_smt2());
+    out << "; secondary objective (minimised at the optimum width by the tidy step): li1 length of the net routes\n";
+    for (std::string line; std::getline(text, line);) {
+        bool decl = line.rfind("(declare-fun ", 0) == 0;
+        if (decl && line.rfind(std::string("(declare-fun ") + obj + " ", 0) != 0 &&
+            line.rfind(std::string("(declare-fun |") + obj + "| ", 0) != 0)
+            continue;
+        if (line.empty() || line[0] == ';' || line.rfind("(set-info", 0) == 0 || line.rfind("(check-sat", 0) == 0) continue;
+        out << line << "\n";
+    }
     return double(std::clock() - c0) / CLOCKS_PER_SEC;
 }
 
@@ -848,8 +875,10 @@ bool Model::scan(int from, int to, const SolveOptions& opt, std::vector<std::str
     bool tracing = std::getenv("IFPAC_TRACE") != nullptr;
     auto trace = [&](const std::string& what) {
         if (!tracing) return;
-        std::fprintf(stderr, "%s: %s at %.3f s (reach %d, %zu assertions, rlimit count %s)\n", spec_.name.c_str(), what.c_str(),
-                     std::chrono::duration<double>(Clock::now() - start).count(), reach_, size_t(s_.assertions().size()),
+        auto now = Clock::now();
+        std::fprintf(stderr, "%s: %s at %.3f s (since the solve began %.3f s; reach %d, %zu assertions, rlimit count %s)\n",
+                     spec_.name.c_str(), what.c_str(), std::chrono::duration<double>(now - start).count(),
+                     std::chrono::duration<double>(now - start_).count(), reach_, size_t(s_.assertions().size()),
                      rlimitCount().c_str());
     };
     for (int k = from; k <= to; ++k) {
@@ -1001,7 +1030,7 @@ Solution solveCell(const CellSpec& spec, const Tech& tech, const SolveOptions& o
     // then comes from a model with every split that fits). The model that finds the width is dumped.
     int from = std::max(1, lb - 1), reach = std::min(opt.maxSites, lb + 4);
     if (opt.reuse) {
-        Model m(spec, tech, std::max(reach, opt.reuse->sites));
+        Model m(spec, tech, std::max(reach, opt.reuse->sites), start);
         m.build(opt);
         if (m.reuse(*opt.reuse, &out)) {
             out.dumpSeconds = m.dump(opt.smt2Path);
@@ -1010,7 +1039,7 @@ Solution solveCell(const CellSpec& spec, const Tech& tech, const SolveOptions& o
         }
     }
     for (;;) {
-        Model m(spec, tech, reach);
+        Model m(spec, tech, reach, start);
         m.build(opt);
         if (m.scan(from, reach, opt, &core, &unknownAt, &out)) {
             out.dumpSeconds = m.dump(opt.smt2Path);
