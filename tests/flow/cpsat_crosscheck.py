@@ -77,6 +77,40 @@ def strip(name):
 
 
 POS, NEG, BOTH = 1, 2, 3    # a literal l with l => term, with term => l, or l <=> term
+# The memo of translated subterms is keyed by the let scope they are read in, as a serial number stored in
+# the scope under a key no symbol can have (not id(): a freed scope's id is reused by a later one, which
+# made the translation depend on the process's memory history and differ from run to run). When every let
+# name of the file means one term wherever it is bound (z3 names a let after its term, though it may print
+# the term with other lets inlined), one memo serves every scope (serial 0), and each shared term is
+# translated once.
+ENV = ("scope",)
+
+
+def consistent_lets(forms):
+    """True when each let name means one term: every binding of a name expands to the same term as its first
+    (each term is numbered by its operator and its operands' numbers, a let name by the number of its first
+    binding, so by induction on depth every use means that term), and no let name is a declared name."""
+    declared = {strip(f[1]) for f in forms if isinstance(f, tuple) and f and f[0] == "declare-fun"}
+    table, names = {}, {}
+
+    def number(e):
+        if isinstance(e, str):
+            return names[e] if e in names else table.setdefault(("atom", strip(e)), len(table))
+        if e and e[0] == "let" and len(e) == 3:
+            for name, val in e[1]:
+                v = number(val)
+                if strip(name) in declared or names.setdefault(name, v) != v:
+                    raise ValueError(name)
+            return number(e[2])
+        return table.setdefault(tuple(number(x) if not isinstance(x, tuple) or x[:1] != ("_",) else x for x in e), len(table))
+
+    try:
+        for f in forms:
+            if isinstance(f, tuple) and f and f[0] == "assert":
+                number(f[1])
+    except ValueError:
+        return False
+    return True
 
 
 class Translator:
@@ -91,6 +125,8 @@ class Translator:
         self.memo = {}
         self.true = self.m.NewConstant(1)
         self.n_aux = 0
+        self.n_env = 0
+        self.scoped = True
         self.asserted = set()
 
     def declare(self, name, sort):
@@ -145,7 +181,7 @@ class Translator:
             if t[0] != "int":
                 raise ModelError(f"expected an integer: {e}")
             return t[1], t[2], t[3]
-        key = ("lin", e, id(env) if env else 0)
+        key = ("lin", e, env.get(ENV, 0) if env else 0)
         if key in self.memo:
             return self.memo[key]
         head, args = e[0], e[1:]
@@ -192,6 +228,9 @@ class Translator:
 
     def bind(self, bindings, env):
         inner = dict(env)
+        if self.scoped:
+            self.n_env += 1
+            inner[ENV] = self.n_env
         for name, val in bindings:
             if self.is_bool(val, env):
                 inner[name] = ("boolterm", val, env)
@@ -209,7 +248,7 @@ class Translator:
             if t[0] != "bool":
                 raise ModelError(f"expected a Boolean: {e}")
             return t[1]
-        key = (e, id(env) if env else 0, pol)
+        key = (e, env.get(ENV, 0) if env else 0, pol)
         if key in self.memo:
             return self.memo[key]
         r = self.boolean(e, env, pol)
@@ -336,6 +375,7 @@ class Translator:
         self.m.AddBoolOr([self.lit(e, env, POS)])
 
     def load(self, forms):
+        self.scoped = not consistent_lets(forms)
         # Guard literals asserted on their own (the rule IDs) are true everywhere: fold them first.
         for f in forms:
             if isinstance(f, tuple) and f and f[0] == "assert" and isinstance(f[1], str) and f[1].startswith("|"):

@@ -366,6 +366,28 @@ def main():
     case("via stack with its mcon deleted", "extracted continuity BOT-TOP",
          pool.submit(tool, "continuity.py", pc("via_poly_60x60"), "BOT", "TOP"),
          pool.submit(tool, "continuity.py", pc("fault_via_no_mcon"), "BOT", "TOP"))
+    # 9. the solver cross-check: z3's width reported one site wider than its optimum, and a dumped model
+    # whose rule guards are no longer asserted (every rule can be switched off)
+    def crosscheck(sols, cell):
+        r = run([sys.executable, os.path.join(HERE, "cpsat_crosscheck.py"), "--solutions", sols, "--cells", cell, "--jobs", "1"])
+        last = (r.stdout.strip().splitlines() or [r.stderr.strip()])[-1][-90:]
+        if r.returncode == 2:
+            raise RuntimeError(f"cpsat_crosscheck.py: tool error: {last}")
+        return r.returncode == 0, last
+    n = "ifpac_12t__inv_4"
+    for tag, fault, edit_json, edit_smt2 in (
+            ("wider", "z3's width of inv_4 one site wider than its optimum (JSON and its assignment)",
+             lambda j: dict(j, sites=j["sites"] + 1, assignment=dict(j["assignment"], sites=j["sites"] + 1)), lambda t: t),
+            ("unguarded", "model of inv_4 with its rule guards unasserted", lambda j: j,
+             lambda t: re.sub(r"^\(assert \|[^|]+\|\)\n", "", t, flags=re.M))):
+        d = os.path.join(work, "crosscheck_" + tag)
+        os.makedirs(d, exist_ok=True)
+        with open(os.path.join(d, n + ".json"), "w") as f:
+            json.dump(edit_json(json.load(open(os.path.join(a.cells, n + ".json")))), f)
+        with open(os.path.join(d, n + ".smt2"), "w") as f:
+            f.write(edit_smt2(open(os.path.join(a.cells, n + ".smt2")).read()))
+        case(fault, "CP-SAT cross-check: z3's layout accepted, one site narrower infeasible",
+             pool.submit(crosscheck, a.cells, n), pool.submit(crosscheck, d, n))
     for fault, check, pristine, damaged in pending:
         p, dmg = pristine.result(), damaged.result()
         rows.append((fault, check, p[0], not dmg[0], dmg[1], p[1]))
