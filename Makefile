@@ -6,7 +6,7 @@ IFPAC    := $(BUILD)/ifpac
 NPROC    := $(shell nproc)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps generator pcells cells views views-test faults test unit pcell-tests cell-tests widths tightening tightening-all crosscheck crosscheck-full sizing determinism bad-input fault-cases clean
+.PHONY: all deps generator pcells cells views views-test faults test unit pcell-tests cell-tests widths tightening tightening-all crosscheck crosscheck-full solver-comparison sizing determinism bad-input fault-cases clean
 
 all: generator pcells cells
 
@@ -81,6 +81,16 @@ crosscheck: cells
 
 crosscheck-full: cells
 	$(PYTHON) tests/flow/cpsat_crosscheck.py --solutions $(BUILD)/cells --jobs $(NPROC) --independent --md reports/crosscheck.md
+
+# z3 against CP-SAT on every logic cell and the stress set (tests/cases/stress/): width, proven bound, time to
+# a first layout and to the proof, the secondary objective and the layouts' figures (reports/solver_comparison.md,
+# plot build/solver_comparison.png). Wall times: its own target, never part of `make` or `make test`.
+SOLVER_JOBS ?= $(shell n=$$(( $(NPROC) / 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+CPSAT_WORKERS ?= 1
+solver-comparison: cells
+	$(PYTHON) tests/flow/solver_comparison.py --ifpac $(IFPAC) --reference $(BUILD)/cells --out $(BUILD)/solver_comparison \
+	    --jobs $(SOLVER_JOBS) --workers $(CPSAT_WORKERS) --md reports/solver_comparison.md --plot $(BUILD)/solver_comparison.png \
+	    --json $(BUILD)/solver_comparison/results.json
 
 # Widths against the first release and the targets, optimality and bounds, solver time per cell and in all.
 widths: cells

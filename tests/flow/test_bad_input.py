@@ -132,6 +132,9 @@ def cases(ifpac, cells):
     add("cpsat_crosscheck.py: SMT-LIB2 model does not parse", test("cpsat_crosscheck.py") + [
         "--solutions", os.path.dirname(SMT2_BAD[0])], *SMT2_BAD)
     add("cpsat_crosscheck.py: missing solutions folder", test("cpsat_crosscheck.py") + ["--solutions", NOFILE], NOFILE)
+    add("solver_comparison.py: missing generator", test("solver_comparison.py") + ["--ifpac", NOFILE, "--out", "{out}"], NOFILE)
+    add("solver_comparison.py: missing stress cases folder", test("solver_comparison.py") + [
+        "--ifpac", ifpac, "--stress", NOFILE, "--out", "{out}"], NOFILE)
     add("test_widths.py: missing cells folder", test("test_widths.py") + ["--cells", NOFILE], NOFILE)
     add("test_widths.py: malformed widths line", test("test_widths.py") + ["--cells", cells, "--widths", WIDTHS_BAD[0]],
         *WIDTHS_BAD)
@@ -165,7 +168,9 @@ def controls(ifpac, cells):
             ("ifpac check on a cell GDS", [ifpac, "check", gds, "--name", "ifpac_12t__inv_1"]),
             ("test_lef.py on views/lef", test("test_lef.py") + ["--cells", cells]),
             ("test_template.py on views/lef", test("test_template.py") + ["--cells", cells, "--out", "{out}"]),
-            ("cell_report.py on the build", flow("cell_report.py") + ["--cells", cells, "--out", "{out}"])]
+            ("cell_report.py on the build", flow("cell_report.py") + ["--cells", cells, "--out", "{out}"]),
+            ("solver_comparison.py on inv_1", test("solver_comparison.py") + [
+                "--ifpac", ifpac, "--cells", "ifpac_12t__inv_1", "--jobs", "1", "--out", "{out}"])]
 
 
 def run_case(argv, line_file=None, line=None):

@@ -1,0 +1,8 @@
+* stress__buf_32: solver stress case (not a library cell: no views, no Liberty). X = A, 2 x buf_16 in both stages.
+* Sizes from the library's inv_N stages (cells/), scaled; every W splits evenly into fingers on the grid.
+.subckt stress__buf_32 A VGND VNB VPB VPWR X
+XMN1 net1 A VGND VNB sky130_fd_pr__nfet_01v8 w=7.96 l=0.15
+XMP1 net1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=9.6 l=0.15
+XMN2 X net1 VGND VNB sky130_fd_pr__nfet_01v8 w=21.24 l=0.15
+XMP2 X net1 VPWR VPB sky130_fd_pr__pfet_01v8 w=25.65 l=0.15
+.ends

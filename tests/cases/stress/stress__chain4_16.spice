@@ -1,0 +1,12 @@
+* stress__chain4_16: solver stress case (not a library cell: no views, no Liberty). X = A, four inverters: inv_1, inv_2, inv_8, inv_16.
+* Sizes from the library's inv_N stages (cells/), scaled; every W splits evenly into fingers on the grid.
+.subckt stress__chain4_16 A VGND VNB VPB VPWR X
+XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.665 l=0.15
+XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.8 l=0.15
+XMN2 n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=1.33 l=0.15
+XMP2 n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.6 l=0.15
+XMN3 n3 n2 VGND VNB sky130_fd_pr__nfet_01v8 w=5.325 l=0.15
+XMP3 n3 n2 VPWR VPB sky130_fd_pr__pfet_01v8 w=6.4 l=0.15
+XMN4 X n3 VGND VNB sky130_fd_pr__nfet_01v8 w=10.62 l=0.15
+XMP4 X n3 VPWR VPB sky130_fd_pr__pfet_01v8 w=12.825 l=0.15
+.ends

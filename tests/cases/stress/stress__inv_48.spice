@@ -1,0 +1,6 @@
+* stress__inv_48: solver stress case (not a library cell: no views, no Liberty). Y = !A, 3 x inv_16.
+* Sizes from the library's inv_N stages (cells/), scaled; every W splits evenly into fingers on the grid.
+.subckt stress__inv_48 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=31.86 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=38.475 l=0.15
+.ends

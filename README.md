@@ -106,37 +106,58 @@ JSON: the rule distances along x any layout of the netlist must contain, spelled
 `lower_bound_why`); the first satisfiable width is optimal, the one below is unsat with its core
 (`unsat_core_below_bound`). A first model holds only the finger splits that fit a few sites past the
 bound; if none fits, the whole model takes over. At the optimum, a tidy step pushes the secondary
-objectives (contact cuts, then li1 length) under a budget. Every limit is z3's deterministic resource
+objective, the li1 length of the net routes, with the scan's discrete choices held, under a budget (full
+contact ranges are a constraint of the model, not an objective). Every limit is z3's deterministic resource
 count (`--rlimit`), never wall time: a build gives the same bytes whatever the load. The model is
 written as `NAME.smt2` (self-contained; add `(assert (= sites N))` to check a width), the solution as
-`NAME.json` (with every variable's value), and the layout is drawn only from the saved JSON.
+`NAME.json` (with every variable's value), and the layout is drawn only from the saved JSON. The model file
+ends with the tidy step's objective as a defined integer `objective.li1` (it constrains nothing).
 `ifpac library --reuse DIR` keeps a cell's layout from `DIR` when it satisfies this run's model (the
-tightening test uses it). `IFPAC_TRACE=1` prints every solver call with its resource count.
+tightening test uses it). `IFPAC_TRACE=1` prints every solver call with its resource count and its time
+since the cell's solve began.
 Solve times (CPU seconds per cell: building the model, the scan and the tidy step; writing the SMT-LIB2
 file is not counted) go to `build/cells/solve_times.tsv`, never into committed files. z3 runs its legacy
 simplex (`arith.solver` 2), about a fifth faster on these models than the default.
 
 `tests/flow/cpsat_crosscheck.py` translates each dumped model term by term into OR-Tools CP-SAT and
 has CP-SAT find a layout at z3's width, prove none exists one site narrower, and accept z3's layout.
+`tests/flow/solver_comparison.py` (`make solver-comparison`) has each solver solve the whole problem on its
+own (the narrowest width, then the secondary objective at it) and compares results and times.
 
 The build is deterministic: every solver call has a budget of z3 resource units (`--rlimit`, counted by z3
 the same way on any machine), never a wall-clock timeout. A cell whose every check runs out of it stops
 with an error (status `unknown`, exit 1, no layout); one whose optimum check ran out but a wider width
 was found is `feasible` with its gap, which the `widths` check refuses. The JSON holds no time; solve
-times go to `build/cells/solve_times.tsv` only, and the committed reports hold no wall times.
+times go to `build/cells/solve_times.tsv` only, and the committed reports hold no wall times (except
+`reports/solver_comparison.md`, which is about them and written only by its own target).
 
 ## What `make test` checks
 
 From a clean clone on 2 cores (`taskset -c 0,1 .ci/run`), `make` and `make test` together took 14 min 20 s
 (27 min of CPU); `build/stage_times.txt` is printed at the end with each stage's wall and CPU time. The long
 runs are targets of their own with their results in `reports/`: `make tightening-all`, `make crosscheck-full`,
-`make lib-check`, `make corners`, `make lib-reports`.
+`make solver-comparison`, `make lib-check`, `make corners`, `make lib-reports`.
+
+`make solver-comparison` puts z3 and OR-Tools CP-SAT side by side on every logic cell and on a stress set that
+grows (`tests/cases/stress/`: x32 and x48 inverters and buffers, chains of three and four inverters; test
+inputs, not library cells). z3 runs as the generator does (`ifpac cell`, traced); CP-SAT solves the model that
+run dumped, translated term by term: first the narrowest width (minimising `sites` from the same
+model-independent bound), then the tidy step's objective (`objective.li1`) at that width over the whole model.
+CP-SAT's layout goes back through `ifpac cell --reuse`, so z3 checks it in its own model and it is drawn and
+measured like z3's. Per cell and in total: width and proven bound, wall time to a first layout and to the proof,
+li1 length (and its optimum with z3's discrete choices held), licon cuts in the GDS, pin access positions, and
+which shapes differ; for the stress set, how each solver's time grows (a solver stopped by its deterministic
+limit shows the width and bound it reached). It writes `reports/solver_comparison.md` (wall times of that run,
+the settings used) and the plot `build/solver_comparison.png`; it fails when the solvers contradict each other
+(widths both proved, a bound above the other's layout, a layout the other rejects) or a z3 rerun differs from
+`build/cells`. `SOLVER_JOBS` (cells at a time, default half the cores) and `CPSAT_WORKERS` (default 1, the
+deterministic single-threaded setting, like z3) change the run; about 4 min on 8 cores.
 
 | target | what |
 |---|---|
 | `unit` | ctest: rule table, grid, Boost.Polygon, writers against golden files, PCells, cell model, rule check |
 | `determinism` | the library built again with `-j1` and with `-j16` pinned to one core (`taskset -c 0`), both at once: every GDS, .mag, JSON, .smt2 and the LEF equal the normal build byte for byte (differing files listed) |
-| `bad-input` | every `ifpac` subcommand and flow script (65 cases, `tests/cases/bad_input/`): missing file, malformed rule-table line, off-grid value, unknown cell name, LEF / Liberty / JSON that does not parse: exit 2, one stderr line naming FILE:LINE, no output left |
+| `bad-input` | every `ifpac` subcommand and flow script (67 cases, `tests/cases/bad_input/`): missing file, malformed rule-table line, off-grid value, unknown cell name, LEF / Liberty / JSON that does not parse: exit 2, one stderr line naming FILE:LINE, no output left |
 | `pcell-tests` | 128-instance FET sweep and taps/rings/via stacks: Magic `drc(full)` and `sky130A_mr.drc` 0, extracted devices, .mag/GDS XOR, continuity, ring check, bad parameters |
 | `cell-tests` | every cell between taps and in an abutment array (every pair adjacent, N and FS rows): both decks 0; netgen LVS against `cells/`; extracted device W per net (gates, sources/drains, per model) equal to the schematic; XOR against every `sky130_fd_sc_hd` cell; the abutment array holds hvt beside standard-Vt |
 | `widths` | every cell optimal in the model and at or above its model-independent bound; never wider than the first release (`tests/cases/cell_widths.tsv`), buf_1/buf_2/clkbuf_2 at 4 sites; solver time under 2 s a cell and 10 s in all |
@@ -149,7 +170,7 @@ runs are targets of their own with their results in `reports/`: `make tightening
 | `block-test` | a 64-leaf clock tree (and every other logic cell, hvt ones included, off the tree) routed in OpenROAD on our platform with the committed `views/lef` and `views/lib`: 0 violations, both DRC decks 0, LVS with the SPICE netlist and with the pp.v cells as black boxes, STA at every corner beside the kit at the same PVT names; the block routed again with a pin moved in a copy of `views/lef` must fail |
 | `liberty-tests` | at tt and ss: the inputs digest in the committed Liberty's header equals that of the current layouts, schematics, characterisation code, kit models, tool versions and corner (else it names what changed: run `make lib`); extracted (RC) cells against the Verilog, tie swing, physical-cell DC tests; every arc of every cell re-simulated rise and fall at one table point (a different one per cell and corner) within 10 %, and the input pin capacitance (rise, fall) within 5 % of the extracted netlist, one single-threaded ngspice process per bench on the trimmed model copy, each copy checked digit for digit against the whole combined lib; OpenSTA reads it with no warning |
 | `corner-tests` | every corner's Liberty: inputs digest current, OpenSTA reads it with no warning; at tt and ss one random arc (seeded by the date) re-simulated within 10 %, the trimmed model copy gives the whole lib's numbers |
-| `faults` | damaged copies are each caught by the right check (the table lists fault, check, caught): spacing, lost contact, cut node, stripped drain (LVS and the W shortfall per net), broken ring, via without mcon, moved LEF pin (LEF check, and the routed block), LEF without OBS, 81/4 dropped, narrowed rail, raised nwell edge, moved implant split, pin off the grid, buf_8 cell_rise +15 % (tt, ss), buf_8 pin capacitance +10 %, a changed byte in a rebuilt library, the corner spot checks, the maglef and pp.v views, lost hvtp, hvtp up to the shared VPWR edge in mirrored rows, narrow or standard-Vt hvt pull-up; "two inputs swapped" is n/a until a two-input cell exists (a two-input schematic without that row fails the gate) |
+| `faults` | damaged copies are each caught by the right check (the table lists fault, check, caught): spacing, lost contact, cut node, stripped drain (LVS and the W shortfall per net), broken ring, via without mcon, moved LEF pin (LEF check, and the routed block), LEF without OBS, 81/4 dropped, narrowed rail, raised nwell edge, moved implant split, pin off the grid, buf_8 cell_rise +15 % (tt, ss), buf_8 pin capacitance +10 %, a changed byte in a rebuilt library, the corner spot checks, the maglef and pp.v views, lost hvtp, hvtp up to the shared VPWR edge in mirrored rows, narrow or standard-Vt hvt pull-up, z3's width one site wider than its optimum and a dumped model with its rule guards unasserted (the CP-SAT cross-check); "two inputs swapped" is n/a until a two-input cell exists (a two-input schematic without that row fails the gate) |
 
 `make views` copies the regenerated LEF and maglef over the committed ones and rewrites the SPICE netlist and
 the power-pin Verilog after a deliberate change. `make lib` re-characterises every corner into `views/lib/` (the
