@@ -102,6 +102,7 @@ sizing:
 
 include flow/block/Makefile.inc
 include flow/charlib/Makefile.inc
+include flow/spine/Makefile.inc
 
 # Faults the gate must catch: this file's damage cases run beside the long gates (fault-cases); every gate
 # writes its fault rows as JSON lines, and `faults` prints the one table of them all.
@@ -110,16 +111,17 @@ fault-cases: cells pcells
 	$(STAGE) fault-cases $(PYTHON) tests/flow/test_faults.py --cells $(BUILD)/cells --pcells $(BUILD)/pcells --ifpac $(IFPAC) \
 	    --cases-json $(BUILD)/faults_cells.jsonl
 
-faults: fault-cases liberty-tests corner-tests views-test determinism lef-test template-test block-test
+faults: fault-cases liberty-tests corner-tests views-test determinism lef-test template-test block-test spine-test
 	$(STAGE) faults $(PYTHON) tests/flow/test_faults.py --cells $(BUILD)/cells --pcells $(BUILD)/pcells --ifpac $(IFPAC) \
 	    --no-cases --extra-faults $(BUILD)/faults_cells.jsonl --extra-faults $(BUILD)/faults_lef.jsonl \
 	    --extra-faults $(BUILD)/faults_template.jsonl --extra-faults $(BUILD)/faults_liberty.jsonl \
 	    --extra-faults $(BUILD)/faults_determinism.jsonl --extra-faults $(BUILD)/faults_block.jsonl \
-	    --extra-faults $(BUILD)/faults_corners.jsonl --extra-faults $(BUILD)/faults_views.jsonl
+	    --extra-faults $(BUILD)/faults_corners.jsonl --extra-faults $(BUILD)/faults_views.jsonl \
+	    --extra-faults $(BUILD)/faults_spine.jsonl
 
 # The longest stage (liberty-tests) is listed first, so that with -j it starts first.
 test: liberty-tests unit determinism bad-input pcell-tests cell-tests widths tightening crosscheck sizing lef-test template-test \
-      views-test block-test corner-tests fault-cases faults
+      views-test block-test spine-test corner-tests fault-cases faults
 	@echo "make test: stage wall times"; cat $(BUILD)/stage_times.txt; rm -f $(BUILD)/stage_times.txt
 	@echo "make test: all checks passed"
 

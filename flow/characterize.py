@@ -74,7 +74,10 @@ def static_task(corner, stats=None):
         full = C.cell_name(s)
         path = X.netlist(full, "RC" if os.path.exists(X.netlist(full, "RC")) else "C")
         spec.append((s, full, path))
-    return B.run_static(corner, spec, os.path.join(C.CHAR_DIR, "static", corner), stats)
+    res = B.run_static(corner, spec, os.path.join(C.CHAR_DIR, "static", corner), stats)
+    dio = [(s, C.cell_name(s), X.netlist(C.cell_name(s), "RC")) for s in C.DIODES]
+    res.update(B.run_diode(corner, dio, os.path.join(C.CHAR_DIR, "static", corner)))
+    return res
 
 
 def characterise_corner(corner, jobs, lib=C.LIBNAME, kind=None, tag="", cells=None, static=True, progress=True):

@@ -199,6 +199,77 @@ def static_deck(corner, cells, trimmed=True):
     return "\n".join(L + ctl + [".end"]) + "\n"
 
 
+DIODE_LINE = re.compile(r"^(X\S*\s+\S+\s+\S+\s+sky130_fd_pr__diode_\S+)(.*)$", re.M | re.I)
+
+
+def diode_sim_units(text):
+    """Diode lines in simulation units.  Magic's extraction (ext2spice scale off, lengths in um) and the kit's
+    netlists write area and perimeter with the 1e12 / 1e6 factors meant for metres (area=7.2e+11 for
+    0.72 um^2); the combined diode models take um^2 and um, and with the big numbers simulate a junction
+    1e12 times too large.  Values already in um^2 / um (below 1e6 / 1e3) are left alone."""
+    def fix(m):
+        def val(key, big, scale):
+            def sub(k):
+                v = float(k.group(2))
+                return "%s=%.6g" % (k.group(1), v * scale if v >= big else v)
+            return lambda s: re.sub(r"\b(%s)=([0-9.eE+-]+)" % key, sub, s)
+        rest = val("area", 1e6, 1e-12)(m.group(2))
+        return m.group(1) + val("perim|pj", 1e3, 1e-6)(rest)
+    return DIODE_LINE.sub(fix, text)
+
+
+def diode_deck(corner, cells):
+    """Antenna diodes: each instance twice, its pin held by its own source at 0 V and at VDD (VPWR = VPB = VDD,
+    VGND = VNB = 0).  DC: the current into the pin at VDD (reverse leakage); AC 1 MHz: the pin capacitance at
+    both biases (the junction capacitance falls with reverse bias; the Liberty takes the mean over the swing)."""
+    L, vdd = C.deck_header(corner, sorted({p for _, _, p in cells}), "diodes: reverse leakage, pin capacitance")
+    L.append(f"Vpwr vpwr 0 dc {vdd:g}")
+    ctl = [".control", "set noaskquit", f"option gmin={C.LEAK_GMIN:g} abstol={C.LEAK_ABSTOL:g}", "op"]
+    for short, full, path in cells:
+        ports = C.subckt_ports(path, full)
+        for tag, v in (("lo", 0.0), ("hi", vdd)):
+            conn = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "DIODE": f"d_{short}_{tag}"}
+            L.append(f"V_{short}_{tag} d_{short}_{tag} 0 dc {v:g} ac 1")
+            L.append(C.instance(f"X_{short}_{tag}", full, ports, conn))
+        ctl.append(f'let i_{short} = i(v_{short}_hi)')
+        ctl.append(f'echo "DC {short} $&i_{short}"')
+    ctl.append("ac lin 1 1e6 1e6")
+    for short, _, _ in cells:
+        for tag in ("lo", "hi"):
+            ctl.append(f"let c_{short}_{tag} = -imag(i(v_{short}_{tag}))/(2*pi*1e6)")
+            ctl.append(f'echo "AC {short} {tag} $&c_{short}_{tag}"')
+    ctl += ["quit", ".endc"]
+    return "\n".join(L + ctl + [".end"]) + "\n"
+
+
+def run_diode(corner, cells, workdir):
+    """Returns {short: {"leak_nW", "i_diode_A" (into the pin at VDD), "cap_lo_pF", "cap_hi_pF", "cap_pF" (mean)}}.
+    The netlists are simulated from copies in workdir with their diode lines in simulation units."""
+    os.makedirs(workdir, exist_ok=True)
+    sim = []
+    for short, full, path in cells:
+        copy = os.path.join(workdir, "%s.sim.spice" % short)
+        with open(copy, "w") as f:
+            f.write(diode_sim_units(open(path).read()))
+        sim.append((short, full, copy))
+    out, dt, rc = C.run_ngspice(workdir, "diode.sp", diode_deck(corner, sim))
+    vdd = C.corner(corner)[2]
+    res = {}
+    for m in re.finditer(r"^DC\s+(\S+)\s+(\S+)$", out, re.M):
+        i = -float(m.group(2))   # ngspice: current into the source's + node; the pin draws the opposite
+        res.setdefault(m.group(1), {}).update(leak_nW=C.leak_nw(i * vdd), i_diode_A=i)
+    for m in re.finditer(r"^AC\s+(\S+)\s+(lo|hi)\s+(\S+)$", out, re.M):
+        res.setdefault(m.group(1), {})["cap_%s_pF" % m.group(2)] = float(m.group(3)) * 1e12
+    for d in res.values():
+        if "cap_lo_pF" in d and "cap_hi_pF" in d:
+            d["cap_pF"] = (d["cap_lo_pF"] + d["cap_hi_pF"]) / 2
+    need = {"leak_nW", "i_diode_A", "cap_lo_pF", "cap_hi_pF", "cap_pF"}
+    missing = [s for s, _, _ in cells if set(res.get(s, {})) != need]
+    if rc != 0 or missing:
+        raise RuntimeError(f"diode {corner}: rc={rc}, missing {missing} (see {workdir}/diode.sp.log)")
+    return res
+
+
 def run_static(corner, cells, workdir, stats=None, trimmed=True):
     """Returns {short: {"leak_nW": .., "cap_pF": ..}}; stats (a dict), if given, gets runtime_s and cpu_s."""
     st = {}

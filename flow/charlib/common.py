@@ -88,6 +88,7 @@ def kit_ref(kind, n):
     return f"{fam}_{m}", n / m
 TIES = (("tiehi", "HI", "1"), ("tielo", "LO", "0"))
 PHYSICAL = ("tap_1", "fill_1", "fill_2", "fill_4", "fill_8", "decap_4", "decap_8")
+DIODES = ("diode_2",)     # antenna cells: pin capacitance and reverse leakage (bench.run_diode)
 
 
 def cell_name(short, lib=LIBNAME):
@@ -109,7 +110,7 @@ def driver_info(kind, n):
 
 def all_cells():
     """Short names of every cell in library order."""
-    return ([f"{k}_{n}" for k, n in DRIVERS] + [f"{t}_1" for t, _, _ in TIES] + list(PHYSICAL))
+    return ([f"{k}_{n}" for k, n in DRIVERS] + [f"{t}_1" for t, _, _ in TIES] + list(PHYSICAL) + list(DIODES))
 
 
 def cell_width_um(short):

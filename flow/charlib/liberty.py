@@ -165,6 +165,22 @@ def physical_cell(short, st):
     return L
 
 
+def diode_cell(short, st):
+    """Antenna diode: no function; the pin's capacitance (mean of 0 V and VDD) and the reverse leakage."""
+    ind, ind2 = IND * 2, IND * 3
+    L = [f"{IND}cell (\"{C.cell_name(short)}\") {{",
+         f"{ind}/* junction capacitance {C.sig(st['cap_lo_pF'] * 1e3)} fF at 0 V, {C.sig(st['cap_hi_pF'] * 1e3)} fF at VDD */",
+         f"{ind}area : {C.sig(C.cell_area(short), 6)};", f"{ind}cell_footprint : \"diode\";",
+         f"{ind}dont_touch : true;", f"{ind}dont_use : true;",
+         f"{ind}cell_leakage_power : {C.sig(st['leak_nW'] / 2)};",
+         f"{ind}leakage_power () {{", f"{ind2}value : {C.sig(st['leak_nW'])};", f"{ind2}when : \"DIODE\";", f"{ind}}}",
+         f"{ind}leakage_power () {{", f"{ind2}value : 0;", f"{ind2}when : \"!DIODE\";", f"{ind}}}"]
+    L += _pg_pins(ind)
+    L += [f"{ind}pin (\"DIODE\") {{", f"{ind2}direction : \"input\";", f"{ind2}capacitance : {C.sig(st['cap_pF'])};",
+          f"{ind2}related_power_pin : \"VPWR\";", f"{ind2}related_ground_pin : \"VGND\";", f"{ind}}}", f"{IND}}}"]
+    return L
+
+
 def library(corner, drivers, static, notes=(), provenance=()):
     """drivers: {short: run_grid result with cin_*_pf}; static: {short: {leak_nW, cap_pF}}; provenance: the
     comment lines of charlib/provenance.py."""
@@ -175,5 +191,7 @@ def library(corner, drivers, static, notes=(), provenance=()):
         L += tie_cell(f"{t}_1", pin, func, static[f"{t}_1"])
     for p in C.PHYSICAL:
         L += physical_cell(p, static[p])
+    for d in C.DIODES:
+        L += diode_cell(d, static[d])
     L.append("}")
     return "\n".join(L) + "\n"

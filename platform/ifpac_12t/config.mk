@@ -3,10 +3,20 @@
 # The block flow (flow/block/run_block.py) reads these same variables (through flow/block/printvars.mk).
 # Nothing is copied: the kit tech LEF, the hd .lyt template and the RCX rules are read in place; our
 # cells come from the repository (views/) and from the generator's output (build/cells).
+#
+# IFPAC_HOME: the ifpac_12t repository (views/, build/cells, cells/).  Inside the repository it is found from
+# this folder (platform/ifpac_12t -> ../..); when the platform folder is copied elsewhere, set it:
+#   make -C $FLOW_HOME PLATFORM_DIR=<copy> IFPAC_HOME=<repo> ...
 export PLATFORM ?= ifpac_12t
 export PROCESS = 130
 
-IFPAC_ROOT := $(abspath $(PLATFORM_DIR)/../..)
+ifeq ($(IFPAC_HOME),)
+IFPAC_HOME := $(abspath $(PLATFORM_DIR)/../..)
+endif
+ifeq ($(wildcard $(IFPAC_HOME)/views/lef/ifpac_12t.lef),)
+$(error ifpac_12t platform: no views/lef/ifpac_12t.lef under IFPAC_HOME=$(IFPAC_HOME); set IFPAC_HOME to the ifpac_12t repository)
+endif
+export IFPAC_HOME
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
@@ -17,11 +27,11 @@ export PDK ?= sky130A
 export TECH_LEF = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 # Cell LEF: the committed view, which the block flow routes with too (a pin moved in it fails the block).
 # IFPAC_LEF may point elsewhere; the block flow does that only for its fault control (a damaged copy).
-export IFPAC_LEF ?= $(IFPAC_ROOT)/views/lef/ifpac_12t.lef
+export IFPAC_LEF ?= $(IFPAC_HOME)/views/lef/ifpac_12t.lef
 export SC_LEF = $(IFPAC_LEF)
 
 # Liberty: views/lib (characterised). IFPAC_LIB_DIR may point elsewhere (e.g. a provisional stand-in in build/).
-export IFPAC_LIB_DIR ?= $(IFPAC_ROOT)/views/lib
+export IFPAC_LIB_DIR ?= $(IFPAC_HOME)/views/lib
 export LIB_FILES = $(IFPAC_LIB_DIR)/ifpac_12t__tt_025C_1v80.lib $(ADDITIONAL_LIBS)
 # Corners for signoff STA (the block flow): name=liberty.  The kit's main corners carry the names and conditions
 # of its sky130_fd_sc_hd Liberty files, so a block mixing both libraries signs off at one set of PVT names.
@@ -30,13 +40,13 @@ IFPAC_CORNERS := tt_025C_1v80 tt_100C_1v80 ss_125C_1v62 ss_100C_1v60 ss_n40C_1v6
 export IFPAC_STA_CORNERS = $(foreach c,$(IFPAC_CORNERS),$(c)=$(IFPAC_LIB_DIR)/ifpac_12t__$(c).lib)
 
 # Cell layouts written by the generator (make cells).
-export IFPAC_CELLS_DIR ?= $(IFPAC_ROOT)/build/cells
+export IFPAC_CELLS_DIR ?= $(IFPAC_HOME)/build/cells
 export GDS_FILES = $(sort $(wildcard $(IFPAC_CELLS_DIR)/ifpac_12t__*.gds)) $(ADDITIONAL_GDS)
 # Transistor-level references for LVS: the library's SPICE/CDL netlist (tap/fill are empty subckts there), and
 # the Verilog models with power pins (a user's LVS of a block reads the cells as black boxes with their supplies).
-export CDL_FILE = $(IFPAC_ROOT)/views/spice/ifpac_12t.spice
+export CDL_FILE = $(IFPAC_HOME)/views/spice/ifpac_12t.spice
 export IFPAC_SPICE_FILES = $(CDL_FILE)
-export IFPAC_PP_VERILOG = $(IFPAC_ROOT)/views/verilog/ifpac_12t.pp.v
+export IFPAC_PP_VERILOG = $(IFPAC_HOME)/views/verilog/ifpac_12t.pp.v
 
 export DONT_USE_CELLS += ifpac_12t__tap_1 ifpac_12t__fill_1 ifpac_12t__fill_2 ifpac_12t__fill_4 ifpac_12t__fill_8 \
                          ifpac_12t__decap_4 ifpac_12t__decap_8

@@ -1,12 +1,14 @@
 # Power grid for ifpac_12t: met1 followpins on the cell rails (rails are met1, 0.48 wide, centred on the row
 # edges), met4 vertical and met5 horizontal straps.  VPB/VNB (wells) go to VDD/VSS.
+# The met5 straps are the block's power pins (-pins), as in the kit's sky130hd platform, so a parent design
+# connects to the block's VDD/VSS.
 add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VPWR$} -power
 add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VPB$}
 add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VGND$} -ground
 add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VNB$}
 global_connect
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
-define_pdn_grid -name {grid} -voltage_domains {CORE}
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {met5}
 add_pdn_stripe -grid {grid} -layer {met1} -width {0.48} -followpins
 add_pdn_stripe -grid {grid} -layer {met4} -width {1.600} -pitch {27.140} -offset {13.570}
 add_pdn_stripe -grid {grid} -layer {met5} -width {1.600} -pitch {27.200} -offset {13.600}

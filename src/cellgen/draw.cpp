@@ -1,4 +1,5 @@
 #include "cellgen/draw.hpp"
+#include "cellgen/diode.hpp"
 #include "cellgen/spec.hpp"
 #include "pcell/primitives.hpp"
 
@@ -122,6 +123,7 @@ void drawTap(Ctx& x) {
 // (one output, HI or LO, and no input), or a core cell.
 std::string lefClass(const Solution& s) {
     if (s.kind == "tap") return "CORE WELLTAP";
+    if (s.kind == "diode") return "CORE ANTENNACELL";
     if (s.kind == "fill" || s.pins.empty()) return "CORE SPACER";
     bool hasInput = std::any_of(s.pins.begin(), s.pins.end(), [&](const std::string& p) {
         return std::any_of(s.stages.begin(), s.stages.end(), [&](const StagePlacement& st) { return st.gate == p; });
@@ -149,6 +151,7 @@ Cell drawCell(const Solution& s, const Tech& tech) {
     drawTemplate(x, s.kind != "tap");
     if (s.kind == "logic") drawLogic(x);
     if (s.kind == "tap") drawTap(x);
+    if (s.kind == "diode") drawDiode(s, tech, c);
     // Ports: signal pins first (numbered as drawn), then the supplies.
     int port = 0;
     for (auto& l : c.labels) port = std::max(port, l.port);

@@ -1,4 +1,5 @@
 #include "cellgen/model.hpp"
+#include "cellgen/diode.hpp"
 #include "cellgen/draw.hpp"
 
 #include <z3++.h>
@@ -965,6 +966,7 @@ int modelIndependentBound(const CellSpec& spec, const Tech& tech, std::string* w
 
 Solution solveCell(const CellSpec& spec, const Tech& tech, const SolveOptions& opt) {
     if (spec.kind == CellKind::Tap) return solveTap(spec, tech, opt);
+    if (spec.kind == CellKind::Diode) return solveDiode(spec, tech, opt);
     if (spec.kind == CellKind::Fill) {
         Solution sol;
         sol.cell = spec.name;

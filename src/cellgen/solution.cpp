@@ -115,7 +115,11 @@ std::string Solution::toJson() const {
       << ",\n  \"tidy\": " << quote(tidy) << ",\n  \"width_um\": " << fmtUm(width) << ",\n  \"width\": " << width
       << ",\n  \"height\": " << height << ",\n  \"hvt\": " << b(hvt) << ",\n  \"tap\": {\"x\": " << tapX << ", \"w\": " << tapW << ", \"h\": " << tapH
       << ", \"ptap_y\": " << ptapY << ", \"ntap_y\": " << ntapY << ", \"psdm\": [" << psdmY1 << ", " << psdmY2
-      << "], \"nsdm\": [" << nsdmY1 << ", " << nsdmY2 << "]},\n  \"fingers\": [";
+      << "], \"nsdm\": [" << nsdmY1 << ", " << nsdmY2 << "]},\n";
+    if (kind == "diode")
+        o << "  \"diode\": {\"x\": " << diodeX << ", \"y\": " << diodeY << ", \"w\": " << diodeW << ", \"h\": " << diodeH
+          << ", \"pin_x\": " << diodePinX << "},\n";
+    o << "  \"fingers\": [";
     for (size_t i = 0; i < stages.size(); ++i) o << (i ? ", " : "") << stages[i].fingers;
     o << "],\n  \"stages\": [";
     for (size_t i = 0; i < stages.size(); ++i) {
@@ -176,6 +180,11 @@ Solution Solution::fromJson(const std::string& text, const std::string& source) 
     s.ptapY = tap.at("ptap_y").coord(); s.ntapY = tap.at("ntap_y").coord();
     s.psdmY1 = tap.at("psdm").arr.at(0).coord(); s.psdmY2 = tap.at("psdm").arr.at(1).coord();
     s.nsdmY1 = tap.at("nsdm").arr.at(0).coord(); s.nsdmY2 = tap.at("nsdm").arr.at(1).coord();
+    if (s.kind == "diode") {
+        const Json& d = j.at("diode");
+        s.diodeX = d.at("x").coord(); s.diodeY = d.at("y").coord(); s.diodeW = d.at("w").coord(); s.diodeH = d.at("h").coord();
+        s.diodePinX = d.at("pin_x").coord();
+    }
     for (auto& st : j.at("stages").arr) {
         StagePlacement p;
         p.gate = st.at("gate").str; p.nS = st.at("nS").str; p.nD = st.at("nD").str;

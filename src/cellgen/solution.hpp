@@ -51,6 +51,8 @@ struct Solution {
     // Tap cell: a p-tap in a psdm band above VGND and an n-tap in an nsdm band below VPWR, in column
     // tapX. The bands stop short of the rails so the edges carry the logic cells' implants.
     Coord tapX = 0, tapW = 0, tapH = 0, ptapY = 0, ntapY = 0, psdmY1 = 0, psdmY2 = 0, nsdmY1 = 0, nsdmY2 = 0;
+    // Antenna diode cell (cellgen/diode.hpp): its diffusion and the x centre of its pin window.
+    Coord diodeX = 0, diodeY = 0, diodeW = 0, diodeH = 0, diodePinX = 0;
     std::vector<StagePlacement> stages;
     std::vector<NetRoute> routes;
     std::vector<SolvedShape> shapes;

@@ -1,4 +1,5 @@
 #include "cellgen/spec.hpp"
+#include "cellgen/diode.hpp"
 #include "tech/tech.hpp"
 
 #include <algorithm>
@@ -69,6 +70,7 @@ CellSpec readSchematic(const std::string& path, Coord grid) {
         } else if (key == ".ENDS") {
             inside = false;
         } else if (inside && (key[0] == 'X' || key[0] == 'M')) {
+            if (readDiodeDevice(w, grid, where, spec)) continue;
             Device d;
             d.name = w[0];
             std::vector<std::string> nodes;
@@ -123,6 +125,7 @@ CellSpec readSchematic(const std::string& path, Coord grid) {
     auto base = spec.name.substr(spec.name.find("__") == std::string::npos ? 0 : spec.name.find("__") + 2);
     if (base.rfind("tap", 0) == 0) spec.kind = CellKind::Tap;
     else if (base.rfind("fill", 0) == 0) spec.kind = CellKind::Fill;
+    else if (base.rfind("diode", 0) == 0) spec.kind = CellKind::Diode;
     if (spec.kind == CellKind::Fill) {
         auto us = base.rfind('_');
         spec.sites = std::atoi(base.c_str() + us + 1);

@@ -24,7 +24,14 @@ struct Stage {
     Coord wn = 0, wp = 0, l = 0;  // total widths and gate length
 };
 
-enum class CellKind { Logic, Tap, Fill };
+// A junction diode (the antenna cell): anode, cathode, model, and its junction area (nm^2) and perimeter.
+struct DiodeDevice {
+    std::string name, model, anode, cathode;
+    int64_t area = 0;
+    Coord perimeter = 0;
+};
+
+enum class CellKind { Logic, Tap, Fill, Diode };
 
 struct CellSpec {
     std::string name;
@@ -33,6 +40,7 @@ struct CellSpec {
     std::vector<std::string> signalPins;  // non-supply pins
     std::vector<Device> devices;
     std::vector<Stage> stages;
+    std::vector<DiodeDevice> diodes;
     int sites = 0;                        // fixed width for fill cells (from the name), else 0
     bool hvt = false;                     // pull-ups are pfet_01v8_hvt: the cell carries hvtp
 };

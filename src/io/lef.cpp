@@ -3,6 +3,7 @@
 #include "io/layout.hpp"
 
 #include <cctype>
+#include <cstdio>
 #include <sstream>
 
 namespace ifpac {
@@ -72,6 +73,14 @@ private:
             o << "  PIN " << l->text << "\n    DIRECTION " << upper(l->portClass == "bidirectional" ? "inout" : l->portClass)
               << " ;\n    USE " << upper(l->portUse) << " ;\n";
             if (p.abutment) o << "    SHAPE ABUTMENT ;\n";
+            // An antenna cell's pin: the diode area the antenna checker may count (diffusion under areaid.diode).
+            if (l->portUse == "signal" && prop("LEFclass", "").find("ANTENNACELL") != std::string::npos) {
+                Region dio = c.on(Layer::Diff) & c.on(Layer::AreaidDiode);
+                if (dio.empty()) throw TechError("LEF: antenna cell " + c.name + " has no diode (diff under areaid.diode)");
+                char buf[32];
+                std::snprintf(buf, sizeof buf, "%.6f", double(dio.area()) / 1e6);
+                o << "    ANTENNADIFFAREA " << buf << " ;\n";
+            }
             o << "    PORT\n";
             rects(o, p.layer, p.shape, "      ", true);
             o << "    END\n  END " << l->text << "\n";

@@ -25,7 +25,9 @@ std::vector<MagRegion> magicPaint(const Cell& c, const LayerMap& m) {
 
     Region gate = diff & poly;
     Region hvtGate = gate & psdm & L(Layer::Hvtp);
-    Region ndc = licon & diff & nsdm, pdc = licon & diff & psdm;
+    // n+ diffusion under areaid.diode is a diode (the antenna cell), not a source/drain
+    Region dio = diff & nsdm & L(Layer::AreaidDiode);
+    Region ndc = (licon & diff & nsdm) - dio, pdc = licon & diff & psdm;
     Region psc = licon & tap & psdm, nsc = licon & tap & nsdm;
     Region pc = licon & poly;
     Region viaTile = L(Layer::Via).grown(m.magBorder("via"));
@@ -36,7 +38,9 @@ std::vector<MagRegion> magicPaint(const Cell& c, const LayerMap& m) {
         {"nfet", gate & nsdm},
         {"pfet", (gate & psdm) - hvtGate},
         {"pfethvt", hvtGate},
-        {"ndiff", ((diff & nsdm) - poly) - licon},
+        {"ndiff", (((diff & nsdm) - poly) - licon) - dio},
+        {"ndiode", (dio - poly) - licon},
+        {"ndiodec", dio & licon},
         {"pdiff", ((diff & psdm) - poly) - licon},
         {"ptap", (tap & psdm) - licon},
         {"ntap", (tap & nsdm) - licon},

@@ -112,7 +112,7 @@ const char* kLayerNames[] = {
     "nwell", "nwell.label", "nwell.pin", "pwell.label", "pwell.pin", "diff", "tap", "tap.label", "poly",
     "poly.label", "poly.pin", "licon1", "li1", "li1.label", "li1.pin", "mcon", "met1", "met1.label",
     "met1.pin", "via", "met2", "met2.label", "met2.pin", "nsdm", "psdm", "npc", "hvtp", "areaid.standardc",
-    "prBoundary"};
+    "prBoundary", "areaid.diode"};
 static_assert(sizeof(kLayerNames) / sizeof(kLayerNames[0]) == size_t(Layer::Count), "layer names");
 }  // namespace
 

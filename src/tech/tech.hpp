@@ -63,7 +63,7 @@ struct Template {
 enum class Layer {
     Nwell, NwellLabel, NwellPin, PwellLabel, PwellPin, Diff, Tap, TapLabel, Poly, PolyLabel, PolyPin,
     Licon1, Li1, Li1Label, Li1Pin, Mcon, Met1, Met1Label, Met1Pin, Via, Met2, Met2Label, Met2Pin,
-    Nsdm, Psdm, Npc, Hvtp, AreaidStdcell, PrBoundary, Count
+    Nsdm, Psdm, Npc, Hvtp, AreaidStdcell, PrBoundary, AreaidDiode, Count
 };
 const char* layerName(Layer l);                 // the layer map's name, e.g. "li1.pin"
 bool layerFromName(const std::string& name, Layer* out);

@@ -76,6 +76,21 @@ def sim(t):
         t.check("netlist simulates (leaves = clk, q = !d, ties)", "SIM_PASS" in p.stdout, msg[0] if msg else p.stderr[-200:])
 
 
+def block_power_pins(deff):
+    """{net: USE} of the DEF's PINS that carry + SPECIAL power/ground with a placed shape."""
+    if not os.path.isfile(deff):
+        return {}
+    txt = open(deff).read()
+    m = re.search(r"^PINS \d+ ;(.*?)^END PINS", txt, re.M | re.S)
+    out = {}
+    for p in re.split(r"^\s*- ", m.group(1) if m else "", flags=re.M):
+        u = re.search(r"\+ USE (POWER|GROUND)", p)
+        n = re.search(r"\+ NET (\S+)", p)
+        if u and n and re.search(r"\+ (?:PLACED|FIXED)", p) and re.search(r"\+ LAYER met5", p):
+            out[n.group(1)] = u.group(1)
+    return out
+
+
 def logic_instances(verilog, prefix):
     s = open(verilog).read()
     return sorted(re.findall(r"^\s*(%s\w+)\s+(\w+)\s*\(" % re.escape(prefix), s, re.M))
@@ -163,6 +178,9 @@ def main():
     us, kit = R["ifpac_12t"], R["sky130hd"]
     if us:
         t.check("ifpac_12t: 0 detailed-route violations", us.get("route_violations") == 0, "%s" % us.get("route_violations"))
+        pins = block_power_pins(os.path.join(a.out, "ifpac_12t", "clock_tree.def"))
+        t.check("ifpac_12t: block power pins (VDD POWER, VSS GROUND) from the PDN", pins.get("VDD") == "POWER" and pins.get("VSS") == "GROUND",
+                ", ".join("%s %s" % kv for kv in sorted(pins.items())) or "none")
         src = logic_instances(DESIGN, "ifpac_12t__")
         routed = logic_instances(os.path.join(a.out, "ifpac_12t", "clock_tree.v"), "ifpac_12t__")
         routed = [x for x in routed if not re.match(r"ifpac_12t__(tap|fill|decap)_", x[0])]

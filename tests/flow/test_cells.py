@@ -6,7 +6,8 @@ Usage:
 
 The cell list is the schematics: every SCHEMATICS/ifpac_12t__*.spice.  Checks:
   0 inputs     per cell: NAME.gds / .mag / .json exist; JSON cell == NAME, status optimal,
-               height 4080, width == sites * 460, kind (tap_1: tap, fill_*: fill, else logic); the GDS has ONE
+               height 4080, width == sites * 460, kind (tap_1: tap, fill_*: fill, diode_*: diode, else logic); the GDS
+               has ONE
                top structure named NAME whose prBoundary 235/4 is [0, 0, width, 4080].
   A assemble   flow/assemble.py writes ONE GDS: wrap_<cell> (tap | cell | tap), the abutment array
                ifpac_array and the negative control ctl_gap (tap | L | gap | L | tap).  The array is read back
@@ -22,7 +23,7 @@ The cell list is the schematics: every SCHEMATICS/ifpac_12t__*.spice.  Checks:
                they touch.
     control    both decks report > 0 on ctl_gap (the DRC runs are not vacuous).
   3 LVS        Magic extraction of every cell (one session, flow/magic_extract.py), netgen with the kit's
-               sky130A_setup.tcl against SCHEMATICS/NAME.spice for logic cells: "Circuits match uniquely."
+               sky130A_setup.tcl against SCHEMATICS/NAME.spice for logic and diode cells: "Circuits match uniquely."
                and no property errors (.out text and -json 'properties'); tap/fill: no device in the
                extracted netlist, ports VGND VPWR VPB VNB present in the .ext, and for the tap VPB = VPWR
                and VNB = VGND electrically.  Control: inv_1's layout against another inverter's schematic
@@ -80,7 +81,8 @@ def sn(name):
 
 def expected_kind(name):
     s = sn(name)
-    return "tap" if s.startswith("tap_") else "fill" if s.startswith("fill_") else "logic"
+    return ("tap" if s.startswith("tap_") else "fill" if s.startswith("fill_") else "diode" if s.startswith("diode_")
+            else "logic")
 
 
 # ------------------------------------------------------------------------------------------------ inputs
@@ -309,7 +311,7 @@ def task_lvs(cells_dir, schem_dir, names, kinds, work):
             continue
         text = open(paths[n]).read()
         devs = devices(text, n)
-        if kinds[n] == "logic":
+        if kinds[n] in ("logic", "diode"):
             ok, why = netgen(paths[n], n, os.path.join(schem_dir, n + ".spice"), n, os.path.join(lv, n + ".out"))
             res[n] = (ok and len(devs) > 0, "%d dev; %s" % (len(devs), why))
             okw, badw, rows = w_per_net(text, n, os.path.join(schem_dir, n + ".spice"))
@@ -492,6 +494,7 @@ def main():
             if kinds[n] == "logic":
                 table[n]["wnet"] = wres.get(n, (False, "no result"))
         for kind, what in (("logic", "netgen vs schematic: match uniquely, no property errors"),
+                           ("diode", "antenna diode: netgen vs schematic (diode_pw2nd_05v5 area, perim), no property errors"),
                            ("tap", "tap: no devices, 4 power ports, VPB=VPWR and VNB=VGND"),
                            ("fill", "fill: no devices, ports VGND VPWR VPB VNB")):
             sel = [n for n in names if kinds[n] == kind]

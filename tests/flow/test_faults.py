@@ -29,7 +29,7 @@ from inputs import ArgumentParser, guard, need_dir, need_file  # noqa: E402
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
 LIB = os.path.join(PDK, "libs.tech", "combined", "sky130.lib.spice")
 SPINIT = os.path.join(PDK, "libs.tech", "combined", "spinit")
-L_LI, L_LICON, L_POLY, L_DIFF = (67, 20), (66, 44), (66, 20), (65, 20)
+L_LI, L_LICON, L_POLY, L_DIFF, L_DIODE = (67, 20), (66, 44), (66, 20), (65, 20), (81, 23)
 UM = 1e-3
 
 
@@ -272,6 +272,16 @@ def strip_drain_contacts(sol):
     return edit
 
 
+def drop_diode_marker(cell):
+    """Delete areaid.diode: the n+ diffusion is then a plain diffusion, no diode device."""
+    hit = rects(cell, L_DIODE)
+    if not hit:
+        raise RuntimeError("no areaid.diode shape")
+    for p in hit:
+        cell.remove(p)
+    return f"{len(hit)} areaid.diode shape(s) removed"
+
+
 def main():
     ap = ArgumentParser(description=__doc__)
     ap.add_argument("--cells", required=True)
@@ -352,7 +362,13 @@ def main():
         case(f"{fault} in the schematic", check,
              pool.submit(sizing, os.path.join(ROOT, "cells"), "invh_4", os.path.join(d, tag, "pristine"), expect),
              pool.submit(sizing, sch, "invh_4", os.path.join(d, tag, "damaged"), expect))
-    # 7. a guard ring with a one-site break; 8. a via stack without its mcon (PCell cases)
+    # 7. the antenna diode without its diode marker (areaid.diode)
+    n = "ifpac_12t__diode_2"
+    d = os.path.join(work, "diode")
+    what = damaged_copy(a.cells, n, d, drop_diode_marker)
+    case(f"antenna diode_2 without its marker ({what})", "LVS: netgen vs cells/ schematic (diode device)",
+         pool.submit(lvs, a.cells, n, os.path.join(d, "pristine")), pool.submit(lvs, d, n, os.path.join(d, "damaged")))
+    # 8. a guard ring with a one-site break; 9. a via stack without its mcon (PCell cases)
     def tool(script, *args):
         """(passes, last line); exit 2 is a tool error, which neither passes nor counts as a catch."""
         r = run([sys.executable, os.path.join(ROOT, "flow", script)] + list(args))

@@ -59,6 +59,8 @@ DECAP_RANGE = (0.95, 1.5)                                 # x the schematic's ca
 INTERP_TOL = 0.10                                         # every arc: delay and transition vs the table
 PINCAP_TOL = 0.05                                         # input pin capacitance vs the extracted netlist
 STEP_DIV = 4                                              # re-simulation step: 1/4 of the reference rule's
+DIODE_RANGE = (0.95, 1.5)                                 # x the schematic's (extracted wiring adds a little)
+DIODE_LEAK_MAX = 1e-9                                     # A into the pin at VDD (reverse biased)
 STA_CHAIN = os.path.join(ROOT, "tests", "cases", "sta_chain.v")
 MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
@@ -200,6 +202,8 @@ def benches(corner):
         out[(name, corner, None)] = (C.models_lib(proc, C.devices_of([p for _, _, p in spec])),
                                      lambda t, n=name, sp=spec: B.run_static(
                                          corner, sp, os.path.join(wd, n + ("" if t else "_whole")), trimmed=t))
+    for name, spec in zip(("diode", "diode_schematic"), diode_specs()):
+        out[(name, corner, None)] = (None, lambda t, n=name, sp=spec: B.run_diode(corner, sp, os.path.join(wd, n)))
     return out
 
 
@@ -224,6 +228,13 @@ def physical_specs():
     return ext, sch
 
 
+def diode_specs():
+    """(extracted, schematic) specs of the antenna cells for bench.run_diode."""
+    ext = [(s, C.cell_name(s), X.netlist(C.cell_name(s), "RC")) for s in C.DIODES]
+    sch = [(s, C.cell_name(s), os.path.join(C.SCHEMATICS, C.cell_name(s) + ".spice")) for s in C.DIODES]
+    return ext, sch
+
+
 def simulate(corners, jobs):
     """Every ngspice session of every corner in one pool. -> ({key: result or exception}, {(corner, model
     file): key of the bench also run on the whole lib, as ("whole", corner, model file)})."""
@@ -231,7 +242,7 @@ def simulate(corners, jobs):
     for c in corners:
         for k, (lib, run) in benches(c).items():
             runs[k] = lambda run=run: run(True)
-            if (c, lib) not in first:
+            if lib is not None and (c, lib) not in first:
                 first[(c, lib)] = k
                 runs[("whole", c, lib)] = lambda run=run: run(False)
     # the whole-lib runs load ~7 s of models: start them first, then the longest transients
@@ -291,10 +302,21 @@ def function_check(corner, res):
 
 def physical_check(corner, res):
     ext, ref = res[("physical", corner, None)], res[("decap_schematic", corner, None)]
-    for r in (ext, ref):
+    dext, dref = res[("diode", corner, None)], res[("diode_schematic", corner, None)]
+    for r in (ext, ref, dext, dref):
         if isinstance(r, Exception):
             check(f"{corner} DC: physical cells", False, str(r))
             return
+    # antenna diodes: the extracted cell against its hand schematic on the same bench
+    for s in C.DIODES:
+        for key, label, unit, scale in (("cap_pF", "pin capacitance (mean of 0 V and VDD)", "fF", 1e3),
+                                        ("i_diode_A", "reverse current at VDD", "pA", 1e12)):
+            v, v0 = dext[s][key] * scale, dref[s][key] * scale
+            lo, hi = DIODE_RANGE[0] * v0, DIODE_RANGE[1] * v0
+            check(f"{corner} DC: {s} {label}", v0 > 0 and lo <= v <= hi,
+                  f"{v:.4g} {unit} extracted, schematic {v0:.4g} {unit}, range {lo:.4g} .. {hi:.4g} {unit}")
+        check(f"{corner} DC: {s} reverse leakage below {DIODE_LEAK_MAX:g} A", 0 < dext[s]["i_diode_A"] <= DIODE_LEAK_MAX,
+              f"{dext[s]['i_diode_A']:.3g} A")
     for s in C.PHYSICAL:
         i = ext[s]["i_vpwr_A"]
         check(f"{corner} DC: {s} no VPWR-VGND leakage path", abs(i) <= PHYS_LEAK_MAX,

@@ -1,11 +1,12 @@
-// ifpac_12t: behavioural Verilog models of the 53 cells of the SKY130 12-track library ifpac_12t
+// ifpac_12t: behavioural Verilog models of the 54 cells of the SKY130 12-track library ifpac_12t
 // (row 4.08 um, site ifpac_12t 0.46 um).  Hand-written; the schematics are cells/<cell>.spice.  The hvt
 // variants (inv, buf, clkinv, clkbuf + h) have the logic of their standard-Vt cells.
 //
 // Convention (the same for every cell, as the kit's sky130_fd_sc_hd behavioural models and the
 // OpenLane/OpenROAD power-aware flow expect): signal ports always; the power ports VPWR VGND VPB VNB are
 // ports only when USE_POWER_PINS is defined, otherwise they are declared as supply nets inside the module.
-// The models do not check the supplies.  tap / fill / decap carry no logic and are (* blackbox *) modules.
+// The models do not check the supplies.  tap / fill / decap carry no logic and are (* blackbox *) modules;
+// so is the antenna diode (one input, no logic: a junction from DIODE to VNB).
 //
 // Checked with:  iverilog -g2012 [-DUSE_POWER_PINS] ...  and  yosys -p 'read_verilog [-DUSE_POWER_PINS] ...'
 `timescale 1ns / 1ps
@@ -1143,6 +1144,20 @@ endmodule
 (* blackbox *)
 module ifpac_12t__decap_8 (
 `ifdef USE_POWER_PINS
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+endmodule
+
+// antenna diode, 2 sites: a reverse-biased junction from DIODE to VNB; no logic (blackbox)
+(* blackbox *)
+module ifpac_12t__diode_2 (
+    input wire DIODE
+`ifdef USE_POWER_PINS
+    ,
     inout wire VPWR,
     inout wire VGND,
     inout wire VPB,
