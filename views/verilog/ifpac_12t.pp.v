@@ -666,4 +666,14 @@ module ifpac_12t__decap_8 (VPWR, VGND, VPB, VNB);
     inout  VNB;
 endmodule
 
+// antenna diode, 2 sites: a reverse-biased junction from DIODE to VNB; no logic (blackbox)
+(* blackbox *)
+module ifpac_12t__diode_2 (DIODE, VPWR, VGND, VPB, VNB);
+    input  DIODE;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+endmodule
+
 `default_nettype wire
