@@ -3,14 +3,15 @@
 ifpac_12t bands and with an hd-only tree (flow/spine/run_spine.py), every check on the results, and fault
 controls that show the checks can fail.
 
-  test_spine.py [--out build/spine] [--reuse] [--fault-json FILE]     (--reuse: check the last run's results)
+  test_spine.py [--out build/spine] [--reuse] [--fault-json FILE] [--variants ifpac [hd]] [--md FILE]
+                (--reuse: check the last run's results; make test runs the ifpac variant, make spine-gcd both)
 
 1 floorplan  flow/spine/bands.py: the DEF and the Tcl give the same rows in OpenROAD (read_def
              -floorplan_initialize vs sourcing the Tcl); orientation alternates over the whole stack (the hd rows
              above a band of 2 are oriented by their place in the stack, not by their height); bad input exits 2
              and writes nothing; control: a stack oriented by height (y / 2.72) fails the parity check.
 2 antenna    OpenROAD reads ifpac_12t__diode_2 as CORE_ANTENNACELL with an ANTENNADIFFAREA on DIODE.
-3 gcd        run_spine.py run --design gcd (both variants side by side; DRC/LVS on the ifpac variant):
+3 gcd        run_spine.py run --design gcd (the ifpac variant; with --variants ifpac hd also the hd-only tree):
              0 route violations; merged GDS complete; Magic drc(full) 0 and KLayout sky130A_mr 0 on the whole GDS;
              netgen LVS matches uniquely; rows of both sites; every instance on rows of its own site; taps and
              fillers of both libraries; block power pins VDD/VSS; the clock tree is ifpac_12t cells only, its
@@ -34,7 +35,6 @@ import run_spine as RS  # noqa: E402
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 TLEF = os.path.join(PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
 LEF = os.path.join(ROOT, "views", "lef", "ifpac_12t.lef")
-REPORT = os.path.join(ROOT, "reports", "spine_block.md")
 HD_FLOP = re.compile(r"^sky130_fd_sc_hd__(df|ed|sdf)")
 
 
@@ -158,21 +158,22 @@ def sane_sta(t, name, r):
     t.check("%s: STA tt and ss (latency, skew, clock power, slacks, no warning; ss slower)" % name, ok, "; ".join(det))
 
 
-def gcd_checks(t, out, reuse):
+def gcd_checks(t, out, reuse, variants, md):
     flow_wall = None
     if not reuse:
         t0 = time.time()
-        p = run([sys.executable, os.path.join(SPINE, "run_spine.py"), "run", "--design", "gcd", "--out", out, "--md", REPORT])
+        p = run([sys.executable, os.path.join(SPINE, "run_spine.py"), "run", "--design", "gcd", "--out", out, "--md", md,
+                 "--variants"] + variants)
         flow_wall = time.time() - t0
         sys.stdout.write(p.stdout)
         if p.returncode == 2:
             t.check("spine flow ran", False, p.stderr.strip()[-800:])
     R = {}
-    for v in RS.VARIANTS:
+    for v in variants:
         f = os.path.join(out, "gcd", v, "results.json")
         R[v] = json.load(open(f)) if os.path.isfile(f) else None
         t.check("gcd/%s: flow finished" % v, R[v] is not None, os.path.relpath(f, ROOT))
-    a, h = R["ifpac"], R["hd"]
+    a, h = R.get("ifpac"), R.get("hd")
     for v, r in R.items():
         if r:
             t.check("gcd/%s: 0 detailed-route violations" % v, r.get("route_violations") == 0, str(r.get("route_violations")))
@@ -211,10 +212,11 @@ def gcd_checks(t, out, reuse):
     if h:
         ours = [k for k in h["masters"] if k.startswith("ifpac_12t__")]
         t.check("gcd/hd: no ifpac_12t cell, no band", not ours and "ifpac_12t" not in h["rows"], ", ".join(ours))
-    if os.path.isfile(REPORT):
-        txt = open(REPORT).read()
-        t.check("reports/spine_block.md written with both variants", "## gcd" in txt and re.search(r"skew, max - min.*\| [0-9.]+ \| [0-9.]+ \|", txt),
-                os.path.relpath(REPORT, ROOT))
+    if os.path.isfile(md):
+        txt = open(md).read()
+        both = r"skew, max - min.*\| [0-9.]+ \| [0-9.]+ \|" if len(variants) > 1 else r"skew, max - min.*\| [0-9.]+ \|"
+        t.check("spine report written (%s)" % " and ".join(variants), "## gcd" in txt and re.search(both, txt),
+                os.path.relpath(md, ROOT))
     if flow_wall is not None:
         print("spine flow wall time %.0f s" % flow_wall)
     return a
@@ -331,6 +333,9 @@ def main():
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "spine"))
     ap.add_argument("--reuse", action="store_true")
     ap.add_argument("--fault-json")
+    ap.add_argument("--variants", nargs="+", default=["ifpac"], choices=RS.VARIANTS,
+                    help="gcd variants to run (the hd-only comparison run is `make spine-gcd`)")
+    ap.add_argument("--md", help="report to write (default: spine_block.md in --out; the committed one is make spine-report's)")
     a = ap.parse_args()
     out = os.path.abspath(a.out)
     os.makedirs(out, exist_ok=True)
@@ -342,7 +347,7 @@ def main():
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(2) as ex:   # the small keep-tree runs beside the gcd pair
         kept, control = ex.submit(keep_tree_run, out, 1), ex.submit(keep_tree_run, out, 0)
-        res = gcd_checks(t, out, a.reuse)
+        res = gcd_checks(t, out, a.reuse, a.variants, a.md or os.path.join(out, "spine_block.md"))
         keep_tree_checks(t, kept.result(), control.result(), a.fault_json)
     if res and res.get("drc") and res.get("lvs"):
         controls(t, out, res, a.fault_json)
