@@ -10,6 +10,7 @@ Every other logic and tie cell of the library is instanced off the tree (hvt var
   tiehi.HI -> clkbuf_4 -> clkbufh_2..clkbufh_24 -> clkbuf_20 -> clkbuf_24 -> clkinv_8 -> clkinvh_2..clkinvh_16
            -> tie_hi_q (5 inversions: = 0)
   tielo.LO -> clkbuf_2 -> clkinv_2 -> clkinv_16 -> inv_1 -> tie_lo_q (3 inversions: = 1)
+  d also carries the antenna diode (diode_2 on the input net, as repair_antennas would put it).
 Tap, decap and fill cells come in through the flow.
 Usage: gen_clock_tree.py [OUT.v]   (default tests/cases/clock_tree.v)
 """
@@ -33,7 +34,7 @@ def main():
     w("//   d -> buf_1..buf_16 -> bufh_1..bufh_16 -> inv_16..inv_2 -> invh_16..invh_1 -> q (q = !d);")
     w("//   tiehi -> clkbuf_4 -> clkbufh_2..clkbufh_24 -> clkbuf_20 -> clkbuf_24 -> clkinv_8 -> clkinvh_2..16 -> tie_hi_q (0);")
     w("//   tielo -> clkbuf_2 -> clkinv_2 -> clkinv_16 -> inv_1 -> tie_lo_q (1).  Taps, decaps and fillers come in")
-    w("//   through the flow.")
+    w("//   through the flow.  The antenna diode sits on d, as repair_antennas would put it.")
     w("module clock_tree (clk, d, leaf, q, tie_hi_q, tie_lo_q);")
     w("  input clk;\n  input d;\n  output [63:0] leaf;\n  output q;\n  output tie_hi_q;\n  output tie_lo_q;")
     w("  wire n_l0;\n  wire [3:0] n_l1;\n  wire [15:0] n_l2;")
@@ -59,6 +60,7 @@ def main():
             w("  %s%s u_%s_%s (.A(%s), .%s(%s));" % (P, c, tag, c, prev, o, nxt))
             prev = nxt
     path("d", "d", chain, "q")
+    w("  %sdiode_2 u_diode (.DIODE(d));" % P)
     w("  wire n_hi, n_lo;")
     w("  %stiehi_1 u_tiehi (.HI(n_hi));" % P)
     path("t", "n_hi", hi, "tie_hi_q")

@@ -112,6 +112,8 @@ def st_orfs(design, variant, work, res, reuse=False):
                   "errors": re.findall(r"\[ERROR\].*", merge)}
     stages = re.findall(r"^(\d_\w+)\s+(\d+)\s+\d+\s", log, re.M)
     res["orfs_stages_s"] = {k: int(s) for k, s in stages}
+    cts = re.search(r'^clock_tree_synthesis .*-buf_list "([^"]+)" -root_buf (\S+)', open(os.path.join(ldir, "4_1_cts.log")).read(), re.M)
+    res["cts"] = {"buffers": cts.group(1).split(), "root": cts.group(2)} if cts else None
     res["top"] = top
     return t, rdir
 
@@ -366,8 +368,8 @@ def write_report(out, md):
     w("`make spine-large`; `make test` runs gcd). Do not edit. Pictures: `build/spine/<design>_<variant>.png`.")
     w("")
     w("Both variants of a design go through the same ORFS recipe (`flow/spine/spine.mk`), die, SDC and settings:")
-    w("`ifpac` = hd rows with bands of 2 ifpac_12t rows, CTS from ifpac_12t clkbuf_4/8/16 with clkbuf_16 at the root;")
-    w("`hd` = the same die with hd rows only, CTS from sky130_fd_sc_hd clkbuf_4/8/16 with clkbuf_16 at the root.")
+    w("`ifpac` = hd rows with bands of 2 ifpac_12t rows, CTS from ifpac_12t clock buffers; `hd` = the same die with")
+    w("hd rows only, CTS from sky130_fd_sc_hd clock buffers of the same drives (each design's buffers below).")
     w("Sinks are the design's hd flops in both. STA: OpenSTA on 6_final.v with the OpenRCX SPEF; tt = both")
     w("libraries at tt_025C_1v80, ss = both at ss_100C_1v60. Latency = clock arrival at a flop clock pin (rising")
     w("edge, propagated, from the clock port); skew = max - min over all flops; `report_clock_skew` = OpenSTA's")
@@ -415,6 +417,8 @@ def write_report(out, md):
         w("| quantity | " + " | ".join(c for c, _ in cols) + " |")
         w("|---|" + "---|" * len(cols) + "")
         w("| flops (sinks) | " + " | ".join(str(r["sta"]["tt"]["sink_count"]) for _, r in cols) + " |")
+        w("| CTS buffers (root) | " + " | ".join(
+            "%s (%s)" % (", ".join(r["cts"]["buffers"]), r["cts"]["root"]) if r.get("cts") else "?" for _, r in cols) + " |")
         for corner in ("tt", "ss"):
             S = [r["sta"][corner] for _, r in cols]
             w("| %s: clock latency max / mean / min (ps) | " % corner + " | ".join(

@@ -5,7 +5,7 @@
 //   d -> buf_1..buf_16 -> bufh_1..bufh_16 -> inv_16..inv_2 -> invh_16..invh_1 -> q (q = !d);
 //   tiehi -> clkbuf_4 -> clkbufh_2..clkbufh_24 -> clkbuf_20 -> clkbuf_24 -> clkinv_8 -> clkinvh_2..16 -> tie_hi_q (0);
 //   tielo -> clkbuf_2 -> clkinv_2 -> clkinv_16 -> inv_1 -> tie_lo_q (1).  Taps, decaps and fillers come in
-//   through the flow.
+//   through the flow.  The antenna diode sits on d, as repair_antennas would put it.
 module clock_tree (clk, d, leaf, q, tie_hi_q, tie_lo_q);
   input clk;
   input d;
@@ -125,6 +125,7 @@ module clock_tree (clk, d, leaf, q, tie_hi_q, tie_lo_q);
   ifpac_12t__invh_4 u_d_invh_4 (.A(n_d[19]), .Y(n_d[20]));
   ifpac_12t__invh_2 u_d_invh_2 (.A(n_d[20]), .Y(n_d[21]));
   ifpac_12t__invh_1 u_d_invh_1 (.A(n_d[21]), .Y(q));
+  ifpac_12t__diode_2 u_diode (.DIODE(d));
   wire n_hi, n_lo;
   ifpac_12t__tiehi_1 u_tiehi (.HI(n_hi));
   wire [12:0] n_t;

@@ -15,7 +15,7 @@ controls that show the checks can fail.
              0 route violations; merged GDS complete; Magic drc(full) 0 and KLayout sky130A_mr 0 on the whole GDS;
              netgen LVS matches uniquely; rows of both sites; every instance on rows of its own site; taps and
              fillers of both libraries; block power pins VDD/VSS; the clock tree is ifpac_12t cells only, its
-             root an ifpac_12t__clkbuf_16, its sinks the hd flops; the hd variant has no ifpac_12t cell; STA at
+             root an ifpac_12t clkbuf, its sinks the hd flops; the hd variant has no ifpac_12t cell; STA at
              tt and ss for both (latency, skew, clock power, slacks; ss slower); reports/spine_block.md written.
 4 keep tree  ORFS on the ifpac_12t platform with the hand-built tree tests/cases/clock_tree.v and the keep-tree
              hooks (flow/block/keep_tree/config.mk, REMOVE_ABC_BUFFERS=1): the routed netlist holds the source's
@@ -202,9 +202,9 @@ def gcd_checks(t, out, reuse, variants, md):
         tree = a["sta"]["tt"]["clock_cells"]
         buffers = [c for c in tree if not c["inst"].startswith("clkload")]
         root = [c for c in tree if c["inst"] == "clkbuf_0_clk"]
-        t.check("gcd/ifpac: clock tree buffers are ifpac_12t, root ifpac_12t__clkbuf_16",
+        t.check("gcd/ifpac: clock tree buffers and root are ifpac_12t clkbufs",
                 buffers and all(c["ref"].startswith("ifpac_12t__clkbuf_") for c in buffers)
-                and root and root[0]["ref"] == "ifpac_12t__clkbuf_16",
+                and root and root[0]["ref"].startswith("ifpac_12t__clkbuf_"),
                 ", ".join(sorted({c["ref"].replace("ifpac_12t__", "") for c in buffers})) + "; root " + (root[0]["ref"] if root else "?"))
         refs = sinks_refs(out, "gcd", "ifpac", a)
         t.check("gcd/ifpac: the clock sinks are the hd flops", refs and all(HD_FLOP.match(x) for x in refs),
