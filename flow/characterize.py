@@ -64,6 +64,12 @@ def grid_task(short, corner, lib=C.LIBNAME, kind=None, tag="", tmax_div=None, sl
     return r
 
 
+def session_size(short, lib=C.LIBNAME, kind=None):
+    full = C.cell_name(short, lib)
+    path = X.netlist(full, kind, lib != C.LIBNAME)
+    return os.path.getsize(path) if os.path.exists(path) else 0
+
+
 def static_task(corner, stats=None):
     cells = []
     for t, _, _ in C.TIES:
@@ -86,8 +92,9 @@ def characterise_corner(corner, jobs, lib=C.LIBNAME, kind=None, tag="", cells=No
     n = len(shorts) + (1 if static else 0)
     label = corner + (f" {lib}" if lib != C.LIBNAME else "") + tag
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        # longest sessions first (two-stage, big drives), so the pool does not end on one long tail
-        order = sorted(shorts, key=lambda s: (("buf" in s), int(s.rsplit("_", 1)[1])), reverse=True)
+        # longest sessions first, so the pool does not end on one long tail: a session's time follows the size
+        # of its netlist (devices and RC network; hvt and two-stage cells included) within a factor of 1.5
+        order = sorted(shorts, key=lambda s: (-session_size(s, lib, kind), s))
         futs = {ex.submit(grid_task, s, corner, lib, kind, tag): s for s in order}
         if static:
             futs[ex.submit(static_task, corner, sst)] = None

@@ -1,12 +1,15 @@
 """ngspice benches of the characterisation: one session per (cell, corner) with a .control loop over the
 (input slew x output load) grid, plus leakage per input state.
 
-Per grid point the input gets one linear rising ramp then one falling ramp, each lasting slew/0.4
-(so its 30-70 % time equals the slew index); the load is a capacitor on the output.  Measured per edge:
+Per grid point the input gets one linear rising ramp, then, in a transient of its own from the DC state with
+the input high, one falling ramp, each lasting slew/0.4 (so its 30-70 % time equals the slew index) and starting
+at T0; the load is a capacitor on the output.  Each transient ends once the output has settled (past the ramp and
+within SETTLE_STOP of its rail) or at the end of the window point_times allows, whichever is first.
+Measured per edge:
   delay   50 % input -> 50 % output
   slew    30 % <-> 70 % of the output
   energy  from VPWR (VPWR and VPB share the supply), over the window from the start of the input ramp to
-          the start of the next one, minus the static (DC) current of the state the window ends in x window length;
+          the end of the transient, minus the static (DC) current of the state the window ends in x window length;
           internal energy = that energy - C_load x VDD^2 for a rising output, = that energy for a falling one
           (the load term uses the output level reached at the window end;
           so internal_rise + internal_fall + C_load VDD^2 = energy per cycle; the C VDD^2 part is the
@@ -22,6 +25,9 @@ from . import common as C
 PORTMAP = {"A": "a", "Y": "y", "X": "y", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 T0 = 0.1e-9
 SETTLE_TOL = 0.002     # output within 0.2 % of its rail at the end of each window
+# an edge's transient stops once the output is this close to its rail (20x inside SETTLE_TOL): what is left
+# of the swing, C_load x VDD x 1e-4, goes to the load and is not in the internal energy either way
+SETTLE_STOP = 1e-4
 
 
 # pessimistic switch resistance x drive (ohm) per process section: above the weakest edge (drive-1 pull-up,
@@ -52,47 +58,58 @@ def grid_deck(cell, dut, drive, inverting, corner, slews_ns, loads_pf, two_stage
     L, vdd = C.deck_header(corner, [dut], f"{cell} timing/power grid", trimmed)
     opts = C.CHAR_OPTIONS if options is None else options
     L += ([f".option {opts}"] if opts else [])
-    L += ["Vpwr vpwr 0 {vdd}", "Vin a 0 pwl(0 0 1n 0)", C.instance("X1", cell, ports, PORTMAP), "Cl y 0 1f"]
+    L += ["Vpwr vpwr 0 {vdd}", "Vin a 0 pwl(0 0 1n 0)", C.instance("X1", cell, ports, PORTMAP), "Cl y 0 1f",
+          # only what is measured is kept: storing every node at every time point costs time, not accuracy
+          ".save v(a) v(y) i(vpwr) i(vin)"]
     pts = []
     for s in slews_ns:
         for c in loads_pf:
             ta, tb, tc, td, te, ramp = point_times(s, c, drive, two_stage, C.corner(corner)[0])
             tmax = C.CHAR_TMAX if tmax_div is None else C.tmax_for(ramp, c * 1e-12, drive, tmax_div)
             pts.append((c * 1e-12, ta, tb, tc, td, te, tmax))
-    cols = list(zip(*pts))
-    names = ("vcl", "vta", "vtb", "vtc", "vtd", "vte", "vtmax")
+    # per edge, the end of its transient at the latest: the window of point_times (the second edge's window
+    # shifted to start at ta like the first)
+    cols = ([[p[k] for p in pts] for k in (0, 1, 2, 6)] +
+            [[tc for _, _, _, tc, _, _, _ in pts], [ta + te - 2e-12 - tc for _, ta, _, tc, _, te, _ in pts]])
+    names = ("vcl", "vta", "vtb", "vtmax", "vw1", "vw2")
     vh, v3, v7 = vdd / 2, C.SLEW_LO * vdd, C.SLEW_HI * vdd
     e_out1 = "fall" if inverting else "rise"     # output edge for the rising input
     e_out2 = "rise" if inverting else "fall"
     ctl = [".control", "set noaskquit"]
     for n, col in zip(names, cols):
         ctl.append(f"compose {n} values " + " ".join(f"{x:.6e}" for x in col))
+    # Each edge is a transient of its own from the DC state before it, and ends once the output has settled
+    # (stop: past the input ramp and within SETTLE_STOP of its rail) or at the window of point_times, whichever
+    # comes first: what follows is a flat output (hundreds of steps of tmax) that changes no measurement.
+    # The time points before the stop are those of the whole window (stop only interrupts), so a later stop
+    # could not move them.  The window then lasts from the start of the ramp to the last time point.
+    settled = {"rise": f"gt {vdd * (1 - SETTLE_STOP):.9g}", "fall": f"lt {vdd * SETTLE_STOP:.9g}"}
     ctl += [f"let npt = {len(pts)}", "let k = 0", "while k < npt",
-            "  let cl = vcl[k]", "  let ta = vta[k]", "  let tb = vtb[k]", "  let tc = vtc[k]",
-            "  let td = vtd[k]", "  let te = vte[k]", "  let tf = te - 2e-12", "  let tm = vtmax[k]",
-            "  alter cl = $&cl",
-            f"  alter @vin[pwl] = [ 0 0 $&ta 0 $&tb {vdd:g} $&tc {vdd:g} $&td 0 ]",
-            f"  tran {C.TSTEP:g} $&te 0 $&tm",
-            ]
-    meas = [
-        ("d1", f"trig v(a) val={vh:g} rise=1 targ v(y) val={vh:g} {e_out1}=1"),
-        ("s1", (f"trig v(y) val={v7:g} fall=1 targ v(y) val={v3:g} fall=1" if inverting else
-                f"trig v(y) val={v3:g} rise=1 targ v(y) val={v7:g} rise=1")),
-        ("d2", f"trig v(a) val={vh:g} fall=1 targ v(y) val={vh:g} {e_out2}=1"),
-        ("s2", (f"trig v(y) val={v3:g} rise=1 targ v(y) val={v7:g} rise=1" if inverting else
-                f"trig v(y) val={v7:g} fall=1 targ v(y) val={v3:g} fall=1")),
-        ("q1", "integ i(vpwr) from=$&ta to=$&tc"),
-        ("q2", "integ i(vpwr) from=$&tc to=$&tf"),
-        ("c1", "integ i(vin) from=$&ta to=$&tc"),
-        ("c2", "integ i(vin) from=$&tc to=$&tf"),
-        ("y1", "find v(y) at=$&tc"),
-        ("y2", "find v(y) at=$&tf"),
-    ]
-    for n, m in meas:
-        ctl.append(f"  let {n} = -999")
-        ctl.append(f"  meas tran {n} {m}")
-    ctl.append('  echo "PT $&k ' + " ".join(f"$&{n}" for n, _ in meas) + '"')
-    ctl += ["  destroy all", "  let k = k + 1", "end",
+            "  let cl = vcl[k]", "  let ta = vta[k]", "  let tb = vtb[k]", "  let tm = vtmax[k]",
+            "  let w1 = vw1[k]", "  let w2 = vw2[k]", "  alter cl = $&cl"]
+    edges = (("1", "rise", e_out1, f"0 0 $&ta 0 $&tb {vdd:g}"),
+             ("2", "fall", e_out2, f"0 {vdd:g} $&ta {vdd:g} $&tb 0"))
+    meas = []
+    for i, e_in, e_out, pwl in edges:
+        ctl += [f"  alter @vin[pwl] = [ {pwl} ]",
+                f"  stop when time gt $&tb when v(y) {settled[e_out]}",
+                f"  tran {C.TSTEP:g} $&w{i} 0 $&tm",
+                "  delete all",
+                f"  let e{i} = time[length(time) - 1]", f"  let y{i} = v(y)[length(time) - 1]"]
+        m = [(f"d{i}", f"trig v(a) val={vh:g} {e_in}=1 targ v(y) val={vh:g} {e_out}=1"),
+             (f"s{i}", (f"trig v(y) val={v7:g} fall=1 targ v(y) val={v3:g} fall=1" if e_out == "fall" else
+                        f"trig v(y) val={v3:g} rise=1 targ v(y) val={v7:g} rise=1")),
+             (f"q{i}", "integ i(vpwr) from=$&ta"),      # to the last time point
+             (f"c{i}", "integ i(vin) from=$&ta")]
+        for n, mm in m:
+            ctl.append(f"  let {n} = -999")
+            ctl.append(f"  meas tran {n} {mm}")
+        m += [(f"y{i}", None), (f"e{i}", None)]
+        # kept as (string) variables: the vectors go with their plot
+        ctl += [f"  set r_{n} = $&{n}" for n, _ in m] + ["  destroy all"]
+        meas += m
+    ctl.append('  echo "PT $&k ' + " ".join(f"$r_{n}" for n, _ in meas) + '"')
+    ctl += ["  let k = k + 1", "end",
             # leakage per input state (DC), VPWR current; the default gmin (1e-12 S per junction) would add
             # pA-level currents of the same size as the leakage itself
             f"option gmin={C.LEAK_GMIN:g} abstol={C.LEAK_ABSTOL:g}",
@@ -145,8 +162,8 @@ def run_grid(cell, dut, drive, inverting, corner, workdir, two_stage, slews_ns=N
                 if abs(yv - rail) > SETTLE_TOL * vdd:
                     errs.append(f"point {k}: output not settled after the {tag} edge ({yv:.3f} V)")
             # static current of the state each window ends in (DC sweep below), times the window
-            e1 = -vdd * (r["q1"] - il1 * (tc - ta))              # J, window of the rising input (ends A=1)
-            e2 = -vdd * (r["q2"] - il0 * (te - 2e-12 - tc))      # J, window of the falling input (ends A=0)
+            e1 = -vdd * (r["q1"] - il1 * (r["e1"] - ta))         # J, window of the rising input (ends A=1)
+            e2 = -vdd * (r["q2"] - il0 * (r["e2"] - ta))         # J, window of the falling input (ends A=0)
             # output rises on the falling input for an inverter, on the rising input for a buffer
             # minus the charge that went into the load capacitor (rail -> level at the window end)
             if inverting:
