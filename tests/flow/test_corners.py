@@ -206,7 +206,8 @@ def regen(corner, jobs, inputs):
     res, errs, wall = CH.characterise_corner(corner, jobs)
     cpu = CH.cpu_sum(res)
     print(f"corner {corner}: {wall:.1f} s wall, {cpu:.1f} s ngspice cpu ({jobs} jobs)", flush=True)
-    row = dict(wall=wall, cpu=cpu, cells={s: (r["runtime_s"], r["cpu_s"]) for s, r in res["drivers"].items()})
+    row = dict(wall=wall, cpu=cpu, cells={s: (r["runtime_s"], r["cpu_s"]) for s, r in res["drivers"].items()},
+               static_cpu=res.get("static_cpu_s", 0.0), load=os.getloadavg()[1])
     if errs:
         check(f"{corner} regenerate", False, "; ".join(errs[:3]))
         return dict(row, same=False)
@@ -224,13 +225,16 @@ def write_report(path, seed, jobs, spots, regens, stas):
          "Written by `make corners` (`tests/flow/test_corners.py --corners all --regen --report`). Times depend on "
          "the machine and its load; the Liberty files do not.", "",
          f"Characterisation of one corner: one ngspice session per driver cell plus one for the tie and physical "
-         f"cells, {jobs} in parallel. Spot checks seeded with `{seed}`.", "",
-         "| corner | conditions | wall (s) | ngspice CPU (s) | committed = regenerated | OpenSTA, no warning | "
-         "spot check | delay / transition error (%) | trimmed models = whole lib |", "|---|---|---|---|---|---|---|---|---|"]
+         f"cells, {jobs} in parallel on {len(os.sched_getaffinity(0))} cores (the target: under 120 s wall on 2). "
+         f"Other work on the machine shares those cores and slows every session: load is the machine's 5-minute load "
+         f"average when the corner ended ({os.cpu_count()} cores in all). Spot checks seeded with `{seed}`.", "",
+         "| corner | conditions | wall (s) | ngspice CPU (s) | load | committed = regenerated | OpenSTA, no warning | "
+         "spot check | delay / transition error (%) | trimmed models = whole lib |", "|---" * 10 + "|"]
     for c in C.CORNERS:
         g, s, st = regens.get(c, {}), spots.get(c, {}), stas.get(c)
         err = "%.2f / %.2f" % s["err_pct"] if "err_pct" in s else "-"
-        L.append(f"| {c} | {C.corner_label(c)} | {g.get('wall', 0):.1f} | {g.get('cpu', 0):.1f} | "
+        load = f"{g['load']:.1f}" if "load" in g else "-"
+        L.append(f"| {c} | {C.corner_label(c)} | {g.get('wall', 0):.1f} | {g.get('cpu', 0):.1f} | {load} | "
                  f"{'yes' if g.get('same') else 'NO'} | {'yes' if st else 'NO'} | {s.get('arc', '-')} | {err} | "
                  f"{'yes' if s.get('models_same') else 'NO'} |")
     cs = [c for c in C.CORNERS if c in regens]
@@ -239,6 +243,7 @@ def write_report(path, seed, jobs, spots, regens, stas):
     for k, n in C.DRIVERS:
         s = f"{k}_{n}"
         L.append(f"| {s} | " + " | ".join(f"{regens[c]['cells'][s][1]:.1f}" for c in cs) + " |")
+    L.append("| ties + physical (one session) | " + " | ".join(f"{regens[c]['static_cpu']:.1f}" for c in cs) + " |")
     L.append("")
     with open(path, "w") as f:
         f.write("\n".join(L))
