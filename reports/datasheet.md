@@ -4,25 +4,50 @@ Written by `make datasheet` (`flow/datasheet.py --index`); the full datasheet wi
 
 | cell | class | size (um) | area (um^2) / hd cell (um^2) | pins | input cap tt (fF) | Rdh / Rdl tt_025C_1v80 (ohm) | Rdh / Rdl ss_125C_1v62 (ohm) | Rdh / Rdl ff_n40C_1v98 (ohm) |
 |---|---|---|---|---|---|---|---|---|
-| inv_1 | CORE | 1.38 x 4.08 | 5.630 / 3.754 `inv_1` | A, Y, VPWR, VGND, VPB, VNB | 2.62 | 7476 / 3449 | 9095 / 5163 | 6220 / 2498 |
-| inv_2 | CORE | 1.38 x 4.08 | 5.630 / 3.754 `inv_2` | A, Y, VPWR, VGND, VPB, VNB | 5.15 | 3779 / 1716 | 4586 / 2567 | 3155 / 1246 |
-| inv_4 | CORE | 1.84 x 4.08 | 7.507 / 6.256 `inv_4` | A, Y, VPWR, VGND, VPB, VNB | 9.48 | 1979 / 887 | 2344 / 1298 | 1769 / 668 |
-| inv_8 | CORE | 2.76 x 4.08 | 11.261 / 11.261 `inv_8` | A, Y, VPWR, VGND, VPB, VNB | 17.68 | 1048 / 440 | 1231 / 640 | 928 / 336 |
-| inv_12 | CORE | 3.68 x 4.08 | 15.014 / 16.266 `inv_12` | A, Y, VPWR, VGND, VPB, VNB | 26.54 | 688 / 302 | 809 / 433 | 608 / 233 |
-| inv_16 | CORE | 4.60 x 4.08 | 18.768 / 20.019 `inv_16` | A, Y, VPWR, VGND, VPB, VNB | 34.97 | 531 / 237 | 622 / 334 | 470 / 187 |
-| buf_1 | CORE | 2.30 x 4.08 | 9.384 / 3.754 `buf_1` | A, X, VPWR, VGND, VPB, VNB | 2.10 | 9209 / 4377 | 11465 / 6561 | 7174 / 3091 |
-| buf_2 | CORE | 2.76 x 4.08 | 11.261 / 5.005 `buf_2` | A, X, VPWR, VGND, VPB, VNB | 1.88 | 3794 / 1893 | 4623 / 2782 | 3164 / 1382 |
-| buf_4 | CORE | 2.76 x 4.08 | 11.261 / 7.507 `buf_4` | A, X, VPWR, VGND, VPB, VNB | 2.37 | 2026 / 983 | 2402 / 1414 | 1808 / 747 |
-| buf_8 | CORE | 4.14 x 4.08 | 16.891 / 15.014 `buf_8` | A, X, VPWR, VGND, VPB, VNB | 6.66 | 1039 / 473 | 1225 / 679 | 920 / 364 |
-| buf_12 | CORE | 5.52 x 4.08 | 22.522 / 20.019 `buf_12` | A, X, VPWR, VGND, VPB, VNB | 8.72 | 700 / 334 | 824 / 469 | 618 / 261 |
-| buf_16 | CORE | 6.90 x 4.08 | 28.152 / 27.526 `buf_16` | A, X, VPWR, VGND, VPB, VNB | 12.97 | 535 / 257 | 627 / 356 | 473 / 204 |
-| clkinv_2 | CORE | 1.38 x 4.08 | 5.630 / 5.005 `clkinv_2` | A, Y, VPWR, VGND, VPB, VNB | 5.40 | 2560 / 2511 | 3040 / 3965 | 2275 / 1778 |
-| clkinv_4 | CORE | 1.84 x 4.08 | 7.507 / 8.758 `clkinv_4` | A, Y, VPWR, VGND, VPB, VNB | 9.76 | 1376 / 1250 | 1620 / 1870 | 1205 / 898 |
-| clkinv_8 | CORE | 3.22 x 4.08 | 13.138 / 16.266 `clkinv_8` | A, Y, VPWR, VGND, VPB, VNB | 19.28 | 703 / 632 | 825 / 942 | 618 / 456 |
-| clkbuf_2 | CORE | 2.76 x 4.08 | 11.261 / 5.005 `clkbuf_2` | A, X, VPWR, VGND, VPB, VNB | 2.25 | 2992 / 2793 | 3583 / 4507 | 2673 / 1964 |
-| clkbuf_4 | CORE | 2.76 x 4.08 | 11.261 / 7.507 `clkbuf_4` | A, X, VPWR, VGND, VPB, VNB | 2.29 | 1601 / 1440 | 1918 / 2116 | 1402 / 1049 |
-| clkbuf_8 | CORE | 4.14 x 4.08 | 16.891 / 13.763 `clkbuf_8` | A, X, VPWR, VGND, VPB, VNB | 4.42 | 812 / 717 | 970 / 1051 | 707 / 530 |
-| clkbuf_16 | CORE | 6.90 x 4.08 | 28.152 / 25.024 `clkbuf_16` | A, X, VPWR, VGND, VPB, VNB | 8.41 | 446 / 374 | 525 / 541 | 392 / 281 |
+| inv_1 | CORE | 1.38 x 4.08 | 5.630 / 3.754 `inv_1` | A, Y, VPWR, VGND, VPB, VNB | 2.38 | 8864 / 3968 | 10513 / 5754 | 7470 / 2949 |
+| inv_2 | CORE | 1.38 x 4.08 | 5.630 / 3.754 `inv_2` | A, Y, VPWR, VGND, VPB, VNB | 4.80 | 4138 / 1706 | 4956 / 2558 | 3480 / 1235 |
+| inv_4 | CORE | 1.84 x 4.08 | 7.507 / 6.256 `inv_4` | A, Y, VPWR, VGND, VPB, VNB | 9.35 | 2018 / 887 | 2384 / 1300 | 1803 / 668 |
+| inv_8 | CORE | 2.76 x 4.08 | 11.261 / 11.261 `inv_8` | A, Y, VPWR, VGND, VPB, VNB | 17.86 | 1039 / 449 | 1222 / 650 | 920 / 343 |
+| inv_12 | CORE | 3.68 x 4.08 | 15.014 / 16.266 `inv_12` | A, Y, VPWR, VGND, VPB, VNB | 26.46 | 684 / 302 | 806 / 434 | 604 / 233 |
+| inv_16 | CORE | 4.60 x 4.08 | 18.768 / 20.019 `inv_16` | A, Y, VPWR, VGND, VPB, VNB | 35.02 | 524 / 232 | 615 / 330 | 463 / 180 |
+| buf_1 | CORE | 1.84 x 4.08 | 7.507 / 3.754 `buf_1` | A, X, VPWR, VGND, VPB, VNB | 2.12 | 9431 / 4456 | 11695 / 6648 | 7374 / 3159 |
+| buf_2 | CORE | 1.84 x 4.08 | 7.507 / 5.005 `buf_2` | A, X, VPWR, VGND, VPB, VNB | 1.84 | 4225 / 2053 | 5066 / 2965 | 3549 / 1522 |
+| buf_4 | CORE | 2.30 x 4.08 | 9.384 / 7.507 `buf_4` | A, X, VPWR, VGND, VPB, VNB | 2.56 | 2040 / 1001 | 2419 / 1434 | 1779 / 762 |
+| buf_8 | CORE | 3.68 x 4.08 | 15.014 / 15.014 `buf_8` | A, X, VPWR, VGND, VPB, VNB | 6.57 | 1047 / 470 | 1233 / 676 | 926 / 361 |
+| buf_12 | CORE | 5.06 x 4.08 | 20.645 / 20.019 `buf_12` | A, X, VPWR, VGND, VPB, VNB | 9.04 | 696 / 329 | 820 / 466 | 613 / 256 |
+| buf_16 | CORE | 6.44 x 4.08 | 26.275 / 27.526 `buf_16` | A, X, VPWR, VGND, VPB, VNB | 13.13 | 544 / 264 | 636 / 363 | 482 / 213 |
+| clkinv_2 | CORE | 1.38 x 4.08 | 5.630 / 5.005 `clkinv_2` | A, Y, VPWR, VGND, VPB, VNB | 5.01 | 2960 / 2405 | 3457 / 3559 | 2632 / 1794 |
+| clkinv_4 | CORE | 1.84 x 4.08 | 7.507 / 8.758 `clkinv_4` | A, Y, VPWR, VGND, VPB, VNB | 9.70 | 1362 / 1220 | 1607 / 1793 | 1192 / 916 |
+| clkinv_8 | CORE | 3.22 x 4.08 | 13.138 / 16.266 `clkinv_8` | A, Y, VPWR, VGND, VPB, VNB | 19.40 | 718 / 624 | 838 / 912 | 634 / 470 |
+| clkinv_16 | CORE | 5.98 x 4.08 | 24.398 / 30.029 `clkinv_16` | A, Y, VPWR, VGND, VPB, VNB | 38.72 | 364 / 313 | 424 / 454 | 321 / 238 |
+| clkbuf_2 | CORE | 1.84 x 4.08 | 7.507 / 5.005 `clkbuf_2` | A, X, VPWR, VGND, VPB, VNB | 2.43 | 3338 / 2872 | 3943 / 4598 | 2981 / 2035 |
+| clkbuf_4 | CORE | 2.30 x 4.08 | 9.384 / 7.507 `clkbuf_4` | A, X, VPWR, VGND, VPB, VNB | 2.43 | 1616 / 1427 | 1933 / 2100 | 1419 / 1038 |
+| clkbuf_8 | CORE | 3.68 x 4.08 | 15.014 / 13.763 `clkbuf_8` | A, X, VPWR, VGND, VPB, VNB | 4.57 | 815 / 714 | 969 / 1021 | 710 / 549 |
+| clkbuf_16 | CORE | 6.44 x 4.08 | 26.275 / 25.024 `clkbuf_16` | A, X, VPWR, VGND, VPB, VNB | 8.48 | 441 / 371 | 520 / 538 | 388 / 279 |
+| clkbuf_20 | CORE | 8.28 x 4.08 | 33.782 / - | A, X, VPWR, VGND, VPB, VNB | 10.88 | 360 / 332 | 422 / 447 | 317 / 274 |
+| clkbuf_24 | CORE | 9.20 x 4.08 | 37.536 / - | A, X, VPWR, VGND, VPB, VNB | 12.30 | 306 / 259 | 358 / 370 | 270 / 197 |
+| invh_1 | CORE | 1.38 x 4.08 | 5.630 / - | A, Y, VPWR, VGND, VPB, VNB | 2.68 | 9329 / 3449 | 11563 / 5165 | 7992 / 2499 |
+| invh_2 | CORE | 1.38 x 4.08 | 5.630 / - | A, Y, VPWR, VGND, VPB, VNB | 5.50 | 4708 / 1985 | 5818 / 2878 | 4048 / 1475 |
+| invh_4 | CORE | 1.84 x 4.08 | 7.507 / - | A, Y, VPWR, VGND, VPB, VNB | 10.09 | 1968 / 884 | 2453 / 1296 | 1709 / 665 |
+| invh_8 | CORE | 3.22 x 4.08 | 13.138 / - | A, Y, VPWR, VGND, VPB, VNB | 19.84 | 993 / 446 | 1237 / 651 | 863 / 337 |
+| invh_12 | CORE | 4.60 x 4.08 | 18.768 / - | A, Y, VPWR, VGND, VPB, VNB | 30.16 | 666 / 303 | 827 / 441 | 579 / 230 |
+| invh_16 | CORE | 5.98 x 4.08 | 24.398 / - | A, Y, VPWR, VGND, VPB, VNB | 39.33 | 521 / 243 | 641 / 344 | 456 / 189 |
+| bufh_1 | CORE | 1.84 x 4.08 | 7.507 / - | A, X, VPWR, VGND, VPB, VNB | 2.28 | 9466 / 4359 | 12193 / 6545 | 7915 / 3083 |
+| bufh_2 | CORE | 1.84 x 4.08 | 7.507 / - | A, X, VPWR, VGND, VPB, VNB | 2.17 | 4259 / 2018 | 5351 / 2940 | 3684 / 1491 |
+| bufh_4 | CORE | 2.30 x 4.08 | 9.384 / - | A, X, VPWR, VGND, VPB, VNB | 2.60 | 1970 / 990 | 2467 / 1428 | 1706 / 756 |
+| bufh_8 | CORE | 4.60 x 4.08 | 18.768 / - | A, X, VPWR, VGND, VPB, VNB | 7.79 | 998 / 476 | 1245 / 688 | 866 / 362 |
+| bufh_12 | CORE | 5.98 x 4.08 | 24.398 / - | A, X, VPWR, VGND, VPB, VNB | 9.70 | 674 / 331 | 839 / 474 | 586 / 255 |
+| bufh_16 | CORE | 8.28 x 4.08 | 33.782 / - | A, X, VPWR, VGND, VPB, VNB | 14.77 | 514 / 259 | 637 / 359 | 448 / 207 |
+| clkinvh_2 | CORE | 1.38 x 4.08 | 5.630 / - | A, Y, VPWR, VGND, VPB, VNB | 5.46 | 2681 / 2825 | 3333 / 4550 | 2341 / 1989 |
+| clkinvh_4 | CORE | 2.30 x 4.08 | 9.384 / - | A, Y, VPWR, VGND, VPB, VNB | 11.11 | 1364 / 1317 | 1694 / 1952 | 1188 / 977 |
+| clkinvh_8 | CORE | 4.60 x 4.08 | 18.768 / - | A, Y, VPWR, VGND, VPB, VNB | 23.27 | 662 / 642 | 817 / 934 | 578 / 484 |
+| clkinvh_16 | CORE | 8.28 x 4.08 | 33.782 / - | A, Y, VPWR, VGND, VPB, VNB | 45.96 | 378 / 323 | 451 / 457 | 338 / 251 |
+| clkbufh_2 | CORE | 2.30 x 4.08 | 9.384 / - | A, X, VPWR, VGND, VPB, VNB | 2.74 | 2973 / 2797 | 3749 / 4093 | 2578 / 2092 |
+| clkbufh_4 | CORE | 2.76 x 4.08 | 11.261 / - | A, X, VPWR, VGND, VPB, VNB | 2.76 | 1553 / 1332 | 1968 / 1950 | 1341 / 1002 |
+| clkbufh_8 | CORE | 5.52 x 4.08 | 22.522 / - | A, X, VPWR, VGND, VPB, VNB | 5.24 | 800 / 756 | 1009 / 1185 | 693 / 546 |
+| clkbufh_16 | CORE | 8.74 x 4.08 | 35.659 / - | A, X, VPWR, VGND, VPB, VNB | 9.97 | 461 / 420 | 560 / 578 | 408 / 342 |
+| clkbufh_20 | CORE | 11.96 x 4.08 | 48.797 / - | A, X, VPWR, VGND, VPB, VNB | 12.41 | 395 / 313 | 473 / 440 | 353 / 246 |
+| clkbufh_24 | CORE | 12.42 x 4.08 | 50.674 / - | A, X, VPWR, VGND, VPB, VNB | 14.60 | 325 / 253 | 391 / 360 | 290 / 196 |
 | tiehi_1 | CORE TIEHIGH | 1.38 x 4.08 | 5.630 / 3.754 `conb_1` | HI, VPWR, VGND, VPB, VNB | - | - | - | - |
 | tielo_1 | CORE TIELOW | 1.38 x 4.08 | 5.630 / 3.754 `conb_1` | LO, VPWR, VGND, VPB, VNB | - | - | - | - |
 | tap_1 | CORE WELLTAP | 0.46 x 4.08 | 1.877 / - | VPWR, VGND, VPB, VNB | - | - | - | - |
