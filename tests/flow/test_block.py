@@ -13,8 +13,9 @@ the power-pin Verilog views/verilog/ifpac_12t.pp.v (and a copy of it missing one
 every corner: ours at all characterised corners, the kit at every one of them it has a Liberty of that name for,
 latency and skew at the 64 leaves present and sane (ss slower than tt); the report written; the block read the
 platform's committed LEF (views/lef). Fault control: the ifpac_12t block routed again (route, merge, LVS) with a
-copy of views/lef in which pin A of buf_1 is moved one li1 pin pitch to the left (still on the pin grid, so only
-the layout can tell) must fail.  Prints the flow's wall time; last line 'N passed, M failed'.
+copy of views/lef in which pin A of inv_1 (the 64 leaves and more) is moved one li1 pin pitch to the right (still
+on the pin grid, so only the layout can tell; the moved pin must not overlap where it was, else a route to it
+could still reach the real pin) must fail.  Prints the flow's wall time; last line 'N passed, M failed'.
 """
 import argparse, json, os, re, shutil, subprocess, sys, tempfile, time
 
@@ -123,14 +124,30 @@ def sane_sta(t, plat, r):
                 "tt %s fJ/edge (%s fF)" % (tt.get("energy_per_edge_fJ"), tt.get("switched_cap_fF")))
 
 
+FAULT_CELL, FAULT_PIN = "ifpac_12t__inv_1", "A"
+
+
+def pin_rects(lef_text, macro, pin):
+    """[(x1, y1, x2, y2)] of every RECT of PIN pin in MACRO macro."""
+    m = re.search(r"^MACRO %s\n(.*?)^END %s\n" % (macro, macro), lef_text, re.M | re.S)
+    p = re.search(r"^  PIN %s\n(.*?)^  END %s\n" % (pin, pin), m.group(1) if m else "", re.M | re.S)
+    return [tuple(float(v) for v in r) for r in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", p.group(1) if p else "")]
+
+
 def fault_control(t, a, us):
-    """Route the block again with pin A of buf_1 moved one pin pitch in a copy of views/lef: it must fail."""
+    """Route the block again with pin A of inv_1 moved one pin pitch in a copy of views/lef: it must fail."""
     out = os.path.join(a.out, "fault_lef")
     shutil.rmtree(out, ignore_errors=True)
     os.makedirs(out)
     bad = os.path.join(out, "ifpac_12t_pin_moved.lef")
     pitch = read_template(os.path.join(ROOT, "tech", "ifpac_12t.template"))["li1_pin_pitch"]
-    text, moved = shift_one_pin(open(COMMITTED_LEF).read(), "ifpac_12t__buf_1", "A", -pitch)
+    committed = open(COMMITTED_LEF).read()
+    text, moved = shift_one_pin(committed, FAULT_CELL, FAULT_PIN, pitch)
+    before, after = pin_rects(committed, FAULT_CELL, FAULT_PIN), pin_rects(text, FAULT_CELL, FAULT_PIN)
+    overlap = [(b, m) for b in before for m in after if b[0] < m[2] and m[0] < b[2] and b[1] < m[3] and m[1] < b[3]]
+    if overlap:
+        t.check("fault control: the moved pin leaves its old place", False, "%s overlaps %s" % overlap[0])
+        return
     open(bad, "w").write(text)
     p = subprocess.run([sys.executable, RUN, "run", "--platform", "ifpac_12t", "--lef", bad, "--out", out],
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -139,10 +156,10 @@ def fault_control(t, a, us):
     caught = p.returncode == 1 and bool(fails)       # exit 2 is a tool error, no catch
     detail = "; ".join(fails + err)[:300] or ("exit %d" % p.returncode)
     pristine = us.get("route_violations") == 0 and us.get("lvs", {}).get("match")
-    t.check("fault control: buf_1/A moved %g um in a views/lef copy fails the block" % pitch, caught and pristine, detail)
+    t.check("fault control: inv_1/A moved %g um in a views/lef copy fails the block" % pitch, caught and pristine, detail)
     if a.fault_json:
         with open(a.fault_json, "a") as f:
-            f.write(json.dumps(dict(fault="pin buf_1/A moved %g um in views/lef (block routed with it)" % pitch,
+            f.write(json.dumps(dict(fault="pin inv_1/A moved %g um in views/lef (block routed with it)" % pitch,
                                     check="block: route + LVS on the committed LEF", pristine_ok=bool(pristine),
                                     damaged_ok=not caught, detail=detail)) + "\n")
 
