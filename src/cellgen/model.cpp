@@ -108,6 +108,7 @@ private:
         return v;
     }
     static E zmin(const E& a, const E& b) { return z3::ite(a < b, a, b); }
+    static E zabs(const E& a) { return z3::ite(a < 0, -a, a); }
     static E zmax(const E& a, const E& b) { return z3::ite(a > b, a, b); }
     E apart(const Box& a, const Box& b, long d) {
         return a.x2 + num(d) <= b.x1 || b.x2 + num(d) <= a.x1 || a.y2 + num(d) <= b.y1 || b.y2 + num(d) <= a.y1;
@@ -160,7 +161,8 @@ private:
     void buildPins();
     Solution extract(const z3::model& m, int sites);
     std::vector<std::string> coreIds();
-    std::string tidy(int sites, unsigned rlimit, z3::model* best);
+    std::string tidy(int sites, unsigned rlimit, z3::model* best, const std::vector<E>& kept);
+    std::vector<E> prefer(int sites, unsigned rlimit, z3::model* best);
 
     const CellSpec& spec_;
     const Tech& t_;
@@ -174,6 +176,11 @@ private:
     std::map<std::pair<int, int>, E> adj_;    // (left, right) stages share a column
     std::vector<E> sharedRight_;              // a stage's last column is shared with its right neighbour
     std::vector<std::pair<std::string, Box>> pinWindows_;
+    // Layout preferences at the proven width, tried in this order (less series resistance): rail ends in
+    // contact columns rather than end pads; a drain net's pin in the middle third of its trunk, its n and p
+    // strips on one trunk, else its riser in the middle third; gate contacts between the rows (where the
+    // bar fills the gap).
+    std::vector<E> prefs_, padPrefs_, pinPrefs_, splitPrefs_, centrePrefs_, betweenPrefs_;
     std::unique_ptr<E> sites_, width_, nTop_, pBot_;
     int reach_;
     unsigned rlimit_ = 0;   // per call, for the scan
@@ -388,6 +395,16 @@ void Model::buildRoutes() {
         bool drains = false;
         for (auto& st : spec_.stages) drains = drains || (st.hasN && st.nD == n) || (st.hasP && st.pD == n);
         if (!drains) require(r.hiL - r.loL >= num(minLiLen_), "li.6");
+        if (drains && !supply) {
+            splitPrefs_.push_back(!r.split);
+            // split trunks: the riser within the middle third of both
+            E c2 = num(2) * r.xr + num(liW_);
+            E centred = z3::implies(r.split, num(3) * zabs(c2 - r.loL - r.hiL) <= r.hiL - r.loL &&
+                                                 num(3) * zabs(c2 - r.loU - r.hiU) <= r.hiU - r.loU);
+            // model: so is a one-stage cell's riser (when its trunks are split).
+            if (spec_.stages.size() == 1) require(centred, "model");
+            else centrePrefs_.push_back(centred);
+        }
         routes_.push_back(r);
     }
 }
@@ -405,6 +422,7 @@ void Model::buildEndPads(size_t k) {
         for (int end = 0; end < 2; ++end) {
             E use = v.endPad[row][end];
             if (!hasRow(v, row) || p7 - p4 < rule("difftap.1")) { s_.add(!use); continue; }
+            padPrefs_.push_back(!use);
             std::string p = "s" + std::to_string(k) + (row ? " p " : " n ") + (end ? "right" : "left") + " end pad";
             // The end node must be a rail: column 0 or f is a drain iff the flip (parity) says so.
             const std::string &dn = rowNet(v, row, true), &sn = rowNet(v, row, false);
@@ -483,6 +501,17 @@ void Model::buildShapes() {
         shapes_.push_back({Role::PadLi, st.gate, int(k), -1, -1, one, {x1, y1, x2, y2},
                            p + " gate contact li1"});
         E barY1 = v.padY - num(l8), barY2 = v.padY + num(lc_ + l8);
+        // model: in a one-stage cell, a bar whose gate contact lies between the rows fills the gap between
+        // them, poly.4 from both diffusions: the gates' common poly is then several squares wide instead
+        // of one contact high (less series R from the contact to the far gates). (In larger cells the
+        // conditional shape made the width scan markedly slower.)
+        if (st.hasN && st.hasP && sv_.size() == 1) {
+            E gapLo = *nTop_ + num(p4), gapHi = *pBot_ - num(p4);
+            E between = barY1 >= gapLo && barY2 <= gapHi;
+            betweenPrefs_.push_back(between);
+            barY1 = z3::ite(between, gapLo, barY1);
+            barY2 = z3::ite(between, gapHi, barY2);
+        }
         Box bar{zmin(gateX(v, num(0)), v.padX - num(l8a)), barY1, zmax(gateX(v, v.f - 1) + num(v.l), v.padX + num(lc_ + l8a)), barY2};
         shapes_.push_back({Role::Bar, st.gate, int(k), -1, -1, one, bar, p + " poly bar"});
         // Gates: each reaches its fingers (poly.8 beyond them) and the bar.
@@ -678,6 +707,16 @@ void Model::buildPins() {
                     wy + num(ct1 + rule("m1.4") + railM1 + rule("m1.2")) <= num(height_),
                 "m1.2");
         pinWindows_.push_back({pin, w});
+        // A drain net's pin within the middle third of its lower trunk (current from both ends).
+        if (Route* r = routeOf(pin); r && !r->supply) {
+            bool drains = false;
+            for (auto& st : spec_.stages) drains = drains || (st.hasN && st.nD == pin) || (st.hasP && st.pD == pin);
+            E centred = num(3) * zabs(num(2) * wx + num(ct1) - r->loL - r->hiL) <= r->hiL - r->loL;
+            // model: a one-stage cell's output pin is held there (its search is small); a larger cell
+            // prefers it.
+            if (drains && spec_.stages.size() == 1) require(centred, "model");
+            else if (drains) pinPrefs_.push_back(centred);
+        }
     }
 }
 
@@ -743,12 +782,40 @@ bool Model::reuse(const Solution& old, Solution* out) {
     return true;
 }
 
+// At the proven width, each preference in turn (prefs_) is asserted if the layout still exists with it and
+// the ones kept before, every probe under the resource limit (reproducible whatever the load). Returns the
+// preferences kept; *best is a layout holding them.
+std::vector<E> Model::prefer(int sites, unsigned rlimit, z3::model* best) {
+    std::vector<E> kept;
+    // The probes share a budget of resource units; each may spend what is left, up to a third of it.
+    unsigned long spent0 = rlimitUsed();
+    auto probe = [&](const std::vector<E>& extra) {
+        unsigned long used = rlimitUsed() - spent0;
+        if (used >= rlimit) return false;
+        z3::expr_vector assume = assumptions(*sites_ == sites);
+        for (auto& k : kept) assume.push_back(k);
+        for (auto& e : extra) assume.push_back(e);
+        z3::params p(ctx_);
+        p.set("rlimit", unsigned(std::min<unsigned long>(rlimit - used, rlimit / 3)));
+        s_.set(p);
+        if (s_.check(assume) != z3::sat) return false;
+        *best = s_.get_model();
+        return true;
+    };
+    for (auto& pref : prefs_)
+        if (best->eval(pref, true).is_true() || probe({pref})) kept.push_back(pref);
+    z3::params p(ctx_);
+    p.set("rlimit", rlimit_);
+    s_.set(p);
+    return kept;
+}
+
 // At the proven width, for the discrete choices the scan made: as little li1 as the routes need (less
 // capacitance, and a reproducible layout among the equally narrow ones). The length is pushed by probing
 // the solver with a bound on it, every probe under the resource limit: the result is reproducible
 // whatever the load. Returns "optimal", or "limited" when a probe hit the limit (the best layout found
 // so far is kept).
-std::string Model::tidy(int sites, unsigned rlimit, z3::model* best) {
+std::string Model::tidy(int sites, unsigned rlimit, z3::model* best, const std::vector<E>& kept) {
     E li = num(0);
     for (auto& r : routes_) {
         li = li + (r.hiL - r.loL) + z3::ite(r.split, (r.hiU - r.loU) + (r.yU - r.yL), num(0));
@@ -760,6 +827,7 @@ std::string Model::tidy(int sites, unsigned rlimit, z3::model* best) {
     // The layout's discrete choices (finger splits, order, flips, sharing, route shapes) stay as the
     // width scan found them; the tidy step moves only the coordinates.
     std::vector<E> fixed{*sites_ == sites};
+    fixed.insert(fixed.end(), kept.begin(), kept.end());
     for (unsigned i = 0; i < best->num_consts(); ++i) {
         z3::func_decl d = best->get_const_decl(i);
         if (d.range().is_bool() && !guards_.count(d.name().str())) fixed.push_back(d() == best->get_const_interp(d));
@@ -806,6 +874,7 @@ void Model::build(const SolveOptions& opt) {
     buildShapes();
     buildRules();
     buildPins();
+    for (auto* v : {&padPrefs_, &pinPrefs_, &splitPrefs_, &centrePrefs_, &betweenPrefs_}) prefs_.insert(prefs_.end(), v->begin(), v->end());
     z3::params p(ctx_);
     p.set("rlimit", opt.rlimit);
     // The legacy simplex (arith.solver 2) searches these placement models about a fifth faster than the
@@ -859,7 +928,9 @@ bool Model::scan(int from, int to, const SolveOptions& opt, std::vector<std::str
         if (r == z3::unknown && !*unknownAt) *unknownAt = k;
         if (r != z3::sat) continue;
         z3::model m = s_.get_model();
-        std::string how = tidy(k, opt.tidyRlimit, &m);
+        // The tidy budget is shared: half for the preferences, half for the li1 length.
+        std::vector<E> kept = prefer(k, opt.tidyRlimit / 2, &m);
+        std::string how = tidy(k, opt.tidyRlimit - opt.tidyRlimit / 2, &m, kept);
         trace("tidy: " + how);
         *out = extract(m, k);
         out->tidy = how;

@@ -3,21 +3,23 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 133 51 167 357
-rect 305 51 339 357
-rect 477 51 511 357
-rect 649 51 683 357
-rect 856 296 1167 330
-rect 1133 330 1167 364
-rect 47 357 822 364
-rect 46 364 1080 398
-rect 1114 364 1168 398
-rect 133 398 167 761
-rect 305 398 339 761
-rect 477 398 511 761
-rect 649 398 683 761
-rect 821 398 855 761
-rect 993 398 1027 761
+rect 157 92 191 358
+rect 329 92 363 358
+rect 501 92 535 358
+rect 673 92 707 358
+rect 845 92 879 358
+rect 1088 273 1122 289
+rect 997 289 1122 290
+rect 997 290 1123 323
+rect 998 323 1123 324
+rect 1088 324 1122 339
+rect 156 358 1051 392
+rect 157 392 191 755
+rect 329 392 363 755
+rect 501 392 535 755
+rect 673 392 707 755
+rect 845 392 879 755
+rect 1017 392 1051 755
 << metal1 >>
 rect 0 -48 1196 48
 rect 0 768 1196 864
@@ -27,48 +29,53 @@ rect 0 380 1196 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 1196 17
-rect 47 17 81 275
-rect 219 17 253 275
-rect 391 17 425 275
-rect 563 17 597 275
-rect 47 432 81 799
-rect 219 432 253 799
-rect 391 432 425 799
-rect 563 432 597 799
-rect 735 432 769 799
-rect 907 432 941 799
-rect 1079 432 1113 799
+rect 71 17 105 268
+rect 243 17 277 268
+rect 415 17 449 268
+rect 587 17 621 268
+rect 759 17 793 268
+rect 71 426 105 799
+rect 243 426 277 799
+rect 415 426 449 799
+rect 587 426 621 799
+rect 759 426 793 799
+rect 931 426 965 799
+rect 1103 426 1137 799
 rect 0 799 1196 833
 << labels >>
-rlabel locali s 856 296 1167 330 0 A
+rlabel locali s 1088 273 1122 289 0 A
 port 1 nsew signal input
-rlabel locali s 1133 330 1167 364 0 A
+rlabel locali s 997 289 1122 290 0 A
 port 1 nsew signal input
-rlabel locali s 1114 364 1168 398 0 A
+rlabel locali s 997 290 1123 323 0 A
 port 1 nsew signal input
-rlabel locali s 133 51 167 357 0 Y
+rlabel locali s 998 323 1123 324 0 A
+port 1 nsew signal input
+rlabel locali s 1088 324 1122 339 0 A
+port 1 nsew signal input
+rlabel locali s 157 92 191 358 0 Y
 port 2 nsew signal output
-rlabel locali s 305 51 339 357 0 Y
+rlabel locali s 329 92 363 358 0 Y
 port 2 nsew signal output
-rlabel locali s 477 51 511 357 0 Y
+rlabel locali s 501 92 535 358 0 Y
 port 2 nsew signal output
-rlabel locali s 649 51 683 357 0 Y
+rlabel locali s 673 92 707 358 0 Y
 port 2 nsew signal output
-rlabel locali s 47 357 822 364 0 Y
+rlabel locali s 845 92 879 358 0 Y
 port 2 nsew signal output
-rlabel locali s 46 364 1080 398 0 Y
+rlabel locali s 156 358 1051 392 0 Y
 port 2 nsew signal output
-rlabel locali s 133 398 167 761 0 Y
+rlabel locali s 157 392 191 755 0 Y
 port 2 nsew signal output
-rlabel locali s 305 398 339 761 0 Y
+rlabel locali s 329 392 363 755 0 Y
 port 2 nsew signal output
-rlabel locali s 477 398 511 761 0 Y
+rlabel locali s 501 392 535 755 0 Y
 port 2 nsew signal output
-rlabel locali s 649 398 683 761 0 Y
+rlabel locali s 673 392 707 755 0 Y
 port 2 nsew signal output
-rlabel locali s 821 398 855 761 0 Y
+rlabel locali s 845 392 879 755 0 Y
 port 2 nsew signal output
-rlabel locali s 993 398 1027 761 0 Y
+rlabel locali s 1017 392 1051 755 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 768 1196 864 0 VPWR
 port 3 nsew power bidirectional abutment

@@ -3,14 +3,16 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 121 104 155 367
-rect 51 335 85 351
-rect 20 351 86 357
-rect 19 357 87 391
-rect 121 367 327 401
-rect 51 391 85 401
-rect 121 401 155 765
-rect 293 401 327 765
+rect 107 69 141 85
+rect 107 85 177 119
+rect 107 119 141 135
+rect 125 169 159 355
+rect 297 169 331 355
+rect 110 355 351 367
+rect 39 367 351 389
+rect 39 389 350 401
+rect 125 401 159 765
+rect 297 401 331 765
 << metal1 >>
 rect 0 -48 368 48
 rect 0 768 368 864
@@ -20,27 +22,31 @@ rect 0 380 368 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 368 17
-rect 35 17 69 301
-rect 207 17 241 301
-rect 35 435 69 799
-rect 207 435 241 799
+rect 39 17 73 303
+rect 211 17 245 303
+rect 39 435 73 799
+rect 211 435 245 799
 rect 0 799 368 833
 << labels >>
-rlabel locali s 51 335 85 351 0 A
+rlabel locali s 107 69 141 85 0 A
 port 1 nsew signal input
-rlabel locali s 20 351 86 357 0 A
+rlabel locali s 107 85 177 119 0 A
 port 1 nsew signal input
-rlabel locali s 19 357 87 391 0 A
+rlabel locali s 107 119 141 135 0 A
 port 1 nsew signal input
-rlabel locali s 51 391 85 401 0 A
-port 1 nsew signal input
-rlabel locali s 121 104 155 367 0 Y
+rlabel locali s 125 169 159 355 0 Y
 port 2 nsew signal output
-rlabel locali s 121 367 327 401 0 Y
+rlabel locali s 297 169 331 355 0 Y
 port 2 nsew signal output
-rlabel locali s 121 401 155 765 0 Y
+rlabel locali s 110 355 351 367 0 Y
 port 2 nsew signal output
-rlabel locali s 293 401 327 765 0 Y
+rlabel locali s 39 367 351 389 0 Y
+port 2 nsew signal output
+rlabel locali s 39 389 350 401 0 Y
+port 2 nsew signal output
+rlabel locali s 125 401 159 765 0 Y
+port 2 nsew signal output
+rlabel locali s 297 401 331 765 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 768 368 864 0 VPWR
 port 3 nsew power bidirectional abutment

@@ -3,16 +3,17 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 133 51 167 368
-rect 305 51 339 368
-rect 459 268 493 284
-rect 396 284 580 318
-rect 397 318 579 323
-rect 459 323 493 334
-rect 132 368 511 402
-rect 133 402 167 765
-rect 305 402 339 765
-rect 477 402 511 765
+rect 141 156 175 357
+rect 313 156 347 357
+rect 485 156 519 357
+rect 48 324 82 340
+rect 17 340 83 357
+rect 17 357 84 374
+rect 119 357 602 391
+rect 29 374 84 391
+rect 141 391 175 763
+rect 313 391 347 763
+rect 485 391 519 763
 << metal1 >>
 rect 0 -48 644 48
 rect 0 768 644 864
@@ -22,34 +23,37 @@ rect 0 380 644 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 644 17
-rect 47 17 81 248
-rect 219 17 253 248
-rect 391 17 425 248
-rect 47 436 81 799
-rect 219 436 253 799
-rect 391 436 425 799
-rect 563 436 597 799
+rect 55 17 89 290
+rect 227 17 261 290
+rect 399 17 433 290
+rect 571 17 605 290
+rect 55 434 89 799
+rect 227 434 261 799
+rect 399 434 433 799
+rect 571 434 605 799
 rect 0 799 644 833
 << labels >>
-rlabel locali s 459 268 493 284 0 A
+rlabel locali s 48 324 82 340 0 A
 port 1 nsew signal input
-rlabel locali s 396 284 580 318 0 A
+rlabel locali s 17 340 83 357 0 A
 port 1 nsew signal input
-rlabel locali s 397 318 579 323 0 A
+rlabel locali s 17 357 84 374 0 A
 port 1 nsew signal input
-rlabel locali s 459 323 493 334 0 A
+rlabel locali s 29 374 84 391 0 A
 port 1 nsew signal input
-rlabel locali s 133 51 167 368 0 Y
+rlabel locali s 141 156 175 357 0 Y
 port 2 nsew signal output
-rlabel locali s 305 51 339 368 0 Y
+rlabel locali s 313 156 347 357 0 Y
 port 2 nsew signal output
-rlabel locali s 132 368 511 402 0 Y
+rlabel locali s 485 156 519 357 0 Y
 port 2 nsew signal output
-rlabel locali s 133 402 167 765 0 Y
+rlabel locali s 119 357 602 391 0 Y
 port 2 nsew signal output
-rlabel locali s 305 402 339 765 0 Y
+rlabel locali s 141 391 175 763 0 Y
 port 2 nsew signal output
-rlabel locali s 477 402 511 765 0 Y
+rlabel locali s 313 391 347 763 0 Y
+port 2 nsew signal output
+rlabel locali s 485 391 519 763 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 768 644 864 0 VPWR
 port 3 nsew power bidirectional abutment

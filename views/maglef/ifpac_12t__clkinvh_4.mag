@@ -3,15 +3,13 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 17 51 121 85
-rect 283 51 353 85
-rect 52 85 86 289
-rect 283 85 335 255
-rect 283 255 317 357
-rect 52 289 186 323
-rect 119 357 421 391
-rect 129 391 163 742
-rect 301 391 335 742
+rect 305 75 339 289
+rect 29 289 227 323
+rect 261 289 392 323
+rect 288 323 322 357
+rect 133 357 391 391
+rect 133 391 167 742
+rect 305 391 339 742
 << metal1 >>
 rect 0 -48 460 48
 rect 0 768 460 864
@@ -21,30 +19,26 @@ rect 0 380 460 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 460 17
-rect 215 17 249 255
-rect 387 17 421 255
-rect 43 425 77 799
-rect 215 425 249 799
-rect 387 425 421 799
+rect 219 17 253 255
+rect 391 17 425 255
+rect 47 425 81 799
+rect 219 425 253 799
+rect 391 425 425 799
 rect 0 799 460 833
 << labels >>
-rlabel locali s 17 51 121 85 0 A
+rlabel locali s 29 289 227 323 0 A
 port 1 nsew signal input
-rlabel locali s 52 85 86 289 0 A
-port 1 nsew signal input
-rlabel locali s 52 289 186 323 0 A
-port 1 nsew signal input
-rlabel locali s 283 51 353 85 0 Y
+rlabel locali s 305 75 339 289 0 Y
 port 2 nsew signal output
-rlabel locali s 283 85 335 255 0 Y
+rlabel locali s 261 289 392 323 0 Y
 port 2 nsew signal output
-rlabel locali s 283 255 317 357 0 Y
+rlabel locali s 288 323 322 357 0 Y
 port 2 nsew signal output
-rlabel locali s 119 357 421 391 0 Y
+rlabel locali s 133 357 391 391 0 Y
 port 2 nsew signal output
-rlabel locali s 129 391 163 742 0 Y
+rlabel locali s 133 391 167 742 0 Y
 port 2 nsew signal output
-rlabel locali s 301 391 335 742 0 Y
+rlabel locali s 305 391 339 742 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 768 460 864 0 VPWR
 port 3 nsew power bidirectional abutment

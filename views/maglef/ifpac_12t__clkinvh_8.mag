@@ -3,18 +3,20 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 497 55 531 357
-rect 669 55 703 357
-rect 841 55 875 357
-rect 121 257 155 273
-rect 80 273 155 307
-rect 121 307 155 323
-rect 152 357 876 391
-rect 153 391 187 727
-rect 325 391 359 727
-rect 497 391 531 727
-rect 669 391 703 727
-rect 841 391 875 727
+rect 507 55 541 289
+rect 679 55 713 289
+rect 851 55 885 289
+rect 62 257 96 273
+rect 29 273 116 307
+rect 163 289 901 323
+rect 29 307 96 323
+rect 29 323 63 357
+rect 163 323 197 727
+rect 335 323 369 727
+rect 507 323 541 727
+rect 679 323 713 727
+rect 851 323 885 727
+rect 17 357 129 391
 << metal1 >>
 rect 0 -48 920 48
 rect 0 768 920 864
@@ -24,38 +26,42 @@ rect 0 380 920 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 920 17
-rect 583 17 617 252
-rect 755 17 789 252
-rect 67 425 101 799
-rect 239 425 273 799
-rect 411 425 445 799
-rect 583 425 617 799
-rect 755 425 789 799
+rect 593 17 627 252
+rect 765 17 799 252
+rect 77 425 111 799
+rect 249 425 283 799
+rect 421 425 455 799
+rect 593 425 627 799
+rect 765 425 799 799
 rect 0 799 920 833
 << labels >>
-rlabel locali s 121 257 155 273 0 A
+rlabel locali s 62 257 96 273 0 A
 port 1 nsew signal input
-rlabel locali s 80 273 155 307 0 A
+rlabel locali s 29 273 116 307 0 A
 port 1 nsew signal input
-rlabel locali s 121 307 155 323 0 A
+rlabel locali s 29 307 96 323 0 A
 port 1 nsew signal input
-rlabel locali s 497 55 531 357 0 Y
+rlabel locali s 29 323 63 357 0 A
+port 1 nsew signal input
+rlabel locali s 17 357 129 391 0 A
+port 1 nsew signal input
+rlabel locali s 507 55 541 289 0 Y
 port 2 nsew signal output
-rlabel locali s 669 55 703 357 0 Y
+rlabel locali s 679 55 713 289 0 Y
 port 2 nsew signal output
-rlabel locali s 841 55 875 357 0 Y
+rlabel locali s 851 55 885 289 0 Y
 port 2 nsew signal output
-rlabel locali s 152 357 876 391 0 Y
+rlabel locali s 163 289 901 323 0 Y
 port 2 nsew signal output
-rlabel locali s 153 391 187 727 0 Y
+rlabel locali s 163 323 197 727 0 Y
 port 2 nsew signal output
-rlabel locali s 325 391 359 727 0 Y
+rlabel locali s 335 323 369 727 0 Y
 port 2 nsew signal output
-rlabel locali s 497 391 531 727 0 Y
+rlabel locali s 507 323 541 727 0 Y
 port 2 nsew signal output
-rlabel locali s 669 391 703 727 0 Y
+rlabel locali s 679 323 713 727 0 Y
 port 2 nsew signal output
-rlabel locali s 841 391 875 727 0 Y
+rlabel locali s 851 323 885 727 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 768 920 864 0 VPWR
 port 3 nsew power bidirectional abutment

@@ -3,10 +3,10 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 207 175 241 493
-rect 95 357 173 391
-rect 207 493 248 527
-rect 207 527 241 602
+rect 131 114 165 425
+rect 29 289 97 323
+rect 119 425 165 459
+rect 131 459 165 580
 << metal1 >>
 rect 0 -48 276 48
 rect 0 768 276 864
@@ -16,17 +16,17 @@ rect 0 380 276 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 276 17
-rect 124 17 158 129
-rect 124 648 158 799
+rect 45 17 79 255
+rect 45 412 79 799
 rect 0 799 276 833
 << labels >>
-rlabel locali s 95 357 173 391 0 A
+rlabel locali s 29 289 97 323 0 A
 port 1 nsew signal input
-rlabel locali s 207 175 241 493 0 Y
+rlabel locali s 131 114 165 425 0 Y
 port 2 nsew signal output
-rlabel locali s 207 493 248 527 0 Y
+rlabel locali s 119 425 165 459 0 Y
 port 2 nsew signal output
-rlabel locali s 207 527 241 602 0 Y
+rlabel locali s 131 459 165 580 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 768 276 864 0 VPWR
 port 3 nsew power bidirectional abutment

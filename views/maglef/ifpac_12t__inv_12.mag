@@ -3,18 +3,17 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 151 76 185 357
-rect 323 76 357 357
-rect 495 76 529 357
-rect 667 76 701 357
-rect 18 357 97 358
-rect 143 357 702 391
-rect 17 358 97 391
-rect 17 391 52 392
-rect 151 391 185 765
-rect 323 391 357 765
-rect 495 391 529 765
-rect 667 391 701 765
+rect 133 76 167 350
+rect 305 76 339 350
+rect 477 76 511 350
+rect 649 76 683 350
+rect 132 350 702 384
+rect 29 357 97 380
+rect 28 380 98 414
+rect 133 384 167 740
+rect 305 384 339 740
+rect 477 384 511 740
+rect 649 384 683 740
 << metal1 >>
 rect 0 -48 736 48
 rect 0 768 736 864
@@ -24,39 +23,37 @@ rect 0 380 736 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 736 17
-rect 65 17 99 312
-rect 237 17 271 312
-rect 409 17 443 312
-rect 581 17 615 312
-rect 65 482 99 799
-rect 237 482 271 799
-rect 409 482 443 799
-rect 581 482 615 799
+rect 47 17 81 312
+rect 219 17 253 312
+rect 391 17 425 312
+rect 563 17 597 312
+rect 47 457 81 799
+rect 219 457 253 799
+rect 391 457 425 799
+rect 563 457 597 799
 rect 0 799 736 833
 << labels >>
-rlabel locali s 18 357 97 358 0 A
+rlabel locali s 29 357 97 380 0 A
 port 1 nsew signal input
-rlabel locali s 17 358 97 391 0 A
+rlabel locali s 28 380 98 414 0 A
 port 1 nsew signal input
-rlabel locali s 17 391 52 392 0 A
-port 1 nsew signal input
-rlabel locali s 151 76 185 357 0 Y
+rlabel locali s 133 76 167 350 0 Y
 port 2 nsew signal output
-rlabel locali s 323 76 357 357 0 Y
+rlabel locali s 305 76 339 350 0 Y
 port 2 nsew signal output
-rlabel locali s 495 76 529 357 0 Y
+rlabel locali s 477 76 511 350 0 Y
 port 2 nsew signal output
-rlabel locali s 667 76 701 357 0 Y
+rlabel locali s 649 76 683 350 0 Y
 port 2 nsew signal output
-rlabel locali s 143 357 702 391 0 Y
+rlabel locali s 132 350 702 384 0 Y
 port 2 nsew signal output
-rlabel locali s 151 391 185 765 0 Y
+rlabel locali s 133 384 167 740 0 Y
 port 2 nsew signal output
-rlabel locali s 323 391 357 765 0 Y
+rlabel locali s 305 384 339 740 0 Y
 port 2 nsew signal output
-rlabel locali s 495 391 529 765 0 Y
+rlabel locali s 477 384 511 740 0 Y
 port 2 nsew signal output
-rlabel locali s 667 391 701 765 0 Y
+rlabel locali s 649 384 683 740 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 768 736 864 0 VPWR
 port 3 nsew power bidirectional abutment

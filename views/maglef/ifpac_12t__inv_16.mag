@@ -3,21 +3,20 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 124 63 158 356
-rect 296 63 330 356
-rect 468 63 502 356
-rect 640 63 674 356
-rect 812 63 846 356
-rect 53 341 87 357
-rect 124 356 846 357
-rect 22 357 89 391
-rect 123 357 846 391
-rect 53 391 87 407
-rect 124 391 158 765
-rect 296 391 330 765
-rect 468 391 502 765
-rect 640 391 674 765
-rect 812 391 846 765
+rect 146 51 180 357
+rect 318 51 352 357
+rect 490 51 524 357
+rect 662 51 696 357
+rect 834 51 868 357
+rect 75 341 109 357
+rect 29 357 110 391
+rect 144 357 868 391
+rect 75 391 109 407
+rect 146 391 180 740
+rect 318 391 352 740
+rect 490 391 524 740
+rect 662 391 696 740
+rect 834 391 868 740
 << metal1 >>
 rect 0 -48 920 48
 rect 0 768 920 864
@@ -27,47 +26,45 @@ rect 0 380 920 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 920 17
-rect 38 17 72 307
-rect 210 17 244 307
-rect 382 17 416 307
-rect 554 17 588 307
-rect 726 17 760 307
-rect 38 472 72 799
-rect 210 472 244 799
-rect 382 472 416 799
-rect 554 472 588 799
-rect 726 472 760 799
+rect 60 17 94 295
+rect 232 17 266 295
+rect 404 17 438 295
+rect 576 17 610 295
+rect 748 17 782 295
+rect 60 447 94 799
+rect 232 447 266 799
+rect 404 447 438 799
+rect 576 447 610 799
+rect 748 447 782 799
 rect 0 799 920 833
 << labels >>
-rlabel locali s 53 341 87 357 0 A
+rlabel locali s 75 341 109 357 0 A
 port 1 nsew signal input
-rlabel locali s 22 357 89 391 0 A
+rlabel locali s 29 357 110 391 0 A
 port 1 nsew signal input
-rlabel locali s 53 391 87 407 0 A
+rlabel locali s 75 391 109 407 0 A
 port 1 nsew signal input
-rlabel locali s 124 63 158 356 0 Y
+rlabel locali s 146 51 180 357 0 Y
 port 2 nsew signal output
-rlabel locali s 296 63 330 356 0 Y
+rlabel locali s 318 51 352 357 0 Y
 port 2 nsew signal output
-rlabel locali s 468 63 502 356 0 Y
+rlabel locali s 490 51 524 357 0 Y
 port 2 nsew signal output
-rlabel locali s 640 63 674 356 0 Y
+rlabel locali s 662 51 696 357 0 Y
 port 2 nsew signal output
-rlabel locali s 812 63 846 356 0 Y
+rlabel locali s 834 51 868 357 0 Y
 port 2 nsew signal output
-rlabel locali s 124 356 846 357 0 Y
+rlabel locali s 144 357 868 391 0 Y
 port 2 nsew signal output
-rlabel locali s 123 357 846 391 0 Y
+rlabel locali s 146 391 180 740 0 Y
 port 2 nsew signal output
-rlabel locali s 124 391 158 765 0 Y
+rlabel locali s 318 391 352 740 0 Y
 port 2 nsew signal output
-rlabel locali s 296 391 330 765 0 Y
+rlabel locali s 490 391 524 740 0 Y
 port 2 nsew signal output
-rlabel locali s 468 391 502 765 0 Y
+rlabel locali s 662 391 696 740 0 Y
 port 2 nsew signal output
-rlabel locali s 640 391 674 765 0 Y
-port 2 nsew signal output
-rlabel locali s 812 391 846 765 0 Y
+rlabel locali s 834 391 868 740 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 768 920 864 0 VPWR
 port 3 nsew power bidirectional abutment

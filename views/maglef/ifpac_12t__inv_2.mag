@@ -3,16 +3,9 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 121 76 155 440
-rect 192 341 226 357
-rect 191 357 257 358
-rect 190 358 257 391
-rect 190 391 226 392
-rect 192 392 226 407
-rect 121 440 156 442
-rect 120 442 156 474
-rect 120 474 155 476
-rect 121 476 155 609
+rect 103 85 173 119
+rect 105 153 171 187
+rect 121 187 155 580
 << metal1 >>
 rect 0 -48 276 48
 rect 0 768 276 864
@@ -22,31 +15,17 @@ rect 0 380 276 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 276 17
-rect 35 17 69 217
-rect 207 17 241 217
-rect 207 441 241 799
-rect 38 655 72 799
+rect 35 17 69 316
+rect 207 17 241 316
+rect 35 412 69 799
+rect 207 412 241 799
 rect 0 799 276 833
 << labels >>
-rlabel locali s 192 341 226 357 0 A
+rlabel locali s 103 85 173 119 0 A
 port 1 nsew signal input
-rlabel locali s 191 357 257 358 0 A
-port 1 nsew signal input
-rlabel locali s 190 358 257 391 0 A
-port 1 nsew signal input
-rlabel locali s 190 391 226 392 0 A
-port 1 nsew signal input
-rlabel locali s 192 392 226 407 0 A
-port 1 nsew signal input
-rlabel locali s 121 76 155 440 0 Y
+rlabel locali s 105 153 171 187 0 Y
 port 2 nsew signal output
-rlabel locali s 121 440 156 442 0 Y
-port 2 nsew signal output
-rlabel locali s 120 442 156 474 0 Y
-port 2 nsew signal output
-rlabel locali s 120 474 155 476 0 Y
-port 2 nsew signal output
-rlabel locali s 121 476 155 609 0 Y
+rlabel locali s 121 187 155 580 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 768 276 864 0 VPWR
 port 3 nsew power bidirectional abutment

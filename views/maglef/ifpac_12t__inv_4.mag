@@ -5,12 +5,11 @@ timestamp 0
 << locali >>
 rect 121 70 155 289
 rect 293 70 327 289
-rect 121 289 327 323
-rect 121 323 155 634
-rect 293 323 327 634
-rect 287 681 321 697
-rect 284 697 351 731
-rect 287 731 321 747
+rect 36 289 327 323
+rect 134 323 168 434
+rect 17 357 100 391
+rect 118 434 168 468
+rect 121 468 155 763
 << metal1 >>
 rect 0 -48 368 48
 rect 0 768 368 864
@@ -22,25 +21,23 @@ rect 42 0 50 8
 rect 0 -17 368 17
 rect 35 17 69 255
 rect 207 17 241 255
-rect 35 412 69 799
-rect 207 412 241 799
+rect 35 434 69 799
+rect 207 434 241 799
 rect 0 799 368 833
 << labels >>
-rlabel locali s 287 681 321 697 0 A
-port 1 nsew signal input
-rlabel locali s 284 697 351 731 0 A
-port 1 nsew signal input
-rlabel locali s 287 731 321 747 0 A
+rlabel locali s 17 357 100 391 0 A
 port 1 nsew signal input
 rlabel locali s 121 70 155 289 0 Y
 port 2 nsew signal output
 rlabel locali s 293 70 327 289 0 Y
 port 2 nsew signal output
-rlabel locali s 121 289 327 323 0 Y
+rlabel locali s 36 289 327 323 0 Y
 port 2 nsew signal output
-rlabel locali s 121 323 155 634 0 Y
+rlabel locali s 134 323 168 434 0 Y
 port 2 nsew signal output
-rlabel locali s 293 323 327 634 0 Y
+rlabel locali s 118 434 168 468 0 Y
+port 2 nsew signal output
+rlabel locali s 121 468 155 763 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 768 368 864 0 VPWR
 port 3 nsew power bidirectional abutment

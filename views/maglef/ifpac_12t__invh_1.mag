@@ -3,8 +3,11 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 103 85 171 119
-rect 121 153 155 663
+rect 207 85 256 119
+rect 207 119 241 662
+rect 53 341 87 357
+rect 20 357 87 391
+rect 53 391 87 407
 << metal1 >>
 rect 0 -48 276 48
 rect 0 768 276 864
@@ -14,13 +17,19 @@ rect 0 380 276 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 276 17
-rect 35 17 69 294
-rect 38 679 72 799
+rect 121 17 155 308
+rect 121 441 155 799
 rect 0 799 276 833
 << labels >>
-rlabel locali s 103 85 171 119 0 A
+rlabel locali s 53 341 87 357 0 A
 port 1 nsew signal input
-rlabel locali s 121 153 155 663 0 Y
+rlabel locali s 20 357 87 391 0 A
+port 1 nsew signal input
+rlabel locali s 53 391 87 407 0 A
+port 1 nsew signal input
+rlabel locali s 207 85 256 119 0 Y
+port 2 nsew signal output
+rlabel locali s 207 119 241 662 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 768 276 864 0 VPWR
 port 3 nsew power bidirectional abutment

@@ -3,21 +3,20 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 145 64 179 384
-rect 317 64 351 384
-rect 489 64 523 384
-rect 661 64 695 384
-rect 833 64 867 384
-rect 213 284 247 300
-rect 213 300 279 334
-rect 213 334 247 350
-rect 145 384 867 385
-rect 126 385 867 419
-rect 145 419 179 746
-rect 317 419 351 746
-rect 489 419 523 746
-rect 661 419 695 746
-rect 833 419 867 746
+rect 145 52 179 273
+rect 317 52 351 273
+rect 489 52 523 273
+rect 661 52 695 273
+rect 833 52 867 273
+rect 59 273 867 307
+rect 145 307 179 739
+rect 317 307 351 739
+rect 489 307 523 739
+rect 661 307 695 739
+rect 833 307 867 739
+rect 77 341 111 357
+rect 29 357 111 391
+rect 77 391 111 407
 << metal1 >>
 rect 0 -48 920 48
 rect 0 768 920 864
@@ -27,47 +26,45 @@ rect 0 380 920 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 920 17
-rect 59 17 93 250
-rect 231 17 265 250
-rect 403 17 437 250
-rect 575 17 609 250
-rect 747 17 781 250
-rect 59 453 93 799
-rect 231 453 265 799
-rect 403 453 437 799
-rect 575 453 609 799
-rect 747 453 781 799
+rect 59 17 93 238
+rect 231 17 265 238
+rect 403 17 437 238
+rect 575 17 609 238
+rect 747 17 781 238
+rect 59 446 93 799
+rect 231 446 265 799
+rect 403 446 437 799
+rect 575 446 609 799
+rect 747 446 781 799
 rect 0 799 920 833
 << labels >>
-rlabel locali s 213 284 247 300 0 A
+rlabel locali s 77 341 111 357 0 A
 port 1 nsew signal input
-rlabel locali s 213 300 279 334 0 A
+rlabel locali s 29 357 111 391 0 A
 port 1 nsew signal input
-rlabel locali s 213 334 247 350 0 A
+rlabel locali s 77 391 111 407 0 A
 port 1 nsew signal input
-rlabel locali s 145 64 179 384 0 Y
+rlabel locali s 145 52 179 273 0 Y
 port 2 nsew signal output
-rlabel locali s 317 64 351 384 0 Y
+rlabel locali s 317 52 351 273 0 Y
 port 2 nsew signal output
-rlabel locali s 489 64 523 384 0 Y
+rlabel locali s 489 52 523 273 0 Y
 port 2 nsew signal output
-rlabel locali s 661 64 695 384 0 Y
+rlabel locali s 661 52 695 273 0 Y
 port 2 nsew signal output
-rlabel locali s 833 64 867 384 0 Y
+rlabel locali s 833 52 867 273 0 Y
 port 2 nsew signal output
-rlabel locali s 145 384 867 385 0 Y
+rlabel locali s 59 273 867 307 0 Y
 port 2 nsew signal output
-rlabel locali s 126 385 867 419 0 Y
+rlabel locali s 145 307 179 739 0 Y
 port 2 nsew signal output
-rlabel locali s 145 419 179 746 0 Y
+rlabel locali s 317 307 351 739 0 Y
 port 2 nsew signal output
-rlabel locali s 317 419 351 746 0 Y
+rlabel locali s 489 307 523 739 0 Y
 port 2 nsew signal output
-rlabel locali s 489 419 523 746 0 Y
+rlabel locali s 661 307 695 739 0 Y
 port 2 nsew signal output
-rlabel locali s 661 419 695 746 0 Y
-port 2 nsew signal output
-rlabel locali s 833 419 867 746 0 Y
+rlabel locali s 833 307 867 739 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 768 920 864 0 VPWR
 port 3 nsew power bidirectional abutment

@@ -3,16 +3,16 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 187 153 258 187
-rect 119 165 153 221
-rect 192 187 226 357
-rect 31 221 158 255
-rect 32 255 66 435
-rect 119 255 153 306
-rect 100 357 259 391
-rect 119 434 153 435
-rect 32 435 258 469
-rect 119 469 153 655
+rect 121 146 155 153
+rect 103 153 205 187
+rect 120 187 155 287
+rect 120 287 154 412
+rect 192 288 258 321
+rect 188 321 259 355
+rect 192 355 226 371
+rect 120 412 155 413
+rect 120 413 171 447
+rect 121 447 155 633
 << metal1 >>
 rect 0 -48 276 48
 rect 0 768 276 864
@@ -22,31 +22,31 @@ rect 0 380 276 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 276 17
-rect 36 17 70 119
-rect 202 17 236 119
-rect 36 701 70 799
-rect 202 701 236 799
+rect 35 17 69 287
+rect 204 17 238 100
+rect 35 412 69 799
+rect 207 412 241 799
 rect 0 799 276 833
 << labels >>
-rlabel locali s 187 153 258 187 0 A
+rlabel locali s 192 288 258 321 0 A
 port 1 nsew signal input
-rlabel locali s 192 187 226 357 0 A
+rlabel locali s 188 321 259 355 0 A
 port 1 nsew signal input
-rlabel locali s 100 357 259 391 0 A
+rlabel locali s 192 355 226 371 0 A
 port 1 nsew signal input
-rlabel locali s 119 165 153 221 0 Y
+rlabel locali s 121 146 155 153 0 Y
 port 2 nsew signal output
-rlabel locali s 31 221 158 255 0 Y
+rlabel locali s 103 153 205 187 0 Y
 port 2 nsew signal output
-rlabel locali s 32 255 66 435 0 Y
+rlabel locali s 120 187 155 287 0 Y
 port 2 nsew signal output
-rlabel locali s 119 255 153 306 0 Y
+rlabel locali s 120 287 154 412 0 Y
 port 2 nsew signal output
-rlabel locali s 119 434 153 435 0 Y
+rlabel locali s 120 412 155 413 0 Y
 port 2 nsew signal output
-rlabel locali s 32 435 258 469 0 Y
+rlabel locali s 120 413 171 447 0 Y
 port 2 nsew signal output
-rlabel locali s 119 469 153 655 0 Y
+rlabel locali s 121 447 155 633 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 768 276 864 0 VPWR
 port 3 nsew power bidirectional abutment

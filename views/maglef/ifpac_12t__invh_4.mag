@@ -3,16 +3,13 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 36 51 70 357
-rect 208 51 242 357
-rect 287 324 321 340
-rect 277 340 343 374
-rect 18 357 243 391
-rect 287 374 343 390
-rect 300 390 343 391
-rect 36 391 242 392
-rect 36 392 70 719
-rect 208 392 242 719
+rect 121 70 155 289
+rect 293 70 327 289
+rect 91 289 327 323
+rect 121 323 155 727
+rect 293 323 327 727
+rect 189 357 259 391
+rect 224 391 258 392
 << metal1 >>
 rect 0 -48 368 48
 rect 0 768 368 864
@@ -22,31 +19,25 @@ rect 0 380 368 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 368 17
-rect 122 17 156 236
-rect 294 17 328 236
-rect 122 426 156 799
-rect 294 426 328 799
+rect 35 17 69 255
+rect 207 17 241 255
+rect 35 434 69 799
+rect 207 434 241 799
 rect 0 799 368 833
 << labels >>
-rlabel locali s 287 324 321 340 0 A
+rlabel locali s 189 357 259 391 0 A
 port 1 nsew signal input
-rlabel locali s 277 340 343 374 0 A
+rlabel locali s 224 391 258 392 0 A
 port 1 nsew signal input
-rlabel locali s 287 374 343 390 0 A
-port 1 nsew signal input
-rlabel locali s 300 390 343 391 0 A
-port 1 nsew signal input
-rlabel locali s 36 51 70 357 0 Y
+rlabel locali s 121 70 155 289 0 Y
 port 2 nsew signal output
-rlabel locali s 208 51 242 357 0 Y
+rlabel locali s 293 70 327 289 0 Y
 port 2 nsew signal output
-rlabel locali s 18 357 243 391 0 Y
+rlabel locali s 91 289 327 323 0 Y
 port 2 nsew signal output
-rlabel locali s 36 391 242 392 0 Y
+rlabel locali s 121 323 155 727 0 Y
 port 2 nsew signal output
-rlabel locali s 36 392 70 719 0 Y
-port 2 nsew signal output
-rlabel locali s 208 392 242 719 0 Y
+rlabel locali s 293 323 327 727 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 768 368 864 0 VPWR
 port 3 nsew power bidirectional abutment

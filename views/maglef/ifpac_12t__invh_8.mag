@@ -3,16 +3,15 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 125 68 159 357
-rect 297 68 331 357
-rect 469 68 503 357
-rect 193 288 259 289
-rect 193 289 263 322
-rect 197 322 263 323
-rect 125 357 503 391
-rect 125 391 159 717
-rect 297 391 331 717
-rect 469 391 503 717
+rect 133 51 167 289
+rect 305 51 339 289
+rect 477 51 511 289
+rect 29 288 95 289
+rect 28 289 99 323
+rect 133 289 616 323
+rect 133 323 167 746
+rect 305 323 339 746
+rect 477 323 511 746
 << metal1 >>
 rect 0 -48 644 48
 rect 0 768 644 864
@@ -22,35 +21,33 @@ rect 0 380 644 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 644 17
-rect 39 17 73 254
-rect 211 17 245 254
-rect 383 17 417 254
-rect 555 17 589 254
-rect 39 425 73 799
-rect 211 425 245 799
-rect 383 425 417 799
-rect 555 425 589 799
+rect 47 17 81 237
+rect 219 17 253 237
+rect 391 17 425 237
+rect 563 17 597 237
+rect 47 454 81 799
+rect 219 454 253 799
+rect 391 454 425 799
+rect 563 454 597 799
 rect 0 799 644 833
 << labels >>
-rlabel locali s 193 288 259 289 0 A
+rlabel locali s 29 288 95 289 0 A
 port 1 nsew signal input
-rlabel locali s 193 289 263 322 0 A
+rlabel locali s 28 289 99 323 0 A
 port 1 nsew signal input
-rlabel locali s 197 322 263 323 0 A
-port 1 nsew signal input
-rlabel locali s 125 68 159 357 0 Y
+rlabel locali s 133 51 167 289 0 Y
 port 2 nsew signal output
-rlabel locali s 297 68 331 357 0 Y
+rlabel locali s 305 51 339 289 0 Y
 port 2 nsew signal output
-rlabel locali s 469 68 503 357 0 Y
+rlabel locali s 477 51 511 289 0 Y
 port 2 nsew signal output
-rlabel locali s 125 357 503 391 0 Y
+rlabel locali s 133 289 616 323 0 Y
 port 2 nsew signal output
-rlabel locali s 125 391 159 717 0 Y
+rlabel locali s 133 323 167 746 0 Y
 port 2 nsew signal output
-rlabel locali s 297 391 331 717 0 Y
+rlabel locali s 305 323 339 746 0 Y
 port 2 nsew signal output
-rlabel locali s 469 391 503 717 0 Y
+rlabel locali s 477 323 511 746 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 768 644 864 0 VPWR
 port 3 nsew power bidirectional abutment

@@ -3,8 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 120 467 154 561
-rect 120 561 156 595
+rect 121 357 155 553
 << metal1 >>
 rect 0 -48 276 48
 rect 0 768 276 864
@@ -14,16 +13,13 @@ rect 0 380 276 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 276 17
-rect 203 17 237 89
-rect 120 135 154 274
-rect 119 274 154 324
-rect 119 324 153 340
-rect 203 641 237 799
+rect 35 17 69 181
+rect 121 89 155 215
+rect 103 215 169 249
+rect 35 425 69 799
 rect 0 799 276 833
 << labels >>
-rlabel locali s 120 467 154 561 0 HI
-port 1 nsew signal output
-rlabel locali s 120 561 156 595 0 HI
+rlabel locali s 121 357 155 553 0 HI
 port 1 nsew signal output
 rlabel metal1 s 0 768 276 864 0 VPWR
 port 2 nsew power bidirectional abutment

@@ -3,8 +3,9 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 121 147 155 357
-rect 121 357 178 391
+rect 121 84 155 85
+rect 120 85 155 119
+rect 121 119 155 176
 << metal1 >>
 rect 0 -48 276 48
 rect 0 768 276 864
@@ -14,18 +15,17 @@ rect 0 380 276 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 276 17
-rect 204 17 238 101
-rect 53 257 87 273
-rect 52 273 87 307
-rect 53 307 87 483
-rect 121 425 155 483
-rect 53 483 155 517
-rect 204 563 238 799
+rect 35 17 69 176
+rect 101 335 167 369
+rect 121 369 155 504
+rect 35 412 69 799
 rect 0 799 276 833
 << labels >>
-rlabel locali s 121 147 155 357 0 LO
+rlabel locali s 121 84 155 85 0 LO
 port 1 nsew signal output
-rlabel locali s 121 357 178 391 0 LO
+rlabel locali s 120 85 155 119 0 LO
+port 1 nsew signal output
+rlabel locali s 121 119 155 176 0 LO
 port 1 nsew signal output
 rlabel metal1 s 0 768 276 864 0 VPWR
 port 2 nsew power bidirectional abutment

@@ -21,7 +21,9 @@ top edge, and its pfets stay hvtp.3 inside it: hvt cells merge side by side, end
 ones, and never meet a mirrored row's hvtp (not even at a corner). `reports/hvt.md` puts every hvt cell
 beside its standard-Vt cell and the kit's (area, Rdh/Rdl, pin capacitance, internal energy, leakage at tt and
 ss) and the x16-and-up clock drivers beside the kit's clkbuf_16; `make hvt-leakage` compares the leakage on the
-RC-extracted layouts, ours and the kit's (`reports/hvt_leakage.md`).
+RC-extracted layouts, ours and the kit's (`reports/hvt_leakage.md`). `make rc-report` measures, per driver and
+beside the kit's cell of the same drive, how much the extracted resistance adds to the delay (tt, 0.1 ns input
+slew, 20 fF x drive) and which resistance class adds it (`reports/rc_extraction.md`).
 
 ## Two commands
 
@@ -83,6 +85,8 @@ rule ID, so an unsat core reads as a list of rules. What the model chooses:
   steps out poly.4 beyond the narrower gate and keeps poly.7 beyond its own (`poly.7` core entry);
 - a rail node at a row end contacted in a diffusion pad toward its rail (the diffusion then ends
   poly.7 beyond the gate; a neck clears the endcap by poly.4 and the notch it leaves by difftap.3);
+  in a one-stage cell, a poly bar whose gate contact lies between the rows fills the gap between them,
+  poly.4 from both diffusions (less series resistance from the contact to the far gates);
 - per contact column, the height of its cut range (as many cuts as the strip holds is a secondary
   objective);
 - per signal net, a lower li1 trunk (its n strips reach it) and an upper one (its p strips), joined by
@@ -93,7 +97,8 @@ rule ID, so an unsat core reads as a list of rules. What the model chooses:
   with ct.4 and the router's met1 clears the rails.
 
 The model's own restrictions are asserted under the name `model` (a shared column joins stages with the
-same rows and both rows; end pads only at the ends of a full row); the others are its structure: equal
+same rows and both rows; end pads only at the ends of a full row; a one-stage cell's output pin, and its
+riser when the trunks are split, in the middle third of the trunk); the others are its structure: equal
 fingers within a stage row, one contact range per stage row and role, top-aligned n and bottom-aligned
 p diffusions, one riser per net, no in-cell met1 (met1 is the router's).
 
@@ -105,9 +110,13 @@ The width is scanned upward from one site below the model-independent lower boun
 JSON: the rule distances along x any layout of the netlist must contain, spelled out in
 `lower_bound_why`); the first satisfiable width is optimal, the one below is unsat with its core
 (`unsat_core_below_bound`). A first model holds only the finger splits that fit a few sites past the
-bound; if none fits, the whole model takes over. At the optimum, a tidy step pushes the secondary
-objectives (contact cuts, then li1 length) under a budget. Every limit is z3's deterministic resource
-count (`--rlimit`), never wall time: a build gives the same bytes whatever the load. The model is
+bound; if none fits, the whole model takes over. At the optimum, preferences are tried in turn, each
+kept if a layout still exists with it and the ones kept before (no end pads: every rail end in a contact
+column; an output pin in the middle third of its trunk; n and p drain strips on one trunk, else the riser
+in the middle third; a one-stage cell's gate contact between the rows), then a tidy step pushes the
+secondary objectives (contact cuts, then li1 length); the two share one budget. The preferences lower the
+series resistance the extraction sees (`make rc-report`, `reports/rc_extraction.md`). Every limit is z3's
+deterministic resource count (`--rlimit`), never wall time: a build gives the same bytes whatever the load. The model is
 written as `NAME.smt2` (self-contained; add `(assert (= sites N))` to check a width), the solution as
 `NAME.json` (with every variable's value), and the layout is drawn only from the saved JSON.
 `ifpac library --reuse DIR` keeps a cell's layout from `DIR` when it satisfies this run's model (the
@@ -133,7 +142,7 @@ times go to `build/cells/solve_times.tsv` only, and the committed reports hold n
 From a clean clone on 2 cores (`taskset -c 0,1 .ci/run`), `make` and `make test` together took 14 min 20 s
 (27 min of CPU); `build/stage_times.txt` is printed at the end with each stage's wall and CPU time. The long
 runs are targets of their own with their results in `reports/`: `make tightening-all`, `make crosscheck-full`,
-`make lib-check`, `make corners`, `make lib-reports`.
+`make lib-check`, `make corners`, `make lib-reports`, `make rc-report`.
 
 | target | what |
 |---|---|
