@@ -170,7 +170,7 @@ def main():
     if a.compare:
         for ln in open(a.compare):
             c = [x.strip() for x in ln.split("|")]
-            if len(c) > 7 and c[1] and c[2] and "/" in c[5] and c[1] != "cell":
+            if len(c) >= 11 and c[1] and c[2] and "/" in c[5] and c[1] != "cell":   # the drivers' table only
                 old[c[1]] = c[5]
     drivers = [(k, n) for k, n in C.DRIVERS]
     if a.cells:
