@@ -176,10 +176,10 @@ private:
     std::map<std::pair<int, int>, E> adj_;    // (left, right) stages share a column
     std::vector<E> sharedRight_;              // a stage's last column is shared with its right neighbour
     std::vector<std::pair<std::string, Box>> pinWindows_;
-    // Layout preferences at the proven width, tried in this order (less series resistance): rail ends in
-    // contact columns rather than end pads; a drain net's pin in the middle third of its trunk, its n and p
-    // strips on one trunk, else its riser in the middle third; gate contacts between the rows (where the
-    // bar fills the gap).
+    // Layout preferences at the proven width (one-stage cells), tried in this order (less series
+    // resistance): rail ends in contact columns rather than end pads; a drain net's pin in the middle third
+    // of its trunk, its n and p strips on one trunk, else its riser in the middle third (the last two are
+    // model rules in a one-stage cell); gate contacts between the rows (where the bar fills the gap).
     std::vector<E> prefs_, padPrefs_, pinPrefs_, splitPrefs_, centrePrefs_, betweenPrefs_;
     std::unique_ptr<E> sites_, width_, nTop_, pBot_;
     int reach_;
@@ -928,9 +928,12 @@ bool Model::scan(int from, int to, const SolveOptions& opt, std::vector<std::str
         if (r == z3::unknown && !*unknownAt) *unknownAt = k;
         if (r != z3::sat) continue;
         z3::model m = s_.get_model();
-        // The tidy budget is shared: half for the preferences, half for the li1 length.
-        std::vector<E> kept = prefer(k, opt.tidyRlimit / 2, &m);
-        std::string how = tidy(k, opt.tidyRlimit - opt.tidyRlimit / 2, &m, kept);
+        // A one-stage cell shares the tidy budget: half for the preferences, half for the li1 length. (In
+        // larger cells the probes cost the first release's cells a fifth more solver time than its limit
+        // allows; they are left as the scan found them.)
+        unsigned forPrefs = sv_.size() == 1 ? opt.tidyRlimit / 2 : 0;
+        std::vector<E> kept = forPrefs ? prefer(k, forPrefs, &m) : std::vector<E>{};
+        std::string how = tidy(k, opt.tidyRlimit - forPrefs, &m, kept);
         trace("tidy: " + how);
         *out = extract(m, k);
         out->tidy = how;

@@ -5,11 +5,14 @@ timestamp 0
 << locali >>
 rect 219 131 253 357
 rect 391 131 425 357
-rect 192 357 425 391
-rect 219 391 253 765
+rect 193 357 425 391
+rect 213 391 247 436
+rect 213 436 253 730
 rect 47 681 81 697
 rect 24 697 90 731
+rect 192 730 253 764
 rect 47 731 81 747
+rect 219 764 253 765
 << metal1 >>
 rect 0 -48 460 48
 rect 0 768 460 864
@@ -21,10 +24,11 @@ rect 42 0 50 8
 rect 0 -17 460 17
 rect 124 17 158 316
 rect 305 17 339 316
-rect 54 51 88 67
-rect 36 67 89 101
-rect 38 101 88 117
-rect 38 117 72 604
+rect 56 51 90 67
+rect 38 67 90 117
+rect 38 117 72 350
+rect 38 350 159 384
+rect 38 384 72 604
 rect 124 436 158 799
 rect 305 436 339 799
 rect 0 799 460 833
@@ -39,9 +43,15 @@ rlabel locali s 219 131 253 357 0 X
 port 2 nsew signal output
 rlabel locali s 391 131 425 357 0 X
 port 2 nsew signal output
-rlabel locali s 192 357 425 391 0 X
+rlabel locali s 193 357 425 391 0 X
 port 2 nsew signal output
-rlabel locali s 219 391 253 765 0 X
+rlabel locali s 213 391 247 436 0 X
+port 2 nsew signal output
+rlabel locali s 213 436 253 730 0 X
+port 2 nsew signal output
+rlabel locali s 192 730 253 764 0 X
+port 2 nsew signal output
+rlabel locali s 219 764 253 765 0 X
 port 2 nsew signal output
 rlabel metal1 s 0 768 460 864 0 VPWR
 port 3 nsew power bidirectional abutment

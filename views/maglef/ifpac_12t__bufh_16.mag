@@ -8,10 +8,10 @@ rect 801 51 835 357
 rect 973 51 1007 357
 rect 1145 51 1179 357
 rect 1317 51 1351 357
-rect 18 74 103 108
+rect 18 74 84 108
 rect 29 108 63 316
-rect 17 316 104 350
-rect 613 357 1608 391
+rect 17 316 97 350
+rect 613 357 1577 391
 rect 629 391 663 745
 rect 801 391 835 745
 rect 973 391 1007 745
@@ -53,11 +53,11 @@ rect 1403 452 1437 799
 rect 1575 452 1609 799
 rect 0 799 1656 833
 << labels >>
-rlabel locali s 18 74 103 108 0 A
+rlabel locali s 18 74 84 108 0 A
 port 1 nsew signal input
 rlabel locali s 29 108 63 316 0 A
 port 1 nsew signal input
-rlabel locali s 17 316 104 350 0 A
+rlabel locali s 17 316 97 350 0 A
 port 1 nsew signal input
 rlabel locali s 629 51 663 357 0 X
 port 2 nsew signal output
@@ -69,7 +69,7 @@ rlabel locali s 1145 51 1179 357 0 X
 port 2 nsew signal output
 rlabel locali s 1317 51 1351 357 0 X
 port 2 nsew signal output
-rlabel locali s 613 357 1608 391 0 X
+rlabel locali s 613 357 1577 391 0 X
 port 2 nsew signal output
 rlabel locali s 629 391 663 745 0 X
 port 2 nsew signal output

@@ -3,10 +3,12 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 410 52 444 357
-rect 582 52 616 357
-rect 754 52 788 357
-rect 408 357 788 391
+rect 410 52 444 356
+rect 582 52 616 356
+rect 754 52 788 356
+rect 408 356 788 357
+rect 408 357 804 390
+rect 409 390 804 391
 rect 410 391 444 717
 rect 582 391 616 717
 rect 754 391 788 717
@@ -30,7 +32,7 @@ rect 840 17 874 238
 rect 35 97 69 288
 rect 207 97 241 288
 rect 340 272 374 288
-rect 35 288 374 322
+rect 35 288 376 322
 rect 35 322 69 646
 rect 207 322 241 646
 rect 340 322 374 338
@@ -47,13 +49,17 @@ rlabel locali s 189 709 259 743 0 A
 port 1 nsew signal input
 rlabel locali s 213 743 247 759 0 A
 port 1 nsew signal input
-rlabel locali s 410 52 444 357 0 X
+rlabel locali s 410 52 444 356 0 X
 port 2 nsew signal output
-rlabel locali s 582 52 616 357 0 X
+rlabel locali s 582 52 616 356 0 X
 port 2 nsew signal output
-rlabel locali s 754 52 788 357 0 X
+rlabel locali s 754 52 788 356 0 X
 port 2 nsew signal output
-rlabel locali s 408 357 788 391 0 X
+rlabel locali s 408 356 788 357 0 X
+port 2 nsew signal output
+rlabel locali s 408 357 804 390 0 X
+port 2 nsew signal output
+rlabel locali s 409 390 804 391 0 X
 port 2 nsew signal output
 rlabel locali s 410 391 444 717 0 X
 port 2 nsew signal output

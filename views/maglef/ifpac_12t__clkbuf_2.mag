@@ -9,9 +9,9 @@ rect 17 85 88 119
 rect 191 151 331 185
 rect 210 185 244 257
 rect 297 185 331 425
-rect 210 412 244 425
+rect 210 424 244 425
 rect 190 425 339 459
-rect 210 459 244 627
+rect 210 459 244 639
 << metal1 >>
 rect 0 -48 368 48
 rect 0 768 368 864
@@ -23,14 +23,14 @@ rect 42 0 50 8
 rect 0 -17 368 17
 rect 122 17 156 257
 rect 293 17 327 117
-rect 36 163 70 274
-rect 18 274 88 307
-rect 229 291 263 307
-rect 17 307 263 341
-rect 36 341 70 627
-rect 229 341 263 357
-rect 122 412 156 799
-rect 293 673 327 799
+rect 36 163 70 286
+rect 36 286 88 319
+rect 229 303 263 319
+rect 22 319 263 353
+rect 36 353 70 639
+rect 229 353 263 369
+rect 122 424 156 799
+rect 293 685 327 799
 rect 0 799 368 833
 << labels >>
 rlabel locali s 53 52 87 68 0 A
@@ -45,11 +45,11 @@ rlabel locali s 210 185 244 257 0 X
 port 2 nsew signal output
 rlabel locali s 297 185 331 425 0 X
 port 2 nsew signal output
-rlabel locali s 210 412 244 425 0 X
+rlabel locali s 210 424 244 425 0 X
 port 2 nsew signal output
 rlabel locali s 190 425 339 459 0 X
 port 2 nsew signal output
-rlabel locali s 210 459 244 627 0 X
+rlabel locali s 210 459 244 639 0 X
 port 2 nsew signal output
 rlabel metal1 s 0 768 368 864 0 VPWR
 port 3 nsew power bidirectional abutment

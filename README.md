@@ -110,11 +110,11 @@ The width is scanned upward from one site below the model-independent lower boun
 JSON: the rule distances along x any layout of the netlist must contain, spelled out in
 `lower_bound_why`); the first satisfiable width is optimal, the one below is unsat with its core
 (`unsat_core_below_bound`). A first model holds only the finger splits that fit a few sites past the
-bound; if none fits, the whole model takes over. At the optimum, preferences are tried in turn, each
-kept if a layout still exists with it and the ones kept before (no end pads: every rail end in a contact
-column; an output pin in the middle third of its trunk; n and p drain strips on one trunk, else the riser
-in the middle third; a one-stage cell's gate contact between the rows), then a tidy step pushes the
-secondary objectives (contact cuts, then li1 length); the two share one budget. The preferences lower the
+bound; if none fits, the whole model takes over. At the optimum, in a one-stage cell, preferences are
+tried in turn, each kept if a layout still exists with it and the ones kept before (no end pads: every
+rail end in a contact column; n and p drain strips on one trunk; the gate contact between the rows), then
+a tidy step pushes the secondary objectives (contact cuts, then li1 length); the two share one budget
+(larger cells: the tidy step only, the probes cost too much solver time). The preferences lower the
 series resistance the extraction sees (`make rc-report`, `reports/rc_extraction.md`). Every limit is z3's
 deterministic resource count (`--rlimit`), never wall time: a build gives the same bytes whatever the load. The model is
 written as `NAME.smt2` (self-contained; add `(assert (= sites N))` to check a width), the solution as
