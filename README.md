@@ -153,8 +153,8 @@ characterised for its pin capacitance and reverse leakage.
 
 ## What `make test` checks
 
-From a clean clone on 2 cores (`taskset -c 0,1 .ci/run`), `make` and `make test` together took 14 min 20 s
-(27 min of CPU); `build/stage_times.txt` is printed at the end with each stage's wall and CPU time. The long
+From a clean clone on 2 cores (`taskset -c 0,1 .ci/run`), `make` and `make test` together took 17 min 23 s
+(33 min of CPU; the spine's gcd run through ORFS is 7 of them); `build/stage_times.txt` is printed at the end with each stage's wall and CPU time. The long
 runs are targets of their own with their results in `reports/`: `make tightening-all`, `make crosscheck-full`,
 `make solver-comparison`, `make lib-check`, `make corners`, `make lib-reports`, `make rc-report`.
 
