@@ -508,8 +508,9 @@ def main():
             if kind == "library" and not re.search(r"^\s*[XM]", text, re.M | re.I):
                 continue
             base = name.split("__")[-1]
-            if base.startswith(("tap", "fill")):
-                continue          # no z3 model: the tap's width is a closed form, a filler's its name
+            if base.startswith(("tap", "fill", "diode")):
+                continue          # not the cell model: the tap's width is a closed form, a filler's its name,
+                                  # the antenna diode has a junction model of its own (no transistors)
             jobs.append(dict(name=name, cells=d, kind=kind, devices=devices(sp)))
     if a.cells:
         missing = set(a.cells.split(",")) - {j["name"] for j in jobs}

@@ -242,8 +242,11 @@ def write_report(path, seed, jobs, spots, regens, stas):
           "|---|" + "---|" * len(cs)]
     for k, n in C.DRIVERS:
         s = f"{k}_{n}"
-        L.append(f"| {s} | " + " | ".join(f"{regens[c]['cells'][s][1]:.1f}" for c in cs) + " |")
-    L.append("| ties + physical (one session) | " + " | ".join(f"{regens[c]['static_cpu']:.1f}" for c in cs) + " |")
+        # a session that failed has no time: the table says so (its corner row above says NO)
+        L.append(f"| {s} | " + " | ".join(f"{regens[c]['cells'][s][1]:.1f}" if s in regens[c].get("cells", {}) else "failed"
+                                        for c in cs) + " |")
+    L.append("| ties + physical (one session) | " + " | ".join(
+        f"{regens[c]['static_cpu']:.1f}" if "static_cpu" in regens[c] else "failed" for c in cs) + " |")
     L.append("")
     with open(path, "w") as f:
         f.write("\n".join(L))
