@@ -8,12 +8,12 @@ Both netlists come from the same Magic run (`flow/charlib/extract_char.tcl`): C 
 
 | cell | max change (%) | mean change (%) | cell_rise C-only / RC at slew 0.025 ns, load index 4 (ns) |
 |---|---|---|---|
-| inv_16 | 100.6 | 21.3 | 0.07389 / 0.102 |
+| inv_16 | 100.5 | 18.8 | 0.07393 / 0.09677 |
 | buf_16 | 36.9 | 21.4 | 0.1053 / 0.1421 |
-| clkinv_8 | 37.7 | 16.3 | 0.0547 / 0.07134 |
+| clkinv_8 | 32.5 | 13.8 | 0.05483 / 0.06864 |
 | clkbuf_16 | 31.2 | 17.3 | 0.1315 / 0.1629 |
 
-Decision: the largest change is 101 % (> 1 %), so every logic cell is characterised on its RC netlist (`build/char/<cell>/<cell>.pexRC.spice`). The resistance is mostly contacts and diffusion: the sky130A Magic tech gives licon on p-diffusion 585 ohm and on n-diffusion 185 ohm per cut, poly contacts 152 ohm, diffusion 120-197 ohm/sq and li1 12.8 ohm/sq, in series with every finger's source and drain; the kit's own cells show the same size of terminal resistance when extracted the same way. Tap and fill cells have no devices and get the C netlist (Magic's extresist crashes on a cell without devices); the decaps get RC.
+Decision: the largest change is 100 % (> 1 %), so every logic cell is characterised on its RC netlist (`build/char/<cell>/<cell>.pexRC.spice`). The resistance is mostly contacts and diffusion: the sky130A Magic tech gives licon on p-diffusion 585 ohm and on n-diffusion 185 ohm per cut, poly contacts 152 ohm, diffusion 120-197 ohm/sq and li1 12.8 ohm/sq, in series with every finger's source and drain; the kit's own cells show the same size of terminal resistance when extracted the same way. Tap and fill cells have no devices and get the C netlist (Magic's extresist crashes on a cell without devices); the decaps get RC.
 
 ## Transient step
 
@@ -21,11 +21,11 @@ Characterisation (flow/charlib/common.py): ngspice's error control with `.option
 
 | cell | corner | characterisation: delay/trans max (%) / max (ps) / energy max (%) | previous rule: delay/trans max (%) / max (ps) / energy max (%) | CPU characterisation / previous / reference (s) |
 |---|---|---|---|---|
-| inv_1 | tt_025C_1v80 | 0.28 / 0.36 / 0.12 | 0.15 / 0.33 / 0.51 | 1.0 / 2.3 / 4.5 |
-| inv_16 | tt_025C_1v80 | 0.20 / 0.27 / 0.05 | 0.24 / 0.42 / 0.27 | 9.2 / 16.9 / 37.5 |
-| buf_1 | tt_025C_1v80 | 0.26 / 0.20 / 0.03 | 0.11 / 0.60 / 0.60 | 2.0 / 3.6 / 7.5 |
-| buf_16 | tt_025C_1v80 | 0.17 / 0.22 / 0.03 | 0.14 / 0.44 / 0.15 | 13.5 / 29.2 / 65.9 |
-| inv_1 | ff_n40C_1v98 | 0.16 / 0.25 / 0.07 | 0.23 / 0.38 / 0.45 | 1.3 / 2.1 / 4.0 |
-| inv_16 | ff_n40C_1v98 | 0.15 / 0.26 / 0.05 | 0.30 / 0.60 / 0.14 | 11.3 / 16.3 / 35.5 |
-| buf_1 | ff_n40C_1v98 | 0.23 / 0.17 / 0.04 | 0.21 / 0.95 / 0.46 | 2.4 / 3.3 / 7.0 |
-| buf_16 | ff_n40C_1v98 | 0.10 / 0.18 / 0.02 | 0.22 / 0.72 / 0.15 | 24.0 / 29.6 / 63.5 |
+| inv_1 | tt_025C_1v80 | 0.29 / 0.38 / 0.10 | 0.18 / 0.33 / 0.56 | 1.2 / 1.9 / 3.9 |
+| inv_16 | tt_025C_1v80 | 0.17 / 0.25 / 0.05 | 0.24 / 0.47 / 0.27 | 9.2 / 13.4 / 31.8 |
+| buf_1 | tt_025C_1v80 | 0.26 / 0.20 / 0.03 | 0.11 / 0.60 / 0.60 | 2.1 / 3.3 / 7.4 |
+| buf_16 | tt_025C_1v80 | 0.17 / 0.22 / 0.03 | 0.14 / 0.44 / 0.15 | 19.8 / 22.0 / 58.0 |
+| inv_1 | ff_n40C_1v98 | 0.19 / 0.27 / 0.06 | 0.29 / 0.44 / 0.50 | 1.2 / 1.8 / 3.9 |
+| inv_16 | ff_n40C_1v98 | 0.14 / 0.23 / 0.03 | 0.31 / 0.38 / 0.14 | 8.9 / 13.3 / 26.7 |
+| buf_1 | ff_n40C_1v98 | 0.23 / 0.17 / 0.04 | 0.21 / 0.95 / 0.46 | 2.4 / 2.7 / 6.5 |
+| buf_16 | ff_n40C_1v98 | 0.10 / 0.18 / 0.02 | 0.22 / 0.72 / 0.15 | 14.0 / 23.5 / 51.1 |
