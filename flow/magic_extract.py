@@ -98,10 +98,45 @@ def _w_sums(devs, nets):
     return out
 
 
+def _match_internal(sch, lay, snets, lnets):
+    """Names the internal nets of the layout after the schematic's (in place: snets, lnets map a net to its
+    name): a net's signature is what its devices connect it to, by model: the nets across the channel of
+    the fets it gates, and the gate and far side of the fets it is a source or drain of (a net not yet
+    named counts as unknown). A signature held by exactly one unnamed net on each side names that pair;
+    repeated until nothing changes, so nets behind named ones (a series stack's inner nodes) follow."""
+    def sig(n, devs, names):
+        def nm(x):
+            return names.get(x, "?")
+        out = set()
+        for d in devs:
+            if "g" not in d:
+                continue
+            if d["g"] == n:
+                out.add(("gate", d["model"], tuple(sorted((nm(d["d"]), nm(d["s"]))))))
+            for a, b in ((d["d"], d["s"]), (d["s"], d["d"])):
+                if a == n:
+                    out.add(("diff", d["model"], nm(d["g"]), nm(b)))
+        return frozenset(out)
+
+    def unnamed(devs, names):
+        return {x for d in devs if "g" in d for x in (d["d"], d["g"], d["s"])} - set(names)
+    while True:
+        ssig, lsig = {}, {}
+        for n in unnamed(sch, snets):
+            ssig.setdefault(sig(n, sch, snets), []).append(n)
+        for n in unnamed(lay, lnets):
+            lsig.setdefault(sig(n, lay, lnets), []).append(n)
+        pairs = [(ssig[k][0], lsig[k][0]) for k in ssig if len(ssig[k]) == 1 and len(lsig.get(k, [])) == 1]
+        if not pairs:
+            return
+        for sn, ln in pairs:
+            snets[sn], lnets[ln] = sn, sn
+
+
 def w_per_net(layout_text, cell, schematic_path, tol=1e-3):
     """Extracted device W per net against the schematic: for every net, the summed W of the fets whose gate
     is on it and of those whose source/drain is on it, per model. Ports match by name; an internal net by
-    being the only one carrying gates (our cells have at most one). Returns (ok, [mismatch lines], rows)
+    its place among the devices (_match_internal). Returns (ok, [mismatch lines], rows)
     where rows = [(net, model, role, layout W, schematic W)]. A contact lost from a drain strip shows as a
     W shortfall on the output net and a layout net the schematic does not have."""
     lay = devices(layout_text, cell)
@@ -110,14 +145,9 @@ def w_per_net(layout_text, cell, schematic_path, tol=1e-3):
     sch = devices(open(schematic_path).read(), cell)
     lports = set(parse_spice(layout_text)[0].get(cell, ([], []))[0])
 
-    def internal(devs, ps):
-        gates = sorted({d["g"] for d in devs if "g" in d} - set(ps))
-        return gates[0] if len(gates) == 1 else None
     snets = {n: n for n in ports}
     lnets = {n: n for n in ports if n in lports}
-    si, li = internal(sch, ports), internal(lay, lports)
-    if si and li:
-        snets[si], lnets[li] = si, si
+    _match_internal(sch, lay, snets, lnets)
     S, L = _w_sums(sch, snets), _w_sums(lay, lnets)
     rows, bad = [], []
     for key in sorted(set(S) | set(L)):

@@ -84,6 +84,9 @@ private:
         std::vector<std::vector<E>> endPad;  // [row][left, right]: the end node contacted in a pad toward the rail
         long pitch, l;
         int maxF;
+        // Per row (n, p): contact column 0 is a drain. One flip for both rows unless a row holds a series
+        // device (a source off the rails): then each row takes its own.
+        std::vector<E> flipOf;
     };
     struct Route {
         std::string net;
@@ -129,8 +132,8 @@ private:
             if (v.splits[i].f % 2 == 0) e = e || v.sel[i];
         return e;
     }
-    E isDrain(const StageVars& v, int j) { return j % 2 == 0 ? v.flip : !v.flip; }
-    E rightIsD(const StageVars& v) { return z3::ite(isEven(v), v.flip, !v.flip); }
+    E isDrain(const StageVars& v, int row, int j) { return j % 2 == 0 ? v.flipOf[row] : !v.flipOf[row]; }
+    E rightIsD(const StageVars& v, int row) { return z3::ite(isEven(v), v.flipOf[row], !v.flipOf[row]); }
     E rowOn(const StageVars& v, int row) { return row ? z3::ite(v.alignP, v.f - v.fp, num(0)) : z3::ite(v.alignN, v.f - v.fn, num(0)); }
     E rowF(const StageVars& v, int row) { return row ? v.fp : v.fn; }
     E rowAt(StageVars& v, int row, const E& j) { E on = rowOn(v, row); return rowF(v, row) >= 1 && on <= j && j <= on + rowF(v, row); }
@@ -159,6 +162,7 @@ private:
     void buildStages();
     void buildSharing();
     void buildRoutes();
+    void buildBare(const std::vector<std::string>& names);
     void buildShapes();
     void buildEndPads(size_t k);
     void buildRules();
@@ -187,6 +191,10 @@ private:
     // model rules in a one-stage cell); gate contacts between the rows (where the bar fills the gap).
     std::vector<E> prefs_, padPrefs_, pinPrefs_, splitPrefs_, centrePrefs_, betweenPrefs_;
     std::unique_ptr<E> sites_, width_, nTop_, pBot_;
+    bool series_ = false;                     // some row holds a series device (a source off the rails)
+    // Internal nets of a series stack (no gate, no pin) with one terminal in each of two stages: joined
+    // in diffusion alone, uncontacted, when the two stages share the column that holds them.
+    std::map<std::string, E> bare_;
     int reach_;
     Clock::time_point start_;
     unsigned rlimit_ = 0;   // per call, for the scan
@@ -227,6 +235,8 @@ void Model::buildStages() {
     long well = g(t_.tmpl.wellEdgeY);
     long maxN = well - rule("difftap.9") - half("difftap.3");
     long maxP = height_ - half("difftap.3") - well - rule("difftap.8");
+    for (auto& st : spec_.stages)
+        series_ = series_ || (st.hasN && !isSupply(st.nS)) || (st.hasP && !isSupply(st.pS));
     for (size_t k = 0; k < spec_.stages.size(); ++k) {
         const Stage& st = spec_.stages[k];
         std::string p = "s" + std::to_string(k) + "_";
@@ -259,7 +269,8 @@ void Model::buildStages() {
                     {intVar(p + "cnS1"), intVar(p + "cpS1")}, {intVar(p + "cnS2"), intVar(p + "cpS2")},
                     {{boolVar(p + "n_left_end_pad"), boolVar(p + "n_right_end_pad")},
                      {boolVar(p + "p_left_end_pad"), boolVar(p + "p_right_end_pad")}},
-                    0, g(st.l), 0};
+                    0, g(st.l), 0, {}};
+        v.flipOf = {v.flip, series_ ? boolVar(p + "flip_p") : v.flip};
         long pitch = std::max({lc_ + 2 * l11_ + g(st.l), rule("poly.2") + g(st.l), lc_ + rule("licon.2"), liW_ + rule("li.3")});
         for (int fn : fns)
             for (int fp : fps) {
@@ -354,14 +365,14 @@ void Model::buildSharing() {
                 for (int ra = 0; ra < 2; ++ra)
                     for (int rb = 0; rb < 2; ++rb)
                         if (rowNet(A, row, ra) == rowNet(B, row, rb))
-                            match = match || ((rightIsD(A) == ctx_.bool_val(ra)) && (B.flip == ctx_.bool_val(rb)));
+                            match = match || ((rightIsD(A, row) == ctx_.bool_val(ra)) && (B.flipOf[row] == ctx_.bool_val(rb)));
                 require(z3::implies(adj, rowAt(A, row, A.f) && rowAt(B, row, num(0))), "model");
                 ok = ok && match;
                 // Unequal widths: the wider diffusion steps out poly.4 beyond the narrower gate and still
                 // overhangs its own gate by poly.7.
                 require(z3::implies(adj && rowW(A, row) != rowW(B, row), B.step >= num(stepGap)), "poly.7");
                 // The shared column's contacts (drawn once, by the left stage) lie in both diffusions.
-                E c1 = z3::ite(rightIsD(A), A.cD1[row], A.cS1[row]), c2 = z3::ite(rightIsD(A), A.cD2[row], A.cS2[row]);
+                E c1 = z3::ite(rightIsD(A, row), A.cD1[row], A.cS1[row]), c2 = z3::ite(rightIsD(A, row), A.cD2[row], A.cS2[row]);
                 E lo = row ? *pBot_ : nBot(B), hi = row ? pTop(B) : *nTop_;
                 require(z3::implies(adj, c1 >= lo + num(rule("licon.5c")) && c2 + num(rule("licon.5c")) <= hi), "licon.5c");
             }
@@ -386,6 +397,12 @@ void Model::buildRoutes() {
         if (st.hasN && !isSupply(st.nD)) add(st.nD);
         if (st.hasP && !isSupply(st.pD)) add(st.pD);
     }
+    // The inner nodes of series stacks.
+    for (auto& st : spec_.stages) {
+        if (st.hasN && !isSupply(st.nS)) add(st.nS);
+        if (st.hasP && !isSupply(st.pS)) add(st.pS);
+    }
+    buildBare(names);
     for (auto& n : names) {
         std::string p = "r_" + n + "_";
         bool supply = isSupply(n);
@@ -399,7 +416,8 @@ void Model::buildRoutes() {
         if (supply) s_.add(!r.split);
         // A net of gate contacts only (an input) has no strip to hold li.6: its trunk does.
         bool drains = false;
-        for (auto& st : spec_.stages) drains = drains || (st.hasN && st.nD == n) || (st.hasP && st.pD == n);
+        for (auto& st : spec_.stages)
+            drains = drains || (st.hasN && (st.nD == n || st.nS == n)) || (st.hasP && (st.pD == n || st.pS == n));
         if (!drains) require(r.hiL - r.loL >= num(minLiLen_), "li.6");
         if (drains && !supply) {
             splitPrefs_.push_back(!r.split);
@@ -412,6 +430,38 @@ void Model::buildRoutes() {
             else centrePrefs_.push_back(centred);
         }
         routes_.push_back(r);
+    }
+}
+
+// An inner node of a series stack with one terminal in each of two stages is left uncontacted exactly
+// when the two stages share the column that holds it, each with a single finger in that row (else the
+// node would appear in more columns than the shared one): the diffusion joins them, and a contact there
+// would only add li1 to route.
+void Model::buildBare(const std::vector<std::string>& names) {
+    for (auto& n : names) {
+        if (isSupply(n) || std::count(spec_.signalPins.begin(), spec_.signalPins.end(), n)) continue;
+        bool gate = false;
+        struct Terminal { int stage, row; bool drain; };
+        std::vector<Terminal> ts;
+        for (size_t k = 0; k < sv_.size(); ++k) {
+            gate = gate || sv_[k].st->gate == n;
+            for (int row = 0; row < 2; ++row)
+                for (int drain = 0; drain < 2; ++drain)
+                    if (hasRow(sv_[k], row) && rowNet(sv_[k], row, drain) == n) ts.push_back({int(k), row, bool(drain)});
+        }
+        if (gate || ts.size() != 2 || ts[0].stage == ts[1].stage || ts[0].row != ts[1].row) continue;
+        int row = ts[0].row;
+        E joined = ctx_.bool_val(false);
+        for (auto [l, r] : {std::pair<Terminal, Terminal>{ts[0], ts[1]}, {ts[1], ts[0]}}) {
+            auto adj = adj_.find({l.stage, r.stage});
+            if (adj == adj_.end()) continue;
+            StageVars &L = sv_[l.stage], &R = sv_[r.stage];
+            joined = joined || (adj->second && rightIsD(L, row) == ctx_.bool_val(l.drain) &&
+                                R.flipOf[row] == ctx_.bool_val(r.drain) && rowF(L, row) == 1 && rowF(R, row) == 1);
+        }
+        E bare = boolVar("r_" + n + "_bare");
+        s_.add(bare == joined);
+        bare_.emplace(n, bare);
     }
 }
 
@@ -432,7 +482,7 @@ void Model::buildEndPads(size_t k) {
             std::string p = "s" + std::to_string(k) + (row ? " p " : " n ") + (end ? "right" : "left") + " end pad";
             // The end node must be a rail: column 0 or f is a drain iff the flip (parity) says so.
             const std::string &dn = rowNet(v, row, true), &sn = rowNet(v, row, false);
-            E endIsDrain = end ? rightIsD(v) : v.flip;
+            E endIsDrain = end ? rightIsD(v, row) : v.flipOf[row];
             E rail = z3::ite(endIsDrain, ctx_.bool_val(isSupply(dn)), ctx_.bool_val(isSupply(sn)));
             s_.add(z3::implies(use, rail));
             if (end == 0) s_.add(z3::implies(use, !v.sharedLeft));
@@ -543,9 +593,10 @@ void Model::buildShapes() {
                 if (!hasRow(v, row)) continue;
                 for (int drain = 0; drain < 2; ++drain) {
                     const std::string& net = rowNet(v, row, drain);
-                    E role = drain ? isDrain(v, j) : !isDrain(v, j);
+                    E role = drain ? isDrain(v, row, j) : !isDrain(v, row, j);
                     E on = num(j) <= v.f && rowAt(v, row, num(j)) && role && !(num(j) == v.f && v.endPad[row][1]);
                     if (j == 0) on = on && !v.sharedLeft && !v.endPad[row][0];
+                    if (auto b = bare_.find(net); b != bare_.end()) on = on && !b->second;
                     E c1 = drain ? v.cD1[row] : v.cS1[row], c2 = drain ? v.cD2[row] : v.cS2[row];
                     E cx = colX(v, num(j));
                     std::string what = p + (row ? " p " : " n ") + (drain ? "drain " : "source ") + std::to_string(j);
@@ -570,15 +621,17 @@ void Model::buildShapes() {
     }
     // Net routes: trunks and risers (a supply used as a gate rises from its rail).
     for (auto& r : routes_) {
-        shapes_.push_back({Role::Trunk, r.net, -1, 0, -1, yes(), {r.loL, r.yL, r.hiL, r.yL + num(liW_)}, r.net + " lower trunk"});
+        auto b = bare_.find(r.net);
+        E drawn = b == bare_.end() ? yes() : !b->second, upper = b == bare_.end() ? r.split : !b->second && r.split;
+        shapes_.push_back({Role::Trunk, r.net, -1, 0, -1, drawn, {r.loL, r.yL, r.hiL, r.yL + num(liW_)}, r.net + " lower trunk"});
         if (r.supply) {
             Box riser = r.net == kVgnd ? Box{r.xr, num(-railLi_), r.xr + num(liW_), r.yL + num(liW_)}
                                        : Box{r.xr, r.yL, r.xr + num(liW_), num(height_ + railLi_)};
             shapes_.push_back({Role::Riser, r.net, -1, -1, -1, yes(), riser, r.net + " rail drop"});
             continue;
         }
-        shapes_.push_back({Role::Trunk, r.net, -1, 1, -1, r.split, {r.loU, r.yU, r.hiU, r.yU + num(liW_)}, r.net + " upper trunk"});
-        shapes_.push_back({Role::Riser, r.net, -1, -1, -1, r.split, {r.xr, r.yL, r.xr + num(liW_), r.yU + num(liW_)}, r.net + " riser"});
+        shapes_.push_back({Role::Trunk, r.net, -1, 1, -1, upper, {r.loU, r.yU, r.hiU, r.yU + num(liW_)}, r.net + " upper trunk"});
+        shapes_.push_back({Role::Riser, r.net, -1, -1, -1, upper, {r.xr, r.yL, r.xr + num(liW_), r.yU + num(liW_)}, r.net + " riser"});
     }
 }
 

@@ -1,8 +1,9 @@
 // The z3 model of a library cell on the ifpac_12t row.
 //
 // Placement: each stage (the transistors sharing a gate net, from the hand-written schematic) is a run
-// of gate columns; z3 chooses the n and p finger counts (they may differ), the stage order and flips,
-// and whether neighbouring stages share a contact column (also at unequal widths: a diffusion step).
+// of gate columns; z3 chooses the n and p finger counts (they may differ), the stage order and flips
+// (per row in a series stack), and whether neighbouring stages share a contact column (also at unequal
+// widths: a diffusion step); a series stack's inner node in a shared column is left uncontacted.
 // Routing: every signal net has a lower and an upper li1 trunk (n strips reach the lower, p strips the
 // upper) joined by a riser when they differ; gate contacts sit on either trunk, above, below or between
 // the diffusions, enclosed along x or y. Every shape is a rectangle of solver terms, and every rule of

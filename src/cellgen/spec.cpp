@@ -100,12 +100,15 @@ CellSpec readSchematic(const std::string& path, Coord grid) {
     for (auto& p : spec.pins)
         if (!isSupply(p)) spec.signalPins.push_back(p);
 
-    // Source is the rail side of each device (a decap ties both sides to its rail).
+    // Source is the rail side of each device (a decap ties both sides to its rail); a series device
+    // (neither side on its rail) keeps the schematic's order. The other row's rail is never a terminal.
     for (auto& d : spec.devices) {
         const char* rail = d.isP() ? kVpwr : kVgnd;
+        const char* other = d.isP() ? kVgnd : kVpwr;
         if (d.d == rail && d.s != rail) std::swap(d.d, d.s);
-        if (d.s != rail) throw TechError(path + ": device '" + d.name + "' has no terminal on " + rail +
-                                         " (only rail-sourced stages are supported)");
+        if (d.d == other || d.s == other)
+            throw TechError(path + ": device '" + d.name + "' has a terminal on " + other + " (an " +
+                            (d.isP() ? "pfet" : "nfet") + " connects to " + rail + " only)");
     }
     // One stage per gate net and row pairing, in order of first appearance.
     for (auto& d : spec.devices) {

@@ -79,6 +79,25 @@ TEST(tightened_rule_never_narrows_and_infeasible_rule_is_in_core) {
 TEST(bad_schematic_is_rejected) {
     CHECK_THROWS(readSchematic("tests/cases/does_not_exist.spice", 5));
     CHECK_THROWS(spec("mixed_vt_test"));   // one hvtp region per cell: all pfets hvt or none
+    CHECK_THROWS(spec("wrong_rail_test"));  // an nfet on VPWR
+}
+
+TEST(series_stack_shares_its_inner_node_uncontacted) {
+    CellSpec n = spec("nand2_test");
+    CHECK_EQ(n.stages.size(), size_t(2));
+    CHECK_EQ(n.stages[0].nS, std::string("mid"));   // a series device keeps the schematic's order
+    CHECK_EQ(n.stages[1].nD, std::string("mid"));
+    Solution s = solveCell(n, tech(), SolveOptions{});
+    CHECK_EQ(s.status, std::string("optimal"));
+    CHECK_EQ(s.bound, s.sites);
+    // Three contact columns and two gates: the stages share the column of the inner node, which holds
+    // no contact and no li1 (the diffusion joins the two nfets).
+    CHECK_EQ(s.sites, 3);
+    for (auto& sh : s.shapes) CHECK(sh.net != "mid");
+    Cell c = drawCell(Solution::fromJson(s.toJson()), tech());
+    Region gates = c.on(Layer::Diff) & c.on(Layer::Poly);
+    CHECK_EQ(gates.pieceCount(), 4);
+    CHECK(checkCell(c, tech().rules).empty());
 }
 
 TEST(hvt_cell_carries_hvtp_over_its_pfets_only) {

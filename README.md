@@ -81,7 +81,11 @@ rule ID, so an unsat core reads as a list of rules. What the model chooses:
 
 - per stage (the transistors sharing a gate net, from the hand-written schematic in `cells/`): the n and
   p finger counts (they may differ: the shorter row sits at either end of the stage's gate columns, the
-  poly bar joins them), the flip and the order of the stages;
+  poly bar joins them), the flip and the order of the stages; in a cell with series stacks (a device whose
+  source is off the rails, such as a NAND's nfets) each row flips on its own;
+- an inner node of a series stack with one terminal in each of two stages (no gate, no pin) is left
+  uncontacted, joined in diffusion alone, exactly when the two stages share the column that holds it,
+  each with one finger in that row; otherwise it is contacted and routed like any other net;
 - a shared contact column between neighbouring stages, also at unequal widths: the wider diffusion
   steps out poly.4 beyond the narrower gate and keeps poly.7 beyond its own (`poly.7` core entry);
 - a rail node at a row end contacted in a diffusion pad toward its rail (the diffusion then ends
