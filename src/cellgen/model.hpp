@@ -19,8 +19,10 @@
 namespace ifpac {
 
 struct SolveOptions {
-    // z3 resource units per solver call: deterministic, whatever the load (never wall time).
-    unsigned rlimit = 40000000;
+    // z3 resource units per solver call: deterministic, whatever the load (never wall time). The hardest
+    // single check of the library takes about 30 M; a cell whose optimum check ran out would be only
+    // "feasible", so the limit keeps room above that.
+    unsigned rlimit = 100000000;
     unsigned tidyRlimit = 600000;     // budget for the secondary objectives at the proven width
     int maxSites = 96;
     std::string smt2Path;             // when set, the model is dumped here as SMT-LIB2
