@@ -107,8 +107,8 @@ riser when the trunks are split, in the middle third of the trunk); the others a
 fingers within a stage row, one contact range per stage row and role, top-aligned n and bottom-aligned
 p diffusions, one riser per net, no in-cell met1 (met1 is the router's).
 
-Its reach: cells of two or three stages (the buffers, nand2, nor2, and2) solve and prove their width in
-under 2.5 s. A static clock mux (an S inverter, an AOI22 core with series pairs, an output inverter: six
+Its reach: cells of two or three stages (the buffers, nand2, nor2, and2) solve and prove their width (the
+slowest, clkbuf_24, in about 3.5 s of CPU). A static clock mux (an S inverter, an AOI22 core with series pairs, an output inverter: six
 stages, nine nets) does not: no layout is found within the resource limit at any width a designer would
 accept. The li1 routing is what stops it (with li.3 left out, the core alone lays out at once), and with
 the stages' order, fingers and positions held at a placement found without li.3, each routing check fails
