@@ -108,12 +108,13 @@ fingers within a stage row, one contact range per stage row and role, top-aligne
 p diffusions, one riser per net, no in-cell met1 (met1 is the router's).
 
 Its reach: cells of two or three stages (the buffers, nand2, nor2, and2) solve and prove their width (the
-slowest, clkbuf_24, in about 3.5 s of CPU). A static clock mux (an S inverter, an AOI22 core with series pairs, an output inverter: six
-stages, nine nets) does not: no layout is found within the resource limit at any width a designer would
-accept. The li1 routing is what stops it (with li.3 left out, the core alone lays out at once), and with
-the stages' order, fingers and positions held at a placement found without li.3, each routing check fails
-or runs out within 20 M units. One li1 trunk pair per net between the rows has too little capacity for
-that many crossing nets; a mux, a latch and the clock gate need a wider routing model first.
+slowest, clkbuf_24, in about 3.5 s of CPU). A static clock mux (an S inverter, an AOI22 core with series
+pairs, an output inverter: six stages, nine nets) does not: no layout is found within the resource limit at
+any width a designer would accept. The li1 routing is what stops it (with li.3 left out, the core alone lays
+out at once), and with the stages' order, fingers and positions held at a placement found without li.3, each
+routing check fails or runs out within 20 M units. One li1 trunk pair per net between the rows has too
+little capacity for that many crossing nets; a mux, a latch and the clock gate need a wider routing model
+first.
 
 Every keep-out from a cell edge is half the spacing rule, rounded up to the grid (li1 keeps li.3 from the
 rails' li1 band, whose height holds li.1 and the rail mcons with ct.4), so any cell abuts any cell, itself
