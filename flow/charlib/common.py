@@ -81,11 +81,66 @@ def family(kind):
 
 
 def kit_ref(kind, n):
-    """(kit short name, drive scale): the kit cell our driver is compared with, and our drive / its drive
-    (the kit's Rd is divided by the scale, its leakage and area multiplied)."""
+    """(kit short name, drive scale): the kit cell our driver or gate is compared with, and our drive / its
+    drive (the kit's Rd is divided by the scale, its leakage and area multiplied)."""
+    if _gate(kind):
+        return f"{kind}_{n}", 1.0
     fam, _ = family(kind)
     m = min(n, KIT_LARGEST.get(fam, n))
     return f"{fam}_{m}", n / m
+# Multi-input logic families: inputs (subckt order), output, Liberty function. Standard-Vt only (the kit's own
+# logic cells are its comparison); each is timed per input with the other inputs at a non-controlling value.
+GATES = (("nand2", (1, 2, 4), ("A", "B"), "Y", "!(A&B)"),
+         ("nor2", (1, 2, 4), ("A", "B"), "Y", "!(A|B)"),
+         ("and2", (2, 4), ("A", "B"), "X", "(A&B)"))
+GATE_CELLS = [(k, n) for k, drives, _, _, _ in GATES for n in drives]
+TIMED = DRIVERS + GATE_CELLS         # every cell with timing arcs, in library order
+
+
+def _gate(kind):
+    return next((g for g in GATES if g[0] == kind), None)
+
+
+def evaluate(function, values):
+    """Value (0/1) of a Liberty function ('!', '&', '|', parentheses, pin names) for {pin: 0/1}."""
+    expr = re.sub(r"[A-Za-z_]\w*", lambda m: str(int(values[m.group(0)])), function)
+    expr = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(eval(expr, {"__builtins__": {}}))     # only digits, operators and parentheses are left
+
+
+def arcs_of(inputs, function):
+    """Per input pin: the side inputs' values that make the output follow it (the first such assignment in
+    binary order: every other input non-controlling) and whether it inverts. Raises if a pin never matters."""
+    import itertools
+    arcs = []
+    for pin in inputs:
+        others = [p for p in inputs if p != pin]
+        for vals in itertools.product((1, 0), repeat=len(others)):
+            side = dict(zip(others, vals))
+            lo, hi = evaluate(function, {**side, pin: 0}), evaluate(function, {**side, pin: 1})
+            if lo != hi:
+                arcs.append(dict(pin=pin, side=side, inverting=hi == 0))
+                break
+        else:
+            raise ValueError(f"{function}: output does not depend on {pin}")
+    return arcs
+
+
+def cell_info(short):
+    """Logic view of a timed cell ("nand2_2", "clkbuf_8"): inputs, output, Liberty function, drive, one arc per
+    input (pin, side-input values, inverting), two-stage (a non-inverting cell has an internal stage)."""
+    kind, n = short.rsplit("_", 1)
+    g = _gate(kind)
+    if g:
+        inputs, out, func = g[2], g[3], g[4]
+    else:
+        d = driver_info(kind, int(n))
+        inputs, out, func = (d["inp"],), d["out"], d["function"]
+    arcs = arcs_of(inputs, func)
+    return dict(kind=kind, drive=int(n), short=short, inputs=inputs, out=out, function=func, arcs=arcs,
+                two_stage=any(not a["inverting"] for a in arcs))
+
+
 TIES = (("tiehi", "HI", "1"), ("tielo", "LO", "0"))
 PHYSICAL = ("tap_1", "fill_1", "fill_2", "fill_4", "fill_8", "decap_4", "decap_8")
 DIODES = ("diode_2",)     # antenna cells: pin capacitance and reverse leakage (bench.run_diode)
@@ -110,7 +165,7 @@ def driver_info(kind, n):
 
 def all_cells():
     """Short names of every cell in library order."""
-    return ([f"{k}_{n}" for k, n in DRIVERS] + [f"{t}_1" for t, _, _ in TIES] + list(PHYSICAL) + list(DIODES))
+    return ([f"{k}_{n}" for k, n in TIMED] + [f"{t}_1" for t, _, _ in TIES] + list(PHYSICAL) + list(DIODES))
 
 
 def cell_width_um(short):
