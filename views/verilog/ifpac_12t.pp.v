@@ -579,6 +579,118 @@ module ifpac_12t__clkbufh_24 (X, A, VPWR, VGND, VPB, VNB);
 endmodule
 `endcelldefine
 
+// 2-input NAND, drive 1: Y = !(A & B)
+`celldefine
+module ifpac_12t__nand2_1 (Y, A, B, VPWR, VGND, VPB, VNB);
+    output Y;
+    input  A;
+    input  B;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? (~(A & B)) : 1'bx;
+endmodule
+`endcelldefine
+
+// 2-input NAND, drive 2: Y = !(A & B)
+`celldefine
+module ifpac_12t__nand2_2 (Y, A, B, VPWR, VGND, VPB, VNB);
+    output Y;
+    input  A;
+    input  B;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? (~(A & B)) : 1'bx;
+endmodule
+`endcelldefine
+
+// 2-input NAND, drive 4: Y = !(A & B)
+`celldefine
+module ifpac_12t__nand2_4 (Y, A, B, VPWR, VGND, VPB, VNB);
+    output Y;
+    input  A;
+    input  B;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? (~(A & B)) : 1'bx;
+endmodule
+`endcelldefine
+
+// 2-input NOR, drive 1: Y = !(A | B)
+`celldefine
+module ifpac_12t__nor2_1 (Y, A, B, VPWR, VGND, VPB, VNB);
+    output Y;
+    input  A;
+    input  B;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? (~(A | B)) : 1'bx;
+endmodule
+`endcelldefine
+
+// 2-input NOR, drive 2: Y = !(A | B)
+`celldefine
+module ifpac_12t__nor2_2 (Y, A, B, VPWR, VGND, VPB, VNB);
+    output Y;
+    input  A;
+    input  B;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? (~(A | B)) : 1'bx;
+endmodule
+`endcelldefine
+
+// 2-input NOR, drive 4: Y = !(A | B)
+`celldefine
+module ifpac_12t__nor2_4 (Y, A, B, VPWR, VGND, VPB, VNB);
+    output Y;
+    input  A;
+    input  B;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? (~(A | B)) : 1'bx;
+endmodule
+`endcelldefine
+
+// 2-input AND, drive 2: X = A & B
+`celldefine
+module ifpac_12t__and2_2 (X, A, B, VPWR, VGND, VPB, VNB);
+    output X;
+    input  A;
+    input  B;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+    assign X = (VPWR === 1'b1 && VGND === 1'b0) ? (A & B) : 1'bx;
+endmodule
+`endcelldefine
+
+// 2-input AND, drive 4: X = A & B
+`celldefine
+module ifpac_12t__and2_4 (X, A, B, VPWR, VGND, VPB, VNB);
+    output X;
+    input  A;
+    input  B;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+    assign X = (VPWR === 1'b1 && VGND === 1'b0) ? (A & B) : 1'bx;
+endmodule
+`endcelldefine
+
 // tie high: HI = 1
 `celldefine
 module ifpac_12t__tiehi_1 (HI, VPWR, VGND, VPB, VNB);

@@ -1,4 +1,4 @@
-// ifpac_12t: behavioural Verilog models of the 54 cells of the SKY130 12-track library ifpac_12t
+// ifpac_12t: behavioural Verilog models of the 62 cells of the SKY130 12-track library ifpac_12t
 // (row 4.08 um, site ifpac_12t 0.46 um).  Hand-written; the schematics are cells/<cell>.spice.  The hvt
 // variants (inv, buf, clkinv, clkbuf + h) have the logic of their standard-Vt cells.
 //
@@ -1021,6 +1021,198 @@ module ifpac_12t__clkbufh_24 (
     supply0 VNB;
 `endif
     assign X = A;
+endmodule
+`endcelldefine
+
+// 2-input NAND, drive 1: Y = !(A & B)
+`celldefine
+module ifpac_12t__nand2_1 (
+    input  wire A,
+    input  wire B,
+    output wire Y
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~(A & B);
+endmodule
+`endcelldefine
+
+// 2-input NAND, drive 2: Y = !(A & B)
+`celldefine
+module ifpac_12t__nand2_2 (
+    input  wire A,
+    input  wire B,
+    output wire Y
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~(A & B);
+endmodule
+`endcelldefine
+
+// 2-input NAND, drive 4: Y = !(A & B)
+`celldefine
+module ifpac_12t__nand2_4 (
+    input  wire A,
+    input  wire B,
+    output wire Y
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~(A & B);
+endmodule
+`endcelldefine
+
+// 2-input NOR, drive 1: Y = !(A | B)
+`celldefine
+module ifpac_12t__nor2_1 (
+    input  wire A,
+    input  wire B,
+    output wire Y
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~(A | B);
+endmodule
+`endcelldefine
+
+// 2-input NOR, drive 2: Y = !(A | B)
+`celldefine
+module ifpac_12t__nor2_2 (
+    input  wire A,
+    input  wire B,
+    output wire Y
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~(A | B);
+endmodule
+`endcelldefine
+
+// 2-input NOR, drive 4: Y = !(A | B)
+`celldefine
+module ifpac_12t__nor2_4 (
+    input  wire A,
+    input  wire B,
+    output wire Y
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign Y = ~(A | B);
+endmodule
+`endcelldefine
+
+// 2-input AND, drive 2: X = A & B
+`celldefine
+module ifpac_12t__and2_2 (
+    input  wire A,
+    input  wire B,
+    output wire X
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A & B;
+endmodule
+`endcelldefine
+
+// 2-input AND, drive 4: X = A & B
+`celldefine
+module ifpac_12t__and2_4 (
+    input  wire A,
+    input  wire B,
+    output wire X
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = A & B;
 endmodule
 `endcelldefine
 
