@@ -7,7 +7,7 @@
                writes from cells/ and the functional model; views/maglef/<cell>.mag equal the generator's
                (build/cells/maglef, written by src/io/maglef.cpp).
  2 pp.v        iverilog compiles the power-pin models with a testbench: every logic and tie cell with the
-               supplies up gives the functional model's output for A = 0 and 1 (views/verilog/ifpac_12t.v,
+               supplies up gives the functional model's output for every input combination (views/verilog/ifpac_12t.v,
                USE_POWER_PINS), and x with VPWR = 0.
  3 maglef      Magic loads every maglef view (one session) and writes its LEF; per cell the macro equals the
                committed views/lef/ifpac_12t.lef: class, size, site, symmetry, every pin's direction and use and
@@ -16,6 +16,7 @@
 Last line "N passed, M failed"; exit 1 if any failed.
 """
 import argparse
+import itertools
 import json
 import os
 import re
@@ -169,7 +170,8 @@ def maglef_check(cells_dir, faults):
 # ------------------------------------------------------------------------------------------------ pp.v
 TB = """`timescale 1ns/1ps
 module tb;
-  reg a, vp, vg;
+  reg vp, vg;
+{regs}
   wire vpwr = vp, vgnd = vg;      // inout supply ports take nets
   integer errors = 0;
 {decl}
@@ -183,26 +185,31 @@ endmodule
 
 
 def ppv_check():
+    """Every logic and tie cell, for every combination of its inputs with the supplies up (and once with VPWR
+    down): the power-pin model equals the functional one."""
     mods = V.functional_modules()
     logic = [(n, p, a) for n, p, a, _, bb in mods if a]
+    pins = sorted({p for _, ports, _ in logic for d, p in ports if d == "input"})
     decl, body = [], []
     for k, (n, ports, (lhs, rhs)) in enumerate(logic):
-        has_a = any(p == "A" for _, p in ports)
+        ins = [p for d, p in ports if d == "input"]
         decl.append(f"  wire f{k}, p{k};")
-        conn_a = ".A(a), " if has_a else ""
-        decl.append(f"  {n} ref{k} ({conn_a}.{lhs}(f{k}));")                       # functional model
-        decl.append(f"  pp_{n} dut{k} ({conn_a}.{lhs}(p{k}), .VPWR(vpwr), .VGND(vgnd), .VPB(vpwr), .VNB(vgnd));")
-        for av in (0, 1):
-            body.append(f"    a = {av}; vp = 1; vg = 0; #1;")
+        conn = "".join(f".{p}(in_{p}), " for p in ins)
+        decl.append(f"  {n} ref{k} ({conn}.{lhs}(f{k}));")                        # functional model
+        decl.append(f"  pp_{n} dut{k} ({conn}.{lhs}(p{k}), .VPWR(vpwr), .VGND(vgnd), .VPB(vpwr), .VNB(vgnd));")
+        for vals in itertools.product((0, 1), repeat=len(ins)):
+            state = " ".join(f"{p}={v}" for p, v in zip(ins, vals))
+            body.append("    " + " ".join(f"in_{p} = {v};" for p, v in zip(ins, vals)) + " vp = 1; vg = 0; #1;")
             body.append(f"    if (p{k} !== f{k} || f{k} === 1'bx) begin errors = errors + 1; "
-                        f"$display(\"{n} A={av}: pp %b functional %b\", p{k}, f{k}); end")
-        body.append("    a = 1; vp = 0; vg = 0; #1;")
+                        f"$display(\"{n} {state}: pp %b functional %b\", p{k}, f{k}); end")
+        body.append("    " + " ".join(f"in_{p} = 1;" for p in ins) + " vp = 0; vg = 0; #1;")
         body.append(f"    if (p{k} !== 1'bx) begin errors = errors + 1; $display(\"{n} VPWR=0: %b, not x\", p{k}); end")
+    regs = "\n".join(f"  reg in_{p};" for p in pins)
     with tempfile.TemporaryDirectory(prefix="ppv", dir=os.path.join(ROOT, "build")) as tmp:
         # the pp models under a prefix, so that both libraries live in one simulation
         pp = re.sub(r"^module (ifpac_12t__\w+)", r"module pp_\1", open(PPV).read(), flags=re.M)
         open(os.path.join(tmp, "pp.v"), "w").write(pp)
-        open(os.path.join(tmp, "tb.v"), "w").write(TB.format(decl="\n".join(decl), body="\n".join(body)))
+        open(os.path.join(tmp, "tb.v"), "w").write(TB.format(regs=regs, decl="\n".join(decl), body="\n".join(body)))
         exe = os.path.join(tmp, "sim")
         p = subprocess.run(["iverilog", "-g2012", "-o", exe, "-s", "tb", FUNC, os.path.join(tmp, "pp.v"),
                             os.path.join(tmp, "tb.v")], capture_output=True, text=True)
