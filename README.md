@@ -14,6 +14,8 @@ from a z3 model of the row.
 | `clkinv` | 2 4 8 16 | clock inverter, balanced rise/fall |
 | `clkbuf` | 2 4 8 16 20 24 | clock buffer, balanced rise/fall (20 and 24 beyond the kit's largest, clkbuf_16) |
 | `invh`, `bufh`, `clkinvh`, `clkbufh` | as above | the same cells with `pfet_01v8_hvt` pull-ups (an `hvtp` implant): leakage like the kit's, Rdh within 5 % of the standard-Vt cell |
+| `nand2`, `nor2` | 1 2 4 | two-input NAND and NOR (series stacks), standard-Vt |
+| `and2` | 2 4 | two-input AND (a NAND2 into an inverter): the gating AND of a clock spine |
 | `tiehi`, `tielo`, `tap`, `fill`, `decap` | 1; 1; 1; 1 2 4 8; 4 8 | tie cells, well tap, fillers, decaps |
 
 An hvt cell draws `hvtp` over its full width from the nwell edge to half the hvtp spacing (hvtp.2) below the
