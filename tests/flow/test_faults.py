@@ -208,6 +208,7 @@ def remove_gate_contact(cell):
 
 
 L_HVTP = (78, 44)
+SWAP_FAULT = "two inputs of an asymmetric cell swapped"
 
 
 def remove_hvtp(cell):
@@ -269,6 +270,17 @@ def strip_drain_contacts(sol):
         for p in hit:
             cell.remove(p)
         return f"{len(hit)} licon(s) of the n drain column at x={x1:.3f} removed"
+    return edit
+
+
+def swap_pin_labels(a, b):
+    """Exchange the texts of pin labels a and b: each pin's name lands on the other's net."""
+    def edit(cell):
+        got = {t: [l for l in cell.labels if l.text == t] for t in (a, b)}
+        if any(len(v) != 1 for v in got.values()):
+            raise RuntimeError(f"expected one label each of {a} and {b}, found {[len(v) for v in got.values()]}")
+        got[a][0].text, got[b][0].text = b, a
+        return f"labels {a} and {b} exchanged"
     return edit
 
 
@@ -368,7 +380,14 @@ def main():
     what = damaged_copy(a.cells, n, d, drop_diode_marker)
     case(f"antenna diode_2 without its marker ({what})", "LVS: netgen vs cells/ schematic (diode device)",
          pool.submit(lvs, a.cells, n, os.path.join(d, "pristine")), pool.submit(lvs, d, n, os.path.join(d, "damaged")))
-    # 8. a guard ring with a one-site break; 9. a via stack without its mcon (PCell cases)
+    # 8. two inputs swapped in a cell where they are not interchangeable: in nand2_1, A gates the nfet beside
+    # the output and B the one at the rail (the same function, another circuit)
+    n = "ifpac_12t__nand2_1"
+    d = os.path.join(work, "swap")
+    what = damaged_copy(a.cells, n, d, swap_pin_labels("A", "B"))
+    case(f"{SWAP_FAULT}: nand2_1 ({what})", "LVS: netgen vs cells/ schematic (pin matching)",
+         pool.submit(lvs, a.cells, n, os.path.join(d, "pristine")), pool.submit(lvs, d, n, os.path.join(d, "damaged")))
+    # 9. a guard ring with a one-site break; 9. a via stack without its mcon (PCell cases)
     def tool(script, *args):
         """(passes, last line); exit 2 is a tool error, which neither passes nor counts as a catch."""
         r = run([sys.executable, os.path.join(ROOT, "flow", script)] + list(args))
@@ -382,7 +401,7 @@ def main():
     case("via stack with its mcon deleted", "extracted continuity BOT-TOP",
          pool.submit(tool, "continuity.py", pc("via_poly_60x60"), "BOT", "TOP"),
          pool.submit(tool, "continuity.py", pc("fault_via_no_mcon"), "BOT", "TOP"))
-    # 9. the solver cross-check: z3's width reported one site wider than its optimum, and a dumped model
+    # 10. the solver cross-check: z3's width reported one site wider than its optimum, and a dumped model
     # whose rule guards are no longer asserted (every rule can be switched off)
     def crosscheck(sols, cell):
         r = run([sys.executable, os.path.join(HERE, "cpsat_crosscheck.py"), "--solutions", sols, "--cells", cell, "--jobs", "1"])
@@ -429,17 +448,16 @@ def extra_rows(rows, paths):
                 e = json.loads(line)
                 rows.append((e["fault"], e["check"], e["pristine_ok"], not e["damaged_ok"], e.get("detail", ""),
                              e.get("pristine_detail", "")))
-    # Live once a cell with two inputs lands (the two-input and clock-gating cells): until then n/a, and a
-    # two-input schematic without a live row here fails the gate.
+    # Once a cell with two inputs exists the swapped-input case must have run: a table without its row fails.
     multi = sorted(n for n in os.listdir(os.path.join(ROOT, "cells")) if n.endswith(".spice") and len(
         [p for p in next(l.split()[2:] for l in open(os.path.join(ROOT, "cells", n)) if l.lower().startswith(".subckt"))
          if p not in ("VPWR", "VGND", "VPB", "VNB")]) > 2)
-    if multi:
-        rows.append(("two inputs of an asymmetric cell swapped", "no live fault row yet for " + ", ".join(multi),
-                     False, False, "a cell with two inputs exists: add the swapped-input damage here", "missing"))
-    else:
-        rows.append(("two inputs of an asymmetric cell swapped", "n/a until a two-input cell exists (none in cells/)",
-                     None, None, "", ""))
+    if not any(r[0].startswith(SWAP_FAULT) for r in rows):
+        if multi:
+            rows.append((SWAP_FAULT, "no row from the damage cases for " + ", ".join(multi),
+                         False, False, "cells with two inputs exist: the swapped-input case did not report", "missing"))
+        else:
+            rows.append((SWAP_FAULT, "n/a until a two-input cell exists (none in cells/)", None, None, "", ""))
     return rows
 
 
