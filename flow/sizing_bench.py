@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Sizing bench for the ifpac_12t driver cells (inv, buf, clkinv, clkbuf) and the tie cells.
+"""Sizing bench for the ifpac_12t driver cells (inv, buf, clkinv, clkbuf), the logic gates (nand2, nor2, and2)
+and the tie cells.
 
 Every driver cell is measured against these benches (tt, 25 C, 1.8 V, combined sky130.lib.spice):
   kit    sky130_fd_sc_hd__<name>_<N> from the kit's sky130_fd_sc_hd.spice (past the kit's largest drive, its
@@ -8,18 +9,20 @@ Every driver cell is measured against these benches (tt, 25 C, 1.8 V, combined s
   fing   the same schematic with every device split into its intended fingers (nf = the least count that
          fits the template maxima, W/nf on the 0.005 um grid) -- what the layout and its extraction will be,
   svt / svtf  for an hvt variant (<family>h_<N>), its standard-Vt cell as written and fingered;
-the middle-load copy of each has its own sources (pin capacitance, internal energy).  Each bench is simulated
+the middle-load copy of each has its own sources (pin capacitance, internal energy).  A logic gate has one bench
+per input arc (that input switches, the others sit at their non-controlling value, charlib's cell_info) against
+the kit's gate of the same drive (kit_ref), as written and fingered alike.  Each bench is simulated
 once (the kit cell of inv_4 and invh_4 is one bench), all of them in a few transients (DECK_SIZE), one ngspice
 process each, so that the model load is paid a few times, not once per cell.
-Two more processes (tt and ss_125C_1v62) take the DC leakage of every driver (fingered) and kit cell with
-the input low and high.
+Two more processes (tt and ss_125C_1v62) take the DC leakage of every driver and gate (fingered) and kit cell
+in every input state.
 Each is driven by an ideal 50 ps (0-100 %) ramp and loaded by 10/20/40 fF x N. The output resistances are
 the least-squares slope of the 50 % delay against the load:  Rdl from the falling output, Rdh from the
 rising output (Rd = d t50 / d C, in ohm; the RC-step 50 % delay is 0.69 R C, so this is ~0.69x a "switch
 resistance").  The tpLH / tpHL at the middle load (20 fF x N) give the rise/fall balance of the clk cells.
 
 Pass criteria (exit 1 otherwise):
-  * ours AND fing: Rdh <= kit Rdh and Rdl <= kit Rdl (no tolerance); hvt variants: Rdl <= kit Rdl and Rdh
+  * ours AND fing: Rdh <= kit Rdh and Rdl <= kit Rdl (no tolerance; a gate on every input arc); hvt variants: Rdl <= kit Rdl and Rdh
     within HVT_RDH_TOL (5 %) of their standard-Vt cell's (ours against svt, fing against svtf);
   * hvt variants: leakage <= HVT_LEAK_MAX (2) x the kit cell's in both input states at tt and ss;
   * clk cells, ours AND fing: |tpLH - tpHL| / min(tpLH, tpHL) <= CLK_BALANCE (10 %);
@@ -31,6 +34,7 @@ Pass criteria (exit 1 otherwise):
 Usage:  python3 flow/sizing_bench.py [--jobs N] [--schematics DIR] [--scratch DIR] [cell ...]
 Writes  build/sizing_bench/ (decks, logs), reports/sizing.json, reports/sizing.md, reports/hvt.md.
 """
+import itertools
 import json
 import math
 import os
@@ -41,7 +45,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from charlib.common import CORNERS as LIB_CORNERS, DRIVERS, family, kit_ref  # noqa: E402
+from charlib.common import CORNERS as LIB_CORNERS, DRIVERS, GATE_CELLS, cell_info, family, kit_ref  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
@@ -234,7 +238,8 @@ def driver_units(kind, n, fdir):
     out = "Y" if fam in ("inv", "clkinv") else "X"
 
     def unit(sub, path, pins, size):
-        return dict(key=(sub, n), sub=sub, path=path, pins=pins, out=out, n=n, size=size)
+        return dict(key=(sub, n), sub=sub, path=path, pins=pins, out=out, n=n, size=size, inp="A", side={},
+                    inverting=out == "Y")
 
     def parallel(sub, pins, devs, um=lambda x: x):
         path = os.path.join(fdir, sub + ".spice")
@@ -260,6 +265,47 @@ def driver_units(kind, n, fdir):
     return info, units
 
 
+def gate_widths(devs, inputs, um=lambda x: x):
+    """Total W per device kind and gate net, the kit's fingers summed: {"n A": 0.7, ..., "p inner": 1.6} (inner: the
+    gate net of a second stage, whatever its name), n before p, inputs before the inner stage."""
+    out = {}
+    for d in devs:
+        key = (dev_kind(d["model"])[0], d["g"] not in inputs, d["g"] if d["g"] in inputs else "inner")
+        out[key] = round(out.get(key, 0.0) + um(d["w"]), 4)
+    return {f"{k} {g}": w for (k, _, g), w in sorted(out.items())}
+
+
+def gate_units(kind, n, fdir):
+    """The benches of a logic gate: per input arc (charlib's cell_info: that input switches, the others at their
+    non-controlling value) the kit's gate of the same drive, ours as written and ours fingered.  A bench is keyed
+    (subckt, N, pin).  Returns (info, {(variant, pin): unit})."""
+    cell = f"{LIBNAME}__{kind}_{n}"
+    kit = f"sky130_fd_sc_hd__{kit_ref(kind, n)[0]}"
+    ci = cell_info(f"{kind}_{n}")
+
+    def unit(sub, path, pins, size, arc):
+        return dict(key=(sub, n, arc["pin"]), sub=sub, path=path, pins=pins, out=ci["out"], n=n, size=size,
+                    inp=arc["pin"], side=arc["side"], inverting=arc["inverting"])
+
+    ours_path = os.path.join(CELLS, cell + ".spice")
+    pins, devs = read_subckt(ours_path, cell)
+    kpins, kdevs = read_subckt(KIT_SPICE, kit)
+    split, fingers = fingered(devs)
+    kpath, fpath = os.path.join(fdir, kit + "__par.spice"), os.path.join(fdir, cell + "__fing.spice")
+    ksize, fsize = write_parallel(kit + "__par", kpins, kdevs, kpath, kit_um), write_parallel(cell + "__fing", pins, fingers, fpath)
+    units = {}
+    for arc in ci["arcs"]:
+        units[("kit", arc["pin"])] = unit(kit + "__par", kpath, kpins, ksize, arc)
+        units[("ours", arc["pin"])] = unit(cell, ours_path, pins, len(devs), arc)
+        units[("fing", arc["pin"])] = unit(cell + "__fing", fpath, pins, fsize, arc)
+    info = dict(cell=cell, kit_cell=kit, kit_scale=1.0, kind=kind, family=kind, hvt=False, gate=True, drive=n,
+                inputs=list(ci["inputs"]), arcs=[dict(pin=a["pin"], side=a["side"], inverting=a["inverting"]) for a in ci["arcs"]],
+                loads_fF=[round(c * n * 1e15, 3) for c in LOADS_PER_DRIVE], variants=["kit", "ours", "fing"],
+                fingers=split, ours_w=gate_widths(devs, ci["inputs"]), kit_w=gate_widths(kdevs, ci["inputs"], kit_um),
+                kit_models=sorted({d["model"] for d in kdevs}), ours_models=sorted({d["model"] for d in devs}))
+    return info, units
+
+
 def tran_deck(units, wd):
     """One transient for many benches: each unit on 10/20/40 fF x N.  The 20 fF x N copy (the probe) has its own
     input and supply sources, the others share one ideal pair: its input charge gives the pin capacitance, its
@@ -274,7 +320,7 @@ def tran_deck(units, wd):
     meas = []
     for j, u in enumerate(units):
         var, sub, p, out = f"u{j}", u["sub"], u["pins"], u["out"]
-        inverting = out == "Y"
+        inverting = u["inverting"]
         for i, c in enumerate(c * u["n"] for c in LOADS_PER_DRIVE):
             node, inp, vdd = f"o_{var}_{i}", "a", "vpwr"
             if i == BAL_LOAD_INDEX:
@@ -284,7 +330,9 @@ def tran_deck(units, wd):
                 meas.append(f".measure tran qinr_{var} integ i(vin_{var}) from=0 to={t2}")
                 meas.append(f".measure tran qinf_{var} integ i(vin_{var}) from={t2} to={tstop}")
                 meas.append(f".measure tran qdd_{var} integ i(vdd_{var}) from=0 to={tstop}")
-            conn = {"A": inp, out: node, "VGND": "0", "VNB": "0", "VPB": vdd, "VPWR": vdd}
+            # side inputs on the shared ideal rails: the probe's own sources see only the switching pin
+            conn = {u["inp"]: inp, out: node, "VGND": "0", "VNB": "0", "VPB": vdd, "VPWR": vdd,
+                    **{q: "vpwr" if v else "0" for q, v in u["side"].items()}}
             L.append(inst(f"X{var}_{i}", sub, p, conn))
             L.append(f"C{var}_{i} {node} 0 {c:.4e}")
             # input rise -> output fall (inverting) or rise (buffer); input fall -> the other edge
@@ -442,32 +490,53 @@ def run_tran(units, wd):
     return out
 
 
+def bench_numbers(res, sim, what):
+    """Rdh / Rdl (slopes of the 50 % delays against the load), the delays, the imbalance at the middle load, the
+    pin capacitance and internal energy of one bench's run; a failed measurement goes into res["errors"]."""
+    vals, rc, log = sim
+    loads = [c * 1e-15 for c in res["loads_fF"]]
+    cbal = loads[BAL_LOAD_INDEX]
+    r = {}
+    for edge in ("tplh", "tphl"):
+        ys = [vals.get(f"{edge}_{i}") for i in range(len(loads))]
+        if rc != 0 or any(y is None for y in ys):
+            res["errors"].append(f"{what}: {edge} measurement failed (ngspice rc={rc}, see {log})")
+            continue
+        r[edge + "_ps"] = [round(y * 1e12, 2) for y in ys]
+        r["Rdh" if edge == "tplh" else "Rdl"] = round(slope(loads, ys), 1)
+    if "tplh_ps" in r and "tphl_ps" in r:
+        a, b = r["tplh_ps"][BAL_LOAD_INDEX], r["tphl_ps"][BAL_LOAD_INDEX]
+        r["imbalance"] = round(abs(a - b) / min(a, b), 4)
+    q = [vals.get(m) for m in ("qinr", "qinf", "qdd")]
+    if rc != 0 or None in q:
+        res["errors"].append(f"{what}: probe measurement failed (see {log})")
+    else:
+        # the source current flows out of its + node as negative i(): charge into the pin is -q
+        r["cin_fF"] = round((-q[0] + q[1]) / 2 / VDD * 1e15, 3)
+        r["energy_fJ"] = round((-q[2] * VDD - cbal * VDD ** 2) / 2 * 1e15, 2)
+    return r
+
+
+def gate_result(res, units, sims):
+    """Per input arc, the numbers of the kit's gate, ours and ours fingered; pass: ours and fingered Rdh and Rdl
+    each at most the kit's on every arc (no tolerance)."""
+    for arc in res["arcs"]:
+        for var in res["variants"]:
+            arc[var] = bench_numbers(res, sims[units[(var, arc["pin"])]["key"]], f"{var} {arc['pin']}")
+    if res["errors"]:
+        return res
+    for arc in res["arcs"]:
+        arc["errors"] = [f"{var} {arc['pin']}: {R} {arc[var][R]:.0f} ohm > {arc['kit'][R]:.0f} ohm (kit)"
+                         for var in ("ours", "fing") for R in ("Rdh", "Rdl") if arc[var][R] > arc["kit"][R]]
+        res["errors"] += arc["errors"]
+    return res
+
+
 def driver_result(res, units, sims):
     """The Rd, balance, pin capacitance and energy of every variant of a driver cell from its units' runs;
     the pass criteria add to res["errors"]."""
-    loads = [c * 1e-15 for c in res["loads_fF"]]
-    cbal = loads[BAL_LOAD_INDEX]
     for var in res["variants"]:
-        vals, rc, log = sims[units[var]["key"]]
-        r = {}
-        for edge in ("tplh", "tphl"):
-            ys = [vals.get(f"{edge}_{i}") for i in range(len(loads))]
-            if rc != 0 or any(y is None for y in ys):
-                res["errors"].append(f"{var}: {edge} measurement failed (ngspice rc={rc}, see {log})")
-                continue
-            r[edge + "_ps"] = [round(y * 1e12, 2) for y in ys]
-            r["Rdh" if edge == "tplh" else "Rdl"] = round(slope(loads, ys), 1)
-        if "tplh_ps" in r and "tphl_ps" in r:
-            a, b = r["tplh_ps"][BAL_LOAD_INDEX], r["tphl_ps"][BAL_LOAD_INDEX]
-            r["imbalance"] = round(abs(a - b) / min(a, b), 4)
-        q = [vals.get(m) for m in ("qinr", "qinf", "qdd")]
-        if rc != 0 or None in q:
-            res["errors"].append(f"{var}: probe measurement failed (see {log})")
-        else:
-            # the source current flows out of its + node as negative i(): charge into the pin is -q
-            r["cin_fF"] = round((-q[0] + q[1]) / 2 / VDD * 1e15, 3)
-            r["energy_fJ"] = round((-q[2] * VDD - cbal * VDD ** 2) / 2 * 1e15, 2)
-        res[var] = r
+        res[var] = bench_numbers(res, sims[units[var]["key"]], var)
     if not res["errors"]:
         kit = {R: res["kit"][R] / res["kit_scale"] for R in ("Rdh", "Rdl")}
         res["kit_scaled"] = {R: round(v, 1) for R, v in kit.items()}
@@ -485,9 +554,16 @@ def driver_result(res, units, sims):
     return res
 
 
+def input_states(cell):
+    """Every input state of a timed cell, ours or the kit's: [(key "A0B1", {pin: 0/1})]; a driver's are A0, A1."""
+    inputs = cell_info(cell.split("__", 1)[1])["inputs"]
+    return [("".join(f"{p}{v}" for p, v in zip(inputs, vals)), dict(zip(inputs, vals)))
+            for vals in itertools.product((0, 1), repeat=len(inputs))]
+
+
 def leakage_deck(corner, cells, wd):
-    """DC supply current of every driver (ours fingered, as the layout is) and of the kit cells, input low and high:
-    each instance has its own VPWR source (VPB = VPWR); gmin 1e-15 S as the characterisation."""
+    """DC supply current of every driver and gate (ours fingered, as the layout is) and of the kit cells, in every
+    input state: each instance has its own VPWR source (VPB = VPWR); gmin 1e-15 S as the characterisation."""
     proc, temp, vdd = LIB_CORNERS[corner]
     subs = {}
     for c in cells:
@@ -505,13 +581,13 @@ def leakage_deck(corner, cells, wd):
     L += [f".temp {temp:g}", f"Vhi hi 0 {vdd:g}"]
     ctl = [".control", "set noaskquit", "option gmin=1e-15 abstol=1e-16", "op"]
     for k, (c, (_, sub, pins)) in enumerate(subs.items()):
-        for a, anode in ((0, "0"), (1, "hi")):
+        for a, (state, vals) in enumerate(input_states(c)):
             src = f"V{k}_{a}"
-            conn = {"A": anode, "Y": f"y{k}_{a}", "X": f"y{k}_{a}", "VGND": "0", "VNB": "0",
-                    "VPB": f"p{k}_{a}", "VPWR": f"p{k}_{a}"}
+            conn = {"Y": f"y{k}_{a}", "X": f"y{k}_{a}", "VGND": "0", "VNB": "0", "VPB": f"p{k}_{a}", "VPWR": f"p{k}_{a}",
+                    **{q: "hi" if v else "0" for q, v in vals.items()}}
             L.append(f"{src} p{k}_{a} 0 {vdd:g}")
             L.append(inst(f"X{k}_{a}", sub, pins, conn))
-            ctl.append(f'echo "LEAK {c} {a} $&i({src.lower()})"')
+            ctl.append(f'echo "LEAK {c} {state} $&i({src.lower()})"')
     ctl += ["quit", ".endc"]
     with open(os.path.join(wd, "bench.sp"), "w") as f:
         f.write("\n".join(L + ctl + [".end"]) + "\n")
@@ -519,15 +595,15 @@ def leakage_deck(corner, cells, wd):
 
 
 def run_leakage(corner, cells):
-    """{cell: {"A0": nW, "A1": nW}} at the corner (one ngspice process)."""
+    """{cell: {state: nW}} at the corner, states as input_states ("A0", "A1"; "A0B0" ...) (one ngspice process)."""
     wd = os.path.join(SCRATCH, "leak_" + corner)
     os.makedirs(wd, exist_ok=True)
     vdd = leakage_deck(corner, cells, wd)
     stdout, _, rc = ngspice(wd)
     out = {}
-    for m in re.finditer(r"^LEAK\s+(\S+)\s+([01])\s+(\S+)$", stdout, re.M):
-        out.setdefault(m.group(1), {})["A" + m.group(2)] = -float(m.group(3)) * vdd * 1e9
-    missing = [c for c in cells if len(out.get(c, {})) != 2]
+    for m in re.finditer(r"^LEAK\s+(\S+)\s+(\S+)\s+(\S+)$", stdout, re.M):
+        out.setdefault(m.group(1), {})[m.group(2)] = -float(m.group(3)) * vdd * 1e9
+    missing = [c for c in cells if len(out.get(c, {})) != len(input_states(c))]
     errors = [f"leakage {corner}: rc={rc}, missing {missing[:4]} (see {wd}/bench.log)"] if rc or missing else []
     return out, errors
 
@@ -588,13 +664,48 @@ def without_runtime(r):
     return {k: v for k, v in r.items() if k != "runtime_s"}
 
 
+def gate_rows(gates, leak):
+    """The logic-gate section of reports/sizing.md: per input arc beside the kit's gate, then the leakage in
+    every input state."""
+    rows = ["| cell | kit cell | arc (side inputs) | kit W (um) | ours W (um) | fingers | kit Rdl/Rdh (ohm) | ours Rdl/Rdh | "
+            "fingered Rdl/Rdh | Cin ours/fing/kit (fF) | ok |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+
+    def rr(x):
+        return f"{x.get('Rdl', float('nan')):.0f} / {x.get('Rdh', float('nan')):.0f}"
+    for r in gates:
+        if "arcs" not in r or any("kit" not in a for a in r["arcs"]):
+            rows.append(f"| {r['cell']} | | | | | | | | | | FAIL: {'; '.join(r['errors'])} |")
+            continue
+        ws = lambda w: ", ".join(f"{k} {v:g}" for k, v in w.items())  # noqa: E731
+        fstr = " ".join(f"{f['dev']} {f['nf']}x{f['wf']:g}" for f in r["fingers"])
+        for a in r["arcs"]:
+            side = ", ".join(f"{p}={v}" for p, v in a["side"].items())
+            cin = " / ".join(f"{a[v].get('cin_fF', float('nan')):.2f}" for v in ("ours", "fing", "kit"))
+            rows.append(f"| {r['cell']} | {r['kit_cell'].split('__')[1]} | {a['pin']} ({side}) | {ws(r['kit_w'])} | "
+                        f"{ws(r['ours_w'])} | {fstr} | {rr(a['kit'])} | {rr(a['ours'])} | {rr(a['fing'])} | {cin} | "
+                        f"{'ok' if not a.get('errors') else 'FAIL: ' + '; '.join(a['errors'])} |")
+    lrows = []
+    for r in gates:
+        for c, lk in leak.items():
+            o, k = lk.get(r["cell"]), lk.get(r["kit_cell"])
+            if not o or not k:
+                lrows.append(f"| {r['cell']} | {c} | n/a |")
+                continue
+            cells = [f"{st}: {o[st]:.4g} / {k[st]:.4g}" for st in o]
+            lrows.append(f"| {r['cell']} | {c} | {'; '.join(cells)} | "
+                         f"{min(o[st] / k[st] for st in o):.2f} .. {max(o[st] / k[st] for st in o):.2f} |")
+    return rows, ["| cell | corner | state: ours / kit (nW) | ours / kit |", "|---|---|---|---|"] + lrows
+
+
 def report(results, ties, decaps, leak, leak_errs):
+    drivers = [r for r in results if not r.get("gate")]
+    gates = [r for r in results if r.get("gate")]
     rows = []
     hdr = ("| cell | reference | kit n/p (um) | ours n/p (um) | fingers n/p | reference Rdl/Rdh (ohm) | ours Rdl/Rdh | "
            "fingered Rdl/Rdh | tpHL/tpLH @20fF*N ours (ps) | kit | imbalance ours/fing/kit | ok |")
     rows.append(hdr)
     rows.append("|" + "|".join("---" for _ in range(hdr.count("|") - 1)) + "|")
-    for r in results:
+    for r in drivers:
         if "kit" not in r:
             rows.append(f"| {r['cell']} | | | | | | | | | | | FAIL: {'; '.join(r['errors'])} |")
             continue
@@ -621,7 +732,7 @@ def report(results, ties, decaps, leak, leak_errs):
                     f"{imb} | {'ok' if not r['errors'] else 'FAIL: ' + '; '.join(r['errors'])} |")
     leak_rows = ["| cell | kit cell | " + " | ".join(f"{c} A=0 / A=1 ours (nW) | kit x scale (nW) | ours / kit"
                                                     for c in leak) + " |", "|---|---|" + "---|---|---|" * len(leak)]
-    for r in results:
+    for r in drivers:
         if "kit" not in r:
             continue
         row = [r["cell"], r["kit_cell"].split("__")[1] + (f" x {r['kit_scale']:g}" if r["kit_scale"] != 1 else "")]
@@ -665,6 +776,16 @@ def report(results, ties, decaps, leak, leak_errs):
           ". Start-up: a resistor to the other rail drawing the current at full swing is attached from t = 0; "
           "start-up with the 1 uA one is required, the 10 uA one is reported only.", ""] + tie_rows + \
           [f"", *[f"Warning: {w}" for w in ties.get("warnings", [])]]
+    if gates:
+        grows, glrows = gate_rows(gates, leak)
+        md += ["", "## Logic gates", "",
+               "Per input arc: that input switches, the side inputs sit at their non-controlling value (`cell_info` of "
+               "flow/charlib/common.py); the same bench, loads and method as the drivers, against the kit's gate of the "
+               "same drive (`kit_ref`; its pull-ups are `pfet_01v8_hvt`, ours standard-Vt). W: total per device kind and "
+               "gate net (the kit's fingers summed). Cin: the switching pin's input charge per edge / VDD on the probe "
+               "copy (20 fF x N), Miller included. Pass: ours and fingered Rdl <= kit and Rdh <= kit on every arc.", ""] + \
+            grows + ["", "Leakage of the gates, DC as above (ours fingered), in every input state (A0B1: A low, B high); "
+                     "reported beside the kit's, no bound (standard-Vt pull-ups against the kit's hvt ones).", ""] + glrows
     md += ["", "## Decap cells (small-signal C between VPWR and VGND at 1.8 V, 1 MHz)", "",
            "| cell | ours (fF) | kit (fF) |", "|---|---|---|"]
     for d in DECAPS:
@@ -811,8 +932,8 @@ def main():
     CORNER, TEMP, VDD = a.corner, a.temp, a.vdd
     if a.schematics:
         CELLS = os.path.abspath(a.schematics)
-    cell_names(a.cells, {f"{k}_{n}" for k, n in DRIVERS} | {"tie", "decap"}, "the subset of sizing_bench.py (driver "
-               "cells such as inv_4, or tie, decap)")
+    cell_names(a.cells, {f"{k}_{n}" for k, n in DRIVERS + GATE_CELLS} | {"tie", "decap"}, "the subset of "
+               "sizing_bench.py (driver and gate cells such as inv_4, nand2_1, or tie, decap)")
     if (CORNER, TEMP, VDD) != ("tt", 25, 1.8) or a.cells or a.schematics:
         # the sign-off report (all cells at tt, cells/) is written only by a full tt run; others go to build/
         tag = f"{CORNER}_{TEMP:g}C_{VDD:g}V" + ("_subset" if a.cells else "")
@@ -820,12 +941,14 @@ def main():
         REPORTS = os.path.join(SCRATCH, "reports")
     t0 = time.time()
     todo = [(k, n) for k, n in DRIVERS if not a.cells or f"{k}_{n}" in a.cells]
+    gates = [(k, n) for k, n in GATE_CELLS if not a.cells or f"{k}_{n}" in a.cells]
     do_ties = not a.cells or "tie" in a.cells
     do_decaps = not a.cells or "decap" in a.cells
     leak_cells = []
     for k, n in todo:
         fam, hvt = family(k)
         leak_cells += [f"{LIBNAME}__{k}_{n}", f"sky130_fd_sc_hd__{kit_ref(k, n)[0]}"] + ([f"{LIBNAME}__{fam}_{n}"] if hvt else [])
+    leak_cells += [c for k, n in gates for c in (f"{LIBNAME}__{k}_{n}", f"sky130_fd_sc_hd__{kit_ref(k, n)[0]}")]
     leak_cells = list(dict.fromkeys(leak_cells))
     fdir = os.path.join(SCRATCH, "netlists")
     os.makedirs(fdir, exist_ok=True)
@@ -834,6 +957,18 @@ def main():
         res = dict(cell=f"{LIBNAME}__{k}_{n}", errors=[])
         try:
             info, u = driver_units(k, n, fdir)
+        except ValueError as e:
+            res["errors"].append(f"finger split: {e}")
+            u = {}
+        else:
+            res.update(info)
+            units.update((x["key"], x) for x in u.values())
+        results.append(res)
+        cell_units.append(u)
+    for k, n in gates:
+        res = dict(cell=f"{LIBNAME}__{k}_{n}", gate=True, errors=[])
+        try:
+            info, u = gate_units(k, n, fdir)
         except ValueError as e:
             res["errors"].append(f"finger split: {e}")
             u = {}
@@ -857,7 +992,7 @@ def main():
             leak_errs += e
     for res, u in zip(results, cell_units):
         if u:
-            driver_result(res, u, sims)
+            (gate_result if res.get("gate") else driver_result)(res, u, sims)
     check_leakage(results, leak)
     wall = time.time() - t0
     errs = report(results, ties, decaps, leak, leak_errs)
@@ -865,7 +1000,7 @@ def main():
     print(open(os.path.join(REPORTS, "sizing.md")).read())
     for e in errs:
         print("ERROR:", e, file=sys.stderr)
-    print(f"sizing_bench: {len(results)} driver cells{' + ties' if do_ties else ''}{' + decaps' if do_decaps else ''} in {wall:.1f} s: "
+    print(f"sizing_bench: {len(todo)} driver cells + {len(gates)} gates{' + ties' if do_ties else ''}{' + decaps' if do_decaps else ''} in {wall:.1f} s: "
           f"{'PASS' if not errs else 'FAIL'}")
     return 1 if errs else 0
 

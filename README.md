@@ -196,7 +196,7 @@ deterministic single-threaded setting, like z3) change the run; about 4 min on 8
 | `widths` | every cell optimal in the model and at or above its model-independent bound; never wider than the first release (`tests/cases/cell_widths.tsv`), buf_1/buf_2/clkbuf_2 at 4 sites; solver time under 2 s a cell and 10 s in all |
 | `tightening` | every length rule of the table raised by 0.005 um: no cell narrower (or refused naming the rule), no violation at the new value in `ifpac check` and in `flow/klayout_rules.py` (each rule as the kit defines it) on every cell and a three-row abutment array with taps; on the cells of `tests/cases/tightening_cells.txt` (every structure the generator draws), and on the whole library with `make tightening-all` (`reports/tightening.md`) |
 | `crosscheck` | CP-SAT, on the translated z3 model of every logic cell, accepts z3's layout and proves one site narrower impossible; `make crosscheck-full` also has CP-SAT find a layout at z3's width on its own (`reports/crosscheck.md`) |
-| `sizing` | ngspice: drive at least the kit's (Rdh, Rdl), clock balance, tie swing, decap capacitance; hvt cells: Rdh within 5 % of the standard-Vt cell, leakage within 2 x the kit's in both input states at tt and ss (`reports/hvt.md`) |
+| `sizing` | ngspice: drive at least the kit's (Rdh, Rdl; a gate on every input arc, beside the kit's gate of the same drive, with its pin capacitance and its leakage in every input state), clock balance, tie swing, decap capacitance; hvt cells: Rdh within 5 % of the standard-Vt cell, leakage within 2 x the kit's in both input states at tt and ss (`reports/hvt.md`) |
 | `lef-test` | committed (`views/lef`) and regenerated LEF against the GDS: pins on their labelled shapes, every li1/met1/met2 shape under a pin or OBS, SIZE = outline; committed LEF = regenerated |
 | `template-test` | every cell GDS: areaid.standardc (81/4) = the cell boundary, met1 rails 0.48 um on both edges, nwell lower edge and nsdm/psdm split at y = 1.90 over the full width; every signal pin of `views/lef` on li1 holding an mcon on the 0.46 um pin grid |
 | `views-test` | SPICE netlist and pp.v = regenerated from `cells/` and the functional model; pp.v simulates as the functional model with the supplies up, x without; maglef = generator's, read by Magic its LEF equals ours |
