@@ -1,8 +1,8 @@
-* 2-input NOR, drive 2: parallel nfets, series pfets (A beside the output); n 1.3 um, p 1.5 um each
+* 2-input NOR, drive 2: parallel nfets, series pfets (A beside the output); n 1.31 um, p 1.51 um each
 * (the kit's nor2_2 has hvt pull-ups: standard-Vt ones of less width give at least its Rdh).
 .subckt ifpac_12t__nor2_2 A B VGND VNB VPB VPWR Y
-XMNA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XMNB Y B VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-XMPA Y A p1 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMPB p1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMNA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.31 l=0.15
+XMNB Y B VGND VNB sky130_fd_pr__nfet_01v8 w=1.31 l=0.15
+XMPA Y A p1 VPB sky130_fd_pr__pfet_01v8 w=1.51 l=0.15
+XMPB p1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.51 l=0.15
 .ends

@@ -3,16 +3,21 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 118 178 152 357
-rect 290 178 324 357
-rect 96 357 324 391
-rect 358 357 443 391
-rect 102 391 254 393
-rect 370 391 442 392
-rect 204 393 238 592
-rect 18 493 84 527
-rect 29 527 63 694
-rect 17 694 336 728
+rect 276 66 342 85
+rect 276 85 343 100
+rect 277 100 343 119
+rect 122 174 156 347
+rect 305 174 339 347
+rect 373 221 439 255
+rect 405 255 439 331
+rect 376 331 439 347
+rect 106 347 340 381
+rect 376 347 440 381
+rect 140 381 174 424
+rect 376 381 410 397
+rect 122 424 174 431
+rect 104 431 174 465
+rect 122 465 156 583
 << metal1 >>
 rect 0 -48 460 48
 rect 0 768 460 864
@@ -22,34 +27,44 @@ rect 0 380 460 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 460 17
-rect 204 17 238 316
-rect 389 17 423 316
-rect 288 426 325 460
-rect 118 434 152 626
-rect 389 434 423 799
-rect 290 460 325 626
-rect 117 626 353 660
+rect 36 17 70 313
+rect 208 17 242 313
+rect 388 17 422 128
+rect 36 424 70 699
+rect 208 424 242 699
+rect 305 424 339 799
+rect 36 699 252 733
 rect 0 799 460 833
 << labels >>
-rlabel locali s 18 493 84 527 0 A
+rlabel locali s 276 66 342 85 0 A
 port 1 nsew signal input
-rlabel locali s 29 527 63 694 0 A
+rlabel locali s 276 85 343 100 0 A
 port 1 nsew signal input
-rlabel locali s 17 694 336 728 0 A
+rlabel locali s 277 100 343 119 0 A
 port 1 nsew signal input
-rlabel locali s 358 357 443 391 0 B
+rlabel locali s 373 221 439 255 0 B
 port 2 nsew signal input
-rlabel locali s 370 391 442 392 0 B
+rlabel locali s 405 255 439 331 0 B
 port 2 nsew signal input
-rlabel locali s 118 178 152 357 0 Y
+rlabel locali s 376 331 439 347 0 B
+port 2 nsew signal input
+rlabel locali s 376 347 440 381 0 B
+port 2 nsew signal input
+rlabel locali s 376 381 410 397 0 B
+port 2 nsew signal input
+rlabel locali s 122 174 156 347 0 Y
 port 3 nsew signal output
-rlabel locali s 290 178 324 357 0 Y
+rlabel locali s 305 174 339 347 0 Y
 port 3 nsew signal output
-rlabel locali s 96 357 324 391 0 Y
+rlabel locali s 106 347 340 381 0 Y
 port 3 nsew signal output
-rlabel locali s 102 391 254 393 0 Y
+rlabel locali s 140 381 174 424 0 Y
 port 3 nsew signal output
-rlabel locali s 204 393 238 592 0 Y
+rlabel locali s 122 424 174 431 0 Y
+port 3 nsew signal output
+rlabel locali s 104 431 174 465 0 Y
+port 3 nsew signal output
+rlabel locali s 122 465 156 583 0 Y
 port 3 nsew signal output
 rlabel metal1 s 0 768 460 864 0 VPWR
 port 4 nsew power bidirectional abutment
