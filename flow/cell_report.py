@@ -2,8 +2,8 @@
 """Writes reports/cells.md and reports/cells.csv from the solver's solutions: per cell the width in
 sites, the bound the model proves, the model-independent lower bound, both gaps, the finger split, and
 the area beside the kit's sky130_fd_sc_hd cell of the same name and drive (kit widths read from the kit
-LEF at run time; hvt variants (family + h) beside the kit's cell of their family, and past the kit's
-largest drive its largest cell). Solve times are run-dependent: they are printed (from build/cells/solve_times.tsv),
+LEF at run time; every driver and logic gate through charlib's kit_ref: hvt variants (family + h) beside
+the kit's cell of their family, and past the kit's largest drive its largest cell). Solve times are run-dependent: they are printed (from build/cells/solve_times.tsv),
 never written into the committed reports.
 
 Usage: cell_report.py --cells build/cells --out reports"""
@@ -16,7 +16,7 @@ import sys
 
 from inputs import ArgumentParser, InputError, guard, need_dir, read_json, write_atomic
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from charlib.common import kit_ref  # noqa: E402
+from charlib.common import DRIVERS, GATE_CELLS, cell_name, kit_ref  # noqa: E402
 
 ROW_H = 4.08
 KIT_LEF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
@@ -40,24 +40,25 @@ def split(s):
     return " ".join(f"{st['fn']}/{st['fp']}" for st in s["stages"])
 
 
+# every cell compared with a kit cell: {our name: (kit short name, "driver" or "gate")}
+KIT_OF = {cell_name(f"{k}_{n}"): (kit_ref(k, n)[0], "driver") for k, n in DRIVERS}
+KIT_OF.update({cell_name(f"{k}_{n}"): (kit_ref(k, n)[0], "gate") for k, n in GATE_CELLS})
+
+
 def area_table(sols, kit):
-    rows, ratios = [], []
+    """Rows of the area table and {"driver"/"gate": [(ratio, cell)]}."""
+    rows, ratios = [], {"driver": [], "gate": []}
     for s in sols:
-        base = s["cell"].split("__", 1)[1]
-        m = re.match(r"(\w+?)_(\d+)$", base)
-        try:
-            kshort = kit_ref(m.group(1), int(m.group(2)))[0] if m else None
-        except ValueError:
-            kshort = None             # not a driver
-        if not kshort:
+        if s["cell"] not in KIT_OF:
             continue
+        kshort, group = KIT_OF[s["cell"]]
         kname = "sky130_fd_sc_hd__" + kshort
         ours = s["width"] / 1000 * ROW_H
         if kname not in kit:
             rows.append(f"| {s['cell']} | {s['sites']} | {ours:.3f} | (none) | | | |")
             continue
         kw, kh = kit[kname]
-        ratios.append((ours / (kw * kh), s["cell"]))
+        ratios[group].append((ours / (kw * kh), s["cell"]))
         rows.append(f"| {s['cell']} | {s['sites']} | {ours:.3f} | {kname} | {kw:.2f} x {kh:.2f} | {kw * kh:.3f} | "
                     f"{ours / (kw * kh):.2f} |")
     return rows, ratios
@@ -102,10 +103,10 @@ def main():
               "| cell | ours sites | ours um^2 | kit cell | kit W x H um | kit um^2 | ratio |", "|---|---|---|---|---|---|---|"]
     rows, ratios = area_table(sols, kit)
     lines += rows
-    if ratios:
-        worst = max(ratios)
-        lines += ["", f"Area ratio over {len(ratios)} drivers: mean {sum(r for r, _ in ratios) / len(ratios):.2f}, "
-                  f"worst {worst[0]:.2f} ({worst[1]}), best {min(ratios)[0]:.2f} ({min(ratios)[1]})."]
+    for group, rs in ratios.items():
+        if rs:
+            lines += ["", f"Area ratio over {len(rs)} {group}s: mean {sum(r for r, _ in rs) / len(rs):.2f}, "
+                      f"worst {max(rs)[0]:.2f} ({max(rs)[1]}), best {min(rs)[0]:.2f} ({min(rs)[1]})."]
     write_atomic(os.path.join(a.out, "cells.csv"), buf.getvalue())
     write_atomic(os.path.join(a.out, "cells.md"), "\n".join(lines) + "\n")
     times = os.path.join(a.cells, "solve_times.tsv")

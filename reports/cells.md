@@ -128,4 +128,6 @@ Ours: width x 4.08 um. Kit: SIZE from `sky130_fd_sc_hd.lef` (read at run time). 
 | ifpac_12t__nor2_2 | 5 | 9.384 | sky130_fd_sc_hd__nor2_2 | 2.30 x 2.72 | 6.256 | 1.50 |
 | ifpac_12t__nor2_4 | 7 | 13.138 | sky130_fd_sc_hd__nor2_4 | 4.14 x 2.72 | 11.261 | 1.17 |
 
-Area ratio over 52 drivers: mean 1.30, worst 2.02 (ifpac_12t__clkbufh_24), best 0.81 (ifpac_12t__clkinv_8).
+Area ratio over 44 drivers: mean 1.30, worst 2.02 (ifpac_12t__clkbufh_24), best 0.81 (ifpac_12t__clkinv_8).
+
+Area ratio over 8 gates: mean 1.33, worst 1.50 (ifpac_12t__nor2_1), best 0.90 (ifpac_12t__nand2_2).
