@@ -10,6 +10,9 @@ Every other logic and tie cell of the library is instanced off the tree (hvt var
   tiehi.HI -> clkbuf_4 -> clkbufh_2..clkbufh_24 -> clkbuf_20 -> clkbuf_24 -> clkinv_8 -> clkinvh_2..clkinvh_16
            -> tie_hi_q (5 inversions: = 0)
   tielo.LO -> clkbuf_2 -> clkinv_2 -> clkinv_16 -> inv_1 -> tie_lo_q (3 inversions: = 1)
+  d -> nand2_1 -> nand2_2 -> nand2_4 -> nor2_1 -> nor2_2 -> nor2_4 -> and2_2 -> and2_4 -> gate_q (= d): each gate's
+       side input on tiehi.HI or tielo.LO (non-controlling), the data on A and B in turn, so both pins of every
+       kind carry a routed, timed signal
   d also carries the antenna diode (diode_2 on the input net, as repair_antennas would put it).
 Tap, decap and fill cells come in through the flow.
 Usage: gen_clock_tree.py [OUT.v]   (default tests/cases/clock_tree.v)
@@ -33,10 +36,12 @@ def main():
     w("// Off the tree, every other logic and tie cell once (hvt variants: family + h):")
     w("//   d -> buf_1..buf_16 -> bufh_1..bufh_16 -> inv_16..inv_2 -> invh_16..invh_1 -> q (q = !d);")
     w("//   tiehi -> clkbuf_4 -> clkbufh_2..clkbufh_24 -> clkbuf_20 -> clkbuf_24 -> clkinv_8 -> clkinvh_2..16 -> tie_hi_q (0);")
-    w("//   tielo -> clkbuf_2 -> clkinv_2 -> clkinv_16 -> inv_1 -> tie_lo_q (1).  Taps, decaps and fillers come in")
+    w("//   tielo -> clkbuf_2 -> clkinv_2 -> clkinv_16 -> inv_1 -> tie_lo_q (1);")
+    w("//   d -> nand2_1 -> nand2_2 -> nand2_4 -> nor2_1 -> nor2_2 -> nor2_4 -> and2_2 -> and2_4 -> gate_q (= d), the side")
+    w("//   inputs on the tie cells (non-controlling), the data on A and B in turn.  Taps, decaps and fillers come in")
     w("//   through the flow.  The antenna diode sits on d, as repair_antennas would put it.")
-    w("module clock_tree (clk, d, leaf, q, tie_hi_q, tie_lo_q);")
-    w("  input clk;\n  input d;\n  output [63:0] leaf;\n  output q;\n  output tie_hi_q;\n  output tie_lo_q;")
+    w("module clock_tree (clk, d, leaf, q, tie_hi_q, tie_lo_q, gate_q);")
+    w("  input clk;\n  input d;\n  output [63:0] leaf;\n  output q;\n  output tie_hi_q;\n  output tie_lo_q;\n  output gate_q;")
     w("  wire n_l0;\n  wire [3:0] n_l1;\n  wire [15:0] n_l2;")
     w("  %sclkbuf_16 u_root (.A(clk), .X(n_l0));" % P)
     for i in range(4):
@@ -66,6 +71,17 @@ def main():
     path("t", "n_hi", hi, "tie_hi_q")
     w("  %stielo_1 u_tielo (.LO(n_lo));" % P)
     path("u", "n_lo", lo, "tie_lo_q")
+    # the gates: the data alternates between A and B; the other input holds the non-controlling value
+    side = {"nand2": "n_hi", "and2": "n_hi", "nor2": "n_lo"}
+    gates = [("nand2", 1, "Y"), ("nand2", 2, "Y"), ("nand2", 4, "Y"), ("nor2", 1, "Y"), ("nor2", 2, "Y"),
+             ("nor2", 4, "Y"), ("and2", 2, "X"), ("and2", 4, "X")]
+    w("  wire [%d:0] n_g;" % (len(gates) - 2))
+    prev = "d"
+    for i, (kind, n, o) in enumerate(gates):
+        nxt = "gate_q" if i == len(gates) - 1 else "n_g[%d]" % i
+        a, b = (prev, side[kind]) if i % 2 == 0 else (side[kind], prev)
+        w("  %s%s_%d u_g_%s_%d (.A(%s), .B(%s), .%s(%s));" % (P, kind, n, kind, n, a, b, o, nxt))
+        prev = nxt
     w("endmodule")
     write_atomic(out, "\n".join(L) + "\n")
 

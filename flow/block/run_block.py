@@ -39,6 +39,7 @@ TOP = "clock_tree"
 CORE_UTILIZATION = 40      # percent, both platforms
 CORE_MARGIN = 4            # um between core and die (pins on the die edge)
 LEAF_PREFIX = "u_leaf_"
+GATE_FROM, GATE_TO, GATE_PREFIX = "d", "gate_q", "u_g_"     # the chain of logic gates off the tree
 # Both platforms run side by side: half the cores each (the design is small).  OpenMP threads must not spin
 # (toolchain notes: spinning threads on a loaded machine slowed processes by 20x).
 THREADS = max(1, min(4, (os.cpu_count() or 2) // 2))
@@ -143,6 +144,8 @@ def st_pnr(v, design, work, res):
     a = re.search(r"^AREA (.*)$", log, re.M).group(1).split()
     area = {a[i]: float(a[i + 1]) for i in range(0, len(a), 2)}
     res["area"] = area
+    # a cell of the design without Liberty is placed and routed, but nothing times it (physical cells need none)
+    res["no_liberty"] = sorted(set(re.findall(r"LEF master (\S+) has no liberty cell", log)) & set(res["design_cells"]))
     res["counts"] = {k: int(n) for n, k in [(re.search(p, log).group(1) if re.search(p, log) else 0, k)
                                             for p, k in [(r"Inserted (\d+) tapcells", "taps"),
                                                          (r"Placed (\d+) filler instances", "fillers")]]}
@@ -312,13 +315,14 @@ def st_sta(v, work, res, vdd):
         out = os.path.join(work, "sta_%s.json" % corner)
         env = dict(os.environ, STA_LIBS=lib, STA_NETLIST=os.path.join(work, TOP + ".v"), STA_SPEF=os.path.join(work, TOP + ".spef"),
                    STA_TOP=TOP, STA_SDC=os.path.join(HERE, "clock_tree.sdc"), STA_OUT=out, STA_LEAF_PREFIX=LEAF_PREFIX,
-                   STA_CLOCK_PORT="clk")
+                   STA_CLOCK_PORT="clk", STA_GATE_FROM=GATE_FROM, STA_GATE_TO=GATE_TO)
         log, _ = sh(["sta", "-no_init", "-no_splash", "-exit", os.path.join(HERE, "sta.tcl")],
                     os.path.join(work, "sta_%s.log" % corner), env=env, cwd=work)
         if "STA_DONE" not in log:
             raise ToolError("sta %s did not finish, see sta_%s.log" % (corner, corner))
         if re.search(r"^(Warning|Error).*(spef|SPEF|parasitic)", log, re.M):
             raise ToolError("sta %s: SPEF problem, see sta_%s.log" % (corner, corner))
+        black = sorted(set(re.findall(r"module (\S+) not found\.\s+Creating black box", log)) & set(res["design_cells"]))
         paths = parse_paths(out)
         per = {"rise": {"A": [], "Y": []}, "fall": {"A": [], "Y": []}}
         caps, slews = {}, {"rise": [], "fall": []}
@@ -341,7 +345,7 @@ def st_sta(v, work, res, vdd):
         for i, p in enumerate(paths):
             e = "rise" if i % 2 == 0 else "fall"
             per[e]["A"].append(p["_A"]); per[e]["Y"].append(p["_Y"]); slews[e].append(p["_slewA"])
-        r = {"lib": lib, "leaves": len(paths) // 2}
+        r = {"lib": lib, "leaves": len(paths) // 2, "black_boxes": black, "gate_path": gate_path(out)}
         for e in ("rise", "fall"):
             for pin in ("A", "Y"):
                 xs = per[e][pin]
@@ -362,6 +366,19 @@ def st_sta(v, work, res, vdd):
             r["report_power_energy_per_edge_fJ"] = round((float(m.group(1)) + float(m.group(2))) * 10e-9 / 2 * 1e15, 2)
         res["sta"][corner] = r
     return time.time() - t0
+
+
+def gate_path(out):
+    """The logic-gate chain's delay per input edge, d -> gate_q (ps), and the gate instances the path goes through;
+    an edge without a path (a gate without timing arcs) is missing."""
+    res = {}
+    for e in ("rise", "fall"):
+        paths = parse_paths(out + ".gates_" + e) if os.path.isfile(out + ".gates_" + e) else []
+        if paths:
+            pts = paths[0]["source_path"]
+            insts = [q["pin"].rsplit("/", 1)[0] for q in pts if q["pin"].startswith(GATE_PREFIX) and q["pin"].endswith(("/X", "/Y"))]
+            res[e] = {"delay_ps": round((pts[-1]["arrival"] - pts[0]["arrival"]) * 1e12, 2), "gates": insts}
+    return res
 
 
 def corner_vdd(libs):
@@ -391,6 +408,7 @@ def run_platform(name, design, out, libinfo, lef=None):
         res["liberty_provisional"] = False
         net = os.path.join(work, TOP + "_hd_in.v")
         map_netlist(design, net, pl["prefix"])
+    res["design_cells"] = sorted(set(re.findall(r"^\s*(\w+)\s+\w+\s*\(", open(net).read(), re.M)) - {"module"})
     res["corners"] = {c: l for c, l in v["corners"].items()}
     for c, l in v["corners"].items():
         if not os.path.isfile(l):
@@ -421,6 +439,11 @@ def fmt(x, nd=1):
     return ("%%.%df" % nd) % x if isinstance(x, (int, float)) else str(x)
 
 
+def gates(s, sep=" / "):
+    """'rise / fall' delay of the logic-gate chain in one corner's STA result, 'n/a' for an edge not timed."""
+    return sep.join(fmt(s.get("gate_path", {}).get(e, {}).get("delay_ps", "n/a")) for e in ("rise", "fall"))
+
+
 def write_report(out, md):
     R = {}
     for name in PLATFORMS:
@@ -437,7 +460,8 @@ def write_report(out, md):
     w("Written by `flow/block/run_block.py report` from `build/block/*/results.json` (`make block`). Do not edit.")
     w("")
     w("Design `tests/cases/clock_tree.v`: clk -> clkbuf_16 -> 4 x clkbuf_8 -> 16 x clkinv_4 -> 64 x inv_1 -> leaf[63:0]")
-    w("(fanout 4 per level, leaves in phase with clk), plus every other logic and tie cell off the tree. The tree is the")
+    w("(fanout 4 per level, leaves in phase with clk), plus every other logic and tie cell off the tree; the logic gates")
+    w("in one chain d -> nand2_1 .. and2_4 -> gate_q, each side input on a tie cell (non-controlling). The tree is the")
     w("design: no CTS, no resizing, no buffering. Same script, same utilization (%d %%), same SDC for both platforms" % CORE_UTILIZATION)
     w("(`flow/block/clock_tree.sdc`: 100 ps input transition, 2 fF on every output, clock period 10 ns).")
     w("")
@@ -480,6 +504,7 @@ def write_report(out, md):
           " | ".join(fmt(r["sta"][corner]["energy_per_edge_fJ"]) for _, r in cols) + " |")
         w("| %s: report_power (internal + switching) per edge at 100 MHz (fJ) | " % corner +
           " | ".join(fmt(r["sta"][corner].get("report_power_energy_per_edge_fJ", "n/a")) for _, r in cols) + " |")
+        w("| %s: logic-gate chain d -> gate_q, d rise / fall (ps) | " % corner + " | ".join(gates(r["sta"][corner]) for _, r in cols) + " |")
     w("| logic cell area, all instanced logic and tie cells (um^2) | " + " | ".join(fmt(r["area"]["logic_cells"]) for _, r in cols) + " |")
     w("| core area at %d %% utilization (um^2) | " % CORE_UTILIZATION + " | ".join("%s (%s x %s um)" % (fmt(r["area"]["core"]), fmt(r["area"]["core_w"], 2), fmt(r["area"]["core_h"], 2)) for _, r in cols) + " |")
     w("| die area (um^2) | " + " | ".join(fmt(r["area"]["die"]) for _, r in cols) + " |")
@@ -500,18 +525,18 @@ def write_report(out, md):
     w("ours only: %s. Latency = max over the 64 leaves at leaf A; ours / kit." % ", ".join(
         c for c in CORNERS if c in us["sta"] and not (kit and c in kit["sta"])))
     w("")
-    w("| corner | latency rise (ps) | latency fall (ps) | skew rise / fall (ps) | worst slew at A rise / fall (ps) | energy per edge 1/2 C V^2 (fJ) |")
-    w("|---|---|---|---|---|---|")
+    w("| corner | latency rise (ps) | latency fall (ps) | skew rise / fall (ps) | worst slew at A rise / fall (ps) | energy per edge 1/2 C V^2 (fJ) | gate chain d rise, fall (ps) |")
+    w("|---|---|---|---|---|---|---|")
     for corner in [c for c in CORNERS if c in us["sta"]]:
         a, b = us["sta"][corner], (kit["sta"].get(corner) if kit else None)
 
         def both(f):
             return f(a) + (" / " + f(b) if b else " / -")
-        w("| %s | %s | %s | %s | %s | %s |" % (
+        w("| %s | %s | %s | %s | %s | %s | %s |" % (
             corner, both(lambda r: fmt(r["rise_A"]["max_ps"])), both(lambda r: fmt(r["fall_A"]["max_ps"])),
             both(lambda r: "%s, %s" % (fmt(r["rise_A"]["skew_ps"]), fmt(r["fall_A"]["skew_ps"]))),
             both(lambda r: "%s, %s" % (fmt(r["slew_rise_A_max_ps"]), fmt(r["slew_fall_A_max_ps"]))),
-            both(lambda r: fmt(r["energy_per_edge_fJ"]))))
+            both(lambda r: fmt(r["energy_per_edge_fJ"])), both(lambda r: gates(r, ", "))))
     w("")
     if kit:
         w("Kit tie cells: two conb_1 (HI, LO). The kit run skips GDS/DRC/LVS (not this library's cells).")
@@ -557,6 +582,11 @@ def main():
         for n, r in res.items():
             if r["route_violations"] != 0:
                 bad.append("%s: %s route violations" % (n, r["route_violations"]))
+            if r.get("no_liberty") and not a.lef:       # the fault control checks route, merge and LVS only
+                bad.append("%s: no Liberty cell for %s" % (n, ", ".join(r["no_liberty"])))
+            for c, s in sorted(r.get("sta", {}).items()):
+                if s["black_boxes"]:
+                    bad.append("%s: STA %s: black boxes (no Liberty) %s" % (n, c, ", ".join(s["black_boxes"])))
             if PLATFORMS[n]["full"]:
                 if not r["gds"]["ok"]:
                     bad.append("%s: GDS merge %s" % (n, r["gds"]["errors"]))

@@ -4,15 +4,18 @@
 // Off the tree, every other logic and tie cell once (hvt variants: family + h):
 //   d -> buf_1..buf_16 -> bufh_1..bufh_16 -> inv_16..inv_2 -> invh_16..invh_1 -> q (q = !d);
 //   tiehi -> clkbuf_4 -> clkbufh_2..clkbufh_24 -> clkbuf_20 -> clkbuf_24 -> clkinv_8 -> clkinvh_2..16 -> tie_hi_q (0);
-//   tielo -> clkbuf_2 -> clkinv_2 -> clkinv_16 -> inv_1 -> tie_lo_q (1).  Taps, decaps and fillers come in
+//   tielo -> clkbuf_2 -> clkinv_2 -> clkinv_16 -> inv_1 -> tie_lo_q (1);
+//   d -> nand2_1 -> nand2_2 -> nand2_4 -> nor2_1 -> nor2_2 -> nor2_4 -> and2_2 -> and2_4 -> gate_q (= d), the side
+//   inputs on the tie cells (non-controlling), the data on A and B in turn.  Taps, decaps and fillers come in
 //   through the flow.  The antenna diode sits on d, as repair_antennas would put it.
-module clock_tree (clk, d, leaf, q, tie_hi_q, tie_lo_q);
+module clock_tree (clk, d, leaf, q, tie_hi_q, tie_lo_q, gate_q);
   input clk;
   input d;
   output [63:0] leaf;
   output q;
   output tie_hi_q;
   output tie_lo_q;
+  output gate_q;
   wire n_l0;
   wire [3:0] n_l1;
   wire [15:0] n_l2;
@@ -149,4 +152,13 @@ module clock_tree (clk, d, leaf, q, tie_hi_q, tie_lo_q);
   ifpac_12t__clkinv_2 u_u_clkinv_2 (.A(n_u[0]), .Y(n_u[1]));
   ifpac_12t__clkinv_16 u_u_clkinv_16 (.A(n_u[1]), .Y(n_u[2]));
   ifpac_12t__inv_1 u_u_inv_1 (.A(n_u[2]), .Y(tie_lo_q));
+  wire [6:0] n_g;
+  ifpac_12t__nand2_1 u_g_nand2_1 (.A(d), .B(n_hi), .Y(n_g[0]));
+  ifpac_12t__nand2_2 u_g_nand2_2 (.A(n_hi), .B(n_g[0]), .Y(n_g[1]));
+  ifpac_12t__nand2_4 u_g_nand2_4 (.A(n_g[1]), .B(n_hi), .Y(n_g[2]));
+  ifpac_12t__nor2_1 u_g_nor2_1 (.A(n_lo), .B(n_g[2]), .Y(n_g[3]));
+  ifpac_12t__nor2_2 u_g_nor2_2 (.A(n_g[3]), .B(n_lo), .Y(n_g[4]));
+  ifpac_12t__nor2_4 u_g_nor2_4 (.A(n_lo), .B(n_g[4]), .Y(n_g[5]));
+  ifpac_12t__and2_2 u_g_and2_2 (.A(n_g[5]), .B(n_hi), .X(n_g[6]));
+  ifpac_12t__and2_4 u_g_and2_4 (.A(n_hi), .B(n_g[6]), .X(gate_q));
 endmodule

@@ -6,12 +6,15 @@ platform, and the same tree on the kit's sky130hd platform (flow/block/run_block
         (--reuse: check the results of the last run, do not rerun)
 
 Checks: the netlist simulates right (iverilog, when on PATH); 0 detailed-route violations (both platforms);
+every cell of the design has a Liberty cell (OpenROAD places and routes a cell without one, untimed);
 the tree is untouched (same logic instances in the routed netlist as in the source: no CTS, no buffering);
 merged GDS complete; Magic drc(full) 0 and KLayout sky130A_mr (feol beol offgrid) 0 on the merged GDS; netgen
 LVS 'Circuits match uniquely' without property errors, with the cells from views/spice and as black boxes from
 the power-pin Verilog views/verilog/ifpac_12t.pp.v (and a copy of it missing one power pin is caught); STA at
 every corner: ours at all characterised corners, the kit at every one of them it has a Liberty of that name for,
-latency and skew at the 64 leaves present and sane (ss slower than tt); the report written; the block read the
+latency and skew at the 64 leaves present and sane (ss slower than tt), no black box (a cell without Liberty),
+the chain of logic gates (d -> gate_q) timed through every one of its gates at every corner (ss slower than tt);
+the report written; the block read the
 platform's committed LEF (views/lef). Fault control: the ifpac_12t block routed again (route, merge, LVS) with a
 copy of views/lef in which pin A of inv_1 (the 64 leaves and more) is moved one li1 pin pitch to the right (still
 on the pin grid, so only the layout can tell; the moved pin must not overlap where it was, else a route to it
@@ -33,14 +36,15 @@ TB = r"""
 `timescale 1ns/1ps
 module tb;
   reg clk = 0, d = 0;
-  wire [63:0] leaf; wire q, hi, lo;
+  wire [63:0] leaf; wire q, hi, lo, g;
   integer errors = 0;
-  clock_tree dut (.clk(clk), .d(d), .leaf(leaf), .q(q), .tie_hi_q(hi), .tie_lo_q(lo));
+  clock_tree dut (.clk(clk), .d(d), .leaf(leaf), .q(q), .tie_hi_q(hi), .tie_lo_q(lo), .gate_q(g));
   task check; begin
     #1;
     if (leaf !== {64{clk}}) begin errors = errors + 1; $display("leaf %h clk %b", leaf, clk); end
     if (q !== ~d) begin errors = errors + 1; $display("q %b d %b", q, d); end
     if (hi !== 1'b0 || lo !== 1'b1) begin errors = errors + 1; $display("tie_hi_q %b tie_lo_q %b", hi, lo); end
+    if (g !== d) begin errors = errors + 1; $display("gate_q %b d %b", g, d); end
   end endtask
   initial begin
     repeat (2) begin clk = 0; d = 0; check; clk = 1; check; d = 1; check; clk = 0; check; end
@@ -71,10 +75,10 @@ def sim(t):
         p = subprocess.run(["iverilog", "-o", exe, "-s", "tb", os.path.join(ROOT, "views", "verilog", "ifpac_12t.v"), DESIGN, tb],
                            capture_output=True, text=True)
         if p.returncode:
-            t.check("netlist simulates (leaves = clk, q = !d, ties)", False, p.stderr[-300:]); return
+            t.check("netlist simulates (leaves = clk, q = !d, ties, gate_q = d)", False, p.stderr[-300:]); return
         p = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True)
         msg = [l for l in p.stdout.splitlines() if l.startswith("SIM_")]
-        t.check("netlist simulates (leaves = clk, q = !d, ties)", "SIM_PASS" in p.stdout, msg[0] if msg else p.stderr[-200:])
+        t.check("netlist simulates (leaves = clk, q = !d, ties, gate_q = d)", "SIM_PASS" in p.stdout, msg[0] if msg else p.stderr[-200:])
 
 
 def block_power_pins(deff):
@@ -100,6 +104,11 @@ def logic_instances(verilog, prefix):
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"     # corners both libraries have, same names and conditions
 
 
+def gate_chain():
+    """The logic-gate instances of the design, in chain order (d -> gate_q)."""
+    return re.findall(r"^\s*\w+\s+(u_g_\w+)\s*\(", open(DESIGN).read(), re.M)
+
+
 def sane_sta(t, plat, r):
     for corner in sorted(r.get("corners", {})):
         s = r.get("sta", {}).get(corner)
@@ -115,10 +124,19 @@ def sane_sta(t, plat, r):
                 ok = ok and good
                 det.append("%s@%s %s/%s/%s" % (e, pin, mx, mn, sk))
         t.check("%s %s: latency/skew at 64 leaves present and sane" % (plat, corner), ok, "; ".join(det[:2]) + " ps (max/min/skew)")
+        t.check("%s %s: every cell of the design has a Liberty cell (no black box)" % (plat, corner), not s.get("black_boxes"),
+                ", ".join(s.get("black_boxes", [])) or "none")
+        g, chain = s.get("gate_path", {}), gate_chain()
+        ok = bool(chain) and all(g.get(e, {}).get("gates") == chain and 0 < g[e]["delay_ps"] < 5000 for e in ("rise", "fall"))
+        t.check("%s %s: logic-gate chain timed through its %d gates" % (plat, corner, len(chain)), ok,
+                "d -> gate_q rise %s ps, fall %s ps" % tuple(g.get(e, {}).get("delay_ps", "missing") for e in ("rise", "fall")))
     tt, ss = r.get("sta", {}).get(TT), r.get("sta", {}).get(SS)
     if tt and ss:
         t.check("%s: %s slower than %s" % (plat, SS, TT), ss["rise_A"]["max_ps"] > tt["rise_A"]["max_ps"] and ss["fall_A"]["max_ps"] > tt["fall_A"]["max_ps"],
                 "rise latency tt %s ps, ss %s ps" % (tt["rise_A"]["max_ps"], ss["rise_A"]["max_ps"]))
+        gt, gs = tt.get("gate_path", {}).get("rise", {}), ss.get("gate_path", {}).get("rise", {})
+        t.check("%s: logic-gate chain %s slower than %s" % (plat, SS, TT), gt and gs and gs["delay_ps"] > gt["delay_ps"],
+                "rise tt %s ps, ss %s ps" % (gt.get("delay_ps"), gs.get("delay_ps")))
         t.check("%s: switched capacitance and energy reported" % plat,
                 all(isinstance(x.get("energy_per_edge_fJ"), float) and x["energy_per_edge_fJ"] > 0 for x in (tt, ss)),
                 "tt %s fJ/edge (%s fF)" % (tt.get("energy_per_edge_fJ"), tt.get("switched_cap_fF")))
@@ -195,6 +213,8 @@ def main():
     us, kit = R["ifpac_12t"], R["sky130hd"]
     if us:
         t.check("ifpac_12t: 0 detailed-route violations", us.get("route_violations") == 0, "%s" % us.get("route_violations"))
+        t.check("ifpac_12t: every cell of the design has a Liberty cell (OpenROAD)", not us.get("no_liberty"),
+                ", ".join(us.get("no_liberty", [])) or "none")
         pins = block_power_pins(os.path.join(a.out, "ifpac_12t", "clock_tree.def"))
         t.check("ifpac_12t: block power pins (VDD POWER, VSS GROUND) from the PDN", pins.get("VDD") == "POWER" and pins.get("VSS") == "GROUND",
                 ", ".join("%s %s" % kv for kv in sorted(pins.items())) or "none")

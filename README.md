@@ -200,7 +200,7 @@ deterministic single-threaded setting, like z3) change the run; about 4 min on 8
 | `lef-test` | committed (`views/lef`) and regenerated LEF against the GDS: pins on their labelled shapes, every li1/met1/met2 shape under a pin or OBS, SIZE = outline; committed LEF = regenerated |
 | `template-test` | every cell GDS: areaid.standardc (81/4) = the cell boundary, met1 rails 0.48 um on both edges, nwell lower edge and nsdm/psdm split at y = 1.90 over the full width; every signal pin of `views/lef` on li1 holding an mcon on the 0.46 um pin grid |
 | `views-test` | SPICE netlist and pp.v = regenerated from `cells/` and the functional model; pp.v simulates as the functional model with the supplies up, x without; maglef = generator's, read by Magic its LEF equals ours |
-| `block-test` | a 64-leaf clock tree (and every other logic cell, hvt ones included, off the tree) routed in OpenROAD on our platform with the committed `views/lef` and `views/lib`: 0 violations, both DRC decks 0, LVS with the SPICE netlist and with the pp.v cells as black boxes, STA at every corner beside the kit at the same PVT names; the block routed again with a pin moved in a copy of `views/lef` must fail |
+| `block-test` | a 64-leaf clock tree (and every other logic cell, hvt ones included, off the tree; the logic gates in one chain whose side inputs sit on the tie cells, the data on A and B in turn) routed in OpenROAD on our platform with the committed `views/lef` and `views/lib`: 0 violations, both DRC decks 0, LVS with the SPICE netlist and with the pp.v cells as black boxes, STA at every corner beside the kit at the same PVT names, every cell of the design with a Liberty cell (OpenROAD and OpenSTA would place, route and black-box one without) and the gate chain timed through every gate; the block routed again with a pin moved in a copy of `views/lef` must fail |
 | `liberty-tests` | at tt and ss: the inputs digest in the committed Liberty's header equals that of the current layouts, schematics, characterisation code, kit models, tool versions and corner (else it names what changed: run `make lib`); extracted (RC) cells against the Verilog, tie swing, physical-cell DC tests; every arc of every cell re-simulated rise and fall at one table point (a different one per cell and corner) within 10 %, and the input pin capacitance (rise, fall) within 5 % of the extracted netlist, one single-threaded ngspice process per bench on the trimmed model copy, each copy checked digit for digit against the whole combined lib; OpenSTA reads it with no warning |
 | `corner-tests` | every corner's Liberty: inputs digest current, OpenSTA reads it with no warning; at tt and ss one random arc (seeded by the date) re-simulated within 10 %, the trimmed model copy gives the whole lib's numbers |
 | `spine-test` | the clock spine in an hd block (below): band floorplan DEF = Tcl in OpenROAD, rail parity, bad input; the antenna diode read by OpenROAD as an antenna cell; ORFS's gcd with an ifpac_12t spine: 0 route violations, both DRC decks 0 and LVS on the whole merged GDS, every cell on its own site's rows, taps/fillers of both libraries, block power pins, tree of our cells with hd flops as sinks, STA at tt and ss; the keep-tree hooks keep a hand-built tree through ORFS (and without them it changes); controls: band taps deleted (Magic nwell.4), a moved clock pin (LVS). The hd-only comparison run and `reports/spine_block.md` are `make spine-gcd` |
