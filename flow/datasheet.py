@@ -107,12 +107,24 @@ def table(body, name):
 
 
 def rdh_rdl(c):
-    """(Rdh, Rdl) in ohm from a cell's Liberty tables (the fit of reports/timing.md), or None."""
-    t = c.get("tables", {})
-    if "cell_rise" not in t or "cell_fall" not in t:
-        return None
-    r = {"loads": t["cell_rise"][1], "cell_rise": t["cell_rise"][2], "cell_fall": t["cell_fall"][2]}
-    return R.rd(r, "cell_rise")["R"], R.rd(r, "cell_fall")["R"]
+    """{input pin: (Rdh, Rdl)} in ohm from a cell's Liberty tables, one entry per timing arc (the fit of
+    reports/timing.md); empty without tables."""
+    out = {}
+    for pin, t in c.get("tables", {}).items():
+        if "cell_rise" in t and "cell_fall" in t:
+            r = {"loads": t["cell_rise"][1], "cell_rise": t["cell_rise"][2], "cell_fall": t["cell_fall"][2]}
+            out[pin] = (R.rd(r, "cell_rise")["R"], R.rd(r, "cell_fall")["R"])
+    return out
+
+
+def rd_text(rr, worst=False):
+    """'Rdh / Rdl' of a one-input cell; a gate's per arc ('A 6454 / 4890; B ...'), or with worst=True the largest
+    Rdh and Rdl over its arcs; '-' without tables."""
+    if not rr:
+        return "-"
+    if len(rr) == 1 or worst:
+        return "%.0f / %.0f" % (max(h for h, _ in rr.values()), max(l for _, l in rr.values()))
+    return "; ".join("%s %.0f / %.0f" % (p, h, l) for p, (h, l) in sorted(rr.items()))
 
 
 def kit_areas():
@@ -134,12 +146,13 @@ def plot(name, libs, png):
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=110)
     for corner, colour in zip(PLOT_CORNERS, ("tab:green", "tab:red", "tab:blue")):
-        t = libs.get(corner, {}).get(name, {}).get("tables", {})
-        for key, style in (("cell_rise", "-"), ("cell_fall", "--")):
-            if key in t:
-                i1, i2, rows = t[key]
-                ax.plot([x * 1e3 for x in i2], [y * 1e3 for y in rows[PLOT_SLEW_IDX]], style, color=colour, marker=".",
-                        label="%s %s" % (corner, key.split("_")[1]))
+        arcs = libs.get(corner, {}).get(name, {}).get("tables", {})
+        for (pin, t), marker in zip(sorted(arcs.items()), ".x+"):
+            for key, style in (("cell_rise", "-"), ("cell_fall", "--")):
+                if key in t:
+                    i1, i2, rows = t[key]
+                    ax.plot([x * 1e3 for x in i2], [y * 1e3 for y in rows[PLOT_SLEW_IDX]], style, color=colour,
+                            marker=marker, label="%s %s%s" % (corner, key.split("_")[1], " from %s" % pin if len(arcs) > 1 else ""))
     ax.set_xlabel("load (fF)")
     ax.set_ylabel("delay 50 %% (ps), input slew %g ns" % C.SLEWS_NS[PLOT_SLEW_IDX])
     ax.set_title(name)
@@ -151,7 +164,8 @@ def plot(name, libs, png):
 
 
 def liberty(path):
-    """{cell: {"area", "leakage", "caps": {pin: pF}, "arcs": [(from, to, rise_ns, fall_ns)]}}"""
+    """{cell: {"area", "leakage", "caps": {pin: pF}, "arcs": [(from, to, rise_ns, fall_ns)],
+    "tables": {from: {"cell_rise"/"cell_fall": (index_1, index_2, rows)}}}}"""
     text = liberty_syntax(path)
     out = {}
     for cname, body in blocks(text, "cell"):
@@ -176,7 +190,7 @@ def liberty(path):
                 for key in ("cell_rise", "cell_fall"):
                     t = table(tb, key)
                     if t:
-                        c["tables"][key] = t
+                        c["tables"].setdefault(rp.group(1) if rp else "?", {})[key] = t
         out[cname] = c
     return out
 
@@ -275,8 +289,7 @@ def main():
                   "| corner | Rdh / Rdl (ohm) | leakage (nW) | input cap (fF) |", "|---|---|---|---|"]
             for corner in corners:
                 c = libs[corner][name]
-                rr = rdh_rdl(c)
-                L.append("| %s | %s | %s | %s |" % (corner, "%.0f / %.0f" % rr if rr else "-",
+                L.append("| %s | %s | %s | %s |" % (corner, rd_text(rdh_rdl(c)),
                                                     C.sig(c["leakage"], 3) if c["leakage"] is not None else "-",
                                                     ", ".join("%s %.2f" % (p, v * 1e3) for p, v in sorted(c["caps"].items())) or "-"))
             L.append("")
@@ -308,7 +321,8 @@ def write_index(path, geo, det, libs, corners, kit):
     L = ["# ifpac_12t datasheet index", "",
          "Written by `make datasheet` (`flow/datasheet.py --index`); the full datasheet with a picture of every cell, "
          "Rdh / Rdl, leakage and input capacitance at every corner and delay-against-load plots is "
-         "`build/datasheet/datasheet.md`. Every corner's tables: `reports/timing.md`.", "",
+         "`build/datasheet/datasheet.md`. Every corner's tables: `reports/timing.md`. A logic gate: the largest Rdh and "
+         "Rdl over its input arcs (each arc in the full datasheet).", "",
          "| cell | class | size (um) | area (um^2) / hd cell (um^2) | pins | input cap tt (fF) | " +
          " | ".join("Rdh / Rdl %s (ohm)" % c for c in shown) + " |", "|---|---|---|---|---|---|" + "---|" * len(shown)]
     for name in [C.cell_name(s) for s in C.all_cells() if C.cell_name(s) in geo]:
@@ -321,8 +335,7 @@ def write_index(path, geo, det, libs, corners, kit):
                ", ".join(p for p in det[name]["pins"]),
                ", ".join("%.2f" % (v * 1e3) for _, v in sorted(tt.get("caps", {}).items())) or "-"]
         for c in shown:
-            rr = rdh_rdl(libs[c].get(name, {}))
-            row.append("%.0f / %.0f" % rr if rr else "-")
+            row.append(rd_text(rdh_rdl(libs[c].get(name, {})), worst=True))
         L.append("| " + " | ".join(row) + " |")
     open(path, "w").write("\n".join(L) + "\n")
     print("datasheet: index %s" % os.path.relpath(path, ROOT))

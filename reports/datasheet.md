@@ -1,6 +1,6 @@
 # ifpac_12t datasheet index
 
-Written by `make datasheet` (`flow/datasheet.py --index`); the full datasheet with a picture of every cell, Rdh / Rdl, leakage and input capacitance at every corner and delay-against-load plots is `build/datasheet/datasheet.md`. Every corner's tables: `reports/timing.md`.
+Written by `make datasheet` (`flow/datasheet.py --index`); the full datasheet with a picture of every cell, Rdh / Rdl, leakage and input capacitance at every corner and delay-against-load plots is `build/datasheet/datasheet.md`. Every corner's tables: `reports/timing.md`. A logic gate: the largest Rdh and Rdl over its input arcs (each arc in the full datasheet).
 
 | cell | class | size (um) | area (um^2) / hd cell (um^2) | pins | input cap tt (fF) | Rdh / Rdl tt_025C_1v80 (ohm) | Rdh / Rdl ss_125C_1v62 (ohm) | Rdh / Rdl ff_n40C_1v98 (ohm) |
 |---|---|---|---|---|---|---|---|---|
@@ -48,6 +48,14 @@ Written by `make datasheet` (`flow/datasheet.py --index`); the full datasheet wi
 | clkbufh_16 | CORE | 8.74 x 4.08 | 35.659 / - | A, X, VPWR, VGND, VPB, VNB | 9.97 | 461 / 420 | 560 / 578 | 408 / 342 |
 | clkbufh_20 | CORE | 11.96 x 4.08 | 48.797 / - | A, X, VPWR, VGND, VPB, VNB | 12.41 | 395 / 313 | 473 / 440 | 353 / 246 |
 | clkbufh_24 | CORE | 12.42 x 4.08 | 50.674 / - | A, X, VPWR, VGND, VPB, VNB | 14.60 | 325 / 253 | 391 / 360 | 290 / 196 |
+| nand2_1 | CORE | 1.38 x 4.08 | 5.630 / 3.754 `nand2_1` | A, B, Y, VPWR, VGND, VPB, VNB | - | - | - | - |
+| nand2_2 | CORE | 1.38 x 4.08 | 5.630 / 6.256 `nand2_2` | A, B, Y, VPWR, VGND, VPB, VNB | - | - | - | - |
+| nand2_4 | CORE | 4.14 x 4.08 | 16.891 / 11.261 `nand2_4` | A, B, Y, VPWR, VGND, VPB, VNB | - | - | - | - |
+| nor2_1 | CORE | 1.38 x 4.08 | 5.630 / 3.754 `nor2_1` | A, B, Y, VPWR, VGND, VPB, VNB | - | - | - | - |
+| nor2_2 | CORE | 2.30 x 4.08 | 9.384 / 6.256 `nor2_2` | A, B, Y, VPWR, VGND, VPB, VNB | - | - | - | - |
+| nor2_4 | CORE | 3.22 x 4.08 | 13.138 / 11.261 `nor2_4` | A, B, Y, VPWR, VGND, VPB, VNB | - | - | - | - |
+| and2_2 | CORE | 2.30 x 4.08 | 9.384 / 7.507 `and2_2` | A, B, X, VPWR, VGND, VPB, VNB | - | - | - | - |
+| and2_4 | CORE | 2.76 x 4.08 | 11.261 / 8.758 `and2_4` | A, B, X, VPWR, VGND, VPB, VNB | - | - | - | - |
 | tiehi_1 | CORE TIEHIGH | 1.38 x 4.08 | 5.630 / 3.754 `conb_1` | HI, VPWR, VGND, VPB, VNB | - | - | - | - |
 | tielo_1 | CORE TIELOW | 1.38 x 4.08 | 5.630 / 3.754 `conb_1` | LO, VPWR, VGND, VPB, VNB | - | - | - | - |
 | tap_1 | CORE WELLTAP | 0.46 x 4.08 | 1.877 / - | VPWR, VGND, VPB, VNB | - | - | - | - |
