@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""How much the extracted resistance adds to each driver's delay, ours beside the kit's, and which resistance
-class adds it (`make rc-report` -> reports/rc_extraction.md).
+"""How much the extracted resistance adds to each driver's and logic gate's delay, ours beside the kit's, and which
+resistance class adds it (`make rc-report` -> reports/rc_extraction.md).
 
-Every driver (every family and drive, standard-Vt and hvt) and the kit's sky130_fd_sc_hd cell it is compared
-with (flow/charlib/common.py kit_ref: the same family and drive, clkbuf_20/24 against clkbuf_16) go through the
-characterisation's Magic extraction (flow/charlib/extract_char.tcl, flow/charlib/extract.py): the C-only
-netlist and the RC (extresist) netlist of one run.  One bench for all: tt_025C_1v80, the input a linear ramp
+Every driver (every family and drive, standard-Vt and hvt), every logic gate, and the kit's sky130_fd_sc_hd cell
+each is compared with (flow/charlib/common.py kit_ref: the same family and drive, clkbuf_20/24 against clkbuf_16)
+go through the characterisation's Magic extraction (flow/charlib/extract_char.tcl, flow/charlib/extract.py): the
+C-only netlist and the RC (extresist) netlist of one run.  One bench for all: tt_025C_1v80, the input a linear ramp
 of 0.1 ns 30-70 % slew (0.25 ns 0-100 %) up then down, the output loaded with 20 fF x drive (the kit cell with
-20 fF x its own drive), 50 % -> 50 % delay of the rising and the falling output.
+20 fF x its own drive), 50 % -> 50 % delay of the rising and the falling output; a gate on each input arc (that
+input switches, the others at their non-controlling value: charlib's cell_info), reported on its worst arc.
   increase = (t_RC - t_C) / t_C, rise and fall.
 Contributors: the same extraction again with a copy of the kit's Magic tech file in which one class of
 resistance is set to 1 milliohm (per square or per contact), everything else unchanged; the share of a class
@@ -115,8 +116,9 @@ def renamed(src, cell, tag, wd):
     return dst
 
 
-def bench(cell, drive, inverting, views, wd):
-    """{tag: (rise_s, fall_s)} for the views [(tag, netlist)] of one cell, one ngspice session."""
+def bench(cell, drive, arcs, views, wd):
+    """{(tag, pin): (rise_s, fall_s)} for the views [(tag, netlist)] of one cell and its input arcs (cell_info),
+    one ngspice session."""
     os.makedirs(wd, exist_ok=True)
     paths = [(tag, renamed(p, cell, tag, wd)) for tag, p in views]
     L, vdd = C.deck_header(CORNER, [p for _, p in paths], f"{cell} RC vs C delay")
@@ -126,23 +128,25 @@ def bench(cell, drive, inverting, views, wd):
     tend = t2 + ramp + 2.0e-9
     L += [f".option {OPTIONS}", "Vpwr vpwr 0 {vdd}",
           f"Vin a 0 pwl(0 0 {t1:g} 0 {t1 + ramp:g} {vdd:g} {t2:g} {vdd:g} {t2 + ramp:g} 0)"]
-    out = "Y" if inverting else "X"
+    out = C.cell_info(cell.split("__", 1)[1])["out"]
     load = LOAD_FF_PER_DRIVE * drive * 1e-15
-    for i, (tag, p) in enumerate(paths):
+    runs = [(tag, p, arc) for tag, p in paths for arc in arcs]
+    for i, (tag, p, arc) in enumerate(runs):
         ports = C.subckt_ports(p, f"{cell}__{tag}")
-        conn = {"A": "a", out: f"y{i}", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+        conn = {arc["pin"]: "a", out: f"y{i}", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0",
+                **{q: "vpwr" if v else "0" for q, v in arc["side"].items()}}
         L += [C.instance(f"X{i}", f"{cell}__{tag}", ports, conn), f"Cl{i} y{i} 0 {load:g}"]
     ctl = [".control", "set noaskquit", f"tran 1p {tend:g} 0 1p"]
-    for i, (tag, _) in enumerate(paths):
-        rin, fin = ("fall", "rise") if inverting else ("rise", "fall")
+    for i, (tag, _, arc) in enumerate(runs):
+        rin, fin = ("fall", "rise") if arc["inverting"] else ("rise", "fall")
         ctl += [f"meas tran r{i} trig v(a) val={vdd / 2:g} {rin}=1 targ v(y{i}) val={vdd / 2:g} rise=1",
                 f"meas tran f{i} trig v(a) val={vdd / 2:g} {fin}=1 targ v(y{i}) val={vdd / 2:g} fall=1",
-                f'echo "DL {tag} $&r{i} $&f{i}"']
+                f'echo "DL {tag} {arc["pin"]} $&r{i} $&f{i}"']
     ctl += ["quit", ".endc"]
     text, _, rc = C.run_ngspice(wd, "rc.sp", "\n".join(L + ctl + [".end"]) + "\n")
-    res = {m.group(1): (float(m.group(2)), float(m.group(3)))
-           for m in re.finditer(r"^DL (\S+) (\S+) (\S+)$", text, re.M)}
-    if rc or len(res) != len(paths):
+    res = {(m.group(1), m.group(2)): (float(m.group(3)), float(m.group(4)))
+           for m in re.finditer(r"^DL (\S+) (\S+) (\S+) (\S+)$", text, re.M)}
+    if rc or len(res) != len(runs):
         raise SystemExit(f"rc_report: {cell}: ngspice rc={rc}, got {sorted(res)} (see {wd}/rc.sp.log)")
     return res
 
@@ -156,7 +160,7 @@ def main():
     ap.add_argument("--no-extract", action="store_true", help="reuse the netlists under build/char/rc")
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--out", default=OUT)
-    ap.add_argument("--cells", help="comma-separated short names (default: every driver)")
+    ap.add_argument("--cells", help="comma-separated short names (default: every driver and gate)")
     ap.add_argument("--layouts", help="folder of the layouts (.mag) to measure (default build/cells)")
     ap.add_argument("--work", help="extraction and bench folder (default build/char/rc)")
     ap.add_argument("--compare", help="an earlier report of this script: its increases beside the new ones")
@@ -172,12 +176,13 @@ def main():
             c = [x.strip() for x in ln.split("|")]
             if len(c) >= 11 and c[1] and c[2] and "/" in c[5] and c[1] != "cell":   # the drivers' table only
                 old[c[1]] = c[5]
-    drivers = [(k, n) for k, n in C.DRIVERS]
+    drivers, gates = list(C.DRIVERS), list(C.GATE_CELLS)
     if a.cells:
         want = a.cells.split(",")
         drivers = [(k, n) for k, n in drivers if f"{k}_{n}" in want]
-    ours = [C.cell_name(f"{k}_{n}") for k, n in drivers]
-    kits = list(dict.fromkeys(C.kit_ref(k, n)[0] for k, n in drivers))
+        gates = [(k, n) for k, n in gates if f"{k}_{n}" in want]
+    ours = [C.cell_name(f"{k}_{n}") for k, n in drivers + gates]
+    kits = list(dict.fromkeys(C.kit_ref(k, n)[0] for k, n in drivers + gates))
     kit = [C.cell_name(s, C.KIT) for s in kits]
     tops = {"RC": RC_DIR}
     tops.update({cls: os.path.join(RC_DIR, "no_" + cls) for cls in CLASSES})
@@ -194,20 +199,15 @@ def main():
         v = [("C", netlist(RC_DIR, cell, "C", kitcell)), ("RC", netlist(RC_DIR, cell, "RC", kitcell))]
         return v + [(cls, netlist(tops[cls], cell, "RC", kitcell)) for cls in CLASSES]
 
-    work = []
-    for k, n in drivers:
-        inv = C.family(k)[0] in ("inv", "clkinv")
-        work.append((C.cell_name(f"{k}_{n}"), n, inv, False))
-    for s in kits:
-        fam, m = s.rsplit("_", 1)
-        work.append((C.cell_name(s, C.KIT), int(m), fam in ("inv", "clkinv"), True))
+    work = [(C.cell_name(f"{k}_{n}"), n, C.cell_info(f"{k}_{n}")["arcs"], False) for k, n in drivers + gates]
+    work += [(C.cell_name(s, C.KIT), int(s.rsplit("_", 1)[1]), C.cell_info(s)["arcs"], True) for s in kits]
     with cf.ThreadPoolExecutor(a.jobs) as pool:
         futs = {w[0]: pool.submit(bench, w[0], w[1], w[2], views(w[0], w[3]), os.path.join(RC_DIR, "bench", w[0]))
                 for w in work}
         res = {c: f.result() for c, f in futs.items()}
 
-    def row(cell):
-        r = res[cell]
+    def row(cell, pin):
+        r = {tag: v for (tag, p), v in res[cell].items() if p == pin}
         (cr, cf_), (rr, rf) = r["C"], r["RC"]
         inc = (pct(rr, cr), pct(rf, cf_))
         edge = 0 if rr - cr >= rf - cf_ else 1
@@ -216,10 +216,14 @@ def main():
         dom = max(shares, key=shares.get)
         return (cr, cf_, rr, rf), inc, edge, shares, dom
 
+    def worst(cell):
+        """(pin, row) of the cell's arc whose delay the resistance raises most (max of rise, fall)."""
+        return max(((p, row(cell, p)) for p in dict.fromkeys(p for _, p in res[cell])), key=lambda t: max(t[1][1]))
+
     def f1(x):
         return f"{x:.1f}"
 
-    L = ["# RC extraction: what the resistance adds to each driver's delay", "",
+    L = ["# RC extraction: what the resistance adds to each driver's and gate's delay", "",
          "Generated by `make rc-report` (flow/rc_report.py). Ours (build/cells) and the kit's `sky130_fd_sc_hd` "
          "cell of the same family and drive (GDS read in place; clkbuf_20/24 beside clkbuf_16) through the "
          "characterisation's Magic extraction (`flow/charlib/extract_char.tcl`): the C-only netlist and the RC "
@@ -239,28 +243,46 @@ def main():
         cell = C.cell_name(f"{k}_{n}")
         ks = C.kit_ref(k, n)[0]
         kc = C.cell_name(ks, C.KIT)
-        (cr, cf_, rr, rf), inc, edge, sh, dom = row(cell)
-        _, kinc, _, ksh, kdom = row(kc)
+        (cr, cf_, rr, rf), inc, edge, sh, dom = row(cell, "A")
+        _, kinc, _, ksh, kdom = row(kc, "A")
         summary.append((f"{k}_{n}", max(inc), max(kinc)))
         L.append(f"| {k}_{n} | {ks} | {cr * 1e12:.1f} / {rr * 1e12:.1f} | {cf_ * 1e12:.1f} / {rf * 1e12:.1f} | "
                  f"{f1(inc[0])} / {f1(inc[1])} | {f1(kinc[0])} / {f1(kinc[1])} | "
                  + " / ".join(f1(sh[c]) for c in CLASSES) + f" ({'rf'[edge]}) | {dom} | {kdom} |"
                  + (f" {old.get(f'{k}_{n}', '-')} |" if old else ""))
-    L += ["", "Kit cells, shares:", "", "| kit cell | rise C / RC (ps) | fall C / RC (ps) | increase rise / fall (%) "
-          "| shares (%): poly / pc / licon / diff / li1 | dominant |", "|---|---|---|---|---|---|"]
+    gsummary = []
+    if gates:
+        L += ["", "## Logic gates, worst arc", "",
+              "Each input arc benched (that input switches, the side inputs at their non-controlling value); the row is "
+              "the arc whose delay the resistance raises most (max of rise, fall), for ours and, on its own worst arc, "
+              "for the kit's gate of the same drive.", "",
+              "| cell | kit cell | worst arc | rise C / RC (ps) | fall C / RC (ps) | increase rise / fall (%) | kit worst "
+              "arc: increase rise / fall (%) | shares on edge (%): poly / pc / licon / diff / li1 | dominant | "
+              "kit dominant |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for k, n in gates:
+        ks = C.kit_ref(k, n)[0]
+        pin, ((cr, cf_, rr, rf), inc, edge, sh, dom) = worst(C.cell_name(f"{k}_{n}"))
+        kpin, (_, kinc, _, _, kdom) = worst(C.cell_name(ks, C.KIT))
+        gsummary.append((f"{k}_{n}", max(inc), max(kinc)))
+        L.append(f"| {k}_{n} | {ks} | {pin} | {cr * 1e12:.1f} / {rr * 1e12:.1f} | {cf_ * 1e12:.1f} / {rf * 1e12:.1f} | "
+                 f"{f1(inc[0])} / {f1(inc[1])} | {kpin}: {f1(kinc[0])} / {f1(kinc[1])} | "
+                 + " / ".join(f1(sh[c]) for c in CLASSES) + f" ({'rf'[edge]}) | {dom} | {kdom} |")
+    L += ["", "Kit cells, shares (a gate: its worst arc):", "", "| kit cell | rise C / RC (ps) | fall C / RC (ps) | "
+          "increase rise / fall (%) | shares (%): poly / pc / licon / diff / li1 | dominant |", "|---|---|---|---|---|---|"]
     for s in kits:
         kc = C.cell_name(s, C.KIT)
-        (cr, cf_, rr, rf), inc, edge, sh, dom = row(kc)
+        _, ((cr, cf_, rr, rf), inc, edge, sh, dom) = worst(kc)
         L.append(f"| {s} | {cr * 1e12:.1f} / {rr * 1e12:.1f} | {cf_ * 1e12:.1f} / {rf * 1e12:.1f} | {f1(inc[0])} / "
                  f"{f1(inc[1])} | " + " / ".join(f1(sh[c]) for c in CLASSES) + f" ({'rf'[edge]}) | {dom} |")
-    worse = [s for s, o, kv in summary if o > kv]
-    L += ["", f"Worst increase (max of rise, fall): ours {max(o for _, o, _ in summary):.1f} % "
-          f"({max(summary, key=lambda t: t[1])[0]}), kit {max(kv for _, _, kv in summary):.1f} %; "
-          f"{len(worse)} of {len(summary)} drivers above their kit cell.", ""]
+    L.append("")
+    for what, sm in (("drivers", summary), ("gates", gsummary)):
+        if sm:
+            L += [f"Worst increase (max of rise, fall), {what}: ours {max(o for _, o, _ in sm):.1f} % "
+                  f"({max(sm, key=lambda t: t[1])[0]}), kit {max(kv for _, _, kv in sm):.1f} %; "
+                  f"{sum(1 for _, o, kv in sm if o > kv)} of {len(sm)} {what} above their kit cell.", ""]
     with open(a.out, "w") as f:
         f.write("\n".join(L))
-    print(f"rc_report: {len(summary)} drivers -> {os.path.relpath(a.out, C.ROOT)}; worst ours "
-          f"{max(o for _, o, _ in summary):.1f} %, kit {max(kv for _, _, kv in summary):.1f} %")
+    print(f"rc_report: {len(summary)} drivers, {len(gsummary)} gates -> {os.path.relpath(a.out, C.ROOT)}")
     return 0
 
 

@@ -22,8 +22,9 @@ ones, and never meet a mirrored row's hvtp (not even at a corner). `reports/hvt.
 beside its standard-Vt cell and the kit's (area, Rdh/Rdl, pin capacitance, internal energy, leakage at tt and
 ss) and the x16-and-up clock drivers beside the kit's clkbuf_16; `make hvt-leakage` compares the leakage on the
 RC-extracted layouts, ours and the kit's (`reports/hvt_leakage.md`). `make rc-report` measures, per driver and
-beside the kit's cell of the same drive, how much the extracted resistance adds to the delay (tt, 0.1 ns input
-slew, 20 fF x drive) and which resistance class adds it (`reports/rc_extraction.md`).
+logic gate (its worst input arc) and beside the kit's cell of the same drive, how much the extracted resistance
+adds to the delay (tt, 0.1 ns input slew, 20 fF x drive) and which resistance class adds it
+(`reports/rc_extraction.md`).
 
 ## Two commands
 
