@@ -7,7 +7,7 @@
                writes from cells/ and the functional model; views/maglef/<cell>.mag equal the generator's
                (build/cells/maglef, written by src/io/maglef.cpp).
  2 pp.v        iverilog compiles the power-pin models with a testbench: every logic and tie cell with the
-               supplies up gives the functional model's output for A = 0 and 1 (views/verilog/ifpac_12t.v,
+               supplies up gives the functional model's output in every input state (views/verilog/ifpac_12t.v,
                USE_POWER_PINS), and x with VPWR = 0.
  3 maglef      Magic loads every maglef view (one session) and writes its LEF; per cell the macro equals the
                committed views/lef/ifpac_12t.lef: class, size, site, symmetry, every pin's direction and use and
@@ -169,7 +169,8 @@ def maglef_check(cells_dir, faults):
 # ------------------------------------------------------------------------------------------------ pp.v
 TB = """`timescale 1ns/1ps
 module tb;
-  reg a, vp, vg;
+  reg [7:0] in;                   // in[k]: the k-th input of a cell, in its port order
+  reg vp, vg;
   wire vpwr = vp, vgnd = vg;      // inout supply ports take nets
   integer errors = 0;
 {decl}
@@ -187,16 +188,17 @@ def ppv_check():
     logic = [(n, p, a) for n, p, a, _, bb in mods if a]
     decl, body = [], []
     for k, (n, ports, (lhs, rhs)) in enumerate(logic):
-        has_a = any(p == "A" for _, p in ports)
+        ins = [p for d, p in ports if d == "input"]
         decl.append(f"  wire f{k}, p{k};")
-        conn_a = ".A(a), " if has_a else ""
-        decl.append(f"  {n} ref{k} ({conn_a}.{lhs}(f{k}));")                       # functional model
-        decl.append(f"  pp_{n} dut{k} ({conn_a}.{lhs}(p{k}), .VPWR(vpwr), .VGND(vgnd), .VPB(vpwr), .VNB(vgnd));")
-        for av in (0, 1):
-            body.append(f"    a = {av}; vp = 1; vg = 0; #1;")
+        conn = "".join(f".{p}(in[{j}]), " for j, p in enumerate(ins))
+        decl.append(f"  {n} ref{k} ({conn}.{lhs}(f{k}));")                       # functional model
+        decl.append(f"  pp_{n} dut{k} ({conn}.{lhs}(p{k}), .VPWR(vpwr), .VGND(vgnd), .VPB(vpwr), .VNB(vgnd));")
+        for v in range(2 ** len(ins)):          # every input state
+            state = " ".join(f"{p}={v >> j & 1}" for j, p in enumerate(ins))
+            body.append(f"    in = {v}; vp = 1; vg = 0; #1;")
             body.append(f"    if (p{k} !== f{k} || f{k} === 1'bx) begin errors = errors + 1; "
-                        f"$display(\"{n} A={av}: pp %b functional %b\", p{k}, f{k}); end")
-        body.append("    a = 1; vp = 0; vg = 0; #1;")
+                        f"$display(\"{n} {state}: pp %b functional %b\", p{k}, f{k}); end")
+        body.append(f"    in = {2 ** len(ins) - 1}; vp = 0; vg = 0; #1;")
         body.append(f"    if (p{k} !== 1'bx) begin errors = errors + 1; $display(\"{n} VPWR=0: %b, not x\", p{k}); end")
     with tempfile.TemporaryDirectory(prefix="ppv", dir=os.path.join(ROOT, "build")) as tmp:
         # the pp models under a prefix, so that both libraries live in one simulation
