@@ -24,8 +24,9 @@ ones, and never meet a mirrored row's hvtp (not even at a corner). `reports/hvt.
 beside its standard-Vt cell and the kit's (area, Rdh/Rdl, pin capacitance, internal energy, leakage at tt and
 ss) and the x16-and-up clock drivers beside the kit's clkbuf_16; `make hvt-leakage` compares the leakage on the
 RC-extracted layouts, ours and the kit's (`reports/hvt_leakage.md`). `make rc-report` measures, per driver and
-beside the kit's cell of the same drive, how much the extracted resistance adds to the delay (tt, 0.1 ns input
-slew, 20 fF x drive) and which resistance class adds it (`reports/rc_extraction.md`).
+logic gate (its worst input arc) and beside the kit's cell of the same drive, how much the extracted resistance
+adds to the delay (tt, 0.1 ns input slew, 20 fF x drive) and which resistance class adds it
+(`reports/rc_extraction.md`).
 
 ## Two commands
 
@@ -198,15 +199,15 @@ deterministic single-threaded setting, like z3) change the run; about 4 min on 8
 | `widths` | every cell optimal in the model and at or above its model-independent bound; never wider than the first release (`tests/cases/cell_widths.tsv`), buf_1/buf_2/clkbuf_2 at 4 sites; solver time under 2 s a cell and 10 s in all |
 | `tightening` | every length rule of the table raised by 0.005 um: no cell narrower (or refused naming the rule), no violation at the new value in `ifpac check` and in `flow/klayout_rules.py` (each rule as the kit defines it) on every cell and a three-row abutment array with taps; on the cells of `tests/cases/tightening_cells.txt` (every structure the generator draws), and on the whole library with `make tightening-all` (`reports/tightening.md`) |
 | `crosscheck` | CP-SAT, on the translated z3 model of every logic cell, accepts z3's layout and proves one site narrower impossible; `make crosscheck-full` also has CP-SAT find a layout at z3's width on its own (`reports/crosscheck.md`) |
-| `sizing` | ngspice: drive at least the kit's (Rdh, Rdl), clock balance, tie swing, decap capacitance; hvt cells: Rdh within 5 % of the standard-Vt cell, leakage within 2 x the kit's in both input states at tt and ss (`reports/hvt.md`) |
+| `sizing` | ngspice: drive at least the kit's (Rdh, Rdl; a gate on every input arc, beside the kit's gate of the same drive, with its pin capacitance and its leakage in every input state), clock balance, tie swing, decap capacitance; hvt cells: Rdh within 5 % of the standard-Vt cell, leakage within 2 x the kit's in both input states at tt and ss (`reports/hvt.md`) |
 | `lef-test` | committed (`views/lef`) and regenerated LEF against the GDS: pins on their labelled shapes, every li1/met1/met2 shape under a pin or OBS, SIZE = outline; committed LEF = regenerated |
 | `template-test` | every cell GDS: areaid.standardc (81/4) = the cell boundary, met1 rails 0.48 um on both edges, nwell lower edge and nsdm/psdm split at y = 1.90 over the full width; every signal pin of `views/lef` on li1 holding an mcon on the 0.46 um pin grid |
 | `views-test` | SPICE netlist and pp.v = regenerated from `cells/` and the functional model; pp.v simulates as the functional model with the supplies up, x without; maglef = generator's, read by Magic its LEF equals ours |
-| `block-test` | a 64-leaf clock tree (and every other logic cell, hvt ones included, off the tree) routed in OpenROAD on our platform with the committed `views/lef` and `views/lib`: 0 violations, both DRC decks 0, LVS with the SPICE netlist and with the pp.v cells as black boxes, STA at every corner beside the kit at the same PVT names; the block routed again with a pin moved in a copy of `views/lef` must fail |
+| `block-test` | a 64-leaf clock tree (and every other logic cell, hvt ones included, off the tree; the logic gates in one chain whose side inputs sit on the tie cells, the data on A and B in turn) routed in OpenROAD on our platform with the committed `views/lef` and `views/lib`: 0 violations, both DRC decks 0, LVS with the SPICE netlist and with the pp.v cells as black boxes, STA at every corner beside the kit at the same PVT names, every cell of the design with a Liberty cell (OpenROAD and OpenSTA would place, route and black-box one without) and the gate chain timed through every gate; the block routed again with a pin moved in a copy of `views/lef` must fail |
 | `liberty-tests` | at tt and ss: the inputs digest in the committed Liberty's header equals that of the current layouts, schematics, characterisation code, kit models, tool versions and corner (else it names what changed: run `make lib`); extracted (RC) cells against the Verilog, tie swing, physical-cell DC tests; every arc of every cell re-simulated rise and fall at one table point (a different one per cell and corner) within 10 %, and the input pin capacitance (rise, fall) within 5 % of the extracted netlist, one single-threaded ngspice process per bench on the trimmed model copy, each copy checked digit for digit against the whole combined lib; OpenSTA reads it with no warning |
 | `corner-tests` | every corner's Liberty: inputs digest current, OpenSTA reads it with no warning; at tt and ss one random arc (seeded by the date) re-simulated within 10 %, the trimmed model copy gives the whole lib's numbers |
 | `spine-test` | the clock spine in an hd block (below): band floorplan DEF = Tcl in OpenROAD, rail parity, bad input; the antenna diode read by OpenROAD as an antenna cell; ORFS's gcd with an ifpac_12t spine: 0 route violations, both DRC decks 0 and LVS on the whole merged GDS, every cell on its own site's rows, taps/fillers of both libraries, block power pins, tree of our cells with hd flops as sinks, STA at tt and ss; the keep-tree hooks keep a hand-built tree through ORFS (and without them it changes); controls: band taps deleted (Magic nwell.4), a moved clock pin (LVS). The hd-only comparison run and `reports/spine_block.md` are `make spine-gcd` |
-| `faults` | damaged copies are each caught by the right check (the table lists fault, check, caught): spacing, lost contact, cut node, stripped drain (LVS and the W shortfall per net), broken ring, via without mcon, moved LEF pin (LEF check, and the routed block), LEF without OBS, 81/4 dropped, narrowed rail, raised nwell edge, moved implant split, pin off the grid, buf_8 cell_rise +15 % (tt, ss), buf_8 pin capacitance +10 %, a changed byte in a rebuilt library, the corner spot checks, the maglef and pp.v views, lost hvtp, hvtp up to the shared VPWR edge in mirrored rows, narrow or standard-Vt hvt pull-up, the antenna diode without its marker (LVS), the spine without its band taps (Magic) and with a moved clock pin (LVS), the keep-tree hook dropped, z3's width one site wider than its optimum and a dumped model with its rule guards unasserted (the CP-SAT cross-check); "two inputs swapped" is n/a until a two-input cell exists (a two-input schematic without that row fails the gate) |
+| `faults` | damaged copies are each caught by the right check (the table lists fault, check, caught): spacing, lost contact, cut node, stripped drain (LVS and the W shortfall per net), broken ring, via without mcon, moved LEF pin (LEF check, and the routed block), LEF without OBS, 81/4 dropped, narrowed rail, raised nwell edge, moved implant split, pin off the grid, buf_8 cell_rise +15 % (tt, ss), buf_8 pin capacitance +10 %, a changed byte in a rebuilt library, the corner spot checks, the maglef and pp.v views, lost hvtp, hvtp up to the shared VPWR edge in mirrored rows, narrow or standard-Vt hvt pull-up, the antenna diode without its marker (LVS), the spine without its band taps (Magic) and with a moved clock pin (LVS), the keep-tree hook dropped, z3's width one site wider than its optimum and a dumped model with its rule guards unasserted (the CP-SAT cross-check); A and B swapped in nand2_1 (A gates the nfet beside the output, B the one at the rail: LVS fails pin matching; with two-input cells in `cells/`, a table without this row fails the gate) |
 
 `make views` copies the regenerated LEF and maglef over the committed ones and rewrites the SPICE netlist and
 the power-pin Verilog after a deliberate change. `make lib` re-characterises every corner into `views/lib/` (the
