@@ -6,15 +6,15 @@
 
 Corners: every corner of flow/charlib/common.py CORNERS by default (ours and the kit's main corners).
 Steps: (1) Magic extraction of every cell's layout (build/cells/<cell>.mag) with parasitic C and extresist
-R into build/char/<cell>/ (flow/charlib/extract.py); (2) per corner, one ngspice session per driver cell
-(a .control loop over the 7x7 slew x load grid, flow/charlib/bench.py) plus one session for the tie and
-physical cells, in a process pool of --jobs (default nproc), OMP_NUM_THREADS=1; (3) the Liberty file
+R into build/char/<cell>/ (flow/charlib/extract.py); (2) per corner, one ngspice session per timed cell
+(drivers and logic gates: per arc, one per input pin, a .control loop over the 7x7 slew x load grid, then the
+leakage in every input state; flow/charlib/bench.py) plus one session for the tie and physical cells, in a process pool of --jobs (default nproc), OMP_NUM_THREADS=1; (3) the Liberty file
 <out>/ifpac_12t__<corner>.lib and the raw results build/char/results/<corner>.json.  The Liberty header records
 a digest of every input of the numbers (flow/charlib/provenance.py), taken before the extraction.
 --check (make lib-check) writes into build/char/regen/ instead and requires each file to equal <out>'s byte for
 byte (first differing line printed).
 --reports (needs the results of every corner) additionally characterises the kit's hd cells of the same
-drives at tt (their layouts extracted from the kit GDS in place, into build/char/kit/), the C-only netlists
+kinds and drives at tt (their layouts extracted from the kit GDS in place, into build/char/kit/), the C-only netlists
 of the biggest cells (extraction decision) and the step check, and writes reports/timing.md and
 reports/char_extraction.md.
 Progress: one line per finished ngspice session (wall and CPU seconds), then "corner <name>: <s> s wall, <s> s
@@ -42,7 +42,7 @@ PIN_CAP_POINT = (3, 3)        # grid point whose input charge gives the pin capa
 
 def do_extract(kit=False):
     if kit:
-        cells = [C.cell_name(s, C.KIT) for s in C.kit_shorts()]
+        cells = [C.cell_name(s, C.KIT) for s in C.kit_shorts(C.TIMED)]
         return X.extract(cells, kit=True, log=os.path.join(C.CHAR_DIR, "magic_kit.log"))
     cells = [C.cell_name(s) for s in C.all_cells()]
     skip = [C.cell_name(s) for s in C.PHYSICAL if not s.startswith("decap")]   # no devices: C only
@@ -51,16 +51,16 @@ def do_extract(kit=False):
 
 def grid_task(short, corner, lib=C.LIBNAME, kind=None, tag="", tmax_div=None, slews_ns=None, loads_pf=None,
               trimmed=True, options=None):
-    k, n = short.rsplit("_", 1)
-    info = C.driver_info(k, int(n))
+    """bench.run_grid of one cell (every arc), each arc with its pin's capacitance (cin_rise_pf, cin_fall_pf) at
+    PIN_CAP_POINT."""
     full = C.cell_name(short, lib)
     kit = lib != C.LIBNAME
     wd = os.path.join(X.out_dir(full, kit), corner + tag)
-    r = B.run_grid(full, X.netlist(full, kind, kit), int(n), info["inverting"], corner, wd,
-                   two_stage=not info["inverting"], slews_ns=slews_ns, loads_pf=loads_pf, tmax_div=tmax_div,
-                   trimmed=trimmed, options=options)
+    r = B.run_grid(full, X.netlist(full, kind, kit), C.cell_info(short), corner, wd, slews_ns=slews_ns,
+                   loads_pf=loads_pf, tmax_div=tmax_div, trimmed=trimmed, options=options)
     i, j = min(PIN_CAP_POINT[0], len(r["slews"]) - 1), min(PIN_CAP_POINT[1], len(r["loads"]) - 1)
-    r["cin_rise_pf"], r["cin_fall_pf"] = r["cin_rise"][i][j], r["cin_fall"][i][j]
+    for a in r["arcs"]:
+        a["cin_rise_pf"], a["cin_fall_pf"] = a["cin_rise"][i][j], a["cin_fall"][i][j]
     return r
 
 
@@ -90,8 +90,8 @@ def characterise_corner(corner, jobs, lib=C.LIBNAME, kind=None, tag="", cells=No
     """Returns (results dict, errors, wall seconds). With progress, one line per finished session:
     "[k/n] <corner> <cell>: <wall> s wall, <cpu> s cpu"."""
     t0 = time.time()
-    shorts = cells or [f"{k}_{n}" for k, n in C.DRIVERS]
-    errs, drivers, st, sst = [], {}, {}, {}
+    shorts = cells or [f"{k}_{n}" for k, n in C.TIMED]
+    errs, timed, st, sst = [], {}, {}, {}
     n = len(shorts) + (1 if static else 0)
     label = corner + (f" {lib}" if lib != C.LIBNAME else "") + tag
     with ThreadPoolExecutor(max_workers=jobs) as ex:
@@ -108,22 +108,22 @@ def characterise_corner(corner, jobs, lib=C.LIBNAME, kind=None, tag="", cells=No
                     st = f.result()
                     w, cpu = sst["runtime_s"], sst["cpu_s"]
                 else:
-                    drivers[s] = f.result()
-                    w, cpu = drivers[s]["runtime_s"], drivers[s]["cpu_s"]
+                    timed[s] = f.result()
+                    w, cpu = timed[s]["runtime_s"], timed[s]["cpu_s"]
                 if progress:
                     print(f"  [{k}/{n}] {label} {s or 'ties+physical'}: {w:.1f} s wall, {cpu:.1f} s cpu", flush=True)
             except (RuntimeError, ValueError, OSError) as e:
                 errs.append(str(e))
                 if progress:
                     print(f"  [{k}/{n}] {label} {s or 'ties+physical'}: FAILED", flush=True)
-    drivers = {s: drivers[s] for s in shorts if s in drivers}
-    return (dict(corner=corner, lib=lib, drivers=drivers, static=st, static_cpu_s=sst.get("cpu_s", 0.0)), errs,
+    timed = {s: timed[s] for s in shorts if s in timed}
+    return (dict(corner=corner, lib=lib, cells=timed, static=st, static_cpu_s=sst.get("cpu_s", 0.0)), errs,
             time.time() - t0)
 
 
 def cpu_sum(res):
     """CPU seconds of every ngspice session of one corner's results."""
-    return sum(r["cpu_s"] for r in res["drivers"].values()) + res.get("static_cpu_s", 0.0)
+    return sum(r["cpu_s"] for r in res["cells"].values()) + res.get("static_cpu_s", 0.0)
 
 
 def save_results(res, name):
@@ -141,7 +141,7 @@ def write_lib(res, outdir, inputs):
     """inputs: the corner's provenance entries (provenance.inputs)."""
     os.makedirs(outdir, exist_ok=True)
     path = os.path.join(outdir, f"{C.LIBNAME}__{res['corner']}.lib")
-    write_atomic(path, LIB.library(res["corner"], res["drivers"], res["static"], provenance=P.block(inputs)))
+    write_atomic(path, LIB.library(res["corner"], res["cells"], res["static"], provenance=P.block(inputs)))
     return path
 
 

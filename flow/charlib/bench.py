@@ -1,10 +1,11 @@
-"""ngspice benches of the characterisation: one session per (cell, corner) with a .control loop over the
-(input slew x output load) grid, plus leakage per input state.
+"""ngspice benches of the characterisation: one session per (cell, corner) with, per arc (one per input pin, the
+other inputs held at their non-controlling DC value: common.cell_info), a .control loop over the (input slew x
+output load) grid, plus leakage in every input state.
 
-Per grid point the input gets one linear rising ramp, then, in a transient of its own from the DC state with
-the input high, one falling ramp, each lasting slew/0.4 (so its 30-70 % time equals the slew index) and starting
-at T0; the load is a capacitor on the output.  Each transient ends once the output has settled (past the ramp and
-within SETTLE_STOP of its rail) or at the end of the window point_times allows, whichever is first.
+Per arc and grid point the arc's input gets one linear rising ramp, then, in a transient of its own from the DC
+state with that input high, one falling ramp, each lasting slew/0.4 (so its 30-70 % time equals the slew index)
+and starting at T0; the load is a capacitor on the output.  Each transient ends once the output has settled (past
+the ramp and within SETTLE_STOP of its rail) or at the end of the window point_times allows, whichever is first.
 Measured per edge:
   delay   50 % input -> 50 % output
   slew    30 % <-> 70 % of the output
@@ -13,8 +14,9 @@ Measured per edge:
           internal energy = that energy - C_load x VDD^2 for a rising output, = that energy for a falling one
           (the load term uses the output level reached at the window end;
           so internal_rise + internal_fall + C_load VDD^2 = energy per cycle; the C VDD^2 part is the
-          switching power an STA tool adds from the net capacitance)
-  charge  delivered by the input source over the window -> input capacitance Q / VDD
+          switching power an STA tool adds from the net capacitance; the side inputs' sources, at DC, are not
+          counted)
+  charge  delivered by the arc input's source over the window -> that pin's input capacitance Q / VDD
   settle  the output at the window end is checked to be within 0.2 % of its rail (else the point fails)
 """
 import os
@@ -22,7 +24,7 @@ import re
 
 from . import common as C
 
-PORTMAP = {"A": "a", "Y": "y", "X": "y", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+PORTMAP = {"A": "a", "B": "b", "Y": "y", "X": "y", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 T0 = 0.1e-9
 SETTLE_TOL = 0.002     # output within 0.2 % of its rail at the end of each window
 # an edge's transient stops once the output is this close to its rail (20x inside SETTLE_TOL): what is left
@@ -49,22 +51,39 @@ def point_times(slew_ns, load_pf, drive, two_stage, proc="ss"):
     return ta, tb, tc, td, te, ramp
 
 
-def grid_deck(cell, dut, drive, inverting, corner, slews_ns, loads_pf, two_stage, tmax_div=None, trimmed=True,
-              options=None):
-    """Deck text with the .control loop over every (slew, load) pair; index k = i_slew * nload + j_load.
+def source(pin):
+    """The voltage source driving input pin `pin` (node: the pin's name in lower case, PORTMAP)."""
+    return f"Vin_{pin.lower()}"
+
+
+def leak_sweep(inputs, vdd):
+    """ngspice `dc` over every input state (two sources at most: the dc command's limit) and the index of each
+    state (C.input_states order) in the sweep, whose first source varies fastest."""
+    if len(inputs) > 2:
+        raise ValueError(f"leakage sweep of {len(inputs)} inputs: the dc command sweeps two sources at most")
+    cmd = "dc " + " ".join(f"{source(p)} 0 {vdd:g} {vdd:g}" for p in inputs)
+    return cmd, [sum(st[p] << k for k, p in enumerate(inputs)) for st in C.input_states(inputs)]
+
+
+def grid_deck(cell, dut, info, corner, slews_ns, loads_pf, tmax_div=None, trimmed=True, options=None):
+    """Deck text with, per arc of info (C.cell_info), a .control loop over every (slew, load) pair; index
+    k = i_slew * nload + j_load, printed as "PT <pin> k ...".  The side inputs of an arc hold their DC value.
     tmax_div None: the characterisation step (C.CHAR_TMAX); else the reference step C.tmax_for(.., tmax_div).
     options: the transient tolerances (default C.CHAR_OPTIONS; "" = ngspice's defaults)."""
     ports = C.subckt_ports(dut, cell)
+    drive, inputs = info["drive"], info["inputs"]
     L, vdd = C.deck_header(corner, [dut], f"{cell} timing/power grid", trimmed)
     opts = C.CHAR_OPTIONS if options is None else options
     L += ([f".option {opts}"] if opts else [])
-    L += ["Vpwr vpwr 0 {vdd}", "Vin a 0 pwl(0 0 1n 0)", C.instance("X1", cell, ports, PORTMAP), "Cl y 0 1f",
+    L += ["Vpwr vpwr 0 {vdd}"] + [f"{source(p)} {PORTMAP[p]} 0 pwl(0 0 1n 0)" for p in inputs]
+    L += [C.instance("X1", cell, ports, PORTMAP), "Cl y 0 1f",
           # only what is measured is kept: storing every node at every time point costs time, not accuracy
-          ".save v(a) v(y) i(vpwr) i(vin)"]
+          ".save " + " ".join(f"v({PORTMAP[p]})" for p in inputs) + " v(y) i(vpwr) " +
+          " ".join(f"i({source(p)})" for p in inputs)]
     pts = []
     for s in slews_ns:
         for c in loads_pf:
-            ta, tb, tc, td, te, ramp = point_times(s, c, drive, two_stage, C.corner(corner)[0])
+            ta, tb, tc, td, te, ramp = point_times(s, c, drive, info["two_stage"], C.corner(corner)[0])
             tmax = C.CHAR_TMAX if tmax_div is None else C.tmax_for(ramp, c * 1e-12, drive, tmax_div)
             pts.append((c * 1e-12, ta, tb, tc, td, te, tmax))
     # per edge, the end of its transient at the latest: the window of point_times (the second edge's window
@@ -73,124 +92,149 @@ def grid_deck(cell, dut, drive, inverting, corner, slews_ns, loads_pf, two_stage
             [[tc for _, _, _, tc, _, _, _ in pts], [ta + te - 2e-12 - tc for _, ta, _, tc, _, te, _ in pts]])
     names = ("vcl", "vta", "vtb", "vtmax", "vw1", "vw2")
     vh, v3, v7 = vdd / 2, C.SLEW_LO * vdd, C.SLEW_HI * vdd
-    e_out1 = "fall" if inverting else "rise"     # output edge for the rising input
-    e_out2 = "rise" if inverting else "fall"
     ctl = [".control", "set noaskquit"]
     for n, col in zip(names, cols):
         ctl.append(f"compose {n} values " + " ".join(f"{x:.6e}" for x in col))
+    ctl.append(f"let npt = {len(pts)}")
     # Each edge is a transient of its own from the DC state before it, and ends once the output has settled
     # (stop: past the input ramp and within SETTLE_STOP of its rail) or at the window of point_times, whichever
     # comes first: what follows is a flat output (hundreds of steps of tmax) that changes no measurement.
     # The time points before the stop are those of the whole window (stop only interrupts), so a later stop
     # could not move them.  The window then lasts from the start of the ramp to the last time point.
     settled = {"rise": f"gt {vdd * (1 - SETTLE_STOP):.9g}", "fall": f"lt {vdd * SETTLE_STOP:.9g}"}
-    ctl += [f"let npt = {len(pts)}", "let k = 0", "while k < npt",
-            "  let cl = vcl[k]", "  let ta = vta[k]", "  let tb = vtb[k]", "  let tm = vtmax[k]",
-            "  let w1 = vw1[k]", "  let w2 = vw2[k]", "  alter cl = $&cl"]
-    edges = (("1", "rise", e_out1, f"0 0 $&ta 0 $&tb {vdd:g}"),
-             ("2", "fall", e_out2, f"0 {vdd:g} $&ta {vdd:g} $&tb 0"))
     meas = []
-    for i, e_in, e_out, pwl in edges:
-        ctl += [f"  alter @vin[pwl] = [ {pwl} ]",
-                f"  stop when time gt $&tb when v(y) {settled[e_out]}",
-                f"  tran {C.TSTEP:g} $&w{i} 0 $&tm",
-                "  delete all",
-                f"  let e{i} = time[length(time) - 1]", f"  let y{i} = v(y)[length(time) - 1]"]
-        m = [(f"d{i}", f"trig v(a) val={vh:g} {e_in}=1 targ v(y) val={vh:g} {e_out}=1"),
-             (f"s{i}", (f"trig v(y) val={v7:g} fall=1 targ v(y) val={v3:g} fall=1" if e_out == "fall" else
-                        f"trig v(y) val={v3:g} rise=1 targ v(y) val={v7:g} rise=1")),
-             (f"q{i}", "integ i(vpwr) from=$&ta"),      # to the last time point
-             (f"c{i}", "integ i(vin) from=$&ta")]
-        for n, mm in m:
-            ctl.append(f"  let {n} = -999")
-            ctl.append(f"  meas tran {n} {mm}")
-        m += [(f"y{i}", None), (f"e{i}", None)]
-        # kept as (string) variables: the vectors go with their plot
-        ctl += [f"  set r_{n} = $&{n}" for n, _ in m] + ["  destroy all"]
-        meas += m
-    ctl.append('  echo "PT $&k ' + " ".join(f"$r_{n}" for n, _ in meas) + '"')
-    ctl += ["  let k = k + 1", "end",
-            # leakage per input state (DC), VPWR current; the default gmin (1e-12 S per junction) would add
-            # pA-level currents of the same size as the leakage itself
-            f"option gmin={C.LEAK_GMIN:g} abstol={C.LEAK_ABSTOL:g}",
-            f"dc vin 0 {vdd:g} {vdd:g}",
-            "let il0 = i(vpwr)[0]", "let il1 = i(vpwr)[1]", "let ia0 = i(vin)[0]", "let ia1 = i(vin)[1]",
-            'echo "LEAK $&il0 $&il1 $&ia0 $&ia1"', "quit", ".endc"]
+    for arc in info["arcs"]:
+        pin, node, src = arc["pin"], PORTMAP[arc["pin"]], source(arc["pin"]).lower()
+        e_out1 = "fall" if arc["inverting"] else "rise"     # output edge for the rising input
+        e_out2 = "rise" if arc["inverting"] else "fall"
+        # the side inputs: a constant PWL at their non-controlling value for the whole arc
+        ctl += [f"alter @{source(p).lower()}[pwl] = [ 0 {v * vdd:g} 1 {v * vdd:g} ]" for p, v in arc["side"].items()]
+        ctl += ["let k = 0", "while k < npt",
+                "  let cl = vcl[k]", "  let ta = vta[k]", "  let tb = vtb[k]", "  let tm = vtmax[k]",
+                "  let w1 = vw1[k]", "  let w2 = vw2[k]", "  alter cl = $&cl"]
+        edges = (("1", "rise", e_out1, f"0 0 $&ta 0 $&tb {vdd:g}"),
+                 ("2", "fall", e_out2, f"0 {vdd:g} $&ta {vdd:g} $&tb 0"))
+        meas = []
+        for i, e_in, e_out, pwl in edges:
+            tran = f"tran {C.TSTEP:g} $&w{i} 0 $&tm"
+            ctl += [f"  alter @{src}[pwl] = [ {pwl} ]",
+                    f"  stop when time gt $&tb when v(y) {settled[e_out]}",
+                    f"  {tran}",
+                    # a stop met at the last time point of the previous transient leaves a pause pending that
+                    # cuts the next analysis at its first point: run it again (the pause is spent)
+                    "  if length(time) < 2", f"    {tran}", "  end",
+                    "  delete all",
+                    f"  let e{i} = time[length(time) - 1]", f"  let y{i} = v(y)[length(time) - 1]"]
+            m = [(f"d{i}", f"trig v({node}) val={vh:g} {e_in}=1 targ v(y) val={vh:g} {e_out}=1"),
+                 (f"s{i}", (f"trig v(y) val={v7:g} fall=1 targ v(y) val={v3:g} fall=1" if e_out == "fall" else
+                            f"trig v(y) val={v3:g} rise=1 targ v(y) val={v7:g} rise=1")),
+                 (f"q{i}", "integ i(vpwr) from=$&ta"),      # to the last time point
+                 (f"c{i}", f"integ i({src}) from=$&ta")]
+            for n, mm in m:
+                ctl.append(f"  let {n} = -999")
+                ctl.append(f"  meas tran {n} {mm}")
+            m += [(f"y{i}", None), (f"e{i}", None)]
+            # kept as (string) variables: the vectors go with their plot
+            ctl += [f"  set r_{n} = $&{n}" for n, _ in m] + ["  destroy all"]
+            meas += m
+        ctl.append(f'  echo "PT {pin} $&k ' + " ".join(f"$r_{n}" for n, _ in meas) + '"')
+        ctl += ["  let k = k + 1", "end"]
+    # leakage per input state (DC), VPWR current; the default gmin (1e-12 S per junction) would add pA-level
+    # currents of the same size as the leakage itself
+    sweep, idx = leak_sweep(inputs, vdd)
+    ctl += [f"option gmin={C.LEAK_GMIN:g} abstol={C.LEAK_ABSTOL:g}", sweep,
+            # cut short by a pause the last transient left pending (as above): run it again
+            f"if length(i(vpwr)) < {len(idx)}", f"  {sweep}", "end"]
+    ctl += [f"let il{k} = i(vpwr)[{k}]" for k in idx]
+    ctl += ['echo "LEAK ' + " ".join(f"$&il{k}" for k in idx) + '"', "quit", ".endc"]
     return "\n".join(L + [".tran 1p 1n"] + ctl + [".end"]) + "\n", pts, [n for n, _ in meas]
 
 
-def run_grid(cell, dut, drive, inverting, corner, workdir, two_stage, slews_ns=None, loads_pf=None, tmax_div=None,
-             trimmed=True, options=None):
-    """Simulate the grid; returns dict with tables (ns, pF, pJ) and leakage, or raises RuntimeError."""
+TABLES = ("cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_transition", "fall_power")
+
+
+def run_grid(cell, dut, info, corner, workdir, slews_ns=None, loads_pf=None, tmax_div=None, trimmed=True,
+             options=None):
+    """Simulate the grid of every arc of info (C.cell_info). Returns {slews, loads, arcs: [{pin, side, inverting,
+    cell_rise, rise_transition, rise_power, cell_fall, fall_transition, fall_power, cin_rise, cin_fall}] (ns, pF,
+    pJ), leak_nw: [per input state, C.input_states order], runtime_s, cpu_s}, or raises RuntimeError."""
+    drive, inputs = info["drive"], info["inputs"]
     slews_ns = tuple(slews_ns or C.SLEWS_NS)
     loads_pf = tuple(loads_pf or C.loads_pf(drive))
-    text, pts, names = grid_deck(cell, dut, drive, inverting, corner, slews_ns, loads_pf, two_stage, tmax_div, trimmed,
-                                 options)
+    text, pts, names = grid_deck(cell, dut, info, corner, slews_ns, loads_pf, tmax_div, trimmed, options)
     stats = {}
     out, dt, rc = C.run_ngspice(workdir, "grid.sp", text, stats)
     vdd = C.corner(corner)[2]
     rows = {}
-    for m in re.finditer(r"^PT\s+(\d+)\s+(.*)$", out, re.M):
-        vals = m.group(2).split()
+    for m in re.finditer(r"^PT\s+(\w+)\s+(\d+)\s+(.*)$", out, re.M):
+        vals = m.group(3).split()
         if len(vals) == len(names):
-            rows[int(m.group(1))] = dict(zip(names, map(float, vals)))
+            rows[(m.group(1), int(m.group(2)))] = dict(zip(names, map(float, vals)))
     errs = []
     if rc != 0:
         errs.append(f"ngspice rc={rc}")
-    lk = re.search(r"^LEAK\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", out, re.M)
-    if not lk:
+    states = C.input_states(inputs)
+    lk = re.search(r"^LEAK\s+(.*)$", out, re.M)
+    il = [float(x) for x in lk.group(1).split()] if lk else []
+    if len(il) != len(states):
         errs.append("leakage not measured")
-    il0, il1 = (float(lk.group(1)), float(lk.group(2))) if lk else (0.0, 0.0)
+        il = [0.0] * len(states)
+    # static VPWR current of each input state
+    static = {tuple(sorted(st.items())): i for st, i in zip(states, il)}
     ns, nl = len(slews_ns), len(loads_pf)
-    T = {k: [[None] * nl for _ in range(ns)] for k in
-         ("d_in_rise", "s_in_rise", "d_in_fall", "s_in_fall", "e_in_rise", "e_in_fall", "cin_rise", "cin_fall")}
-    for i in range(ns):
-        for j in range(nl):
-            k = i * nl + j
-            r = rows.get(k)
-            if r is None:
-                errs.append(f"point {k} (slew {slews_ns[i]} ns, load {loads_pf[j]} pF): no result")
-                continue
-            bad = [n for n in names if r[n] == -999]
-            if bad:
-                errs.append(f"point {k} (slew {slews_ns[i]} ns, load {loads_pf[j]} pF): failed {bad}")
-                continue
-            cl, ta, tb, tc, td, te, _ = pts[k]
-            y1_rail = 0.0 if inverting else vdd
-            y2_rail = vdd if inverting else 0.0
-            for yv, rail, tag in ((r["y1"], y1_rail, "first"), (r["y2"], y2_rail, "second")):
-                if abs(yv - rail) > SETTLE_TOL * vdd:
-                    errs.append(f"point {k}: output not settled after the {tag} edge ({yv:.3f} V)")
-            # static current of the state each window ends in (DC sweep below), times the window
-            e1 = -vdd * (r["q1"] - il1 * (r["e1"] - ta))         # J, window of the rising input (ends A=1)
-            e2 = -vdd * (r["q2"] - il0 * (r["e2"] - ta))         # J, window of the falling input (ends A=0)
-            # output rises on the falling input for an inverter, on the rising input for a buffer
-            # minus the charge that went into the load capacitor (rail -> level at the window end)
-            if inverting:
-                e2 -= cl * vdd * r["y2"]
-            else:
-                e1 -= cl * vdd * r["y1"]
-            T["d_in_rise"][i][j] = r["d1"] * 1e9
-            T["s_in_rise"][i][j] = r["s1"] * 1e9
-            T["d_in_fall"][i][j] = r["d2"] * 1e9
-            T["s_in_fall"][i][j] = r["s2"] * 1e9
-            T["e_in_rise"][i][j] = e1 * 1e12
-            T["e_in_fall"][i][j] = e2 * 1e12
-            T["cin_rise"][i][j] = -r["c1"] / vdd * 1e12
-            T["cin_fall"][i][j] = r["c2"] / vdd * 1e12
+    arcs = []
+    for arc in info["arcs"]:
+        pin, inv = arc["pin"], arc["inverting"]
+        T = {k: [[None] * nl for _ in range(ns)] for k in
+             ("d_in_rise", "s_in_rise", "d_in_fall", "s_in_fall", "e_in_rise", "e_in_fall", "cin_rise", "cin_fall")}
+        # the states the windows of the rising and of the falling input end in
+        il1 = static[tuple(sorted({**arc["side"], pin: 1}.items()))]
+        il0 = static[tuple(sorted({**arc["side"], pin: 0}.items()))]
+        for i in range(ns):
+            for j in range(nl):
+                k = i * nl + j
+                r = rows.get((pin, k))
+                where = f"{pin} point {k} (slew {slews_ns[i]} ns, load {loads_pf[j]} pF)"
+                if r is None:
+                    errs.append(f"{where}: no result")
+                    continue
+                bad = [n for n in names if r[n] == -999]
+                if bad:
+                    errs.append(f"{where}: failed {bad}")
+                    continue
+                cl, ta, tb, tc, td, te, _ = pts[k]
+                y1_rail = 0.0 if inv else vdd
+                y2_rail = vdd if inv else 0.0
+                for yv, rail, tag in ((r["y1"], y1_rail, "first"), (r["y2"], y2_rail, "second")):
+                    if abs(yv - rail) > SETTLE_TOL * vdd:
+                        errs.append(f"{where}: output not settled after the {tag} edge ({yv:.3f} V)")
+                # static current of the state each window ends in (DC sweep), times the window
+                e1 = -vdd * (r["q1"] - il1 * (r["e1"] - ta))         # J, window of the rising input
+                e2 = -vdd * (r["q2"] - il0 * (r["e2"] - ta))         # J, window of the falling input
+                # minus the charge that went into the load capacitor (rail -> level at the window end) on the
+                # edge whose output rises
+                if inv:
+                    e2 -= cl * vdd * r["y2"]
+                else:
+                    e1 -= cl * vdd * r["y1"]
+                T["d_in_rise"][i][j] = r["d1"] * 1e9
+                T["s_in_rise"][i][j] = r["s1"] * 1e9
+                T["d_in_fall"][i][j] = r["d2"] * 1e9
+                T["s_in_fall"][i][j] = r["s2"] * 1e9
+                T["e_in_rise"][i][j] = e1 * 1e12
+                T["e_in_fall"][i][j] = e2 * 1e12
+                T["cin_rise"][i][j] = -r["c1"] / vdd * 1e12
+                T["cin_fall"][i][j] = r["c2"] / vdd * 1e12
+        # map input edges to output edges
+        rise, fall = ("in_fall", "in_rise") if inv else ("in_rise", "in_fall")
+        arcs.append(dict(pin=pin, side=arc["side"], inverting=inv,
+                         cell_rise=T["d_" + rise], rise_transition=T["s_" + rise], rise_power=T["e_" + rise],
+                         cell_fall=T["d_" + fall], fall_transition=T["s_" + fall], fall_power=T["e_" + fall],
+                         cin_rise=T["cin_rise"], cin_fall=T["cin_fall"]))
     if errs:
         raise RuntimeError(f"{cell} {corner}: " + "; ".join(errs[:6]) + f" (see {workdir}/grid.sp.log)")
-    # map input edges to output edges
-    if inverting:
-        res = dict(cell_fall=T["d_in_rise"], fall_transition=T["s_in_rise"], fall_power=T["e_in_rise"],
-                   cell_rise=T["d_in_fall"], rise_transition=T["s_in_fall"], rise_power=T["e_in_fall"])
-    else:
-        res = dict(cell_rise=T["d_in_rise"], rise_transition=T["s_in_rise"], rise_power=T["e_in_rise"],
-                   cell_fall=T["d_in_fall"], fall_transition=T["s_in_fall"], fall_power=T["e_in_fall"])
-    res.update(slews=list(slews_ns), loads=list(loads_pf), cin_rise=T["cin_rise"], cin_fall=T["cin_fall"],
-               leak_A0=C.leak_nw(-il0 * vdd), leak_A1=C.leak_nw(-il1 * vdd),
-               runtime_s=round(dt, 2), cpu_s=round(stats["cpu_s"], 2))
-    return res
+    return dict(slews=list(slews_ns), loads=list(loads_pf), arcs=arcs,
+                leak_nw=[C.leak_nw(-i * vdd) for i in il], runtime_s=round(dt, 2), cpu_s=round(stats["cpu_s"], 2))
 
 
 # ------------------------------------------------------------------------------------------------ static cells

@@ -4,6 +4,7 @@ Everything numeric that decides what goes into the Liberty files lives here (gri
 so the flow, the reports and tests/flow/test_liberty.py agree by construction.
 """
 import functools
+import itertools
 import json
 import os
 import re
@@ -111,7 +112,6 @@ def evaluate(function, values):
 def arcs_of(inputs, function):
     """Per input pin: the side inputs' values that make the output follow it (the first such assignment in
     binary order: every other input non-controlling) and whether it inverts. Raises if a pin never matters."""
-    import itertools
     arcs = []
     for pin in inputs:
         others = [p for p in inputs if p != pin]
@@ -126,9 +126,21 @@ def arcs_of(inputs, function):
     return arcs
 
 
+def input_states(inputs):
+    """Every input state as {pin: 0/1}, in binary order with the first input the most significant bit (the
+    order of the Liberty's leakage_power groups and of the characterisation's leakage results)."""
+    return [dict(zip(inputs, v)) for v in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def when(state):
+    """Liberty `when` condition of an input state: {"A": 0, "B": 1} -> "!A&B"."""
+    return "&".join(p if v else f"!{p}" for p, v in state.items())
+
+
 def cell_info(short):
     """Logic view of a timed cell ("nand2_2", "clkbuf_8"): inputs, output, Liberty function, drive, one arc per
-    input (pin, side-input values, inverting), two-stage (a non-inverting cell has an internal stage)."""
+    input (pin, side-input values, inverting), two-stage (a non-inverting cell has an internal stage), the
+    Liberty cell_footprint."""
     kind, n = short.rsplit("_", 1)
     g = _gate(kind)
     if g:
@@ -137,8 +149,9 @@ def cell_info(short):
         d = driver_info(kind, int(n))
         inputs, out, func = (d["inp"],), d["out"], d["function"]
     arcs = arcs_of(inputs, func)
+    # hvt variants share the footprint of their standard-Vt cells (a resizer may swap them)
     return dict(kind=kind, drive=int(n), short=short, inputs=inputs, out=out, function=func, arcs=arcs,
-                two_stage=any(not a["inverting"] for a in arcs))
+                two_stage=any(not a["inverting"] for a in arcs), footprint=kind if g else family(kind)[0])
 
 
 TIES = (("tiehi", "HI", "1"), ("tielo", "LO", "0"))
@@ -150,9 +163,9 @@ def cell_name(short, lib=LIBNAME):
     return f"{lib}__{short}"
 
 
-def kit_shorts():
-    """The kit cells our drivers are compared with (each once)."""
-    return list(dict.fromkeys(kit_ref(k, n)[0] for k, n in DRIVERS))
+def kit_shorts(cells=DRIVERS):
+    """The kit cells our `cells` ((kind, drive) pairs; default the drivers) are compared with (each once)."""
+    return list(dict.fromkeys(kit_ref(k, n)[0] for k, n in cells))
 
 
 def driver_info(kind, n):

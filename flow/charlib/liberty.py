@@ -101,41 +101,46 @@ def header(corner, notes=(), provenance=()):
     return L
 
 
-def driver_cell(short, r):
-    """r: run_grid result (+ 'cin_rise_pf', 'cin_fall_pf' chosen by the caller)."""
-    kind, n = short.rsplit("_", 1)
-    info = C.driver_info(kind, int(n))
+def timed_cell(short, r):
+    """r: run_grid result, each arc with 'cin_rise_pf', 'cin_fall_pf' (chosen by the caller)."""
+    info = C.cell_info(short)
     i1, i2 = r["slews"], r["loads"]
     ind, ind2, ind3 = IND * 2, IND * 3, IND * 4
-    leak0, leak1 = r["leak_A0"], r["leak_A1"]
+    leak = r["leak_nw"]
     L = [f"{IND}cell (\"{C.cell_name(short)}\") {{",
          f"{ind}area : {C.sig(C.cell_area(short), 6)};",
-         f"{ind}cell_footprint : \"{C.family(kind)[0]}\";",   # hvt variants swap with their standard-Vt cells
-         f"{ind}cell_leakage_power : {C.sig((leak0 + leak1) / 2)};",
-         f"{ind}leakage_power () {{", f"{ind2}when : \"!A\";", f"{ind2}value : {C.sig(leak0)};", f"{ind}}}",
-         f"{ind}leakage_power () {{", f"{ind2}when : \"A\";", f"{ind2}value : {C.sig(leak1)};", f"{ind}}}"]
+         f"{ind}cell_footprint : \"{info['footprint']}\";",
+         f"{ind}cell_leakage_power : {C.sig(sum(leak) / len(leak))};"]     # the mean over the input states
+    for st, v in zip(C.input_states(info["inputs"]), leak):
+        L += [f"{ind}leakage_power () {{", f"{ind2}when : \"{C.when(st)}\";", f"{ind2}value : {C.sig(v)};", f"{ind}}}"]
     L += _pg_pins(ind)
-    cr, cf = r["cin_rise_pf"], r["cin_fall_pf"]
-    L += [f"{ind}pin (\"A\") {{", f"{ind2}direction : \"input\";",
-          f"{ind2}capacitance : {C.sig((cr + cf) / 2)};",
-          f"{ind2}rise_capacitance : {C.sig(cr)};", f"{ind2}fall_capacitance : {C.sig(cf)};",
-          f"{ind2}max_transition : {C.sig(C.MAX_TRANSITION_NS)};",
-          f"{ind2}related_power_pin : \"VPWR\";", f"{ind2}related_ground_pin : \"VGND\";", f"{ind}}}"]
-    out = info["out"]
-    L += [f"{ind}pin (\"{out}\") {{", f"{ind2}direction : \"output\";", f"{ind2}function : \"{info['function']}\";",
+    arcs = {a["pin"]: a for a in r["arcs"]}
+    for p in info["inputs"]:
+        cr, cf = arcs[p]["cin_rise_pf"], arcs[p]["cin_fall_pf"]
+        L += [f"{ind}pin (\"{p}\") {{", f"{ind2}direction : \"input\";",
+              f"{ind2}capacitance : {C.sig((cr + cf) / 2)};",
+              f"{ind2}rise_capacitance : {C.sig(cr)};", f"{ind2}fall_capacitance : {C.sig(cf)};",
+              f"{ind2}max_transition : {C.sig(C.MAX_TRANSITION_NS)};",
+              f"{ind2}related_power_pin : \"VPWR\";", f"{ind2}related_ground_pin : \"VGND\";", f"{ind}}}"]
+    L += [f"{ind}pin (\"{info['out']}\") {{", f"{ind2}direction : \"output\";",
+          f"{ind2}function : \"{info['function']}\";",
           f"{ind2}max_capacitance : {C.sig(i2[-1])};",
           f"{ind2}max_transition : {C.sig(C.MAX_TRANSITION_NS)};",
-          f"{ind2}related_power_pin : \"VPWR\";", f"{ind2}related_ground_pin : \"VGND\";",
-          f"{ind2}timing () {{", f"{ind3}related_pin : \"A\";",
-          f"{ind3}timing_sense : \"{'negative_unate' if info['inverting'] else 'positive_unate'}\";",
-          f"{ind3}timing_type : \"combinational\";"]
-    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        L += _table(k, "delay_7x7", i1, i2, r[k], ind3)
-    L += [f"{ind2}}}", f"{ind2}internal_power () {{", f"{ind3}related_pin : \"A\";",
-          f"{ind3}related_pg_pin : \"VPWR\";"]
-    for k in ("rise_power", "fall_power"):
-        L += _table(k, "energy_7x7", i1, i2, r[k], ind3)
-    L += [f"{ind2}}}", f"{ind}}}", f"{IND}}}"]
+          f"{ind2}related_power_pin : \"VPWR\";", f"{ind2}related_ground_pin : \"VGND\";"]
+    for a in r["arcs"]:
+        L += [f"{ind2}timing () {{", f"{ind3}related_pin : \"{a['pin']}\";",
+              f"{ind3}timing_sense : \"{'negative_unate' if a['inverting'] else 'positive_unate'}\";",
+              f"{ind3}timing_type : \"combinational\";"]
+        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            L += _table(k, "delay_7x7", i1, i2, a[k], ind3)
+        L.append(f"{ind2}}}")
+    for a in r["arcs"]:
+        L += [f"{ind2}internal_power () {{", f"{ind3}related_pin : \"{a['pin']}\";",
+              f"{ind3}related_pg_pin : \"VPWR\";"]
+        for k in ("rise_power", "fall_power"):
+            L += _table(k, "energy_7x7", i1, i2, a[k], ind3)
+        L.append(f"{ind2}}}")
+    L += [f"{ind}}}", f"{IND}}}"]
     return L
 
 
@@ -181,12 +186,12 @@ def diode_cell(short, st):
     return L
 
 
-def library(corner, drivers, static, notes=(), provenance=()):
-    """drivers: {short: run_grid result with cin_*_pf}; static: {short: {leak_nW, cap_pF}}; provenance: the
-    comment lines of charlib/provenance.py."""
+def library(corner, timed, static, notes=(), provenance=()):
+    """timed: {short: run_grid result with cin_*_pf per arc} of every cell of C.TIMED; static: {short: {leak_nW,
+    cap_pF}}; provenance: the comment lines of charlib/provenance.py."""
     L = header(corner, notes, provenance)
-    for k, n in C.DRIVERS:
-        L += driver_cell(f"{k}_{n}", drivers[f"{k}_{n}"])
+    for k, n in C.TIMED:
+        L += timed_cell(f"{k}_{n}", timed[f"{k}_{n}"])
     for t, pin, func in C.TIES:
         L += tie_cell(f"{t}_1", pin, func, static[f"{t}_1"])
     for p in C.PHYSICAL:

@@ -1,6 +1,6 @@
 """Reports of the characterisation (written by `flow/characterize.py --reports`):
 
-reports/timing.md           Rdh/Rdl per driver and corner (slope of the delay tables against load, with fit
+reports/timing.md           Rdh/Rdl per arc (every timed cell, one arc per input pin) and corner (slope of the delay tables against load, with fit
                             error); clk cells rise/fall imbalance; temperature inversion (ss 1.62 V at -40 C
                             vs 125 C); the linear model delay = Rout x C_load against the tables; our cells
                             beside the kit's hd cells of the same drive on the same bench (tt).
@@ -21,8 +21,26 @@ STEP_CHECK = ("inv_1", "inv_16", "buf_1", "buf_16")        # against the fine re
 STEP_CORNERS = ("tt_025C_1v80", "ff_n40C_1v98")            # ff: the fastest edges
 STEP_DIV_FINE = C.TMAX_DIV * 4    # reference step: 1/32 of the fastest edge of the point
 DETAIL = ("tt_025C_1v80", "ss_125C_1v62", "ff_n40C_1v98")  # the corners of the detailed tables
-SHORTS = [f"{k}_{n}" for k, n in C.DRIVERS]
+SHORTS = [f"{k}_{n}" for k, n in C.TIMED]
+ARCS = [(s, a["pin"]) for s in SHORTS for a in C.cell_info(s)["arcs"]]     # every arc, library order
 MIN_DELAY = 0.02            # ns: ratios only where both delays exceed this
+
+
+def arc(r, pin=None):
+    """One arc of a run_grid result as one dict (its tables and pin capacitance with the grid's slews and loads
+    and the session's cpu_s): the arc of `pin`, or the first (a driver's only one)."""
+    a = next(x for x in r["arcs"] if pin is None or x["pin"] == pin)
+    return dict(a, slews=r["slews"], loads=r["loads"], cpu_s=r["cpu_s"])
+
+
+def leak_mean(r):
+    """Leakage (nW) of a run_grid result: the mean over the input states (the Liberty's cell_leakage_power)."""
+    return sum(r["leak_nw"]) / len(r["leak_nw"])
+
+
+def label(short, pin):
+    """A row's name: the cell, with the arc's input pin when the cell has more than one."""
+    return short if len(C.cell_info(short)["inputs"]) == 1 else f"{short} {pin}"
 
 
 def fit(xs, ys):
@@ -44,7 +62,7 @@ def rd(r, key, row=SLEW_FIT_IDX):
 def kit_areas():
     txt = open(C.KIT_LIB_TT).read()
     out = {}
-    for s in C.kit_shorts():
+    for s in C.kit_shorts(C.TIMED):
         k = txt.find(f'cell ("{C.cell_name(s, C.KIT)}")')
         m = re.compile(r"^\s*area\s*:\s*([0-9.]+)", re.M).search(txt, k) if k >= 0 else None
         out[s] = float(m.group(1)) if m else float("nan")
@@ -63,10 +81,10 @@ def section_rd(res):
     cs = [c for c in DETAIL if c in res]
     L.append("| cell | " + " | ".join(f"{c} Rdh / Rdl (ohm) | fit err rms/max (%)" for c in cs) + " |")
     L.append("|---|" + "---|---|" * len(cs))
-    for s in SHORTS:
-        row = [s]
+    for s, pin in ARCS:
+        row = [label(s, pin)]
         for c in cs:
-            r = res[c]["drivers"][s]
+            r = arc(res[c]["cells"][s], pin)
             h, lo = rd(r, "cell_rise"), rd(r, "cell_fall")
             row.append(f"{h['R']:.0f} / {lo['R']:.0f}")
             row.append(f"{h['rms_pct']:.1f}/{h['max_pct']:.1f} , {lo['rms_pct']:.1f}/{lo['max_pct']:.1f}")
@@ -87,7 +105,7 @@ def section_clk(res):
         if not s.startswith("clk"):
             continue
         for c in [c for c in DETAIL if c in res]:
-            r = res[c]["drivers"][s]
+            r = arc(res[c]["cells"][s])
             dd = [(x - y) * 1e3 for ra, rb in zip(r["cell_rise"], r["cell_fall"]) for x, y in zip(ra, rb)]
             out = [f"{min(dd):+.1f} .. {max(dd):+.1f}"]
             for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
@@ -103,14 +121,14 @@ def section_tinv(hot, cold):
     ph, th, vh = C.corner(hot["corner"])
     pc, tc, vc = C.corner(cold["corner"])
     L = [f"## Temperature inversion: {ph}, {vh:g} V, {tc:g} C ({cold['corner']}) against {th:g} C ({hot['corner']})", "",
-         "Per driver and edge: the number of the 49 table points where the delay at -40 C is larger than at 125 C, "
+         "Per arc and edge: the number of the 49 table points where the delay at -40 C is larger than at 125 C, "
          "the largest difference cold - hot (ps) and where it occurs (input slew ns, load pF), and the cold/hot "
          f"ratio range over the points where both delays are above {MIN_DELAY * 1e3:g} ps.", "",
          "| cell | edge | points cold > hot | max cold - hot (ps) | at (slew, load) | cold/hot min .. max |",
          "|---|---|---|---|---|---|"]
     total, anyc = 0, []
-    for s in SHORTS:
-        h, c = hot["drivers"][s], cold["drivers"][s]
+    for s, pin in ARCS:
+        h, c = arc(hot["cells"][s], pin), arc(cold["cells"][s], pin)
         for key in ("cell_rise", "cell_fall"):
             diff, ratio = [], []
             for i, (rh, rc) in enumerate(zip(h[key], c[key])):
@@ -122,11 +140,11 @@ def section_tinv(hot, cold):
             total += n
             dmax, i, j = max(diff)
             if n:
-                anyc.append(f"{s} {key.split('_')[1]} ({n})")
-            L.append(f"| {s} | {key} | {n} | {dmax:+.1f} | ({C.sig(h['slews'][i])}, {C.sig(h['loads'][j])}) | "
+                anyc.append(f"{label(s, pin)} {key.split('_')[1]} ({n})")
+            L.append(f"| {label(s, pin)} | {key} | {n} | {dmax:+.1f} | ({C.sig(h['slews'][i])}, {C.sig(h['loads'][j])}) | "
                      f"{min(ratio):.2f} .. {max(ratio):.2f} |")
     full = [a for a in anyc if a.endswith("(49)")]
-    L += ["", (f"Delay is larger at {tc:g} C than at {th:g} C at {total} of {len(SHORTS) * 98} table points: "
+    L += ["", (f"Delay is larger at {tc:g} C than at {th:g} C at {total} of {len(ARCS) * 98} table points: "
                + ", ".join(anyc) + ". Slower cold at all 49 points: " + (", ".join(full) or "none") + "."
                if total else f"Delay is never larger at {tc:g} C than at {th:g} C on these tables (no inversion at {vh:g} V).")]
     kc = kit_inversion() if (hot["corner"], cold["corner"]) == ("ss_100C_1v60", "ss_n40C_1v60") else []
@@ -174,9 +192,9 @@ def section_linear(res):
          "added (d0 + Rd C) the gap is the last column.", "",
          "| cell | edge | mean abs gap (%) | gap at max load, fastest / slowest slew (%) | mean abs gap with intercept, fastest slew row (%) |",
          "|---|---|---|---|---|"]
-    r0 = res["tt_025C_1v80"]["drivers"]
-    for s in SHORTS:
-        r = r0[s]
+    r0 = res["tt_025C_1v80"]["cells"]
+    for s, pin in ARCS:
+        r = arc(r0[s], pin)
         for key in ("cell_rise", "cell_fall"):
             fr = rd(r, key)
             R = fr["R"] * 1e-3
@@ -184,7 +202,7 @@ def section_linear(res):
             g0 = (r[key][0][-1] - R * r["loads"][-1]) / r[key][0][-1]
             g6 = (r[key][-1][-1] - R * r["loads"][-1]) / r[key][-1][-1]
             wi = [abs(d - (fr["d0_ps"] * 1e-3 + R * c)) / d for d, c in zip(r[key][0], r["loads"]) if d > 0.005]
-            L.append(f"| {s} | {key} | {100 * sum(map(abs, gaps)) / len(gaps):.1f} | {100 * g0:+.1f} / {100 * g6:+.1f} | "
+            L.append(f"| {label(s, pin)} | {key} | {100 * sum(map(abs, gaps)) / len(gaps):.1f} | {100 * g0:+.1f} / {100 * g6:+.1f} | "
                      f"{100 * sum(wi) / len(wi):.1f} |")
     return L + [""]
 
@@ -192,26 +210,27 @@ def section_linear(res):
 def section_kit(res, kit):
     areas = kit_areas()
     i, j = REF_POINT
-    r_tt = res["tt_025C_1v80"]["drivers"]
-    k_tt = kit["drivers"]
+    r_tt = res["tt_025C_1v80"]["cells"]
+    k_tt = kit["cells"]
     sl, ld = C.SLEWS_NS[i], C.LOADS_FF_PER_DRIVE[j]
     L = ["## Beside the kit (sky130_fd_sc_hd, tt 25 C 1.8 V, same bench)", "",
          "The kit cells' layouts were read in place from `libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds` and "
          "extracted (Magic, the same C + extresist RC flow) into `build/char/kit/`, then simulated on the same "
          "grid as ours (same drive => same load index). Values at the reference point: input slew "
-         f"{sl} ns, load {ld:g} fF x drive. Energy = internal energy per output transition (mean of rise and "
-         "fall, the C_load VDD^2 part excluded). Leakage = mean over the input states. Rout = (Rdh + Rdl) / 2. "
-         "Each cell: ours / kit.", "",
+         f"{sl} ns, load {ld:g} fF x drive. The logic cells have a row per arc (input pin; the other input at "
+         "its non-controlling value), the kit's on the same pin. Cin = the arc's pin. Energy = internal energy per "
+         "output transition (mean of rise and fall, the C_load VDD^2 part excluded). Leakage = mean over the "
+         "input states. Rout = (Rdh + Rdl) / 2. Each cell: ours / kit.", "",
          "| cell | Rdh (ohm) | Rdl (ohm) | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | "
          "Cin (fF) | energy (fJ) | leakage (nW) | area (um2) | area x Rout (um2 kohm) | ratio ours/kit |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for s in SHORTS:
+    for s, pin in ARCS:
         k, n = s.rsplit("_", 1)
         ks, scale = C.kit_ref(k, int(n))
         if scale != 1:
             continue                  # past the kit's largest drive: reports/hvt.md
-        a, b = r_tt[s], k_tt[ks]
-        row = [s]
+        a, b = arc(r_tt[s], pin), arc(k_tt[ks], pin)
+        row = [label(s, pin)]
         ar = {"o": C.cell_area(s), "k": areas[ks]}
         rout = {}
         for tag, r in (("o", a), ("k", b)):
@@ -224,14 +243,15 @@ def section_kit(res, kit):
         ea = (a["rise_power"][i][j] + a["fall_power"][i][j]) * 500
         eb = (b["rise_power"][i][j] + b["fall_power"][i][j]) * 500
         row.append(f"{ea:.2f} / {eb:.2f}")
-        row.append(f"{C.sig((a['leak_A0'] + a['leak_A1']) / 2, 3)} / {C.sig((b['leak_A0'] + b['leak_A1']) / 2, 3)}")
+        row.append(f"{C.sig(leak_mean(r_tt[s]), 3)} / {C.sig(leak_mean(k_tt[ks]), 3)}")
         row.append(f"{ar['o']:.3f} / {ar['k']:.3f}")
         ax = {t: ar[t] * rout[t] * 1e-3 for t in ("o", "k")}
         row.append(f"{ax['o']:.2f} / {ax['k']:.2f}")
         row.append(f"{ax['o'] / ax['k']:.2f}")
         L.append("| " + " | ".join(row) + " |")
     L += ["", "Our pfets are `pfet_01v8` (svt) and `pfet_01v8_hvt` in the hvt variants (family + h), the kit's "
-          "`pfet_01v8_hvt`: in the standard-Vt cells this is the leakage difference in the output-low state. "
+          "`pfet_01v8_hvt`, in its drivers and in its nand2, nor2 and and2 alike (our logic cells are standard-Vt "
+          "only): in the standard-Vt cells this is the leakage difference in the states with the pull-ups off. "
           "clkbuf_20 / clkbuf_24, past the kit's largest clock buffer, are beside its clkbuf_16 in reports/hvt.md.", ""]
     return L
 
@@ -261,29 +281,29 @@ def section_corners(res):
          "; ".join(f"`{c}` = {C.corner_label(c)}" for c in cs) + ". The kit's corner names are its "
          "sky130_fd_sc_hd Liberty names with the same conditions.", "",
          f"### Rdh / Rdl (ohm)", "", f"Fitted as above ({C.SLEWS_NS[SLEW_FIT_IDX]} ns input-slew row).", "", head, sep]
-    for s in SHORTS:
-        L.append(f"| {s} | " + " | ".join(f"{rd(res[c]['drivers'][s], 'cell_rise')['R']:.0f} / "
-                                          f"{rd(res[c]['drivers'][s], 'cell_fall')['R']:.0f}" for c in cs) + " |")
+    for s, pin in ARCS:
+        L.append(f"| {label(s, pin)} | " + " | ".join(f"{rd(arc(res[c]['cells'][s], pin), 'cell_rise')['R']:.0f} / "
+                                                     f"{rd(arc(res[c]['cells'][s], pin), 'cell_fall')['R']:.0f}"
+                                                     for c in cs) + " |")
     L += ["", "### Leakage (nW)", "", "Logic cells: mean over the input states (the Liberty's cell_leakage_power); "
           "ties and physical cells: VPWR current x VDD at DC.", "", head, sep]
     for s in SHORTS:
-        L.append(f"| {s} | " + " | ".join(C.sig((res[c]['drivers'][s]['leak_A0'] + res[c]['drivers'][s]['leak_A1']) / 2, 3)
-                                          for c in cs) + " |")
+        L.append(f"| {s} | " + " | ".join(C.sig(leak_mean(res[c]["cells"][s]), 3) for c in cs) + " |")
     for s in [f"{t}_1" for t, _, _ in C.TIES] + list(C.PHYSICAL):
         L.append(f"| {s} | " + " | ".join(C.sig(res[c]["static"][s]["leak_nW"], 3) for c in cs) + " |")
-    L += ["", "### Balance", "", "Per driver: Rdh / Rdl (1 = balanced pull-up and pull-down). Clock cells also: "
+    L += ["", "### Balance", "", "Per arc: Rdh / Rdl (1 = balanced pull-up and pull-down). Clock cells also: "
           "(cell_rise - cell_fall) / min at the middle point of the table (slew 0.15 ns, load index 4), %.", "",
           head, sep]
-    for s in SHORTS:
+    for s, pin in ARCS:
         row = []
         for c in cs:
-            r = res[c]["drivers"][s]
+            r = arc(res[c]["cells"][s], pin)
             x = f"{rd(r, 'cell_rise')['R'] / rd(r, 'cell_fall')['R']:.2f}"
             if s.startswith("clk"):
                 a, b = r["cell_rise"][3][3], r["cell_fall"][3][3]
                 x += f" ({(a - b) / min(a, b) * 100:+.1f} %)"
             row.append(x)
-        L.append(f"| {s} | " + " | ".join(row) + " |")
+        L.append(f"| {label(s, pin)} | " + " | ".join(row) + " |")
     return L + [""]
 
 
@@ -293,7 +313,8 @@ def timing_md(res, kit):
          "(`build/char/results/*.json`, the same numbers as `views/lib/*.lib` before rounding). "
          "Delays at 50 %, slews 30-70 %, loads = total output net capacitance.", "",
          "Method, in short: Magic RC extraction of each layout (reports/char_extraction.md); one ngspice session "
-         "per cell and corner loops over the 7 x 7 grid (input slews "
+         "per cell and corner loops, per arc (one per input pin, the other inputs at their non-controlling value), "
+         "over the 7 x 7 grid (input slews "
          + ", ".join(C.sig(x) for x in C.SLEWS_NS) + " ns for every cell; loads "
          + ", ".join(C.sig(x) for x in C.LOADS_FF_PER_DRIVE) + " fF x drive). The input is a linear ramp lasting "
          "slew / 0.4. Internal energy = energy from VPWR over the edge's window minus the static current, minus "
@@ -330,7 +351,7 @@ def step_errors(a, ref, vdd):
 
 
 def extraction_md(res, conly, steps):
-    res_tt = res["tt_025C_1v80"]["drivers"]
+    res_tt = {s: arc(r) for s, r in res["tt_025C_1v80"]["cells"].items()}
     L = ["# Extraction and step decisions for characterisation", "",
          "Generated by `python3 flow/characterize.py --reports` (tt, 25 C, 1.8 V).", "",
          "## C-only against RC (extresist) netlists, biggest cells", "",
@@ -342,9 +363,9 @@ def extraction_md(res, conly, steps):
          "|---|---|---|---|"]
     worst = 0
     for s in BIG:
-        mx, mn = cmp_tables(conly[s], res_tt[s])
+        mx, mn = cmp_tables(arc(conly[s]), res_tt[s])
         worst = max(worst, mx)
-        L.append(f"| {s} | {mx:.1f} | {mn:.1f} | {C.sig(conly[s]['cell_rise'][1][3])} / "
+        L.append(f"| {s} | {mx:.1f} | {mn:.1f} | {C.sig(arc(conly[s])['cell_rise'][1][3])} / "
                  f"{C.sig(res_tt[s]['cell_rise'][1][3])} |")
     L += ["", f"Decision: the largest change is {worst:.0f} % (> 1 %), so every logic cell is characterised on its "
           "RC netlist (`build/char/<cell>/<cell>.pexRC.spice`). The resistance is mostly contacts and diffusion: "
@@ -366,10 +387,10 @@ def extraction_md(res, conly, steps):
           "|---|---|---|---|---|"]
     for (s, c), d in sorted(steps.items(), key=lambda kv: (STEP_CORNERS.index(kv[0][1]), STEP_CHECK.index(kv[0][0]))):
         vdd = C.corner(c)[2]
-        new = step_errors(res[c]["drivers"][s], d["ref"], vdd)
-        old = step_errors(d["prev"], d["ref"], vdd)
+        new = step_errors(arc(res[c]["cells"][s]), arc(d["ref"]), vdd)
+        old = step_errors(arc(d["prev"]), arc(d["ref"]), vdd)
         L.append(f"| {s} | {c} | {new[0]:.2f} / {new[1]:.2f} / {new[2]:.2f} | {old[0]:.2f} / {old[1]:.2f} / "
-                 f"{old[2]:.2f} | {res[c]['drivers'][s]['cpu_s']:.1f} / {d['prev']['cpu_s']:.1f} / "
+                 f"{old[2]:.2f} | {res[c]['cells'][s]['cpu_s']:.1f} / {d['prev']['cpu_s']:.1f} / "
                  f"{d['ref']['cpu_s']:.1f} |")
     L.append("")
     return "\n".join(L)
@@ -394,14 +415,15 @@ def make_all(jobs, characterise_corner, save_results, load_results, reuse=False)
         steps = {tuple(k.split("@")): v for k, v in extra["steps"].items()}
     else:
         errs = []
-        kit, e, w = characterise_corner("tt_025C_1v80", jobs, lib=C.KIT, cells=C.kit_shorts(), static=False, progress=False)
+        kit, e, w = characterise_corner("tt_025C_1v80", jobs, lib=C.KIT, cells=C.kit_shorts(C.TIMED), static=False,
+                                        progress=False)
         print(f"kit at tt: {w:.1f} s wall", flush=True)
         errs += e
         co, e, w = characterise_corner("tt_025C_1v80", jobs, kind="C", tag="_Conly", cells=list(BIG), static=False,
                                        progress=False)
         print(f"C-only netlists at tt: {w:.1f} s wall", flush=True)
         errs += e
-        conly = co["drivers"]
+        conly = co["cells"]
         # step check: the whole grid at the fine reference step and at the previous rule
         steps = {}
         from concurrent.futures import ThreadPoolExecutor
