@@ -8,7 +8,8 @@ Corners: every corner of flow/charlib/common.py CORNERS by default (ours and the
 Steps: (1) Magic extraction of every cell's layout (build/cells/<cell>.mag) with parasitic C and extresist
 R into build/char/<cell>/ (flow/charlib/extract.py); (2) per corner, one ngspice session per timed cell
 (drivers and logic gates: per arc, one per input pin, a .control loop over the 7x7 slew x load grid, then the
-leakage in every input state; flow/charlib/bench.py) plus one session for the tie and physical cells, in a process pool of --jobs (default nproc), OMP_NUM_THREADS=1; (3) the Liberty file
+leakage in every input state; flow/charlib/bench.py) plus one session for the tie and physical cells, in a
+process pool of --jobs (default nproc), OMP_NUM_THREADS=1; (3) the Liberty file
 <out>/ifpac_12t__<corner>.lib and the raw results build/char/results/<corner>.json.  The Liberty header records
 a digest of every input of the numbers (flow/charlib/provenance.py), taken before the extraction.
 --check (make lib-check) writes into build/char/regen/ instead and requires each file to equal <out>'s byte for
@@ -65,9 +66,10 @@ def grid_task(short, corner, lib=C.LIBNAME, kind=None, tag="", tmax_div=None, sl
 
 
 def session_size(short, lib=C.LIBNAME, kind=None):
+    """The size of a cell's netlist times its number of arcs (the grid is run once per arc)."""
     full = C.cell_name(short, lib)
     path = X.netlist(full, kind, lib != C.LIBNAME)
-    return os.path.getsize(path) if os.path.exists(path) else 0
+    return (os.path.getsize(path) if os.path.exists(path) else 0) * len(C.cell_info(short)["arcs"])
 
 
 def static_task(corner, stats=None):
@@ -96,7 +98,7 @@ def characterise_corner(corner, jobs, lib=C.LIBNAME, kind=None, tag="", cells=No
     label = corner + (f" {lib}" if lib != C.LIBNAME else "") + tag
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         # longest sessions first, so the pool does not end on one long tail: a session's time follows the size
-        # of its netlist (devices and RC network; hvt and two-stage cells included) within a factor of 1.5
+        # of its netlist (devices and RC network; hvt and two-stage cells included) within a factor of 1.5, per arc
         order = sorted(shorts, key=lambda s: (-session_size(s, lib, kind), s))
         futs = {ex.submit(grid_task, s, corner, lib, kind, tag): s for s in order}
         if static:

@@ -33,14 +33,16 @@ SETTLE_STOP = 1e-4
 
 
 # pessimistic switch resistance x drive (ohm) per process section: above the weakest edge (drive-1 pull-up,
-# Rd/0.69) of every driver; the window after each ramp lasts 8 of these time constants (plus a floor).
+# Rd/0.69) of every driver, and times the stack (common.cell_info) above that of a NAND's or NOR's series
+# devices (a nor2's Rdh x drive is 2.1-2.3 x an inverter's); the window after each ramp lasts 8 of these time
+# constants (plus a floor).
 REST = {"tt": 12e3, "ff": 9e3, "ss": 20e3}
 
 
-def point_times(slew_ns, load_pf, drive, two_stage, proc="ss"):
+def point_times(slew_ns, load_pf, drive, two_stage, proc="ss", stack=1):
     """(t_rise_start, t_rise_end, t_fall_start, t_fall_end, t_stop, ramp) of the input for one grid point."""
     ramp = slew_ns * 1e-9 * C.RAMP_FULL_PER_SLEW
-    rest = REST[proc] / drive
+    rest = REST[proc] * stack / drive
     settle = 0.4e-9 + (0.4e-9 if two_stage else 0) + 8 * rest * (load_pf * 1e-12 + drive * 3e-15) + 0.5 * ramp
     q = lambda t: round(t / 1e-12) * 1e-12    # every breakpoint on the 1 ps grid (ngspice prints 6 digits)
     ta = T0
@@ -52,8 +54,8 @@ def point_times(slew_ns, load_pf, drive, two_stage, proc="ss"):
 
 
 def source(pin):
-    """The voltage source driving input pin `pin` (node: the pin's name in lower case, PORTMAP)."""
-    return f"Vin_{pin.lower()}"
+    """The voltage source driving input pin `pin` (its node: PORTMAP)."""
+    return f"vin_{pin.lower()}"
 
 
 def leak_sweep(inputs, vdd):
@@ -83,7 +85,7 @@ def grid_deck(cell, dut, info, corner, slews_ns, loads_pf, tmax_div=None, trimme
     pts = []
     for s in slews_ns:
         for c in loads_pf:
-            ta, tb, tc, td, te, ramp = point_times(s, c, drive, info["two_stage"], C.corner(corner)[0])
+            ta, tb, tc, td, te, ramp = point_times(s, c, drive, info["two_stage"], C.corner(corner)[0], info["stack"])
             tmax = C.CHAR_TMAX if tmax_div is None else C.tmax_for(ramp, c * 1e-12, drive, tmax_div)
             pts.append((c * 1e-12, ta, tb, tc, td, te, tmax))
     # per edge, the end of its transient at the latest: the window of point_times (the second edge's window
@@ -102,13 +104,12 @@ def grid_deck(cell, dut, info, corner, slews_ns, loads_pf, tmax_div=None, trimme
     # The time points before the stop are those of the whole window (stop only interrupts), so a later stop
     # could not move them.  The window then lasts from the start of the ramp to the last time point.
     settled = {"rise": f"gt {vdd * (1 - SETTLE_STOP):.9g}", "fall": f"lt {vdd * SETTLE_STOP:.9g}"}
-    meas = []
     for arc in info["arcs"]:
-        pin, node, src = arc["pin"], PORTMAP[arc["pin"]], source(arc["pin"]).lower()
+        pin, node, src = arc["pin"], PORTMAP[arc["pin"]], source(arc["pin"])
         e_out1 = "fall" if arc["inverting"] else "rise"     # output edge for the rising input
         e_out2 = "rise" if arc["inverting"] else "fall"
         # the side inputs: a constant PWL at their non-controlling value for the whole arc
-        ctl += [f"alter @{source(p).lower()}[pwl] = [ 0 {v * vdd:g} 1 {v * vdd:g} ]" for p, v in arc["side"].items()]
+        ctl += [f"alter @{source(p)}[pwl] = [ 0 {v * vdd:g} 1 {v * vdd:g} ]" for p, v in arc["side"].items()]
         ctl += ["let k = 0", "while k < npt",
                 "  let cl = vcl[k]", "  let ta = vta[k]", "  let tb = vtb[k]", "  let tm = vtmax[k]",
                 "  let w1 = vw1[k]", "  let w2 = vw2[k]", "  alter cl = $&cl"]

@@ -139,8 +139,9 @@ def when(state):
 
 def cell_info(short):
     """Logic view of a timed cell ("nand2_2", "clkbuf_8"): inputs, output, Liberty function, drive, one arc per
-    input (pin, side-input values, inverting), two-stage (a non-inverting cell has an internal stage), the
-    Liberty cell_footprint."""
+    input (pin, side-input values, inverting), two-stage (a non-inverting cell has an internal stage), stack (the
+    devices in series in the output stage: a single-stage NAND's or NOR's inputs, 1 behind an output inverter),
+    the Liberty cell_footprint."""
     kind, n = short.rsplit("_", 1)
     g = _gate(kind)
     if g:
@@ -149,9 +150,10 @@ def cell_info(short):
         d = driver_info(kind, int(n))
         inputs, out, func = (d["inp"],), d["out"], d["function"]
     arcs = arcs_of(inputs, func)
+    two_stage = any(not a["inverting"] for a in arcs)
     # hvt variants share the footprint of their standard-Vt cells (a resizer may swap them)
     return dict(kind=kind, drive=int(n), short=short, inputs=inputs, out=out, function=func, arcs=arcs,
-                two_stage=any(not a["inverting"] for a in arcs), footprint=kind if g else family(kind)[0])
+                two_stage=two_stage, stack=1 if two_stage else len(inputs), footprint=kind if g else family(kind)[0])
 
 
 TIES = (("tiehi", "HI", "1"), ("tielo", "LO", "0"))

@@ -5,20 +5,23 @@
                                      [--report reports/corners.md] [--fault-json FILE] [--no-extract]
 
 Per corner given:
- spot     one arc of one driver cell re-simulated in a deck of its own (the kit's combined lib read whole,
-          ngspice's default tolerances, every step at most 1/32 of the fastest edge): delay and transition within
-          10 % of the committed table at that grid point.  Cell, edge and point are drawn at random, seeded by
-          the date and the corner (--seed overrides the date), among the points whose table delay and transition
-          are both above 20 ps (a relative error of a delay near 0 says nothing).
- models   the characterisation's bench of that cell and point run twice, on the trimmed model copy
+ spot     one arc (an input pin of a logic cell, the other inputs at their non-controlling value) re-simulated in
+          a deck of its own (the kit's combined lib read whole, ngspice's default tolerances, every step at most
+          1/32 of the fastest edge): delay and transition within 10 % of the committed table at that grid point.
+          Arc (among every arc of every logic cell), edge and point are drawn at random, seeded by the date and
+          the corner (--seed overrides the date), among the points whose table delay and transition are both
+          above 20 ps (a relative error of a delay near 0 says nothing).
+ models   the characterisation's bench of that cell (every arc) and point run twice, on the trimmed model copy
           (build/char/models/) and on the kit's combined lib: identical output required.
  fault    the same comparison against a copy of the Liberty with that table value halved must fail.
  sta      OpenSTA reads views/lib/ifpac_12t__<corner>.lib and times tests/cases/sta_chain.v with no warning.
  provenance  the digest in that Liberty's header equals the digest of the current inputs
           (flow/charlib/provenance.py); else it fails naming the inputs that changed (run `make lib`).
+ coverage every cell of cells/ is in that Liberty with every input pin's capacitance, timing and internal_power
+          arcs (tests/flow/test_liberty.py coverage, whose fault controls show it failing).
  regen    (--regen) the whole corner is characterised again into build/char/regen/ and must equal the committed
           Liberty byte for byte; the time of every cell and of the corner is printed.
---sta-all runs the sta and provenance checks on every corner's committed Liberty (also those not given).  --report writes the
+--sta-all runs the sta, provenance and coverage checks on every corner's committed Liberty (also those not given).  --report writes the
 times, the spot checks and the results as markdown.  Last line "N passed, M failed"; exit 1 if any failed.
 """
 import argparse
@@ -36,8 +39,10 @@ import characterize as CH  # noqa: E402
 from charlib import bench as B  # noqa: E402
 from charlib import common as C  # noqa: E402
 from charlib import extract as X  # noqa: E402
+from charlib import libread as LR  # noqa: E402
 from charlib import provenance as P  # noqa: E402
 from inputs import ArgumentParser, guard, liberty_syntax  # noqa: E402
+from test_liberty import coverage  # noqa: E402  (one coverage rule for both gates)
 
 WORK = os.path.join(C.CHAR_DIR, "corners")
 STA_CHAIN = os.path.join(ROOT, "tests", "cases", "sta_chain.v")
@@ -57,51 +62,49 @@ def lib_path(corner, d=C.LIB_DIR):
     return os.path.join(d, f"{C.LIBNAME}__{corner}.lib")
 
 
-def tables(text, cell):
-    """{table: rows} of one cell's timing tables in a Liberty text (our own writer's layout)."""
-    k = text.index(f'cell ("{cell}")')
-    end = text.find('\n    cell ("', k + 1)
-    body = text[k:end if end > 0 else len(text)]
-    out = {}
-    for t in re.finditer(r'(cell_rise|cell_fall|rise_transition|fall_transition) \("\w+"\) \{.*?values \((.*?)\);',
-                         body, re.S):
-        out[t.group(1)] = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', t.group(2))]
-    return out
+def tables(text, cell, pin):
+    """{table: rows} of the timing tables of one cell's arc from input `pin` in a Liberty text."""
+    t = next(t for (rel, _), t in LR.arcs(LR.cells(text)[cell]).items() if rel == pin)
+    return {k: t.table(k)[2] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 
 # ------------------------------------------------------------------------------------------------ spot check
 def pick(corner, seed, text):
-    """(short, edge, i_slew, j_load) drawn with a generator seeded by seed and corner."""
+    """(short, input pin, edge, i_slew, j_load) drawn with a generator seeded by seed and corner."""
     rng = random.Random(f"{seed}/{corner}")
-    shorts = [f"{k}_{n}" for k, n in C.DRIVERS]
-    short = rng.choice(shorts)
+    arcs = [(f"{k}_{n}", a["pin"]) for k, n in C.TIMED for a in C.cell_info(f"{k}_{n}")["arcs"]]
+    short, pin = rng.choice(arcs)
     edge = rng.choice(("rise", "fall"))
-    t = tables(text, C.cell_name(short))
+    t = tables(text, C.cell_name(short), pin)
     pts = [(i, j) for i in range(len(C.SLEWS_NS)) for j in range(len(C.LOADS_FF_PER_DRIVE))
            if t[f"cell_{edge}"][i][j] > MIN_NS and t[f"{edge}_transition"][i][j] > MIN_NS]
     i, j = rng.choice(pts)
-    return short, edge, i, j
+    return short, pin, edge, i, j
 
 
-def resim(short, corner, slew_ns, load_pf, edge, wd):
-    """One input edge on the extracted netlist with the whole kit lib: (delay, transition) in s or None."""
-    k, n = short.rsplit("_", 1)
-    n = int(n)
-    info = C.driver_info(k, n)
+def resim(short, pin, corner, slew_ns, load_pf, edge, wd):
+    """One edge of the input `pin` (the other inputs at their DC value) on the extracted netlist with the whole kit
+    lib: (delay, transition) in s or None."""
+    info = C.cell_info(short)
+    n = info["drive"]
+    arc = next(a for a in info["arcs"] if a["pin"] == pin)
     full = C.cell_name(short)
     vdd = C.corner(corner)[2]
-    in_rise = (edge == "rise") != info["inverting"]
-    ta, tb, tc, _, _, ramp = B.point_times(slew_ns, load_pf, n, not info["inverting"], C.corner(corner)[0])
+    in_rise = (edge == "rise") != arc["inverting"]
+    ta, tb, tc, _, _, ramp = B.point_times(slew_ns, load_pf, n, info["two_stage"], C.corner(corner)[0],
+                                                   info["stack"])
     tmax = C.tmax_for(ramp, load_pf * 1e-12, n, RESIM_DIV)
     v0, v1 = (0, vdd) if in_rise else (vdd, 0)
     net = X.netlist(full)
-    L, _ = C.deck_header(corner, [net], f"spot check {short} {edge}")
+    node = B.PORTMAP[pin]
+    L, _ = C.deck_header(corner, [net], f"spot check {short} {pin} {edge}")
     lo, hi = C.SLEW_LO * vdd, C.SLEW_HI * vdd
     ie = "rise" if in_rise else "fall"
-    L += [f"Vpwr vpwr 0 {vdd:g}", f"Vin a 0 pwl(0 {v0:g} {ta:.6e} {v0:g} {tb:.6e} {v1:g})",
-          C.instance("X1", full, C.subckt_ports(net, full), B.PORTMAP), f"Cl y 0 {load_pf:.6e}p",
+    L += [f"Vpwr vpwr 0 {vdd:g}", f"Vin {node} 0 pwl(0 {v0:g} {ta:.6e} {v0:g} {tb:.6e} {v1:g})"]
+    L += [f"Vside_{p.lower()} {B.PORTMAP[p]} 0 {v * vdd:g}" for p, v in arc["side"].items()]
+    L += [C.instance("X1", full, C.subckt_ports(net, full), B.PORTMAP), f"Cl y 0 {load_pf:.6e}p",
           f".tran {tmax / 4:.4e} {tc:.6e} 0 {tmax:.4e}",
-          f".meas tran dly trig v(a) val={vdd / 2:g} {ie}=1 targ v(y) val={vdd / 2:g} {edge}=1",
+          f".meas tran dly trig v({node}) val={vdd / 2:g} {ie}=1 targ v(y) val={vdd / 2:g} {edge}=1",
           (f".meas tran trn trig v(y) val={lo:g} rise=1 targ v(y) val={hi:g} rise=1" if edge == "rise" else
            f".meas tran trn trig v(y) val={hi:g} fall=1 targ v(y) val={lo:g} fall=1"), ".end"]
     out, _, rc = C.run_ngspice(wd, "resim.sp", "\n".join(L) + "\n")
@@ -110,12 +113,10 @@ def resim(short, corner, slew_ns, load_pf, edge, wd):
 
 
 def bench_lines(short, corner, slew_ns, load_pf, trimmed, wd):
-    """The characterisation bench of one cell at one point: its PT and LEAK result lines."""
-    k, n = short.rsplit("_", 1)
-    info = C.driver_info(k, int(n))
+    """The characterisation bench of one cell (every arc) at one point: its PT and LEAK result lines."""
+    info = C.cell_info(short)
     full = C.cell_name(short)
-    text, _, _ = B.grid_deck(full, X.netlist(full), int(n), info["inverting"], corner, (slew_ns,), (load_pf,),
-                             not info["inverting"], trimmed=trimmed)
+    text, _, _ = B.grid_deck(full, X.netlist(full), info, corner, (slew_ns,), (load_pf,), trimmed=trimmed)
     out, _, rc = C.run_ngspice(wd, "bench.sp", text)
     return rc, [ln for ln in out.splitlines() if ln.startswith(("PT ", "LEAK "))]
 
@@ -124,13 +125,13 @@ def spot(corner, seed, faults):
     """Spot check, model identity and fault control of one corner; returns a summary dict for the report."""
     lib = lib_path(corner)
     text = open(lib).read()
-    short, edge, i, j = pick(corner, seed, text)
-    sl, ld = C.SLEWS_NS[i], C.loads_pf(int(short.rsplit("_", 1)[1]))[j]
-    t = tables(text, C.cell_name(short))
+    short, pin, edge, i, j = pick(corner, seed, text)
+    sl, ld = C.SLEWS_NS[i], C.loads_pf(C.cell_info(short)["drive"])[j]
+    t = tables(text, C.cell_name(short), pin)
     td, tt = t[f"cell_{edge}"][i][j], t[f"{edge}_transition"][i][j]
     wd = os.path.join(WORK, corner, short)
-    d, tr = resim(short, corner, sl, ld, edge, os.path.join(wd, "resim"))
-    where = f"{short} {edge} at slew {C.sig(sl)} ns, load {C.sig(ld * 1e3)} fF (point {i + 1},{j + 1})"
+    d, tr = resim(short, pin, corner, sl, ld, edge, os.path.join(wd, "resim", pin))
+    where = f"{short} {pin} {edge} at slew {C.sig(sl)} ns, load {C.sig(ld * 1e3)} fF (point {i + 1},{j + 1})"
     row = dict(corner=corner, arc=where, table_ps=(td * 1e3, tt * 1e3))
     if d is None or tr is None:
         check(f"{corner} spot: {where}", False, "measurement failed")
@@ -145,16 +146,17 @@ def spot(corner, seed, faults):
     # fault control: the same comparison against the table value halved
     eh = abs(d * 1e9 - td / 2) / (td / 2)
     caught = eh > TOL
-    check(f"{corner} fault control: {short} cell_{edge} halved at that point is flagged", caught and ok,
+    check(f"{corner} fault control: {short} {pin} cell_{edge} halved at that point is flagged", caught and ok,
           f"halved {td * 500:.2f} ps vs sim {d * 1e12:.2f} ps ({100 * eh:.0f} %)")
-    faults.append(dict(fault=f"Liberty {short} cell_{edge} point halved ({corner})",
+    faults.append(dict(fault=f"Liberty {short} {pin} cell_{edge} point halved ({corner})",
                        check="corner spot check: re-simulation within 10 % of the table",
                        pristine_ok=ok, damaged_ok=not caught,
                        detail=f"halved {td * 500:.2f} ps vs re-simulated {d * 1e12:.2f} ps"))
     # the trimmed model copy gives the same numbers as the whole lib
     (ra, la), (rb, lb) = (bench_lines(short, corner, sl, ld, tr_, os.path.join(wd, "trimmed" if tr_ else "whole"))
                           for tr_ in (True, False))
-    same = ra == rb == 0 and la == lb and len(la) == 2
+    # one PT line per arc and the LEAK line
+    same = ra == rb == 0 and la == lb and len(la) == len(C.cell_info(short)["arcs"]) + 1
     check(f"{corner} models: trimmed model copy = whole combined lib on the {short} bench", same,
           "identical PT and LEAK lines" if same else f"rc {ra}/{rb}; {la} vs {lb}")
     row.update(models_same=same)
@@ -197,16 +199,20 @@ def provenance(corner, current):
     if not os.path.exists(lib):
         check(f"{corner} provenance: {os.path.relpath(lib, ROOT)}", False, "missing")
         return
-    diff = P.compare(lib, liberty_syntax(lib), current)
+    text = liberty_syntax(lib)
+    diff = P.compare(lib, text, current)
     check(f"{corner} provenance: {os.path.relpath(lib, ROOT)} was characterised from the current inputs", not diff,
           f"{diff}; run `make lib`" if diff else "")
+    probs = coverage(text, current)
+    check(f"{corner} coverage: every cell of cells/ in {os.path.relpath(lib, ROOT)}, every input pin with its "
+          "capacitance, timing and internal_power arcs", not probs, "; ".join(probs[:5]))
 
 
 def regen(corner, jobs, inputs):
     res, errs, wall = CH.characterise_corner(corner, jobs)
     cpu = CH.cpu_sum(res)
     print(f"corner {corner}: {wall:.1f} s wall, {cpu:.1f} s ngspice cpu ({jobs} jobs)", flush=True)
-    row = dict(wall=wall, cpu=cpu, cells={s: (r["runtime_s"], r["cpu_s"]) for s, r in res["drivers"].items()},
+    row = dict(wall=wall, cpu=cpu, cells={s: (r["runtime_s"], r["cpu_s"]) for s, r in res["cells"].items()},
                static_cpu=res.get("static_cpu_s", 0.0), load=os.getloadavg()[1])
     if errs:
         check(f"{corner} regenerate", False, "; ".join(errs[:3]))
@@ -224,8 +230,8 @@ def write_report(path, seed, jobs, spots, regens, stas):
     L = ["# Corners: characterisation time and spot checks", "",
          "Written by `make corners` (`tests/flow/test_corners.py --corners all --regen --report`). Times depend on "
          "the machine and its load; the Liberty files do not.", "",
-         f"Characterisation of one corner: one ngspice session per driver cell plus one for the tie and physical "
-         f"cells, {jobs} in parallel on {len(os.sched_getaffinity(0))} cores (the target: under 120 s wall on 2). "
+         f"Characterisation of one corner: one ngspice session per logic cell (every arc) plus one for the tie and "
+         f"physical cells, {jobs} in parallel on {len(os.sched_getaffinity(0))} cores (the target: under 120 s wall on 2). "
          f"Other work on the machine shares those cores and slows every session: load is the machine's 5-minute load "
          f"average when the corner ended ({os.cpu_count()} cores in all). Spot checks seeded with `{seed}`.", "",
          "| corner | conditions | wall (s) | ngspice CPU (s) | load | committed = regenerated | OpenSTA, no warning | "
@@ -240,7 +246,7 @@ def write_report(path, seed, jobs, spots, regens, stas):
     cs = [c for c in C.CORNERS if c in regens]
     L += ["", "## ngspice CPU seconds per cell and corner", "", "| cell | " + " | ".join(cs) + " |",
           "|---|" + "---|" * len(cs)]
-    for k, n in C.DRIVERS:
+    for k, n in C.TIMED:
         s = f"{k}_{n}"
         # a session that failed has no time: the table says so (its corner row above says NO)
         L.append(f"| {s} | " + " | ".join(f"{regens[c]['cells'][s][1]:.1f}" if s in regens[c].get("cells", {}) else "failed"

@@ -1,0 +1,88 @@
+"""A small Liberty reader for the checks (tests/flow/test_liberty.py, test_corners.py): groups, simple and
+complex attributes, enough for our own files and the kit's.  It records nothing the characterisation writes, so
+it is not one of the inputs of the Liberty digest (provenance.CODE).
+"""
+import re
+
+TOKEN = re.compile(r"""\s*(?:
+    (?P<head>\w+)\s*\((?P<hargs>(?:"[^"]*"|[^)"])*)\)\s*\{        # group head: name (args) {
+  | (?P<close>\})\s*;?                                             # end of group
+  | (?P<cname>\w+)\s*\((?P<cargs>(?:"[^"]*"|[^)"])*)\)\s*;         # complex attribute: name (values) ;
+  | (?P<sname>\w+)\s*:\s*(?P<sval>"[^"]*"|[^;]*?)\s*;              # simple attribute: name : value ;
+)""", re.X)
+END = re.compile(r"\s*\Z")
+
+
+class Group:
+    """One Liberty group: type ("cell"), name (its first argument, unquoted), simple attributes
+    {name: value, unquoted}, complex attributes {name: [argument text, ...] per occurrence}, child groups."""
+
+    def __init__(self, gtype, args):
+        self.type = gtype
+        self.name = args.split(",")[0].strip().strip('"') if args.strip() else ""
+        self.attrs, self.complex, self.groups = {}, {}, []
+
+    def sub(self, gtype, name=None):
+        """Child groups of a type (and name)."""
+        return [g for g in self.groups if g.type == gtype and (name is None or g.name == name)]
+
+    def table(self, gtype):
+        """(index_1, index_2, rows) of the child table group `gtype` (cell_rise, ...), or None."""
+        g = next(iter(self.sub(gtype)), None)
+        if g is None:
+            return None
+        nums = lambda s: [float(x) for x in s.replace(",", " ").split()]
+        i1, i2 = (nums(g.complex[k][0].strip('" ')) for k in ("index_1", "index_2"))
+        rows = [nums(q) for q in re.findall(r'"([^"]*)"', g.complex["values"][0])]
+        return i1, i2, rows
+
+
+def parse(text):
+    """The library group of a Liberty text (ValueError naming the line where it stops making sense)."""
+    text = re.sub(r"/\*.*?\*/", lambda m: "\n" * m.group(0).count("\n"), text, flags=re.S)
+    text = text.replace("\\\n", " \n")
+    stack, root, pos = [], None, 0
+    while not END.match(text, pos):
+        m = TOKEN.match(text, pos)
+        if not m:
+            raise ValueError(f"Liberty line {text.count(chr(10), 0, pos) + 1}: cannot read "
+                             f"'{text[pos:pos + 40].strip()}'")
+        pos = m.end()
+        if m.group("head"):
+            g = Group(m.group("head"), m.group("hargs"))
+            if stack:
+                stack[-1].groups.append(g)
+            elif root is None:
+                root = g
+            else:
+                raise ValueError("Liberty: a second top-level group")
+            stack.append(g)
+        elif m.group("close"):
+            if not stack:
+                raise ValueError(f"Liberty line {text.count(chr(10), 0, pos) + 1}: '}}' without a group")
+            stack.pop()
+        elif not stack:
+            raise ValueError(f"Liberty line {text.count(chr(10), 0, pos) + 1}: attribute outside the library")
+        elif m.group("cname"):
+            stack[-1].complex.setdefault(m.group("cname"), []).append(m.group("cargs"))
+        else:
+            stack[-1].attrs[m.group("sname")] = m.group("sval").strip('"')
+    if stack or root is None:
+        raise ValueError("Liberty: group not closed" if stack else "Liberty: no library group")
+    return root
+
+
+def cells(text):
+    """{cell name: cell group} of a Liberty text."""
+    return {g.name: g for g in parse(text).sub("cell")}
+
+
+def arcs(cell):
+    """{(related pin, output pin): timing group} of a cell group."""
+    return {(t.attrs.get("related_pin"), p.name): t for p in cell.sub("pin") for t in p.sub("timing")}
+
+
+def powers(cell):
+    """{(related pin, output pin): internal_power group} of a cell group (those on output pins)."""
+    return {(t.attrs.get("related_pin"), p.name): t for p in cell.sub("pin") for t in p.sub("internal_power")
+            if "related_pin" in t.attrs}
