@@ -92,7 +92,7 @@ def resim(short, pin, corner, slew_ns, load_pf, edge, wd):
     vdd = C.corner(corner)[2]
     in_rise = (edge == "rise") != arc["inverting"]
     ta, tb, tc, _, _, ramp = B.point_times(slew_ns, load_pf, n, info["two_stage"], C.corner(corner)[0],
-                                                   info["stack"])
+                                           info["stack"])
     tmax = C.tmax_for(ramp, load_pf * 1e-12, n, RESIM_DIV)
     v0, v1 = (0, vdd) if in_rise else (vdd, 0)
     net = X.netlist(full)

@@ -119,6 +119,7 @@ def sim(wd, text):
 
 
 def the_arc(short, pin):
+    """The arc of input `pin` of a timed cell (common.cell_info)."""
     return next(a for a in C.cell_info(short)["arcs"] if a["pin"] == pin)
 
 
@@ -132,7 +133,7 @@ def arc_bench(short, pin, corner, slew_ns, load_pf, trimmed=True):
     full = C.cell_name(short)
     vdd = C.corner(corner)[2]
     ta, tb, tc, td, te, ramp = B.point_times(slew_ns, load_pf, n, info["two_stage"], C.corner(corner)[0],
-                                                   info["stack"])
+                                             info["stack"])
     L, _ = C.deck_header(corner, [X.netlist(full)], f"re-simulation {short} {pin}", trimmed)
     L += [f"Vpwr vpwr 0 {vdd:g}",
           f"Vin {B.PORTMAP[pin]} 0 pwl(0 0 {ta:.6e} 0 {tb:.6e} {vdd:g} {tc:.6e} {vdd:g} {td:.6e} 0)"]
@@ -203,7 +204,7 @@ def truth_deck(corner, shorts, trimmed=True):
     for s in shorts:
         ctl += [f"let o_{s}_{k} = v(y_{s})[{k}]" for k in idx]
         ctl.append(f'echo "TT {s} ' + " ".join(f"$&o_{s}_{k}" for k in idx) + '"')
-    return "\n".join(L + ctl + ["quit", ".endc", ".end"]) + "\n", pins
+    return "\n".join(L + ctl + ["quit", ".endc", ".end"]) + "\n"
 
 
 def tie_deck(corner, trimmed=True):
@@ -266,7 +267,7 @@ def benches(corner):
              lambda t, s=s, pin=pin, cp=cp: cap_deck(s, pin, corner, cp, t))
     for g, shorts in enumerate(truth_groups(corner)):
         deck(("truth", corner, None, g), os.path.join(wd, "truth", str(g)),
-             lambda t, sh=shorts: truth_deck(corner, sh, t)[0], run_truth)
+             lambda t, sh=shorts: truth_deck(corner, sh, t), run_truth)
     deck(("tie", corner, None, None), os.path.join(wd, "tie"), lambda t: tie_deck(corner, t))
     proc = C.corner(corner)[0]
     for name, spec in zip(("physical", "decap_schematic"), physical_specs()):
