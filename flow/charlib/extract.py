@@ -3,11 +3,20 @@
 Ours:  build/cells/<cell>.mag  ->  build/char/<cell>/<cell>.pexC.spice, <cell>.pexRC.spice
 Kit:   $PDK_ROOT/.../sky130_fd_sc_hd.gds read in place  ->  build/char/kit/<cell>/...
 The '**FLOATING' markers ext2spice puts on some C lines (ngspice in hsa mode rejects them) are stripped and
-the capacitor lines are put in one canonical order (canonical_caps); nothing else is changed.  The netlist the characterisation uses is chosen by NETLIST_KIND (see
-reports/char_extraction.md for the measurement behind that choice).
+the capacitor lines are put in one canonical order (canonical_caps); nothing else is changed.  The netlist the
+characterisation uses is chosen by NETLIST_KIND (see reports/char_extraction.md for the measurement behind that
+choice).
+
+Magic's extraction follows the addresses of its objects (hash order): from run to run the terminal nodes of the
+extresist network got other numbers in most cells and, in nor2_4, a few resistances and capacitances moved in their
+last digit, enough to move table values in their 4th.  So Magic runs with address randomisation off (setarch -R),
+in a temporary folder of fixed-length name holding copies of the script, the rc file and the layouts and its own
+output, with only the variables it needs: the same layouts give the same netlists, run after run and in any
+checkout.
 """
 import os
 import re
+import shutil
 import subprocess
 import tempfile
 
@@ -53,22 +62,28 @@ def _clean(raw, dst):
 
 def extract(cells, kit=False, log=None, rc_skip=()):
     """Extract C and RC netlists of `cells` (full names). Returns list of error strings."""
-    os.makedirs(C.CHAR_DIR, exist_ok=True)
     base = os.path.join(C.CHAR_DIR, "kit") if kit else C.CHAR_DIR
-    with tempfile.TemporaryDirectory(prefix="charx", dir=C.CHAR_DIR) as tmp:
-        res = os.path.join(tmp, "res.txt")
-        env = dict(os.environ, CHAR_RES=res, CHAR_OUT=base, CHAR_RC="1", CHAR_CELLS=" ".join(cells),
-                   CHAR_RC_SKIP=" ".join(rc_skip))
+    os.makedirs(base, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix="ifpac-charx-", dir="/tmp") as tmp:
+        shutil.copy(os.path.join(HERE, "extract_char.tcl"), os.path.join(tmp, "extract_char.tcl"))
+        shutil.copy(C.MAGICRC, os.path.join(tmp, "magicrc"))
+        env = dict(PATH=os.path.dirname(shutil.which("magic") or "") + ":/usr/bin:/bin",
+                   HOME=tmp, PDK_ROOT=os.path.dirname(C.PDK), CHAR_RES="res.txt", CHAR_OUT="out", CHAR_RC="1",
+                   CHAR_CELLS=" ".join(cells), CHAR_RC_SKIP=" ".join(rc_skip))
         if kit:
             env["CHAR_GDS"] = C.KIT_GDS
         else:
-            env["CHAR_MAGDIR"] = C.CELLS_DIR
-        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", C.MAGICRC,
-                            os.path.join(HERE, "extract_char.tcl")], cwd=tmp, env=env,
-                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
+            os.makedirs(os.path.join(tmp, "cells"))
+            for c in cells:
+                shutil.copy(os.path.join(C.CELLS_DIR, c + ".mag"), os.path.join(tmp, "cells"))
+            env["CHAR_MAGDIR"] = "cells"
+        p = subprocess.run(["setarch", "-R", "magic", "-dnull", "-noconsole", "-rcfile", "magicrc",
+                            "extract_char.tcl"], cwd=tmp, env=env, stdin=subprocess.DEVNULL, capture_output=True,
+                           text=True)
         if log:
             with open(log, "w") as f:
                 f.write(p.stdout + p.stderr)
+        res = os.path.join(tmp, "res.txt")
         if not os.path.exists(res):
             return [f"magic produced no result (rc={p.returncode}): {p.stderr[-1500:]}"]
         errs, cur, done, got = [], None, False, {}
@@ -78,7 +93,8 @@ def extract(cells, kit=False, log=None, rc_skip=()):
                 cur = rest
             elif key in ("C", "RC"):
                 got.setdefault(cur, set()).add(key)
-                _clean(rest, rest.replace(".raw.spice", ".spice"))
+                os.makedirs(out_dir(cur, kit), exist_ok=True)
+                _clean(rest, netlist(cur, key, kit))
             elif key == "ERROR":
                 errs.append(f"{cur}: {rest}")
             elif key == "DONE":
