@@ -14,6 +14,8 @@ from a z3 model of the row.
 | `clkinv` | 2 4 8 16 | clock inverter, balanced rise/fall |
 | `clkbuf` | 2 4 8 16 20 24 | clock buffer, balanced rise/fall (20 and 24 beyond the kit's largest, clkbuf_16) |
 | `invh`, `bufh`, `clkinvh`, `clkbufh` | as above | the same cells with `pfet_01v8_hvt` pull-ups (an `hvtp` implant): leakage like the kit's, Rdh within 5 % of the standard-Vt cell |
+| `nand2`, `nor2` | 1 2 4 | two-input NAND, NOR (standard-Vt) |
+| `and2` | 2 4 | two-input AND: a NAND2 into an inverter |
 | `tiehi`, `tielo`, `tap`, `fill`, `decap` | 1; 1; 1; 1 2 4 8; 4 8 | tie cells, well tap, fillers, decaps |
 
 An hvt cell draws `hvtp` over its full width from the nwell edge to half the hvtp spacing (hvtp.2) below the
@@ -201,28 +203,33 @@ deterministic single-threaded setting, like z3) change the run; about 4 min on 8
 | `template-test` | every cell GDS: areaid.standardc (81/4) = the cell boundary, met1 rails 0.48 um on both edges, nwell lower edge and nsdm/psdm split at y = 1.90 over the full width; every signal pin of `views/lef` on li1 holding an mcon on the 0.46 um pin grid |
 | `views-test` | SPICE netlist and pp.v = regenerated from `cells/` and the functional model; pp.v simulates as the functional model with the supplies up, x without; maglef = generator's, read by Magic its LEF equals ours |
 | `block-test` | a 64-leaf clock tree (and every other logic cell, hvt ones included, off the tree) routed in OpenROAD on our platform with the committed `views/lef` and `views/lib`: 0 violations, both DRC decks 0, LVS with the SPICE netlist and with the pp.v cells as black boxes, STA at every corner beside the kit at the same PVT names; the block routed again with a pin moved in a copy of `views/lef` must fail |
-| `liberty-tests` | at tt and ss: the inputs digest in the committed Liberty's header equals that of the current layouts, schematics, characterisation code, kit models, tool versions and corner (else it names what changed: run `make lib`); extracted (RC) cells against the Verilog, tie swing, physical-cell DC tests; every arc of every cell re-simulated rise and fall at one table point (a different one per cell and corner) within 10 %, and the input pin capacitance (rise, fall) within 5 % of the extracted netlist, one single-threaded ngspice process per bench on the trimmed model copy, each copy checked digit for digit against the whole combined lib; OpenSTA reads it with no warning |
-| `corner-tests` | every corner's Liberty: inputs digest current, OpenSTA reads it with no warning; at tt and ss one random arc (seeded by the date) re-simulated within 10 %, the trimmed model copy gives the whole lib's numbers |
+| `liberty-tests` | at tt and ss: the inputs digest in the committed Liberty's header equals that of the current layouts, schematics, characterisation code, kit models, tool versions and corner (else it names what changed: run `make lib`); every cell of `cells/` is in the Liberty with its pins, and every input pin of a logic cell has its capacitance, a timing arc and internal power to the output (copies without nand2_2 and without nor2_1's B arc must fail); extracted (RC) cells against the Verilog in every input state at DC and after each arc's edges, tie swing, physical-cell DC tests; every arc of every logic cell (one per input pin, the other inputs at their non-controlling value) re-simulated rise and fall at one table point (a different one per arc and corner) within 10 %, and each input pin's capacitance (rise, fall) within 5 % of the extracted netlist, one single-threaded ngspice process per bench on the trimmed model copy, each copy checked digit for digit against the whole combined lib; OpenSTA reads it with no warning and times a chain through every kind of logic cell |
+| `corner-tests` | every corner's Liberty: inputs digest current, every cell of `cells/` and every input pin's arcs in it, OpenSTA reads it with no warning; at tt and ss one random arc of any logic cell (seeded by the date) re-simulated within 10 %, the trimmed model copy gives the whole lib's numbers |
 | `spine-test` | the clock spine in an hd block (below): band floorplan DEF = Tcl in OpenROAD, rail parity, bad input; the antenna diode read by OpenROAD as an antenna cell; ORFS's gcd with an ifpac_12t spine: 0 route violations, both DRC decks 0 and LVS on the whole merged GDS, every cell on its own site's rows, taps/fillers of both libraries, block power pins, tree of our cells with hd flops as sinks, STA at tt and ss; the keep-tree hooks keep a hand-built tree through ORFS (and without them it changes); controls: band taps deleted (Magic nwell.4), a moved clock pin (LVS). The hd-only comparison run and `reports/spine_block.md` are `make spine-gcd` |
-| `faults` | damaged copies are each caught by the right check (the table lists fault, check, caught): spacing, lost contact, cut node, stripped drain (LVS and the W shortfall per net), broken ring, via without mcon, moved LEF pin (LEF check, and the routed block), LEF without OBS, 81/4 dropped, narrowed rail, raised nwell edge, moved implant split, pin off the grid, buf_8 cell_rise +15 % (tt, ss), buf_8 pin capacitance +10 %, a changed byte in a rebuilt library, the corner spot checks, the maglef and pp.v views, lost hvtp, hvtp up to the shared VPWR edge in mirrored rows, narrow or standard-Vt hvt pull-up, the antenna diode without its marker (LVS), the spine without its band taps (Magic) and with a moved clock pin (LVS), the keep-tree hook dropped, z3's width one site wider than its optimum and a dumped model with its rule guards unasserted (the CP-SAT cross-check); "two inputs swapped" is n/a until a two-input cell exists (a two-input schematic without that row fails the gate) |
+| `faults` | damaged copies are each caught by the right check (the table lists fault, check, caught): spacing, lost contact, cut node, stripped drain (LVS and the W shortfall per net), broken ring, via without mcon, moved LEF pin (LEF check, and the routed block), LEF without OBS, 81/4 dropped, narrowed rail, raised nwell edge, moved implant split, pin off the grid, buf_8 cell_rise +15 % (tt, ss), buf_8 pin capacitance +10 %, a Liberty without a cell of `cells/` or without an input pin's timing arc, a changed byte in a rebuilt library, the corner spot checks, the maglef and pp.v views, lost hvtp, hvtp up to the shared VPWR edge in mirrored rows, narrow or standard-Vt hvt pull-up, the antenna diode without its marker (LVS), the spine without its band taps (Magic) and with a moved clock pin (LVS), the keep-tree hook dropped, z3's width one site wider than its optimum and a dumped model with its rule guards unasserted (the CP-SAT cross-check); "two inputs swapped" is n/a until a two-input cell exists (a two-input schematic without that row fails the gate) |
 
-`make views` copies the regenerated LEF and maglef over the committed ones and rewrites the SPICE netlist and
-the power-pin Verilog after a deliberate change. `make lib` re-characterises every corner into `views/lib/` (the
-one command after a layout change): ours `tt_025C_1v80`, `ss_125C_1v62`, `ff_n40C_1v98`, `ss_n40C_1v62`, and the
-kit's main corners with its names and conditions, `tt_100C_1v80`, `ss_100C_1v60`, `ss_n40C_1v60`,
-`ff_100C_1v95`, `ff_n40C_1v95` (process sections of `libs.tech/combined/sky130.lib.spice`); one ngspice
-session per cell and corner, about a minute per corner on 2 cores, with a line per cell. Each Liberty file's
-header records a digest of every input of its numbers (`flow/charlib/provenance.py`: each cell's `.mag` and
-width, its schematic, the characterisation code, the kit's combined models, the ngspice and Magic versions, the
-corner); `make test` recomputes it instead of characterising again. `make lib-check` characterises every corner
-again into `build/char/regen/` and requires each file to equal the committed one byte for byte
-(`LIB_CORNERS="tt_025C_1v80 ss_125C_1v62"` for some corners); it is not part of `make test`. `make lib-reports` also
-rewrites `reports/timing.md` (fits, the table of every corner, balance, temperature inversion, linear model, the
-kit beside us) and `reports/char_extraction.md` (extraction and step checks). `make corners` characterises every
-corner again with the time of each cell and corner, compares with the committed files, runs OpenSTA and one
-random re-simulated arc per corner (`reports/corners.md`). `make ff` runs the Liberty checks at ff, `make block`
-the routed clock tree (`reports/clock_tree.md`), and `make datasheet` renders each cell, its delay-against-load
-plot and the routed block into `build/datasheet/` with the short index `reports/datasheet.md`.
+`make views` copies the regenerated LEF and maglef over the committed ones and rewrites the SPICE netlist and the
+power-pin Verilog after a deliberate change. `make lib` re-characterises every corner into `views/lib/` (the one
+command after a layout change): ours `tt_025C_1v80`, `ss_125C_1v62`, `ff_n40C_1v98`, `ss_n40C_1v62`, and the kit's
+main corners with its names and conditions, `tt_100C_1v80`, `ss_100C_1v60`, `ss_n40C_1v60`, `ff_100C_1v95`,
+`ff_n40C_1v95` (process sections of `libs.tech/combined/sky130.lib.spice`); one ngspice session per cell and
+corner, with a line per cell: per arc (one per input pin, the other inputs held at their non-controlling value) the
+7 x 7 slew x load grid, then the leakage in every input state (`leakage_power` with its `when`;
+`cell_leakage_power` is their mean). tt takes 209 s on 2 cores (408 s of ngspice CPU, 54 s of it the two-input
+cells; the target is 120 s). Magic's extraction follows the addresses of its objects, so it runs with address
+randomisation off in a fixed-length temporary folder (`flow/charlib/extract.py`): the netlists, and so the Liberty
+files, repeat in any checkout. Each Liberty file's header records a digest of every input of its numbers
+(`flow/charlib/provenance.py`: each cell's `.mag` and width, its schematic, the characterisation code, the kit's
+combined models, the ngspice and Magic versions, the corner); `make test` recomputes it instead of characterising
+again. `make lib-check` characterises every corner again into `build/char/regen/` and requires each file to equal
+the committed one byte for byte (`LIB_CORNERS="tt_025C_1v80 ss_125C_1v62"` for some corners); it is not part of
+`make test`. `make lib-reports` also rewrites `reports/timing.md` (fits, the table of every corner, balance,
+temperature inversion, linear model, the kit's cells of the same kind and drive beside ours, arc by arc) and
+`reports/char_extraction.md` (extraction and step checks). `make corners` characterises every corner again with the
+time of each cell and corner, compares with the committed files, runs OpenSTA and one random re-simulated arc per
+corner (`reports/corners.md`). `make ff` runs the Liberty checks at ff, `make block` the routed clock tree
+(`reports/clock_tree.md`), and `make datasheet` renders each cell, its delay-against-load plot and the routed block
+into `build/datasheet/` with the short index `reports/datasheet.md`.
 
 ## Using the library in OpenROAD
 
