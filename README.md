@@ -215,22 +215,22 @@ main corners with its names and conditions, `tt_100C_1v80`, `ss_100C_1v60`, `ss_
 `ff_n40C_1v95` (process sections of `libs.tech/combined/sky130.lib.spice`); one ngspice session per cell and
 corner, with a line per cell: per arc (one per input pin, the other inputs held at their non-controlling value) the
 7 x 7 slew x load grid, then the leakage in every input state (`leakage_power` with its `when`;
-`cell_leakage_power` is their mean). tt takes 210-220 s on 2 cores (410-425 s of ngspice CPU, 55 s of it the
-two-input cells; 193 s before them; the target is 120 s). Magic's extraction follows the addresses of its objects,
-so it runs with address randomisation off in a fixed-length temporary folder (`flow/charlib/extract.py`): the
-netlists, and so the Liberty files, repeat in any checkout. Each Liberty file's header records a digest of every
-input of its numbers (`flow/charlib/provenance.py`: each cell's `.mag` and width, its schematic, the
-characterisation code, the kit's combined models, the ngspice and Magic versions, the corner); `make test`
-recomputes it instead of characterising again. `make lib-check` characterises every corner again into
-`build/char/regen/` and requires each file to equal the committed one byte for byte (`LIB_CORNERS="tt_025C_1v80
-ss_125C_1v62"` for some corners); it is not part of `make test`. `make lib-reports` also rewrites
-`reports/timing.md` (fits, the table of every corner, balance, temperature inversion, linear model, the kit's cells
-of the same kind and drive beside ours, arc by arc) and `reports/char_extraction.md` (extraction and step checks).
-`make corners` characterises every corner again with the time of each cell and corner, compares with the committed
-files, runs OpenSTA and one random re-simulated arc per corner (`reports/corners.md`). `make ff` runs the Liberty
-checks at ff, `make block` the routed clock tree (`reports/clock_tree.md`), and `make datasheet` renders each cell,
-its delay-against-load plot and the routed block into `build/datasheet/` with the short index
-`reports/datasheet.md`.
+`cell_leakage_power` is their mean). On 2 cores a corner takes 102-177 s (`reports/corners.md`; tt the longest, up
+to 220 s with other work on the machine; the target is 120 s), the two-input cells about 13 % of its ngspice CPU.
+Magic's extraction follows the addresses of its objects, so it runs with address randomisation off in a
+fixed-length temporary folder (`flow/charlib/extract.py`): the netlists, and so the Liberty files, repeat in any
+checkout. Each Liberty file's header records a digest of every input of its numbers (`flow/charlib/provenance.py`:
+each cell's `.mag` and width, its schematic, the characterisation code, the kit's combined models, the ngspice and
+Magic versions, the corner); `make test` recomputes it instead of characterising again. `make lib-check`
+characterises every corner again into `build/char/regen/` and requires each file to equal the committed one byte
+for byte (`LIB_CORNERS="tt_025C_1v80 ss_125C_1v62"` for some corners); it is not part of `make test`. `make
+lib-reports` also rewrites `reports/timing.md` (fits, the table of every corner, balance, temperature inversion,
+linear model, the kit's cells of the same kind and drive beside ours, arc by arc) and `reports/char_extraction.md`
+(extraction and step checks). `make corners` characterises every corner again with the time of each cell and
+corner, compares with the committed files, runs OpenSTA and one random re-simulated arc per corner
+(`reports/corners.md`). `make ff` runs the Liberty checks at ff, `make block` the routed clock tree
+(`reports/clock_tree.md`), and `make datasheet` renders each cell, its delay-against-load plot and the routed block
+into `build/datasheet/` with the short index `reports/datasheet.md`.
 
 ## Using the library in OpenROAD
 
