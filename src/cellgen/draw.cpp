@@ -71,6 +71,8 @@ void drawLogic(Ctx& x) {
             if (cuts.empty()) throw TechError(s.cell + ": " + sh.what + " holds no cut", "licon.1");
             for (auto& k : cuts) c.add(Layer::Licon1, k);
         } else if (sh.layer == "li1") c.add(Layer::Li1, sh.r);
+        else if (sh.layer == "mcon") c.add(Layer::Mcon, sh.r);
+        else if (sh.layer == "met1") c.add(Layer::Met1, sh.r);
         else if (sh.layer == "npc") npc.add(sh.r);
         else throw TechError(s.cell + ": solution shape on unknown layer '" + sh.layer + "'");
     }

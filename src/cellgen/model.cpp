@@ -10,6 +10,8 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
+#include <limits>
 #include <map>
 #include <memory>
 #include <set>
@@ -27,7 +29,7 @@ struct Box {
     E x1, y1, x2, y2;
 };
 
-enum class Role { Diff, Gate, Bar, PadCut, Npc, Cont, Strip, Trunk, Riser, PadLi };
+enum class Role { Diff, Gate, Bar, PadCut, Npc, Cont, Strip, Trunk, Riser, PadLi, Met1, Mcon };
 
 struct Shape {
     Role role;
@@ -47,6 +49,8 @@ const char* layerOf(Role r) {
         case Role::PadCut: return "licon.poly";
         case Role::Cont: return "licon.diff";
         case Role::Npc: return "npc";
+        case Role::Met1: return "met1";
+        case Role::Mcon: return "mcon";
         default: return "li1";
     }
 }
@@ -87,11 +91,18 @@ private:
         // Per row (n, p): contact column 0 is a drain. One flip for both rows unless a row holds a series
         // device (a source off the rails): then each row takes its own.
         std::vector<E> flipOf;
+        // The gate contact's poly enclosure: licon.8a across the gate (along x), or, in a cell with series
+        // stacks, along the gate (the bar then clears a neighbouring gate at the column pitch).
+        E barAlongY;
     };
     struct Route {
         std::string net;
         bool supply;
         E yL, yU, loL, hiL, loU, hiU, xr, split;
+        // The lower / upper trunk on met1 instead of li1 (a signal net of a cell with series stacks):
+        // the same box holds a row of mcons, one on each li1 shape that joins the trunk.
+        bool met1;
+        E m1L, m1U;
     };
 
     long g(Coord v) const { return long((v + t_.tmpl.grid - 1) / t_.tmpl.grid); }   // ceil to grid steps
@@ -106,7 +117,9 @@ private:
     void require(const E& e, const std::string& ruleId) {
         auto it = guards_.find(ruleId);
         if (it == guards_.end()) it = guards_.emplace(ruleId, boolVar(ruleId)).first;
-        s_.add(z3::implies(it->second, e));
+        E a = z3::implies(it->second, e);
+        if (kRoutingRules.count(ruleId)) routing_.insert(a.id());
+        s_.add(a);
     }
     z3::expr_vector assumptions(const E& extra) {
         z3::expr_vector v(ctx_);
@@ -152,6 +165,13 @@ private:
         return 0;
     }
     std::string rlimitCount() { return std::to_string(rlimitUsed()); }
+    // An mcon on li1 at (x, y), the lower left of an li1-wide square (a strip, pad, riser or trunk end),
+    // and the met1 of a trunk: its x range and m1.5 beyond it, m1.4 above and below its mcons.
+    Box mconAt(const E& x, const E& y) { return {x + num(mconOff_), y + num(mconOff_), x + num(mconOff_ + ct1_), y + num(mconOff_ + ct1_)}; }
+    Box met1Trunk(const E& lo, const E& hi, const E& y) {
+        E y1 = y + num(mconOff_ - (m1H_ - ct1_) / 2);
+        return {lo - num(rule("m1.5")), y1, hi + num(rule("m1.5")), y1 + num(m1H_)};
+    }
     Route* routeOf(const std::string& net) {
         for (auto& r : routes_)
             if (r.net == net) return &r;
@@ -163,6 +183,7 @@ private:
     void buildSharing();
     void buildRoutes();
     void buildBare(const std::vector<std::string>& names);
+    void buildMet1Trunks(const Route& r);
     void buildShapes();
     void buildEndPads(size_t k);
     void buildRules();
@@ -170,6 +191,10 @@ private:
     Solution extract(const z3::model& m, int sites);
     std::vector<std::string> coreIds();
     std::string tidy(int sites, unsigned rlimit, z3::model* best, const std::vector<E>& kept);
+    z3::check_result checkWidth(int sites, z3::model* m, std::vector<std::string>* core,
+                                const std::function<void(const std::string&)>& trace);
+    z3::check_result route(const z3::model& placement, int sites, z3::expr_vector* values, std::set<std::string>* core);
+    std::vector<E> placementVars();
     std::vector<E> prefer(int sites, unsigned rlimit, z3::model* best);
     E liLength();   // the tidy step's objective: li1 length of the net routes (grid steps)
 
@@ -185,13 +210,27 @@ private:
     std::map<std::pair<int, int>, E> adj_;    // (left, right) stages share a column
     std::vector<E> sharedRight_;              // a stage's last column is shared with its right neighbour
     std::vector<std::pair<std::string, Box>> pinWindows_;
+    // Grid indices (pin columns and tracks, met1 tracks) with their number of values in the widest cell.
+    std::vector<std::pair<E, long>> indices_;
+    // The rules of the li1 and met1 routing and the pins; the assertions under them (by expression id), which
+    // the placement relaxation of a cell with series stacks leaves out, and that relaxation's solver.
+    static inline const std::set<std::string> kRoutingRules = {"li.3", "ct.1", "ct.2", "ct.4", "m1.2", "m1.5", "m1.6"};
+    std::set<unsigned> routing_;
+    std::unique_ptr<z3::solver> placement_;
+    static constexpr unsigned long kPlacementCalls = 20;
+    static constexpr int kPlacementsPerWidth = 16;
+    unsigned placementRlimit_ = 0;
     // Layout preferences at the proven width (one-stage cells), tried in this order (less series
     // resistance): rail ends in contact columns rather than end pads; a drain net's pin in the middle third
     // of its trunk, its n and p strips on one trunk, else its riser in the middle third (the last two are
     // model rules in a one-stage cell); gate contacts between the rows (where the bar fills the gap).
     std::vector<E> prefs_, padPrefs_, pinPrefs_, splitPrefs_, centrePrefs_, betweenPrefs_;
     std::unique_ptr<E> sites_, width_, nTop_, pBot_;
-    bool series_ = false;                     // some row holds a series device (a source off the rails)
+    // Some row holds a series device (a source off the rails). Such a cell (a multi-input gate) also gets
+    // the wider routing model: met1 trunks, gate-contact poly along the gate, the width checked placement
+    // first (checkWidth). The inverters and buffers keep the model they were released with: one li1 trunk
+    // pair per net suffices there, and their layouts (and views) stay as they are.
+    bool series_ = false;
     // Internal nets of a series stack (no gate, no pin) with one terminal in each of two stages: joined
     // in diffusion alone, uncontacted, when the two stages share the column that holds them.
     std::map<std::string, E> bare_;
@@ -199,6 +238,7 @@ private:
     Clock::time_point start_;
     unsigned rlimit_ = 0;   // per call, for the scan
     long lc_ = 0, l11_ = 0, liW_ = 0, liOff_ = 0, endExt_ = 0, height_ = 0, railLi_ = 0, minLiLen_ = 0, npcHalf_ = 0;
+    long ct1_ = 0, mconOff_ = 0, m1H_ = 0;
 };
 
 // ------------------------------------------------------------------------------------------ vertical
@@ -269,8 +309,9 @@ void Model::buildStages() {
                     {intVar(p + "cnS1"), intVar(p + "cpS1")}, {intVar(p + "cnS2"), intVar(p + "cpS2")},
                     {{boolVar(p + "n_left_end_pad"), boolVar(p + "n_right_end_pad")},
                      {boolVar(p + "p_left_end_pad"), boolVar(p + "p_right_end_pad")}},
-                    0, g(st.l), 0, {}};
+                    0, g(st.l), 0, {}, ctx_.bool_val(false)};
         v.flipOf = {v.flip, series_ ? boolVar(p + "flip_p") : v.flip};
+        if (series_) v.barAlongY = boolVar(p + "bar_along_y");
         long pitch = std::max({lc_ + 2 * l11_ + g(st.l), rule("poly.2") + g(st.l), lc_ + rule("licon.2"), liW_ + rule("li.3")});
         for (int fn : fns)
             for (int fp : fps) {
@@ -403,12 +444,23 @@ void Model::buildRoutes() {
         if (st.hasP && !isSupply(st.pS)) add(st.pS);
     }
     buildBare(names);
+    if (series_) {
+        // An mcon centred in an li1-wide square (ct.4 around it), and the height of a met1 wire over a row
+        // of them: m1.4 above and below, at least m1.1.
+        ct1_ = rule("ct.1");
+        mconOff_ = (liW_ - ct1_) / 2;
+        m1H_ = std::max(rule("m1.1"), ct1_ + 2 * rule("m1.4"));
+    }
     for (auto& n : names) {
         std::string p = "r_" + n + "_";
         bool supply = isSupply(n);
         if (supply && n != kVpwr && n != kVgnd) throw TechError(spec_.name + ": gate tied to body net " + n);
+        // A pin's window stays on its li1 (where the router reaches it); met1 may join its li1 pieces.
+        bool met1 = series_ && !supply;
         Route r{n, supply, intVar(p + "yL"), intVar(p + "yU"), intVar(p + "loL"), intVar(p + "hiL"), intVar(p + "loU"),
-                intVar(p + "hiU"), intVar(p + "xr"), boolVar(p + "split")};
+                intVar(p + "hiU"), intVar(p + "xr"), boolVar(p + "split"), met1,
+                met1 ? boolVar(p + "m1_lower") : ctx_.bool_val(false), met1 ? boolVar(p + "m1_upper") : ctx_.bool_val(false)};
+        if (met1) buildMet1Trunks(r);
         require(r.hiL - r.loL >= num(liW_) && r.hiU - r.loU >= num(liW_), "li.1");
         s_.add(z3::implies(!r.split, r.yU == r.yL && r.loU == r.loL && r.hiU == r.hiL));
         s_.add(r.yU >= r.yL);
@@ -430,6 +482,26 @@ void Model::buildRoutes() {
             else centrePrefs_.push_back(centred);
         }
         routes_.push_back(r);
+    }
+}
+
+// The met1 trunks of a route: one wire when the trunks are one, each on a met1 track (the router's
+// tracks stay whole beside it; model), m1.2 from the rails' met1, long enough for m1.6.
+void Model::buildMet1Trunks(const Route& r) {
+    const Template& tp = t_.tmpl;
+    long m1Pitch = g(tp.met1Pitch), railM1 = g(tp.railWidth) / 2, m1s = rule("m1.2");
+    long m1Hnm = m1H_ * tp.grid;
+    long minLen = g(Coord((r_.area("m1.6") + m1Hnm - 1) / m1Hnm)) - 2 * rule("m1.5");
+    s_.add(z3::implies(!r.split, r.m1U == r.m1L));
+    for (int upper = 0; upper < 2; ++upper) {
+        E on = upper ? r.m1U : r.m1L, y = upper ? r.yU : r.yL, lo = upper ? r.loU : r.loL, hi = upper ? r.hiU : r.hiL;
+        E track = intVar("r_" + r.net + (upper ? "_m1_upper_track" : "_m1_lower_track"));
+        s_.add(track >= 0);
+        indices_.push_back({track, height_ / m1Pitch});
+        require(z3::implies(on, mconAt(lo, y).y1 == num(m1Pitch / 2 - ct1_ / 2) + track * num(m1Pitch)), "model");
+        Box m = met1Trunk(lo, hi, y);
+        require(z3::implies(on, m.y1 >= num(railM1 + m1s) && m.y2 + num(railM1 + m1s) <= num(height_)), "m1.2");
+        require(z3::implies(on, hi - lo >= num(minLen)), "m1.6");
     }
 }
 
@@ -544,7 +616,7 @@ void Model::buildShapes() {
         Route* gr = routeOf(st.gate);
         // The contact sits in its trunk's li1, liOff_ above the trunk's lower edge.
         if (gr->supply) s_.add(v.padY == gr->yL + num(liOff_) && !v.padOnU);
-        else s_.add(v.padY == z3::ite(v.padOnU, gr->yU, gr->yL) + num(liOff_));
+        else if (!gr->met1) s_.add(v.padY == z3::ite(v.padOnU, gr->yU, gr->yL) + num(liOff_));
         E lo = z3::ite(v.padOnU, gr->loU, gr->loL), hi = z3::ite(v.padOnU, gr->hiU, gr->hiL);
         s_.add(lo <= v.padX && v.padX + num(lc_) <= hi);
         Box cut{v.padX, v.padY, v.padX + num(lc_), v.padY + num(lc_)};
@@ -556,7 +628,24 @@ void Model::buildShapes() {
         E y1 = z3::ite(v.padTall, cut.y1 - num(li5), cut.y1 - num(liOff_)), y2 = z3::ite(v.padTall, cut.y2 + num(li5), y1 + num(liW_));
         shapes_.push_back({Role::PadLi, st.gate, int(k), -1, -1, one, {x1, y1, x2, y2},
                            p + " gate contact li1"});
+        if (gr->met1) {
+            // On an li1 trunk as above; on a met1 trunk, an mcon on the contact's li1 at the wire's height,
+            // within the wire, and that li1 alone holds li.6.
+            E onM1 = z3::ite(v.padOnU, gr->m1U, gr->m1L), trunkY = z3::ite(v.padOnU, gr->yU, gr->yL);
+            s_.add(z3::implies(!onM1, v.padY == trunkY + num(liOff_)));
+            Box m = mconAt(cut.x1 - num(liOff_), trunkY);
+            shapes_.push_back({Role::Mcon, st.gate, int(k), -1, -1, onM1, m, p + " gate contact mcon"});
+            require(z3::implies(onM1, lo <= m.x1 && m.x2 <= hi), "m1.5");
+            require(z3::implies(onM1, inside(Box{m.x1 - num(rule("ct.4")), m.y1 - num(rule("ct.4")), m.x2 + num(rule("ct.4")),
+                                                 m.y2 + num(rule("ct.4"))}, Box{x1, y1, x2, y2})),
+                    "ct.4");
+            if (lc_ + 2 * li5 < minLiLen_) require(!onM1, "li.6");
+        }
         E barY1 = v.padY - num(l8), barY2 = v.padY + num(lc_ + l8);
+        if (series_) {
+            barY1 = z3::ite(v.barAlongY, v.padY - num(l8a), barY1);
+            barY2 = z3::ite(v.barAlongY, v.padY + num(lc_ + l8a), barY2);
+        }
         // model: in a one-stage cell, a bar whose gate contact lies between the rows fills the gap between
         // them, poly.4 from both diffusions: the gates' common poly is then several squares wide instead
         // of one contact high (less series R from the contact to the far gates). (In larger cells the
@@ -569,6 +658,10 @@ void Model::buildShapes() {
             barY2 = z3::ite(between, gapHi, barY2);
         }
         Box bar{zmin(gateX(v, num(0)), v.padX - num(l8a)), barY1, zmax(gateX(v, v.f - 1) + num(v.l), v.padX + num(lc_ + l8a)), barY2};
+        if (series_) {
+            bar.x1 = zmin(gateX(v, num(0)), z3::ite(v.barAlongY, v.padX - num(l8), v.padX - num(l8a)));
+            bar.x2 = zmax(gateX(v, v.f - 1) + num(v.l), z3::ite(v.barAlongY, v.padX + num(lc_ + l8), v.padX + num(lc_ + l8a)));
+        }
         shapes_.push_back({Role::Bar, st.gate, int(k), -1, -1, one, bar, p + " poly bar"});
         // Gates: each reaches its fingers (poly.8 beyond them) and the bar.
         for (int i = 0; i < v.maxF; ++i) {
@@ -602,12 +695,13 @@ void Model::buildShapes() {
                     std::string what = p + (row ? " p " : " n ") + (drain ? "drain " : "source ") + std::to_string(j);
                     shapes_.push_back({Role::Cont, net, int(k), row, j, on, {cx, c1, cx + num(lc_), c2}, what + " contacts"});
                     E y1 = c1 - num(li5), y2 = c2 + num(li5);
+                    Route* route = nullptr;
                     if (isSupply(net)) {
                         if ((net == kVgnd) != (row == 0))
                             throw TechError(spec_.name + ": " + net + " on the " + (row ? "p" : "n") + " row is not supported");
                         if (row == 0) y1 = num(-railLi_); else y2 = num(height_ + railLi_);
                     } else {
-                        Route* r = routeOf(net);
+                        Route* r = route = routeOf(net);
                         E ty = row ? r->yU : r->yL;
                         y1 = zmin(y1, ty);
                         y2 = zmax(y2, ty + num(liW_));
@@ -616,6 +710,10 @@ void Model::buildShapes() {
                     }
                     shapes_.push_back({Role::Strip, net, int(k), row, j, on, {cx - num(liOff_), y1, cx - num(liOff_) + num(liW_), y2},
                                        what + " li1"});
+                    // On a met1 trunk the strip reaches its height and holds an mcon there.
+                    if (route && route->met1)
+                        shapes_.push_back({Role::Mcon, net, int(k), row, j, on && (row ? route->m1U : route->m1L),
+                                           mconAt(cx - num(liOff_), row ? route->yU : route->yL), what + " mcon"});
                 }
             }
     }
@@ -623,14 +721,24 @@ void Model::buildShapes() {
     for (auto& r : routes_) {
         auto b = bare_.find(r.net);
         E drawn = b == bare_.end() ? yes() : !b->second, upper = b == bare_.end() ? r.split : !b->second && r.split;
-        shapes_.push_back({Role::Trunk, r.net, -1, 0, -1, drawn, {r.loL, r.yL, r.hiL, r.yL + num(liW_)}, r.net + " lower trunk"});
+        shapes_.push_back({Role::Trunk, r.net, -1, 0, -1, r.met1 ? drawn && !r.m1L : drawn, {r.loL, r.yL, r.hiL, r.yL + num(liW_)},
+                           r.net + " lower trunk"});
+        if (r.met1) {
+            shapes_.push_back({Role::Met1, r.net, -1, 0, -1, drawn && r.m1L, met1Trunk(r.loL, r.hiL, r.yL), r.net + " lower met1 trunk"});
+            shapes_.push_back({Role::Met1, r.net, -1, 1, -1, upper && r.m1U, met1Trunk(r.loU, r.hiU, r.yU), r.net + " upper met1 trunk"});
+            // The riser reaches each met1 trunk with an mcon; between two of them it is an li1 piece of its own.
+            shapes_.push_back({Role::Mcon, r.net, -1, 0, -1, upper && r.m1L, mconAt(r.xr, r.yL), r.net + " riser lower mcon"});
+            shapes_.push_back({Role::Mcon, r.net, -1, 1, -1, upper && r.m1U, mconAt(r.xr, r.yU), r.net + " riser upper mcon"});
+            require(z3::implies(upper && r.m1L && r.m1U, r.yU - r.yL + num(liW_) >= num(minLiLen_)), "li.6");
+        }
         if (r.supply) {
             Box riser = r.net == kVgnd ? Box{r.xr, num(-railLi_), r.xr + num(liW_), r.yL + num(liW_)}
                                        : Box{r.xr, r.yL, r.xr + num(liW_), num(height_ + railLi_)};
             shapes_.push_back({Role::Riser, r.net, -1, -1, -1, yes(), riser, r.net + " rail drop"});
             continue;
         }
-        shapes_.push_back({Role::Trunk, r.net, -1, 1, -1, upper, {r.loU, r.yU, r.hiU, r.yU + num(liW_)}, r.net + " upper trunk"});
+        shapes_.push_back({Role::Trunk, r.net, -1, 1, -1, r.met1 ? upper && !r.m1U : upper, {r.loU, r.yU, r.hiU, r.yU + num(liW_)},
+                           r.net + " upper trunk"});
         shapes_.push_back({Role::Riser, r.net, -1, -1, -1, upper, {r.xr, r.yL, r.xr + num(liW_), r.yU + num(liW_)}, r.net + " riser"});
     }
 }
@@ -669,8 +777,14 @@ void Model::buildRules() {
             require(z3::implies(on, s.b.x1 >= num(hNpc) && s.b.x2 + num(hNpc) <= W && s.b.y1 >= num(hNpc) &&
                                         s.b.y2 + num(hNpc) <= num(height_)),
                     "npc.2");
+        } else if (s.role == Role::Met1) {
+            require(z3::implies(on, s.b.x1 >= num(half("m1.2")) && s.b.x2 + num(half("m1.2")) <= W), "m1.2");
+        } else if (s.role == Role::Mcon) {
+            require(z3::implies(on, s.b.x1 >= num(half("ct.2")) && s.b.x2 + num(half("ct.2")) <= W), "ct.2");
         }
     }
+    long minPitch = 0;
+    for (auto& v : sv_) minPitch = minPitch ? std::min(minPitch, v.pitch) : v.pitch;
     auto shared = [&](int a, int b) {
         E e = ctx_.bool_val(false);
         auto i = adj_.find({a, b}), j = adj_.find({b, a});
@@ -731,6 +845,20 @@ void Model::buildRules() {
                 if (a->row == b->row && a->stage != b->stage)
                     require(z3::implies(both && !shared(a->stage, b->stage), apart(a->b, b->b, rule("difftap.3"))),
                             "difftap.3");
+            } else if (rule2(Role::Met1, Role::Met1)) {
+                if (a->net == b->net) require(z3::implies(both, overlap(a->b, b->b) || apart(a->b, b->b, rule("m1.2"))), "m1.2");
+                else require(z3::implies(both, apart(a->b, b->b, rule("m1.2"))), "m1.2");
+            } else if (rule2(Role::Mcon, Role::Mcon)) {
+                // Two mcons of one net may be the same cut (a riser's on a strip's), never overlap otherwise.
+                const Box &A = a->b, &B = b->b;
+                // Implied, and left out: mcons of two nets sit in met1 kept m1.2 apart, each enclosed by m1.4
+                // or m1.5; two contact columns' mcons in one row are a column pitch apart.
+                if (a->net != b->net && rule("m1.2") + 2 * std::min(rule("m1.4"), rule("m1.5")) >= rule("ct.2")) continue;
+                if (a->net == b->net && a->index >= 0 && b->index >= 0 && a->row == b->row && minPitch - ct1_ >= rule("ct.2"))
+                    continue;
+                E same = A.x1 == B.x1 && A.y1 == B.y1;
+                if (a->net == b->net) require(z3::implies(both, same || apart(A, B, rule("ct.2"))), "ct.2");
+                else require(z3::implies(both, apart(A, B, rule("ct.2"))), "ct.2");
             } else if (rule2(Role::Npc, Role::Npc)) {
                 // Openings closer than npc.2 are merged when drawn; only side by side at one height, and
                 // the merged gap keeps licon.4 from every diffusion contact.
@@ -754,6 +882,10 @@ void Model::buildPins() {
     for (auto& pin : spec_.signalPins) {
         E k = intVar("pin_" + pin + "_column"), m = intVar("pin_" + pin + "_track");
         s_.add(k >= 0 && m >= 0);
+        if (series_) {
+            indices_.push_back({k, reach_ * g(tp.siteWidth) / pinPitch});
+            indices_.push_back({m, height_ / m1Pitch});
+        }
         E wx = num(pinPitch / 2 - ct1 / 2) + k * num(pinPitch), wy = num(m1Pitch / 2 - ct1 / 2) + m * num(m1Pitch);
         Box w{wx, wy, wx + num(ct1), wy + num(ct1)};
         long c4 = rule("ct.4");
@@ -766,6 +898,16 @@ void Model::buildPins() {
                     wy + num(ct1 + rule("m1.4") + railM1 + rule("m1.2")) <= num(height_),
                 "m1.2");
         pinWindows_.push_back({pin, w});
+        // The router's mcon in the window and its met1 around it (m1.5 on every side, whichever way it
+        // turns the via) keep clear of the cell's own mcons and met1.
+        if (series_) {
+            long m15 = rule("m1.5");
+            Box pad{w.x1 - num(m15), w.y1 - num(m15), w.x2 + num(m15), w.y2 + num(m15)};
+            for (auto& s : shapes_) {
+                if (s.role == Role::Met1) require(z3::implies(s.on, apart(pad, s.b, rule("m1.2"))), "m1.2");
+                if (s.role == Role::Mcon) require(z3::implies(s.on, apart(w, s.b, rule("ct.2"))), "ct.2");
+            }
+        }
         // A drain net's pin within the middle third of its lower trunk (current from both ends).
         if (Route* r = routeOf(pin); r && !r->supply) {
             bool drains = false;
@@ -946,6 +1088,19 @@ void Model::build(const SolveOptions& opt) {
     p.set("arith.solver", 2u);
     s_.set(p);
     rlimit_ = opt.rlimit;
+    if (series_) {
+        // The placement relaxation (checkWidth): every assertion but those of the routing and pin rules.
+        // It and each routing call may spend kPlacementCalls per-call limits: they are few, and large.
+        placementRlimit_ = unsigned(std::min<unsigned long>(std::numeric_limits<unsigned>::max(),
+                                                            (unsigned long)opt.rlimit * kPlacementCalls));
+        placement_ = std::make_unique<z3::solver>(ctx_);
+        z3::params q(ctx_);
+        q.set("rlimit", placementRlimit_);
+        q.set("arith.solver", 2u);
+        placement_->set(q);
+        for (auto a : s_.assertions())
+            if (!routing_.count(a.id())) placement_->add(a);
+    }
 }
 
 // Each rule assertion is guarded by a literal named after the rule (for unsat cores); asserting the
@@ -1005,12 +1160,13 @@ bool Model::scan(int from, int to, const SolveOptions& opt, std::vector<std::str
                      rlimitCount().c_str());
     };
     for (int k = from; k <= to; ++k) {
-        z3::check_result r = s_.check(assumptions(*sites_ == k));
+        z3::model m(ctx_);
+        std::vector<std::string> widthCore;
+        z3::check_result r = checkWidth(k, &m, &widthCore, trace);
         trace("width " + std::to_string(k) + ": " + (r == z3::sat ? "sat" : r == z3::unsat ? "unsat" : "unknown"));
-        if (r == z3::unsat && !*unknownAt) *core = coreIds();
+        if (r == z3::unsat && !*unknownAt) *core = widthCore;
         if (r == z3::unknown && !*unknownAt) *unknownAt = k;
         if (r != z3::sat) continue;
-        z3::model m = s_.get_model();
         // A one-stage cell shares the tidy budget: half for the preferences, half for the li1 length. (In
         // larger cells the probes cost the first release's cells a fifth more solver time than its limit
         // allows; they are left as the scan found them.)
@@ -1023,6 +1179,128 @@ bool Model::scan(int from, int to, const SolveOptions& opt, std::vector<std::str
         return true;
     }
     return false;
+}
+
+// The discrete choices of the placement: order, flips, finger splits, shared columns, row alignment.
+std::vector<E> Model::placementVars() {
+    std::vector<E> out;
+    for (auto& v : sv_) {
+        out.insert(out.end(), {v.pos, v.flip, v.flipOf[1], v.sharedLeft, v.alignN, v.alignP});
+        out.insert(out.end(), v.sel.begin(), v.sel.end());
+    }
+    return out;
+}
+
+// One width. A cell without series stacks is checked whole. In a cell with them the li1 routing is most
+// of the search. The width is checked first without the routing and pin rules (a relaxation: unsat there
+// is unsat here), then whole under the per-call limit; if that runs out, each placement the relaxation
+// finds is routed in a solver of its own (route), up to kPlacementsPerWidth of them, until one routes or
+// none is left. The width is then unsat when every placement offered was proven unroutable, with the
+// union of their cores.
+z3::check_result Model::checkWidth(int sites, z3::model* m, std::vector<std::string>* core,
+                                   const std::function<void(const std::string&)>& trace) {
+    if (!series_) {
+        z3::check_result r = s_.check(assumptions(*sites_ == sites));
+        if (r == z3::sat) *m = s_.get_model();
+        if (r == z3::unsat) *core = coreIds();
+        return r;
+    }
+    auto verdict = [](z3::check_result r) { return r == z3::sat ? "sat" : r == z3::unsat ? "unsat" : "unknown"; };
+    z3::solver& ps = *placement_;
+    z3::expr_vector relaxed(ctx_);
+    for (auto& [id, lit] : guards_)
+        if (!kRoutingRules.count(id)) relaxed.push_back(lit);
+    relaxed.push_back(*sites_ == sites);
+    std::set<std::string> cores;
+    auto place = [&](int tried) {
+        z3::check_result r = ps.check(relaxed);
+        trace("width " + std::to_string(sites) + ", placement " + std::to_string(tried) + " without routing: " + verdict(r));
+        if (r == z3::unsat)
+            for (auto e : ps.unsat_core())
+                if (guards_.count(e.decl().name().str())) cores.insert(e.decl().name().str());
+        return r;
+    };
+    z3::check_result r = place(0);
+    if (r != z3::sat) {
+        core->assign(cores.begin(), cores.end());
+        return r;
+    }
+    z3::model placement = ps.get_model();
+    r = s_.check(assumptions(*sites_ == sites));
+    trace("width " + std::to_string(sites) + " whole: " + verdict(r));
+    if (r == z3::sat) *m = s_.get_model();
+    if (r == z3::unsat) *core = coreIds();
+    if (r != z3::unknown) return r;
+    bool proven = true;
+    z3::expr_vector values(ctx_);
+    ps.push();
+    for (int tried = 0;; ++tried) {
+        if (tried) {
+            if (tried == kPlacementsPerWidth) { proven = false; break; }
+            if ((r = place(tried)) != z3::sat) { proven = proven && r == z3::unsat; break; }
+            placement = ps.get_model();
+        }
+        r = route(placement, sites, &values, &cores);
+        trace("width " + std::to_string(sites) + ", placement " + std::to_string(tried) + " routed: " + verdict(r));
+        if (r == z3::sat) break;
+        proven = proven && r == z3::unsat;
+        z3::expr_vector same(ctx_);
+        for (auto& v : placementVars()) same.push_back(v == placement.eval(v, true));
+        ps.add(!z3::mk_and(same));
+    }
+    ps.pop();
+    if (r == z3::sat) {
+        // The routed layout, every variable held, in the whole model (for the tidy step and the drawing).
+        z3::expr_vector assume = assumptions(*sites_ == sites);
+        for (auto v : values) assume.push_back(v);
+        if (s_.check(assume) != z3::sat) throw TechError(spec_.name + ": a routed layout fails the whole model");
+        *m = s_.get_model();
+        return z3::sat;
+    }
+    if (!proven) return z3::unknown;
+    core->assign(cores.begin(), cores.end());
+    return z3::unsat;
+}
+
+// The routing of one placement: the model with the placement's choices and the width substituted and
+// simplified, in a solver of its own (much of the model falls away), the grid indices as finite choices
+// (the search branches on them instead of on integer multiples). sat: *values holds every variable's
+// value as an equation.
+z3::check_result Model::route(const z3::model& placement, int sites, z3::expr_vector* values, std::set<std::string>* core) {
+    z3::expr_vector from(ctx_), to(ctx_);
+    for (auto& v : placementVars()) {
+        from.push_back(v);
+        to.push_back(placement.eval(v, true));
+    }
+    from.push_back(*sites_);
+    to.push_back(num(sites));
+    z3::solver r(ctx_);
+    z3::params p(ctx_);
+    p.set("rlimit", placementRlimit_);
+    p.set("arith.solver", 2u);
+    r.set(p);
+    for (auto a : s_.assertions()) {
+        E b = a.substitute(from, to).simplify();
+        if (!b.is_true()) r.add(b);
+    }
+    for (auto& [index, n] : indices_) {
+        z3::expr_vector values(ctx_);
+        for (long i = 0; i < n; ++i) values.push_back(index == num(i));
+        r.add(z3::mk_or(values));
+    }
+    z3::expr_vector all(ctx_);
+    for (auto& [id, lit] : guards_) all.push_back(lit);
+    z3::check_result res = r.check(all);
+    if (res == z3::unsat)
+        for (auto e : r.unsat_core()) core->insert(e.decl().name().str());
+    if (res != z3::sat) return res;
+    z3::model rm = r.get_model();
+    for (unsigned i = 0; i < from.size(); ++i) values->push_back(from[i] == to[i]);
+    for (unsigned i = 0; i < rm.num_consts(); ++i) {
+        z3::func_decl d = rm.get_const_decl(i);
+        if (!guards_.count(d.name().str())) values->push_back(d() == rm.get_const_interp(d));
+    }
+    return res;
 }
 
 // The tap cell: a p-tap by VGND and an n-tap by VPWR in one column, each in an implant band that spans

@@ -20,8 +20,10 @@ namespace ifpac {
 
 struct SolveOptions {
     // z3 resource units per solver call: deterministic, whatever the load (never wall time). The hardest
-    // single check of the library takes about 30 M; a cell whose optimum check ran out would be only
-    // "feasible", so the limit keeps room above that.
+    // whole-model check of the library takes about 30 M; a cell whose optimum check ran out would be only
+    // "feasible", so the limit keeps room above that. A cell with series stacks checks its widths in
+    // fewer, larger calls (a placement relaxation, then routing per placement): each may spend 20 times
+    // the limit (the hardest, clkmux2_4's relaxation at its width, about 0.9 G).
     unsigned rlimit = 100000000;
     unsigned tidyRlimit = 600000;     // budget for the secondary objectives at the proven width
     int maxSites = 96;

@@ -30,7 +30,7 @@ struct NetRoute {
 };
 
 // A shape of the solved layout. Layers: diff, poly, licon.diff (a column's contact range, drawn as
-// a cut array), licon.poly (one gate contact), li1, npc.
+// a cut array), licon.poly (one gate contact), li1, npc, and an internal net's mcon and met1.
 struct SolvedShape {
     std::string layer, net, what;
     Rect r;

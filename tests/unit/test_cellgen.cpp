@@ -3,6 +3,7 @@
 #include "cellgen/spec.hpp"
 #include "check.hpp"
 #include "drc/rulecheck.hpp"
+#include "io/layout.hpp"
 
 #include <fstream>
 #include <sstream>
@@ -98,6 +99,24 @@ TEST(series_stack_shares_its_inner_node_uncontacted) {
     Region gates = c.on(Layer::Diff) & c.on(Layer::Poly);
     CHECK_EQ(gates.pieceCount(), 4);
     CHECK(checkCell(c, tech().rules).empty());
+}
+
+TEST(series_cell_joins_a_spread_inner_node_on_met1) {
+    // The inner node of two two-finger series stacks sits in three contact columns: li1 alone cannot join
+    // them past the output's columns, a met1 trunk does (the width is the model-independent bound).
+    Solution s = solveCell(spec("nand2_wide_test"), tech(), SolveOptions{});
+    CHECK_EQ(s.status, std::string("optimal"));
+    CHECK_EQ(s.sites, s.lowerBound);
+    int met1 = 0, mcons = 0;
+    for (auto& sh : s.shapes) {
+        met1 += sh.layer == "met1" && sh.net == "n1";
+        mcons += sh.layer == "mcon" && sh.net == "n1";
+    }
+    CHECK_EQ(met1, 1);
+    CHECK_EQ(mcons, 3);
+    Cell c = drawCell(Solution::fromJson(s.toJson()), tech());
+    CHECK(checkCell(c, tech().rules).empty());
+    CHECK(!abstractOf(c).obsMet1.empty());   // the cell's own met1 is an obstruction in its LEF
 }
 
 TEST(hvt_cell_carries_hvtp_over_its_pfets_only) {
