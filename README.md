@@ -13,6 +13,7 @@ from a z3 model of the row.
 | `inv`, `buf` | 1 2 4 8 12 16 | inverter, two-stage buffer |
 | `clkinv` | 2 4 8 16 | clock inverter, balanced rise/fall |
 | `clkbuf` | 2 4 8 16 20 24 | clock buffer, balanced rise/fall (20 and 24 beyond the kit's largest, clkbuf_16) |
+| `clkmux2` | 2 4 | clock multiplexer X = S ? A1 : A0 (S inverter, AOI22 core, output inverter), balanced rise/fall on both data paths; no Liberty or views yet |
 | `invh`, `bufh`, `clkinvh`, `clkbufh` | as above | the same cells with `pfet_01v8_hvt` pull-ups (an `hvtp` implant): leakage like the kit's, Rdh within 5 % of the standard-Vt cell |
 | `tiehi`, `tielo`, `tap`, `fill`, `decap` | 1; 1; 1; 1 2 4 8; 4 8 | tie cells, well tap, fillers, decaps |
 
@@ -101,20 +102,38 @@ rule ID, so an unsat core reads as a list of rules. What the model chooses:
 - per pin, an mcon window on any li1 column (0.46 um grid) and met1 track where li1 of the pin holds it
   with ct.4 and the router's met1 clears the rails.
 
+A cell with series stacks (the multi-input gates: nand, nor, and, the clock mux) also chooses:
+
+- per signal net and trunk, li1 or met1: a met1 trunk is a wire on a met1 track (m1.4 above and below
+  its mcons, m1.5 beyond the end ones, m1.6 long, m1.2 from the rails' met1), with an mcon on every li1
+  shape that joins it: each contact strip of that row (reaching the track's height), the riser's end, a
+  gate contact's li1 (anywhere in its height; that li1 alone then holds li.6). It crosses any li1, so a
+  net whose contact columns lie on both sides of another net's strips (a NAND's inner node between the
+  output's columns, the AOI22's pull-up node) joins them without an li1 path. A pin may have met1 too:
+  its window stays on its li1, and the cell's met1 and mcons keep m1.2 and ct.2 from the router's mcon and
+  met1 in every window (m1.5 around it on every side). The in-cell met1 is an OBS of the cell's LEF;
+- per stage, the gate contact's poly enclosure: licon.8a across the gate, or along it (licon.8 across):
+  a contact bar then clears a neighbouring gate at the column pitch, so neighbouring stages' contacts can
+  sit on different levels (below, between, above the rows) without a wider pitch.
+
 The model's own restrictions are asserted under the name `model` (a shared column joins stages with the
 same rows and both rows; end pads only at the ends of a full row; a one-stage cell's output pin, and its
-riser when the trunks are split, in the middle third of the trunk); the others are its structure: equal
-fingers within a stage row, one contact range per stage row and role, top-aligned n and bottom-aligned
-p diffusions, one riser per net, no in-cell met1 (met1 is the router's).
+riser when the trunks are split, in the middle third of the trunk; a met1 trunk on a met1 track); the
+others are its structure: equal fingers within a stage row, one contact range per stage row and role,
+top-aligned n and bottom-aligned p diffusions, straight gates, one riser per net, at most one met1 wire
+per trunk (two per net), no met1 but trunks (no vertical met1), and in the cells without series stacks
+(inverters, buffers, ties) no in-cell met1 and the released contact enclosure: one li1 trunk pair per net
+suffices there, and their layouts, views and Liberty stay as they are.
 
-Its reach: cells of two or three stages (the buffers, nand2, nor2, and2) solve and prove their width (the
-slowest, clkbuf_24, in about 3.5 s of CPU). A static clock mux (an S inverter, an AOI22 core with series
-pairs, an output inverter: six stages, nine nets) does not: no layout is found within the resource limit at
-any width a designer would accept. The li1 routing is what stops it (with li.3 left out, the core alone lays
-out at once), and with the stages' order, fingers and positions held at a placement found without li.3, each
-routing check fails or runs out within 20 M units. One li1 trunk pair per net between the rows has too
-little capacity for that many crossing nets; a mux, a latch and the clock gate need a wider routing model
-first.
+Its reach: every cell of the library solves and proves its width, the buffers (the slowest, clkbuf_24)
+in about 3.5 s of CPU. The clock mux `clkmux2` (six stages, nine nets) takes 10 sites at drive 2 and 15
+at drive 4, each proven, in about a minute of CPU each: the width one site narrower is refuted without
+the routing (the core: poly.2 and poly.7, the diffusion, contact and well rules, `model`), and a layout at
+the width is routed placement by placement (below). Two-input gates (nand2, nor2, and2 of drive 1 to 4) solve in
+0.4 to 4 s; the drive-4 NAND (series stacks of two 1.25 um fingers) comes out at its model-independent
+bound, 5 sites, its inner node on met1 (9 sites with li1 alone); the drive-4 NOR stays at 9 (the core
+one site narrower: li.1, li.3, m1.2 and poly.2 with the diffusion rules; its 1.3 and 1.5 um fingers leave
+the gate contacts little room outside the gap between the rows).
 
 Every keep-out from a cell edge is half the spacing rule, rounded up to the grid (li1 keeps li.3 from the
 rails' li1 band, whose height holds li.1 and the rail mcons with ct.4), so any cell abuts any cell, itself
@@ -123,7 +142,15 @@ and its mirror, in N and FS rows.
 The width is scanned upward from one site below the model-independent lower bound (`lower_bound` in the
 JSON: the rule distances along x any layout of the netlist must contain, spelled out in
 `lower_bound_why`); the first satisfiable width is optimal, the one below is unsat with its core
-(`unsat_core_below_bound`). A first model holds only the finger splits that fit a few sites past the
+(`unsat_core_below_bound`). In a cell with series stacks the li1 routing is most of the search, and each
+width is checked in steps: first the whole model without the routing and pin rules (li.3, ct.1, ct.2,
+ct.4, m1.2, m1.5, m1.6; a relaxation, so unsat there is unsat, with that check's core); then the whole
+model under the per-call limit; if that runs out, each placement (stage order, flips, finger splits,
+shared columns) the relaxation finds is routed in a solver of its own, the model with the placement
+substituted and simplified and the pin and met1 track indices as finite choices, until one routes (that
+layout, every value held, is then checked in the whole model) or the relaxation has none left (then the
+width is unsat only if every placement was proven unroutable, its core the union of theirs; at most 16
+placements a width). Those relaxation and routing calls may spend 20 times the per-call limit. A first model holds only the finger splits that fit a few sites past the
 bound; if none fits, the whole model takes over. At the optimum, in a one-stage cell, preferences are
 tried in turn, each kept if a layout still exists with it and the ones kept before (no end pads: every
 rail end in a contact column; n and p drain strips on one trunk; the gate contact between the rows), then
