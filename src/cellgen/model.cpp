@@ -57,6 +57,13 @@ const char* layerOf(Role r) {
 
 bool isLi(Role r) { return r == Role::Strip || r == Role::Trunk || r == Role::Riser || r == Role::PadLi; }
 
+// Some row holds a series device (a source off the rails).
+bool hasSeriesStack(const CellSpec& spec) {
+    return std::any_of(spec.stages.begin(), spec.stages.end(), [](const Stage& st) {
+        return (st.hasN && !isSupply(st.nS)) || (st.hasP && !isSupply(st.pS));
+    });
+}
+
 // One finger split: fingers per row (0 where the row is absent) and the finger widths (grid steps).
 struct Split { int fn, fp, f; long wnF, wpF; };
 
@@ -226,7 +233,7 @@ private:
     // model rules in a one-stage cell); gate contacts between the rows (where the bar fills the gap).
     std::vector<E> prefs_, padPrefs_, pinPrefs_, splitPrefs_, centrePrefs_, betweenPrefs_;
     std::unique_ptr<E> sites_, width_, nTop_, pBot_;
-    // Some row holds a series device (a source off the rails). Such a cell (a multi-input gate) also gets
+    // Some row holds a series device (hasSeriesStack). Such a cell (a multi-input gate) also gets
     // the wider routing model: met1 trunks, gate-contact poly along the gate, the width checked placement
     // first (checkWidth). The inverters and buffers keep the model they were released with: one li1 trunk
     // pair per net suffices there, and their layouts (and views) stay as they are.
@@ -275,8 +282,7 @@ void Model::buildStages() {
     long well = g(t_.tmpl.wellEdgeY);
     long maxN = well - rule("difftap.9") - half("difftap.3");
     long maxP = height_ - half("difftap.3") - well - rule("difftap.8");
-    for (auto& st : spec_.stages)
-        series_ = series_ || (st.hasN && !isSupply(st.nS)) || (st.hasP && !isSupply(st.pS));
+    series_ = hasSeriesStack(spec_);
     for (size_t k = 0; k < spec_.stages.size(); ++k) {
         const Stage& st = spec_.stages[k];
         std::string p = "s" + std::to_string(k) + "_";
@@ -1435,7 +1441,9 @@ Solution solveCell(const CellSpec& spec, const Tech& tech, const SolveOptions& o
     // holds the finger splits that fit its reach (a few sites past the last width checked); when no
     // width up to there is satisfiable, a larger one takes over from the last width checked (its core
     // then comes from a model with every split that fits). The model that finds the width is dumped.
-    int from = std::max(1, lb - 1), reach = std::min(opt.maxSites, lb + 4);
+    // A cell with series stacks reaches a site further per stage (room for a diffusion break each: its
+    // width is far from the bound, and a first model that falls short is built again).
+    int from = std::max(1, lb - 1), reach = std::min(opt.maxSites, lb + 4 + (hasSeriesStack(spec) ? int(spec.stages.size()) : 0));
     if (opt.reuse) {
         Model m(spec, tech, std::max(reach, opt.reuse->sites), start);
         m.build(opt);

@@ -150,8 +150,9 @@ shared columns) the relaxation finds is routed in a solver of its own, the model
 substituted and simplified and the pin and met1 track indices as finite choices, until one routes (that
 layout, every value held, is then checked in the whole model) or the relaxation has none left (then the
 width is unsat only if every placement was proven unroutable, its core the union of theirs; at most 16
-placements a width). Those relaxation and routing calls may spend 20 times the per-call limit. A first model holds only the finger splits that fit a few sites past the
-bound; if none fits, the whole model takes over. At the optimum, in a one-stage cell, preferences are
+placements a width). Those relaxation and routing calls may spend 20 times the per-call limit. A first
+model holds only the finger splits that fit a few sites past the bound (in a cell with series stacks a
+site more per stage); if none fits, the whole model takes over. At the optimum, in a one-stage cell, preferences are
 tried in turn, each kept if a layout still exists with it and the ones kept before (no end pads: every
 rail end in a contact column; n and p drain strips on one trunk; the gate contact between the rows), then
 a tidy step pushes the secondary objective, the li1 length of the net routes, with the scan's discrete
