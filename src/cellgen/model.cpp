@@ -1040,11 +1040,36 @@ std::string Model::tidy(int sites, unsigned rlimit, z3::model* best, const std::
     // width scan found them; the tidy step moves only the coordinates.
     std::vector<E> fixed{*sites_ == sites};
     fixed.insert(fixed.end(), kept.begin(), kept.end());
+    z3::expr_vector from(ctx_), to(ctx_);
     for (unsigned i = 0; i < best->num_consts(); ++i) {
         z3::func_decl d = best->get_const_decl(i);
-        if (d.range().is_bool() && !guards_.count(d.name().str())) fixed.push_back(d() == best->get_const_interp(d));
+        if (d.range().is_bool() && !guards_.count(d.name().str())) {
+            fixed.push_back(d() == best->get_const_interp(d));
+            from.push_back(d());
+            to.push_back(best->get_const_interp(d));
+        }
     }
-    bool limited = false;
+    // A cell with series stacks is tidied in a solver of its own, the model with those choices substituted
+    // and simplified (in the whole model even the first probe runs out).
+    z3::solver* ts = &s_;
+    std::unique_ptr<z3::solver> own;
+    if (series_) {
+        from.push_back(*sites_);
+        to.push_back(num(sites));
+        own = std::make_unique<z3::solver>(ctx_);
+        z3::params q(ctx_);
+        q.set("arith.solver", 2u);
+        own->set(q);
+        for (auto a : s_.assertions()) {
+            E b = a.substitute(from, to).simplify();
+            if (!b.is_true()) own->add(b);
+        }
+        for (E k : kept) own->add(k.substitute(from, to));
+        fixed.clear();
+        li = li.substitute(from, to).simplify();
+        ts = own.get();
+    }
+    bool limited = false, improved = false;
     auto value = [&](const E& e) { return long(best->eval(e, true).get_numeral_int64()); };
     auto probe = [&](const E& cond) {
         z3::expr_vector assume = assumptions(cond);
@@ -1053,10 +1078,11 @@ std::string Model::tidy(int sites, unsigned rlimit, z3::model* best, const std::
         if (used >= budget) { limited = true; return false; }
         z3::params p(ctx_);
         p.set("rlimit", unsigned(std::min(budget - used, budget / 3)));
-        s_.set(p);
-        z3::check_result r = s_.check(assume);
-        if (r == z3::sat) *best = s_.get_model();
+        ts->set(p);
+        z3::check_result r = ts->check(assume);
+        if (r == z3::sat) *best = ts->get_model();
         if (r == z3::unknown) limited = true;
+        improved = improved || r == z3::sat;
         return r == z3::sat;
     };
     // Shorter routes, from the best layout so far (every sat probe improves on it): an exponential then
@@ -1075,6 +1101,17 @@ std::string Model::tidy(int sites, unsigned rlimit, z3::model* best, const std::
     z3::params p(ctx_);
     p.set("rlimit", rlimit_);
     s_.set(p);
+    if (own && improved) {
+        // The tidied coordinates with the held choices, as a model of the whole cell.
+        z3::expr_vector assume = assumptions(*sites_ == sites);
+        for (unsigned i = 0; i + 1 < from.size(); ++i) assume.push_back(from[i] == to[i]);
+        for (unsigned i = 0; i < best->num_consts(); ++i) {
+            z3::func_decl d = best->get_const_decl(i);
+            if (!guards_.count(d.name().str())) assume.push_back(d() == best->get_const_interp(d));
+        }
+        if (s_.check(assume) != z3::sat) throw TechError(spec_.name + ": a tidied layout fails the whole model");
+        *best = s_.get_model();
+    }
     return limited ? "limited" : "optimal";
 }
 
@@ -1178,7 +1215,9 @@ bool Model::scan(int from, int to, const SolveOptions& opt, std::vector<std::str
         // allows; they are left as the scan found them.)
         unsigned forPrefs = sv_.size() == 1 ? opt.tidyRlimit / 2 : 0;
         std::vector<E> kept = forPrefs ? prefer(k, forPrefs, &m) : std::vector<E>{};
-        std::string how = tidy(k, opt.tidyRlimit - forPrefs, &m, kept);
+        // A cell with series stacks tidies in a solver of its own whose first check alone takes tens of
+        // millions of units: its budget is that of a placement call.
+        std::string how = tidy(k, series_ ? placementRlimit_ : opt.tidyRlimit - forPrefs, &m, kept);
         trace("tidy: " + how);
         *out = extract(m, k);
         out->tidy = how;

@@ -25,7 +25,8 @@ struct SolveOptions {
     // fewer, larger calls (a placement relaxation, then routing per placement): each may spend 20 times
     // the limit (the hardest, clkmux2_4's relaxation at its width, about 0.9 G).
     unsigned rlimit = 100000000;
-    unsigned tidyRlimit = 600000;     // budget for the secondary objectives at the proven width
+    unsigned tidyRlimit = 600000;     // budget for the secondary objectives at the proven width (a cell
+                                      // with series stacks: 20 x rlimit, that of its placement calls)
     int maxSites = 96;
     std::string smt2Path;             // when set, the model is dumped here as SMT-LIB2
     // A solution of the same cell under another rule table: when its layout satisfies this model it is

@@ -157,7 +157,8 @@ tried in turn, each kept if a layout still exists with it and the ones kept befo
 rail end in a contact column; n and p drain strips on one trunk; the gate contact between the rows), then
 a tidy step pushes the secondary objective, the li1 length of the net routes, with the scan's discrete
 choices held (full contact ranges are a constraint of the model, not an objective); the two share one budget
-(larger cells: the tidy step only, the probes cost too much solver time). The preferences lower the
+(larger cells: the tidy step only, the probes cost too much solver time; a cell with series stacks tidies in a
+solver of its own, the held choices substituted, with the budget of a placement call). The preferences lower the
 series resistance the extraction sees (`make rc-report`, `reports/rc_extraction.md`). Every limit is z3's
 deterministic resource count (`--rlimit`), never wall time: a build gives the same bytes whatever the load. The model is
 written as `NAME.smt2` (self-contained; add `(assert (= sites N))` to check a width), the solution as
