@@ -125,54 +125,55 @@ per trunk (two per net), no met1 but trunks (no vertical met1), and in the cells
 (inverters, buffers, ties) no in-cell met1 and the released contact enclosure: one li1 trunk pair per net
 suffices there, and their layouts, views and Liberty stay as they are.
 
-Its reach: every cell of the library solves and proves its width, the buffers (the slowest, clkbuf_24)
-in about 3.5 s of CPU. The clock mux `clkmux2` (six stages, nine nets) takes 10 sites at drive 2 and 15
-at drive 4, each proven, in about a minute of CPU each: the width one site narrower is refuted without
-the routing (the core: poly.2 and poly.7, the diffusion, contact and well rules, `model`), and a layout at
-the width is routed placement by placement (below). Two-input gates (nand2, nor2, and2 of drive 1 to 4) solve in
-0.4 to 4 s; the drive-4 NAND (series stacks of two 1.25 um fingers) comes out at its model-independent
-bound, 5 sites, its inner node on met1 (9 sites with li1 alone); the drive-4 NOR stays at 9 (the core
-one site narrower: li.1, li.3, m1.2 and poly.2 with the diffusion rules; its 1.3 and 1.5 um fingers leave
-the gate contacts little room outside the gap between the rows).
+Its reach: every cell of the library solves and proves its width, the buffers (the slowest, clkbuf_24) in
+about 3.5 s of CPU. The clock mux `clkmux2` (six stages, nine nets) takes 10 sites at drive 2 and 15 at drive
+4, each proven, in about 50 and 75 s of CPU: the width one site narrower is refuted without the routing (the
+core: poly.2 and poly.7, the diffusion, contact and well rules, `model`), and a layout at the width is routed
+placement by placement (below). Two-input gates (nand2, nor2, and2 of drive 1 to 4, from their own branch's
+schematics) solve in 0.5 to 4 s; the drive-4 NAND (series stacks of two 1.25 um fingers) comes out at its
+model-independent bound, 5 sites, its inner node on met1 (9 sites with li1 alone); the drive-4 NOR stays at 9
+(the core one site narrower: li.1, li.3, m1.2 and poly.2 with the diffusion rules; its 1.3 and 1.5 um fingers
+leave the gate contacts little room outside the gap between the rows). The clock gate (a latch of two clocked
+inverters with feedback, an inverter pair on CLK, a NAND and an output inverter: ten stages, fourteen nets) is
+beyond it: the relaxation refutes 11 sites but is undecided at 12 to 16 within its limit, and at 17 sites none
+of a dozen placements routes, or is refuted, within 2 G units each.
 
 Every keep-out from a cell edge is half the spacing rule, rounded up to the grid (li1 keeps li.3 from the
 rails' li1 band, whose height holds li.1 and the rail mcons with ct.4), so any cell abuts any cell, itself
 and its mirror, in N and FS rows.
 
-The width is scanned upward from one site below the model-independent lower bound (`lower_bound` in the
-JSON: the rule distances along x any layout of the netlist must contain, spelled out in
-`lower_bound_why`); the first satisfiable width is optimal, the one below is unsat with its core
-(`unsat_core_below_bound`). In a cell with series stacks the li1 routing is most of the search, and each
-width is checked in steps: first the whole model without the routing and pin rules (li.3, ct.1, ct.2,
-ct.4, m1.2, m1.5, m1.6; a relaxation, so unsat there is unsat, with that check's core); then the whole
-model under the per-call limit; if that runs out, each placement (stage order, flips, finger splits,
-shared columns) the relaxation finds is routed in a solver of its own, the model with the placement
-substituted and simplified and the pin and met1 track indices as finite choices, until one routes (that
-layout, every value held, is then checked in the whole model) or the relaxation has none left (then the
-width is unsat only if every placement was proven unroutable, its core the union of theirs; at most 16
-placements a width). Those relaxation and routing calls may spend 20 times the per-call limit. A first
-model holds only the finger splits that fit a few sites past the bound (in a cell with series stacks a
-site more per stage); if none fits, the whole model takes over. At the optimum, in a one-stage cell, preferences are
-tried in turn, each kept if a layout still exists with it and the ones kept before (no end pads: every
-rail end in a contact column; n and p drain strips on one trunk; the gate contact between the rows), then
-a tidy step pushes the secondary objective, the li1 length of the net routes, with the scan's discrete
-choices held (full contact ranges are a constraint of the model, not an objective); the two share one budget
-(larger cells: the tidy step only, the probes cost too much solver time; a cell with series stacks tidies in a
-solver of its own, the held choices substituted, with the budget of a placement call). The preferences lower the
-series resistance the extraction sees (`make rc-report`, `reports/rc_extraction.md`). Every limit is z3's
-deterministic resource count (`--rlimit`), never wall time: a build gives the same bytes whatever the load. The model is
-written as `NAME.smt2` (self-contained; add `(assert (= sites N))` to check a width), the solution as
-`NAME.json` (with every variable's value), and the layout is drawn only from the saved JSON. The model file
-ends with the tidy step's objective as a defined integer `objective.li1` (it constrains nothing).
-`ifpac library --reuse DIR` keeps a cell's layout from `DIR` when it satisfies this run's model (the
-tightening test uses it). `IFPAC_TRACE=1` prints every solver call with its resource count and its time
-since the cell's solve began.
-Solve times (CPU seconds per cell: building the model, the scan and the tidy step; writing the SMT-LIB2
-file is not counted) go to `build/cells/solve_times.tsv`, never into committed files. z3 runs its legacy
-simplex (`arith.solver` 2), about a fifth faster on these models than the default. `ifpac cell` and
-`ifpac library` start themselves again with glibc's heap on transparent huge pages (`GLIBC_TUNABLES`
-`glibc.malloc.hugetlb=1`, unless the variable already names it): z3 takes the same steps, 5-13 % faster
-on the large cells.
+The width is scanned upward from one site below the model-independent lower bound (`lower_bound` in the JSON:
+the rule distances along x any layout of the netlist must contain, spelled out in `lower_bound_why`); the
+first satisfiable width is optimal, the one below is unsat with its core (`unsat_core_below_bound`). In a cell
+with series stacks the li1 routing is most of the search, and each width is checked in steps: first the whole
+model without the routing and pin rules (li.3, ct.1, ct.2, ct.4, m1.2, m1.5, m1.6; a relaxation, so unsat
+there is unsat, with that check's core); then the whole model under the per-call limit; if that runs out, each
+placement (stage order, flips, finger splits, shared columns) the relaxation finds is routed in a solver of
+its own, the model with the placement substituted and simplified and the pin and met1 track indices as finite
+choices, until one routes (that layout, every value held, is then checked in the whole model) or the
+relaxation has none left (then the width is unsat only if every placement was proven unroutable, its core the
+union of theirs; at most 16 placements a width). Those relaxation and routing calls may spend 20 times the
+per-call limit. A first model holds only the finger splits that fit a few sites past the bound (in a cell with
+series stacks a site more per stage); if none fits, the whole model takes over. At the optimum, in a one-stage
+cell, preferences are tried in turn, each kept if a layout still exists with it and the ones kept before (no
+end pads: every rail end in a contact column; n and p drain strips on one trunk; the gate contact between the
+rows), then a tidy step pushes the secondary objective, the li1 (and met1 trunk) length of the net routes,
+with the scan's discrete choices held (full contact ranges are a constraint of the model, not an objective);
+the two share one budget (larger cells: the tidy step only, the probes cost too much solver time; a cell with
+series stacks tidies in a solver of its own, the held choices substituted, with the budget of a placement
+call). The preferences lower the series resistance the extraction sees (`make rc-report`,
+`reports/rc_extraction.md`). Every limit is z3's deterministic resource count (`--rlimit`), never wall time: a
+build gives the same bytes whatever the load. The model is written as `NAME.smt2` (self-contained; add
+`(assert (= sites N))` to check a width), the solution as `NAME.json` (with every variable's value), and the
+layout is drawn only from the saved JSON. The model file ends with the tidy step's objective as a defined
+integer `objective.li1` (it constrains nothing). `ifpac library --reuse DIR` keeps a cell's layout from `DIR`
+when it satisfies this run's model (the tightening test uses it). `IFPAC_TRACE=1` prints every solver call
+with its resource count and its time since the cell's solve began. Solve times (CPU seconds per cell: building
+the model, the scan and the tidy step; writing the SMT-LIB2 file is not counted) go to
+`build/cells/solve_times.tsv`, never into committed files. z3 runs its legacy simplex (`arith.solver` 2),
+about a fifth faster on these models than the default. `ifpac cell` and `ifpac library` start themselves again
+with glibc's heap on transparent huge pages (`GLIBC_TUNABLES` `glibc.malloc.hugetlb=1`, unless the variable
+already names it): z3 takes the same steps, 5-13 % faster on the large cells.
 
 `tests/flow/cpsat_crosscheck.py` translates each dumped model term by term into OR-Tools CP-SAT and
 has CP-SAT find a layout at z3's width, prove none exists one site narrower, and accept z3's layout.
