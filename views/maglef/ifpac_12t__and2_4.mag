@@ -3,19 +3,14 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 310 56 344 275
-rect 482 56 516 275
-rect 197 275 535 309
-rect 378 309 412 425
-rect 54 411 88 425
-rect 23 425 89 459
-rect 197 425 535 459
-rect 23 459 88 461
-rect 310 459 344 733
-rect 482 459 516 733
-rect 54 461 88 477
-rect 114 697 180 730
-rect 107 730 181 764
+rect 311 70 345 289
+rect 483 70 517 289
+rect 162 289 247 323
+rect 311 289 517 323
+rect 465 323 499 459
+rect 103 687 137 697
+rect 103 697 169 731
+rect 103 731 137 753
 << metal1 >>
 rect 0 -48 552 48
 rect 0 768 552 864
@@ -25,41 +20,34 @@ rect 0 380 552 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 552 17
-rect 215 17 249 241
-rect 396 17 430 241
-rect 37 73 71 343
-rect 37 343 337 377
-rect 123 377 157 649
-rect 37 511 71 799
-rect 215 511 249 799
-rect 396 511 430 799
+rect 214 17 248 255
+rect 397 17 431 255
+rect 35 87 69 357
+rect 35 357 356 391
+rect 121 391 155 572
+rect 311 425 345 763
+rect 35 434 69 799
+rect 214 434 248 799
+rect 397 434 431 799
 rect 0 799 552 833
+<< obsm1 >>
+rect 299 419 511 465
 << labels >>
-rlabel locali s 54 411 88 425 0 A
+rlabel locali s 103 687 137 697 0 A
 port 1 nsew signal input
-rlabel locali s 23 425 89 459 0 A
+rlabel locali s 103 697 169 731 0 A
 port 1 nsew signal input
-rlabel locali s 23 459 88 461 0 A
+rlabel locali s 103 731 137 753 0 A
 port 1 nsew signal input
-rlabel locali s 54 461 88 477 0 A
-port 1 nsew signal input
-rlabel locali s 114 697 180 730 0 B
+rlabel locali s 162 289 247 323 0 B
 port 2 nsew signal input
-rlabel locali s 107 730 181 764 0 B
-port 2 nsew signal input
-rlabel locali s 310 56 344 275 0 X
+rlabel locali s 311 70 345 289 0 X
 port 3 nsew signal output
-rlabel locali s 482 56 516 275 0 X
+rlabel locali s 483 70 517 289 0 X
 port 3 nsew signal output
-rlabel locali s 197 275 535 309 0 X
+rlabel locali s 311 289 517 323 0 X
 port 3 nsew signal output
-rlabel locali s 378 309 412 425 0 X
-port 3 nsew signal output
-rlabel locali s 197 425 535 459 0 X
-port 3 nsew signal output
-rlabel locali s 310 459 344 733 0 X
-port 3 nsew signal output
-rlabel locali s 482 459 516 733 0 X
+rlabel locali s 465 323 499 459 0 X
 port 3 nsew signal output
 rlabel metal1 s 0 768 552 864 0 VPWR
 port 4 nsew power bidirectional abutment

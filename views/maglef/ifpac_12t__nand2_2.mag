@@ -3,16 +3,16 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 35 51 69 289
-rect 35 289 156 323
-rect 121 323 155 765
-rect 190 343 224 356
-rect 190 356 256 359
-rect 21 357 87 373
-rect 189 359 257 393
-rect 20 373 87 407
-rect 190 393 224 409
-rect 52 407 86 423
+rect 35 51 161 85
+rect 35 85 69 309
+rect 121 85 155 765
+rect 53 343 87 357
+rect 189 348 223 357
+rect 21 357 87 391
+rect 189 357 255 391
+rect 53 391 87 409
+rect 189 391 228 398
+rect 189 398 223 414
 << metal1 >>
 rect 0 -48 276 48
 rect 0 768 276 864
@@ -27,25 +27,25 @@ rect 35 457 69 799
 rect 207 457 241 799
 rect 0 799 276 833
 << labels >>
-rlabel locali s 21 357 87 373 0 A
+rlabel locali s 53 343 87 357 0 A
 port 1 nsew signal input
-rlabel locali s 20 373 87 407 0 A
+rlabel locali s 21 357 87 391 0 A
 port 1 nsew signal input
-rlabel locali s 52 407 86 423 0 A
+rlabel locali s 53 391 87 409 0 A
 port 1 nsew signal input
-rlabel locali s 190 343 224 356 0 B
+rlabel locali s 189 348 223 357 0 B
 port 2 nsew signal input
-rlabel locali s 190 356 256 359 0 B
+rlabel locali s 189 357 255 391 0 B
 port 2 nsew signal input
-rlabel locali s 189 359 257 393 0 B
+rlabel locali s 189 391 228 398 0 B
 port 2 nsew signal input
-rlabel locali s 190 393 224 409 0 B
+rlabel locali s 189 398 223 414 0 B
 port 2 nsew signal input
-rlabel locali s 35 51 69 289 0 Y
+rlabel locali s 35 51 161 85 0 Y
 port 3 nsew signal output
-rlabel locali s 35 289 156 323 0 Y
+rlabel locali s 35 85 69 309 0 Y
 port 3 nsew signal output
-rlabel locali s 121 323 155 765 0 Y
+rlabel locali s 121 85 155 765 0 Y
 port 3 nsew signal output
 rlabel metal1 s 0 768 276 864 0 VPWR
 port 4 nsew power bidirectional abutment

@@ -3,83 +3,53 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 422 84 524 118
-rect 17 85 388 119
-rect 423 118 523 119
-rect 18 119 52 444
-rect 180 119 214 310
-rect 352 119 386 310
-rect 744 344 778 357
-rect 744 357 810 360
-rect 744 360 811 394
-rect 744 394 778 410
-rect 18 444 792 478
-rect 180 478 214 740
-rect 352 478 386 740
-rect 567 478 601 740
-rect 739 478 773 740
+rect 121 51 155 751
+rect 50 343 84 357
+rect 18 357 84 391
+rect 363 357 431 391
+rect 50 391 84 409
 << metal1 >>
-rect 0 -48 828 48
-rect 0 768 828 864
+rect 0 -48 460 48
+rect 0 768 460 864
 << nwell >>
-rect 0 380 828 816
+rect 0 380 460 816
 << pwell >>
 rect 42 0 50 8
 << obsli1 >>
-rect 0 -17 828 17
-rect 567 17 601 310
-rect 739 17 773 310
-rect 653 52 687 344
-rect 94 177 128 344
-rect 266 177 300 344
-rect 438 177 472 344
-rect 86 344 710 378
-rect 94 532 128 799
-rect 266 532 300 799
-rect 481 532 515 799
-rect 653 532 687 799
-rect 0 799 828 833
+rect 0 -17 460 17
+rect 293 17 327 309
+rect 35 51 69 309
+rect 207 51 241 309
+rect 379 51 413 309
+rect 35 443 69 799
+rect 207 443 241 799
+rect 293 443 327 751
+rect 379 443 413 799
+rect 0 799 460 833
+<< obsm1 >>
+rect 23 215 425 261
+rect 109 623 339 669
 << labels >>
-rlabel locali s 422 84 524 118 0 A
+rlabel locali s 50 343 84 357 0 A
 port 1 nsew signal input
-rlabel locali s 423 118 523 119 0 A
+rlabel locali s 18 357 84 391 0 A
 port 1 nsew signal input
-rlabel locali s 744 344 778 357 0 B
+rlabel locali s 50 391 84 409 0 A
+port 1 nsew signal input
+rlabel locali s 363 357 431 391 0 B
 port 2 nsew signal input
-rlabel locali s 744 357 810 360 0 B
-port 2 nsew signal input
-rlabel locali s 744 360 811 394 0 B
-port 2 nsew signal input
-rlabel locali s 744 394 778 410 0 B
-port 2 nsew signal input
-rlabel locali s 17 85 388 119 0 Y
+rlabel locali s 121 51 155 751 0 Y
 port 3 nsew signal output
-rlabel locali s 18 119 52 444 0 Y
-port 3 nsew signal output
-rlabel locali s 180 119 214 310 0 Y
-port 3 nsew signal output
-rlabel locali s 352 119 386 310 0 Y
-port 3 nsew signal output
-rlabel locali s 18 444 792 478 0 Y
-port 3 nsew signal output
-rlabel locali s 180 478 214 740 0 Y
-port 3 nsew signal output
-rlabel locali s 352 478 386 740 0 Y
-port 3 nsew signal output
-rlabel locali s 567 478 601 740 0 Y
-port 3 nsew signal output
-rlabel locali s 739 478 773 740 0 Y
-port 3 nsew signal output
-rlabel metal1 s 0 768 828 864 0 VPWR
+rlabel metal1 s 0 768 460 864 0 VPWR
 port 4 nsew power bidirectional abutment
-rlabel metal1 s 0 -48 828 48 0 VGND
+rlabel metal1 s 0 -48 460 48 0 VGND
 port 5 nsew ground bidirectional abutment
-rlabel nwell s 0 380 828 816 0 VPB
+rlabel nwell s 0 380 460 816 0 VPB
 port 6 nsew power bidirectional
 rlabel pwell s 42 0 50 8 0 VNB
 port 7 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 828 816
+string FIXED_BBOX 0 0 460 816
 string LEFclass CORE
 string LEFsite ifpac_12t
 string LEFsymmetry X Y

@@ -3,17 +3,15 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 103 54 171 88
-rect 121 88 171 119
-rect 121 162 155 163
-rect 103 163 259 197
-rect 121 197 188 310
-rect 154 310 188 344
-rect 35 344 258 378
-rect 35 378 69 681
-rect 186 412 220 425
-rect 186 425 259 462
-rect 186 462 220 478
+rect 121 51 155 288
+rect 31 288 155 289
+rect 29 289 155 322
+rect 29 322 69 323
+rect 35 323 69 609
+rect 167 356 248 390
+rect 213 390 248 391
+rect 29 696 109 730
+rect 29 730 63 731
 << metal1 >>
 rect 0 -48 276 48
 rect 0 768 276 864
@@ -23,32 +21,28 @@ rect 0 380 276 816
 rect 42 0 50 8
 << obsli1 >>
 rect 0 -17 276 17
-rect 35 17 69 310
-rect 205 17 239 116
-rect 205 727 239 799
+rect 35 17 69 199
+rect 207 17 241 199
+rect 207 433 241 799
 rect 0 799 276 833
 << labels >>
-rlabel locali s 103 54 171 88 0 A
+rlabel locali s 29 696 109 730 0 A
 port 1 nsew signal input
-rlabel locali s 121 88 171 119 0 A
+rlabel locali s 29 730 63 731 0 A
 port 1 nsew signal input
-rlabel locali s 186 412 220 425 0 B
+rlabel locali s 167 356 248 390 0 B
 port 2 nsew signal input
-rlabel locali s 186 425 259 462 0 B
+rlabel locali s 213 390 248 391 0 B
 port 2 nsew signal input
-rlabel locali s 186 462 220 478 0 B
-port 2 nsew signal input
-rlabel locali s 121 162 155 163 0 Y
+rlabel locali s 121 51 155 288 0 Y
 port 3 nsew signal output
-rlabel locali s 103 163 259 197 0 Y
+rlabel locali s 31 288 155 289 0 Y
 port 3 nsew signal output
-rlabel locali s 121 197 188 310 0 Y
+rlabel locali s 29 289 155 322 0 Y
 port 3 nsew signal output
-rlabel locali s 154 310 188 344 0 Y
+rlabel locali s 29 322 69 323 0 Y
 port 3 nsew signal output
-rlabel locali s 35 344 258 378 0 Y
-port 3 nsew signal output
-rlabel locali s 35 378 69 681 0 Y
+rlabel locali s 35 323 69 609 0 Y
 port 3 nsew signal output
 rlabel metal1 s 0 768 276 864 0 VPWR
 port 4 nsew power bidirectional abutment

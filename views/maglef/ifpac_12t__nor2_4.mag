@@ -3,19 +3,14 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << locali >>
-rect 121 51 155 279
-rect 293 51 327 279
-rect 474 51 508 279
-rect 36 279 523 313
-rect 37 313 71 415
-rect 547 357 627 391
-rect 593 391 627 392
-rect 35 415 71 661
-rect 207 415 241 661
-rect 35 661 254 695
-rect 288 697 354 730
-rect 90 730 354 731
-rect 90 731 322 764
+rect 121 51 155 289
+rect 29 289 241 323
+rect 35 323 69 651
+rect 207 323 241 651
+rect 403 339 437 357
+rect 403 357 523 391
+rect 403 391 437 405
+rect 29 697 97 731
 << metal1 >>
 rect 0 -48 644 48
 rect 0 768 644 864
@@ -27,40 +22,36 @@ rect 42 0 50 8
 rect 0 -17 644 17
 rect 35 17 69 233
 rect 207 17 241 233
-rect 388 17 422 233
-rect 560 17 594 233
-rect 105 347 513 381
-rect 121 381 155 627
-rect 293 381 327 627
-rect 474 381 508 729
-rect 388 415 422 799
+rect 380 17 414 233
+rect 552 17 586 233
+rect 293 51 327 255
+rect 466 51 500 255
+rect 121 439 155 663
+rect 293 439 327 663
+rect 380 439 414 799
+rect 466 439 500 663
+rect 549 697 583 799
 rect 0 799 644 833
+<< obsm1 >>
+rect 108 215 512 261
+rect 359 351 449 397
+rect 109 623 512 669
 << labels >>
-rlabel locali s 288 697 354 730 0 A
+rlabel locali s 29 697 97 731 0 A
 port 1 nsew signal input
-rlabel locali s 90 730 354 731 0 A
-port 1 nsew signal input
-rlabel locali s 90 731 322 764 0 A
-port 1 nsew signal input
-rlabel locali s 547 357 627 391 0 B
+rlabel locali s 403 339 437 357 0 B
 port 2 nsew signal input
-rlabel locali s 593 391 627 392 0 B
+rlabel locali s 403 357 523 391 0 B
 port 2 nsew signal input
-rlabel locali s 121 51 155 279 0 Y
+rlabel locali s 403 391 437 405 0 B
+port 2 nsew signal input
+rlabel locali s 121 51 155 289 0 Y
 port 3 nsew signal output
-rlabel locali s 293 51 327 279 0 Y
+rlabel locali s 29 289 241 323 0 Y
 port 3 nsew signal output
-rlabel locali s 474 51 508 279 0 Y
+rlabel locali s 35 323 69 651 0 Y
 port 3 nsew signal output
-rlabel locali s 36 279 523 313 0 Y
-port 3 nsew signal output
-rlabel locali s 37 313 71 415 0 Y
-port 3 nsew signal output
-rlabel locali s 35 415 71 661 0 Y
-port 3 nsew signal output
-rlabel locali s 207 415 241 661 0 Y
-port 3 nsew signal output
-rlabel locali s 35 661 254 695 0 Y
+rlabel locali s 207 323 241 651 0 Y
 port 3 nsew signal output
 rlabel metal1 s 0 768 644 864 0 VPWR
 port 4 nsew power bidirectional abutment
