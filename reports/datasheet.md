@@ -48,14 +48,14 @@ Written by `make datasheet` (`flow/datasheet.py --index`); the full datasheet wi
 | clkbufh_16 | CORE | 8.74 x 4.08 | 35.659 / - | A, X, VPWR, VGND, VPB, VNB | 9.97 | 461 / 420 | 560 / 578 | 408 / 342 |
 | clkbufh_20 | CORE | 11.96 x 4.08 | 48.797 / - | A, X, VPWR, VGND, VPB, VNB | 12.41 | 395 / 313 | 473 / 440 | 353 / 246 |
 | clkbufh_24 | CORE | 12.42 x 4.08 | 50.674 / - | A, X, VPWR, VGND, VPB, VNB | 14.60 | 325 / 253 | 391 / 360 | 290 / 196 |
-| nand2_1 | CORE | 1.38 x 4.08 | 5.630 / 3.754 `nand2_1` | A, B, Y, VPWR, VGND, VPB, VNB | 2.86, 2.88 | 8570 / 5875 | 10103 / 9294 | 7345 / 4064 |
-| nand2_2 | CORE | 1.38 x 4.08 | 5.630 / 6.256 `nand2_2` | A, B, Y, VPWR, VGND, VPB, VNB | 4.38, 4.21 | 4175 / 2761 | 4956 / 4396 | 3651 / 1928 |
-| nand2_4 | CORE | 4.14 x 4.08 | 16.891 / 11.261 `nand2_4` | A, B, Y, VPWR, VGND, VPB, VNB | 9.19, 8.58 | 2197 / 1806 | 2587 / 2720 | 1981 / 1303 |
-| nor2_1 | CORE | 1.38 x 4.08 | 5.630 / 3.754 `nor2_1` | A, B, Y, VPWR, VGND, VPB, VNB | 2.94, 2.69 | 15952 / 3790 | 19284 / 5484 | 13091 / 2819 |
-| nor2_2 | CORE | 2.30 x 4.08 | 9.384 / 6.256 `nor2_2` | A, B, Y, VPWR, VGND, VPB, VNB | 4.89, 4.58 | 8303 / 1884 | 10127 / 2788 | 6730 / 1370 |
-| nor2_4 | CORE | 3.22 x 4.08 | 13.138 / 11.261 `nor2_4` | A, B, Y, VPWR, VGND, VPB, VNB | 9.64, 8.62 | 4442 / 923 | 5296 / 1348 | 3756 / 696 |
-| and2_2 | CORE | 2.30 x 4.08 | 9.384 / 7.507 `and2_2` | A, B, X, VPWR, VGND, VPB, VNB | 2.01, 2.01 | 4667 / 2122 | 5469 / 3060 | 4074 / 1580 |
-| and2_4 | CORE | 2.76 x 4.08 | 11.261 / 8.758 `and2_4` | A, B, X, VPWR, VGND, VPB, VNB | 2.63, 2.88 | 2035 / 1039 | 2427 / 1482 | 1809 / 792 |
+| nand2_1 | CORE | 1.38 x 4.08 | 5.630 / 3.754 `nand2_1` | A, B, Y, VPWR, VGND, VPB, VNB | 2.89, 2.53 | 7260 / 5252 | 8766 / 8589 | 6165 / 3529 |
+| nand2_2 | CORE | 1.38 x 4.08 | 5.630 / 6.256 `nand2_2` | A, B, Y, VPWR, VGND, VPB, VNB | 4.35, 4.23 | 4174 / 2769 | 4957 / 4403 | 3651 / 1936 |
+| nand2_4 | CORE | 2.30 x 4.08 | 9.384 / 11.261 `nand2_4` | A, B, Y, VPWR, VGND, VPB, VNB | 8.28, 7.98 | 2092 / 1516 | 2485 / 2348 | 1833 / 1083 |
+| nor2_1 | CORE | 1.38 x 4.08 | 5.630 / 3.754 `nor2_1` | A, B, Y, VPWR, VGND, VPB, VNB | 2.89, 2.65 | 14521 / 3220 | 17849 / 4837 | 11792 / 2329 |
+| nor2_2 | CORE | 2.30 x 4.08 | 9.384 / 6.256 `nor2_2` | A, B, Y, VPWR, VGND, VPB, VNB | 4.51, 4.44 | 8152 / 1887 | 9893 / 2786 | 6757 / 1377 |
+| nor2_4 | CORE | 3.22 x 4.08 | 13.138 / 11.261 `nor2_4` | A, B, Y, VPWR, VGND, VPB, VNB | 9.21, 8.79 | 4506 / 909 | 5388 / 1334 | 3826 / 680 |
+| and2_2 | CORE | 2.30 x 4.08 | 9.384 / 7.507 `and2_2` | A, B, X, VPWR, VGND, VPB, VNB | 1.93, 1.78 | 4269 / 2115 | 5142 / 3059 | 3578 / 1567 |
+| and2_4 | CORE | 2.76 x 4.08 | 11.261 / 8.758 `and2_4` | A, B, X, VPWR, VGND, VPB, VNB | 2.78, 2.44 | 2079 / 1022 | 2473 / 1465 | 1814 / 774 |
 | tiehi_1 | CORE TIEHIGH | 1.38 x 4.08 | 5.630 / 3.754 `conb_1` | HI, VPWR, VGND, VPB, VNB | - | - | - | - |
 | tielo_1 | CORE TIELOW | 1.38 x 4.08 | 5.630 / 3.754 `conb_1` | LO, VPWR, VGND, VPB, VNB | - | - | - | - |
 | tap_1 | CORE WELLTAP | 0.46 x 4.08 | 1.877 / - | VPWR, VGND, VPB, VNB | - | - | - | - |
