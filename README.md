@@ -131,11 +131,10 @@ Its reach: every cell of the library solves and proves its width, the buffers (t
 about 3.5 s of CPU. The clock mux `clkmux2` (six stages, nine nets) takes 10 sites at drive 2 and 15 at drive
 4, each proven, in about 50 and 75 s of CPU: the width one site narrower is refuted without the routing (the
 core: poly.2 and poly.7, the diffusion, contact and well rules, `model`), and a layout at the width is routed
-placement by placement (below). Two-input gates (nand2, nor2, and2 of drive 1 to 4, from their own branch's
-schematics) solve in 0.5 to 4 s; the drive-4 NAND (series stacks of two 1.25 um fingers) comes out at its
-model-independent bound, 5 sites, its inner node on met1 (9 sites with li1 alone); the drive-4 NOR stays at 9
-(the core one site narrower: li.1, li.3, m1.2 and poly.2 with the diffusion rules; its 1.3 and 1.5 um fingers
-leave the gate contacts little room outside the gap between the rows). The clock gate (a latch of two clocked
+placement by placement (below). The two-input gates (nand2, nor2, and2) solve in 0.7 to 4 s of CPU; the
+drive-4 NAND (series stacks of two 1.25 um fingers) comes out at its model-independent bound, 5 sites, its
+inner node on met1 (9 sites with li1 alone); the drive-4 NOR (three fingers a row per input) at 7, its core one
+site narrower li.3, m1.2 and poly.2 with the diffusion rules and `model`. The clock gate (a latch of two clocked
 inverters with feedback, an inverter pair on CLK, a NAND and an output inverter: ten stages, fourteen nets) is
 beyond it: the relaxation refutes 11 sites but is undecided at 12 to 16 within its limit, and at 17 sites none
 of a dozen placements routes, or is refuted, within 2 G units each.
