@@ -6,7 +6,7 @@ IFPAC    := $(BUILD)/ifpac
 NPROC    := $(shell nproc)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps generator pcells cells views views-test faults test unit pcell-tests cell-tests widths tightening tightening-all crosscheck crosscheck-full solver-comparison sizing determinism bad-input fault-cases clean
+.PHONY: all deps generator FORCE pcells cells views views-test faults test unit pcell-tests cell-tests widths tightening tightening-all crosscheck crosscheck-full solver-comparison sizing determinism bad-input fault-cases clean
 
 all: generator pcells cells
 
@@ -20,11 +20,14 @@ $(BUILD)/.deps-ok: requirements.txt
 $(BUILD)/Makefile: CMakeLists.txt $(BUILD)/.deps-ok
 	cmake -S . -B $(BUILD) -DPython3_EXECUTABLE=$$(command -v $(PYTHON)) -Wno-dev > /dev/null
 
-generator: $(BUILD)/Makefile
+generator: $(IFPAC)
+
+# The CMake build runs every time (it knows the sources); the recipe makes make read the binary's time
+# stamp again afterwards, so the cells are rebuilt in the same run when it was relinked.
+$(IFPAC): $(BUILD)/Makefile FORCE
 	$(MAKE) -C $(BUILD) -j$(NPROC) --no-print-directory
 
-# The generator binary is remade by `generator`; make then sees its real time stamp.
-$(IFPAC): generator
+FORCE:
 
 # The PCell sweep and the other PCell cases the checks run on.
 pcells: generator
