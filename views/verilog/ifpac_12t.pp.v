@@ -691,6 +691,36 @@ module ifpac_12t__and2_4 (X, A, B, VPWR, VGND, VPB, VNB);
 endmodule
 `endcelldefine
 
+// clock multiplexer, drive 2: X = S ? A1 : A0
+`celldefine
+module ifpac_12t__clkmux2_2 (X, A0, A1, S, VPWR, VGND, VPB, VNB);
+    output X;
+    input  A0;
+    input  A1;
+    input  S;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+    assign X = (VPWR === 1'b1 && VGND === 1'b0) ? ((A0 & ~S) | (A1 & S)) : 1'bx;
+endmodule
+`endcelldefine
+
+// clock multiplexer, drive 4: X = S ? A1 : A0
+`celldefine
+module ifpac_12t__clkmux2_4 (X, A0, A1, S, VPWR, VGND, VPB, VNB);
+    output X;
+    input  A0;
+    input  A1;
+    input  S;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+    assign X = (VPWR === 1'b1 && VGND === 1'b0) ? ((A0 & ~S) | (A1 & S)) : 1'bx;
+endmodule
+`endcelldefine
+
 // tie high: HI = 1
 `celldefine
 module ifpac_12t__tiehi_1 (HI, VPWR, VGND, VPB, VNB);

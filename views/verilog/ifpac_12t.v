@@ -1,4 +1,4 @@
-// ifpac_12t: behavioural Verilog models of the 62 cells of the SKY130 12-track library ifpac_12t
+// ifpac_12t: behavioural Verilog models of the 64 cells of the SKY130 12-track library ifpac_12t
 // (row 4.08 um, site ifpac_12t 0.46 um).  Hand-written; the schematics are cells/<cell>.spice.  The hvt
 // variants (inv, buf, clkinv, clkbuf + h) have the logic of their standard-Vt cells.
 //
@@ -1213,6 +1213,56 @@ module ifpac_12t__and2_4 (
     supply0 VNB;
 `endif
     assign X = A & B;
+endmodule
+`endcelldefine
+
+// clock multiplexer, drive 2: X = S ? A1 : A0
+`celldefine
+module ifpac_12t__clkmux2_2 (
+    input  wire A0,
+    input  wire A1,
+    input  wire S,
+    output wire X
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = (A0 & ~S) | (A1 & S);
+endmodule
+`endcelldefine
+
+// clock multiplexer, drive 4: X = S ? A1 : A0
+`celldefine
+module ifpac_12t__clkmux2_4 (
+    input  wire A0,
+    input  wire A1,
+    input  wire S,
+    output wire X
+`ifdef USE_POWER_PINS
+    ,
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    assign X = (A0 & ~S) | (A1 & S);
 endmodule
 `endcelldefine
 
