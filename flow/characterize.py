@@ -7,8 +7,8 @@
 Corners: every corner of flow/charlib/common.py CORNERS by default (ours and the kit's main corners).
 Steps: (1) Magic extraction of every cell's layout (build/cells/<cell>.mag) with parasitic C and extresist
 R into build/char/<cell>/ (flow/charlib/extract.py); (2) per corner, one ngspice session per timed cell
-(drivers and logic gates: per arc, one per input pin, a .control loop over the 7x7 slew x load grid, then the
-leakage in every input state; flow/charlib/bench.py) plus one session for the tie and physical cells, in a
+(drivers and logic gates: per arc, one per input pin and sense, a .control loop over the 7x7 slew x load grid,
+then the leakage in every input state; flow/charlib/bench.py) plus one session for the tie and physical cells, in a
 process pool of --jobs (default nproc), OMP_NUM_THREADS=1; (3) the Liberty file
 <out>/ifpac_12t__<corner>.lib and the raw results build/char/results/<corner>.json.  The Liberty header records
 a digest of every input of the numbers (flow/charlib/provenance.py), taken before the extraction.

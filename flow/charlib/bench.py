@@ -1,6 +1,6 @@
-"""ngspice benches of the characterisation: one session per (cell, corner) with, per arc (one per input pin, the
-other inputs held at their non-controlling DC value: common.cell_info), a .control loop over the (input slew x
-output load) grid, plus leakage in every input state.
+"""ngspice benches of the characterisation: one session per (cell, corner) with, per arc (one per input pin and
+sense, the other inputs held at the DC values that make the output follow it: common.cell_info), a .control loop
+over the (input slew x output load) grid, plus leakage in every input state.
 
 Per arc and grid point the arc's input gets one linear rising ramp, then, in a transient of its own from the DC
 state with that input high, one falling ramp, each lasting slew/0.4 (so its 30-70 % time equals the slew index)
@@ -19,12 +19,14 @@ Measured per edge:
   charge  delivered by the arc input's source over the window -> that pin's input capacitance Q / VDD
   settle  the output at the window end is checked to be within 0.2 % of its rail (else the point fails)
 """
+import itertools
 import os
 import re
 
 from . import common as C
 
-PORTMAP = {"A": "a", "B": "b", "Y": "y", "X": "y", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+PORTMAP = {"A": "a", "B": "b", "A0": "a0", "A1": "a1", "S": "s", "Y": "y", "X": "y", "VPWR": "vpwr", "VPB": "vpwr",
+           "VGND": "0", "VNB": "0"}
 T0 = 0.1e-9
 SETTLE_TOL = 0.002     # output within 0.2 % of its rail at the end of each window
 # an edge's transient stops once the output is this close to its rail (20x inside SETTLE_TOL): what is left
@@ -58,18 +60,29 @@ def source(pin):
     return f"vin_{pin.lower()}"
 
 
-def leak_sweep(inputs, vdd):
-    """ngspice `dc` over every input state (two sources at most: the dc command's limit) and the index of each
-    state (C.input_states order) in the sweep, whose first source varies fastest."""
-    if len(inputs) > 2:
-        raise ValueError(f"leakage sweep of {len(inputs)} inputs: the dc command sweeps two sources at most")
-    cmd = "dc " + " ".join(f"{source(p)} 0 {vdd:g} {vdd:g}" for p in inputs)
-    return cmd, [sum(st[p] << k for k, p in enumerate(inputs)) for st in C.input_states(inputs)]
+def dc_states(inputs, vdd, probes):
+    """ngspice control lines that take the inputs (their sources: a PWL each) through every input state at DC and
+    keep, per state k (C.input_states order) and probe (tag, vector such as "i(vpwr)"), its value in the string
+    variable r_<tag>_<k>.  `dc` sweeps the last two inputs (it sweeps two sources at most, the first fastest), once
+    per state of the others, which hold theirs as a constant PWL."""
+    swept, held = inputs[-2:], inputs[:-2]
+    sweep = "dc " + " ".join(f"{source(p)} 0 {vdd:g} {vdd:g}" for p in swept)
+    states = C.input_states(inputs)
+    L = []
+    for hv in itertools.product((0, 1), repeat=len(held)):
+        L += [f"alter @{source(p)}[pwl] = [ 0 {v * vdd:g} 1 {v * vdd:g} ]" for p, v in zip(held, hv)]
+        # cut short by a pause a transient before it left pending (grid_deck): run it again
+        L += [sweep, f"if length({probes[0][1]}) < {2 ** len(swept)}", f"  {sweep}", "end"]
+        for j in range(2 ** len(swept)):
+            k = states.index({**dict(zip(held, hv)), **{p: j >> m & 1 for m, p in enumerate(swept)}})
+            for tag, vec in probes:
+                L += [f"let v_{tag}_{k} = {vec}[{j}]", f"set r_{tag}_{k} = $&v_{tag}_{k}"]
+    return L
 
 
 def grid_deck(cell, dut, info, corner, slews_ns, loads_pf, tmax_div=None, trimmed=True, options=None):
     """Deck text with, per arc of info (C.cell_info), a .control loop over every (slew, load) pair; index
-    k = i_slew * nload + j_load, printed as "PT <pin> k ...".  The side inputs of an arc hold their DC value.
+    k = i_slew * nload + j_load, printed as "PT <arc id> k ...".  The side inputs of an arc hold their DC value.
     tmax_div None: the characterisation step (C.CHAR_TMAX); else the reference step C.tmax_for(.., tmax_div).
     options: the transient tolerances (default C.CHAR_OPTIONS; "" = ngspice's defaults)."""
     ports = C.subckt_ports(dut, cell)
@@ -138,16 +151,12 @@ def grid_deck(cell, dut, info, corner, slews_ns, loads_pf, tmax_div=None, trimme
             # kept as (string) variables: the vectors go with their plot
             ctl += [f"  set r_{n} = $&{n}" for n, _ in m] + ["  destroy all"]
             meas += m
-        ctl.append(f'  echo "PT {pin} $&k ' + " ".join(f"$r_{n}" for n, _ in meas) + '"')
+        ctl.append(f'  echo "PT {arc["id"]} $&k ' + " ".join(f"$r_{n}" for n, _ in meas) + '"')
         ctl += ["  let k = k + 1", "end"]
     # leakage per input state (DC), VPWR current; the default gmin (1e-12 S per junction) would add pA-level
     # currents of the same size as the leakage itself
-    sweep, idx = leak_sweep(inputs, vdd)
-    ctl += [f"option gmin={C.LEAK_GMIN:g} abstol={C.LEAK_ABSTOL:g}", sweep,
-            # cut short by a pause the last transient left pending (as above): run it again
-            f"if length(i(vpwr)) < {len(idx)}", f"  {sweep}", "end"]
-    ctl += [f"let il{k} = i(vpwr)[{k}]" for k in idx]
-    ctl += ['echo "LEAK ' + " ".join(f"$&il{k}" for k in idx) + '"', "quit", ".endc"]
+    ctl += [f"option gmin={C.LEAK_GMIN:g} abstol={C.LEAK_ABSTOL:g}"] + dc_states(inputs, vdd, [("il", "i(vpwr)")])
+    ctl += ['echo "LEAK ' + " ".join(f"$r_il_{k}" for k in range(2 ** len(inputs))) + '"', "quit", ".endc"]
     return "\n".join(L + [".tran 1p 1n"] + ctl + [".end"]) + "\n", pts, [n for n, _ in meas]
 
 
@@ -156,9 +165,10 @@ TABLES = ("cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_trans
 
 def run_grid(cell, dut, info, corner, workdir, slews_ns=None, loads_pf=None, tmax_div=None, trimmed=True,
              options=None):
-    """Simulate the grid of every arc of info (C.cell_info). Returns {slews, loads, arcs: [{pin, side, inverting,
-    cell_rise, rise_transition, rise_power, cell_fall, fall_transition, fall_power, cin_rise, cin_fall}] (ns, pF,
-    pJ), leak_nw: [per input state, C.input_states order], runtime_s, cpu_s}, or raises RuntimeError."""
+    """Simulate the grid of every arc of info (C.cell_info). Returns {slews, loads, arcs: [{id, pin, side,
+    inverting, sense, cell_rise, rise_transition, rise_power, cell_fall, fall_transition, fall_power, cin_rise,
+    cin_fall}] (ns, pF, pJ), leak_nw: [per input state, C.input_states order], runtime_s, cpu_s}, or raises
+    RuntimeError."""
     drive, inputs = info["drive"], info["inputs"]
     slews_ns = tuple(slews_ns or C.SLEWS_NS)
     loads_pf = tuple(loads_pf or C.loads_pf(drive))
@@ -185,7 +195,7 @@ def run_grid(cell, dut, info, corner, workdir, slews_ns=None, loads_pf=None, tma
     ns, nl = len(slews_ns), len(loads_pf)
     arcs = []
     for arc in info["arcs"]:
-        pin, inv = arc["pin"], arc["inverting"]
+        aid, pin, inv = arc["id"], arc["pin"], arc["inverting"]
         T = {k: [[None] * nl for _ in range(ns)] for k in
              ("d_in_rise", "s_in_rise", "d_in_fall", "s_in_fall", "e_in_rise", "e_in_fall", "cin_rise", "cin_fall")}
         # the states the windows of the rising and of the falling input end in
@@ -194,8 +204,8 @@ def run_grid(cell, dut, info, corner, workdir, slews_ns=None, loads_pf=None, tma
         for i in range(ns):
             for j in range(nl):
                 k = i * nl + j
-                r = rows.get((pin, k))
-                where = f"{pin} point {k} (slew {slews_ns[i]} ns, load {loads_pf[j]} pF)"
+                r = rows.get((aid, k))
+                where = f"{aid} point {k} (slew {slews_ns[i]} ns, load {loads_pf[j]} pF)"
                 if r is None:
                     errs.append(f"{where}: no result")
                     continue
@@ -228,7 +238,7 @@ def run_grid(cell, dut, info, corner, workdir, slews_ns=None, loads_pf=None, tma
                 T["cin_fall"][i][j] = r["c2"] / vdd * 1e12
         # map input edges to output edges
         rise, fall = ("in_fall", "in_rise") if inv else ("in_rise", "in_fall")
-        arcs.append(dict(pin=pin, side=arc["side"], inverting=inv,
+        arcs.append(dict(id=aid, pin=pin, side=arc["side"], inverting=inv, sense=arc["sense"],
                          cell_rise=T["d_" + rise], rise_transition=T["s_" + rise], rise_power=T["e_" + rise],
                          cell_fall=T["d_" + fall], fall_transition=T["s_" + fall], fall_power=T["e_" + fall],
                          cin_rise=T["cin_rise"], cin_fall=T["cin_fall"]))

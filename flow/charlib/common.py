@@ -84,22 +84,26 @@ def family(kind):
 def kit_ref(kind, n):
     """(kit short name, drive scale): the kit cell our driver or gate is compared with, and our drive / its
     drive (the kit's Rd is divided by the scale, its leakage and area multiplied)."""
-    if _gate(kind):
-        return f"{kind}_{n}", 1.0
+    g = _gate(kind)
+    if g:
+        return f"{g[5]}_{n}", 1.0
     fam, _ = family(kind)
     m = min(n, KIT_LARGEST.get(fam, n))
     return f"{fam}_{m}", n / m
-# Multi-input logic families: inputs (subckt order), output, Liberty function. Standard-Vt only (the kit's own
-# logic cells are its comparison); each is timed per input with the other inputs at a non-controlling value.
-GATES = (("nand2", (1, 2, 4), ("A", "B"), "Y", "!(A&B)"),
-         ("nor2", (1, 2, 4), ("A", "B"), "Y", "!(A|B)"),
-         ("and2", (2, 4), ("A", "B"), "X", "(A&B)"))
-GATE_CELLS = [(k, n) for k, drives, _, _, _ in GATES for n in drives]
+# Multi-input logic families: inputs (subckt order), output, Liberty function, the kit's family of the same
+# logic (its cell of the same drive is the comparison; the kit has no clock mux, its mux2 has the pins and
+# function of ours). Standard-Vt only; each is timed per input and sense (arcs_of).
+GATES = (("nand2", (1, 2, 4), ("A", "B"), "Y", "!(A&B)", "nand2"),
+         ("nor2", (1, 2, 4), ("A", "B"), "Y", "!(A|B)", "nor2"),
+         ("and2", (2, 4), ("A", "B"), "X", "(A&B)", "and2"),
+         ("clkmux2", (2, 4), ("A0", "A1", "S"), "X", "(A0&!S) | (A1&S)", "mux2"))
+GATE_CELLS = [(k, n) for k, drives, *_ in GATES for n in drives]
 TIMED = DRIVERS + GATE_CELLS         # every cell with timing arcs, in library order
 
 
 def _gate(kind):
-    return next((g for g in GATES if g[0] == kind), None)
+    """The GATES entry of a gate kind, ours or the kit's family compared with it ("mux2": clkmux2's)."""
+    return next((g for g in GATES if g[0] == kind), None) or next((g for g in GATES if g[5] == kind), None)
 
 
 def evaluate(function, values):
@@ -109,20 +113,34 @@ def evaluate(function, values):
     return int(eval(expr, {"__builtins__": {}}))     # only digits, operators and parentheses are left
 
 
+SENSES = {False: "positive_unate", True: "negative_unate"}      # Liberty timing_sense by `inverting`
+
+
+def arc_id(pin, inverting, binate):
+    """An arc's name, unique within its cell: the pin, and for a pin with arcs of both senses (binate, such as
+    a mux's select) the sense too ("S_pos", "S_neg"). The Liberty reader names timing groups the same way."""
+    return f"{pin}_{'neg' if inverting else 'pos'}" if binate else pin
+
+
 def arcs_of(inputs, function):
-    """Per input pin: the side inputs' values that make the output follow it (the first such assignment in
-    binary order: every other input non-controlling) and whether it inverts. Raises if a pin never matters."""
+    """Per input pin, one arc per sense in which the output follows it: the side inputs' values of the first
+    assignment in binary order (1 before 0) that makes the output follow the pin with that sense, whether it
+    inverts, its timing_sense and its id (arc_id), the arcs of a pin in the order their assignments come.
+    `function`: a Liberty function or a callable of {pin: 0/1}. Raises if a pin never matters."""
+    f = function if callable(function) else lambda v: evaluate(function, v)
     arcs = []
     for pin in inputs:
         others = [p for p in inputs if p != pin]
+        found = {}
         for vals in itertools.product((1, 0), repeat=len(others)):
             side = dict(zip(others, vals))
-            lo, hi = evaluate(function, {**side, pin: 0}), evaluate(function, {**side, pin: 1})
-            if lo != hi:
-                arcs.append(dict(pin=pin, side=side, inverting=hi == 0))
-                break
-        else:
+            lo, hi = f({**side, pin: 0}), f({**side, pin: 1})
+            if lo != hi and (hi == 0) not in found:
+                found[hi == 0] = side
+        if not found:
             raise ValueError(f"{function}: output does not depend on {pin}")
+        arcs += [dict(pin=pin, side=side, inverting=inv, sense=SENSES[inv], id=arc_id(pin, inv, len(found) > 1))
+                 for inv, side in found.items()]
     return arcs
 
 
@@ -138,10 +156,10 @@ def when(state):
 
 
 def cell_info(short):
-    """Logic view of a timed cell ("nand2_2", "clkbuf_8"): inputs, output, Liberty function, drive, one arc per
-    input (pin, side-input values, inverting), two-stage (a non-inverting cell has an internal stage), stack (the
-    devices in series in the output stage: a single-stage NAND's or NOR's inputs, 1 behind an output inverter),
-    the Liberty cell_footprint."""
+    """Logic view of a timed cell ("nand2_2", "clkbuf_8"; the kit's "mux2_2" too): inputs, output, Liberty
+    function, drive, the arcs (arcs_of: per input and sense, side-input values, inverting, id), two-stage (a cell
+    with a non-inverting arc has an internal stage), stack (the devices in series in the output stage: a
+    single-stage NAND's or NOR's inputs, 1 behind an output inverter), the Liberty cell_footprint."""
     kind, n = short.rsplit("_", 1)
     g = _gate(kind)
     if g:

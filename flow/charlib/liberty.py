@@ -102,7 +102,10 @@ def header(corner, notes=(), provenance=()):
 
 
 def timed_cell(short, r):
-    """r: run_grid result, each arc with 'cin_rise_pf', 'cin_fall_pf' (chosen by the caller)."""
+    """r: run_grid result, each arc with 'cin_rise_pf', 'cin_fall_pf' (chosen by the caller). A pin's capacitance
+    is the mean over its arcs (a mux's select: the Miller charge differs with the sense the output follows); one
+    timing() per arc with its sense; one internal_power() per arc, with the arc's side-input state as `when` on a
+    pin with arcs of both senses."""
     info = C.cell_info(short)
     i1, i2 = r["slews"], r["loads"]
     ind, ind2, ind3 = IND * 2, IND * 3, IND * 4
@@ -114,9 +117,9 @@ def timed_cell(short, r):
     for st, v in zip(C.input_states(info["inputs"]), leak):
         L += [f"{ind}leakage_power () {{", f"{ind2}when : \"{C.when(st)}\";", f"{ind2}value : {C.sig(v)};", f"{ind}}}"]
     L += _pg_pins(ind)
-    arcs = {a["pin"]: a for a in r["arcs"]}
     for p in info["inputs"]:
-        cr, cf = arcs[p]["cin_rise_pf"], arcs[p]["cin_fall_pf"]
+        pa = [a for a in r["arcs"] if a["pin"] == p]
+        cr, cf = (sum(a[k] for a in pa) / len(pa) for k in ("cin_rise_pf", "cin_fall_pf"))
         L += [f"{ind}pin (\"{p}\") {{", f"{ind2}direction : \"input\";",
               f"{ind2}capacitance : {C.sig((cr + cf) / 2)};",
               f"{ind2}rise_capacitance : {C.sig(cr)};", f"{ind2}fall_capacitance : {C.sig(cf)};",
@@ -129,14 +132,16 @@ def timed_cell(short, r):
           f"{ind2}related_power_pin : \"VPWR\";", f"{ind2}related_ground_pin : \"VGND\";"]
     for a in r["arcs"]:
         L += [f"{ind2}timing () {{", f"{ind3}related_pin : \"{a['pin']}\";",
-              f"{ind3}timing_sense : \"{'negative_unate' if a['inverting'] else 'positive_unate'}\";",
+              f"{ind3}timing_sense : \"{a['sense']}\";",
               f"{ind3}timing_type : \"combinational\";"]
         for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             L += _table(k, "delay_7x7", i1, i2, a[k], ind3)
         L.append(f"{ind2}}}")
     for a in r["arcs"]:
-        L += [f"{ind2}internal_power () {{", f"{ind3}related_pin : \"{a['pin']}\";",
-              f"{ind3}related_pg_pin : \"VPWR\";"]
+        L += [f"{ind2}internal_power () {{", f"{ind3}related_pin : \"{a['pin']}\";"]
+        if a["id"] != a["pin"]:
+            L.append(f"{ind3}when : \"{C.when(a['side'])}\";")
+        L.append(f"{ind3}related_pg_pin : \"VPWR\";")
         for k in ("rise_power", "fall_power"):
             L += _table(k, "energy_7x7", i1, i2, a[k], ind3)
         L.append(f"{ind2}}}")

@@ -4,6 +4,8 @@ it is not one of the inputs of the Liberty digest (provenance.CODE).
 """
 import re
 
+from . import common as C
+
 TOKEN = re.compile(r"""\s*(?:
     (?P<head>\w+)\s*\((?P<hargs>(?:"[^"]*"|[^)"])*)\)\s*\{        # group head: name (args) {
   | (?P<close>\})\s*;?                                             # end of group
@@ -78,11 +80,19 @@ def cells(text):
 
 
 def arcs(cell):
-    """{(related pin, output pin): timing group} of a cell group."""
-    return {(t.attrs.get("related_pin"), p.name): t for p in cell.sub("pin") for t in p.sub("timing")}
+    """{(arc id, output pin): timing group} of a cell group; the id as common.arc_id names it: the related pin, and
+    its sense too when that pin has timing groups of both senses to the output (a mux's select)."""
+    out = {}
+    for p in cell.sub("pin"):
+        ts = p.sub("timing")
+        for t in ts:
+            rel = t.attrs.get("related_pin")
+            senses = {u.attrs.get("timing_sense") for u in ts if u.attrs.get("related_pin") == rel}
+            out[(C.arc_id(rel, t.attrs.get("timing_sense") == C.SENSES[True], len(senses) > 1), p.name)] = t
+    return out
 
 
 def powers(cell):
-    """{(related pin, output pin): internal_power group} of a cell group (those on output pins)."""
-    return {(t.attrs.get("related_pin"), p.name): t for p in cell.sub("pin") for t in p.sub("internal_power")
-            if "related_pin" in t.attrs}
+    """{(related pin, when or None, output pin): internal_power group} of a cell group (those on output pins)."""
+    return {(t.attrs.get("related_pin"), t.attrs.get("when"), p.name): t for p in cell.sub("pin")
+            for t in p.sub("internal_power") if "related_pin" in t.attrs}

@@ -1,9 +1,10 @@
 """Reports of the characterisation (written by `flow/characterize.py --reports`):
 
-reports/timing.md           Rdh/Rdl per arc (every timed cell, one arc per input pin) and corner (slope of the delay tables against load, with fit
-                            error); clk cells rise/fall imbalance; temperature inversion (ss 1.62 V at -40 C
-                            vs 125 C); the linear model delay = Rout x C_load against the tables; our cells
-                            beside the kit's hd cells of the same drive on the same bench (tt).
+reports/timing.md           Rdh/Rdl per arc (every timed cell, one arc per input pin and sense) and corner
+                            (slope of the delay tables against load, with fit error); clk cells rise/fall
+                            imbalance; temperature inversion (ss 1.62 V at -40 C vs 125 C); the linear model
+                            delay = Rout x C_load against the tables; our cells beside the kit's hd cells of the
+                            same drive on the same bench (tt).
 reports/char_extraction.md  C-only vs RC extraction on the biggest cells (the extraction decision) and the
                             transient step check.
 """
@@ -22,14 +23,14 @@ STEP_CORNERS = ("tt_025C_1v80", "ff_n40C_1v98")            # ff: the fastest edg
 STEP_DIV_FINE = C.TMAX_DIV * 4    # reference step: 1/32 of the fastest edge of the point
 DETAIL = ("tt_025C_1v80", "ss_125C_1v62", "ff_n40C_1v98")  # the corners of the detailed tables
 SHORTS = [f"{k}_{n}" for k, n in C.TIMED]
-ARCS = [(s, a["pin"]) for s in SHORTS for a in C.cell_info(s)["arcs"]]     # every arc, library order
+ARCS = [(s, a["id"]) for s in SHORTS for a in C.cell_info(s)["arcs"]]     # every arc, library order
 MIN_DELAY = 0.02            # ns: ratios only where both delays exceed this
 
 
-def arc(r, pin=None):
+def arc(r, aid=None):
     """One arc of a run_grid result as one dict (its tables and pin capacitance with the grid's slews and loads
-    and the session's cpu_s): the arc of `pin`, or the first (a driver's only one)."""
-    a = next(x for x in r["arcs"] if pin is None or x["pin"] == pin)
+    and the session's cpu_s): the arc `aid` (common.arc_id), or the first (a driver's only one)."""
+    a = next(x for x in r["arcs"] if aid is None or x["id"] == aid)
     return dict(a, slews=r["slews"], loads=r["loads"], cpu_s=r["cpu_s"])
 
 
@@ -38,9 +39,10 @@ def leak_mean(r):
     return sum(r["leak_nw"]) / len(r["leak_nw"])
 
 
-def label(short, pin):
-    """A row's name: the cell, with the arc's input pin when the cell has more than one."""
-    return short if len(C.cell_info(short)["inputs"]) == 1 else f"{short} {pin}"
+def label(short, aid):
+    """A row's name: the cell, with the arc's id (its input pin, and sense on a mux's select) when the cell has
+    more than one input."""
+    return short if len(C.cell_info(short)["inputs"]) == 1 else f"{short} {aid}"
 
 
 def fit(xs, ys):
@@ -97,15 +99,15 @@ def section_clk(res):
          "Imbalance = (cell_rise - cell_fall) / min(cell_rise, cell_fall) over the table points where both "
          f"delays are above {MIN_DELAY * 1e3:g} ps (at slow input slews and small loads the delays approach 0 and "
          "a ratio means nothing; the absolute difference covers all 49 points), and at the middle point "
-         "(slew 0.15 ns, load index 4); the same for the transitions (all points).", "",
+         "(slew 0.15 ns, load index 4); the same for the transitions (all points). The clock mux: every arc.", "",
          "| cell | corner | delay Tr-Tf min .. max (ps) | delay imbalance min .. max (%) | at mid (%) | "
          "transition imbalance min .. max (%) | at mid (%) |",
          "|---|---|---|---|---|---|---|"]
-    for s in SHORTS:
+    for s, aid in ARCS:
         if not s.startswith("clk"):
             continue
         for c in [c for c in DETAIL if c in res]:
-            r = arc(res[c]["cells"][s])
+            r = arc(res[c]["cells"][s], aid)
             dd = [(x - y) * 1e3 for ra, rb in zip(r["cell_rise"], r["cell_fall"]) for x, y in zip(ra, rb)]
             out = [f"{min(dd):+.1f} .. {max(dd):+.1f}"]
             for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
@@ -113,7 +115,7 @@ def section_clk(res):
                      if min(x, y) > MIN_DELAY]
                 mid = (r[a][3][3] - r[b][3][3]) / min(r[a][3][3], r[b][3][3]) * 100
                 out += [f"{min(v):+.1f} .. {max(v):+.1f}", f"{mid:+.1f}"]
-            L.append(f"| {s} | {c} | " + " | ".join(out) + " |")
+            L.append(f"| {label(s, aid)} | {c} | " + " | ".join(out) + " |")
     return L + [""]
 
 
@@ -217,8 +219,9 @@ def section_kit(res, kit):
          "The kit cells' layouts were read in place from `libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds` and "
          "extracted (Magic, the same C + extresist RC flow) into `build/char/kit/`, then simulated on the same "
          "grid as ours (same drive => same load index). Values at the reference point: input slew "
-         f"{sl} ns, load {ld:g} fF x drive. The logic cells have a row per arc (input pin; the other input at "
-         "its non-controlling value), the kit's on the same pin. Cin = the arc's pin. Energy = internal energy per "
+         f"{sl} ns, load {ld:g} fF x drive. The logic cells have a row per arc (input pin and sense; the other "
+         "inputs at the values that make the output follow it), the kit's on the same arc (clkmux2 beside the "
+         "kit's mux2 of the same drive: the kit has no clock mux). Cin = the arc's pin. Energy = internal energy per "
          "output transition (mean of rise and fall, the C_load VDD^2 part excluded). Leakage = mean over the "
          "input states. Rout = (Rdh + Rdl) / 2. Each cell: ours / kit.", "",
          "| cell | Rdh (ohm) | Rdl (ohm) | delay rise (ps) | delay fall (ps) | trans rise (ps) | trans fall (ps) | "
@@ -250,7 +253,7 @@ def section_kit(res, kit):
         row.append(f"{ax['o'] / ax['k']:.2f}")
         L.append("| " + " | ".join(row) + " |")
     L += ["", "Our pfets are `pfet_01v8` (svt) and `pfet_01v8_hvt` in the hvt variants (family + h), the kit's "
-          "`pfet_01v8_hvt`, in its drivers and in its nand2, nor2 and and2 alike (our logic cells are standard-Vt "
+          "`pfet_01v8_hvt`, in its drivers and in its nand2, nor2, and2 and mux2 alike (our logic cells are standard-Vt "
           "only): in the standard-Vt cells this is the leakage difference in the states with the pull-ups off. "
           "clkbuf_20 / clkbuf_24, past the kit's largest clock buffer, are beside its clkbuf_16 in reports/hvt.md.", ""]
     return L
@@ -313,7 +316,8 @@ def timing_md(res, kit):
          "(`build/char/results/*.json`, the same numbers as `views/lib/*.lib` before rounding). "
          "Delays at 50 %, slews 30-70 %, loads = total output net capacitance.", "",
          "Method, in short: Magic RC extraction of each layout (reports/char_extraction.md); one ngspice session "
-         "per cell and corner loops, per arc (one per input pin, the other inputs at their non-controlling value), "
+         "per cell and corner loops, per arc (one per input pin and sense, the other inputs at the values that "
+         "make the output follow it), "
          "over the 7 x 7 grid (input slews "
          + ", ".join(C.sig(x) for x in C.SLEWS_NS) + " ns for every cell; loads "
          + ", ".join(C.sig(x) for x in C.LOADS_FF_PER_DRIVE) + " fF x drive). The input is a linear ramp lasting "
