@@ -5,7 +5,8 @@
                                      [--report reports/corners.md] [--fault-json FILE] [--no-extract]
 
 Per corner given:
- spot     one arc (an input pin of a logic cell, the other inputs at their non-controlling value) re-simulated in
+ spot     one arc (an input pin and sense of a logic cell, the other inputs at the values that make the output
+          follow it) re-simulated in
           a deck of its own (the kit's combined lib read whole, ngspice's default tolerances, every step at most
           1/32 of the fastest edge): delay and transition within 10 % of the committed table at that grid point.
           Arc (among every arc of every logic cell), edge and point are drawn at random, seeded by the date and
@@ -62,32 +63,32 @@ def lib_path(corner, d=C.LIB_DIR):
     return os.path.join(d, f"{C.LIBNAME}__{corner}.lib")
 
 
-def tables(text, cell, pin):
-    """{table: rows} of the timing tables of one cell's arc from input `pin` in a Liberty text."""
-    t = next(t for (rel, _), t in LR.arcs(LR.cells(text)[cell]).items() if rel == pin)
+def tables(text, cell, aid):
+    """{table: rows} of the timing tables of one cell's arc `aid` (common.arc_id) in a Liberty text."""
+    t = next(t for (i, _), t in LR.arcs(LR.cells(text)[cell]).items() if i == aid)
     return {k: t.table(k)[2] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 
 # ------------------------------------------------------------------------------------------------ spot check
 def pick(corner, seed, text):
-    """(short, input pin, edge, i_slew, j_load) drawn with a generator seeded by seed and corner."""
+    """(short, arc id, edge, i_slew, j_load) drawn with a generator seeded by seed and corner."""
     rng = random.Random(f"{seed}/{corner}")
-    arcs = [(f"{k}_{n}", a["pin"]) for k, n in C.TIMED for a in C.cell_info(f"{k}_{n}")["arcs"]]
-    short, pin = rng.choice(arcs)
+    arcs = [(f"{k}_{n}", a["id"]) for k, n in C.TIMED for a in C.cell_info(f"{k}_{n}")["arcs"]]
+    short, aid = rng.choice(arcs)
     edge = rng.choice(("rise", "fall"))
-    t = tables(text, C.cell_name(short), pin)
+    t = tables(text, C.cell_name(short), aid)
     pts = [(i, j) for i in range(len(C.SLEWS_NS)) for j in range(len(C.LOADS_FF_PER_DRIVE))
            if t[f"cell_{edge}"][i][j] > MIN_NS and t[f"{edge}_transition"][i][j] > MIN_NS]
     i, j = rng.choice(pts)
-    return short, pin, edge, i, j
+    return short, aid, edge, i, j
 
 
-def resim(short, pin, corner, slew_ns, load_pf, edge, wd):
-    """One edge of the input `pin` (the other inputs at their DC value) on the extracted netlist with the whole kit
-    lib: (delay, transition) in s or None."""
+def resim(short, aid, corner, slew_ns, load_pf, edge, wd):
+    """One edge of the input of arc `aid` (the other inputs at their DC value) on the extracted netlist with the
+    whole kit lib: (delay, transition) in s or None."""
     info = C.cell_info(short)
     n = info["drive"]
-    arc = next(a for a in info["arcs"] if a["pin"] == pin)
+    arc = next(a for a in info["arcs"] if a["id"] == aid)
     full = C.cell_name(short)
     vdd = C.corner(corner)[2]
     in_rise = (edge == "rise") != arc["inverting"]
@@ -96,8 +97,8 @@ def resim(short, pin, corner, slew_ns, load_pf, edge, wd):
     tmax = C.tmax_for(ramp, load_pf * 1e-12, n, RESIM_DIV)
     v0, v1 = (0, vdd) if in_rise else (vdd, 0)
     net = X.netlist(full)
-    node = B.PORTMAP[pin]
-    L, _ = C.deck_header(corner, [net], f"spot check {short} {pin} {edge}")
+    node = B.PORTMAP[arc["pin"]]
+    L, _ = C.deck_header(corner, [net], f"spot check {short} {aid} {edge}")
     lo, hi = C.SLEW_LO * vdd, C.SLEW_HI * vdd
     ie = "rise" if in_rise else "fall"
     L += [f"Vpwr vpwr 0 {vdd:g}", f"Vin {node} 0 pwl(0 {v0:g} {ta:.6e} {v0:g} {tb:.6e} {v1:g})"]
@@ -125,13 +126,13 @@ def spot(corner, seed, faults):
     """Spot check, model identity and fault control of one corner; returns a summary dict for the report."""
     lib = lib_path(corner)
     text = open(lib).read()
-    short, pin, edge, i, j = pick(corner, seed, text)
+    short, aid, edge, i, j = pick(corner, seed, text)
     sl, ld = C.SLEWS_NS[i], C.loads_pf(C.cell_info(short)["drive"])[j]
-    t = tables(text, C.cell_name(short), pin)
+    t = tables(text, C.cell_name(short), aid)
     td, tt = t[f"cell_{edge}"][i][j], t[f"{edge}_transition"][i][j]
     wd = os.path.join(WORK, corner, short)
-    d, tr = resim(short, pin, corner, sl, ld, edge, os.path.join(wd, "resim", pin))
-    where = f"{short} {pin} {edge} at slew {C.sig(sl)} ns, load {C.sig(ld * 1e3)} fF (point {i + 1},{j + 1})"
+    d, tr = resim(short, aid, corner, sl, ld, edge, os.path.join(wd, "resim", aid))
+    where = f"{short} {aid} {edge} at slew {C.sig(sl)} ns, load {C.sig(ld * 1e3)} fF (point {i + 1},{j + 1})"
     row = dict(corner=corner, arc=where, table_ps=(td * 1e3, tt * 1e3))
     if d is None or tr is None:
         check(f"{corner} spot: {where}", False, "measurement failed")
@@ -146,9 +147,9 @@ def spot(corner, seed, faults):
     # fault control: the same comparison against the table value halved
     eh = abs(d * 1e9 - td / 2) / (td / 2)
     caught = eh > TOL
-    check(f"{corner} fault control: {short} {pin} cell_{edge} halved at that point is flagged", caught and ok,
+    check(f"{corner} fault control: {short} {aid} cell_{edge} halved at that point is flagged", caught and ok,
           f"halved {td * 500:.2f} ps vs sim {d * 1e12:.2f} ps ({100 * eh:.0f} %)")
-    faults.append(dict(fault=f"Liberty {short} {pin} cell_{edge} point halved ({corner})",
+    faults.append(dict(fault=f"Liberty {short} {aid} cell_{edge} point halved ({corner})",
                        check="corner spot check: re-simulation within 10 % of the table",
                        pristine_ok=ok, damaged_ok=not caught,
                        detail=f"halved {td * 500:.2f} ps vs re-simulated {d * 1e12:.2f} ps"))

@@ -10,12 +10,14 @@ Per corner (names: tt = tt_025C_1v80, ss = ss_125C_1v62, ff = ff_n40C_1v98):
               re-characterisation compared byte for byte is `make lib-check`.
    coverage   every cell of cells/ is a Liberty cell with each of its signal pins, and its layout and schematic
               are inputs of the digest; in every logic cell each input pin (from the Verilog model) has its
-              capacitance (mean, rise, fall), a timing() arc with its sense and four tables and an internal_power()
-              on the output with that related_pin.  Fault controls (tt): copies of the Liberty without nand2_2 and
-              without nor2_1's B arc must be flagged.
+              capacitance (mean, rise, fall), and each of its arcs (common.arcs_of on the Verilog function: one
+              per sense in which the output follows the pin) a timing() with that related_pin and sense and four
+              tables, and an internal_power() on the output with that related_pin (and, on a pin with arcs of both
+              senses, the arc's side-input state as `when`).  Fault controls (tt): copies of the Liberty without
+              nand2_2, without nor2_1's B arc and without one of clkmux2_2's two S arcs must be flagged.
  1 function   ngspice on the Magic-extracted netlist with parasitics (RC; the one the Liberty comes from):
               every logic cell against its Verilog model (views/verilog/ifpac_12t.v) in every input state at DC
-              (one dc sweep per trimmed model copy over the cells on shared inputs), and in each arc's
+              (per trimmed model copy, the cells on shared inputs, dc sweeps over every state of them), and in each arc's
               pin-capacitance bench (below): its input low before the first edge, high once settled after the
               rising edge, low after the falling one, the other inputs at their DC value; tiehi/tielo DC swing:
               within 1 mV of the rail with no load, 20 mV at 1 uA, 150 mV at 10 uA (the bounds of
@@ -23,15 +25,16 @@ Per corner (names: tt = tt_025C_1v80, ss = ss_125C_1v62, ff = ff_n40C_1v98):
               (|I(VPWR)| <= 100 pA at the corner's VDD, with VPB = VPWR and VNB = VGND); decap small-signal
               capacitance within 0.95 .. 1.5 x the value of the hand schematic (cells/<decap>.spice) on the same
               bench and corner.
- 2 table      every arc of every logic cell (each input pin -> output, the other inputs at their non-controlling
-              value; rise and fall) re-simulated at one point of its table (a different slew/load point per arc
+ 2 table      every arc of every logic cell (each input pin and sense -> output, the other inputs at the values
+              that make the output follow it; rise and fall) re-simulated at one point of its table (a different slew/load point per arc
               and corner): a rising then a falling input edge, plain .meas, a 4x smaller maximum step than the
               characterisation's reference rule: delay and transition within 10 % of the committed Liberty table.
               The run stops once the output has passed the last threshold measured (what follows cannot change a
               measurement).
    pin cap    per arc, a bench of its own at the pin-capacitance point (flow/characterize.py PIN_CAP_POINT), run
-              to the end of both settling windows: the input charge of each edge / VDD against rise_capacitance
-              and fall_capacitance of that pin, within 5 %; capacitance = their mean.
+              to the end of both settling windows: the input charge of each edge / VDD, averaged over the pin's
+              arcs as the Liberty defines it (one arc but on a mux's select), against rise_capacitance and
+              fall_capacitance of that pin, within 5 %; capacitance = their mean.
    models     the benches read the characterisation's trimmed copy of the kit's models (common.models_lib,
               ~0.2 s to load instead of ~7 s); for every trimmed copy used, the first bench reading it is run
               again on the whole combined lib and must print the same measurements digit for digit.
@@ -118,23 +121,24 @@ def sim(wd, text):
             [m.group(0) for m in MEAS.finditer(out)], rc)
 
 
-def the_arc(short, pin):
-    """The arc of input `pin` of a timed cell (common.cell_info)."""
-    return next(a for a in C.cell_info(short)["arcs"] if a["pin"] == pin)
+def the_arc(short, aid):
+    """The arc `aid` (common.arc_id) of a timed cell (common.cell_info)."""
+    return next(a for a in C.cell_info(short)["arcs"] if a["id"] == aid)
 
 
-def arc_bench(short, pin, corner, slew_ns, load_pf, trimmed=True):
+def arc_bench(short, aid, corner, slew_ns, load_pf, trimmed=True):
     """One instance of the cell at (slew, load), the arc's input rising at ta..tb and falling at tc..td (flow/charlib
     bench.py point_times) from source Vin, the other inputs at their DC value, the maximum step 1/STEP_DIV of the
     characterisation's reference rule at that point. -> (deck lines up to the analysis, the point's times, maximum
     step, inverting?)"""
     info = C.cell_info(short)
-    n, arc = info["drive"], the_arc(short, pin)
+    n, arc = info["drive"], the_arc(short, aid)
+    pin = arc["pin"]
     full = C.cell_name(short)
     vdd = C.corner(corner)[2]
     ta, tb, tc, td, te, ramp = B.point_times(slew_ns, load_pf, n, info["two_stage"], C.corner(corner)[0],
                                              info["stack"])
-    L, _ = C.deck_header(corner, [X.netlist(full)], f"re-simulation {short} {pin}", trimmed)
+    L, _ = C.deck_header(corner, [X.netlist(full)], f"re-simulation {short} {aid}", trimmed)
     L += [f"Vpwr vpwr 0 {vdd:g}",
           f"Vin {B.PORTMAP[pin]} 0 pwl(0 0 {ta:.6e} 0 {tb:.6e} {vdd:g} {tc:.6e} {vdd:g} {td:.6e} 0)"]
     L += [f"Vside_{p.lower()} {B.PORTMAP[p]} 0 {v * vdd:g}" for p, v in arc["side"].items()]
@@ -142,15 +146,15 @@ def arc_bench(short, pin, corner, slew_ns, load_pf, trimmed=True):
     return L, (ta, tb, tc, td, te), C.tmax_for(ramp, load_pf * 1e-12, n) / STEP_DIV, arc["inverting"]
 
 
-def arc_deck(short, pin, corner, point, trimmed=True):
-    """The arc of `pin` at the table point, both edges: 50 % delays and 30-70 % output transitions of the output
+def arc_deck(short, aid, corner, point, trimmed=True):
+    """The arc `aid` at the table point, both edges: 50 % delays and 30-70 % output transitions of the output
     edge after the rising and after the falling input. The run stops once the second output edge is past 80 % of
     its swing (stop when: every measurement has its crossings by then, and the time points before the stop are
     those of the whole run)."""
-    L, (ta, tb, tc, td, te), tmax, inv = arc_bench(short, pin, corner, *point, trimmed)
+    L, (ta, tb, tc, td, te), tmax, inv = arc_bench(short, aid, corner, *point, trimmed)
     vdd = C.corner(corner)[2]
     lo, hi, vh = C.SLEW_LO * vdd, C.SLEW_HI * vdd, vdd / 2
-    node = B.PORTMAP[pin]
+    node = B.PORTMAP[the_arc(short, aid)["pin"]]
     after_rise, after_fall = ("fall", "rise") if inv else ("rise", "fall")   # output edge after each input edge
     trans = {"rise": f"trig v(y) val={lo:g} rise=1 targ v(y) val={hi:g} rise=1",
              "fall": f"trig v(y) val={hi:g} fall=1 targ v(y) val={lo:g} fall=1"}
@@ -163,12 +167,12 @@ def arc_deck(short, pin, corner, point, trimmed=True):
     return "\n".join(L) + "\n"
 
 
-def cap_deck(short, pin, corner, point, trimmed=True):
-    """The pin-capacitance point of the arc of `pin`, run to the end of both windows: the charge the input source
+def cap_deck(short, aid, corner, point, trimmed=True):
+    """The pin-capacitance point of the arc `aid`, run to the end of both windows: the charge the input source
     delivers over each edge (the Liberty's definition, flow/charlib/bench.py), and the output before the first
     edge and at the end of each window (the function check)."""
-    L, (ta, tb, tc, td, te), tmax, _ = arc_bench(short, pin, corner, *point, trimmed)
-    L += [f".save v({B.PORTMAP[pin]}) v(y) i(vin)", f".tran 0.25p {te:.6e} 0 {tmax:.4e}",
+    L, (ta, tb, tc, td, te), tmax, _ = arc_bench(short, aid, corner, *point, trimmed)
+    L += [f".save v({B.PORTMAP[the_arc(short, aid)['pin']]}) v(y) i(vin)", f".tran 0.25p {te:.6e} 0 {tmax:.4e}",
           f".meas tran q_rise integ i(vin) from={ta:.6e} to={tc:.6e}",
           f".meas tran q_fall integ i(vin) from={tc:.6e} to={te - 2e-12:.6e}",
           f".meas tran y_s0 find v(y) at={ta:.6e}", f".meas tran y_s1 find v(y) at={tc:.6e}",
@@ -188,22 +192,20 @@ def truth_groups(corner):
 
 def truth_deck(corner, shorts, trimmed=True):
     """Every input state of the cells `shorts` at DC: all of them on shared input nodes (one per pin name, each
-    with its source), each with its own output node; one `dc` sweep over every state of those inputs; prints
-    "TT <short> <output V per state, C.input_states order of the shared inputs>"."""
+    with its source), each with its own output node; `dc` sweeps over every state of those inputs (bench.dc_states);
+    prints "TT <short> <output V per state, C.input_states order of the shared inputs>"."""
     vdd = C.corner(corner)[2]
     nets = [X.netlist(C.cell_name(s)) for s in shorts]
     pins = sorted({p for s in shorts for p in C.cell_info(s)["inputs"]})
     L, _ = C.deck_header(corner, nets, "truth tables at DC", trimmed)
     L.append(f"Vpwr vpwr 0 {vdd:g}")
-    L += [f"{B.source(p)} {B.PORTMAP[p]} 0 0" for p in pins]
+    L += [f"{B.source(p)} {B.PORTMAP[p]} 0 pwl(0 0 1n 0)" for p in pins]
     for s, net in zip(shorts, nets):
         full = C.cell_name(s)
         L.append(C.instance(f"X_{s}", full, C.subckt_ports(net, full), dict(B.PORTMAP, X=f"y_{s}", Y=f"y_{s}")))
-    sweep, idx = B.leak_sweep(pins, vdd)
-    ctl = [".control", sweep]
+    ctl = [".control"] + B.dc_states(pins, vdd, [(f"o_{s}", f"v(y_{s})") for s in shorts])
     for s in shorts:
-        ctl += [f"let o_{s}_{k} = v(y_{s})[{k}]" for k in idx]
-        ctl.append(f'echo "TT {s} ' + " ".join(f"$&o_{s}_{k}" for k in idx) + '"')
+        ctl.append(f'echo "TT {s} ' + " ".join(f"$r_o_{s}_{k}" for k in range(2 ** len(pins))) + '"')
     return "\n".join(L + ctl + ["quit", ".endc", ".end"]) + "\n"
 
 
@@ -233,14 +235,14 @@ def table_point(idx, corner):
 
 
 def points(corner):
-    """[(short, input pin, table point (slew ns, load pF), pin-capacitance point)] of every arc of every timed
+    """[(short, arc id, table point (slew ns, load pF), pin-capacitance point)] of every arc of every timed
     cell, in library order."""
     ci, cj = CH.PIN_CAP_POINT
-    arcs = [(f"{k}_{n}", n, a["pin"]) for k, n in C.TIMED for a in C.cell_info(f"{k}_{n}")["arcs"]]
+    arcs = [(f"{k}_{n}", n, a["id"]) for k, n in C.TIMED for a in C.cell_info(f"{k}_{n}")["arcs"]]
     out = []
-    for idx, (s, n, pin) in enumerate(arcs):
+    for idx, (s, n, aid) in enumerate(arcs):
         i, j = table_point(idx, corner)
-        out.append((s, pin, (C.SLEWS_NS[i], C.loads_pf(n)[j]), (C.SLEWS_NS[ci], C.loads_pf(n)[cj])))
+        out.append((s, aid, (C.SLEWS_NS[i], C.loads_pf(n)[j]), (C.SLEWS_NS[ci], C.loads_pf(n)[cj])))
     return out
 
 
@@ -252,7 +254,7 @@ def run_truth(wd, build):
 
 
 def benches(corner):
-    """{key (kind, corner, cell, pin): (model file, run(trimmed))} of one corner in a fixed order (the model
+    """{key (kind, corner, cell, arc id): (model file, run(trimmed))} of one corner in a fixed order (the model
     comparison takes the first bench of each model file). Decks give sim()'s result (truth tables run_truth's),
     the physical benches bench.run_static's."""
     wd = os.path.join(WORK, corner)
@@ -260,11 +262,11 @@ def benches(corner):
 
     def deck(key, d, build, run=sim):
         out[key] = (lib_of(build(True)), lambda t: run(d + ("" if t else "_whole"), build(t)))
-    for s, pin, pt, cp in points(corner):
-        deck(("arc", corner, s, pin), os.path.join(wd, "arc", s, pin),
-             lambda t, s=s, pin=pin, pt=pt: arc_deck(s, pin, corner, pt, t))
-        deck(("cap", corner, s, pin), os.path.join(wd, "cap", s, pin),
-             lambda t, s=s, pin=pin, cp=cp: cap_deck(s, pin, corner, cp, t))
+    for s, aid, pt, cp in points(corner):
+        deck(("arc", corner, s, aid), os.path.join(wd, "arc", s, aid),
+             lambda t, s=s, aid=aid, pt=pt: arc_deck(s, aid, corner, pt, t))
+        deck(("cap", corner, s, aid), os.path.join(wd, "cap", s, aid),
+             lambda t, s=s, aid=aid, cp=cp: cap_deck(s, aid, corner, cp, t))
     for g, shorts in enumerate(truth_groups(corner)):
         deck(("truth", corner, None, g), os.path.join(wd, "truth", str(g)),
              lambda t, sh=shorts: truth_deck(corner, sh, t), run_truth)
@@ -282,11 +284,11 @@ def benches(corner):
 
 def cost(key):
     """Rough relative cost of a bench (steps of its transient), so the pool starts the long ones first."""
-    kind, corner, s, pin = key
+    kind, corner, s, aid = key
     if kind not in ("arc", "cap"):
         return 0
-    pt = {(x, p): (a, c) for x, p, a, c in points(corner)}[(s, pin)][0 if kind == "arc" else 1]
-    _, times, tmax, _ = arc_bench(s, pin, corner, *pt)
+    pt = {(x, p): (a, c) for x, p, a, c in points(corner)}[(s, aid)][0 if kind == "arc" else 1]
+    _, times, tmax, _ = arc_bench(s, aid, corner, *pt)
     return times[4] / tmax
 
 
@@ -374,13 +376,13 @@ def function_check(corner, res):
     for s in shorts:
         ins, pin, fn = models[C.cell_name(s)]
         for arc in C.cell_info(s)["arcs"]:
-            vals = measured(res[("cap", corner, s, arc["pin"])])
+            vals = measured(res[("cap", corner, s, arc["id"])])
             for tag, x, what in (("s0", 0, "initial"), ("s1", 1, "after rise"), ("s2", 0, "after fall")):
                 st = {**arc["side"], arc["pin"]: x}
                 v = vals.get(f"y_{tag}")
                 edges += 1
                 if level(v) != fn(st):
-                    bad.append(f"{s} {C.when(st)} ({what} of {arc['pin']}): {pin}={v} V, Verilog {fn(st)}")
+                    bad.append(f"{s} {C.when(st)} ({what} of {arc['id']}): {pin}={v} V, Verilog {fn(st)}")
     check(f"{corner} function: every arc's input low, risen, fallen ({edges} states) vs Verilog", not bad,
           "; ".join(bad[:5]))
     vals = measured(res[("tie", corner, None, None)])
@@ -426,11 +428,11 @@ def physical_check(corner, res):
 
 # ------------------------------------------------------------------------------------------------ 2 table
 def lib_tables(text):
-    """{cell: {related pin: {table name: (index_1, index_2, rows)}}} of the timing tables of a Liberty text."""
+    """{cell: {arc id: {table name: (index_1, index_2, rows)}}} of the timing tables of a Liberty text."""
     out = {}
     for name, cell in LR.cells(text).items():
-        for (rel, _), t in LR.arcs(cell).items():
-            out.setdefault(name, {})[rel] = {k: t.table(k) for k in
+        for (aid, _), t in LR.arcs(cell).items():
+            out.setdefault(name, {})[aid] = {k: t.table(k) for k in
                                              ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     return out
 
@@ -486,21 +488,21 @@ def table_check(corner, text, res):
     vdd = C.corner(corner)[2]
     todo = points(corner)
     sims = {}
-    for s, pin, _, _ in todo:
-        v = dict(measured(res[("arc", corner, s, pin)]))
-        q = measured(res[("cap", corner, s, pin)])
+    for s, aid, _, _ in todo:
+        v = dict(measured(res[("arc", corner, s, aid)]))
+        q = measured(res[("cap", corner, s, aid)])
         if "q_rise" in q:
             v["c_rise"] = -q["q_rise"] / vdd
         if "q_fall" in q:
             v["c_fall"] = q["q_fall"] / vdd
-        sims[(s, pin)] = v
+        sims[(s, aid)] = v
     worst = {"delay": 0, "cap": 0}
-    for s, pin, (sl, ld), _ in todo:
-        full, v = C.cell_name(s), sims[(s, pin)]
-        tab = tabs.get(full, {}).get(pin)
+    for s, aid, (sl, ld), _ in todo:
+        full, v = C.cell_name(s), sims[(s, aid)]
+        tab = tabs.get(full, {}).get(aid)
         for e in ("rise", "fall"):
             d, t = v.get(f"d_{e}"), v.get(f"t_{e}")
-            name = f"{corner} arc {s} {pin}->{C.cell_info(s)['out']} {e} at slew {sl:g} ns, load {ld * 1e3:g} fF"
+            name = f"{corner} arc {s} {aid}->{C.cell_info(s)['out']} {e} at slew {sl:g} ns, load {ld * 1e3:g} fF"
             if d is None or t is None or tab is None:
                 check(name, False, "measurement failed" if tab else "no such arc in the Liberty")
                 continue
@@ -510,16 +512,23 @@ def table_check(corner, text, res):
             check(name, ed <= INTERP_TOL and et <= INTERP_TOL,
                   f"delay sim {d * 1e12:.2f} ps vs table {td * 1e3:.2f} ps ({100 * ed:.1f} %), transition sim "
                   f"{t * 1e12:.2f} ps vs table {tt * 1e3:.2f} ps ({100 * et:.1f} %)")
+    # per input pin: the mean of its arcs' benches (the Liberty's definition) against the Liberty's capacitance
+    for s, pin in ((s, p) for s in dict.fromkeys(x for x, _, _, _ in todo) for p in C.cell_info(s)["inputs"]):
+        full = C.cell_name(s)
+        ids = [a["id"] for a in C.cell_info(s)["arcs"] if a["pin"] == pin]
         msgs, ok = [], True
         pc = caps.get(full, {}).get(pin, {})
         for e in ("rise", "fall"):
-            c, lc = v.get(f"c_{e}"), pc.get(f"{e}_capacitance")
-            if c is None or lc is None:
-                ok = False; msgs.append(f"{e}: {'no measurement' if c is None else 'not in the Liberty'}"); continue
+            cs, lc = [sims[(s, i)].get(f"c_{e}") for i in ids], pc.get(f"{e}_capacitance")
+            if None in cs or lc is None:
+                ok = False; msgs.append(f"{e}: {'no measurement' if None in cs else 'not in the Liberty'}"); continue
+            c = sum(cs) / len(cs)
             err = abs(lc * 1e-12 - c) / c
             worst["cap"] = max(worst["cap"], err)
             ok &= err <= PINCAP_TOL
-            msgs.append(f"{e} {lc * 1e3:.3f} fF vs sim {c * 1e15:.3f} fF ({100 * err:.1f} %)")
+            msgs.append(f"{e} {lc * 1e3:.3f} fF vs sim {c * 1e15:.3f} fF ({100 * err:.1f} %)" +
+                        (" (mean of " + ", ".join(f"{i} {x * 1e15:.3f}" for i, x in zip(ids, cs)) + ")"
+                         if len(ids) > 1 else ""))
         mean, lr, lf = pc.get("capacitance"), pc.get("rise_capacitance"), pc.get("fall_capacitance")
         if mean is None or lr is None or lf is None or abs(mean - (lr + lf) / 2) > 1e-3 * mean:   # 4 significant digits
             ok = False; msgs.append(f"capacitance {mean} is not the mean of rise and fall")
@@ -565,7 +574,8 @@ def table_check(corner, text, res):
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 FAULT_DROP_CELL = "nand2_2"            # a copy of the Liberty without this cell
-FAULT_DROP_ARC = ("nor2_1", "B")       # a copy without this cell's timing arc of that input
+# copies without one timing arc each: (cell, related pin, timing_sense or None for the pin's only one)
+FAULT_DROP_ARCS = (("nor2_1", "B", None), ("clkmux2_2", "S", "positive_unate"))
 
 
 def schematic_cells():
@@ -582,8 +592,10 @@ def schematic_cells():
 def coverage(text, current):
     """Problems (strings) of a Liberty text against the library: every cell of cells/ is a Liberty cell with each
     of its signal pins; in a cell whose Verilog model assigns its output, each input pin has its capacitance (mean,
-    rise, fall) and a timing() (with the four tables) and an internal_power() (rise and fall) on the output with
-    that related_pin; and the provenance inputs list every cell's layout and schematic."""
+    rise, fall), and each of its arcs (common.arcs_of on the Verilog function: one per sense in which the output
+    follows the pin) a timing() with that related_pin and sense (and the four tables) and an internal_power()
+    (rise and fall) on the output with that related_pin (on a pin with arcs of both senses, `when` the arc's
+    side-input state); and the provenance inputs list every cell's layout and schematic."""
     lib, models, names = LR.cells(text), verilog_models(), {n for n, _ in current}
     probs = []
     for full, ports in schematic_cells().items():
@@ -608,14 +620,16 @@ def coverage(text, current):
             pa = next(iter(cell.sub("pin", p)), None)
             if pa is None or any(k not in pa.attrs for k in ("capacitance", "rise_capacitance", "fall_capacitance")):
                 probs.append(f"{short}: pin {p} without its capacitance (mean, rise, fall)")
-            t = arcs.get((p, out))
-            if t is None:
-                probs.append(f"{short}: no timing arc {p} -> {out}")
-            elif any(t.table(k) is None for k in TABLES) or "timing_sense" not in t.attrs:
-                probs.append(f"{short}: timing arc {p} -> {out} without its sense or tables")
-            w = powers.get((p, out))
+        for arc in C.arcs_of(ins, fn):
+            p, what = arc["pin"], f"{arc['id']} -> {out} ({arc['sense']})"
+            t = arcs.get((arc["id"], out))
+            if t is None or t.attrs.get("timing_sense") != arc["sense"]:
+                probs.append(f"{short}: no timing arc {what}")
+            elif any(t.table(k) is None for k in TABLES):
+                probs.append(f"{short}: timing arc {what} without its tables")
+            w = powers.get((p, C.when(arc["side"]) if arc["id"] != p else None, out))
             if w is None or any(not w.sub(k) for k in POWER_TABLES):
-                probs.append(f"{short}: no internal_power {p} -> {out} (rise and fall)")
+                probs.append(f"{short}: no internal_power {what} (rise and fall)")
     return probs
 
 
@@ -638,15 +652,17 @@ def coverage_check(corner, text, current):
           f"timing and internal_power arcs", not probs, "; ".join(probs[:5]))
     if corner != list(C.CORNERS)[0]:
         return
-    # fault controls: a copy without a cell, and one without a cell's timing arc of one input
+    # fault controls: a copy without a cell, and copies without a cell's timing arc of one input (and sense)
     cell_start = text.index(f'cell ("{C.cell_name(FAULT_DROP_CELL)}")')
-    s, pin = FAULT_DROP_ARC
-    c0 = text.index(f'cell ("{C.cell_name(s)}")')
-    arc_start = next(m.start() for m in re.finditer(r"timing \(\) \{", text[c0:])
-                     if re.match(r'\s*related_pin : "%s";' % pin, text[c0 + m.end():]))
-    for fault, damaged in ((f"Liberty without {FAULT_DROP_CELL} (a cell of cells/ not characterised)",
-                            drop_group(text, cell_start)),
-                           (f"Liberty without the {pin} timing arc of {s}", drop_group(text, c0 + arc_start))):
+    faults = [(f"Liberty without {FAULT_DROP_CELL} (a cell of cells/ not characterised)", drop_group(text, cell_start))]
+    for s, pin, sense in FAULT_DROP_ARCS:
+        c0 = text.index(f'cell ("{C.cell_name(s)}")')
+        arc_start = next(m.start() for m in re.finditer(r"timing \(\) \{", text[c0:])
+                         if re.match(r'\s*related_pin : "%s";\s*timing_sense : "%s";' % (pin, sense or r'\w+'),
+                                     text[c0 + m.end():]))
+        faults.append((f"Liberty without the {pin} timing arc of {s}" + (f" ({sense}; the other sense kept)" if sense else ""),
+                       drop_group(text, c0 + arc_start)))
+    for fault, damaged in faults:
         got = coverage(damaged, current)
         caught = len(got) > 0
         check(f"{corner} fault control: {fault} is flagged", caught and not probs, "; ".join(got[:2]))
