@@ -3,7 +3,7 @@
 sites, the bound the model proves, the model-independent lower bound, both gaps, the finger split, and
 the area beside the kit's sky130_fd_sc_hd cell of the same name and drive (kit widths read from the kit
 LEF at run time; every driver and logic gate through charlib's kit_ref: hvt variants (family + h) beside
-the kit's cell of their family, and past the kit's largest drive its largest cell). Solve times are run-dependent: they are printed (from build/cells/solve_times.tsv),
+the kit's cell of their family, past the kit's largest drive its largest cell, clkmux2 beside its mux2). Solve times are run-dependent: they are printed (from build/cells/solve_times.tsv),
 never written into the committed reports.
 
 Usage: cell_report.py --cells build/cells --out reports"""

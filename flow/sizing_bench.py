@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Sizing bench for the ifpac_12t driver cells (inv, buf, clkinv, clkbuf), the logic gates (nand2, nor2, and2)
-and the tie cells.
+"""Sizing bench for the ifpac_12t driver cells (inv, buf, clkinv, clkbuf), the logic gates (nand2, nor2, and2,
+clkmux2) and the tie cells.
 
 Every driver cell is measured against these benches (tt, 25 C, 1.8 V, combined sky130.lib.spice):
   kit    sky130_fd_sc_hd__<name>_<N> from the kit's sky130_fd_sc_hd.spice (past the kit's largest drive, its
@@ -10,8 +10,9 @@ Every driver cell is measured against these benches (tt, 25 C, 1.8 V, combined s
          fits the template maxima, W/nf on the 0.005 um grid) -- what the layout and its extraction will be,
   svt / svtf  for an hvt variant (<family>h_<N>), its standard-Vt cell as written and fingered;
 the middle-load copy of each has its own sources (pin capacitance, internal energy).  A logic gate has one bench
-per input arc (that input switches, the others sit at their non-controlling value, charlib's cell_info) against
-the kit's gate of the same drive (kit_ref), as written and fingered alike.  Each bench is simulated
+per arc (charlib's cell_info: per input and sense, that input switches, the others sit at the values that make the
+output follow it) against the kit's gate of the same drive (kit_ref: clkmux2 beside the kit's mux2), as written and
+fingered alike.  Each bench is simulated
 once (the kit cell of inv_4 and invh_4 is one bench), all of them in a few transients (DECK_SIZE), one ngspice
 process each, so that the model load is paid a few times, not once per cell.
 Two more processes (tt and ss_125C_1v62) take the DC leakage of every driver and gate (fingered) and kit cell
@@ -22,10 +23,11 @@ rising output (Rd = d t50 / d C, in ohm; the RC-step 50 % delay is 0.69 R C, so 
 resistance").  The tpLH / tpHL at the middle load (20 fF x N) give the rise/fall balance of the clk cells.
 
 Pass criteria (exit 1 otherwise):
-  * ours AND fing: Rdh <= kit Rdh and Rdl <= kit Rdl (no tolerance; a gate on every input arc); hvt variants: Rdl <= kit Rdl and Rdh
+  * ours AND fing: Rdh <= kit Rdh and Rdl <= kit Rdl (no tolerance; a gate on every arc); hvt variants: Rdl <= kit Rdl and Rdh
     within HVT_RDH_TOL (5 %) of their standard-Vt cell's (ours against svt, fing against svtf);
   * hvt variants: leakage <= HVT_LEAK_MAX (2) x the kit cell's in both input states at tt and ss;
-  * clk cells, ours AND fing: |tpLH - tpHL| / min(tpLH, tpHL) <= CLK_BALANCE (10 %);
+  * clk cells, ours AND fing: |tpLH - tpHL| / min(tpLH, tpHL) <= CLK_BALANCE (10 %) (the gates' imbalance, the
+    clock mux's included, is reported per arc, not bounded);
   * every device: total W on the 0.005 um grid and splittable into nf fingers of 0.42..max um on the grid;
   * tiehi / tielo: DC output within TIE_SWING_MAX of the rail under a resistive load to the other rail that
     draws 1 uA / 10 uA at full swing (1.8 Mohm / 180 kohm), measured after a 0 -> 1.8 V supply ramp
@@ -134,16 +136,22 @@ def wmax(model):
 
 
 def stage_fingers(devs):
-    """Finger count per device as the generator splits them: the devices sharing a gate net (one stage,
-    n and p on the same gate columns) take one common count, the least that splits every width evenly
-    on the grid into fingers of WMIN..WMAX.  Returns {device name: (nf, wf)}; raises ValueError if none."""
-    stages = {}
+    """Finger count per device as the generator splits them: its stages pair the devices as it does (a device
+    joins the first stage on its gate net and length without one of its kind: an n and a p on the same gate
+    columns), and a stage's devices take one common count, the least that splits every width evenly on the grid
+    into fingers of WMIN..WMAX.  Returns {device name: (nf, wf)}; raises ValueError if none."""
+    stages = []
     for d in devs:
         if abs(d["w"] / GRID - round(d["w"] / GRID)) > 1e-6:
             raise ValueError(f"{d['name']}: W={d['w']} is not on the {GRID} um grid")
-        stages.setdefault((d["g"], d["l"]), []).append(d)
+        st = next((st for st in stages if st[0] == (d["g"], d["l"]) and
+                   all(dev_kind(x["model"]) != dev_kind(d["model"]) for x in st[1])), None)
+        if st is None:
+            st = ((d["g"], d["l"]), [])
+            stages.append(st)
+        st[1].append(d)
     out = {}
-    for (gate, _), ds in stages.items():
+    for (gate, _), ds in stages:
         for nf in range(1, 65):
             steps = [round(d["w"] / GRID) for d in ds]
             if all(st % nf == 0 and WMIN - 1e-9 <= st // nf * GRID <= wmax(d["model"]) + 1e-9
@@ -276,15 +284,15 @@ def gate_widths(devs, inputs, um=lambda x: x):
 
 
 def gate_units(kind, n, fdir):
-    """The benches of a logic gate: per input arc (charlib's cell_info: that input switches, the others at their
-    non-controlling value) the kit's gate of the same drive, ours as written and ours fingered.  A bench is keyed
-    (subckt, N, pin).  Returns (info, {(variant, pin): unit})."""
+    """The benches of a logic gate: per arc (charlib's cell_info: one per input and sense, that input switches, the
+    others at the values that make the output follow it) the kit's gate of the same drive, ours as written and
+    ours fingered.  A bench is keyed (subckt, N, arc id).  Returns (info, {(variant, arc id): unit})."""
     cell = f"{LIBNAME}__{kind}_{n}"
     kit = f"sky130_fd_sc_hd__{kit_ref(kind, n)[0]}"
     ci = cell_info(f"{kind}_{n}")
 
     def unit(sub, path, pins, size, arc):
-        return dict(key=(sub, n, arc["pin"]), sub=sub, path=path, pins=pins, out=ci["out"], n=n, size=size,
+        return dict(key=(sub, n, arc["id"]), sub=sub, path=path, pins=pins, out=ci["out"], n=n, size=size,
                     inp=arc["pin"], side=arc["side"], inverting=arc["inverting"])
 
     ours_path = os.path.join(CELLS, cell + ".spice")
@@ -295,11 +303,12 @@ def gate_units(kind, n, fdir):
     ksize, fsize = write_parallel(kit + "__par", kpins, kdevs, kpath, kit_um), write_parallel(cell + "__fing", pins, fingers, fpath)
     units = {}
     for arc in ci["arcs"]:
-        units[("kit", arc["pin"])] = unit(kit + "__par", kpath, kpins, ksize, arc)
-        units[("ours", arc["pin"])] = unit(cell, ours_path, pins, len(devs), arc)
-        units[("fing", arc["pin"])] = unit(cell + "__fing", fpath, pins, fsize, arc)
+        units[("kit", arc["id"])] = unit(kit + "__par", kpath, kpins, ksize, arc)
+        units[("ours", arc["id"])] = unit(cell, ours_path, pins, len(devs), arc)
+        units[("fing", arc["id"])] = unit(cell + "__fing", fpath, pins, fsize, arc)
     info = dict(cell=cell, kit_cell=kit, kit_scale=1.0, kind=kind, family=kind, hvt=False, gate=True, drive=n,
-                inputs=list(ci["inputs"]), arcs=[dict(pin=a["pin"], side=a["side"], inverting=a["inverting"]) for a in ci["arcs"]],
+                inputs=list(ci["inputs"]), arcs=[dict(id=a["id"], pin=a["pin"], side=a["side"], inverting=a["inverting"])
+                                                 for a in ci["arcs"]],
                 loads_fF=[round(c * n * 1e15, 3) for c in LOADS_PER_DRIVE], variants=["kit", "ours", "fing"],
                 fingers=split, ours_w=gate_widths(devs, ci["inputs"]), kit_w=gate_widths(kdevs, ci["inputs"], kit_um),
                 kit_models=sorted({d["model"] for d in kdevs}), ours_models=sorted({d["model"] for d in devs}))
@@ -518,15 +527,15 @@ def bench_numbers(res, sim, what):
 
 
 def gate_result(res, units, sims):
-    """Per input arc, the numbers of the kit's gate, ours and ours fingered; pass: ours and fingered Rdh and Rdl
-    each at most the kit's on every arc (no tolerance)."""
+    """Per arc, the numbers of the kit's gate, ours and ours fingered; pass: ours and fingered Rdh and Rdl each at
+    most the kit's on every arc (no tolerance)."""
     for arc in res["arcs"]:
         for var in res["variants"]:
-            arc[var] = bench_numbers(res, sims[units[(var, arc["pin"])]["key"]], f"{var} {arc['pin']}")
+            arc[var] = bench_numbers(res, sims[units[(var, arc["id"])]["key"]], f"{var} {arc['id']}")
     if res["errors"]:
         return res
     for arc in res["arcs"]:
-        arc["errors"] = [f"{var} {arc['pin']}: {R} {arc[var][R]:.0f} ohm > {arc['kit'][R]:.0f} ohm (kit)"
+        arc["errors"] = [f"{var} {arc['id']}: {R} {arc[var][R]:.0f} ohm > {arc['kit'][R]:.0f} ohm (kit)"
                          for var in ("ours", "fing") for R in ("Rdh", "Rdl") if arc[var][R] > arc["kit"][R]]
         res["errors"] += arc["errors"]
     return res
@@ -555,9 +564,11 @@ def driver_result(res, units, sims):
 
 
 def input_states(cell):
-    """Every input state of a timed cell, ours or the kit's: [(key "A0B1", {pin: 0/1})]; a driver's are A0, A1."""
+    """Every input state of a timed cell, ours or the kit's: [(key "A0B1", {pin: 0/1})]; a driver's are A0, A1;
+    with pin names of more than a letter the key spells each out ("A0=0,A1=1,S=0")."""
     inputs = cell_info(cell.split("__", 1)[1])["inputs"]
-    return [("".join(f"{p}{v}" for p, v in zip(inputs, vals)), dict(zip(inputs, vals)))
+    sep, eq = ("", "") if all(len(p) == 1 for p in inputs) else (",", "=")
+    return [(sep.join(f"{p}{eq}{v}" for p, v in zip(inputs, vals)), dict(zip(inputs, vals)))
             for vals in itertools.product((0, 1), repeat=len(inputs))]
 
 
@@ -668,21 +679,23 @@ def gate_rows(gates, leak):
     """The logic-gate section of reports/sizing.md: per input arc beside the kit's gate, then the leakage in
     every input state."""
     rows = ["| cell | kit cell | arc (side inputs) | kit W (um) | ours W (um) | fingers | kit Rdl/Rdh (ohm) | ours Rdl/Rdh | "
-            "fingered Rdl/Rdh | Cin ours/fing/kit (fF) | ok |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+            "fingered Rdl/Rdh | Cin ours/fing/kit (fF) | imbalance ours/fing/kit | ok |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
 
     def rr(x):
         return f"{x.get('Rdl', float('nan')):.0f} / {x.get('Rdh', float('nan')):.0f}"
     for r in gates:
         if "arcs" not in r or any("kit" not in a for a in r["arcs"]):
-            rows.append(f"| {r['cell']} | | | | | | | | | | FAIL: {'; '.join(r['errors'])} |")
+            rows.append(f"| {r['cell']} | | | | | | | | | | | FAIL: {'; '.join(r['errors'])} |")
             continue
         ws = lambda w: ", ".join(f"{k} {v:g}" for k, v in w.items())  # noqa: E731
         fstr = " ".join(f"{f['dev']} {f['nf']}x{f['wf']:g}" for f in r["fingers"])
         for a in r["arcs"]:
             side = ", ".join(f"{p}={v}" for p, v in a["side"].items())
             cin = " / ".join(f"{a[v].get('cin_fF', float('nan')):.2f}" for v in ("ours", "fing", "kit"))
-            rows.append(f"| {r['cell']} | {r['kit_cell'].split('__')[1]} | {a['pin']} ({side}) | {ws(r['kit_w'])} | "
-                        f"{ws(r['ours_w'])} | {fstr} | {rr(a['kit'])} | {rr(a['ours'])} | {rr(a['fing'])} | {cin} | "
+            imb = " / ".join(f"{100 * a[v].get('imbalance', float('nan')):.1f}%" for v in ("ours", "fing", "kit"))
+            rows.append(f"| {r['cell']} | {r['kit_cell'].split('__')[1]} | {a['id']} ({side}) | {ws(r['kit_w'])} | "
+                        f"{ws(r['ours_w'])} | {fstr} | {rr(a['kit'])} | {rr(a['ours'])} | {rr(a['fing'])} | {cin} | {imb} | "
                         f"{'ok' if not a.get('errors') else 'FAIL: ' + '; '.join(a['errors'])} |")
     lrows = []
     for r in gates:
@@ -779,11 +792,13 @@ def report(results, ties, decaps, leak, leak_errs):
     if gates:
         grows, glrows = gate_rows(gates, leak)
         md += ["", "## Logic gates", "",
-               "Per input arc: that input switches, the side inputs sit at their non-controlling value (`cell_info` of "
-               "flow/charlib/common.py); the same bench, loads and method as the drivers, against the kit's gate of the "
+               "Per arc: that input switches, the side inputs sit at the values that make the output follow it, one arc "
+               "per sense (`cell_info` of flow/charlib/common.py: the first such assignment in binary order, 1 before 0); "
+               "the same bench, loads and method as the drivers, against the kit's gate of the "
                "same drive (`kit_ref`; its pull-ups are `pfet_01v8_hvt`, ours standard-Vt). W: total per device kind and "
                "gate net (the kit's fingers summed). Cin: the switching pin's input charge per edge / VDD on the probe "
-               "copy (20 fF x N), Miller included. Pass: ours and fingered Rdl <= kit and Rdh <= kit on every arc.", ""] + \
+               "copy (20 fF x N), Miller included. Imbalance: |tpLH - tpHL| / min at 20 fF x N, reported. Pass: ours and "
+               "fingered Rdl <= kit and Rdh <= kit on every arc.", ""] + \
             grows + ["", "Leakage of the gates, DC as above (ours fingered), in every input state (A0B1: A low, B high); "
                      "reported beside the kit's, no bound (standard-Vt pull-ups against the kit's hvt ones).", ""] + glrows
     md += ["", "## Decap cells (small-signal C between VPWR and VGND at 1.8 V, 1 MHz)", "",
