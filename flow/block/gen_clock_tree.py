@@ -10,9 +10,10 @@ Every other logic and tie cell of the library is instanced off the tree (hvt var
   tiehi.HI -> clkbuf_4 -> clkbufh_2..clkbufh_24 -> clkbuf_20 -> clkbuf_24 -> clkinv_8 -> clkinvh_2..clkinvh_16
            -> tie_hi_q (5 inversions: = 0)
   tielo.LO -> clkbuf_2 -> clkinv_2 -> clkinv_16 -> inv_1 -> tie_lo_q (3 inversions: = 1)
-  d -> nand2_1 -> nand2_2 -> nand2_4 -> nor2_1 -> nor2_2 -> nor2_4 -> and2_2 -> and2_4 -> gate_q (= d): each gate's
-       side input on tiehi.HI or tielo.LO (non-controlling), the data on A and B in turn, so both pins of every
-       kind carry a routed, timed signal
+  d -> nand2_1 -> nand2_2 -> nand2_4 -> nor2_1 -> nor2_2 -> nor2_4 -> and2_2 -> and2_4 -> clkmux2_2 -> clkmux2_4
+       -> gate_q (= d): each two-input gate's side input on tiehi.HI or tielo.LO (non-controlling), the data on A
+       and B in turn; clkmux2_2 passes the data on A0 (A1 on HI, S on LO), clkmux2_4 on S and A1 (A0 on LO: X =
+       S & A1), so every pin of every kind carries a routed, timed signal
   d also carries the antenna diode (diode_2 on the input net, as repair_antennas would put it).
 Tap, decap and fill cells come in through the flow.
 Usage: gen_clock_tree.py [OUT.v]   (default tests/cases/clock_tree.v)
@@ -37,9 +38,10 @@ def main():
     w("//   d -> buf_1..buf_16 -> bufh_1..bufh_16 -> inv_16..inv_2 -> invh_16..invh_1 -> q (q = !d);")
     w("//   tiehi -> clkbuf_4 -> clkbufh_2..clkbufh_24 -> clkbuf_20 -> clkbuf_24 -> clkinv_8 -> clkinvh_2..16 -> tie_hi_q (0);")
     w("//   tielo -> clkbuf_2 -> clkinv_2 -> clkinv_16 -> inv_1 -> tie_lo_q (1);")
-    w("//   d -> nand2_1 -> nand2_2 -> nand2_4 -> nor2_1 -> nor2_2 -> nor2_4 -> and2_2 -> and2_4 -> gate_q (= d), the side")
-    w("//   inputs on the tie cells (non-controlling), the data on A and B in turn.  Taps, decaps and fillers come in")
-    w("//   through the flow.  The antenna diode sits on d, as repair_antennas would put it.")
+    w("//   d -> nand2_1 -> nand2_2 -> nand2_4 -> nor2_1 -> nor2_2 -> nor2_4 -> and2_2 -> and2_4 -> clkmux2_2 -> clkmux2_4")
+    w("//   -> gate_q (= d), the side inputs on the tie cells (non-controlling), the data on A and B in turn, then on")
+    w("//   clkmux2_2's A0 and on clkmux2_4's S and A1 (its A0 low).  Taps, decaps and fillers come in through the flow.")
+    w("//   The antenna diode sits on d, as repair_antennas would put it.")
     w("module clock_tree (clk, d, leaf, q, tie_hi_q, tie_lo_q, gate_q);")
     w("  input clk;\n  input d;\n  output [63:0] leaf;\n  output q;\n  output tie_hi_q;\n  output tie_lo_q;\n  output gate_q;")
     w("  wire n_l0;\n  wire [3:0] n_l1;\n  wire [15:0] n_l2;")
@@ -71,16 +73,20 @@ def main():
     path("t", "n_hi", hi, "tie_hi_q")
     w("  %stielo_1 u_tielo (.LO(n_lo));" % P)
     path("u", "n_lo", lo, "tie_lo_q")
-    # the gates: the data alternates between A and B; the other input holds the non-controlling value
+    # the gates, each {pin: net} with "d" for the data: in the two-input gates it alternates between A and B, the
+    # other input holds the non-controlling value; the mux passes it on A0, then on S and A1 together
     side = {"nand2": "n_hi", "and2": "n_hi", "nor2": "n_lo"}
-    gates = [("nand2", 1, "Y"), ("nand2", 2, "Y"), ("nand2", 4, "Y"), ("nor2", 1, "Y"), ("nor2", 2, "Y"),
-             ("nor2", 4, "Y"), ("and2", 2, "X"), ("and2", 4, "X")]
+    gates = [(kind, n, o, {"A": "d", "B": side[kind]} if i % 2 == 0 else {"A": side[kind], "B": "d"})
+             for i, (kind, n, o) in enumerate([("nand2", 1, "Y"), ("nand2", 2, "Y"), ("nand2", 4, "Y"), ("nor2", 1, "Y"),
+                                                ("nor2", 2, "Y"), ("nor2", 4, "Y"), ("and2", 2, "X"), ("and2", 4, "X")])]
+    gates += [("clkmux2", 2, "X", {"A0": "d", "A1": "n_hi", "S": "n_lo"}),
+              ("clkmux2", 4, "X", {"A0": "n_lo", "A1": "d", "S": "d"})]
     w("  wire [%d:0] n_g;" % (len(gates) - 2))
     prev = "d"
-    for i, (kind, n, o) in enumerate(gates):
+    for i, (kind, n, o, pins) in enumerate(gates):
         nxt = "gate_q" if i == len(gates) - 1 else "n_g[%d]" % i
-        a, b = (prev, side[kind]) if i % 2 == 0 else (side[kind], prev)
-        w("  %s%s_%d u_g_%s_%d (.A(%s), .B(%s), .%s(%s));" % (P, kind, n, kind, n, a, b, o, nxt))
+        conn = ", ".join(".%s(%s)" % (p, prev if net == "d" else net) for p, net in pins.items())
+        w("  %s%s_%d u_g_%s_%d (%s, .%s(%s));" % (P, kind, n, kind, n, conn, o, nxt))
         prev = nxt
     w("endmodule")
     write_atomic(out, "\n".join(L) + "\n")

@@ -5,9 +5,10 @@
 //   d -> buf_1..buf_16 -> bufh_1..bufh_16 -> inv_16..inv_2 -> invh_16..invh_1 -> q (q = !d);
 //   tiehi -> clkbuf_4 -> clkbufh_2..clkbufh_24 -> clkbuf_20 -> clkbuf_24 -> clkinv_8 -> clkinvh_2..16 -> tie_hi_q (0);
 //   tielo -> clkbuf_2 -> clkinv_2 -> clkinv_16 -> inv_1 -> tie_lo_q (1);
-//   d -> nand2_1 -> nand2_2 -> nand2_4 -> nor2_1 -> nor2_2 -> nor2_4 -> and2_2 -> and2_4 -> gate_q (= d), the side
-//   inputs on the tie cells (non-controlling), the data on A and B in turn.  Taps, decaps and fillers come in
-//   through the flow.  The antenna diode sits on d, as repair_antennas would put it.
+//   d -> nand2_1 -> nand2_2 -> nand2_4 -> nor2_1 -> nor2_2 -> nor2_4 -> and2_2 -> and2_4 -> clkmux2_2 -> clkmux2_4
+//   -> gate_q (= d), the side inputs on the tie cells (non-controlling), the data on A and B in turn, then on
+//   clkmux2_2's A0 and on clkmux2_4's S and A1 (its A0 low).  Taps, decaps and fillers come in through the flow.
+//   The antenna diode sits on d, as repair_antennas would put it.
 module clock_tree (clk, d, leaf, q, tie_hi_q, tie_lo_q, gate_q);
   input clk;
   input d;
@@ -152,7 +153,7 @@ module clock_tree (clk, d, leaf, q, tie_hi_q, tie_lo_q, gate_q);
   ifpac_12t__clkinv_2 u_u_clkinv_2 (.A(n_u[0]), .Y(n_u[1]));
   ifpac_12t__clkinv_16 u_u_clkinv_16 (.A(n_u[1]), .Y(n_u[2]));
   ifpac_12t__inv_1 u_u_inv_1 (.A(n_u[2]), .Y(tie_lo_q));
-  wire [6:0] n_g;
+  wire [8:0] n_g;
   ifpac_12t__nand2_1 u_g_nand2_1 (.A(d), .B(n_hi), .Y(n_g[0]));
   ifpac_12t__nand2_2 u_g_nand2_2 (.A(n_hi), .B(n_g[0]), .Y(n_g[1]));
   ifpac_12t__nand2_4 u_g_nand2_4 (.A(n_g[1]), .B(n_hi), .Y(n_g[2]));
@@ -160,5 +161,7 @@ module clock_tree (clk, d, leaf, q, tie_hi_q, tie_lo_q, gate_q);
   ifpac_12t__nor2_2 u_g_nor2_2 (.A(n_g[3]), .B(n_lo), .Y(n_g[4]));
   ifpac_12t__nor2_4 u_g_nor2_4 (.A(n_lo), .B(n_g[4]), .Y(n_g[5]));
   ifpac_12t__and2_2 u_g_and2_2 (.A(n_g[5]), .B(n_hi), .X(n_g[6]));
-  ifpac_12t__and2_4 u_g_and2_4 (.A(n_hi), .B(n_g[6]), .X(gate_q));
+  ifpac_12t__and2_4 u_g_and2_4 (.A(n_hi), .B(n_g[6]), .X(n_g[7]));
+  ifpac_12t__clkmux2_2 u_g_clkmux2_2 (.A0(n_g[7]), .A1(n_hi), .S(n_lo), .X(n_g[8]));
+  ifpac_12t__clkmux2_4 u_g_clkmux2_4 (.A0(n_lo), .A1(n_g[8]), .S(n_g[8]), .X(gate_q));
 endmodule
