@@ -182,6 +182,37 @@ def buffer_function(gds_dir, name, work):
     return hi > 1.62 and lo < 0.18, f"X = {hi:.3f} V with A high, {lo:.3f} V with A low"
 
 
+def logic_function(gds_dir, name, work):
+    """ngspice on the extracted netlist: the output in every input state at DC (one instance per state, tt,
+    1.8 V) against the Verilog model (views/verilog/ifpac_12t.v)."""
+    from test_liberty import verilog_models
+    os.makedirs(work, exist_ok=True)
+    run([sys.executable, os.path.join(ROOT, "flow", "magic_extract.py"), "-d", work, os.path.join(gds_dir, name + ".gds")])
+    net = os.path.join(work, name + ".spice")
+    if not os.path.exists(net):
+        return False, "extraction failed"
+    ins, out, fn = verilog_models()[name]
+    pins = next(l.split()[2:] for l in open(net) if l.lower().startswith(".subckt"))
+    states = [dict(zip(ins, (k >> (len(ins) - 1 - i) & 1 for i in range(len(ins))))) for k in range(2 ** len(ins))]
+    L = [f"* {name} truth table", f'.lib "{LIB}" tt', f'.include "{net}"', "Vdd vdd 0 1.8"]
+    for k, st in enumerate(states):
+        conn = {out: f"y{k}", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0",
+                **{p: "vdd" if v else "0" for p, v in st.items()}}
+        L.append(f"X{k} {' '.join(conn[p] for p in pins)} {name}")
+    L += [".control", "op"] + [f'echo "Y {k} $&v(y{k})"' for k in range(len(states))] + [".endc", ".end"]
+    shutil.copy(SPINIT, os.path.join(work, ".spiceinit"))
+    with open(os.path.join(work, "truth.sp"), "w") as f:
+        f.write("\n".join(L) + "\n")
+    r = run(["ngspice", "-b", "truth.sp"], cwd=work, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    got = {int(m.group(1)): float(m.group(2)) for m in re.finditer(r"^Y (\d+) (\S+)$", r.stdout, re.M)}
+    if len(got) != len(states):
+        return False, "no simulation result"
+    bad = [f"{'&'.join(f'{p}={v}' for p, v in st.items())}: {out} = {got[k]:.2f} V, Verilog {fn(st)}"
+           for k, st in enumerate(states) if (got[k] > 1.62) != bool(fn(st)) or 0.18 <= got[k] <= 1.62]
+    return not bad, "; ".join(bad[:2]) + (f" ({len(bad)} of {len(states)} states wrong)" if bad else "") or \
+        f"{out} as the Verilog model in all {len(states)} input states"
+
+
 # ------------------------------------------------------------------------------------------------ faults
 def narrow_li_gap(cell):
     """Grow one li1 strip sideways until it is 0.16 um from its neighbour (li.3 is 0.17)."""
@@ -209,6 +240,10 @@ def remove_gate_contact(cell):
 
 L_HVTP = (78, 44)
 SWAP_FAULT = "two inputs of an asymmetric cell swapped"
+# (cell, the two pin labels exchanged); each cell present in cells/ must have its row in the table. In nand2_1 A
+# gates the nfet beside the output and B the one at the rail (the same function, another circuit); in clkmux2_2
+# the select drives the S inverter and a series pair, A0 one pair (another function too)
+SWAP_CASES = (("nand2_1", "A", "B"), ("clkmux2_2", "S", "A0"))
 
 
 def remove_hvtp(cell):
@@ -380,13 +415,18 @@ def main():
     what = damaged_copy(a.cells, n, d, drop_diode_marker)
     case(f"antenna diode_2 without its marker ({what})", "LVS: netgen vs cells/ schematic (diode device)",
          pool.submit(lvs, a.cells, n, os.path.join(d, "pristine")), pool.submit(lvs, d, n, os.path.join(d, "damaged")))
-    # 8. two inputs swapped in a cell where they are not interchangeable: in nand2_1, A gates the nfet beside
-    # the output and B the one at the rail (the same function, another circuit)
-    n = "ifpac_12t__nand2_1"
-    d = os.path.join(work, "swap")
-    what = damaged_copy(a.cells, n, d, swap_pin_labels("A", "B"))
-    case(f"{SWAP_FAULT}: nand2_1 ({what})", "LVS: netgen vs cells/ schematic (pin matching)",
-         pool.submit(lvs, a.cells, n, os.path.join(d, "pristine")), pool.submit(lvs, d, n, os.path.join(d, "damaged")))
+    # 8. two inputs swapped in a cell where they are not interchangeable (SWAP_CASES): LVS, and where the swap
+    # changes the function, the extracted layout's truth table
+    for short, p, q in SWAP_CASES:
+        n = f"ifpac_12t__{short}"
+        d = os.path.join(work, "swap_" + short)
+        what = damaged_copy(a.cells, n, d, swap_pin_labels(p, q))
+        case(f"{SWAP_FAULT}: {short} ({what})", "LVS: netgen vs cells/ schematic (pin matching)",
+             pool.submit(lvs, a.cells, n, os.path.join(d, "pristine")), pool.submit(lvs, d, n, os.path.join(d, "damaged")))
+        if short.startswith("clkmux2"):
+            case(f"{SWAP_FAULT}: {short} ({what})", "extracted layout vs Verilog in every input state (ngspice, tt)",
+                 pool.submit(logic_function, a.cells, n, os.path.join(d, "func_pristine")),
+                 pool.submit(logic_function, d, n, os.path.join(d, "func_damaged")))
     # 9. a guard ring with a one-site break; 9. a via stack without its mcon (PCell cases)
     def tool(script, *args):
         """(passes, last line); exit 2 is a tool error, which neither passes nor counts as a catch."""
@@ -458,6 +498,11 @@ def extra_rows(rows, paths):
                          False, False, "cells with two inputs exist: the swapped-input case did not report", "missing"))
         else:
             rows.append((SWAP_FAULT, "n/a until a two-input cell exists (none in cells/)", None, None, "", ""))
+    for short, p, q in SWAP_CASES:
+        if os.path.exists(os.path.join(ROOT, "cells", f"ifpac_12t__{short}.spice")) and \
+                not any(r[0].startswith(f"{SWAP_FAULT}: {short} ") for r in rows):
+            rows.append((f"{SWAP_FAULT}: {short} ({p} and {q})", "no row from the damage cases", False, False,
+                         f"{short} is in cells/: its swapped-input case did not report", "missing"))
     return rows
 
 
