@@ -27,6 +27,7 @@ PLOT_CORNERS = ("tt_025C_1v80", "ss_125C_1v62", "ff_n40C_1v98")
 PLOT_SLEW_IDX = 2                  # delay against load at the 0.06 ns input-slew row
 KIT_LIB_DIR = os.path.join(C.PDK, "libs.ref", C.KIT, "lib")
 KIT_NAME = {"tiehi_1": "conb_1", "tielo_1": "conb_1", "tap_1": "tapvpwrvgnd_1"}   # the kit's cell for ours
+KIT_NAME.update({f"{k}_{n}": C.kit_ref(k, n)[0] for k, n in C.GATE_CELLS})         # clkmux2 beside its mux2
 
 SLEW_NS, LOAD_PF = 0.1, 0.01      # the datasheet's operating point for delays
 
@@ -107,13 +108,13 @@ def table(body, name):
 
 
 def rdh_rdl(c):
-    """{input pin: (Rdh, Rdl)} in ohm from a cell's Liberty tables, one entry per timing arc (the fit of
+    """{arc id: (Rdh, Rdl)} in ohm from a cell's Liberty tables, one entry per timing arc (the fit of
     reports/timing.md); empty without tables."""
     out = {}
-    for pin, t in c.get("tables", {}).items():
+    for aid, t in c.get("tables", {}).items():
         if "cell_rise" in t and "cell_fall" in t:
             r = {"loads": t["cell_rise"][1], "cell_rise": t["cell_rise"][2], "cell_fall": t["cell_fall"][2]}
-            out[pin] = (R.rd(r, "cell_rise")["R"], R.rd(r, "cell_fall")["R"])
+            out[aid] = (R.rd(r, "cell_rise")["R"], R.rd(r, "cell_fall")["R"])
     return out
 
 
@@ -147,12 +148,12 @@ def plot(name, libs, png):
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=110)
     for corner, colour in zip(PLOT_CORNERS, ("tab:green", "tab:red", "tab:blue")):
         arcs = libs.get(corner, {}).get(name, {}).get("tables", {})
-        for (pin, t), marker in zip(sorted(arcs.items()), ".x+"):
+        for (aid, t), marker in zip(sorted(arcs.items()), ".x+^"):
             for key, style in (("cell_rise", "-"), ("cell_fall", "--")):
                 if key in t:
                     i1, i2, rows = t[key]
                     ax.plot([x * 1e3 for x in i2], [y * 1e3 for y in rows[PLOT_SLEW_IDX]], style, color=colour,
-                            marker=marker, label="%s %s%s" % (corner, key.split("_")[1], " from %s" % pin if len(arcs) > 1 else ""))
+                            marker=marker, label="%s %s%s" % (corner, key.split("_")[1], " from %s" % aid if len(arcs) > 1 else ""))
     ax.set_xlabel("load (fF)")
     ax.set_ylabel("delay 50 %% (ps), input slew %g ns" % C.SLEWS_NS[PLOT_SLEW_IDX])
     ax.set_title(name)
@@ -164,8 +165,9 @@ def plot(name, libs, png):
 
 
 def liberty(path):
-    """{cell: {"area", "leakage", "caps": {pin: pF}, "arcs": [(from, to, rise_ns, fall_ns)],
-    "tables": {from: {"cell_rise"/"cell_fall": (index_1, index_2, rows)}}}}"""
+    """{cell: {"area", "leakage", "caps": {pin: pF}, "arcs": [(arc id, to, rise_ns, fall_ns)],
+    "tables": {arc id: {"cell_rise"/"cell_fall": (index_1, index_2, rows)}}}}; an arc's id as common.arc_id names
+    it (the related pin, and its sense on a pin with timing groups of both senses)."""
     text = liberty_syntax(path)
     out = {}
     for cname, body in blocks(text, "cell"):
@@ -178,6 +180,7 @@ def liberty(path):
             m = re.search(r"\bcapacitance\s*:\s*([0-9.eE+-]+)", pb)
             if m and re.search(r"direction\s*:\s*\"?input", pb):
                 c["caps"][pname] = float(m.group(1))
+            groups = []
             for m_ in re.finditer(r"timing\s*\(\s*\)\s*\{", pb):
                 i, depth = m_.end(), 1
                 while depth and i < len(pb):
@@ -185,12 +188,16 @@ def liberty(path):
                     i += 1
                 tb = pb[m_.end():i - 1]
                 rp = re.search(r"related_pin\s*:\s*\"?(\w+)", tb)
-                c["arcs"].append((rp.group(1) if rp else "?", pname, interp(tb, "cell_rise", SLEW_NS, LOAD_PF),
+                sense = re.search(r"timing_sense\s*:\s*\"?(\w+)", tb)
+                groups.append((rp.group(1) if rp else "?", sense.group(1) if sense else "", tb))
+            for rel, sense, tb in groups:
+                aid = C.arc_id(rel, sense == C.SENSES[True], len({s for r, s, _ in groups if r == rel}) > 1)
+                c["arcs"].append((aid, pname, interp(tb, "cell_rise", SLEW_NS, LOAD_PF),
                                   interp(tb, "cell_fall", SLEW_NS, LOAD_PF)))
                 for key in ("cell_rise", "cell_fall"):
                     t = table(tb, key)
                     if t:
-                        c["tables"].setdefault(rp.group(1) if rp else "?", {})[key] = t
+                        c["tables"].setdefault(aid, {})[key] = t
         out[cname] = c
     return out
 
