@@ -7,8 +7,9 @@ each is compared with (flow/charlib/common.py kit_ref: the same family and drive
 go through the characterisation's Magic extraction (flow/charlib/extract_char.tcl, flow/charlib/extract.py): the
 C-only netlist and the RC (extresist) netlist of one run.  One bench for all: tt_025C_1v80, the input a linear ramp
 of 0.1 ns 30-70 % slew (0.25 ns 0-100 %) up then down, the output loaded with 20 fF x drive (the kit cell with
-20 fF x its own drive), 50 % -> 50 % delay of the rising and the falling output; a gate on each input arc (that
-input switches, the others at their non-controlling value: charlib's cell_info), reported on its worst arc.
+20 fF x its own drive), 50 % -> 50 % delay of the rising and the falling output; a gate on each arc (charlib's
+cell_info: per input and sense, that input switches, the others at the values that make the output follow it),
+reported on its worst arc.
   increase = (t_RC - t_C) / t_C, rise and fall.
 Contributors: the same extraction again with a copy of the kit's Magic tech file in which one class of
 resistance is set to 1 milliohm (per square or per contact), everything else unchanged; the share of a class
@@ -117,8 +118,8 @@ def renamed(src, cell, tag, wd):
 
 
 def bench(cell, drive, arcs, views, wd):
-    """{(tag, pin): (rise_s, fall_s)} for the views [(tag, netlist)] of one cell and its input arcs (cell_info),
-    one ngspice session."""
+    """{(tag, arc id): (rise_s, fall_s)} for the views [(tag, netlist)] of one cell and its arcs (cell_info), one
+    ngspice session."""
     os.makedirs(wd, exist_ok=True)
     paths = [(tag, renamed(p, cell, tag, wd)) for tag, p in views]
     L, vdd = C.deck_header(CORNER, [p for _, p in paths], f"{cell} RC vs C delay")
@@ -141,7 +142,7 @@ def bench(cell, drive, arcs, views, wd):
         rin, fin = ("fall", "rise") if arc["inverting"] else ("rise", "fall")
         ctl += [f"meas tran r{i} trig v(a) val={vdd / 2:g} {rin}=1 targ v(y{i}) val={vdd / 2:g} rise=1",
                 f"meas tran f{i} trig v(a) val={vdd / 2:g} {fin}=1 targ v(y{i}) val={vdd / 2:g} fall=1",
-                f'echo "DL {tag} {arc["pin"]} $&r{i} $&f{i}"']
+                f'echo "DL {tag} {arc["id"]} $&r{i} $&f{i}"']
     ctl += ["quit", ".endc"]
     text, _, rc = C.run_ngspice(wd, "rc.sp", "\n".join(L + ctl + [".end"]) + "\n")
     res = {(m.group(1), m.group(2)): (float(m.group(3)), float(m.group(4)))
@@ -206,8 +207,8 @@ def main():
                 for w in work}
         res = {c: f.result() for c, f in futs.items()}
 
-    def row(cell, pin):
-        r = {tag: v for (tag, p), v in res[cell].items() if p == pin}
+    def row(cell, aid):
+        r = {tag: v for (tag, a), v in res[cell].items() if a == aid}
         (cr, cf_), (rr, rf) = r["C"], r["RC"]
         inc = (pct(rr, cr), pct(rf, cf_))
         edge = 0 if rr - cr >= rf - cf_ else 1
@@ -217,7 +218,7 @@ def main():
         return (cr, cf_, rr, rf), inc, edge, shares, dom
 
     def worst(cell):
-        """(pin, row) of the cell's arc whose delay the resistance raises most (max of rise, fall)."""
+        """(arc id, row) of the cell's arc whose delay the resistance raises most (max of rise, fall)."""
         return max(((p, row(cell, p)) for p in dict.fromkeys(p for _, p in res[cell])), key=lambda t: max(t[1][1]))
 
     def f1(x):
@@ -253,7 +254,8 @@ def main():
     gsummary = []
     if gates:
         L += ["", "## Logic gates, worst arc", "",
-              "Each input arc benched (that input switches, the side inputs at their non-controlling value); the row is "
+              "Each arc benched (per input and sense: that input switches, the side inputs at the values that make the "
+              "output follow it); the row is "
               "the arc whose delay the resistance raises most (max of rise, fall), for ours and, on its own worst arc, "
               "for the kit's gate of the same drive.", "",
               "| cell | kit cell | worst arc | rise C / RC (ps) | fall C / RC (ps) | increase rise / fall (%) | kit worst "
