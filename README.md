@@ -16,6 +16,7 @@ from a z3 model of the row.
 | `invh`, `bufh`, `clkinvh`, `clkbufh` | as above | the same cells with `pfet_01v8_hvt` pull-ups (an `hvtp` implant): leakage like the kit's, Rdh within 5 % of the standard-Vt cell |
 | `nand2`, `nor2` | 1 2 4 | two-input NAND and NOR (series stacks), standard-Vt |
 | `and2` | 2 4 | two-input AND (a NAND2 into an inverter): the gating AND of a clock spine |
+| `clkmux2` | 2 4 | clock multiplexer X = S ? A1 : A0 (an S inverter, an AOI22 core, an output inverter of the drive), standard-Vt; beside the kit's `mux2` (it has no clock mux) |
 | `tiehi`, `tielo`, `tap`, `fill`, `decap` | 1; 1; 1; 1 2 4 8; 4 8 | tie cells, well tap, fillers, decaps |
 
 An hvt cell draws `hvtp` over its full width from the nwell edge to half the hvtp spacing (hvtp.2) below the
@@ -228,25 +229,31 @@ deterministic single-threaded setting, like z3) change the run; about 4 min on 8
 | `widths` | every cell optimal in the model and at or above its model-independent bound; never wider than the first release (`tests/cases/cell_widths.tsv`), buf_1/buf_2/clkbuf_2 at 4 sites; solver time under 2 s a cell and 10 s in all |
 | `tightening` | every length rule of the table raised by 0.005 um: no cell narrower (or refused naming the rule), no violation at the new value in `ifpac check` and in `flow/klayout_rules.py` (each rule as the kit defines it) on every cell and a three-row abutment array with taps; on the cells of `tests/cases/tightening_cells.txt` (every structure the generator draws), and on the whole library with `make tightening-all` (`reports/tightening.md`) |
 | `crosscheck` | CP-SAT, on the translated z3 model of every logic cell, accepts z3's layout and proves one site narrower impossible; `make crosscheck-full` also has CP-SAT find a layout at z3's width on its own (`reports/crosscheck.md`) |
-| `sizing` | ngspice: drive at least the kit's (Rdh, Rdl; a gate on every input arc, beside the kit's gate of the same drive, with its pin capacitance and its leakage in every input state), clock balance, tie swing, decap capacitance; hvt cells: Rdh within 5 % of the standard-Vt cell, leakage within 2 x the kit's in both input states at tt and ss (`reports/hvt.md`) |
+| `sizing` | ngspice: drive at least the kit's (Rdh, Rdl; a gate on every arc, beside the kit's gate of the same drive, clkmux2 beside the kit's mux2, with its pin capacitance, rise/fall imbalance and its leakage in every input state), clock balance, tie swing, decap capacitance; hvt cells: Rdh within 5 % of the standard-Vt cell, leakage within 2 x the kit's in both input states at tt and ss (`reports/hvt.md`) |
 | `lef-test` | committed (`views/lef`) and regenerated LEF against the GDS: pins on their labelled shapes, every li1/met1/met2 shape under a pin or OBS, SIZE = outline; committed LEF = regenerated |
 | `template-test` | every cell GDS: areaid.standardc (81/4) = the cell boundary, met1 rails 0.48 um on both edges, nwell lower edge and nsdm/psdm split at y = 1.90 over the full width; every signal pin of `views/lef` on li1 holding an mcon on the 0.46 um pin grid |
 | `views-test` | SPICE netlist and pp.v = regenerated from `cells/` and the functional model; pp.v simulates as the functional model with the supplies up, x without; maglef = generator's, read by Magic its LEF equals ours |
-| `block-test` | a 64-leaf clock tree (and every other logic cell, hvt ones included, off the tree; the logic gates in one chain whose side inputs sit on the tie cells, the data on A and B in turn) routed in OpenROAD on our platform with the committed `views/lef` and `views/lib`: 0 violations, both DRC decks 0, LVS with the SPICE netlist and with the pp.v cells as black boxes, STA at every corner beside the kit at the same PVT names, every cell of the design with a Liberty cell (OpenROAD and OpenSTA would place, route and black-box one without) and the gate chain timed through every gate; the block routed again with a pin moved in a copy of `views/lef` must fail |
-| `liberty-tests` | at tt and ss: the inputs digest in the committed Liberty's header equals that of the current layouts, schematics, characterisation code, kit models, tool versions and corner (else it names what changed: run `make lib`); every cell of `cells/` is in the Liberty with its pins, and every input pin of a logic cell has its capacitance, a timing arc and internal power to the output (copies without nand2_2 and without nor2_1's B arc must fail); extracted (RC) cells against the Verilog in every input state at DC and after each arc's edges, tie swing, physical-cell DC tests; every arc of every logic cell (one per input pin, the other inputs at their non-controlling value) re-simulated rise and fall at one table point (a different one per arc and corner) within 10 %, and each input pin's capacitance (rise, fall) within 5 % of the extracted netlist, one single-threaded ngspice process per bench on the trimmed model copy, each copy checked digit for digit against the whole combined lib; OpenSTA reads it with no warning and times a chain through every kind of logic cell |
+| `block-test` | a 64-leaf clock tree (and every other logic cell, hvt ones included, off the tree; the logic gates in one chain whose side inputs sit on the tie cells, the data on A and B in turn, then on clkmux2_2's A0 and clkmux2_4's S and A1) routed in OpenROAD on our platform with the committed `views/lef` and `views/lib`: 0 violations, both DRC decks 0, LVS with the SPICE netlist and with the pp.v cells as black boxes, STA at every corner beside the kit at the same PVT names, every cell of the design with a Liberty cell (OpenROAD and OpenSTA would place, route and black-box one without) and the gate chain timed through every gate; the block routed again with a pin moved in a copy of `views/lef` must fail |
+| `liberty-tests` | at tt and ss: the inputs digest in the committed Liberty's header equals that of the current layouts, schematics, characterisation code, kit models, tool versions and corner (else it names what changed: run `make lib`); every cell of `cells/` is in the Liberty with its pins, every input pin of a logic cell has its capacitance and each of its arcs (from the Verilog function: one per sense in which the output follows the pin) a timing arc of that sense and internal power to the output (copies without nand2_2, without nor2_1's B arc and without one of clkmux2_2's two S arcs must fail); extracted (RC) cells against the Verilog in every input state at DC and after each arc's edges, tie swing, physical-cell DC tests; every arc of every logic cell (one per input pin and sense, the other inputs at the values that make the output follow it) re-simulated rise and fall at one table point (a different one per arc and corner) within 10 %, and each input pin's capacitance (rise, fall; on a mux's select the mean of its two arcs, as the Liberty defines it) within 5 % of the extracted netlist, one single-threaded ngspice process per bench on the trimmed model copy, each copy checked digit for digit against the whole combined lib; OpenSTA reads it with no warning and times a chain through every kind of logic cell |
 | `corner-tests` | every corner's Liberty: inputs digest current, every cell of `cells/` and every input pin's arcs in it, OpenSTA reads it with no warning; at tt and ss one random arc of any logic cell (seeded by the date) re-simulated within 10 %, the trimmed model copy gives the whole lib's numbers |
 | `spine-test` | the clock spine in an hd block (below): band floorplan DEF = Tcl in OpenROAD, rail parity, bad input; the antenna diode read by OpenROAD as an antenna cell; ORFS's gcd with an ifpac_12t spine: 0 route violations, both DRC decks 0 and LVS on the whole merged GDS, every cell on its own site's rows, taps/fillers of both libraries, block power pins, tree of our cells with hd flops as sinks, STA at tt and ss; the keep-tree hooks keep a hand-built tree through ORFS (and without them it changes); controls: band taps deleted (Magic nwell.4), a moved clock pin (LVS). The hd-only comparison run and `reports/spine_block.md` are `make spine-gcd` |
-| `faults` | damaged copies are each caught by the right check (the table lists fault, check, caught): spacing, lost contact, cut node, stripped drain (LVS and the W shortfall per net), broken ring, via without mcon, moved LEF pin (LEF check, and the routed block), LEF without OBS, 81/4 dropped, narrowed rail, raised nwell edge, moved implant split, pin off the grid, buf_8 cell_rise +15 % (tt, ss), buf_8 pin capacitance +10 %, a Liberty without a cell of `cells/` or without an input pin's timing arc, a changed byte in a rebuilt library, the corner spot checks, the maglef and pp.v views, lost hvtp, hvtp up to the shared VPWR edge in mirrored rows, narrow or standard-Vt hvt pull-up, the antenna diode without its marker (LVS), the spine without its band taps (Magic) and with a moved clock pin (LVS), the keep-tree hook dropped, z3's width one site wider than its optimum and a dumped model with its rule guards unasserted (the CP-SAT cross-check); A and B swapped in nand2_1 (A gates the nfet beside the output, B the one at the rail: LVS fails pin matching; with two-input cells in `cells/`, a table without this row fails the gate) |
+| `faults` | damaged copies are each caught by the right check (the table lists fault, check, caught): spacing, lost contact, cut node, stripped drain (LVS and the W shortfall per net), broken ring, via without mcon, moved LEF pin (LEF check, and the routed block), LEF without OBS, 81/4 dropped, narrowed rail, raised nwell edge, moved implant split, pin off the grid, buf_8 cell_rise +15 % (tt, ss), buf_8 pin capacitance +10 %, a Liberty without a cell of `cells/` or without an input pin's timing arc, a changed byte in a rebuilt library, the corner spot checks, the maglef and pp.v views, lost hvtp, hvtp up to the shared VPWR edge in mirrored rows, narrow or standard-Vt hvt pull-up, the antenna diode without its marker (LVS), the spine without its band taps (Magic) and with a moved clock pin (LVS), the keep-tree hook dropped, z3's width one site wider than its optimum and a dumped model with its rule guards unasserted (the CP-SAT cross-check); two inputs of an asymmetric cell swapped: A and B in nand2_1 (A gates the nfet beside the output, B the one at the rail: LVS fails pin matching), S and A0 in clkmux2_2 (LVS fails pin matching, and the extracted layout simulated in every input state differs from the Verilog model); with two-input cells in `cells/` a table without a swapped-input row fails the gate, and so does one without the row of a swap case's cell present in `cells/` |
 
 `make views` copies the regenerated LEF and maglef over the committed ones and rewrites the SPICE netlist and the
 power-pin Verilog after a deliberate change. `make lib` re-characterises every corner into `views/lib/` (the one
 command after a layout change): ours `tt_025C_1v80`, `ss_125C_1v62`, `ff_n40C_1v98`, `ss_n40C_1v62`, and the kit's
 main corners with its names and conditions, `tt_100C_1v80`, `ss_100C_1v60`, `ss_n40C_1v60`, `ff_100C_1v95`,
 `ff_n40C_1v95` (process sections of `libs.tech/combined/sky130.lib.spice`); one ngspice session per cell and
-corner, with a line per cell: per arc (one per input pin, the other inputs held at their non-controlling value) the
-7 x 7 slew x load grid, then the leakage in every input state (`leakage_power` with its `when`;
-`cell_leakage_power` is their mean). On 2 cores a corner takes 102-177 s (`reports/corners.md`; tt the longest, up
-to 220 s with other work on the machine; the target is 120 s), the two-input cells about 13 % of its ngspice CPU.
+corner, with a line per cell: per arc the 7 x 7 slew x load grid, then the leakage in every input state
+(`leakage_power` with its `when`; `cell_leakage_power` is their mean). An arc is an input pin and a sense in which
+the output follows it, with the other inputs at the first state in binary order (1 before 0) that makes it so: one
+per pin of a unate gate, two on a mux's select (`S_neg` with A0=1 A1=0, `S_pos` with A0=0 A1=1; a data input of the
+mux has the other data input high: A0 with A1=1 S=0). Each arc is a `timing()` with its `timing_sense` (two on S, as
+the kit's mux2), each has an `internal_power()` (on S with the arc's side state as `when`), and a pin's capacitance
+is the mean over its arcs. On 2 cores a corner took 102-177 s before clkmux2 (`reports/corners.md`; tt the longest,
+up to 220 s with other work on the machine; the target is 120 s), the two-input cells about 13 % of its ngspice CPU;
+clkmux2 (four arcs each, clkmux2_4 the longest session of the corner) adds about a fifth to it (16 % of the ngspice
+CPU of a corner with it, `make lib` on 8 cores).
 Magic's extraction follows the addresses of its objects, so it runs with address randomisation off in a
 fixed-length temporary folder (`flow/charlib/extract.py`): the netlists, and so the Liberty files, repeat in any
 checkout. Each Liberty file's header records a digest of every input of its numbers (`flow/charlib/provenance.py`:
