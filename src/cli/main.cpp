@@ -7,9 +7,11 @@
 #include "pcell/pcell.hpp"
 #include "tech/tech.hpp"
 
+#include <algorithm>
 #include <chrono>
 #include <dirent.h>
 #include <map>
+#include <numeric>
 #include <set>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -309,7 +311,20 @@ int cmdLibrary(const Options& o) {
     Tech tech = loadTech(o);
     auto names = libraryCells(o);
     if (names.empty()) throw TechError(cellsDir(o) + ": no schematics (*.spice)");
-    for (auto& n : names) readCell(n, tech, o);   // every schematic read before anything is written
+    // Every schematic read before anything is written. The solves start costliest first (cells with a series
+    // stack, whose routing is most of their search, then by stage count), so that with a few jobs the longest
+    // one does not start last; each cell is solved on its own, whatever the order.
+    std::vector<std::pair<bool, size_t>> cost;
+    for (auto& n : names) {
+        CellSpec spec = readCell(n, tech, o);
+        bool series = std::any_of(spec.stages.begin(), spec.stages.end(), [](const Stage& st) {
+            return (st.hasN && st.nS != kVgnd) || (st.hasP && st.pS != kVpwr);
+        });
+        cost.push_back({series, spec.stages.size()});
+    }
+    std::vector<size_t> order(names.size());
+    std::iota(order.begin(), order.end(), size_t(0));
+    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return cost[a] > cost[b]; });
     ensureDir(o.out);
     struct Child { size_t cell; int fd; };
     std::map<pid_t, Child> running;
@@ -345,7 +360,7 @@ int cmdLibrary(const Options& o) {
         running[pid] = {i, fds[0]};
     };
     while (next < names.size() || !running.empty()) {
-        while (next < names.size() && int(running.size()) < o.jobs) start(next++);
+        while (next < names.size() && int(running.size()) < o.jobs) start(order[next++]);
         int status = 0;
         pid_t pid = waitpid(-1, &status, 0);
         if (pid < 0) throw TechError("library: wait failed");
