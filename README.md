@@ -132,7 +132,9 @@ Its reach: every cell of the library solves and proves its width, the buffers (t
 about 3.5 s of CPU. The clock mux `clkmux2` (six stages, nine nets) takes 10 sites at drive 2 and 15 at drive
 4, each proven, in about 50 and 75 s of CPU: the width one site narrower is refuted without the routing (the
 core: poly.2 and poly.7, the diffusion, contact and well rules, `model`), and a layout at the width is routed
-placement by placement (below). Two-input gates (nand2, nor2, and2 of drive 1 to 4, from their own branch's
+placement by placement (below). `make` pays that solve once and `make test` twice more (the determinism stage
+builds the library again twice); `ifpac library` starts the cells with a series stack first, then by stage count,
+so that with two jobs the mux does not start last. Two-input gates (nand2, nor2, and2 of drive 1 to 4, from their own branch's
 schematics) solve in 0.5 to 4 s; the drive-4 NAND (series stacks of two 1.25 um fingers) comes out at its
 model-independent bound, 5 sites, its inner node on met1 (9 sites with li1 alone); the drive-4 NOR stays at 9
 (the core one site narrower: li.1, li.3, m1.2 and poly.2 with the diffusion rules; its 1.3 and 1.5 um fingers
@@ -199,9 +201,11 @@ characterised for its pin capacitance and reverse leakage.
 
 ## What `make test` checks
 
-From a clean clone on 2 cores (`taskset -c 0,1 .ci/run`), `make` and `make test` together took 17 min 23 s
-(33 min of CPU; the spine's gcd run through ORFS is 7 of them); `build/stage_times.txt` is printed at the end with each stage's wall and CPU time. The long
-runs are targets of their own with their results in `reports/`: `make tightening-all`, `make crosscheck-full`,
+From a clean clone on 2 cores (`taskset -c 0,1 .ci/run`), `make` and `make test` together took 20 min 35 s with
+clkmux2 (17 min 23 s before it; `make test` alone 35 min of CPU, the spine's gcd run through ORFS 5.6 of them), over
+the 20-minute target: clkmux2's solve (about 2 min of CPU) is paid in `make` and twice more in the determinism
+stage, and its CP-SAT cross-check adds about 1.5 min. `build/stage_times.txt` is printed at the end with each
+stage's wall and CPU time. The long runs are targets of their own with their results in `reports/`: `make tightening-all`, `make crosscheck-full`,
 `make solver-comparison`, `make lib-check`, `make corners`, `make lib-reports`, `make rc-report`.
 
 `make solver-comparison` puts z3 and OR-Tools CP-SAT side by side on every logic cell and on a stress set that
