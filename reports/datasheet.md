@@ -56,6 +56,8 @@ Written by `make datasheet` (`flow/datasheet.py --index`); the full datasheet wi
 | nor2_4 | CORE | 3.22 x 4.08 | 13.138 / 11.261 `nor2_4` | A, B, Y, VPWR, VGND, VPB, VNB | 9.21, 8.79 | 4506 / 909 | 5388 / 1334 | 3826 / 680 |
 | and2_2 | CORE | 2.30 x 4.08 | 9.384 / 7.507 `and2_2` | A, B, X, VPWR, VGND, VPB, VNB | 1.93, 1.78 | 4269 / 2115 | 5142 / 3059 | 3578 / 1567 |
 | and2_4 | CORE | 2.76 x 4.08 | 11.261 / 8.758 `and2_4` | A, B, X, VPWR, VGND, VPB, VNB | 2.78, 2.44 | 2079 / 1022 | 2473 / 1465 | 1814 / 774 |
+| clkmux2_2 | CORE | 4.60 x 4.08 | 18.768 / 11.261 `mux2_2` | A0, A1, S, X, VPWR, VGND, VPB, VNB | 2.58, 2.72, 4.15 | 4310 / 2476 | 5233 / 3507 | 3600 / 1851 |
+| clkmux2_4 | CORE | 6.90 x 4.08 | 28.152 / 15.014 `mux2_4` | A0, A1, S, X, VPWR, VGND, VPB, VNB | 5.07, 5.14, 6.97 | 2193 / 1175 | 2612 / 1659 | 1906 / 901 |
 | tiehi_1 | CORE TIEHIGH | 1.38 x 4.08 | 5.630 / 3.754 `conb_1` | HI, VPWR, VGND, VPB, VNB | - | - | - | - |
 | tielo_1 | CORE TIELOW | 1.38 x 4.08 | 5.630 / 3.754 `conb_1` | LO, VPWR, VGND, VPB, VNB | - | - | - | - |
 | tap_1 | CORE WELLTAP | 0.46 x 4.08 | 1.877 / - | VPWR, VGND, VPB, VNB | - | - | - | - |
