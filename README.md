@@ -16,7 +16,7 @@ from a z3 model of the row.
 | `invh`, `bufh`, `clkinvh`, `clkbufh` | as above | the same cells with `pfet_01v8_hvt` pull-ups (an `hvtp` implant): leakage like the kit's, Rdh within 5 % of the standard-Vt cell |
 | `nand2`, `nor2` | 1 2 4 | two-input NAND and NOR (series stacks), standard-Vt |
 | `and2` | 2 4 | two-input AND (a NAND2 into an inverter): the gating AND of a clock spine |
-| `clkmux2` | 2 4 | clock multiplexer X = S ? A1 : A0 (an S inverter, an AOI22 core, an output inverter of the drive), standard-Vt; beside the kit's `mux2` (it has no clock mux) |
+| `clkmux2` | 2 4 | clock multiplexer X = S ? A1 : A0 (an S inverter, an AOI22 core, an output inverter of the drive), standard-Vt; beside the kit's `mux2` (it has no clock mux); its data paths are not yet balanced (at tt the output falls up to 72 % slower than it rises with the other data input high) |
 | `tiehi`, `tielo`, `tap`, `fill`, `decap` | 1; 1; 1; 1 2 4 8; 4 8 | tie cells, well tap, fillers, decaps |
 
 An hvt cell draws `hvtp` over its full width from the nwell edge to half the hvtp spacing (hvtp.2) below the
