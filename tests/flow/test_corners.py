@@ -8,21 +8,34 @@ Per corner given:
  spot     one arc (an input pin and sense of a logic cell, the other inputs at the values that make the output
           follow it) re-simulated in
           a deck of its own (the kit's combined lib read whole, ngspice's default tolerances, every step at most
-          1/32 of the fastest edge): delay and transition within 10 % of the committed table at that grid point.
+          1/32 of the fastest edge): delay and transition within 10 % of the re-simulated value at that grid point.
           Arc (among every arc of every logic cell), edge and point are drawn at random, seeded by the date and
           the corner (--seed overrides the date), among the points whose table delay and transition are both
           above 20 ps (a relative error of a delay near 0 says nothing).
  models   the characterisation's bench of that cell (every arc) and point run twice, on the trimmed model copy
           (build/char/models/) and on the kit's combined lib: identical output required.
- fault    the same comparison against a copy of the Liberty with that table value halved must fail.
+ fault    the same comparison against copies of the Liberty with that table value halved, 10.5 % above and
+          10.5 % below the re-simulated delay must fail; 9.5 % above and below must pass.
  sta      OpenSTA reads views/lib/ifpac_12t__<corner>.lib and times tests/cases/sta_chain.v with no warning.
  provenance  the digest in that Liberty's header equals the digest of the current inputs
           (flow/charlib/provenance.py); else it fails naming the inputs that changed (run `make lib`).
  coverage every cell of cells/ is in that Liberty with every input pin's capacitance, timing and internal_power
           arcs (tests/flow/test_liberty.py coverage, whose fault controls show it failing).
+ spec     every committed views/lib/*.lib against issue 1's values (tests/fixtures/c-04-spec-values/spec.txt,
+          tests/flow/libspec.py; never the characterisation's constants): one file per corner of the spec and no
+          other, the corner its name encodes (process, temperature, VDD: ours from the spec, the kit's from the
+          kit's sky130_fd_sc_hd Liberty file of that name) in nom_temperature, nom_voltage, its operating_conditions
+          (the default), voltage_map and the models section in its header; delay thresholds 50 %, slew thresholds
+          30 % and 70 % (rise and fall); every table template and every table 7 x 7 with index_1 the input slew and
+          index_2 the output load; every cell's area equal to its LEF SIZE (views/lef).  Fault controls on copies
+          of ss_125C_1v62: slew thresholds at 20/80 %, each threshold 1 % either side, a 6x7, an 8x7 and a 7x6
+          table, the template's axes swapped, 1.60 V in place of 1.62 V, 10 mV and 1 C either side, the models
+          of tt named in its header, the tt file under the ss name, an area changed: each must fail.
  regen    (--regen) the whole corner is characterised again into build/char/regen/ and must equal the committed
-          Liberty byte for byte; the time of every cell and of the corner is printed.
---sta-all runs the sta, provenance and coverage checks on every corner's committed Liberty (also those not given).  --report writes the
+          Liberty byte for byte (a difference named by cell, group and table: flow/charlib/libdiff.py); the time of
+          every cell and of the corner is printed.
+--sta-all runs the sta, provenance, coverage and spec checks on every corner's committed Liberty (also those not
+given).  --report writes the
 times, the spot checks and the results as markdown.  Last line "N passed, M failed"; exit 1 if any failed.
 """
 import argparse
@@ -43,11 +56,14 @@ from charlib import extract as X  # noqa: E402
 from charlib import libread as LR  # noqa: E402
 from charlib import provenance as P  # noqa: E402
 from inputs import ArgumentParser, guard, liberty_syntax  # noqa: E402
-from test_liberty import coverage  # noqa: E402  (one coverage rule for both gates)
+import libspec as S  # noqa: E402
+from charlib import libdiff as D  # noqa: E402
+from test_liberty import coverage, find_group, set_point  # noqa: E402  (one coverage rule for both gates)
 
 WORK = os.path.join(C.CHAR_DIR, "corners")
 STA_CHAIN = os.path.join(ROOT, "tests", "cases", "sta_chain.v")
-TOL = 0.10                 # re-simulation against the table
+TOL = 0.10                 # re-simulation against the table, relative to the re-simulated value
+PAST, INSIDE = 1.05, 0.95  # fault controls: this far past the limit must fail, this far inside must pass
 MIN_NS = 0.020             # spot points: table delay and transition above this
 RESIM_DIV = C.TMAX_DIV * 4  # re-simulation step: 1/32 of the fastest edge
 
@@ -122,6 +138,14 @@ def bench_lines(short, corner, slew_ns, load_pf, trimmed, wd):
     return rc, [ln for ln in out.splitlines() if ln.startswith(("PT ", "LEAK "))]
 
 
+def spot_errors(text, short, aid, edge, i, j, d, tr):
+    """(delay error, transition error, table delay, table transition) of a Liberty text's values at [i][j] of the
+    arc against the re-simulated delay d and transition tr (s), relative to the re-simulated values."""
+    t = tables(text, C.cell_name(short), aid)
+    td, tt = t[f"cell_{edge}"][i][j], t[f"{edge}_transition"][i][j]
+    return abs(td - d * 1e9) / (d * 1e9), abs(tt - tr * 1e9) / (tr * 1e9), td, tt
+
+
 def spot(corner, seed, faults):
     """Spot check, model identity and fault control of one corner; returns a summary dict for the report."""
     lib = lib_path(corner)
@@ -138,21 +162,29 @@ def spot(corner, seed, faults):
         check(f"{corner} spot: {where}", False, "measurement failed")
         row.update(ok=False)
         return row
-    ed, et = abs(d * 1e9 - td) / td, abs(tr * 1e9 - tt) / tt
+    ed, et, _, _ = spot_errors(text, short, aid, edge, i, j, d, tr)
     ok = ed <= TOL and et <= TOL
     check(f"{corner} spot: {where}", ok,
           f"delay sim {d * 1e12:.2f} ps vs table {td * 1e3:.2f} ps ({100 * ed:.2f} %), transition sim "
           f"{tr * 1e12:.2f} ps vs table {tt * 1e3:.2f} ps ({100 * et:.2f} %), limit {100 * TOL:g} %")
     row.update(ok=ok, sim_ps=(d * 1e12, tr * 1e12), err_pct=(100 * ed, 100 * et))
-    # fault control: the same comparison against the table value halved
-    eh = abs(d * 1e9 - td / 2) / (td / 2)
-    caught = eh > TOL
-    check(f"{corner} fault control: {short} {aid} cell_{edge} halved at that point is flagged", caught and ok,
-          f"halved {td * 500:.2f} ps vs sim {d * 1e12:.2f} ps ({100 * eh:.0f} %)")
-    faults.append(dict(fault=f"Liberty {short} {aid} cell_{edge} point halved ({corner})",
-                       check="corner spot check: re-simulation within 10 % of the table",
-                       pristine_ok=ok, damaged_ok=not caught,
-                       detail=f"halved {td * 500:.2f} ps vs re-simulated {d * 1e12:.2f} ps"))
+    # fault controls: copies with that table value halved, and just past (and inside) the limit either side of
+    # the re-simulated delay, through the same comparison
+    arc = next(a for a in C.cell_info(short)["arcs"] if a["id"] == aid)
+    span = find_group(text, C.cell_name(short), "timing", related_pin=arc["pin"], timing_sense=arc["sense"])
+    flagged = lambda v: spot_errors(set_point(text, span, f"cell_{edge}", i, j, v), short, aid, edge, i, j, d, tr)[0] > TOL
+    check_name = f"corner spot check: re-simulation within {100 * TOL:g} %"
+    for fault, value, inside in ((f"cell_{edge} point halved", td / 2, None),
+                                 (f"cell_{edge} point {100 * PAST * TOL:g} % above the re-simulated delay",
+                                  d * 1e9 * (1 + PAST * TOL), d * 1e9 * (1 + INSIDE * TOL)),
+                                 (f"cell_{edge} point {100 * PAST * TOL:g} % below the re-simulated delay",
+                                  d * 1e9 * (1 - PAST * TOL), d * 1e9 * (1 - INSIDE * TOL))):
+        caught, inside_ok = flagged(value), inside is None or not flagged(inside)
+        label = f"{short} {aid} {fault}" + (f" ({100 * INSIDE * TOL:g} % passes)" if inside else "")
+        check(f"{corner} fault control: {label} is flagged", caught and ok and inside_ok,
+              f"table {value * 1e3:.2f} ps vs sim {d * 1e12:.2f} ps")
+        faults.append(dict(fault=f"Liberty {label} ({corner})", check=check_name, pristine_ok=ok and inside_ok,
+                           damaged_ok=not caught, detail=f"table {value * 1e3:.2f} ps vs re-simulated {d * 1e12:.2f} ps"))
     # the trimmed model copy gives the same numbers as the whole lib
     (ra, la), (rb, lb) = (bench_lines(short, corner, sl, ld, tr_, os.path.join(wd, "trimmed" if tr_ else "whole"))
                           for tr_ in (True, False))
@@ -220,10 +252,94 @@ def regen(corner, jobs, inputs):
         return dict(row, same=False)
     path = CH.write_lib(res, CH.REGEN, inputs)
     ref = lib_path(corner)
-    diff = CH.same_lib(path, ref)
+    diff = D.differences(open(ref).read(), open(path).read()) if os.path.exists(ref) else [f"{ref} missing"]
     check(f"{corner} regenerate: {os.path.relpath(ref, ROOT)} equals the regenerated file", not diff,
-          diff or f"{wall:.1f} s wall")
+          (f"{len(diff)} differences: " + "; ".join(diff[:6])) if diff else f"{wall:.1f} s wall")
     return dict(row, same=not diff)
+
+
+# ------------------------------------------------------------------------------------------------ spec
+SPEC_CONTROL = "ss_125C_1v62"      # the corner whose file the spec check's controls damage
+
+
+def spec_check(corners, faults, controls):
+    """Every committed Liberty file of `corners` against issue 1's values (libspec.problems); with controls, the
+    folder holds one file per corner of the spec and no other, and damaged copies of SPEC_CONTROL's file fail."""
+    spec = S.read_spec()
+    sizes = S.lef_sizes()
+    if controls:
+        have = sorted(f[len(C.LIBNAME) + 2:-4] for f in os.listdir(C.LIB_DIR) if f.endswith(".lib"))
+        missing, extra = sorted(set(spec["corners"]) - set(have)), sorted(set(have) - set(spec["corners"]))
+        check(f"spec: {os.path.relpath(C.LIB_DIR, ROOT)} holds one Liberty file per corner of "
+              f"{os.path.relpath(S.SPEC, ROOT)} ({len(spec['corners'])}) and no other", not missing and not extra,
+              (f"missing {missing} " if missing else "") + (f"not in the spec {extra}" if extra else ""))
+    for c in corners:
+        path = lib_path(c)
+        if not os.path.exists(path):
+            continue
+        probs = S.problems(path, open(path).read(), spec, sizes)
+        proc, temp, vdd = spec["corners"].get(c, ("?", 0, 0))
+        check(f"{c} spec: thresholds, 7x7 slew x load tables, {proc} {temp:g} C {vdd:g} V as the spec and the name say,"
+              f" areas = LEF", not probs, "; ".join(probs[:5]) or f"{len(sizes)} LEF sizes")
+    if not controls:
+        return
+    name = f"{C.LIBNAME}__{SPEC_CONTROL}.lib"
+    text = open(lib_path(SPEC_CONTROL)).read()
+    head = text.index('    cell ("')
+
+    def attrs(subs):
+        """The header with `attr : value;` of each (attr, value) replaced (every occurrence)."""
+        h = text[:head]
+        for a, v in subs:
+            h = re.sub(rf"(\b{a} : )[^;]*;", lambda m: f"{m.group(1)}{v};", h)
+        return h + text[head:]
+
+    def table(edit):
+        """The first cell_rise table of inv_4 edited: edit(index_1, index_2, rows) -> the same, changed."""
+        a = text.index("cell_rise (", text.index(f'cell ("{C.cell_name("inv_4")}")'))
+        b = text.index("}", a)
+        blk = text[a:b]
+        i1 = re.search(r'index_1 \("([^"]*)"\)', blk).group(1).split(", ")
+        i2 = re.search(r'index_2 \("([^"]*)"\)', blk).group(1).split(", ")
+        rows = [r.split(", ") for r in re.findall(r'"([^"]*)"', blk[blk.index("values"):])]
+        i1, i2, rows = edit(i1, i2, rows)
+        ind = re.search(r"\n(\s*)index_1", blk).group(1)
+        new = (blk[:blk.index("index_1")] + f'index_1 ("{", ".join(i1)}");\n{ind}index_2 ("{", ".join(i2)}");\n'
+               f'{ind}values ( \\\n' + ", \\\n".join(f'{ind}    "{", ".join(r)}"' for r in rows) + f' \\\n{ind});\n'
+               + blk[blk.index(");", blk.index("values")) + 3:].lstrip("\n"))
+        return text[:a] + new + text[b:]
+    th = lambda key, v: attrs([(f"{key}_rise", v), (f"{key}_fall", v)])
+    volt = lambda v: attrs([("nom_voltage", v), ("voltage", v)]).replace("VDD 1.62 V", f"VDD {v} V").replace(
+        'voltage_map ("VPWR", 1.62)', f'voltage_map ("VPWR", {v})').replace('voltage_map ("VPB", 1.62)',
+                                                                           f'voltage_map ("VPB", {v})')
+    temp = lambda v: attrs([("nom_temperature", v), ("temperature", v)]).replace("125 C, VDD", f"{v} C, VDD")
+    damaged = [("slew thresholds 20 % and 80 %", name, th("slew_lower_threshold_pct", 20).replace(
+                    "slew_upper_threshold_pct_rise : 70", "slew_upper_threshold_pct_rise : 80").replace(
+                    "slew_upper_threshold_pct_fall : 70", "slew_upper_threshold_pct_fall : 80"))]
+    for key, v in (("slew_lower_threshold_pct", 30), ("slew_upper_threshold_pct", 70),
+                   ("input_threshold_pct", 50), ("output_threshold_pct", 50)):
+        damaged += [(f"{key}_rise/fall {v + d}", name, th(key, v + d)) for d in (-1, 1)]
+    damaged += [("inv_4 cell_rise 6x7 (last slew dropped)", name, table(lambda a, b, r: (a[:-1], b, r[:-1]))),
+                ("inv_4 cell_rise 8x7 (a slew added)", name, table(lambda a, b, r: (a + ["2.8"], b, r + [r[-1]]))),
+                ("inv_4 cell_rise 7x6 (last load dropped)", name, table(lambda a, b, r: (a, b[:-1], [x[:-1] for x in r]))),
+                ("table template with index_1 the load, index_2 the slew", name, text.replace(
+                    'variable_1 : "input_net_transition";\n        variable_2 : "total_output_net_capacitance";',
+                    'variable_1 : "total_output_net_capacitance";\n        variable_2 : "input_net_transition";', 1)),
+                ("1.60 V in place of 1.62 V", name, volt(1.6))]
+    damaged += [(f"{v:g} V in place of 1.62 V", name, volt(v)) for v in (1.61, 1.63)]
+    damaged += [(f"{v} C in place of 125 C", name, temp(v)) for v in (124, 126)]
+    damaged += [("models of section tt named in the header", name, text.replace("section ss,", "section tt,", 1)),
+                ("the tt file under the ss name", name, open(lib_path("tt_025C_1v80")).read()),
+                ("inv_4 area 1 % larger than its LEF SIZE", name, re.sub(
+                    r"(cell \(\"%s\"\) \{\n\s*area : )([0-9.]+)" % C.cell_name("inv_4"),
+                    lambda m: m.group(1) + f"{float(m.group(2)) * 1.01:.6g}", text))]
+    pristine = not S.problems(name, text, spec, sizes)
+    for fault, fname, t in damaged:
+        probs = S.problems(fname, t, spec, sizes) if t != text else []
+        check(f"{SPEC_CONTROL} fault control: spec check of a copy with {fault} fails", bool(probs) and pristine,
+              "; ".join(probs[:2]) or "unchanged copy / nothing flagged")
+        faults.append(dict(fault=f"Liberty {SPEC_CONTROL} copy: {fault}", check="spec values (c-04) of every Liberty",
+                           pristine_ok=pristine, damaged_ok=not probs, detail="; ".join(probs[:2])))
 
 
 # ------------------------------------------------------------------------------------------------ report
@@ -287,6 +403,7 @@ def main():
         for c in read:
             provenance(c, current[c])
             stas[c] = sta(c)
+        spec_check(read, faults, a.sta_all)
         for c in corners:
             if a.regen:
                 regens[c] = regen(c, a.jobs, current[c])

@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Checks of the ifpac_12t Liberty views (issue "Timing views").
 
-  python3 tests/flow/test_liberty.py [--corners tt ss] [--jobs N] [--no-extract]   (make test: tt ss; make ff: ff)
+  python3 tests/flow/test_liberty.py [--corners tt ss] [--jobs N] [--no-extract] [--no-regen]
+                                     (make test: tt ss; make ff: ff, --no-regen)
 
 Per corner (names: tt = tt_025C_1v80, ss = ss_125C_1v62, ff = ff_n40C_1v98):
  0 provenance the digest in the committed Liberty's header (flow/charlib/provenance.py) equals the digest of the
               current inputs: cell layouts and widths, schematics, characterisation code, kit models, ngspice and
-              Magic versions, corner; else it fails naming the inputs that changed (run `make lib`).  The full
-              re-characterisation compared byte for byte is `make lib-check`.
+              Magic versions, corner; else it fails naming the inputs that changed (run `make lib`).
    coverage   every cell of cells/ is a Liberty cell with each of its signal pins, and its layout and schematic
               are inputs of the digest; in every logic cell each input pin (from the Verilog model) has its
               capacitance (mean, rise, fall), and each of its arcs (common.arcs_of on the Verilog function: one
@@ -15,35 +15,43 @@ Per corner (names: tt = tt_025C_1v80, ss = ss_125C_1v62, ff = ff_n40C_1v98):
               tables, and an internal_power() on the output with that related_pin (and, on a pin with arcs of both
               senses, the arc's side-input state as `when`).  Fault controls (tt): copies of the Liberty without
               nand2_2, without nor2_1's B arc and without one of clkmux2_2's two S arcs must be flagged.
+   regenerate the corner characterised again from the current layouts (flow/characterize.py's sessions, on this
+              run's extraction, in this run's pool) into build/char/regen/: the committed file must equal it byte
+              for byte; a difference is named by cell, group, attribute or table and point
+              (flow/charlib/libdiff.py).  Fault controls (tt): copies of the committed file damaged by the c-01
+              case's damage.py (tests/fixtures/c-01-liberty-edit: a cell_fall, a rise_power, a fall_transition
+              value halved) and with a leakage_power value, a cell_leakage_power, a pin capacitance, an area and a
+              max_capacitance changed must each fail the same comparison, naming the cell and what differs.
  1 function   ngspice on the Magic-extracted netlist with parasitics (RC; the one the Liberty comes from):
-              every logic cell against its Verilog model (views/verilog/ifpac_12t.v) in every input state at DC
-              (per trimmed model copy, the cells on shared inputs, dc sweeps over every state of them), and in each arc's
-              pin-capacitance bench (below): its input low before the first edge, high once settled after the
-              rising edge, low after the falling one, the other inputs at their DC value; tiehi/tielo DC swing:
-              within 1 mV of the rail with no load, 20 mV at 1 uA, 150 mV at 10 uA (the bounds of
-              cells/ifpac_12t__tie*.spice / reports/sizing.md); tap/fill/decap: no VPWR-VGND leakage path
+              every logic cell against its Verilog model (views/verilog/ifpac_12t.v) in every input state at DC,
+              and on each arc's benches (below) the output before, after the rising and after the falling input;
+              tiehi/tielo DC swing within 1 mV of the rail with no load, 20 mV at 1 uA, 150 mV at 10 uA (the bounds
+              of cells/ifpac_12t__tie*.spice / reports/sizing.md); tap/fill/decap: no VPWR-VGND leakage path
               (|I(VPWR)| <= 100 pA at the corner's VDD, with VPB = VPWR and VNB = VGND); decap small-signal
-              capacitance within 0.95 .. 1.5 x the value of the hand schematic (cells/<decap>.spice) on the same
-              bench and corner.
- 2 table      every arc of every logic cell (each input pin and sense -> output, the other inputs at the values
-              that make the output follow it; rise and fall) re-simulated at one point of its table (a different slew/load point per arc
-              and corner): a rising then a falling input edge, plain .meas, a 4x smaller maximum step than the
-              characterisation's reference rule: delay and transition within 10 % of the committed Liberty table.
-              The run stops once the output has passed the last threshold measured (what follows cannot change a
-              measurement).
-   pin cap    per arc, a bench of its own at the pin-capacitance point (flow/characterize.py PIN_CAP_POINT), run
-              to the end of both settling windows: the input charge of each edge / VDD, averaged over the pin's
-              arcs as the Liberty defines it (one arc but on a mux's select), against rise_capacitance and
-              fall_capacitance of that pin, within 5 %; capacitance = their mean.
+              capacitance, antenna diode capacitance and reverse current within 0.95 .. 1.5 x the hand
+              schematic's (cells/) on the same bench and corner, the diode's reverse current at most 1 nA.
+ 2 bench      every entry of the Liberty re-simulated by an independent bench (tests/flow/libbench.py, written to
+              issue 1's definitions from tests/fixtures/c-04-spec-values/spec.txt, nothing of the
+              characterisation's bench): every arc of every logic cell at two points of its tables (one that
+              differs per arc and corner, and the pin-capacitance point): cell_rise/fall and rise/fall_transition
+              within 10 %, rise/fall_power (internal energy) within 5 % (or 0.2 % of C_load VDD^2 where that is
+              more), of the re-simulated value; every input pin's rise_capacitance, fall_capacitance and
+              capacitance within 5 %; leakage_power in every input state and cell_leakage_power (logic, tie and
+              physical cells; the antenna diode's, and its pin capacitance) within 5 % (or 2e-5 nW).  The timing
+              group compared is the one with the sense the simulated output followed.  Fault controls (tt):
+              copies with every rise_power plus C_load VDD^2, nor2_1's cell_rise and cell_fall swapped, nand2_2's
+              timing_sense swapped, inv_4's leakage doubled; and for each limit (tt, ss: delay, transition; tt:
+              energy, pin capacitance, leakage) a copy with one buf_8 value just past it above and below (5 % of
+              the limit past; the pin capacitance 5.5 %) must fail, one just inside (95 %; 4.5 %) must pass.
    models     the benches read the characterisation's trimmed copy of the kit's models (common.models_lib,
               ~0.2 s to load instead of ~7 s); for every trimmed copy used, the first bench reading it is run
-              again on the whole combined lib and must print the same measurements digit for digit.
-   faults     copies of the Liberty with buf_8's cell_rise raised 15 % (tt, ss) and its pin capacitance raised
-              10 % (tt) must be flagged by the same comparisons.
+              again on the whole combined lib and must print the same results digit for digit.
  3 sta        OpenSTA reads the committed Liberty and times tests/cases/sta_chain.v (drivers and every logic
               cell); any warning or error fails.
-Every ngspice session is one process on one thread, all of them in a pool of --jobs; the results do not
-depend on the number of jobs.  Last line: "N passed, M failed"; exit 1 if any failed.
+Every ngspice session (the regeneration's included) is one process on one thread, all of them in one pool of
+--jobs; the results do not depend on the number of jobs.  Every limit of parts 1 and 2 has controls just past it
+(and just inside) through the same check code on a damaged copy of the Liberty or of the measured record.
+Last line: "N passed, M failed"; exit 1 if any failed.
 """
 import argparse
 import json
@@ -57,27 +65,32 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 import characterize as CH  # noqa: E402
+import libbench as LB  # noqa: E402
+import libspec as S  # noqa: E402
 from charlib import bench as B  # noqa: E402
 from charlib import common as C  # noqa: E402
 from charlib import extract as X  # noqa: E402
+from charlib import libdiff as D  # noqa: E402
 from charlib import libread as LR  # noqa: E402
 from charlib import provenance as P  # noqa: E402
 from inputs import ArgumentParser, guard, liberty_syntax, need_dir  # noqa: E402
+from libbench import verilog_models  # noqa: E402,F401  (tests/flow/test_faults.py reads the model through here)
 
 ALIASES = {"tt": "tt_025C_1v80", "ss": "ss_125C_1v62", "ff": "ff_n40C_1v98"}
 WORK = os.path.join(C.CHAR_DIR, "test")
 TIE_BOUNDS = {0.0: 0.001, 1e-6: 0.020, 10e-6: 0.150}     # DC load current (A) -> max distance from the rail (V)
+TIE_CONTROLS = {0.0: (0.00105, 0.00095), 1e-6: (0.021, 0.019), 10e-6: (0.155, 0.145)}   # just past, just inside
 PHYS_LEAK_MAX = 100e-12                                   # A
 DECAP_RANGE = (0.95, 1.5)                                 # x the schematic's capacitance
-INTERP_TOL = 0.10                                         # every arc: delay and transition vs the table
-PINCAP_TOL = 0.05                                         # input pin capacitance vs the extracted netlist
-STEP_DIV = 4                                              # re-simulation step: 1/4 of the reference rule's
 DIODE_RANGE = (0.95, 1.5)                                 # x the schematic's (extracted wiring adds a little)
 DIODE_LEAK_MAX = 1e-9                                     # A into the pin at VDD (reverse biased)
 STA_CHAIN = os.path.join(ROOT, "tests", "cases", "sta_chain.v")
-MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+C01 = os.path.join(ROOT, "tests", "fixtures", "c-01-liberty-edit", "damage.py")
+# controls of a limit: a copy this far past it (x the limit's span) must fail, one this far inside must pass
+PAST, INSIDE = 1.05, 0.95
 
 results = []
+FAULTS = []
 
 
 def check(name, ok, msg=""):
@@ -85,30 +98,99 @@ def check(name, ok, msg=""):
     print(f"{'PASS' if ok else 'FAIL'} {name}" + (f": {msg}" if msg else ""), flush=True)
 
 
-# ------------------------------------------------------------------------------------------------ verilog
-def verilog_models():
-    """{cell: (input pins, output pin or None, function of {pin: 0/1} -> 0/1 or None)} of every module of the
-    functional model: its input/output ports (the supplies are inout) and `assign OUT = EXPR;`."""
-    txt = open(C.VERILOG).read()
-    out = {}
-    for m in re.finditer(r"module\s+(\w+)\s*\((.*?)endmodule", txt, re.S):
-        body = m.group(2)
-        ins = tuple(re.findall(r"\binput\s+wire\s+(\w+)", body))
-        outs = re.findall(r"\boutput\s+wire\s+(\w+)", body)
-        a = re.search(r"assign\s+(\w+)\s*=\s*([^;]+);", body)
-        fn = None
-        if a:
-            expr = a.group(2).strip().replace("1'b1", "1").replace("1'b0", "0")
-            names = set(re.findall(r"[A-Za-z_]\w*", expr))
-            if not re.fullmatch(r"[\w\s()~&|^]+", expr) or not names <= set(ins):
-                raise SystemExit(f"test_liberty: cannot evaluate '{a.group(2)}' of {m.group(1)}")
-            # Python's bitwise operators on 0/1 have Verilog's precedence; bit 0 is the 1-bit result
-            fn = lambda v, e=expr: eval(f"({e}) & 1", {"__builtins__": {}}, dict(v))   # noqa: S307 (checked charset)
-        out[m.group(1)] = (ins, outs[0] if outs else None, fn)
-    return out
+def control(corner, fault, what, pristine_ok, damaged_fails, detail, inside_ok=True, inside=""):
+    """One fault-control row: the damaged copy must fail the check `what`, the pristine input (and the copy just
+    inside the limit, if any) pass it."""
+    caught = damaged_fails and pristine_ok and inside_ok
+    check(f"{corner} fault control: {fault}" + (f" ({inside} passes)" if inside else "") + " is flagged", caught,
+          detail)
+    FAULTS.append(dict(fault=f"{fault} ({corner})" + (f"; {inside} passes" if inside else ""), check=what,
+                       pristine_ok=pristine_ok and inside_ok, damaged_ok=not damaged_fails, detail=detail))
 
 
-# ------------------------------------------------------------------------------------------------ benches
+# ------------------------------------------------------------------------------------------------ Liberty copies
+def cell_span(text, cell):
+    a = text.index(f'cell ("{cell}")')
+    b = text.find("\n    cell (", a + 1)
+    return a, len(text) if b < 0 else b
+
+
+def group_end(text, start):
+    """The index just past the '}' closing the group whose head starts at `start`."""
+    depth, k = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        k += 1
+        if depth == 0:
+            return k
+
+
+def find_group(text, cell, gtype, name=None, **attrs):
+    """(start, end) of the first `gtype` group of `cell` with that name and those simple attributes."""
+    a, b = cell_span(text, cell)
+    for m in re.finditer(rf"\b{gtype} \(\"?([^\")]*)\"?\) \{{", text[a:b]):
+        s0 = a + m.start()
+        s1 = group_end(text, s0)
+        body = text[s0:s1]
+        if (name is None or m.group(1) == name) and all(
+                re.search(rf'^\s*{k} : "?{re.escape(v)}"?;', body, re.M) for k, v in attrs.items()):
+            return s0, s1
+    raise ValueError(f"{cell}: no {gtype} {name or ''} {attrs}")
+
+
+def set_point(text, span, table, i, j, value):
+    """Copy with value [i][j] of the table `table` inside span set."""
+    t = text.index(f"{table} (", span[0])
+    v0 = text.index("values (", t)
+    v1 = text.index(");", v0)
+    block = text[v0:v1]
+    row = list(re.finditer(r'"([^"]*)"', block))[i]
+    vals = [x.strip() for x in row.group(1).split(",")]
+    vals[j] = f"{value:.6g}"
+    return text[:v0] + block[:row.start(1)] + ", ".join(vals) + block[row.end(1):] + text[v1:]
+
+
+def set_attr(text, span, attr, value):
+    """Copy with the first simple attribute `attr` inside span set to value."""
+    m = re.compile(rf"(\b{attr} : )([^;]*);").search(text, span[0], span[1])
+    return text[:m.start(2)] + (f"{value:.6g}" if isinstance(value, float) else str(value)) + text[m.end(2):]
+
+
+def scale_values(text, span, attrs, factor):
+    """Copy with every simple attribute of `attrs` inside span times factor."""
+    body = re.sub(rf"(\b(?:{'|'.join(attrs)}) : )([-0-9.eE+]+);", lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g};",
+                  text[span[0]:span[1]])
+    return text[:span[0]] + body + text[span[1]:]
+
+
+def add_load_energy(text, vdd):
+    """Copy with C_load x VDD^2 added to every rise_power value (the load's switching energy counted inside)."""
+    out, pos = [], 0
+    for m in re.finditer(r'rise_power \("[^"]*"\) \{', text):
+        end = group_end(text, m.start())
+        block = text[m.start():end]
+        idx2 = [float(x) for x in re.search(r'index_2 \("([^"]*)"\)', block).group(1).split(",")]
+        v0 = block.index("values (")
+        body = re.sub(r'"([^"]*)"', lambda r: '"' + ", ".join(
+            f"{float(x) + c * vdd ** 2:.6g}" for x, c in zip(r.group(1).split(","), idx2)) + '"', block[v0:])
+        out += [text[pos:m.start()], block[:v0], body]
+        pos = end
+    return "".join(out + [text[pos:]])
+
+
+def swap_tables(text, span, t1, t2):
+    """Copy with the values of tables t1 and t2 inside span exchanged."""
+    def vals(t):
+        a = text.index("values (", text.index(f"{t} (", span[0]))
+        return a, text.index(");", a)
+    (a0, a1), (b0, b1) = sorted((vals(t1), vals(t2)))
+    return text[:a0] + text[b0:b1] + text[a1:b0] + text[a0:a1] + text[b1:]
+
+
+# ------------------------------------------------------------------------------------------------ sessions
+MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
 def lib_of(text):
     """The model file a deck reads (its .lib line)."""
     return re.search(r'^\.lib "([^"]+)"', text, re.M).group(1)
@@ -119,94 +201,6 @@ def sim(wd, text):
     out, _, rc = C.run_ngspice(wd, "bench.sp", text)
     return ({m.group(1).lower(): float(m.group(2)) for m in MEAS.finditer(out)},
             [m.group(0) for m in MEAS.finditer(out)], rc)
-
-
-def the_arc(short, aid):
-    """The arc `aid` (common.arc_id) of a timed cell (common.cell_info)."""
-    return next(a for a in C.cell_info(short)["arcs"] if a["id"] == aid)
-
-
-def arc_bench(short, aid, corner, slew_ns, load_pf, trimmed=True):
-    """One instance of the cell at (slew, load), the arc's input rising at ta..tb and falling at tc..td (flow/charlib
-    bench.py point_times) from source Vin, the other inputs at their DC value, the maximum step 1/STEP_DIV of the
-    characterisation's reference rule at that point. -> (deck lines up to the analysis, the point's times, maximum
-    step, inverting?)"""
-    info = C.cell_info(short)
-    n, arc = info["drive"], the_arc(short, aid)
-    pin = arc["pin"]
-    full = C.cell_name(short)
-    vdd = C.corner(corner)[2]
-    ta, tb, tc, td, te, ramp = B.point_times(slew_ns, load_pf, n, info["two_stage"], C.corner(corner)[0],
-                                             info["stack"])
-    L, _ = C.deck_header(corner, [X.netlist(full)], f"re-simulation {short} {aid}", trimmed)
-    L += [f"Vpwr vpwr 0 {vdd:g}",
-          f"Vin {B.PORTMAP[pin]} 0 pwl(0 0 {ta:.6e} 0 {tb:.6e} {vdd:g} {tc:.6e} {vdd:g} {td:.6e} 0)"]
-    L += [f"Vside_{p.lower()} {B.PORTMAP[p]} 0 {v * vdd:g}" for p, v in arc["side"].items()]
-    L += [f"Cl y 0 {load_pf:.6e}p", C.instance("X1", full, C.subckt_ports(X.netlist(full), full), B.PORTMAP)]
-    return L, (ta, tb, tc, td, te), C.tmax_for(ramp, load_pf * 1e-12, n) / STEP_DIV, arc["inverting"]
-
-
-def arc_deck(short, aid, corner, point, trimmed=True):
-    """The arc `aid` at the table point, both edges: 50 % delays and 30-70 % output transitions of the output
-    edge after the rising and after the falling input. The run stops once the second output edge is past 80 % of
-    its swing (stop when: every measurement has its crossings by then, and the time points before the stop are
-    those of the whole run)."""
-    L, (ta, tb, tc, td, te), tmax, inv = arc_bench(short, aid, corner, *point, trimmed)
-    vdd = C.corner(corner)[2]
-    lo, hi, vh = C.SLEW_LO * vdd, C.SLEW_HI * vdd, vdd / 2
-    node = B.PORTMAP[the_arc(short, aid)["pin"]]
-    after_rise, after_fall = ("fall", "rise") if inv else ("rise", "fall")   # output edge after each input edge
-    trans = {"rise": f"trig v(y) val={lo:g} rise=1 targ v(y) val={hi:g} rise=1",
-             "fall": f"trig v(y) val={hi:g} fall=1 targ v(y) val={lo:g} fall=1"}
-    last = f"gt {0.8 * vdd:g}" if after_fall == "rise" else f"lt {0.2 * vdd:g}"
-    L += [".control", f"save v({node}) v(y)", f"stop when time gt {tc:.6e} when v(y) {last}",
-          f"tran 0.25p {te:.6e} 0 {tmax:.4e}",
-          f"meas tran d_{after_rise} trig v({node}) val={vh:g} rise=1 targ v(y) val={vh:g} {after_rise}=1",
-          f"meas tran d_{after_fall} trig v({node}) val={vh:g} fall=1 targ v(y) val={vh:g} {after_fall}=1",
-          f"meas tran t_rise {trans['rise']}", f"meas tran t_fall {trans['fall']}", "quit", ".endc", ".end"]
-    return "\n".join(L) + "\n"
-
-
-def cap_deck(short, aid, corner, point, trimmed=True):
-    """The pin-capacitance point of the arc `aid`, run to the end of both windows: the charge the input source
-    delivers over each edge (the Liberty's definition, flow/charlib/bench.py), and the output before the first
-    edge and at the end of each window (the function check)."""
-    L, (ta, tb, tc, td, te), tmax, _ = arc_bench(short, aid, corner, *point, trimmed)
-    L += [f".save v({B.PORTMAP[the_arc(short, aid)['pin']]}) v(y) i(vin)", f".tran 0.25p {te:.6e} 0 {tmax:.4e}",
-          f".meas tran q_rise integ i(vin) from={ta:.6e} to={tc:.6e}",
-          f".meas tran q_fall integ i(vin) from={tc:.6e} to={te - 2e-12:.6e}",
-          f".meas tran y_s0 find v(y) at={ta:.6e}", f".meas tran y_s1 find v(y) at={tc:.6e}",
-          f".meas tran y_s2 find v(y) at={te - 2e-12:.6e}", ".end"]
-    return "\n".join(L) + "\n"
-
-
-def truth_groups(corner):
-    """The timed cells grouped by the trimmed model copy their netlists need (so the truth-table decks read the
-    copies the arc benches read): [[short, ...], ...] in library order."""
-    proc, groups = C.corner(corner)[0], {}
-    for k, n in C.TIMED:
-        s = f"{k}_{n}"
-        groups.setdefault(C.models_lib(proc, C.devices_of([X.netlist(C.cell_name(s))])), []).append(s)
-    return list(groups.values())
-
-
-def truth_deck(corner, shorts, trimmed=True):
-    """Every input state of the cells `shorts` at DC: all of them on shared input nodes (one per pin name, each
-    with its source), each with its own output node; `dc` sweeps over every state of those inputs (bench.dc_states);
-    prints "TT <short> <output V per state, C.input_states order of the shared inputs>"."""
-    vdd = C.corner(corner)[2]
-    nets = [X.netlist(C.cell_name(s)) for s in shorts]
-    pins = sorted({p for s in shorts for p in C.cell_info(s)["inputs"]})
-    L, _ = C.deck_header(corner, nets, "truth tables at DC", trimmed)
-    L.append(f"Vpwr vpwr 0 {vdd:g}")
-    L += [f"{B.source(p)} {B.PORTMAP[p]} 0 pwl(0 0 1n 0)" for p in pins]
-    for s, net in zip(shorts, nets):
-        full = C.cell_name(s)
-        L.append(C.instance(f"X_{s}", full, C.subckt_ports(net, full), dict(B.PORTMAP, X=f"y_{s}", Y=f"y_{s}")))
-    ctl = [".control"] + B.dc_states(pins, vdd, [(f"o_{s}", f"v(y_{s})") for s in shorts])
-    for s in shorts:
-        ctl.append(f'echo "TT {s} ' + " ".join(f"$r_o_{s}_{k}" for k in range(2 ** len(pins))) + '"')
-    return "\n".join(L + ctl + ["quit", ".endc", ".end"]) + "\n"
 
 
 def tie_deck(corner, trimmed=True):
@@ -228,69 +222,6 @@ def tie_deck(corner, trimmed=True):
     return "\n".join(L + ctl + ["quit", ".endc", ".end"]) + "\n"
 
 
-def table_point(idx, corner):
-    """A different grid point per arc (and per corner): slew index i, load index j."""
-    off = list(C.CORNERS).index(corner) if corner in C.CORNERS else 0
-    return (idx + 2 * off) % len(C.SLEWS_NS), (3 * idx + 1 + off) % len(C.LOADS_FF_PER_DRIVE)
-
-
-def points(corner):
-    """[(short, arc id, table point (slew ns, load pF), pin-capacitance point)] of every arc of every timed
-    cell, in library order."""
-    ci, cj = CH.PIN_CAP_POINT
-    arcs = [(f"{k}_{n}", n, a["id"]) for k, n in C.TIMED for a in C.cell_info(f"{k}_{n}")["arcs"]]
-    out = []
-    for idx, (s, n, aid) in enumerate(arcs):
-        i, j = table_point(idx, corner)
-        out.append((s, aid, (C.SLEWS_NS[i], C.loads_pf(n)[j]), (C.SLEWS_NS[ci], C.loads_pf(n)[cj])))
-    return out
-
-
-def run_truth(wd, build):
-    """Run a truth-table deck: ({short: [output V per state]}, the TT lines as printed, ngspice exit status)."""
-    out, _, rc = C.run_ngspice(wd, "truth.sp", build)
-    lines = re.findall(r"^TT .*$", out, re.M)
-    return {ln.split()[1]: [float(x) for x in ln.split()[2:]] for ln in lines}, lines, rc
-
-
-def benches(corner):
-    """{key (kind, corner, cell, arc id): (model file, run(trimmed))} of one corner in a fixed order (the model
-    comparison takes the first bench of each model file). Decks give sim()'s result (truth tables run_truth's),
-    the physical benches bench.run_static's."""
-    wd = os.path.join(WORK, corner)
-    out = {}
-
-    def deck(key, d, build, run=sim):
-        out[key] = (lib_of(build(True)), lambda t: run(d + ("" if t else "_whole"), build(t)))
-    for s, aid, pt, cp in points(corner):
-        deck(("arc", corner, s, aid), os.path.join(wd, "arc", s, aid),
-             lambda t, s=s, aid=aid, pt=pt: arc_deck(s, aid, corner, pt, t))
-        deck(("cap", corner, s, aid), os.path.join(wd, "cap", s, aid),
-             lambda t, s=s, aid=aid, cp=cp: cap_deck(s, aid, corner, cp, t))
-    for g, shorts in enumerate(truth_groups(corner)):
-        deck(("truth", corner, None, g), os.path.join(wd, "truth", str(g)),
-             lambda t, sh=shorts: truth_deck(corner, sh, t), run_truth)
-    deck(("tie", corner, None, None), os.path.join(wd, "tie"), lambda t: tie_deck(corner, t))
-    proc = C.corner(corner)[0]
-    for name, spec in zip(("physical", "decap_schematic"), physical_specs()):
-        out[(name, corner, None, None)] = (C.models_lib(proc, C.devices_of([p for _, _, p in spec])),
-                                           lambda t, n=name, sp=spec: B.run_static(
-                                               corner, sp, os.path.join(wd, n + ("" if t else "_whole")), trimmed=t))
-    for name, spec in zip(("diode", "diode_schematic"), diode_specs()):
-        out[(name, corner, None, None)] = (None, lambda t, n=name, sp=spec: B.run_diode(corner, sp,
-                                                                                        os.path.join(wd, n)))
-    return out
-
-
-def cost(key):
-    """Rough relative cost of a bench (steps of its transient), so the pool starts the long ones first."""
-    kind, corner, s, aid = key
-    if kind not in ("arc", "cap"):
-        return 0
-    pt = {(x, p): (a, c) for x, p, a, c in points(corner)}[(s, aid)][0 if kind == "arc" else 1]
-    _, times, tmax, _ = arc_bench(s, aid, corner, *pt)
-    return times[4] / tmax
-
 
 def physical_specs():
     """(extracted, schematic) specs of the physical cells for bench.run_static."""
@@ -310,25 +241,61 @@ def diode_specs():
     return ext, sch
 
 
-def simulate(corners, jobs):
+def sessions(corners, texts, spec, regen):
+    """{key (kind, corner, cell, detail): (model file or None, run(trimmed))} of every ngspice session: the
+    independent bench's (libbench.plan), the tie and physical benches, and with regen the characterisation's
+    sessions of each corner (flow/characterize.py: one per timed cell, one for the ties and physical cells)."""
+    out = {}
+    for c in corners:
+        out.update(LB.plan(c, spec["corners"][c], spec, texts[c]))
+        wd = os.path.join(WORK, c)
+        out[("tie", c, None, None)] = (lib_of(tie_deck(c)), lambda t, c=c, wd=wd: sim(
+            os.path.join(wd, "tie" + ("" if t else "_whole")), tie_deck(c, t)))
+        proc = C.corner(c)[0]
+        for name, spec_ in zip(("physical", "decap_schematic"), physical_specs()):
+            out[(name, c, None, None)] = (C.models_lib(proc, C.devices_of([p for _, _, p in spec_])),
+                                          lambda t, n=name, sp=spec_, c=c, wd=wd: B.run_static(
+                                              c, sp, os.path.join(wd, n + ("" if t else "_whole")), trimmed=t))
+        for name, spec_ in zip(("diode", "diode_schematic"), diode_specs()):
+            out[(name + "_bench", c, None, None)] = (None, lambda t, n=name, sp=spec_, c=c, wd=wd: B.run_diode(
+                c, sp, os.path.join(wd, n)))
+        if regen:
+            for k, n in C.TIMED:
+                out[("regen", c, f"{k}_{n}", None)] = (None, lambda t, s=f"{k}_{n}", c=c: CH.grid_task(s, c))
+            out[("regen", c, None, "static")] = (None, lambda t, c=c: CH.static_task(c))
+    return out
+
+
+def cost(key):
+    """Start order: the whole-lib runs (~7 s of models each), the characterisation's sessions (the longest: size of
+    netlist x arcs), the bench's arcs by netlist size, the rest."""
+    kind, _, cell, _ = key
+    if kind == "whole":
+        return 0, 0
+    if kind == "regen":
+        return 1, -CH.session_size(cell) if cell else 0
+    if kind == "arc":
+        return 2, -os.path.getsize(X.netlist(cell))
+    return 3, 0
+
+
+def simulate(corners, texts, spec, jobs, regen):
     """Every ngspice session of every corner in one pool. -> ({key: result or exception}, {(corner, model
     file): key of the bench also run on the whole lib, as ("whole", corner, model file, None)})."""
     runs, first = {}, {}
-    for c in corners:
-        for k, (lib, run) in benches(c).items():
-            runs[k] = lambda run=run: run(True)
-            if lib is not None and (c, lib) not in first:
-                first[(c, lib)] = k
-                runs[("whole", c, lib, None)] = lambda run=run: run(False)
-    # the whole-lib runs load ~7 s of models: start them first, then the longest transients
-    order = sorted(runs, key=lambda k: (k[0] != "whole", -cost(k)))
+    for k, (lib, run) in sessions(corners, texts, spec, regen).items():
+        runs[k] = lambda run=run: run(True)
+        if lib is not None and (k[1], lib) not in first:
+            first[(k[1], lib)] = k
+            runs[("whole", k[1], lib, None)] = lambda run=run: run(False)
+    order = sorted(runs, key=cost)
     res = {}
     with ThreadPoolExecutor(jobs) as ex:
         futs = {k: ex.submit(runs[k]) for k in order}
         for k in order:
             try:
                 res[k] = futs[k].result()
-            except (RuntimeError, ValueError, OSError) as e:
+            except (RuntimeError, ValueError, OSError, KeyError) as e:
                 res[k] = e
     return res, first
 
@@ -340,234 +307,337 @@ def provenance_check(corner, text, current):
           f"{diff}; run `make lib`" if diff else f"{len(current)} inputs")
 
 
-# ------------------------------------------------------------------------------------------------ 1 function
-def measured(r):
-    """The measurements of a deck's result, {} if it failed."""
-    return r[0] if isinstance(r, tuple) and r[2] == 0 else {}
-
-
-def function_check(corner, res):
-    """Every timed cell against its Verilog model: at DC in every input state (truth-table decks), and in the
-    pin-capacitance bench of each arc (that input low, high after its rising edge, low after its falling edge, the
-    other inputs at their DC value); then the tie cells' swing under load."""
-    vdd = C.corner(corner)[2]
-    models = verilog_models()
-    level = lambda v: None if v is None else (1 if v > 0.9 * vdd else 0 if v < 0.1 * vdd else "X")
+# ------------------------------------------------------------------------------------------------ 0 regenerate
+def regen_check(corner, text, res, current, controls):
+    """The corner characterised again (this run's sessions) must equal the committed Liberty byte for byte."""
     shorts = [f"{k}_{n}" for k, n in C.TIMED]
-    bad, states = [], 0
-    for g, group in enumerate(truth_groups(corner)):
-        r = res[("truth", corner, None, g)]
-        vals = r[0] if isinstance(r, tuple) and r[2] == 0 else {}
-        pins = sorted({p for s in group for p in C.cell_info(s)["inputs"]})
-        for s in group:
-            ins, pin, fn = models[C.cell_name(s)]
-            seen = set()
-            for st, v in zip(C.input_states(pins), vals.get(s, [])):
-                st = {p: st[p] for p in ins}         # the shared inputs this cell does not have do not matter
-                seen.add(tuple(st.values()))
-                if level(v) != fn(st):
-                    bad.append(f"{s} {C.when(st)} at DC: {pin}={v} V, Verilog {fn(st)}")
-            states += len(seen)
-            if len(seen) != 2 ** len(ins):
-                bad.append(f"{s}: {len(seen)} of {2 ** len(ins)} input states simulated")
-    check(f"{corner} function: {len(shorts)} logic cells vs Verilog in every input state at DC ({states} states)",
-          not bad, "; ".join(bad[:5]))
+    got = {s: res[("regen", corner, s, None)] for s in shorts}
+    st = res[("regen", corner, None, "static")]
+    errs = [str(r) for r in list(got.values()) + [st] if isinstance(r, Exception)]
+    if errs:
+        check(f"{corner} regenerate: characterisation of the current layouts", False, "; ".join(errs[:3]))
+        return
+    path = CH.write_lib(dict(corner=corner, cells=got, static=st), CH.REGEN, current)
+    regen = open(path).read()
+    diffs = D.differences(text, regen)
+    committed = os.path.relpath(os.path.join(C.LIB_DIR, os.path.basename(path)), ROOT)
+    cpu = sum(r["cpu_s"] for r in got.values())
+    check(f"{corner} regenerate: {committed} equals the corner characterised again from the current layouts "
+          f"({os.path.relpath(path, ROOT)}; its logic cells: {cpu:.0f} s of ngspice CPU)", not diffs,
+          f"{len(diffs)} differences: " + "; ".join(diffs[:6]) if diffs else "byte for byte")
+    if controls:
+        c01_controls(corner, text, regen, not diffs)
+
+
+def c01_controls(corner, text, regen, pristine_ok):
+    """Hand edits of the committed file, each caught by the same comparison, which names the cell and what."""
+    lib = os.path.join(C.LIB_DIR, f"{C.LIBNAME}__{corner}.lib")
+    wd = os.path.join(WORK, corner, "c01")
+    os.makedirs(wd, exist_ok=True)
+    edits = []
+    # the case's own script: its default point, an internal_power value, a transition at another point
+    for args in ((), ("ifpac_12t__clkmux2_2", "rise_power", "2", "3"), ("ifpac_12t__nor2_1", "fall_transition", "0", "6")):
+        out = os.path.join(wd, f"damage{len(edits)}.lib")
+        p = subprocess.run([sys.executable, C01, lib, out, *args], capture_output=True, text=True)
+        if p.returncode != 0:
+            check(f"{corner} c-01: damage.py {' '.join(args)}", False, p.stderr.strip()[-300:])
+            continue
+        cell, table = p.stdout.split()[:2]
+        edits.append((f"c-01 damage.py: {p.stdout.strip()}", open(out).read(), cell, table))
+    full = C.cell_name
+    span = lambda s: cell_span(text, full(s))
+    edits += [
+        ("leakage_power of nand2_2 when A&!B doubled",
+         scale_values(text, find_group(text, full("nand2_2"), "leakage_power", when="A&!B"), ("value",), 2.0),
+         full("nand2_2"), "leakage_power"),
+        ("cell_leakage_power of clkbuf_8 1 % higher", scale_values(text, span("clkbuf_8"), ("cell_leakage_power",), 1.01),
+         full("clkbuf_8"), "cell_leakage_power"),
+        ("rise_capacitance of buf_8 pin A 2 % higher",
+         scale_values(text, find_group(text, full("buf_8"), "pin", "A"), ("rise_capacitance",), 1.02),
+         full("buf_8"), "rise_capacitance"),
+        ("area of inv_1 doubled", scale_values(text, span("inv_1"), ("area",), 2.0), full("inv_1"), "area"),
+        ("max_capacitance of clkbuf_16 halved", scale_values(text, span("clkbuf_16"), ("max_capacitance",), 0.5),
+         full("clkbuf_16"), "max_capacitance")]
+    for fault, damaged, cell, what in edits:
+        diffs = D.differences(damaged, regen)
+        named = [d for d in diffs if cell in d and what in d]
+        control(corner, f"Liberty hand edit: {fault}", "committed Liberty = regenerated, naming cell and table",
+                pristine_ok, bool(named), named[0] if named else (diffs[0] if diffs else "no difference found"))
+
+
+# ------------------------------------------------------------------------------------------------ 1 function
+def level(v, vdd):
+    return None if v is None else (1 if v > 0.9 * vdd else 0 if v < 0.1 * vdd else "X")
+
+
+def function_check(corner, res, spec):
+    """Every logic cell against its Verilog model: at DC in every input state (the bench's DC decks), and on each
+    arc's runs (the output before and after the rising input, before and after the falling one); then the tie
+    cells' swing under load."""
+    vdd = spec["corners"][corner][2]
+    models = verilog_models()
+    bad, states, cells = [], 0, set()
+    for key in sorted(k for k in res if k[0] == "dc" and k[1] == corner):
+        r = res[key]
+        if isinstance(r, Exception) or r["run"][2] != 0:
+            bad.append(f"DC deck {key[2]}: {r if isinstance(r, Exception) else 'ngspice failed'}")
+            continue
+        for cell, vals in r["run"][0].items():
+            ins, out, fn = models.get(cell, ((), None, None))
+            if fn is None or not ins:
+                continue
+            cells.add(cell)
+            sts = LB.states(r["pins"])
+            states += len(vals)
+            if len(vals) != len(sts) or set(r["pins"]) != set(ins):
+                bad.append(f"{cell}: {len(vals)} of {2 ** len(ins)} input states simulated")
+            for st, (_, v) in zip(sts, vals):
+                if level(v, vdd) != fn(st):
+                    bad.append(f"{cell} {st} at DC: {out}={v} V, Verilog {fn(st)}")
+    missing = sorted({c for c, *_ in LB.logic_cells(models)} - cells)
+    check(f"{corner} function: {len(cells)} logic cells vs Verilog in every input state at DC ({states} states)",
+          not bad and not missing, "; ".join(bad[:5] + [f"not simulated: {', '.join(missing)}"] * bool(missing)))
     bad, edges = [], 0
-    for s in shorts:
-        ins, pin, fn = models[C.cell_name(s)]
-        for arc in C.cell_info(s)["arcs"]:
-            vals = measured(res[("cap", corner, s, arc["id"])])
-            for tag, x, what in (("s0", 0, "initial"), ("s1", 1, "after rise"), ("s2", 0, "after fall")):
-                st = {**arc["side"], arc["pin"]: x}
-                v = vals.get(f"y_{tag}")
-                edges += 1
-                if level(v) != fn(st):
-                    bad.append(f"{s} {C.when(st)} ({what} of {arc['id']}): {pin}={v} V, Verilog {fn(st)}")
-    check(f"{corner} function: every arc's input low, risen, fallen ({edges} states) vs Verilog", not bad,
-          "; ".join(bad[:5]))
-    vals = measured(res[("tie", corner, None, None)])
+    for key in sorted(k for k in res if k[0] == "arc" and k[1] == corner):
+        r, cell = res[key], key[2]
+        if isinstance(r, Exception) or r["run"][2] != 0:
+            bad.append(f"{cell} {key[3]}: no result")
+            continue
+        ins, out, fn = models[cell]
+        arc = r["arc"]
+        for k in range(len(r["points"])):
+            runs = r["run"][0].get(k, {})
+            for e, (a, b) in (("r", (0, 1)), ("f", (1, 0))):
+                for tag, x in (("y0", a), ("y_end", b)):
+                    st = {**arc["side"], arc["pin"]: x}
+                    v = runs.get(e, {}).get(tag)
+                    edges += 1
+                    if level(v, vdd) != fn(st):
+                        bad.append(f"{cell} {st} ({'before' if tag == 'y0' else 'after'} the "
+                                   f"{'rising' if e == 'r' else 'falling'} {arc['pin']}): {out}={v} V, Verilog {fn(st)}")
+    check(f"{corner} function: every arc's output before and after each input edge ({edges} states) vs Verilog",
+          not bad and edges > 0, "; ".join(bad[:5]))
+
+
+def tie_rows(vals, vdd):
+    """[(tie, load current, ok, message)] of the tie cells' swing under load (vals: the tie deck's measurements)."""
+    models = verilog_models()
+    rows = []
     for t, pin, _ in C.TIES:
-        value = models[C.cell_name(f"{t}_1")][2]({})
-        rail = vdd if value == 1 else 0.0
-        msgs, ok = [], True
+        rail = vdd if models[C.cell_name(f"{t}_1")][2]({}) == 1 else 0.0
         for k, (il, bound) in enumerate(TIE_BOUNDS.items()):
             v = vals.get(f"v_{t}_{k}")
             d = None if v is None else abs(v - rail)
-            ok &= d is not None and d <= bound
-            msgs.append(f"{il * 1e6:g} uA: {1000 * d:.1f} mV (<= {1000 * bound:g})" if d is not None else f"{il} A: n/a")
-        check(f"{corner} function: {t}_1 {pin} = {value} swing under load", ok, "; ".join(msgs))
+            rows.append((f"{t}_1", il, d is not None and d <= bound,
+                         f"{il * 1e6:g} uA: {1000 * d:.2f} mV (<= {1000 * bound:g})" if d is not None else f"{il} A: n/a"))
+    return rows
 
 
-def physical_check(corner, res):
-    ext, ref = res[("physical", corner, None, None)], res[("decap_schematic", corner, None, None)]
-    dext, dref = res[("diode", corner, None, None)], res[("diode_schematic", corner, None, None)]
-    for r in (ext, ref, dext, dref):
-        if isinstance(r, Exception):
-            check(f"{corner} DC: physical cells", False, str(r))
-            return
-    # antenna diodes: the extracted cell against its hand schematic on the same bench
+def tie_check(corner, res, controls):
+    vdd = C.corner(corner)[2]
+    r = res[("tie", corner, None, None)]
+    vals = r[0] if isinstance(r, tuple) and r[2] == 0 else {}
+    rows = tie_rows(vals, vdd)
+    for t, pin, _ in C.TIES:
+        mine = [x for x in rows if x[0] == f"{t}_1"]
+        check(f"{corner} function: {t}_1 {pin} swing under load", all(x[2] for x in mine), "; ".join(x[3] for x in mine))
+    if not controls:
+        return
+    # a record with the output just past each bound (and just inside it), judged by the same rows
+    for t, pin, _ in C.TIES:
+        rail = vdd if pin == "HI" else 0.0
+        toward = -1 if pin == "HI" else 1
+        for k, (il, bound) in enumerate(TIE_BOUNDS.items()):
+            name = f"v_{t}_{k}"
+            judge = lambda d: next(x for x in tie_rows({**vals, name: rail + toward * d}, vdd)
+                                   if x[0] == f"{t}_1" and x[1] == il)
+            (dp, di) = TIE_CONTROLS[il]
+            past, inside = judge(dp), judge(di)
+            control(corner, f"{t}_1 swing {1000 * dp:g} mV at {il * 1e6:g} uA in its record",
+                    f"tie swing <= {1000 * bound:g} mV at {il * 1e6:g} uA", all(x[2] for x in rows if x[0] == f"{t}_1"),
+                    not past[2], past[3], inside[2], f"{1000 * di:g} mV")
+
+
+def physical_rows(ext, ref, dext, dref):
+    """[(name, ok, message)] of the physical and antenna cells: the extracted against the schematic on the same
+    bench, the diode's reverse current, and no VPWR-VGND leakage path in tap/fill/decap."""
+    rows = []
     for s in C.DIODES:
         for key, label, unit, scale in (("cap_pF", "pin capacitance (mean of 0 V and VDD)", "fF", 1e3),
                                         ("i_diode_A", "reverse current at VDD", "pA", 1e12)):
             v, v0 = dext[s][key] * scale, dref[s][key] * scale
             lo, hi = DIODE_RANGE[0] * v0, DIODE_RANGE[1] * v0
-            check(f"{corner} DC: {s} {label}", v0 > 0 and lo <= v <= hi,
-                  f"{v:.4g} {unit} extracted, schematic {v0:.4g} {unit}, range {lo:.4g} .. {hi:.4g} {unit}")
-        check(f"{corner} DC: {s} reverse leakage below {DIODE_LEAK_MAX:g} A", 0 < dext[s]["i_diode_A"] <= DIODE_LEAK_MAX,
-              f"{dext[s]['i_diode_A']:.3g} A")
+            rows.append((f"{s} {label}", v0 > 0 and lo <= v <= hi,
+                         f"{v:.4g} {unit} extracted, schematic {v0:.4g} {unit}, range {lo:.4g} .. {hi:.4g} {unit}"))
+        rows.append((f"{s} reverse leakage below {DIODE_LEAK_MAX:g} A", 0 < dext[s]["i_diode_A"] <= DIODE_LEAK_MAX,
+                     f"{dext[s]['i_diode_A']:.3g} A"))
     for s in C.PHYSICAL:
         i = ext[s]["i_vpwr_A"]
-        check(f"{corner} DC: {s} no VPWR-VGND leakage path", abs(i) <= PHYS_LEAK_MAX,
-              f"I(VPWR) = {i:.3g} A (bound {PHYS_LEAK_MAX:g} A)")
+        rows.append((f"{s} no VPWR-VGND leakage path", abs(i) <= PHYS_LEAK_MAX,
+                     f"I(VPWR) = {i:.3g} A (bound {PHYS_LEAK_MAX:g} A)"))
         if s.startswith("decap"):
             c, c0 = ext[s]["cap_pF"] * 1e3, ref[s]["cap_pF"] * 1e3
             lo, hi = DECAP_RANGE[0] * c0, DECAP_RANGE[1] * c0
-            check(f"{corner} DC: {s} capacitance", lo <= c <= hi,
-                  f"{c:.2f} fF extracted, schematic {c0:.2f} fF, range {lo:.2f} .. {hi:.2f} fF")
+            rows.append((f"{s} capacitance", lo <= c <= hi,
+                         f"{c:.2f} fF extracted, schematic {c0:.2f} fF, range {lo:.2f} .. {hi:.2f} fF"))
+    return rows
 
 
-# ------------------------------------------------------------------------------------------------ 2 table
-def lib_tables(text):
-    """{cell: {arc id: {table name: (index_1, index_2, rows)}}} of the timing tables of a Liberty text."""
-    out = {}
-    for name, cell in LR.cells(text).items():
-        for (aid, _), t in LR.arcs(cell).items():
-            out.setdefault(name, {})[aid] = {k: t.table(k) for k in
-                                             ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    return out
+def physical_check(corner, res, controls):
+    recs = [res[(k, corner, None, None)] for k in ("physical", "decap_schematic", "diode_bench", "diode_schematic_bench")]
+    bad = [r for r in recs if isinstance(r, Exception)]
+    if bad:
+        check(f"{corner} DC: physical cells", False, str(bad[0]))
+        return
+    rows = physical_rows(*recs)
+    for name, ok, msg in rows:
+        check(f"{corner} DC: {name}", ok, msg)
+    if not controls:
+        return
+    pristine = dict((n, ok) for n, ok, _ in rows)
+    ext, ref, dext, dref = recs
+    decap, diode, tap = next(s for s in C.PHYSICAL if s.startswith("decap")), C.DIODES[0], C.PHYSICAL[0]
+
+    def judge(row, which, cell, key, value):
+        copies = [dict((s, dict(v)) for s, v in r.items()) for r in recs]
+        copies[which][cell][key] = value
+        return next((ok, msg) for n, ok, msg in physical_rows(*copies) if n == row)
+    # (row, record, cell, key, [values that must fail], value that must pass, what)
+    cases = [(f"{decap} capacitance", 0, decap, "cap_pF", ref[decap]["cap_pF"], DECAP_RANGE),
+             (f"{diode} pin capacitance (mean of 0 V and VDD)", 2, diode, "cap_pF", dref[diode]["cap_pF"], DIODE_RANGE),
+             (f"{diode} reverse current at VDD", 2, diode, "i_diode_A", dref[diode]["i_diode_A"], DIODE_RANGE)]
+    for row, which, cell, key, v0, (lo, hi) in cases:
+        inside = judge(row, which, cell, key, v0)
+        for f in (lo - 0.01, hi + 0.01):
+            ok, msg = judge(row, which, cell, key, f * v0)
+            control(corner, f"{row}: {f:g} x the schematic's in its record", f"{lo:g} .. {hi:g} x the schematic's",
+                    pristine[row], not ok, msg, inside[0], "1.0 x")
+    for sign in (1, -1):
+        v, pv = sign * 1.1 * PHYS_LEAK_MAX, sign * 0.9 * PHYS_LEAK_MAX
+        ok, msg = judge(f"{tap} no VPWR-VGND leakage path", 0, tap, "i_vpwr_A", v)
+        inside = judge(f"{tap} no VPWR-VGND leakage path", 0, tap, "i_vpwr_A", pv)
+        control(corner, f"{tap} I(VPWR) {v * 1e12:g} pA in its record", f"|I(VPWR)| <= {PHYS_LEAK_MAX * 1e12:g} pA",
+                pristine[f"{tap} no VPWR-VGND leakage path"], not ok, msg, inside[0], f"{pv * 1e12:g} pA")
+    row = f"{diode} reverse leakage below {DIODE_LEAK_MAX:g} A"
+    for v, pv in ((1.1 * DIODE_LEAK_MAX, 0.9 * DIODE_LEAK_MAX), (-dext[diode]["i_diode_A"], dext[diode]["i_diode_A"])):
+        ok, msg = judge(row, 2, diode, "i_diode_A", v)
+        inside = judge(row, 2, diode, "i_diode_A", pv)
+        control(corner, f"{diode} reverse current {v:.3g} A in its record", f"0 < reverse current <= {DIODE_LEAK_MAX:g} A",
+                pristine[row], not ok, msg, inside[0], f"{pv:.3g} A")
 
 
-def pin_caps(text):
-    """{cell: {input pin: {"capacitance", "rise_capacitance", "fall_capacitance"}}} (pF) of a Liberty text."""
-    out = {}
-    for name, cell in LR.cells(text).items():
-        for p in cell.sub("pin"):
-            if p.attrs.get("direction") == "input":
-                out.setdefault(name, {})[p.name] = {k: float(v) for k, v in p.attrs.items() if k.endswith("capacitance")}
-    return out
+# ------------------------------------------------------------------------------------------------ 2 bench
+FAULT_CELL = "buf_8"         # the limits' controls: values of its arc A
 
 
-def bilinear(tab, x, y):
-    i1, i2, v = tab
-    i = max(0, min(len(i1) - 2, max(k for k in range(len(i1)) if i1[k] <= x)))
-    j = max(0, min(len(i2) - 2, max(k for k in range(len(i2)) if i2[k] <= y)))
-    tx = (x - i1[i]) / (i1[i + 1] - i1[i])
-    ty = (y - i2[j]) / (i2[j + 1] - i2[j])
-    return ((1 - tx) * (1 - ty) * v[i][j] + tx * (1 - ty) * v[i + 1][j] +
-            (1 - tx) * ty * v[i][j + 1] + tx * ty * v[i + 1][j + 1])
+def bench_check(corner, text, res, spec, controls):
+    """Every Liberty entry against the independent bench (libbench.compare): one check per cell and kind."""
+    cond = spec["corners"][corner]
+    sims = {k: v for k, v in res.items() if k[1] == corner and k[0] in ("arc", "dc", "diode")}
+    rows = LB.compare(text, sims, cond)
+    by = {}
+    for r in rows:
+        by.setdefault((r["kind"], r["cell"]), []).append(r)
+    worst = {}
+    for (kind, cell), rs in sorted(by.items()):
+        bad = [r for r in rs if not r["ok"]]
+        w = max(rs, key=lambda r: r["err"])
+        worst[kind] = max(worst.get(kind, (0, None)), (w["err"], w), key=lambda x: x[0])
+        check(f"{corner} bench {kind}: {cell} ({len(rs)} values)", not bad,
+              "; ".join(f"{r['what']}: {r['detail']}" for r in (bad or [w])[:3]))
+    print(f"{corner}: worst agreement per kind, as a fraction of its limit: " + "; ".join(
+        f"{k} {e:.3f} ({r['cell']} {r['what']})" for k, (e, r) in sorted(worst.items()) if r), flush=True)
+    bench_controls(corner, text, sims, cond, full=controls)
+    if controls:
+        bench_faults(corner, text, sims, cond)
 
 
-def scale_table(text, cell, table, factor):
-    """Copy of a Liberty text with every value of one cell's first table `table` (cell_rise, ...) times factor."""
-    start = text.index(f'cell ("{cell}")')
-    t = text.index(f"{table} (", start)
-    v0 = text.index("values (", t)
-    v1 = text.index(");", v0)
-    scaled = re.sub(r"-?[0-9]+\.?[0-9]*(?:[eE][-+]?[0-9]+)?", lambda m: f"{float(m.group(0)) * factor:.6g}", text[v0 + 8:v1])
-    return text[:v0 + 8] + scaled + text[v1:]
+def bench_controls(corner, text, sims, cond, full):
+    """Copies of the Liberty with one value of FAULT_CELL just past each limit of the bench, above and below the
+    re-simulated value (and just inside it): timing at every corner, energy, pin capacitance and leakage with
+    full."""
+    cell = C.cell_name(FAULT_CELL)
+    vdd = cond[2]
+    passes = lambda t: all(r["ok"] for r in LB.compare(t, sims, cond, only=[cell]))
+    pristine = passes(text)
+    r = sims[("arc", corner, cell, "A")]
+    lib = LR.cells(text)[cell]
+    timing = next(t for p in lib.sub("pin") for t in p.sub("timing"))
+    i1, i2, _ = timing.table("cell_rise")
+    vals = {}
+    for k, (i, j) in enumerate(r["points"]):
+        vals[(i, j)] = LB.arc_values(cond, r["arc"], i2[j] * 1e-12, r["run"][0].get(k, {}))
+    (i, j), cap_pt = r["points"][0], LB.PIN_CAP_POINT
+    tspan = find_group(text, cell, "timing", related_pin="A")
+    pspan = find_group(text, cell, "internal_power", related_pin="A")
+    # (kind, what, simulated value, limit, copy with the value set, factors past / inside the limit)
+    cases = [("timing", f"cell_rise [{i}][{j}]", vals[(i, j)]["cell_rise"], None,
+              lambda v: set_point(text, tspan, "cell_rise", i, j, v), (PAST, INSIDE)),
+             ("timing", f"rise_transition [{i}][{j}]", vals[(i, j)]["rise_transition"], None,
+              lambda v: set_point(text, tspan, "rise_transition", i, j, v), (PAST, INSIDE))]
+    if full:
+        dc = next(v for k, v in sims.items() if k[0] == "dc" and cell in v["run"][0])
+        leak = dict(zip((tuple(st.items()) for st in LB.states(dc["pins"])), (x[0] * vdd * 1e9 for x in dc["run"][0][cell])))
+        cases += [("energy", f"rise_power [{i}][{j}]", vals[(i, j)]["rise_power"], LB.ENERGY_FLOOR * i2[j] * vdd ** 2,
+                   lambda v: set_point(text, pspan, "rise_power", i, j, v), (PAST, INSIDE)),
+                  ("pincap", "pin A rise_capacitance", vals[cap_pt]["cin_rise"], None,
+                   lambda v: set_attr(text, find_group(text, cell, "pin", "A"), "rise_capacitance", v), (1.1, 0.9)),
+                  ("leakage", "leakage_power when A", leak[(("A", 1),)], None,
+                   lambda v: set_attr(text, find_group(text, cell, "leakage_power", when="A"), "value", v), (PAST, INSIDE))]
+    for kind, what, v, floor, copy, (past, inside) in cases:
+        lim = LB.limit(kind, v, floor or 0.0)
+        for sign, side in ((1, "above"), (-1, "below")):
+            caught = not passes(copy(v + sign * past * lim))
+            ok_inside = passes(copy(v + sign * inside * lim))
+            control(corner, f"Liberty {FAULT_CELL} {what} {100 * past * lim / abs(v):.3g} % {side} the re-simulated "
+                            f"{v:.4g}", f"independent re-simulation: {kind} within {100 * lim / abs(v):.3g} %",
+                    pristine, caught, f"Liberty {v + sign * past * lim:.5g} vs re-simulated {v:.5g}", ok_inside,
+                    f"{100 * inside * lim / abs(v):.3g} % {side}")
 
 
-def scale_pin_cap(text, cell, factor):
-    """Copy of a Liberty text with pin A's capacitance, rise_capacitance and fall_capacitance times factor."""
-    start = text.index(f'cell ("{cell}")')
-    p0 = text.index('pin ("A")', start)
-    p1 = text.index("}", p0)
-    body = re.sub(r"((?:rise_|fall_)?capacitance : )([0-9.eE+-]+)", lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g}",
-                  text[p0:p1])
-    return text[:p0] + body + text[p1:]
+def bench_faults(corner, text, sims, cond):
+    """Copies of the Liberty damaged as a characterisation gone wrong would damage it, each caught by the bench."""
+    full = C.cell_name
+    vdd = cond[2]
+    tsp = lambda s, **a: find_group(text, full(s), "timing", related_pin="A", **a)
+    cases = [("every rise_power + C_load x VDD^2 (the load's switching energy counted as internal)",
+              add_load_energy(text, vdd), None),
+             ("nor2_1 A: cell_rise and cell_fall swapped", swap_tables(text, tsp("nor2_1"), "cell_rise", "cell_fall"),
+              [full("nor2_1")]),
+             ("inv_4 A: rise_power and fall_power swapped",
+              swap_tables(text, find_group(text, full("inv_4"), "internal_power", related_pin="A"), "rise_power",
+                          "fall_power"), [full("inv_4")]),
+             ("nand2_2 A: timing_sense positive_unate (the tables kept)",
+              (lambda sp: text[:sp[0]] + text[sp[0]:sp[1]].replace("negative_unate", "positive_unate") + text[sp[1]:])(
+                  tsp("nand2_2")), [full("nand2_2")]),
+             ("inv_4: every leakage_power and cell_leakage_power doubled",
+              scale_values(text, cell_span(text, full("inv_4")), ("value", "cell_leakage_power"), 2.0), [full("inv_4")])]
+    for fault, damaged, only in cases:
+        pristine = all(r["ok"] for r in LB.compare(text, sims, cond, only))
+        bad = [r for r in LB.compare(damaged, sims, cond, only) if not r["ok"]]
+        control(corner, f"Liberty {fault}", "independent re-simulation of every entry", pristine, bool(bad),
+                f"{len(bad)} values flagged, e.g. {bad[0]['cell']} {bad[0]['what']}: {bad[0]['detail']}" if bad else
+                "nothing flagged")
 
 
-FAULTS = []
-FAULT_CELL = "buf_8"
-FAULT_RISE = 1.15         # cell_rise raised 15 %: must leave the 10 % band
-FAULT_CAP = 1.10          # pin capacitance raised 10 %: must leave the 5 % band
-
-
-def table_check(corner, text, res):
-    tabs, caps = lib_tables(text), pin_caps(text)
-    vdd = C.corner(corner)[2]
-    todo = points(corner)
-    sims = {}
-    for s, aid, _, _ in todo:
-        v = dict(measured(res[("arc", corner, s, aid)]))
-        q = measured(res[("cap", corner, s, aid)])
-        if "q_rise" in q:
-            v["c_rise"] = -q["q_rise"] / vdd
-        if "q_fall" in q:
-            v["c_fall"] = q["q_fall"] / vdd
-        sims[(s, aid)] = v
-    worst = {"delay": 0, "cap": 0}
-    for s, aid, (sl, ld), _ in todo:
-        full, v = C.cell_name(s), sims[(s, aid)]
-        tab = tabs.get(full, {}).get(aid)
-        for e in ("rise", "fall"):
-            d, t = v.get(f"d_{e}"), v.get(f"t_{e}")
-            name = f"{corner} arc {s} {aid}->{C.cell_info(s)['out']} {e} at slew {sl:g} ns, load {ld * 1e3:g} fF"
-            if d is None or t is None or tab is None:
-                check(name, False, "measurement failed" if tab else "no such arc in the Liberty")
-                continue
-            td, tt = bilinear(tab[f"cell_{e}"], sl, ld), bilinear(tab[f"{e}_transition"], sl, ld)
-            ed, et = abs(d * 1e9 - td) / abs(td), abs(t * 1e9 - tt) / abs(tt)
-            worst["delay"] = max(worst["delay"], ed, et)
-            check(name, ed <= INTERP_TOL and et <= INTERP_TOL,
-                  f"delay sim {d * 1e12:.2f} ps vs table {td * 1e3:.2f} ps ({100 * ed:.1f} %), transition sim "
-                  f"{t * 1e12:.2f} ps vs table {tt * 1e3:.2f} ps ({100 * et:.1f} %)")
-    # per input pin: the mean of its arcs' benches (the Liberty's definition) against the Liberty's capacitance
-    for s, pin in ((s, p) for s in dict.fromkeys(x for x, _, _, _ in todo) for p in C.cell_info(s)["inputs"]):
-        full = C.cell_name(s)
-        ids = [a["id"] for a in C.cell_info(s)["arcs"] if a["pin"] == pin]
-        msgs, ok = [], True
-        pc = caps.get(full, {}).get(pin, {})
-        for e in ("rise", "fall"):
-            cs, lc = [sims[(s, i)].get(f"c_{e}") for i in ids], pc.get(f"{e}_capacitance")
-            if None in cs or lc is None:
-                ok = False; msgs.append(f"{e}: {'no measurement' if None in cs else 'not in the Liberty'}"); continue
-            c = sum(cs) / len(cs)
-            err = abs(lc * 1e-12 - c) / c
-            worst["cap"] = max(worst["cap"], err)
-            ok &= err <= PINCAP_TOL
-            msgs.append(f"{e} {lc * 1e3:.3f} fF vs sim {c * 1e15:.3f} fF ({100 * err:.1f} %)" +
-                        (" (mean of " + ", ".join(f"{i} {x * 1e15:.3f}" for i, x in zip(ids, cs)) + ")"
-                         if len(ids) > 1 else ""))
-        mean, lr, lf = pc.get("capacitance"), pc.get("rise_capacitance"), pc.get("fall_capacitance")
-        if mean is None or lr is None or lf is None or abs(mean - (lr + lf) / 2) > 1e-3 * mean:   # 4 significant digits
-            ok = False; msgs.append(f"capacitance {mean} is not the mean of rise and fall")
-        check(f"{corner} pin cap {s} {pin} within {100 * PINCAP_TOL:g} % of the extracted netlist", ok, "; ".join(msgs))
-    print(f"{corner}: worst arc error {100 * worst['delay']:.1f} %, worst pin capacitance error {100 * worst['cap']:.1f} %",
-          flush=True)
-    # Fault controls on the buf_8 re-simulation: copies of the Liberty with cell_rise raised 15 % and with the
-    # input capacitance raised 10 %.
-    s = FAULT_CELL
-    full, v = C.cell_name(s), sims[(s, "A")]
-    sl, ld = next(pt for x, _, pt, _ in todo if x == s)
-    td = bilinear(tabs[full]["A"]["cell_rise"], sl, ld)
-    pristine = v.get("d_rise") is not None and abs(v["d_rise"] * 1e9 - td) / td <= INTERP_TOL
-    bad = os.path.join(WORK, corner, "fault_cell_rise.lib")
-    os.makedirs(os.path.dirname(bad), exist_ok=True)
-    with open(bad, "w") as f:
-        f.write(scale_table(text, full, "cell_rise", FAULT_RISE))
-    hd = bilinear(lib_tables(open(bad).read())[full]["A"]["cell_rise"], sl, ld)
-    ehd = abs(v.get("d_rise", 0) * 1e9 - hd) / hd
-    caught = ehd > INTERP_TOL
-    check(f"{corner} fault control: {s} cell_rise x{FAULT_RISE:g} in a copy is flagged", caught and pristine,
-          f"table {hd * 1e3:.2f} ps vs sim {v.get('d_rise', 0) * 1e12:.2f} ps ({100 * ehd:.1f} %)")
-    FAULTS.append(dict(fault=f"Liberty {s} cell_rise raised {100 * (FAULT_RISE - 1):.0f} % ({corner})",
-                       check=f"re-simulation of every arc within {100 * INTERP_TOL:g} %", pristine_ok=pristine,
-                       damaged_ok=not caught, detail=f"table {hd * 1e3:.2f} ps vs re-simulated {v.get('d_rise', 0) * 1e12:.2f} ps "
-                                                    f"({100 * ehd:.1f} %)"))
-    if corner == list(C.CORNERS)[0]:
-        lr = caps[full]["A"]["rise_capacitance"]
-        c = v.get("c_rise")
-        pristine = c is not None and abs(lr * 1e-12 - c) / c <= PINCAP_TOL
-        bad_caps = pin_caps(scale_pin_cap(text, full, FAULT_CAP))[full]["A"]
-        err = abs(bad_caps["rise_capacitance"] * 1e-12 - (c or 0)) / (c or 1)
-        caught = err > PINCAP_TOL
-        check(f"{corner} fault control: {s} pin capacitance x{FAULT_CAP:g} in a copy is flagged", caught and pristine,
-              f"{bad_caps['rise_capacitance'] * 1e3:.3f} fF vs sim {(c or 0) * 1e15:.3f} fF ({100 * err:.1f} %)")
-        FAULTS.append(dict(fault=f"Liberty {s} pin A capacitance raised {100 * (FAULT_CAP - 1):.0f} % ({corner})",
-                           check=f"pin capacitance within {100 * PINCAP_TOL:g} % of the extracted netlist",
-                           pristine_ok=pristine, damaged_ok=not caught,
-                           detail=f"{bad_caps['rise_capacitance'] * 1e3:.3f} fF vs re-simulated {(c or 0) * 1e15:.3f} fF"))
+def models_check(corner, res, first):
+    """Each trimmed model copy the corner's benches read gave the same results as the whole combined lib."""
+    def printed(r):
+        if isinstance(r, Exception):
+            return None
+        if isinstance(r, tuple):                     # a deck's measurement lines
+            return r[1] if r[2] == 0 else None
+        if "run" in r:                               # a bench session's result lines
+            return r["run"][1] if r["run"][2] == 0 else None
+        return sorted(r.items())                     # bench.run_static's results
+    for (c, lib), k in first.items():
+        if c != corner:
+            continue
+        a, b = (printed(res[x]) for x in (k, ("whole", c, lib, None)))
+        same = a is not None and a == b and len(a) > 0
+        check(f"{corner} models: {os.path.basename(lib)} = whole combined lib on the {k[0]} bench"
+              + (f" of {k[2]} {k[3]}" if k[2] else ""), same,
+              f"{len(a)} identical results" if same else f"trimmed {a or res[k]} vs whole {b or res[('whole', c, lib, None)]}")
 
 
 # ------------------------------------------------------------------------------------------------ coverage
@@ -670,21 +740,6 @@ def coverage_check(corner, text, current):
                            pristine_ok=not probs, damaged_ok=not caught, detail="; ".join(got[:2])))
 
 
-def models_check(corner, res, first):
-    """Each trimmed model copy the corner's benches read gave the same results as the whole combined lib."""
-    for (c, lib), k in first.items():
-        if c != corner:
-            continue
-        a, b = res[k], res[("whole", c, lib, None)]
-        # decks: the measurement lines as printed; physical benches: their results
-        sa, sb = ((r[1] if r[2] == 0 else None) if isinstance(r, tuple) else
-                  None if isinstance(r, Exception) else sorted(r.items()) for r in (a, b))
-        same = sa is not None and sa == sb and len(sa) > 0
-        check(f"{corner} models: {os.path.basename(lib)} = whole combined lib on the {k[0]} bench"
-              + (f" of {k[2]} {k[3]}" if k[2] else ""), same,
-              f"{len(sa)} identical results" if same else f"trimmed {sa or a} vs whole {sb or b}")
-
-
 # ------------------------------------------------------------------------------------------------ 3 sta
 def sta_check(corner):
     lib = os.path.join(C.LIB_DIR, f"{C.LIBNAME}__{corner}.lib")
@@ -724,6 +779,7 @@ def main():
     ap.add_argument("--fault-json", help="append the fault-control rows as JSON lines (for the fault gate)")
     ap.add_argument("--lib-dir", default=C.LIB_DIR, help="the Liberty files to check (default views/lib)")
     ap.add_argument("--no-extract", action="store_true", help="reuse the netlists in build/char/")
+    ap.add_argument("--no-regen", action="store_true", help="do not characterise the corners again (development)")
     a = ap.parse_args()
     corners = [ALIASES.get(c, c) for c in a.corners]
     for c in corners:
@@ -735,6 +791,10 @@ def main():
         path = os.path.join(C.LIB_DIR, f"{C.LIBNAME}__{c}.lib")
         texts[c] = liberty_syntax(path)
         P.read(path, texts[c])
+    spec = S.read_spec()
+    for c in corners:
+        if c not in spec["corners"]:
+            ap.error(f"corner {c} is not one of the spec's ({os.path.relpath(S.SPEC, ROOT)})")
     need_dir(C.CELLS_DIR)
     t0 = time.time()
     current = P.inputs(corners)
@@ -744,17 +804,21 @@ def main():
         provenance_check(c, texts[c], current[c])
         coverage_check(c, texts[c], current[c])
     if not errs:
-        res, first = simulate(corners, a.jobs)
+        res, first = simulate(corners, texts, spec, a.jobs, not a.no_regen)
         for c in corners:
-            function_check(c, res)
-            physical_check(c, res)
-            table_check(c, texts[c], res)
+            controls = c == corners[0]
+            if not a.no_regen:
+                regen_check(c, texts[c], res, current[c], controls)
+            function_check(c, res, spec)
+            tie_check(c, res, controls)
+            physical_check(c, res, controls)
+            bench_check(c, texts[c], res, spec, controls)
             models_check(c, res, first)
             sta_check(c)
     if a.fault_json:
         with open(a.fault_json, "a") as f:
             for row in FAULTS:
-                f.write(json.dumps({k: v for k, v in row.items() if k != "corner"}) + "\n")
+                f.write(json.dumps(row) + "\n")
     n_pass = sum(results)
     print(f"test_liberty: {time.time() - t0:.1f} s")
     print(f"{n_pass} passed, {len(results) - n_pass} failed")
