@@ -359,17 +359,24 @@ def plan(corner, cond, spec, lib_text, cells=None):
 # ------------------------------------------------------------------------------------------------ comparison
 TIMING_TOL = 0.10        # delay and transition, relative to the re-simulated value
 PINCAP_TOL = 0.05        # rise and fall capacitance
-ENERGY_TOL = 0.05        # internal energy, beyond ENERGY_FLOOR
-ENERGY_FLOOR = 0.002     # x C_load VDD^2: where the internal energy is a small difference of large ones
-LEAK_TOL = 0.05          # leakage per state and the cell's mean, beyond LEAK_FLOOR_NW
+# internal energy: 5 %, 2.9 x the worst agreement measured on the committed files (1.75 %, ss nand2_1's fall_power
+# of -0.11 fJ at 0.5 fF; 0.9 % at tt; every other point below 0.5 %), so a factor of two, a swapped edge, or the
+# load's C VDD^2 left in are caught wherever the energy is more than the floors: 0.05 % of C_load VDD^2 (where the
+# energy is a small difference of large ones: the worst absolute error measured is 0.01 % of it) and 0.01 fJ (where
+# an energy crosses zero along the table; the smallest measured is 0.11 fJ)
+ENERGY_TOL = 0.05
+ENERGY_FLOOR = 5e-4      # x C_load VDD^2
+ENERGY_FLOOR_PJ = 1e-5
+LEAK_TOL = 0.05          # leakage per state and the cell's mean (worst measured 1.6 %), beyond LEAK_FLOOR_NW
 LEAK_FLOOR_NW = 2e-5     # the Liberty writes leakage below 1e-5 nW as 0
 KINDS = ("timing", "energy", "pincap", "leakage")
 
 
 def limit(kind, sim, floor=0.0):
-    """The largest |Liberty - re-simulated| a value may show (floor: the energy's, in pJ)."""
+    """The largest |Liberty - re-simulated| a value may show (floor: the energy's C_load VDD^2 part, in pJ)."""
     tol = dict(timing=TIMING_TOL, pincap=PINCAP_TOL, energy=ENERGY_TOL, leakage=LEAK_TOL)[kind]
-    return max(tol * abs(sim), floor, LEAK_FLOOR_NW if kind == "leakage" else 0.0)
+    least = dict(energy=ENERGY_FLOOR_PJ, leakage=LEAK_FLOOR_NW).get(kind, 0.0)
+    return max(tol * abs(sim), floor, least)
 
 
 def _group_for(g, out_pin, arc):

@@ -34,15 +34,16 @@ Per corner (names: tt = tt_025C_1v80, ss = ss_125C_1v62, ff = ff_n40C_1v98):
               issue 1's definitions from tests/fixtures/c-04-spec-values/spec.txt, nothing of the
               characterisation's bench): every arc of every logic cell at two points of its tables (one that
               differs per arc and corner, and the pin-capacitance point): cell_rise/fall and rise/fall_transition
-              within 10 %, rise/fall_power (internal energy) within 5 % (or 0.2 % of C_load VDD^2 where that is
-              more), of the re-simulated value; every input pin's rise_capacitance, fall_capacitance and
+              within 10 %, rise/fall_power (internal energy) within 5 % (or, where more, 0.05 % of C_load VDD^2
+              or 0.01 fJ), of the re-simulated value; every input pin's rise_capacitance, fall_capacitance and
               capacitance within 5 %; leakage_power in every input state and cell_leakage_power (logic, tie and
               physical cells; the antenna diode's, and its pin capacitance) within 5 % (or 2e-5 nW).  The timing
               group compared is the one with the sense the simulated output followed.  Fault controls (tt):
-              copies with every rise_power plus C_load VDD^2, nor2_1's cell_rise and cell_fall swapped, nand2_2's
-              timing_sense swapped, inv_4's leakage doubled; and for each limit (tt, ss: delay, transition; tt:
-              energy, pin capacitance, leakage) a copy with one buf_8 value just past it above and below (5 % of
-              the limit past; the pin capacitance 5.5 %) must fail, one just inside (95 %; 4.5 %) must pass.
+              copies with every rise_power plus C_load VDD^2, nor2_1's cell_rise and cell_fall swapped, inv_4's
+              rise_power and fall_power swapped, nand2_2's timing_sense swapped, inv_4's leakage doubled; and for
+              each limit (tt, ss: delay, transition; tt: energy, pin capacitance, leakage, and the leakage floor on
+              a decap) a copy with one value just past it above and below (1.05 x the limit; the pin capacitance
+              1.1 x: 5.5 %) must fail, one just inside (0.95 x; 0.9 x: 4.5 %) must pass.
    models     the benches read the characterisation's trimmed copy of the kit's models (common.models_lib,
               ~0.2 s to load instead of ~7 s); for every trimmed copy used, the first bench reading it is run
               again on the whole combined lib and must print the same results digit for digit.
@@ -553,46 +554,56 @@ def bench_check(corner, text, res, spec, controls):
 
 
 def bench_controls(corner, text, sims, cond, full):
-    """Copies of the Liberty with one value of FAULT_CELL just past each limit of the bench, above and below the
-    re-simulated value (and just inside it): timing at every corner, energy, pin capacitance and leakage with
-    full."""
+    """Copies of the Liberty with one value just past each limit of the bench, above and below the re-simulated
+    value (and just inside it): FAULT_CELL's delay and transition at every corner; with full its energy, pin
+    capacitance and leakage, and the leakage floor on a cell whose leakage is below it (a decap)."""
     cell = C.cell_name(FAULT_CELL)
     vdd = cond[2]
-    passes = lambda t: all(r["ok"] for r in LB.compare(t, sims, cond, only=[cell]))
-    pristine = passes(text)
     r = sims[("arc", corner, cell, "A")]
-    lib = LR.cells(text)[cell]
-    timing = next(t for p in lib.sub("pin") for t in p.sub("timing"))
+    lib = LR.cells(text)
+    timing = next(t for p in lib[cell].sub("pin") for t in p.sub("timing"))
     i1, i2, _ = timing.table("cell_rise")
-    vals = {}
-    for k, (i, j) in enumerate(r["points"]):
-        vals[(i, j)] = LB.arc_values(cond, r["arc"], i2[j] * 1e-12, r["run"][0].get(k, {}))
+    vals = {pt: LB.arc_values(cond, r["arc"], i2[pt[1]] * 1e-12, r["run"][0].get(k, {}))
+            for k, pt in enumerate(r["points"])}
     (i, j), cap_pt = r["points"][0], LB.PIN_CAP_POINT
     tspan = find_group(text, cell, "timing", related_pin="A")
     pspan = find_group(text, cell, "internal_power", related_pin="A")
-    # (kind, what, simulated value, limit, copy with the value set, factors past / inside the limit)
-    cases = [("timing", f"cell_rise [{i}][{j}]", vals[(i, j)]["cell_rise"], None,
+    # (kind, cell, what, simulated value, floor, copy with the value set, factors of the limit past / inside)
+    cases = [("timing", cell, f"cell_rise [{i}][{j}]", vals[(i, j)]["cell_rise"], 0.0,
               lambda v: set_point(text, tspan, "cell_rise", i, j, v), (PAST, INSIDE)),
-             ("timing", f"rise_transition [{i}][{j}]", vals[(i, j)]["rise_transition"], None,
+             ("timing", cell, f"rise_transition [{i}][{j}]", vals[(i, j)]["rise_transition"], 0.0,
               lambda v: set_point(text, tspan, "rise_transition", i, j, v), (PAST, INSIDE))]
     if full:
-        dc = next(v for k, v in sims.items() if k[0] == "dc" and cell in v["run"][0])
-        leak = dict(zip((tuple(st.items()) for st in LB.states(dc["pins"])), (x[0] * vdd * 1e9 for x in dc["run"][0][cell])))
-        cases += [("energy", f"rise_power [{i}][{j}]", vals[(i, j)]["rise_power"], LB.ENERGY_FLOOR * i2[j] * vdd ** 2,
+        leak = {}
+        for k, v in sims.items():
+            if k[0] == "dc" and not isinstance(v, Exception):
+                for c, recs in v["run"][0].items():
+                    leak[c] = {tuple(st.items()): x[0] * vdd * 1e9 for st, x in zip(LB.states(v["pins"]), recs)}
+        decap = C.cell_name(next(s for s in C.PHYSICAL if s.startswith("decap")))
+        cases += [("energy", cell, f"rise_power [{i}][{j}]", vals[(i, j)]["rise_power"], LB.ENERGY_FLOOR * i2[j] * vdd ** 2,
                    lambda v: set_point(text, pspan, "rise_power", i, j, v), (PAST, INSIDE)),
-                  ("pincap", "pin A rise_capacitance", vals[cap_pt]["cin_rise"], None,
+                  ("pincap", cell, "pin A rise_capacitance", vals[cap_pt]["cin_rise"], 0.0,
                    lambda v: set_attr(text, find_group(text, cell, "pin", "A"), "rise_capacitance", v), (1.1, 0.9)),
-                  ("leakage", "leakage_power when A", leak[(("A", 1),)], None,
-                   lambda v: set_attr(text, find_group(text, cell, "leakage_power", when="A"), "value", v), (PAST, INSIDE))]
-    for kind, what, v, floor, copy, (past, inside) in cases:
-        lim = LB.limit(kind, v, floor or 0.0)
+                  ("leakage", cell, "leakage_power when A", leak[cell][(("A", 1),)], 0.0,
+                   lambda v: set_attr(text, find_group(text, cell, "leakage_power", when="A"), "value", v),
+                   (PAST, INSIDE)),
+                  ("leakage", decap, "cell_leakage_power (below the floor)", leak[decap][()], 0.0,
+                   lambda v: set_attr(text, cell_span(text, decap), "cell_leakage_power", v), (PAST, INSIDE))]
+    for kind, c, what, v, floor, copy, (past, inside) in cases:
+        passes = lambda t, c=c: all(x["ok"] for x in LB.compare(t, sims, cond, only=[c]))
+        pristine = passes(text)
+        lim = LB.limit(kind, v, floor)
+        short = c[len(C.LIBNAME) + 2:]
+        rel = abs(v) * LB.limit(kind, 1.0) >= lim          # the relative part of the limit holds
+        amount = lambda f: f"{100 * f * lim / abs(v):.3g} %" if rel else f"{f:g} x the floor"
         for sign, side in ((1, "above"), (-1, "below")):
             caught = not passes(copy(v + sign * past * lim))
             ok_inside = passes(copy(v + sign * inside * lim))
-            control(corner, f"Liberty {FAULT_CELL} {what} {100 * past * lim / abs(v):.3g} % {side} the re-simulated "
-                            f"{v:.4g}", f"independent re-simulation: {kind} within {100 * lim / abs(v):.3g} %",
-                    pristine, caught, f"Liberty {v + sign * past * lim:.5g} vs re-simulated {v:.5g}", ok_inside,
-                    f"{100 * inside * lim / abs(v):.3g} % {side}")
+            control(corner, f"Liberty {short} {what} {amount(past)} {side} the re-simulated {v:.4g}",
+                    f"independent re-simulation: {kind} within {lim:.3g} ({100 * lim / abs(v):.3g} %)" if v else
+                    f"independent re-simulation: {kind} within {lim:.3g}",
+                    pristine, caught, f"Liberty {v + sign * past * lim:.5g} vs re-simulated {v:.5g}, limit {lim:.3g}",
+                    ok_inside, f"{amount(inside)} {side}")
 
 
 def bench_faults(corner, text, sims, cond):
