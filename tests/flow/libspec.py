@@ -234,3 +234,35 @@ def problems(filename, text, spec, sizes=None):
                 out.append(f"{cell.name}: area {cell.attrs.get('area')}, LEF SIZE "
                            f"{'x'.join(f'{v:g}' for v in w_h) if w_h else '(no macro)'}")
     return out
+
+
+def derived_problems(text, rel=1e-3):
+    """The entries a Liberty file derives from its other numbers, recomputed (4 significant digits: within `rel`):
+    cell_leakage_power the mean of the cell's leakage_power values (every input state), an input pin's
+    capacitance the mean of its rise and fall capacitance, an output pin's max_capacitance the largest load and
+    every pin's max_transition the largest slew of its cell's tables. [] if all agree."""
+    out = []
+    near = lambda a, b: abs(a - b) <= rel * max(abs(a), abs(b)) + 1e-12
+    for cell in LR.parse(text).sub("cell"):
+        states = [float(w.attrs["value"]) for w in cell.sub("leakage_power") if "value" in w.attrs]
+        total = _num(cell, "cell_leakage_power")
+        if states and (total is None or not near(total, sum(states) / len(states))):
+            out.append(f"{cell.name}: cell_leakage_power {cell.attrs.get('cell_leakage_power')}, the mean of its "
+                       f"{len(states)} leakage_power values is {sum(states) / len(states):.4g}")
+        tables = [t for p in cell.sub("pin") for g in p.groups for t in g.groups if "values" in t.complex]
+        idx = lambda t, k: [float(x) for x in t.complex[k][0].strip('" ').replace(",", " ").split()] if k in t.complex \
+            else None
+        slews = {i[-1] for i in (idx(t, "index_1") for t in tables) if i}
+        loads = {i[-1] for i in (idx(t, "index_2") for t in tables) if i}
+        for p in cell.sub("pin"):
+            if p.attrs.get("direction") == "input" and "rise_capacitance" in p.attrs:
+                r, f, c = (_num(p, k) for k in ("rise_capacitance", "fall_capacitance", "capacitance"))
+                if c is None or not near(c, (r + f) / 2):
+                    out.append(f"{cell.name} pin {p.name}: capacitance {p.attrs.get('capacitance')}, the mean of rise "
+                               f"and fall is {(r + f) / 2:.4g}")
+            for key, ends in (("max_capacitance", loads), ("max_transition", slews)):
+                if key in p.attrs and ends and (len(ends) != 1 or not near(_num(p, key), next(iter(ends)))):
+                    out.append(f"{cell.name} pin {p.name}: {key} {p.attrs[key]}, its tables end at "
+                               f"{', '.join(f'{x:g}' for x in sorted(ends))}")
+    return out
+

@@ -31,6 +31,12 @@ Per corner given:
           of ss_125C_1v62: slew thresholds at 20/80 %, each threshold 1 % either side, a 6x7, an 8x7 and a 7x6
           table, the template's axes swapped, 1.60 V in place of 1.62 V, 10 mV and 1 C either side, the models
           of tt named in its header, the tt file under the ss name, an area changed: each must fail.
+ derived  in every committed file the entries derived from others agree with them (4 significant digits: within
+          0.1 %): cell_leakage_power the mean of the cell's leakage_power states, an input pin's capacitance the
+          mean of its rise and fall capacitance, max_capacitance and max_transition the last load and slew of the
+          cell's tables.  Fault controls on copies of ff_100C_1v95 (a corner make test does not characterise
+          again): a cell_leakage_power and a pin capacitance 0.11 % above and below the mean (0.09 % passes),
+          max_capacitance and max_transition halved: each must fail.
  regen    (--regen) the whole corner is characterised again into build/char/regen/ and must equal the committed
           Liberty byte for byte (a difference named by cell, group and table: flow/charlib/libdiff.py); the time of
           every cell and of the corner is printed.
@@ -281,8 +287,12 @@ def spec_check(corners, faults, controls):
         proc, temp, vdd = spec["corners"].get(c, ("?", 0, 0))
         check(f"{c} spec: thresholds, 7x7 slew x load tables, {proc} {temp:g} C {vdd:g} V as the spec and the name say,"
               f" areas = LEF", not probs, "; ".join(probs[:5]) or f"{len(sizes)} LEF sizes")
+        probs = S.derived_problems(open(path).read())
+        check(f"{c} derived entries: cell_leakage_power, pin capacitance, max_capacitance, max_transition agree with "
+              f"the numbers they come from", not probs, "; ".join(probs[:5]))
     if not controls:
         return
+    derived_controls(faults)
     name = f"{C.LIBNAME}__{SPEC_CONTROL}.lib"
     text = open(lib_path(SPEC_CONTROL)).read()
     head = text.index('    cell ("')
@@ -340,6 +350,49 @@ def spec_check(corners, faults, controls):
               "; ".join(probs[:2]) or "unchanged copy / nothing flagged")
         faults.append(dict(fault=f"Liberty {SPEC_CONTROL} copy: {fault}", check="spec values (c-04) of every Liberty",
                            pristine_ok=pristine, damaged_ok=not probs, detail="; ".join(probs[:2])))
+
+
+DERIVED_CONTROL = "ff_100C_1v95"   # a corner make test does not characterise again
+
+
+def derived_controls(faults):
+    """Copies of DERIVED_CONTROL's file with one derived entry edited by hand: just past the rounding limit of
+    derived_problems on either side of the value it recomputes (and just inside it, which passes), and
+    max_capacitance / max_transition halved: each edit fails."""
+    text = open(lib_path(DERIVED_CONTROL)).read()
+    rel = 1e-3                          # derived_problems' limit (4 significant digits)
+
+    def edit(cell, attr, value, pin=None):
+        a = text.index(f'cell ("{C.cell_name(cell)}")')
+        if pin:
+            a = text.index(f'pin ("{pin}")', a)
+        m = re.compile(rf"(\b{attr} : )([-0-9.eE+]+);").search(text, a)
+        return text[:m.start(2)] + f"{value:.8g}" + text[m.end(2):], float(m.group(2))
+    lib = LR.cells(text)
+    inv, buf = lib[C.cell_name("inv_4")], lib[C.cell_name("buf_8")]
+    leak = [float(w.attrs["value"]) for w in inv.sub("leakage_power")]
+    pa = next(iter(buf.sub("pin", "A")))
+    cases = [("inv_4 cell_leakage_power", "inv_4", "cell_leakage_power", None, sum(leak) / len(leak)),
+             ("buf_8 pin A capacitance", "buf_8", "capacitance", "A",
+              (float(pa.attrs["rise_capacitance"]) + float(pa.attrs["fall_capacitance"])) / 2)]
+    pristine = not S.derived_problems(text)
+    rows = []
+    for what, cell, attr, pin, v in cases:
+        for sign, side in ((1, "above"), (-1, "below")):
+            damaged, inside = (edit(cell, attr, v * (1 + sign * f * rel), pin)[0] for f in (1.1, 0.9))
+            rows.append((f"{what} {110 * rel:g} % {side} the mean it is ({90 * rel:g} % passes)", damaged,
+                         not S.derived_problems(inside)))
+    half = lambda cell, pin, attr: float(next(iter(lib[C.cell_name(cell)].sub("pin", pin))).attrs[attr]) / 2
+    rows += [("clkbuf_16 max_capacitance halved",
+              edit("clkbuf_16", "max_capacitance", half("clkbuf_16", "X", "max_capacitance"), "X")[0], True),
+             ("nand2_1 pin B max_transition halved",
+              edit("nand2_1", "max_transition", half("nand2_1", "B", "max_transition"), "B")[0], True)]
+    for fault, damaged, inside_ok in rows:
+        probs = S.derived_problems(damaged)
+        check(f"{DERIVED_CONTROL} fault control: derived entries of a copy with {fault} fail",
+              bool(probs) and pristine and inside_ok, "; ".join(probs[:2]) or "nothing flagged")
+        faults.append(dict(fault=f"Liberty {DERIVED_CONTROL} copy: {fault}", check="derived entries of every Liberty",
+                           pristine_ok=pristine and inside_ok, damaged_ok=not probs, detail="; ".join(probs[:2])))
 
 
 # ------------------------------------------------------------------------------------------------ report
