@@ -48,7 +48,7 @@ OWN_CAP_PER_DRIVE = 5e-15
 STRONG_OHM = 1.5e3
 STEP_DIV = 20
 TMAX_RANGE = (0.2e-12, 10e-12)
-DC_OPTIONS = "gmin=1e-15 abstol=1e-16"     # leakage: gmin's 1e-12 S default per junction adds pA
+DC_OPTIONS = "gmin=1e-16 abstol=1e-17"     # leakage: gmin's 1e-12 S default per junction adds pA
 
 
 # ------------------------------------------------------------------------------------------------ cells, arcs
@@ -357,7 +357,10 @@ def plan(corner, cond, spec, lib_text, cells=None):
 
 
 # ------------------------------------------------------------------------------------------------ comparison
-TIMING_TOL = 0.10        # delay and transition, relative to the re-simulated value
+TIMING_TOL = 0.10        # delay and transition, relative to the re-simulated value, beyond TIMING_FLOOR_NS
+# where a delay crosses zero (a slow input into a strong cell: ff clkinvh_16 at 1.4 ns, 48 fF, -0.2 ps): 0.5 ps,
+# under 10 % of the fastest value at tt and ss (7.2 ps)
+TIMING_FLOOR_NS = 5e-4
 PINCAP_TOL = 0.05        # rise and fall capacitance
 # internal energy: 5 %, 2.9 x the worst agreement measured on the committed files (1.75 %, ss nand2_1's fall_power
 # of -0.11 fJ at 0.5 fF; 0.9 % at tt; every other point below 0.5 %), so a factor of two, a swapped edge, or the
@@ -368,15 +371,19 @@ ENERGY_TOL = 0.05
 ENERGY_FLOOR = 5e-4      # x C_load VDD^2
 ENERGY_FLOOR_PJ = 1e-5
 LEAK_TOL = 0.05          # leakage per state and the cell's mean (worst measured 1.6 %), beyond LEAK_FLOOR_NW
-LEAK_FLOOR_NW = 2e-5     # the Liberty writes leakage below 1e-5 nW as 0
+# the resolution of a DC leakage: the characterisation's gmin (1e-15 S per junction) moves a cell's VPWR current
+# by up to ~1e-13 A (ff at -40 C, clkinv_8 with A low: 66 fW in the Liberty, 98 / 70 fW here with gmin 1e-15 / 1e-16)
+LEAK_FLOOR_NW = 1e-4
 KINDS = ("timing", "energy", "pincap", "leakage")
+
+
+TOL = dict(timing=TIMING_TOL, pincap=PINCAP_TOL, energy=ENERGY_TOL, leakage=LEAK_TOL)
 
 
 def limit(kind, sim, floor=0.0):
     """The largest |Liberty - re-simulated| a value may show (floor: the energy's C_load VDD^2 part, in pJ)."""
-    tol = dict(timing=TIMING_TOL, pincap=PINCAP_TOL, energy=ENERGY_TOL, leakage=LEAK_TOL)[kind]
-    least = dict(energy=ENERGY_FLOOR_PJ, leakage=LEAK_FLOOR_NW).get(kind, 0.0)
-    return max(tol * abs(sim), floor, least)
+    least = dict(timing=TIMING_FLOOR_NS, energy=ENERGY_FLOOR_PJ, leakage=LEAK_FLOOR_NW).get(kind, 0.0)
+    return max(TOL[kind] * abs(sim), floor, least)
 
 
 def _group_for(g, out_pin, arc):
@@ -395,28 +402,30 @@ def _group_for(g, out_pin, arc):
 
 def compare(lib_text, sims, cond, only=None):
     """Every Liberty entry the simulations of one corner cover, against them. sims: {key: plan's result or an
-    exception}; only: these cells. -> [dict(cell, what, ok, detail, kind, err, lib, sim)] (err: |Liberty - sim|
-    over its limit, above 1 fails)."""
+    exception}; only: these cells. -> [dict(cell, what, ok, detail, kind, err, lib, sim, limit, loc)] (err:
+    |Liberty - sim| over its limit, above 1 fails; loc: where the value is, dict(group=(type, name or related pin,
+    sense or when) or None for the cell's own attribute, table and point, or attr)."""
     vdd = cond[2]
     lib = LR.cells(lib_text)
     models = verilog_models()
     rows = []
 
-    def row(cell, what, lib_val, sim_val, kind, unit, floor=0.0):
+    def row(cell, what, lib_val, sim_val, kind, unit, loc, floor=0.0):
+        lim = limit(kind, sim_val, floor)
         if lib_val is None:
             rows.append(dict(cell=cell, what=what, ok=False, detail="not in the Liberty", kind=kind, err=math.inf,
-                             lib=None, sim=sim_val))
+                             lib=None, sim=sim_val, limit=lim, loc=loc))
             return
         d = abs(lib_val - sim_val)
-        lim = limit(kind, sim_val, floor)
         err = d / lim if lim > 0 else (0.0 if d == 0 else math.inf)
         rel = f"{100 * d / abs(sim_val):.1f} %" if sim_val else "sim 0"
-        rows.append(dict(cell=cell, what=what, ok=err <= 1.0, kind=kind, err=err, lib=lib_val, sim=sim_val,
-                         detail=f"Liberty {lib_val:.5g} vs re-simulated {sim_val:.5g}{unit} ({rel}, limit "
-                                f"{lim:.3g}{unit})"))
+        rows.append(dict(cell=cell, what=what, ok=err <= 1.0, kind=kind, err=err, lib=lib_val, sim=sim_val, limit=lim,
+                         loc=loc, detail=f"Liberty {lib_val:.5g} vs re-simulated {sim_val:.5g}{unit} ({rel}, limit "
+                                         f"{lim:.3g}{unit})"))
 
     def fail(cell, what, detail, kind):
-        rows.append(dict(cell=cell, what=what, ok=False, detail=detail, kind=kind, err=math.inf, lib=None, sim=None))
+        rows.append(dict(cell=cell, what=what, ok=False, detail=detail, kind=kind, err=math.inf, lib=None, sim=None,
+                         limit=None, loc=None))
 
     caps = {}
     for key in sorted(k for k in sims if k[0] == "arc"):
@@ -452,11 +461,13 @@ def compare(lib_text, sims, cond, only=None):
             for tname in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 tab = timing.table(tname) if timing is not None else None
                 if timing is not None:
-                    row(cell, f"{at} {tname}", tab[2][i][j] if tab else None, v[tname], "timing", " ns")
+                    row(cell, f"{at} {tname}", tab[2][i][j] if tab else None, v[tname], "timing", " ns",
+                        dict(group=("timing", arc["pin"], sense), table=tname, point=(i, j)))
             for pname in ("rise_power", "fall_power"):
                 tab = power.table(pname) if power is not None else None
                 if power is not None:
                     row(cell, f"{at} {pname}", tab[2][i][j] if tab else None, v[pname], "energy", " pJ",
+                        dict(group=("internal_power", arc["pin"], power.attrs.get("when")), table=pname, point=(i, j)),
                         ENERGY_FLOOR * load * vdd ** 2)
             if (i, j) == PIN_CAP_POINT:
                 caps.setdefault((cell, arc["pin"]), []).append((v["cin_rise"], v["cin_fall"]))
@@ -466,7 +477,7 @@ def compare(lib_text, sims, cond, only=None):
                for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
         mr, mf = (sum(x[k] for x in vals) / len(vals) for k in (0, 1))
         for k, v in (("rise_capacitance", mr), ("fall_capacitance", mf), ("capacitance", (mr + mf) / 2)):
-            row(cell, f"pin {pin} {k}", got[k], v, "pincap", " pF")
+            row(cell, f"pin {pin} {k}", got[k], v, "pincap", " pF", dict(group=("pin", pin, None), attr=k))
     for key in sorted(k for k in sims if k[0] == "dc"):
         r = sims[key]
         if isinstance(r, Exception) or r["run"][2] != 0:
@@ -487,24 +498,32 @@ def compare(lib_text, sims, cond, only=None):
                 for st, x in zip(sts, nw):
                     w = when.get(tuple(sorted(st.items())))
                     row(cell, "leakage_power when " + "&".join(p if v else "!" + p for p, v in st.items()),
-                        float(w.attrs["value"]) if w is not None and "value" in w.attrs else None, x, "leakage", " nW")
+                        float(w.attrs["value"]) if w is not None and "value" in w.attrs else None, x, "leakage", " nW",
+                        dict(group=("leakage_power", None, w.attrs.get("when") if w is not None else None), attr="value"))
             cl = g.attrs.get("cell_leakage_power")
-            row(cell, "cell_leakage_power", float(cl) if cl is not None else None, sum(nw) / len(nw), "leakage", " nW")
+            row(cell, "cell_leakage_power", float(cl) if cl is not None else None, sum(nw) / len(nw), "leakage", " nW",
+                dict(group=None, attr="cell_leakage_power"))
     r = sims.get(next((k for k in sims if k[0] == "diode"), None))
-    if r is not None and not only:
+    if r is not None:
         if isinstance(r, Exception) or r["run"][2] != 0:
-            fail("antenna cells", "leakage", f"simulation failed: {r if isinstance(r, Exception) else 'rc'}", "leakage")
+            if not only:
+                fail("antenna cells", "leakage", f"simulation failed: {r if isinstance(r, Exception) else 'rc'}",
+                     "leakage")
         else:
             for cell, (i, clo, chi) in sorted(r["run"][0].items()):
+                if only and cell not in only:
+                    continue
                 g = lib.get(cell)
                 ws = {w.attrs.get("when"): w for w in g.sub("leakage_power")} if g else {}
                 val = lambda w: float(ws[w].attrs["value"]) if w in ws and "value" in ws[w].attrs else None
                 nw = i * vdd * 1e9
-                row(cell, "leakage_power when DIODE", val("DIODE"), nw, "leakage", " nW")
-                row(cell, "leakage_power when !DIODE", val("!DIODE"), 0.0, "leakage", " nW")
+                for w, x in (("DIODE", nw), ("!DIODE", 0.0)):
+                    row(cell, f"leakage_power when {w}", val(w), x, "leakage", " nW",
+                        dict(group=("leakage_power", None, w), attr="value"))
                 cl = g.attrs.get("cell_leakage_power") if g else None
-                row(cell, "cell_leakage_power", float(cl) if cl is not None else None, nw / 2, "leakage", " nW")
+                row(cell, "cell_leakage_power", float(cl) if cl is not None else None, nw / 2, "leakage", " nW",
+                    dict(group=None, attr="cell_leakage_power"))
                 p = next(iter(g.sub("pin", "DIODE")), None) if g else None
                 row(cell, "pin DIODE capacitance", float(p.attrs["capacitance"]) if p is not None else None,
-                    (clo + chi) / 2 * 1e12, "pincap", " pF")
+                    (clo + chi) / 2 * 1e12, "pincap", " pF", dict(group=("pin", "DIODE", None), attr="capacitance"))
     return rows

@@ -34,16 +34,18 @@ Per corner (names: tt = tt_025C_1v80, ss = ss_125C_1v62, ff = ff_n40C_1v98):
               issue 1's definitions from tests/fixtures/c-04-spec-values/spec.txt, nothing of the
               characterisation's bench): every arc of every logic cell at two points of its tables (one that
               differs per arc and corner, and the pin-capacitance point): cell_rise/fall and rise/fall_transition
-              within 10 %, rise/fall_power (internal energy) within 5 % (or, where more, 0.05 % of C_load VDD^2
-              or 0.01 fJ), of the re-simulated value; every input pin's rise_capacitance, fall_capacitance and
-              capacitance within 5 %; leakage_power in every input state and cell_leakage_power (logic, tie and
-              physical cells; the antenna diode's, and its pin capacitance) within 5 % (or 2e-5 nW).  The timing
+              within 10 % (or 0.5 ps), rise/fall_power (internal energy) within 5 % (or, where more, 0.05 % of
+              C_load VDD^2 or 0.01 fJ), of the re-simulated value; every input pin's rise_capacitance,
+              fall_capacitance and capacitance within 5 %; leakage_power in every input state and
+              cell_leakage_power (logic, tie and physical cells; the antenna diode's, and its pin capacitance)
+              within 5 % (or 1e-4 nW).  The timing
               group compared is the one with the sense the simulated output followed.  Fault controls (tt):
               copies with every rise_power plus C_load VDD^2, nor2_1's cell_rise and cell_fall swapped, inv_4's
               rise_power and fall_power swapped, nand2_2's timing_sense swapped, inv_4's leakage doubled; and for
-              each limit (tt, ss: delay, transition; tt: energy, pin capacitance, leakage, and the leakage floor on
-              a decap) a copy with one value just past it above and below (1.05 x the limit; the pin capacitance
-              1.1 x: 5.5 %) must fail, one just inside (0.95 x; 0.9 x: 4.5 %) must pass.
+              each limit (tt, ss: buf_8's delay and transition; tt: its energy, pin capacitance and leakage, and
+              per kind the first value whose limit is a floor) a copy with that value just past the limit above
+              and below (1.05 x the limit; the pin capacitance 1.1 x: 5.5 %) must fail, one just inside (0.95 x;
+              0.9 x: 4.5 %) must pass.
    models     the benches read the characterisation's trimmed copy of the kit's models (common.models_lib,
               ~0.2 s to load instead of ~7 s); for every trimmed copy used, the first bench reading it is run
               again on the whole combined lib and must print the same results digit for digit.
@@ -548,60 +550,62 @@ def bench_check(corner, text, res, spec, controls):
               "; ".join(f"{r['what']}: {r['detail']}" for r in (bad or [w])[:3]))
     print(f"{corner}: worst agreement per kind, as a fraction of its limit: " + "; ".join(
         f"{k} {e:.3f} ({r['cell']} {r['what']})" for k, (e, r) in sorted(worst.items()) if r), flush=True)
-    bench_controls(corner, text, sims, cond, full=controls)
+    bench_controls(corner, text, sims, cond, rows, full=controls)
     if controls:
         bench_faults(corner, text, sims, cond)
 
 
-def bench_controls(corner, text, sims, cond, full):
-    """Copies of the Liberty with one value just past each limit of the bench, above and below the re-simulated
-    value (and just inside it): FAULT_CELL's delay and transition at every corner; with full its energy, pin
-    capacitance and leakage, and the leakage floor on a cell whose leakage is below it (a decap)."""
+def copy_with(text, row, value):
+    """Copy of a Liberty text with the value a bench row compares (libbench.compare's loc) set."""
+    loc, cell = row["loc"], row["cell"]
+    g = loc["group"]
+    if g is None:
+        span = cell_span(text, cell)
+    elif g[0] == "pin":
+        span = find_group(text, cell, "pin", g[1])
+    else:
+        keys = dict(timing=("related_pin", "timing_sense"), internal_power=("related_pin", "when"),
+                    leakage_power=(None, "when"))[g[0]]
+        span = find_group(text, cell, g[0], **{k: v for k, v in zip(keys, g[1:]) if k and v})
+    if "table" in loc:
+        return set_point(text, span, loc["table"], *loc["point"], value)
+    return set_attr(text, span, loc["attr"], value)
+
+
+def bench_controls(corner, text, sims, cond, rows, full):
+    """Copies of the Liberty with one value just past its limit, above and below the re-simulated value (and just
+    inside it, which passes): FAULT_CELL's delay and transition at every corner; with full its internal energy,
+    pin capacitance and leakage, and per kind the first value whose limit is a floor (the relative part below it),
+    if any."""
     cell = C.cell_name(FAULT_CELL)
-    vdd = cond[2]
-    r = sims[("arc", corner, cell, "A")]
-    lib = LR.cells(text)
-    timing = next(t for p in lib[cell].sub("pin") for t in p.sub("timing"))
-    i1, i2, _ = timing.table("cell_rise")
-    vals = {pt: LB.arc_values(cond, r["arc"], i2[pt[1]] * 1e-12, r["run"][0].get(k, {}))
-            for k, pt in enumerate(r["points"])}
-    (i, j), cap_pt = r["points"][0], LB.PIN_CAP_POINT
-    tspan = find_group(text, cell, "timing", related_pin="A")
-    pspan = find_group(text, cell, "internal_power", related_pin="A")
-    # (kind, cell, what, simulated value, floor, copy with the value set, factors of the limit past / inside)
-    cases = [("timing", cell, f"cell_rise [{i}][{j}]", vals[(i, j)]["cell_rise"], 0.0,
-              lambda v: set_point(text, tspan, "cell_rise", i, j, v), (PAST, INSIDE)),
-             ("timing", cell, f"rise_transition [{i}][{j}]", vals[(i, j)]["rise_transition"], 0.0,
-              lambda v: set_point(text, tspan, "rise_transition", i, j, v), (PAST, INSIDE))]
+    point = sims[("arc", corner, cell, "A")]["points"][0]
+    mine = lambda r: r["cell"] == cell and r["loc"] and r["ok"]
+    at = lambda r, table: mine(r) and r["loc"].get("table") == table and r["loc"]["point"] == point
+    picks = [lambda r: at(r, "cell_rise"), lambda r: at(r, "rise_transition")]
     if full:
-        leak = {}
-        for k, v in sims.items():
-            if k[0] == "dc" and not isinstance(v, Exception):
-                for c, recs in v["run"][0].items():
-                    leak[c] = {tuple(st.items()): x[0] * vdd * 1e9 for st, x in zip(LB.states(v["pins"]), recs)}
-        decap = C.cell_name(next(s for s in C.PHYSICAL if s.startswith("decap")))
-        cases += [("energy", cell, f"rise_power [{i}][{j}]", vals[(i, j)]["rise_power"], LB.ENERGY_FLOOR * i2[j] * vdd ** 2,
-                   lambda v: set_point(text, pspan, "rise_power", i, j, v), (PAST, INSIDE)),
-                  ("pincap", cell, "pin A rise_capacitance", vals[cap_pt]["cin_rise"], 0.0,
-                   lambda v: set_attr(text, find_group(text, cell, "pin", "A"), "rise_capacitance", v), (1.1, 0.9)),
-                  ("leakage", cell, "leakage_power when A", leak[cell][(("A", 1),)], 0.0,
-                   lambda v: set_attr(text, find_group(text, cell, "leakage_power", when="A"), "value", v),
-                   (PAST, INSIDE)),
-                  ("leakage", decap, "cell_leakage_power (below the floor)", leak[decap][()], 0.0,
-                   lambda v: set_attr(text, cell_span(text, decap), "cell_leakage_power", v), (PAST, INSIDE))]
-    for kind, c, what, v, floor, copy, (past, inside) in cases:
+        picks += [lambda r: at(r, "rise_power"),
+                  lambda r: mine(r) and r["loc"].get("attr") == "rise_capacitance",
+                  lambda r: mine(r) and r["loc"]["group"] == ("leakage_power", None, "A")]
+        picks += [lambda r, k=k: r["kind"] == k and r["ok"] and r["loc"] and r["limit"] > LB.TOL[k] * abs(r["sim"])
+                  for k in LB.KINDS]
+    for pick in picks:
+        r = next((x for x in rows if pick(x)), None)
+        if r is None:
+            continue
+        c, v, lim, kind = r["cell"], r["sim"], r["limit"], r["kind"]
+        past, inside = (1.1, 0.9) if kind == "pincap" else (PAST, INSIDE)
         passes = lambda t, c=c: all(x["ok"] for x in LB.compare(t, sims, cond, only=[c]))
         pristine = passes(text)
-        lim = LB.limit(kind, v, floor)
+        rel = LB.TOL[kind] * abs(v) >= lim                 # the relative part of the limit holds
+        amount = lambda f: f"{100 * f * lim / abs(v):.3g} %" if rel else f"{f:g} x the floor {lim:.3g}"
         short = c[len(C.LIBNAME) + 2:]
-        rel = abs(v) * LB.limit(kind, 1.0) >= lim          # the relative part of the limit holds
-        amount = lambda f: f"{100 * f * lim / abs(v):.3g} %" if rel else f"{f:g} x the floor"
+        what = re.sub(r" \([^)]*\)", "", r["what"])
         for sign, side in ((1, "above"), (-1, "below")):
-            caught = not passes(copy(v + sign * past * lim))
-            ok_inside = passes(copy(v + sign * inside * lim))
+            caught = not passes(copy_with(text, r, v + sign * past * lim))
+            ok_inside = passes(copy_with(text, r, v + sign * inside * lim))
             control(corner, f"Liberty {short} {what} {amount(past)} {side} the re-simulated {v:.4g}",
-                    f"independent re-simulation: {kind} within {lim:.3g} ({100 * lim / abs(v):.3g} %)" if v else
-                    f"independent re-simulation: {kind} within {lim:.3g}",
+                    f"independent re-simulation: {kind} within " + (f"{100 * lim / abs(v):.3g} %" if rel else
+                                                                     f"the floor {lim:.3g}"),
                     pristine, caught, f"Liberty {v + sign * past * lim:.5g} vs re-simulated {v:.5g}, limit {lim:.3g}",
                     ok_inside, f"{amount(inside)} {side}")
 
