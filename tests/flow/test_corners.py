@@ -180,16 +180,17 @@ def spot(corner, seed, faults):
     span = find_group(text, C.cell_name(short), "timing", related_pin=arc["pin"], timing_sense=arc["sense"])
     flagged = lambda v: spot_errors(set_point(text, span, f"cell_{edge}", i, j, v), short, aid, edge, i, j, d, tr)[0] > TOL
     check_name = f"corner spot check: re-simulation within {100 * TOL:g} %"
-    for fault, value, inside in ((f"cell_{edge} point halved", td / 2, None),
-                                 (f"cell_{edge} point {100 * PAST * TOL:g} % above the re-simulated delay",
+    for fault, value, inside in (("delay halved", td / 2, None),
+                                 (f"delay {100 * PAST * TOL:g} % above the re-simulated value",
                                   d * 1e9 * (1 + PAST * TOL), d * 1e9 * (1 + INSIDE * TOL)),
-                                 (f"cell_{edge} point {100 * PAST * TOL:g} % below the re-simulated delay",
+                                 (f"delay {100 * PAST * TOL:g} % below the re-simulated value",
                                   d * 1e9 * (1 - PAST * TOL), d * 1e9 * (1 - INSIDE * TOL))):
         caught, inside_ok = flagged(value), inside is None or not flagged(inside)
-        label = f"{short} {aid} {fault}" + (f" ({100 * INSIDE * TOL:g} % passes)" if inside else "")
+        label = (f"Liberty spot check: {fault}: {short} {aid} cell_{edge} point {i + 1},{j + 1}" +
+                 (f" ({100 * INSIDE * TOL:g} % passes)" if inside else ""))
         check(f"{corner} fault control: {label} is flagged", caught and ok and inside_ok,
               f"table {value * 1e3:.2f} ps vs sim {d * 1e12:.2f} ps")
-        faults.append(dict(fault=f"Liberty {label} ({corner})", check=check_name, pristine_ok=ok and inside_ok,
+        faults.append(dict(fault=f"{label} ({corner})", check=check_name, pristine_ok=ok and inside_ok,
                            damaged_ok=not caught, detail=f"table {value * 1e3:.2f} ps vs re-simulated {d * 1e12:.2f} ps"))
     # the trimmed model copy gives the same numbers as the whole lib
     (ra, la), (rb, lb) = (bench_lines(short, corner, sl, ld, tr_, os.path.join(wd, "trimmed" if tr_ else "whole"))

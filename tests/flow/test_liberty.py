@@ -456,7 +456,8 @@ def tie_check(corner, res, controls):
                                    if x[0] == f"{t}_1" and x[1] == il)
             (dp, di) = TIE_CONTROLS[il]
             past, inside = judge(dp), judge(di)
-            control(corner, f"{t}_1 swing {1000 * dp:g} mV at {il * 1e6:g} uA in its record",
+            load = f"at {il * 1e6:g} uA" if il else "with no load"
+            control(corner, f"{t}_1 (extracted) swing {1000 * dp:g} mV {load} in its record",
                     f"tie swing <= {1000 * bound:g} mV at {il * 1e6:g} uA", all(x[2] for x in rows if x[0] == f"{t}_1"),
                     not past[2], past[3], inside[2], f"{1000 * di:g} mV")
 
@@ -522,10 +523,11 @@ def physical_check(corner, res, controls):
         control(corner, f"{tap} I(VPWR) {v * 1e12:g} pA in its record", f"|I(VPWR)| <= {PHYS_LEAK_MAX * 1e12:g} pA",
                 pristine[f"{tap} no VPWR-VGND leakage path"], not ok, msg, inside[0], f"{pv * 1e12:g} pA")
     row = f"{diode} reverse leakage below {DIODE_LEAK_MAX:g} A"
-    for v, pv in ((1.1 * DIODE_LEAK_MAX, 0.9 * DIODE_LEAK_MAX), (-dext[diode]["i_diode_A"], dext[diode]["i_diode_A"])):
+    for what, v, pv in ((f"{1.1 * DIODE_LEAK_MAX:g} A", 1.1 * DIODE_LEAK_MAX, 0.9 * DIODE_LEAK_MAX),
+                        ("of the opposite sign", -dext[diode]["i_diode_A"], dext[diode]["i_diode_A"])):
         ok, msg = judge(row, 2, diode, "i_diode_A", v)
         inside = judge(row, 2, diode, "i_diode_A", pv)
-        control(corner, f"{diode} reverse current {v:.3g} A in its record", f"0 < reverse current <= {DIODE_LEAK_MAX:g} A",
+        control(corner, f"{diode} reverse current {what} in its record", f"0 < reverse current <= {DIODE_LEAK_MAX:g} A",
                 pristine[row], not ok, msg, inside[0], f"{pv:.3g} A")
 
 
@@ -597,13 +599,16 @@ def bench_controls(corner, text, sims, cond, rows, full):
         passes = lambda t, c=c: all(x["ok"] for x in LB.compare(t, sims, cond, only=[c]))
         pristine = passes(text)
         rel = LB.TOL[kind] * abs(v) >= lim                 # the relative part of the limit holds
-        amount = lambda f: f"{100 * f * lim / abs(v):.3g} %" if rel else f"{f:g} x the floor {lim:.3g}"
+        amount = lambda f: f"{100 * f * lim / abs(v):.3g} %" if rel else f"{f:g} x its floor {lim:.3g}"
         short = c[len(C.LIBNAME) + 2:]
         what = re.sub(r" \([^)]*\)", "", r["what"])
+        table = r["loc"].get("table", "")
+        label = ("delay" if table.startswith("cell_") else "transition" if table.endswith("transition") else
+                 "internal energy" if table else {"pincap": "pin capacitance"}.get(kind, kind))
         for sign, side in ((1, "above"), (-1, "below")):
             caught = not passes(copy_with(text, r, v + sign * past * lim))
             ok_inside = passes(copy_with(text, r, v + sign * inside * lim))
-            control(corner, f"Liberty {short} {what} {amount(past)} {side} the re-simulated {v:.4g}",
+            control(corner, f"Liberty {label} {amount(past)} {side} the re-simulated value: {short} {what} {v:.4g}",
                     f"independent re-simulation: {kind} within " + (f"{100 * lim / abs(v):.3g} %" if rel else
                                                                      f"the floor {lim:.3g}"),
                     pristine, caught, f"Liberty {v + sign * past * lim:.5g} vs re-simulated {v:.5g}, limit {lim:.3g}",
