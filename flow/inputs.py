@@ -15,6 +15,7 @@ import math
 import os
 import re
 import sys
+import tempfile
 
 # Area rules are the only values of the rule table given in um^2 (as src/tech/tech.cpp).
 AREA_RULES = {"nsd.10b", "psd.10b", "li.6", "m1.6", "m2.6"}
@@ -253,10 +254,22 @@ def gds_cells(path):
     """Names of the structures of a GDS file (read without building the geometry)."""
     need_file(path)
     import gdstk
-    try:
-        return set(gdstk.read_rawcells(path))
-    except (RuntimeError, OSError, ValueError) as e:
-        raise InputError(path, "not a readable GDS file: %s" % e) from None
+    # gdstk prints its reasons on the C stderr before raising: keep them for the one error line instead
+    with tempfile.TemporaryFile() as caught:
+        sys.stderr.flush()
+        saved = os.dup(2)
+        os.dup2(caught.fileno(), 2)
+        try:
+            return set(gdstk.read_rawcells(path))
+        except (RuntimeError, OSError, ValueError) as e:
+            os.dup2(saved, 2)
+            caught.seek(0)
+            why = [l.strip().replace("[GDSTK] ", "") for l in caught.read().decode(errors="replace").splitlines()]
+            why = [l for l in why if l and path not in l]
+            raise InputError(path, "not a readable GDS file: %s" % "; ".join(x.rstrip(".") for x in why + [str(e)])) from None
+        finally:
+            os.dup2(saved, 2)
+            os.close(saved)
 
 
 def need_cells(path, names):

@@ -52,6 +52,9 @@ bool readDiodeDevice(const std::vector<std::string>& w, Coord grid, const std::s
     }
     if (nodes.empty() || nodes.back().find("diode") == std::string::npos) return false;
     if (nodes.size() != 3) throw TechError(where + ": diode '" + w[0] + "' needs ANODE CATHODE and a model");
+    if (nodes[2] != kDiodeModel)
+        throw TechError(where + ": diode '" + w[0] + "' model '" + nodes[2] + "' cannot be drawn (the generator draws " +
+                        drawnModelList() + ")");
     if (area <= 0 || pj <= 0) throw TechError(where + ": diode '" + w[0] + "' needs area= and pj=");
     // The kit's netlists (and Magic's extraction) write area in 1e-12 um^2 and perim in 1e-6 um (the diode
     // models scale by 1e12 and 1e6); plain values are um^2 and um.

@@ -14,6 +14,20 @@ bool Device::isP() const { return model.find("pfet") != std::string::npos; }
 
 bool Device::isHvt() const { return model.find("_hvt") != std::string::npos; }
 
+const std::vector<std::string>& drawnFetModels() {
+    static const std::vector<std::string> models = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
+                                                    "sky130_fd_pr__pfet_01v8_hvt"};
+    return models;
+}
+
+const char* const kDiodeModel = "sky130_fd_pr__diode_pw2nd_05v5";
+
+std::string drawnModelList() {
+    std::string s;
+    for (auto& m : drawnFetModels()) s += (s.empty() ? "" : ", ") + m;
+    return s + ", " + kDiodeModel;
+}
+
 bool isSupply(const std::string& n) { return n == "VPWR" || n == "VGND" || n == "VPB" || n == "VNB"; }
 
 namespace {
@@ -85,9 +99,11 @@ CellSpec readSchematic(const std::string& path, Coord grid) {
             }
             if (nodes.size() != 5) throw TechError(where + ": device '" + d.name + "' needs D G S B and a model");
             d.d = nodes[0]; d.g = nodes[1]; d.s = nodes[2]; d.b = nodes[3]; d.model = nodes[4];
-            if (d.model.find("fet") == std::string::npos) throw TechError(where + ": unsupported device model '" + d.model + "'");
+            const auto& fets = drawnFetModels();
+            if (std::find(fets.begin(), fets.end(), d.model) == fets.end())
+                throw TechError(where + ": device '" + d.name + "' model '" + d.model +
+                                "' cannot be drawn (the generator draws " + drawnModelList() + ")");
             if (d.w <= 0 || d.l <= 0) throw TechError(where + ": device '" + d.name + "' needs w= and l=");
-            if (d.isHvt() && !d.isP()) throw TechError(where + ": only pfets may be hvt ('" + d.model + "')");
             // One hvtp region per cell: its pfets are all hvt or all standard-Vt.
             bool firstP = std::none_of(spec.devices.begin(), spec.devices.end(), [](const Device& o) { return o.isP(); });
             if (d.isP() && !firstP && d.isHvt() != spec.hvt)

@@ -45,6 +45,12 @@ struct CellSpec {
     bool hvt = false;                     // pull-ups are pfet_01v8_hvt: the cell carries hvtp
 };
 
+// The kit devices the generator draws (and Magic extracts back): a schematic naming any other model is refused,
+// since its layout would silently hold one of these instead.
+const std::vector<std::string>& drawnFetModels();   // nfet_01v8, pfet_01v8, pfet_01v8_hvt
+extern const char* const kDiodeModel;               // diode_pw2nd_05v5 (n+ diffusion in the pwell)
+std::string drawnModelList();                       // all of them, for error messages
+
 constexpr const char* kVpwr = "VPWR";
 constexpr const char* kVgnd = "VGND";
 bool isSupply(const std::string& net);   // VPWR VGND VPB VNB

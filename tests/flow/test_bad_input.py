@@ -39,10 +39,15 @@ DIGEST_BAD = (os.path.join(LIB_DIR_DIGEST, "ifpac_12t__tt_025C_1v80.lib"), 5)
 JSON_BAD = (os.path.join(CASES, "solutions", "ifpac_12t__inv_1.json"), 4)
 BATCH_BAD = (os.path.join(CASES, "batch_malformed.txt"), 3)
 SCHEMATIC_OFF = (os.path.join(CASES, "cells_offgrid", "ifpac_12t__inv_1.spice"), 3)
+DIODE_MODEL = (os.path.join(CASES, "cells_diode_model", "ifpac_12t__diode_2.spice"), 4)
+# c-03 (tests/fixtures): an inverter whose nfet is a kit device the generator does not draw, and one no kit has
+UNKNOWN_DEVICE = [(os.path.join(ROOT, "tests", "fixtures", "c-03-unknown-device", d, "ifpac_12t__inv_1.spice"), 3)
+                  for d in ("lvt", "nokit")]
 RENDER_BAD = (os.path.join(CASES, "render_jobs_malformed.txt"), 2)
 SPACE_BAD = (os.path.join(CASES, "space_list_malformed.txt"), 2)
 SMT2_BAD = (os.path.join(CASES, "solutions_smt2", "ifpac_12t__inv_1.smt2"), 3)
 WIDTHS_BAD = (os.path.join(CASES, "cell_widths_malformed.tsv"), 3)
+NOT_GDS = os.path.join(CASES, "not_gds.txt")       # a text file given as a layout
 UNKNOWN = "ifpac_12t__nosuch"
 
 
@@ -79,6 +84,12 @@ def cases(ifpac, cells):
     add("ifpac cell: unknown cell name", [ifpac, "cell", UNKNOWN, "--out", "{out}"], UNKNOWN)
     add("ifpac cell: schematic W off the grid", [ifpac, "cell", "ifpac_12t__inv_1", "--cells",
                                                  os.path.dirname(SCHEMATIC_OFF[0]), "--out", "{out}"], *SCHEMATIC_OFF)
+    for path, line in UNKNOWN_DEVICE:
+        for sub, name in (("cell", ["ifpac_12t__inv_1"]), ("library", [])):
+            add(f"ifpac {sub}: device model it cannot draw ({os.path.basename(os.path.dirname(path))})",
+                [ifpac, sub] + name + ["--cells", os.path.dirname(path), "--out", "{out}"], path, line)
+    add("ifpac cell: diode model it cannot draw", [ifpac, "cell", "ifpac_12t__diode_2", "--cells",
+                                                   os.path.dirname(DIODE_MODEL[0]), "--out", "{out}"], *DIODE_MODEL)
     add("ifpac cell: rule off the grid", [ifpac, "cell", "ifpac_12t__inv_1", "--rules", RULES_OFF[0], "--out", "{out}"],
         *RULES_OFF)
     add("ifpac library: schematic W off the grid", [ifpac, "library", "--cells", os.path.dirname(SCHEMATIC_OFF[0]),
@@ -96,21 +107,27 @@ def cases(ifpac, cells):
                                                                                    "--out", "{out}"], *JSON_BAD)
     add("cell_report.py: missing cells folder", flow("cell_report.py") + ["--cells", NOFILE, "--out", "{out}"], NOFILE)
     add("characterize.py: unknown corner", flow("characterize.py") + ["--corners", "nosuch", "--out", "{out}"], "nosuch")
+    add("continuity.py: not a GDS file", flow("continuity.py") + [NOT_GDS, "A", "Y"], NOT_GDS)
     add("continuity.py: missing GDS", flow("continuity.py") + [NOFILE, "A", "Y"], NOFILE)
     add("continuity.py: unknown cell name", flow("continuity.py") + [gds, "A", "Y", "--cell", UNKNOWN], gds)
     add("datasheet.py: LEF does not parse", flow("datasheet.py") + ["--lef", LEF_BAD[0], "--out", "{out}"], *LEF_BAD)
     add("datasheet.py: Liberty does not parse", flow("datasheet.py") + ["--lib-dir", LIB_DIR_BAD, "--out", "{out}"], *LIB_BAD)
     add("datasheet.py: missing cells folder", flow("datasheet.py") + ["--cells", NOFILE, "--out", "{out}"], NOFILE)
     add("kit_xor.py: missing GDS", flow("kit_xor.py") + [NOFILE, "--kit", gds, "-o", "{out}"], NOFILE)
+    add("klayout_drc.py: not a GDS file", flow("klayout_drc.py") + [NOT_GDS, "-o", "{out}"], NOT_GDS)
     add("klayout_drc.py: missing GDS", flow("klayout_drc.py") + [NOFILE, "-o", "{out}"], NOFILE)
     add("klayout_drc.py: unknown cell name", flow("klayout_drc.py") + [gds + ":" + UNKNOWN, "-o", "{out}"], gds)
+    add("magic_drc.py: not a GDS file", flow("magic_drc.py") + [NOT_GDS, "-o", "{out}"], NOT_GDS)
     add("magic_drc.py: missing GDS", flow("magic_drc.py") + [NOFILE, "-o", "{out}"], NOFILE)
     add("magic_drc.py: unknown cell name", flow("magic_drc.py") + [gds, "--cells", UNKNOWN, "-o", "{out}"], gds)
+    add("magic_extract.py: not a GDS file", flow("magic_extract.py") + [NOT_GDS, "-d", "{out}"], NOT_GDS)
     add("magic_extract.py: missing GDS", flow("magic_extract.py") + [NOFILE, "-d", "{out}"], NOFILE)
     add("magic_extract.py: unknown cell name", flow("magic_extract.py") + [gds, "--cells", UNKNOWN, "-d", "{out}"], gds)
+    add("ring_check.py: not a GDS file", flow("ring_check.py") + [NOT_GDS], NOT_GDS)
     add("ring_check.py: missing GDS", flow("ring_check.py") + [NOFILE], NOFILE)
     add("ring_check.py: unknown cell name", flow("ring_check.py") + [gds, "--cell", UNKNOWN], gds)
     add("sizing_bench.py: unknown cell name", flow("sizing_bench.py") + [UNKNOWN], UNKNOWN)
+    add("xor.py: not a GDS file", flow("xor.py") + [NOT_GDS, NOT_GDS], NOT_GDS)
     add("xor.py: missing GDS", flow("xor.py") + [NOFILE, gds], NOFILE)
     add("xor.py: unknown cell name", flow("xor.py") + [gds, gds, "--cell-a", UNKNOWN], gds)
     add("kit_xor.py: unknown control cell", flow("kit_xor.py") + [gds, "--kit", gds, "--control", UNKNOWN, "-o", "{out}"], gds)

@@ -83,6 +83,23 @@ TEST(bad_schematic_is_rejected) {
     CHECK_THROWS(spec("wrong_rail_test"));  // an nfet on VPWR
 }
 
+TEST(device_model_it_cannot_draw_is_refused_naming_line_and_model) {
+    // A kit device outside the drawn set (low-Vt) and a name no kit has: drawing either as nfet_01v8 would be wrong.
+    for (const char* dir : {"lvt", "nokit"}) {
+        std::string path = std::string("tests/fixtures/c-03-unknown-device/") + dir + "/ifpac_12t__inv_1.spice";
+        try {
+            readSchematic(path, 5);
+            CHECK(false);
+        } catch (const TechError& e) {
+            std::string m = e.what();
+            CHECK(m.find(path + ":3:") != std::string::npos);
+            CHECK(m.find(std::string("sky130_fd_pr__nfet_") + (dir == std::string("lvt") ? "01v8_lvt" : "nokit")) !=
+                  std::string::npos);
+        }
+    }
+    CHECK_EQ(spec("inv_test").devices.size(), size_t(2));   // the drawn models themselves are read
+}
+
 TEST(series_stack_shares_its_inner_node_uncontacted) {
     CellSpec n = spec("nand2_test");
     CHECK_EQ(n.stages.size(), size_t(2));

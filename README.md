@@ -72,9 +72,13 @@ ifpac library --out DIR -j 4             # every cell in cells/, with progress; 
 ```
 Any command takes `--rules FILE` (and `--template`, `--layers`) instead of the files in `tech/`.
 Bad input (a missing file, a malformed or off-grid line of a rule table, template, layer map, schematic or
-batch file, an unknown cell name, a solution JSON that does not parse) gives one line naming the file and the
-line, exit status 2, and nothing is written; bad parameters name the parameter and the rule. The flow scripts
-do the same for their inputs, LEF and Liberty included (`flow/inputs.py`).
+batch file, an unknown cell name, a schematic device whose model the generator does not draw, a solution JSON
+that does not parse) gives one line naming the file and the line, exit status 2, and nothing is written; bad
+parameters name the parameter and the rule. The generator draws `sky130_fd_pr__nfet_01v8`, `pfet_01v8`,
+`pfet_01v8_hvt` and the antenna diode's `diode_pw2nd_05v5`; any other model in a schematic (the kit's low-Vt
+devices, a name no kit has) is refused with its line and name, never drawn as one of these. The flow scripts
+do the same for their inputs, LEF, Liberty and GDS included (`flow/inputs.py`; a file that is not GDS gives
+one line with gdstk's reason in it).
 For tests that must see a check fail, `--omit LAYER` drops a layer and `--cut X1,Y1,X2,Y2` clears a box.
 
 ## The cell model
@@ -226,7 +230,7 @@ deterministic single-threaded setting, like z3) change the run; about 4 min on 8
 |---|---|
 | `unit` | ctest: rule table, grid, Boost.Polygon, writers against golden files, PCells, cell model, rule check |
 | `determinism` | the library built again with `-j1` and with `-j16` pinned to one core (`taskset -c 0`), both at once: every GDS, .mag, JSON, .smt2 and the LEF equal the normal build byte for byte (differing files listed) |
-| `bad-input` | every `ifpac` subcommand and flow script (67 cases, `tests/cases/bad_input/`): missing file, malformed rule-table line, off-grid value, unknown cell name, LEF / Liberty / JSON that does not parse: exit 2, one stderr line naming FILE:LINE, no output left |
+| `bad-input` | every `ifpac` subcommand and flow script (78 cases, `tests/cases/bad_input/`, `tests/fixtures/c-03-unknown-device/`): missing file, malformed rule-table line, off-grid value, unknown cell name, a schematic device model the generator does not draw (a kit low-Vt nfet, a name no kit has, another diode), a text file given as GDS, LEF / Liberty / JSON that does not parse: exit 2, one stderr line naming FILE:LINE, no output left |
 | `pcell-tests` | 128-instance FET sweep and taps/rings/via stacks: Magic `drc(full)` and `sky130A_mr.drc` 0, extracted devices, .mag/GDS XOR, continuity, ring check, bad parameters |
 | `cell-tests` | every cell between taps and in an abutment array (every pair adjacent, N and FS rows): both decks 0; netgen LVS against `cells/`; extracted device W per net (gates, sources/drains, per model) equal to the schematic; XOR against every `sky130_fd_sc_hd` cell; the abutment array holds hvt beside standard-Vt |
 | `widths` | every cell optimal in the model and at or above its model-independent bound; never wider than the first release (`tests/cases/cell_widths.tsv`), buf_1/buf_2/clkbuf_2 at 4 sites; solver time under 2 s a cell and 10 s in all |
