@@ -84,6 +84,20 @@ def extension(base_edges, cover, d):
     return (base_edges.extended_out(d) - cover).count()
 
 
+def reach(diff, contacts, d, step, well, inside):
+    """Pieces of `diff` farther than d from the tie's `contacts`, grown as Magic grows them (LU.2 / LU.3): in
+    steps of `step`, each clipped to the nwell (inside=True, n-tap reach) or to outside it (p-tap reach), so
+    the reach never crosses a well edge. A cell with no such contacts relies on its row's taps (the array)."""
+    if contacts.is_empty():
+        return 0
+    r, left = contacts.dup(), d
+    while left > 0:
+        r = r.sized(min(step, left))
+        r = r & well if inside else r - well
+        left -= step
+    return (diff - r).count()
+
+
 def recipes():
     """rule -> (kind, function(layers, d) -> violations, function(layers) -> shapes it applies to)."""
     sp = lambda r, d: r.space_check(d, False, pya.Region.Euclidian).count()
@@ -136,6 +150,10 @@ def recipes():
         "licon.15": ("enclosure", lambda s, d: enc(s.npc, s.licon_poly, d), lambda s: s.licon_poly),
         "npc.1": ("width", lambda s, d: wd(s.npc, d), lambda s: s.npc),
         "npc.2": ("space", lambda s, d: sp(s.npc, d), lambda s: s.npc),
+        # Latch-up: every diffusion within the reach of a tie contact, in Magic's steps (nwell.1 outside the
+        # nwell from p-tap contacts, nwell.2a inside it from n-tap contacts: no step crosses a well).
+        "LU.2": ("reach", lambda s, d: reach(s.ndiff, s.licon & s.ptap, d, um(0.84, s.ly), s.nwell, False), lambda s: s.ndiff),
+        "LU.3": ("reach", lambda s, d: reach(s.pdiff, s.licon & s.ntap, d, um(1.27, s.ly), s.nwell, True), lambda s: s.pdiff),
         "li.1": ("width", lambda s, d: wd(s.li, d), lambda s: s.li),
         "li.3": ("space", lambda s, d: sp(s.li, d), lambda s: s.li),
         "li.5": ("enclosure", lambda s, d: directional(s.li, s.licon, d), lambda s: s.licon),
