@@ -5,18 +5,29 @@ Usage:
   test_pcells.py --ifpac build/ifpac --cases build/pcells [--jobs N] [--keep DIR]
 
 Reads CASES/cases.json (written by tests/flow/pcell_cases.py) and checks, with the verified flow/ scripts:
-  1 magic_drc    Magic drc(full) on every good case, one Magic session: total 0 for each.
+  0 inputs       every case has its files; the FET sweep holds every value of every FET parameter (each type
+                 with 1..16 fingers, every gate side x body tie, non-minimum gate lengths).
+  1 magic_drc    Magic drc(full) on every good case alone, one Magic session: total 0 for each; a body=none
+                 FET (no tie by request) alone shows only the rules of the tie it lacks (LU.2; LU.3 and
+                 nwell.4 for a pfet) and inside a guard ring (NAME_ringed) total 0; the faulty copies are
+                 flagged with their rule (a ring edge 0.05 um toward the gate contact: licon.14; one finger
+                 past the latch-up edge: LU.2 / LU.3).
   2 klayout_drc  sky130A_mr.drc (feol, beol, offgrid) on all good cases merged, one run: 0 per cell,
                  0 unattributed.
-  3 extract      Magic extraction of every FET sweep case: model, L (exact on the 0.005 grid), exactly nf
-                 devices, sum of W within nf * 0.0025 um of the requested W.
+  3 extract      Magic extraction of every FET case (sweep, latch-up edge, tests/fixtures/c-02-fet-ring):
+                 model, L (exact on the 0.005 grid), exactly nf devices, each of W = w / nf and their sum
+                 exactly the requested w.
   4 xor          Magic's GDS of each case's .mag (one Magic session, mag2gds.tcl) XOR our GDS on
                  diff tap poly licon1 li1 mcon met1 via met2 nwell (one KLayout run, xor.py --pairs): empty.
   5 continuity   continuity=true cases: BOT-TOP connected (exit 0); the continuity=false fault: exit 1.
   6 ring         ring=true cases closed (exit 0); the ring=false fault flagged broken (exit 1).
   7 bad_params   ifpac pcell with bad parameters: exit 2, stderr names the parameter (and the rule ID in
                  parentheses for rule-based limits), no file left in the --out dir.
-  8 timing       generation time (re-runs pcell_cases.py into a scratch dir) and the check wall time.
+  8 c-06         tests/fixtures/c-06-fet-w/cases.txt, each line alone through 'ifpac batch': either written
+                 and extracted to exactly the requested total W, or exit 2 with one line naming w, nf and the
+                 rule (x.1b) and nothing written; controls: a FET of w = 1.305 extracted is not 1.3, and
+                 another refusal (l below poly.1a) does not pass for this one.
+  9 timing       generation time (re-runs pcell_cases.py into a scratch dir) and the check wall time.
 Every stage also asserts it is not vacuous (number of cases checked == number listed in cases.json, and
 the tools see a planted fault). Independent tool runs go through one thread pool of --jobs workers.
 Ends with 'N passed, M failed'; exit 1 if any check failed (a tool error counts as a failure).
@@ -42,7 +53,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from stagetable import Stage, print_table, run, short, timed  # noqa: E402
 
 GRID = 0.005
-N_SWEEP = 128
+N_SWEEP = 96
+TIE_RULES = {"nfet_01v8": {"LU.2"}, "pfet_01v8": {"LU.3", "nwell.4"}, "pfet_01v8_hvt": {"LU.3", "nwell.4"}}
+C06 = os.path.join(ROOT, "tests", "fixtures", "c-06-fet-w", "cases.txt")
 XOR_LAYERS = "65/20,65/44,66/20,66/44,67/20,67/44,68/20,68/44,69/20,64/20"  # diff tap poly licon1 li1 mcon met1 via met2 nwell
 PY = sys.executable
 
@@ -58,10 +71,15 @@ BAD_PARAMS = [
     ("fet foo=1", ["foo"], None),
     ("fet w=abc", ["w"], None),
     ("fet l=0.1525", ["l"], "x.1b"),
+    ("fet w=1.3 nf=3", ["w", "nf"], "x.1b"),
+    ("fet type=pfet_01v8_hvt w=5.0 nf=7 body=ring", ["w", "nf"], "x.1b"),
+    ("fet l=0.5 nf=38 w=15.96", ["w", "l", "nf", "body"], "LU.2"),
+    ("fet type=pfet_01v8 l=0.5 nf=38 w=15.96", ["w", "l", "nf", "body"], "LU.3"),
+    ("fet l=4 nf=20 w=800 body=ring", ["w", "l", "nf", "body"], "LU.2"),
     ("via_stack w=0.2", ["w"], True),
     ("guard_ring w=0.1", ["w"], True),
 ]
-RULE_IN_PARENS = re.compile(r"\(([a-z][a-z0-9]*\.[0-9][0-9a-z.]*)\)")
+RULE_IN_PARENS = re.compile(r"\(([A-Za-z][A-Za-z0-9]*\.[0-9][0-9a-z.]*)\)")
 
 
 # ------------------------------------------------------------------------------------------------ tasks
@@ -141,6 +159,49 @@ def task_bad(ifpac, args):
         shutil.rmtree(d, ignore_errors=True)
 
 
+def task_c06(ifpac, work):
+    """Each line of tests/fixtures/c-06-fet-w/cases.txt alone through 'ifpac batch' (a batch refuses every line
+    if one is bad), then the control: a refusal of another kind (l below poly.1a). Lines written are
+    extracted in one Magic session."""
+    rows = []
+    lines = [(n, l) for n, l in enumerate(open(C06), 1) if l.split() and not l.startswith("#")]
+    lines.append((0, "control_l fet type=nfet_01v8 w=1.29 nf=3 l=0.1\n"))
+    for n, line in lines:
+        d = os.path.join(work, "c06", line.split()[0])
+        os.makedirs(d, exist_ok=True)
+        with open(os.path.join(d, "line.txt"), "w") as f:
+            f.write(line)
+        out = os.path.join(d, "out")
+        p = run([ifpac, "batch", os.path.join(d, "line.txt"), "--out", out])
+        left = sorted(os.listdir(out)) if os.path.isdir(out) else []
+        words = line.split()
+        rows.append(dict(name=words[0], line=n, params=dict(w.split("=", 1) for w in words[2:]), rc=p.returncode,
+                         err=p.stderr.strip(), left=left, gds=os.path.join(out, words[0] + ".gds")))
+    written = [r for r in rows if r["rc"] == 0 and r["line"]]
+    devs, errs = {}, []
+    if written:
+        devs, errs = task_extract([r["gds"] for r in written], [r["name"] for r in written], os.path.join(work, "c06"))
+    return rows, devs, errs
+
+
+def split_refusal_problems(row):
+    """Why a refusal of an off-grid split is not one: exit 2, one stderr line naming w and nf and the grid
+    rule (x.1b), nothing written."""
+    probs = []
+    if row["rc"] != 2:
+        probs.append("exit %s != 2" % row["rc"])
+    if len(row["err"].splitlines()) != 1:
+        probs.append("%d stderr lines" % len(row["err"].splitlines()))
+    for p in ("w", "nf"):
+        if not re.search(r"(?<![A-Za-z0-9_])%s\s*=" % p, row["err"]):
+            probs.append("%s not named" % p)
+    if "x.1b" not in RULE_IN_PARENS.findall(row["err"]):
+        probs.append("rule (x.1b) not named")
+    if row["left"]:
+        probs.append("written: %s" % short(row["left"], 3))
+    return probs
+
+
 def task_gen(ifpac, work):
     out = os.path.join(work, "regen")
     t0 = time.time()
@@ -153,16 +214,34 @@ def task_gen(ifpac, work):
 
 
 # ------------------------------------------------------------------------------------------------ checks
-def eval_magic_drc(st, r, good, fault):
+def rule_ids(rules):
+    """Rule IDs of Magic's messages: the text in their last parentheses, e.g. 'LU.2', 'licon.9 + psdm.5a'."""
+    return {m.group(1) for why in rules for m in [re.search(r"\(([^()]*)\)\s*$", why)] if m}
+
+
+def eval_magic_drc(st, r, good, drc_fault, flagged):
+    """good: the good cases; a body=none FET must show alone only its missing tie's rules, and 0 ringed.
+    flagged: (name, rule ID) of faulty copies Magic must flag with that rule."""
     res, errs = r
     st.check("Magic ran without tool errors", not errs, len(errs), short(errs, 3))
-    missing = [c for c in good if c not in res]
-    st.check("cells checked == good cases in cases.json", not missing and len(good) > 0,
-             "%d/%d" % (len(good) - len(missing), len(good)), short(missing))
-    dirty = ["%s:%d (%s)" % (c, res[c]["total"], short(res[c]["rules"], 3)) for c in good if c in res and res[c]["total"]]
-    st.check("drc(full) total == 0 on every good case", not dirty and not missing, "%d dirty" % len(dirty), short(dirty, 4))
-    ft = res.get(fault, {}).get("total", 0)
-    st.check("drc(full) flags the planted fault %s" % fault, ft > 0, ft, "total %d" % ft)
+    names = [c["name"] for c in good] + [c["ringed"] for c in good if "ringed" in c]
+    missing = [c for c in names if c not in res]
+    st.check("cells checked == good cases (and ringed body=none FETs) in cases.json", not missing and len(good) > 0,
+             "%d/%d" % (len(names) - len(missing), len(names)), short(missing))
+    untied = {c["name"]: TIE_RULES[c["params"]["type"]] for c in good if "ringed" in c}
+    dirty = ["%s:%d (%s)" % (c, res[c]["total"], short(res[c]["rules"], 3)) for c in names
+             if c in res and c not in untied and res[c]["total"]]
+    st.check("drc(full) total == 0 on every good case alone (body=none: in its ring)", not dirty and not missing,
+             "%d dirty" % len(dirty), short(dirty, 4))
+    wrong = ["%s: %s" % (c, sorted(rule_ids(res[c]["rules"]))) for c, tie in untied.items()
+             if c in res and (rule_ids(res[c]["rules"]) != tie or not res[c]["total"])]
+    st.check("body=none alone: exactly its missing tie's rules (LU.2; LU.3, nwell.4)", untied and not wrong and not missing,
+             "%d/%d differ" % (len(wrong), len(untied)), short(wrong, 3))
+    ft = res.get(drc_fault, {}).get("total", 0)
+    st.check("drc(full) flags the planted fault %s" % drc_fault, ft > 0, ft, "total %d" % ft)
+    for name, rule in flagged:
+        got = rule_ids(res.get(name, {}).get("rules", {}))
+        st.check("drc(full) flags %s with %s" % (name, rule), any(rule in g for g in got), sorted(got) or "none")
 
 
 def eval_klayout_drc(st, r, good, fault):
@@ -181,14 +260,28 @@ def eval_klayout_drc(st, r, good, fault):
     st.check("mr flags the planted fault %s" % fault, ft > 0, ft, short(res.get(fault, {}).get("rules", {}), 4))
 
 
-def eval_extract(st, r, sweep):
+def w_exact(d, e):
+    """Problems with the extracted W of one FET: each finger w / nf and the sum the requested w, on the grid."""
+    ws = [x.get("w") for x in d]
+    if None in ws:
+        return "W missing: %s" % ws
+    units = [round(w / GRID) for w in ws]
+    if any(abs(w - u * GRID) > 1e-9 for w, u in zip(ws, units)):
+        return "W off the grid: %s" % ws
+    if sum(units) != round(e["w"] / GRID) or len(set(units)) != 1:
+        return "W %s, sum %s, expected %g in %d equal fingers" % (ws, round(sum(units) * GRID, 4), e["w"], e["nf"])
+    return ""
+
+
+def eval_extract(st, r, fets, n_sweep):
     devs, errs = r
     st.check("Magic extraction without tool errors", not errs, len(errs), short(errs, 3))
-    st.check("FET sweep cases in cases.json == %d" % N_SWEEP, len(sweep) == N_SWEEP, len(sweep))
-    missing = [c["name"] for c in sweep if c["name"] not in devs]
-    st.check("cells extracted == FET sweep cases", not missing, "%d/%d" % (len(sweep) - len(missing), len(sweep)), short(missing))
+    st.check("FET sweep cases in cases.json == %d" % N_SWEEP, n_sweep == N_SWEEP, n_sweep)
+    missing = [c["name"] for c in fets if c["name"] not in devs]
+    st.check("cells extracted == FET cases (sweep, edge, c-02)", not missing, "%d/%d" % (len(fets) - len(missing), len(fets)),
+             short(missing))
     bad = {"model": [], "l": [], "nf": [], "w": []}
-    for c in sweep:
+    for c in fets:
         d, e = devs.get(c["name"]), c["expect"]
         if d is None:
             continue
@@ -202,15 +295,14 @@ def eval_extract(st, r, sweep):
         merged = [x["name"] for x in d if any(k in x and x[k] != 1 for k in ("m", "mult", "nf"))]
         if len(d) != e["nf"] or merged:
             bad["nf"].append("%s: %d devices%s, expected %d" % (n, len(d), " (m/nf>1 on %s)" % merged if merged else "", e["nf"]))
-        ws = [x.get("w") for x in d]
-        if None in ws or abs(sum(ws) - e["w"]) > e["nf"] * GRID / 2 + 1e-9:
-            bad["w"].append("%s: sum W %s = %s, expected %g +- %g" % (n, ws, None if None in ws else round(sum(ws), 4),
-                                                                      e["w"], e["nf"] * GRID / 2))
+        why = w_exact(d, e)
+        if why:
+            bad["w"].append("%s: %s" % (n, why))
     ok = not missing and len(devs) > 0
     st.check("every device has model expect.model", ok and not bad["model"], len(bad["model"]), short(bad["model"], 3))
     st.check("every device has L == expect.l (0.005 grid)", ok and not bad["l"], len(bad["l"]), short(bad["l"], 3))
     st.check("exactly expect.nf devices", ok and not bad["nf"], len(bad["nf"]), short(bad["nf"], 3))
-    st.check("sum of W == expect.w within nf*0.0025", ok and not bad["w"], len(bad["w"]), short(bad["w"], 3))
+    st.check("each W == w / nf, sum of W == expect.w exactly", ok and not bad["w"], len(bad["w"]), short(bad["w"], 3))
 
 
 def eval_xor(st, r, names, faults, sanity):
@@ -245,6 +337,33 @@ def eval_xor(st, r, names, faults, sanity):
     s = per.get(sanity)
     st.check("XOR sees the planted fault (%s vs %s)" % sanity, s is not None and s[0] == "DIFFERENT", s[0] if s else "missing",
              " ".join(s[2]) if s else "")
+
+
+def eval_c06(st, r, control, control_devs):
+    rows, devs, errs = r
+    st.check("Magic extraction of the lines written (if any) without tool errors", not errs, len(errs), short(errs, 3))
+    cases = [x for x in rows if x["line"]]
+    st.check("every line of %s run" % os.path.relpath(C06, ROOT), len(cases) >= 4, len(cases))
+    for x in cases:
+        if x["rc"] == 0:
+            d = devs.get(x["name"])
+            why = "not extracted" if d is None else w_exact(d, dict(w=float(x["params"]["w"]), nf=int(x["params"].get("nf", 1))))
+            st.check("line %d %s: written, extracts to exactly w = %s" % (x["line"], x["name"], x["params"]["w"]), not why,
+                     "written", why)
+        else:
+            probs = split_refusal_problems(x)
+            st.check("line %d %s: refused naming w, nf and (x.1b), nothing written" % (x["line"], x["name"]), not probs,
+                     "rc=%s" % x["rc"], "; ".join(probs) or x["err"][-150:])
+    other = next((x for x in rows if not x["line"]), None)
+    st.check("control: another refusal (l below poly.1a) is not taken for a split refusal",
+             other is not None and other["rc"] == 2 and split_refusal_problems(other), other and other["rc"],
+             other and other["err"][-120:])
+    if control_devs is None:
+        st.check("control FET %s extracted" % control["name"], False, "missing")
+        return
+    asked = dict(control["expect"], w=round(control["expect"]["w"] - GRID, 3))
+    st.check("control: %s (w = %g) extracts exactly and is not taken for w = %g" % (control["name"], control["expect"]["w"], asked["w"]),
+             not w_exact(control_devs, control["expect"]) and bool(w_exact(control_devs, asked)), "")
 
 
 def last(out):
@@ -298,6 +417,7 @@ def main():
     jobs = max(1, a.jobs)
     ifpac = os.path.abspath(a.ifpac)
     need_file(a.ifpac, "generator")
+    need_file(C06, "c-06 case file")
     cases = read_json(os.path.join(need_dir(a.cases), "cases.json"))
     good, faults = cases["cases"], cases["faults"]
     work = os.path.abspath(a.keep) if a.keep else tempfile.mkdtemp(prefix="test_pcells")
@@ -307,7 +427,7 @@ def main():
     stages = {k: Stage(t, key=k) for k, t in [
         ("inputs", "0 inputs"), ("magic_drc", "1 Magic drc(full)"), ("klayout_drc", "2 KLayout mr"),
         ("extract", "3 FET extraction"), ("xor", "4 Magic GDS XOR"), ("continuity", "5 continuity"),
-        ("ring", "6 guard ring"), ("bad_params", "7 bad parameters"), ("timing", "8 timing")]}
+        ("ring", "6 guard ring"), ("bad_params", "7 bad parameters"), ("c06", "8 c-06 W split"), ("timing", "9 timing")]}
 
     # inputs: every listed case has its GDS and .mag
     allnames = [c["name"] for c in good + faults]
@@ -316,12 +436,28 @@ def main():
     si.check("cases.json lists cases and faults", len(good) > 0 and len(faults) > 0, "%d+%d" % (len(good), len(faults)))
     si.check("every case has NAME.gds and NAME.mag", not miss, len(miss), short(miss))
     si.check("case names unique", len(set(allnames)) == len(allnames), len(allnames))
+    sw = [c for c in good if c.get("group") == "sweep"]
+    gaps = []
+    for t in TIE_RULES:
+        mine = [c["params"] for c in sw if c["params"]["type"] == t]
+        if sorted({p["nf"] for p in mine}) != list(range(1, 17)):
+            gaps.append("%s: nf %s" % (t, sorted({p["nf"] for p in mine})))
+        combos = {(p["gate"], p["body"]) for p in mine}
+        if len(combos) != 9:
+            gaps.append("%s: %d of 9 gate x body" % (t, len(combos)))
+        if len({p["l"] for p in mine}) < 3 or max((p["l"] for p in mine), default=0) < 0.5:
+            gaps.append("%s: l %s" % (t, sorted({p["l"] for p in mine})))
+    si.check("FET sweep: each type, nf 1..16, every gate x body, l up to >= 0.5 um", sw and not gaps, len(sw), short(gaps, 3))
     si.t0 = si.t1 = T0
     if miss:
         return finish(stages, T0, work, a.keep)
 
     names_good = [c["name"] for c in good]
-    sweep = [c for c in good if c["kind"] == "fet" and "expect" in c]
+    fets = [c for c in good if c["kind"] == "fet" and "expect" in c]
+    ringed = [c["ringed"] for c in good if "ringed" in c]
+    drc_faults = cases.get("drc_faults", [])
+    flagged = [(f["name"], f["drc_rule"]) for f in faults + drc_faults if "drc_rule" in f]
+    c06_control = next((c for c in good if c.get("group") == "c-06-control"), None)
     cont_good = [c["name"] for c in good if c.get("continuity") is True]
     ring_good = [c["name"] for c in good if c.get("ring") is True]
     cont_fault = next((f["name"] for f in faults if f.get("continuity") is False), None)
@@ -339,8 +475,9 @@ def main():
         # longest first
         sub("klayout_drc", "", task_klayout_drc, [gds(n) for n in names_good + [drc_fault]], work, jobs)
         sub("xor", "", task_xor, a.cases, allnames, work, xor_sanity or (names_good[0], names_good[-1]))
-        sub("magic_drc", "", task_magic_drc, [gds(n) for n in names_good + [drc_fault]])
-        sub("extract", "", task_extract, [gds(c["name"]) for c in sweep], [c["name"] for c in sweep], work)
+        sub("magic_drc", "", task_magic_drc, [gds(n) for n in names_good + ringed + [drc_fault] + [f for f, _ in flagged]])
+        sub("extract", "", task_extract, [gds(c["name"]) for c in fets], [c["name"] for c in fets], work)
+        sub("c06", "", task_c06, ifpac, work)
         for n in cont_good + ([cont_fault] if cont_fault else []):
             for src in ("gds", "mag"):
                 sub("continuity", (n, src), task_cont, a.cases, n, src)
@@ -363,13 +500,19 @@ def main():
 
     r = get("magic_drc")
     if r is not None:
-        eval_magic_drc(stages["magic_drc"], r, names_good, drc_fault)
+        eval_magic_drc(stages["magic_drc"], r, good, drc_fault, flagged)
     r = get("klayout_drc")
     if r is not None:
         eval_klayout_drc(stages["klayout_drc"], r, names_good, drc_fault)
     r = get("extract")
     if r is not None:
-        eval_extract(stages["extract"], r, sweep)
+        eval_extract(stages["extract"], r, fets, len(sw))
+    r6 = get("c06")
+    if r6 is not None:
+        if c06_control is None:
+            stages["c06"].check("a c-06 control FET in cases.json", False, "missing")
+        else:
+            eval_c06(stages["c06"], r6, c06_control, r[0].get(c06_control["name"]) if r is not None else None)
     r = get("xor")
     if r is not None:
         if xor_sanity is None:
@@ -408,12 +551,12 @@ def main():
         st.check("regenerated cases.json == --cases/cases.json (cases are current)", same, "",
                  "" if same else "the case list in %s differs from pcell_cases.py's" % a.cases)
         st.notes.append("generate %d cases + %d faults (%d FET sweep): %s s (ifpac, as printed by pcell_cases.py), %.2f s wall "
-                        "with Python" % (len(good), len(faults), len(sweep), "%.2f" % gen_t if gen_t is not None else "?", gen_wall))
-    sw = [stages[k] for k in ("magic_drc", "klayout_drc", "extract", "xor")]
-    st.notes.append("check all %d cases incl. the %d-instance FET sweep (stages 1-7, --jobs %d): %.2f s wall; "
-                    "sweep-only extraction %.2f s; DRC/XOR stages holding the sweep: %s"
-                    % (len(allnames), len(sweep), jobs, T_checks, stages["extract"].wall,
-                       ", ".join("%s %.2f s" % (s.title.split(" ", 1)[1], s.wall) for s in sw)))
+                        "with Python" % (len(good), len(faults), len(sw), "%.2f" % gen_t if gen_t is not None else "?", gen_wall))
+    held = [stages[k] for k in ("magic_drc", "klayout_drc", "extract", "xor")]
+    st.notes.append("check all %d cases incl. the %d-instance FET sweep (stages 1-8, --jobs %d): %.2f s wall; "
+                    "FET extraction %.2f s; DRC/XOR stages holding the sweep: %s"
+                    % (len(allnames), len(sw), jobs, T_checks, stages["extract"].wall,
+                       ", ".join("%s %.2f s" % (s.title.split(" ", 1)[1], s.wall) for s in held)))
     return finish(stages, T0, work, a.keep)
 
 

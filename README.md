@@ -77,6 +77,14 @@ line, exit status 2, and nothing is written; bad parameters name the parameter a
 do the same for their inputs, LEF and Liberty included (`flow/inputs.py`).
 For tests that must see a check fail, `--omit LAYER` drops a layer and `--cut X1,Y1,X2,Y2` clears a box.
 
+A FET's `w` is its total width, drawn as `nf` equal fingers on one rectangular diffusion: a `w` that does not
+split onto the 0.005 um grid (`w=1.3 nf=3`) is refused naming `w`, `nf` and x.1b, never rounded, so the
+extraction carries the requested W. Its body tie (`tap`: a strip at each end; `ring`) keeps every rule to the
+gate contacts on each side (licon.14; licon.9 to a p-tap's psdm) and must reach the whole diffusion within
+LU.2/LU.3 (the table holds Magic's 14.915 um), else the FET is refused naming `w`, `l`, `nf`, `body` and the
+rule (at l = 0.5 um, 37 fingers between tap strips). Each FET with a tie passes Magic `drc(full)` alone;
+`body=none` draws no tie, so alone it fails LU.2 (a pfet LU.3 and nwell.4) by request and needs a tap beside it.
+
 ## The cell model
 
 Every shape of a library cell is a rectangle whose edges are z3 terms (grid steps of 5 nm), and every
@@ -227,7 +235,7 @@ deterministic single-threaded setting, like z3) change the run; about 4 min on 8
 | `unit` | ctest: rule table, grid, Boost.Polygon, writers against golden files, PCells, cell model, rule check |
 | `determinism` | the library built again with `-j1` and with `-j16` pinned to one core (`taskset -c 0`), both at once: every GDS, .mag, JSON, .smt2 and the LEF equal the normal build byte for byte (differing files listed) |
 | `bad-input` | every `ifpac` subcommand and flow script (67 cases, `tests/cases/bad_input/`): missing file, malformed rule-table line, off-grid value, unknown cell name, LEF / Liberty / JSON that does not parse: exit 2, one stderr line naming FILE:LINE, no output left |
-| `pcell-tests` | 128-instance FET sweep and taps/rings/via stacks: Magic `drc(full)` and `sky130A_mr.drc` 0, extracted devices, .mag/GDS XOR, continuity, ring check, bad parameters |
+| `pcell-tests` | 96-instance FET sweep (each type, pfet_01v8_hvt included, with 1 to 16 fingers; gate top, bottom, both; body tap, ring, none; L 0.15 to 1 um; W split exactly), the FETs at the latch-up edge and `tests/fixtures/c-02-fet-ring`, taps/rings/via stacks: Magic `drc(full)` 0 on each alone (a `body=none` FET: 0 inside a guard ring, alone only the tie rules LU.2/LU.3/nwell.4) and `sky130A_mr.drc` 0, extracted devices (model, L, nf devices, each W and the total exact), .mag/GDS XOR, continuity, ring check, bad parameters (an off-grid W split, a tie out of latch-up reach), `tests/fixtures/c-06-fet-w` (each line extracts to exactly its W or is refused naming w, nf and x.1b); controls: a ring edge 0.05 um toward the gate contact (Magic licon.14), a finger past the latch-up edge drawn with LU raised (Magic LU.2/LU.3) |
 | `cell-tests` | every cell between taps and in an abutment array (every pair adjacent, N and FS rows): both decks 0; netgen LVS against `cells/`; extracted device W per net (gates, sources/drains, per model) equal to the schematic; XOR against every `sky130_fd_sc_hd` cell; the abutment array holds hvt beside standard-Vt |
 | `widths` | every cell optimal in the model and at or above its model-independent bound; never wider than the first release (`tests/cases/cell_widths.tsv`), buf_1/buf_2/clkbuf_2 at 4 sites; solver time under 2 s a cell and 10 s in all |
 | `tightening` | every length rule of the table raised by 0.005 um: no cell narrower (or refused naming the rule), no violation at the new value in `ifpac check` and in `flow/klayout_rules.py` (each rule as the kit defines it) on every cell and a three-row abutment array with taps; on the cells of `tests/cases/tightening_cells.txt` (every structure the generator draws), and on the whole library with `make tightening-all` (`reports/tightening.md`) |
