@@ -28,8 +28,8 @@ public:
             {"nf", ParamSpec::Integer, "1", {}, "number of fingers (1..64)"},
             {"gate", ParamSpec::Choice, "top", {"top", "bottom", "both"}, "side(s) of the gate contact bar"},
             {"body", ParamSpec::Choice, "tap", {"tap", "ring", "none"},
-             "body tie: tap strips, guard ring or none (none: no tie, so the latch-up rules LU.2/LU.3 and, for a "
-             "pfet, nwell.4 need a tap placed beside it)"},
+             "body tie: tap strips at both ends, guard ring or none; refused when the tie cannot reach the whole "
+             "diffusion within LU.2/LU.3 (none: no tie, so those rules and, for a pfet, nwell.4 need a tap beside it)"},
         };
     }
 
