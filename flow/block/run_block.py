@@ -115,9 +115,12 @@ def kit_short(kind, n):
         return "%s_%s" % (kind, n)
 
 
-def map_netlist(src, dst, prefix):
-    """Same design with the kit's cell names: ifpac_12t__X -> <prefix>X; tie cells -> conb_1 HI / LO."""
-    s = open(src).read()
+def map_netlist(src, dst, prefix, kit_lefs):
+    """Same design with the kit's cell names: ifpac_12t__X -> <prefix>X; tie cells -> conb_1 HI / LO.  An unconnected
+    physical instance (tap, decap, fill) whose name the kit's LEF lacks stays out: nothing in the design needs it."""
+    kit = set(re.findall(r"^MACRO\s+(\S+)", "\n".join(open(f).read() for f in kit_lefs), re.M))
+    s = re.sub(r"^[ \t]*ifpac_12t__(\w+)[ \t]+\w+[ \t]*\([ \t]*\);\n",
+               lambda m: m.group(0) if prefix + m.group(1) in kit else "", open(src).read(), flags=re.M)
     s = re.sub(r"ifpac_12t__tiehi_1(\s+\w+\s*\(\s*\.)HI\b", prefix + r"conb_1\1HI", s)
     s = re.sub(r"ifpac_12t__tielo_1(\s+\w+\s*\(\s*\.)LO\b", prefix + r"conb_1\1LO", s)
     # hvt variants -> the kit's cell of the same family (all its pfets are hvt); past its largest drive, its largest
@@ -407,8 +410,9 @@ def run_platform(name, design, out, libinfo, lef=None):
         v = platform_vars(name)
         res["liberty_provisional"] = False
         net = os.path.join(work, TOP + "_hd_in.v")
-        map_netlist(design, net, pl["prefix"])
-    res["design_cells"] = sorted(set(re.findall(r"^\s*(\w+)\s+\w+\s*\(", open(net).read(), re.M)) - {"module"})
+        map_netlist(design, net, pl["prefix"], v["SC_LEF"].split())
+    # the cells the design connects (the unconnected physical instances need no Liberty: the kit's tap and fill have none)
+    res["design_cells"] = sorted(set(re.findall(r"^\s*(\w+)\s+\w+\s*\(\s*\.", open(net).read(), re.M)))
     res["corners"] = {c: l for c, l in v["corners"].items()}
     for c, l in v["corners"].items():
         if not os.path.isfile(l):
@@ -460,7 +464,8 @@ def write_report(out, md):
     w("Written by `flow/block/run_block.py report` from `build/block/*/results.json` (`make block`). Do not edit.")
     w("")
     w("Design `tests/cases/clock_tree.v`: clk -> clkbuf_16 -> 4 x clkbuf_8 -> 16 x clkinv_4 -> 64 x inv_1 -> leaf[63:0]")
-    w("(fanout 4 per level, leaves in phase with clk), plus every other logic and tie cell off the tree; the logic gates")
+    w("(fanout 4 per level, leaves in phase with clk), plus every other logic and tie cell off the tree and every physical")
+    w("cell (tap, decaps, fillers) once, unconnected (the kit's cells of the same names in its run); the logic gates")
     w("in one chain d -> nand2_1 .. and2_4 -> clkmux2_2 -> clkmux2_4 -> gate_q, each side input on a tie cell (the mux:")
     w("clkmux2_2 passes d on A0, clkmux2_4 on S and A1 with A0 low; the kit's mux2 in its place). The tree is the")
     w("design: no CTS, no resizing, no buffering. Same script, same utilization (%d %%), same SDC for both platforms" % CORE_UTILIZATION)

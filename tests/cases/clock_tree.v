@@ -7,8 +7,10 @@
 //   tielo -> clkbuf_2 -> clkinv_2 -> clkinv_16 -> inv_1 -> tie_lo_q (1);
 //   d -> nand2_1 -> nand2_2 -> nand2_4 -> nor2_1 -> nor2_2 -> nor2_4 -> and2_2 -> and2_4 -> clkmux2_2 -> clkmux2_4
 //   -> gate_q (= d), the side inputs on the tie cells (non-controlling), the data on A and B in turn, then on
-//   clkmux2_2's A0 and on clkmux2_4's S and A1 (its A0 low).  Taps, decaps and fillers come in through the flow.
-//   The antenna diode sits on d, as repair_antennas would put it.
+//   clkmux2_2's A0 and on clkmux2_4's S and A1 (its A0 low).  The antenna diode sits on d, as repair_antennas
+//   would put it.  Taps, decaps and fillers come in through the flow, and every cell without a signal pin is
+//   instanced once more, unconnected (u_phys_*): the filler step may never choose one (a decap shadows the
+//   filler of its width), yet each cell of the library must be in the routed block.
 module clock_tree (clk, d, leaf, q, tie_hi_q, tie_lo_q, gate_q);
   input clk;
   input d;
@@ -164,4 +166,11 @@ module clock_tree (clk, d, leaf, q, tie_hi_q, tie_lo_q, gate_q);
   ifpac_12t__and2_4 u_g_and2_4 (.A(n_hi), .B(n_g[6]), .X(n_g[7]));
   ifpac_12t__clkmux2_2 u_g_clkmux2_2 (.A0(n_g[7]), .A1(n_hi), .S(n_lo), .X(n_g[8]));
   ifpac_12t__clkmux2_4 u_g_clkmux2_4 (.A0(n_lo), .A1(n_g[8]), .S(n_g[8]), .X(gate_q));
+  ifpac_12t__decap_4 u_phys_decap_4 ();
+  ifpac_12t__decap_8 u_phys_decap_8 ();
+  ifpac_12t__fill_1 u_phys_fill_1 ();
+  ifpac_12t__fill_2 u_phys_fill_2 ();
+  ifpac_12t__fill_4 u_phys_fill_4 ();
+  ifpac_12t__fill_8 u_phys_fill_8 ();
+  ifpac_12t__tap_1 u_phys_tap_1 ();
 endmodule

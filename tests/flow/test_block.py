@@ -14,9 +14,10 @@ the power-pin Verilog views/verilog/ifpac_12t.pp.v (and a copy of it missing one
 every corner: ours at all characterised corners, the kit at every one of them it has a Liberty of that name for,
 latency and skew at the 64 leaves present and sane (ss slower than tt), no black box (a cell without Liberty),
 the chain of logic gates (d -> gate_q) timed through every one of its gates at every corner (ss slower than tt);
-the report written; the block read the
-platform's committed LEF (views/lef). Fault control: the ifpac_12t block routed again (route, merge, LVS) with a
-copy of views/lef in which pin A of inv_1 (the 64 leaves and more) is moved one li1 pin pitch to the right (still
+every cell of the library (each cells/*.spice) placed at least once in the routed DEF (controls: a DEF copy without
+fill_8's instances, and a cells/ copy with one cell more, must each fail, naming the cell); the report written; the
+block read the platform's committed LEF (views/lef). Fault control: the ifpac_12t block routed again (route, merge,
+LVS) with a copy of views/lef in which pin A of inv_1 (the 64 leaves and more) is moved one li1 pin pitch to the right (still
 on the pin grid, so only the layout can tell; the moved pin must not overlap where it was, else a route to it
 could still reach the real pin) must fail.  Prints the flow's wall time; last line 'N passed, M failed'.
 """
@@ -28,6 +29,7 @@ from test_lef import shift_one_pin  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 from inputs import ArgumentParser, guard, need_file, read_template  # noqa: E402
 COMMITTED_LEF = os.path.join(ROOT, "views", "lef", "ifpac_12t.lef")
+CELLS = os.path.join(ROOT, "cells")
 RUN = os.path.join(ROOT, "flow", "block", "run_block.py")
 DESIGN = os.path.join(ROOT, "tests", "cases", "clock_tree.v")
 REPORT = os.path.join(ROOT, "reports", "clock_tree.md")
@@ -97,8 +99,72 @@ def block_power_pins(deff):
 
 
 def logic_instances(verilog, prefix):
+    """(master, instance) of every logic cell (not tap, fill or decap) in a Verilog netlist."""
     s = open(verilog).read()
-    return sorted(re.findall(r"^\s*(%s\w+)\s+(\w+)\s*\(" % re.escape(prefix), s, re.M))
+    return sorted(x for x in re.findall(r"^\s*(%s\w+)\s+(\w+)\s*\(" % re.escape(prefix), s, re.M)
+                  if not re.match(r"%s(tap|fill|decap)_" % re.escape(prefix), x[0]))
+
+
+def def_masters(def_text):
+    """{master: instance count} of a DEF's COMPONENTS."""
+    m = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", def_text, re.M | re.S)
+    out = {}
+    for master in re.findall(r"^\s*-\s+\S+\s+(\S+)", m.group(1) if m else "", re.M):
+        out[master] = out.get(master, 0) + 1
+    return out
+
+
+def absent_cells(deff, cells_dir):
+    """(the library: every cells_dir/*.spice, those of its cells without an instance in the DEF file, DEF instances)."""
+    lib = sorted(os.path.basename(f)[:-len(".spice")] for f in os.listdir(cells_dir) if f.endswith(".spice"))
+    placed = def_masters(open(deff).read() if os.path.isfile(deff) else "")
+    return lib, [c for c in lib if not placed.get(c)], sum(placed.values())
+
+
+ABSENT_FAULT_CELL = "ifpac_12t__fill_8"       # a filler the filler step never chooses (a decap of its width first)
+
+
+def library_in_block(t, a, deff):
+    """Every cell of cells/ in the routed DEF; controls: a DEF copy without one cell's instances, and a cells/ copy
+    with one cell more, must each fail naming that cell."""
+    lib, absent, n = absent_cells(deff, CELLS)
+    ok = bool(lib) and n > 0 and not absent
+    t.check("ifpac_12t: every cell of cells/ (%d) placed in the routed DEF" % len(lib), ok,
+            ("absent: %s (rewrite tests/cases/clock_tree.v with flow/block/gen_clock_tree.py: it instances every cell "
+             "without a signal pin; a logic cell must join a chain there)" % ", ".join(c.replace("ifpac_12t__", "")
+                                                                                       for c in absent)) if absent else
+            "%d instances" % n)
+    work = os.path.join(a.out, "fault_library")
+    shutil.rmtree(work, ignore_errors=True)
+    os.makedirs(work)
+    rows = []
+    # the routed DEF without the instances of one cell
+    text = open(deff).read() if os.path.isfile(deff) else ""
+    dropped = re.subn(r"^\s*-\s+\S+\s+%s\b.*?;\n" % re.escape(ABSENT_FAULT_CELL), "", text, flags=re.M | re.S)
+    bad_def = os.path.join(work, "clock_tree_without_%s.def" % ABSENT_FAULT_CELL.replace("ifpac_12t__", ""))
+    open(bad_def, "w").write(dropped[0])
+    _, fabsent, _ = absent_cells(bad_def, CELLS)
+    caught = dropped[1] > 0 and fabsent == [ABSENT_FAULT_CELL]
+    detail = "%d instances of %s dropped: absent %s" % (dropped[1], ABSENT_FAULT_CELL, ", ".join(fabsent) or "none")
+    t.check("control: a DEF copy without %s fails that check" % ABSENT_FAULT_CELL, caught, detail)
+    rows.append(dict(fault="routed DEF without the instances of %s" % ABSENT_FAULT_CELL,
+                     check="block: every cell of cells/ in the routed DEF", pristine_ok=ok, damaged_ok=not caught,
+                     detail=detail))
+    # a library of one cell more than the block holds
+    extra_dir, extra = os.path.join(work, "cells"), "ifpac_12t__fault_extra_1"
+    shutil.copytree(CELLS, extra_dir)
+    shutil.copy(os.path.join(CELLS, ABSENT_FAULT_CELL + ".spice"), os.path.join(extra_dir, extra + ".spice"))
+    _, xabsent, _ = absent_cells(deff, extra_dir)
+    caught = xabsent == [extra]
+    detail = "absent %s" % (", ".join(xabsent) or "none")
+    t.check("control: a cells/ copy with %s more fails that check" % extra, caught, detail)
+    rows.append(dict(fault="cells/ copy with a cell the block lacks (%s)" % extra,
+                     check="block: every cell of cells/ in the routed DEF", pristine_ok=ok, damaged_ok=not caught,
+                     detail=detail))
+    if a.fault_json:
+        with open(a.fault_json, "a") as f:
+            for r in rows:
+                f.write(json.dumps(r) + "\n")
 
 
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"     # corners both libraries have, same names and conditions
@@ -215,12 +281,12 @@ def main():
         t.check("ifpac_12t: 0 detailed-route violations", us.get("route_violations") == 0, "%s" % us.get("route_violations"))
         t.check("ifpac_12t: every cell of the design has a Liberty cell (OpenROAD)", not us.get("no_liberty"),
                 ", ".join(us.get("no_liberty", [])) or "none")
+        library_in_block(t, a, os.path.join(a.out, "ifpac_12t", "clock_tree.def"))
         pins = block_power_pins(os.path.join(a.out, "ifpac_12t", "clock_tree.def"))
         t.check("ifpac_12t: block power pins (VDD POWER, VSS GROUND) from the PDN", pins.get("VDD") == "POWER" and pins.get("VSS") == "GROUND",
                 ", ".join("%s %s" % kv for kv in sorted(pins.items())) or "none")
         src = logic_instances(DESIGN, "ifpac_12t__")
         routed = logic_instances(os.path.join(a.out, "ifpac_12t", "clock_tree.v"), "ifpac_12t__")
-        routed = [x for x in routed if not re.match(r"ifpac_12t__(tap|fill|decap)_", x[0])]
         t.check("ifpac_12t: tree untouched (no CTS/buffering/resizing)", src == routed, "%d logic instances" % len(src))
         t.check("ifpac_12t: routed with the platform's committed LEF (views/lef)",
                 os.path.abspath(us.get("sc_lef", "")) == COMMITTED_LEF, us.get("sc_lef", "none"))

@@ -236,7 +236,7 @@ deterministic single-threaded setting, like z3) change the run; about 4 min on 8
 | `lef-test` | committed (`views/lef`) and regenerated LEF against the GDS: pins on their labelled shapes, every li1/met1/met2 shape under a pin or OBS, SIZE = outline; committed LEF = regenerated |
 | `template-test` | every cell GDS: areaid.standardc (81/4) = the cell boundary, met1 rails 0.48 um on both edges, nwell lower edge and nsdm/psdm split at y = 1.90 over the full width; every signal pin of `views/lef` on li1 holding an mcon on the 0.46 um pin grid |
 | `views-test` | SPICE netlist and pp.v = regenerated from `cells/` and the functional model; pp.v simulates as the functional model with the supplies up, x without; maglef = generator's, read by Magic its LEF equals ours |
-| `block-test` | a 64-leaf clock tree (and every other logic cell, hvt ones included, off the tree; the logic gates in one chain whose side inputs sit on the tie cells, the data on A and B in turn, then on clkmux2_2's A0 and clkmux2_4's S and A1) routed in OpenROAD on our platform with the committed `views/lef` and `views/lib`: 0 violations, both DRC decks 0, LVS with the SPICE netlist and with the pp.v cells as black boxes, STA at every corner beside the kit at the same PVT names, every cell of the design with a Liberty cell (OpenROAD and OpenSTA would place, route and black-box one without) and the gate chain timed through every gate; the block routed again with a pin moved in a copy of `views/lef` must fail |
+| `block-test` | a 64-leaf clock tree (and every other logic cell, hvt ones included, off the tree; the logic gates in one chain whose side inputs sit on the tie cells, the data on A and B in turn, then on clkmux2_2's A0 and clkmux2_4's S and A1; and every cell without a signal pin, tap, decaps and fillers, once more, unconnected, as the filler step never chooses fill_4 or fill_8: the decap of the same width comes first) routed in OpenROAD on our platform with the committed `views/lef` and `views/lib`: every cell of `cells/` placed in the routed DEF (a DEF copy without fill_8 and a `cells/` copy with one cell more must fail), 0 violations, both DRC decks 0, LVS with the SPICE netlist and with the pp.v cells as black boxes, STA at every corner beside the kit at the same PVT names, every cell of the design with a Liberty cell (OpenROAD and OpenSTA would place, route and black-box one without) and the gate chain timed through every gate; the block routed again with a pin moved in a copy of `views/lef` must fail |
 | `liberty-tests` | at tt and ss: the inputs digest in the committed Liberty's header equals that of the current layouts, schematics, characterisation code, kit models, tool versions and corner (else it names what changed: run `make lib`); every cell of `cells/` is in the Liberty with its pins, every input pin of a logic cell has its capacitance and each of its arcs (from the Verilog function: one per sense in which the output follows the pin) a timing arc of that sense and internal power to the output (copies without nand2_2, without nor2_1's B arc and without one of clkmux2_2's two S arcs must fail); extracted (RC) cells against the Verilog in every input state at DC and after each arc's edges, tie swing, physical-cell DC tests; every arc of every logic cell (one per input pin and sense, the other inputs at the values that make the output follow it) re-simulated rise and fall at one table point (a different one per arc and corner) within 10 %, and each input pin's capacitance (rise, fall; on a mux's select the mean of its two arcs, as the Liberty defines it) within 5 % of the extracted netlist, one single-threaded ngspice process per bench on the trimmed model copy, each copy checked digit for digit against the whole combined lib; OpenSTA reads it with no warning and times a chain through every kind of logic cell |
 | `corner-tests` | every corner's Liberty: inputs digest current, every cell of `cells/` and every input pin's arcs in it, OpenSTA reads it with no warning; at tt and ss one random arc of any logic cell (seeded by the date) re-simulated within 10 %, the trimmed model copy gives the whole lib's numbers |
 | `spine-test` | the clock spine in an hd block (below): band floorplan DEF = Tcl in OpenROAD, rail parity, bad input; the antenna diode read by OpenROAD as an antenna cell; ORFS's gcd with an ifpac_12t spine: 0 route violations, both DRC decks 0 and LVS on the whole merged GDS, every cell on its own site's rows, taps/fillers of both libraries, block power pins, tree of our cells with hd flops as sinks, STA at tt and ss; the keep-tree hooks keep a hand-built tree through ORFS (and without them it changes); controls: band taps deleted (Magic nwell.4), a moved clock pin (LVS). The hd-only comparison run and `reports/spine_block.md` are `make spine-gcd` |
@@ -277,7 +277,8 @@ into `build/datasheet/` with the short index `reports/datasheet.md`.
 `platform/ifpac_12t/config.mk` is an ORFS platform: point a design's `PLATFORM_DIR` at it. It reads the kit's
 tech LEF in place, `views/lef/ifpac_12t.lef` and `views/lib/*.lib` (STA corners: all nine; `CDL_FILE` is
 `views/spice/ifpac_12t.spice`), places our tap every 13 um (latch-up),
-fills with `decap_*`/`fill_*`, and routes signals on met1 and above (never li1: the cells' rails have li1).
+fills every gap with `fill_*` (`FILL_CELLS`; the block flow puts `decap_*`, `DECAP_CELLS`, in first: ORFS has
+no decap step), and routes signals on met1 and above (never li1: the cells' rails have li1).
 Its PDN makes the met5 straps the block's `VDD`/`VSS` pins, so a parent connects to them. Inside the
 repository the platform finds the views itself; a copy of the folder elsewhere needs one variable,
 `IFPAC_HOME=<this repository>` (views/, cells/, and build/cells for the GDS: run `make` first), or it stops
