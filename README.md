@@ -11,13 +11,28 @@ from a z3 model of the row.
 | family | drives | what |
 |---|---|---|
 | `inv`, `buf` | 1 2 4 8 12 16 | inverter, two-stage buffer |
-| `clkinv` | 2 4 8 16 | clock inverter, balanced rise/fall |
-| `clkbuf` | 2 4 8 16 20 24 | clock buffer, balanced rise/fall (20 and 24 beyond the kit's largest, clkbuf_16) |
-| `invh`, `bufh`, `clkinvh`, `clkbufh` | as above | the same cells with `pfet_01v8_hvt` pull-ups (an `hvtp` implant): leakage like the kit's, Rdh within 5 % of the standard-Vt cell |
+| `clkinv` | 2 4 8 16 | clock inverter, rise and fall balanced on the schematic (below: the extracted layouts at tt, ss and ff) |
+| `clkbuf` | 2 4 8 16 20 24 | clock buffer, rise and fall balanced on the schematic (below) (20 and 24 beyond the kit's largest, clkbuf_16) |
+| `invh`, `bufh`, `clkinvh`, `clkbufh` | as above | the same cells with `pfet_01v8_hvt` pull-ups (an `hvtp` implant), sized on the schematic for leakage within 2 x the kit's and Rdh within 5 % of the standard-Vt cell (below: not every extracted layout holds either) |
 | `nand2`, `nor2` | 1 2 4 | two-input NAND and NOR (series stacks), standard-Vt |
 | `and2` | 2 4 | two-input AND (a NAND2 into an inverter): the gating AND of a clock spine |
-| `clkmux2` | 2 4 | clock multiplexer X = S ? A1 : A0 (an S inverter, an AOI22 core, an output inverter of the drive), standard-Vt; beside the kit's `mux2` (it has no clock mux); its data paths are not yet balanced (at tt the output falls up to 72 % slower than it rises with the other data input high) |
-| `tiehi`, `tielo`, `tap`, `fill`, `decap` | 1; 1; 1; 1 2 4 8; 4 8 | tie cells, well tap, fillers, decaps |
+| `clkmux2` | 2 4 | clock multiplexer X = S ? A1 : A0 (an S inverter, an AOI22 core, an output inverter of the drive), standard-Vt; beside the kit's `mux2` (it has no clock mux); its data paths are not yet balanced: at tt, with the other data input high, the output falls 65 to 72 % slower than it rises at the table's middle point (0.15 ns input slew, 7 fF x drive), and from 20 % faster to 242 % slower over the whole table (S: up to 262 % slower, S_pos) |
+| `tiehi`, `tielo`, `tap`, `fill`, `decap` | 1; 1; 1; 1 2 4 8; 4 8 | tie cells, well tap, fillers, decaps (each decap one `pfet_01v8` gate capacitor of W 1.72 um and long gate: L = 1.04 um in decap_4, 2.88 um in decap_8; every other transistor of the library has L = 0.15 um) |
+
+What the schematics show and what the layouts give. The balance of the clock cells (|tpLH - tpHL| / min <= 10 %),
+the hvt cells' Rdh (within 5 % of the standard-Vt cell) and leakage (within 2 x the kit's) and the drive against
+the kit's are gated on the hand schematics (`sizing`: tt, a 50 ps 0-100 % input ramp, 10 / 20 / 40 fF x drive).
+The extracted layouts, which the Liberty describes, differ. At 20 fF x drive, the clock cells' imbalance reaches
+10.3 % at tt for input slews up to 0.025 ns (clkbufh_24) and 11.9 % up to 0.15 ns (clkinvh_4; clkinvh_2,
+clkinvh_16 and clkbufh_24 also past 10 %), 32 % at ss_125C_1v62 (clkinv_2) and 29 % at ff_n40C_1v98 (clkinv_4),
+more at slower input slews. The hvt cells' Rdh (slope of cell_rise over the load at 0.025 ns) is outside 5 % of
+the standard-Vt cell's for 6 of 22 at tt (clkbufh_2 -10.9 %, clkbufh_20 +9.9 %, clkbufh_24 +6.3 %, invh_8,
+bufh_16 and clkinvh_8 -5.4 to -5.8 %) and 6 of 22 at ss_125C_1v62 (up to +12.2 %, clkbufh_20). The hvt clock
+inverters leak 2.6 to 3.0 x the kit's clkinv with the input low at tt (up to 3.3 x at ss, clkinvh_2), and
+clkbufh_16 2.1 x the kit's clkbuf_16 at ss with the input high (`make hvt-leakage`, which fails on them;
+`reports/hvt_leakage.md`). Beside the kit's cells of the same drive, extracted the same way (`reports/timing.md`,
+"Beside the kit", tt, 0.06 ns, 7 fF x drive), buf_2, bufh_2, invh_2, clkbuf_2, clkbufh_8, clkbufh_16, nand2_2,
+nand2_4 (B), nor2_2, nor2_4, and2_2 and clkmux2_2 have an Rdh or Rdl up to 8.5 % above the kit's.
 
 An hvt cell draws `hvtp` over its full width from the nwell edge to half the hvtp spacing (hvtp.2) below the
 top edge, and its pfets stay hvtp.3 inside it: hvt cells merge side by side, end flush beside standard-Vt
