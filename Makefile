@@ -97,7 +97,8 @@ solver-comparison: cells
 
 # Widths against the first release and the targets, optimality and bounds, solver time per cell and in all.
 widths: cells
-	$(STAGE) widths $(PYTHON) tests/flow/test_widths.py --cells $(BUILD)/cells
+	rm -f $(BUILD)/faults_widths.jsonl
+	$(STAGE) widths $(PYTHON) tests/flow/test_widths.py --cells $(BUILD)/cells --fault-json $(BUILD)/faults_widths.jsonl
 
 # The library built again with -j1 and with -j16 on one core: every file equals the normal build byte for byte.
 determinism: cells
@@ -109,9 +110,11 @@ determinism: cells
 bad-input: cells
 	$(STAGE) bad-input $(PYTHON) tests/flow/test_bad_input.py --ifpac $(IFPAC) --cells $(BUILD)/cells --jobs $(NPROC)
 
-# Drive strength and balance against the kit, tie swing, decap capacitance (ngspice, one process per cell).
+# Drive strength and balance against the kit, tie swing, decap capacitance (ngspice, one process per cell);
+# every limit's controls just past and just inside it, judged on this run's measurements.
 sizing:
-	$(STAGE) sizing $(PYTHON) flow/sizing_bench.py
+	rm -f $(BUILD)/faults_sizing.jsonl
+	$(STAGE) sizing $(PYTHON) flow/sizing_bench.py --fault-json $(BUILD)/faults_sizing.jsonl
 
 include flow/block/Makefile.inc
 include flow/charlib/Makefile.inc
@@ -124,13 +127,15 @@ fault-cases: cells pcells
 	$(STAGE) fault-cases $(PYTHON) tests/flow/test_faults.py --cells $(BUILD)/cells --pcells $(BUILD)/pcells --ifpac $(IFPAC) \
 	    --cases-json $(BUILD)/faults_cells.jsonl
 
-faults: fault-cases liberty-tests corner-tests views-test determinism lef-test template-test block-test spine-test
+faults: fault-cases liberty-tests corner-tests views-test determinism lef-test template-test block-test spine-test \
+        sizing widths
 	$(STAGE) faults $(PYTHON) tests/flow/test_faults.py --cells $(BUILD)/cells --pcells $(BUILD)/pcells --ifpac $(IFPAC) \
 	    --no-cases --extra-faults $(BUILD)/faults_cells.jsonl --extra-faults $(BUILD)/faults_lef.jsonl \
 	    --extra-faults $(BUILD)/faults_template.jsonl --extra-faults $(BUILD)/faults_liberty.jsonl \
 	    --extra-faults $(BUILD)/faults_determinism.jsonl --extra-faults $(BUILD)/faults_block.jsonl \
 	    --extra-faults $(BUILD)/faults_corners.jsonl --extra-faults $(BUILD)/faults_views.jsonl \
-	    --extra-faults $(BUILD)/faults_spine.jsonl
+	    --extra-faults $(BUILD)/faults_spine.jsonl --extra-faults $(BUILD)/faults_sizing.jsonl \
+	    --extra-faults $(BUILD)/faults_widths.jsonl
 
 # The longest stage (liberty-tests) is listed first, so that with -j it starts first.
 test: liberty-tests unit determinism bad-input pcell-tests cell-tests widths tightening crosscheck sizing lef-test template-test \

@@ -32,10 +32,16 @@ Pass criteria (exit 1 otherwise):
   * tiehi / tielo: DC output within TIE_SWING_MAX of the rail under a resistive load to the other rail that
     draws 1 uA / 10 uA at full swing (1.8 Mohm / 180 kohm), measured after a 0 -> 1.8 V supply ramp
     (the feedback tie must start up by itself with the load attached).
+  * decaps: small-signal capacitance at least the kit cell's.
 
-Usage:  python3 flow/sizing_bench.py [--jobs N] [--schematics DIR] [--scratch DIR] [cell ...]
+--fault-json FILE: every limit above gets controls just past it on each side it bounds (must be flagged) and just
+inside (must pass), judged by the same code on this run's own measurements moved to that point (limit_controls);
+their fault-table rows go to FILE, and a control not caught fails the run.
+
+Usage:  python3 flow/sizing_bench.py [--jobs N] [--schematics DIR] [--scratch DIR] [--fault-json FILE] [cell ...]
 Writes  build/sizing_bench/ (decks, logs), reports/sizing.json, reports/sizing.md, reports/hvt.md.
 """
+import copy
 import itertools
 import json
 import math
@@ -58,7 +64,7 @@ CELLS = os.path.join(ROOT, "cells")
 SCRATCH = os.path.join(ROOT, "build", "sizing_bench")
 REPORTS = os.path.join(ROOT, "reports")
 sys.path.insert(0, os.path.join(ROOT, "flow"))
-from inputs import ArgumentParser, cell_names, guard  # noqa: E402
+from inputs import ArgumentParser, cell_names, guard, read_rules, read_template, write_atomic  # noqa: E402
 
 LIBNAME = "ifpac_12t"
 CORNER, TEMP, VDD = "tt", 25, 1.8   # --corner / --temp / --vdd change them (exploration only)
@@ -66,8 +72,8 @@ SLEW = 50e-12               # input ramp 0-100 %
 LOADS_PER_DRIVE = (10e-15, 20e-15, 40e-15)
 BAL_LOAD_INDEX = 1          # 20 fF x N for the balance
 CLK_BALANCE = 0.10
-GRID = 0.005
-WMIN = 0.42
+GRID = read_template(os.path.join(ROOT, "tech", "ifpac_12t.template"))["grid"]
+WMIN = read_rules(os.path.join(ROOT, "tech", "sky130_12t.rules"), GRID)["difftap.2"]   # least finger width
 # per finger: the template's room for each row; hvt pfets also leave hvtp's enclosure and half its spacing
 # below the top edge (0.095 um less than standard-Vt ones)
 WMAX = {"nfet": 1.28, "pfet": 1.64, "pfet_hvt": 1.545}
@@ -416,7 +422,8 @@ def decap_deck():
 
 def run_ties_decaps(do_ties, do_decaps):
     """The tie and decap benches (both tt) in one ngspice process, which pays the model load once: the decaps'
-    ac, then the ties' transient (each circuit idle in the other's analysis).  Returns (ties, decaps)."""
+    ac, then the ties' transient (each circuit idle in the other's analysis).  Returns (ties, decaps, the run:
+    (measured values, seconds, ngspice status, folder), which the limit controls judge again when moved)."""
     wd = os.path.join(SCRATCH, "tie_decap")
     os.makedirs(wd, exist_ok=True)
     L, ctl = ["* tie cells DC swing under load; decap capacitance", f'.lib "{LIB}" {CORNER}', f".temp {TEMP}"], []
@@ -427,7 +434,7 @@ def run_ties_decaps(do_ties, do_decaps):
         f.write("\n".join(L + [".control"] + ctl + [".endc", ".end"]) + "\n")
     vals, dt, rc = run_ngspice(wd)
     return (tie_results(vals, dt, rc, wd) if do_ties else {"errors": []}), \
-        (decap_results(vals, dt, rc, wd) if do_decaps else {"errors": []})
+        (decap_results(vals, dt, rc, wd) if do_decaps else {"errors": []}), (vals, dt, rc, wd)
 
 
 def decap_results(vals, dt, rc, wd):
@@ -659,10 +666,209 @@ def tie_results(vals, dt, rc, wd):
                 continue
             bound = TIE_SWING_MAX.get(tag, TIE_SWING_MAX["noload"])
             if loss > bound:
-                out["errors"].append(f"{t}: {tag} output {v:.4f} V is {1000 * loss:.1f} mV from the rail "
-                                     f"(> {1000 * bound:.0f} mV)")
+                out["errors"].append(f"{t}: {tag} output {v:.4f} V is {1000 * loss:.3g} mV from the rail "
+                                     f"(> {1000 * bound:g} mV)")
         out[t] = r
     return out
+
+
+# ----------------------------------------------------------------------------------------------- limit controls
+# Every limit the bench judges has controls just past it on each side it bounds (must fail) and just inside (must
+# pass). A control is a copy of a run's measured values -- ngspice's output, before any of the judging code --
+# with one value moved to that point from its pristine measurement, and judged by the same functions as the real
+# run (the delays moved so that the fitted Rd, or the middle-load delay, lands there). The gross end-to-end controls
+# (a damaged schematic simulated) are the damage cases of tests/flow/test_faults.py.
+PAST, INSIDE = 1.05, 0.95                 # the relative limits: 5 % of the bound past it and inside it
+HVT_RDH_PAST, HVT_RDH_INSIDE = 1.1, 0.9   # of HVT_RDH_TOL: 5.5 % and 4.5 %
+DRIVE_PAST = 1.01                         # Rd 1 % weaker than the kit's; equal passes
+TIE_PAST = {"noload": (1.05, 0.95), "1uA": (1.05, 0.95), "10uA": (155 / 150, 145 / 150)}
+
+
+class Control:
+    """One row of the fault table: copies past the limit (each must be flagged by the check: an error holding
+    every string of `expect`) and copies just inside (each must pass with no error at all)."""
+
+    def __init__(self, fault, check, expect):
+        self.fault, self.check, self.expect = fault, check, expect
+        self.past, self.inside = [], []          # (what, errors)
+
+    def judge(self, what, errors, past):
+        (self.past if past else self.inside).append((what, list(errors)))
+
+    def row(self):
+        hit = [(w, next((e for e in errs if all(x in e for x in self.expect)), None)) for w, errs in self.past]
+        missed = [w for w, e in hit if e is None]
+        bad_inside = [(w, errs) for w, errs in self.inside if errs]
+        caught = bool(hit) and not missed
+        detail = (f"{len(hit) - len(missed)} of {len(hit)} copies flagged" +
+                  (f", e.g. {next(e for _, e in hit if e)}" if len(missed) < len(hit) else "") +
+                  (f"; not flagged: {', '.join(missed[:3])}" if missed else ""))
+        pdet = (f"{len(self.inside) - len(bad_inside)} of {len(self.inside)} just-inside copies pass" +
+                (f"; {bad_inside[0][0]}: {bad_inside[0][1][0]}" if bad_inside else ""))
+        return dict(fault=self.fault, check=self.check, pristine_ok=bool(self.inside) and not bad_inside,
+                    damaged_ok=not caught, detail=detail, pristine_detail=pdet)
+
+
+def with_values(sims, key, edit):
+    """sims with the measured values of one bench replaced by an edited copy."""
+    vals, rc, log = sims[key]
+    vals = dict(vals)
+    edit(vals)
+    return {**sims, key: (vals, rc, log)}
+
+
+def set_rd(edge, loads, target):
+    """Move the delays of one edge by a line through the middle load, so that their fitted slope is target (ohm)
+    and the middle-load delay, which the balance reads, stays."""
+    def edit(vals):
+        ys = [vals[f"{edge}_{i}"] for i in range(len(loads))]
+        d = target - slope(loads, ys)
+        for i, c in enumerate(loads):
+            vals[f"{edge}_{i}"] = ys[i] + d * (c - loads[BAL_LOAD_INDEX])
+    return edit
+
+
+def set_imbalance(slow, fast, ratio, n):
+    """Shift every delay of edge `slow` so that at the middle load it is `ratio` x that of edge `fast` (the fitted
+    Rd stays)."""
+    def edit(vals):
+        d = ratio * vals[f"{fast}_{BAL_LOAD_INDEX}"] - vals[f"{slow}_{BAL_LOAD_INDEX}"]
+        for i in range(n):
+            vals[f"{slow}_{i}"] += d
+    return edit
+
+
+def limit_controls(infos, results, cell_units, sims, leak, small_run):
+    """The controls of every limit the run judged, on its own measurements; returns the fault-table rows."""
+    pct = lambda f: f"{100 * abs(f - 1):.3g} %"                 # noqa: E731
+    tol = HVT_RDH_TOL
+    C = {}
+
+    def control(key, fault, check, *expect):
+        return C.setdefault(key, Control(fault, check, expect))
+    rdh_up = control("rdh+", f"hvt Rdh {pct(1 + tol * HVT_RDH_PAST)} above its standard-Vt cell's (limit "
+                     f"{pct(1 + tol)}; {pct(1 + tol * HVT_RDH_INSIDE)} passes)", "sizing: hvt Rdh within "
+                     f"{pct(1 + tol)} (driver_result)", "of the standard-Vt cell's")
+    rdh_dn = control("rdh-", f"hvt Rdh {pct(1 + tol * HVT_RDH_PAST)} below its standard-Vt cell's (limit "
+                     f"{pct(1 + tol)}; {pct(1 + tol * HVT_RDH_INSIDE)} passes)", rdh_up.check, *rdh_up.expect)
+    for R in ("Rdh", "Rdl"):
+        control(R, f"drive: {R} {pct(DRIVE_PAST)} weaker than the kit's (limit: the kit's; equal passes)",
+                "sizing: Rdh, Rdl at most the kit's (every arc)", f"{R} ", "(kit)")
+    for slow, fast in (("tplh", "tphl"), ("tphl", "tplh")):
+        control(slow, f"clock cell {'rise' if slow == 'tplh' else 'fall'} {pct(1 + CLK_BALANCE * PAST)} slower than "
+                f"{'fall' if slow == 'tplh' else 'rise'} (limit {pct(1 + CLK_BALANCE)}; "
+                f"{pct(1 + CLK_BALANCE * INSIDE)} passes)", f"sizing: clock balance <= {pct(1 + CLK_BALANCE)}",
+                "rise/fall imbalance")
+    for info, res, units in zip(infos, results, cell_units):
+        if not units or res["errors"]:
+            continue                          # a failed cell is reported by the run itself
+        loads = [c * 1e-15 for c in res["loads_fF"]]
+        if res.get("gate"):
+            for arc in res["arcs"]:
+                for var in ("ours", "fing"):
+                    key = units[(var, arc["id"])]["key"]
+                    for R, edge in (("Rdh", "tplh"), ("Rdl", "tphl")):
+                        bound = arc["kit"][R]
+                        for past, target in ((True, bound * DRIVE_PAST), (False, math.floor(bound * 10) / 10)):
+                            got = gate_result(copy.deepcopy(info), units, with_values(sims, key, set_rd(edge, loads, target)))
+                            C[R].judge(f"{res['cell']} {arc['id']} {var}", got["errors"], past)
+            continue
+        kit = {R: res["kit"][R] / res["kit_scale"] for R in ("Rdh", "Rdl")}
+        for var, ref in (("ours", "svt"), ("fing", "svtf")):
+            key = units[var]["key"]
+
+            def judge(c, edit, past):
+                got = driver_result(copy.deepcopy(info), units, with_values(sims, key, edit))
+                c.judge(f"{res['cell']} {var}", got["errors"], past)
+            for R, edge in (("Rdl", "tphl"),) + (() if res["hvt"] else (("Rdh", "tplh"),)):
+                judge(C[R], set_rd(edge, loads, kit[R] * DRIVE_PAST), True)
+                judge(C[R], set_rd(edge, loads, math.floor(kit[R] * 10) / 10), False)
+            if res["hvt"]:
+                for c, sign in ((rdh_up, 1), (rdh_dn, -1)):
+                    for f, past in ((HVT_RDH_PAST, True), (HVT_RDH_INSIDE, False)):
+                        judge(c, set_rd("tplh", loads, res[ref]["Rdh"] * (1 + sign * tol * f)), past)
+            if res["family"].startswith("clk"):
+                for slow, fast in (("tplh", "tphl"), ("tphl", "tplh")):
+                    for f, past in ((PAST, True), (INSIDE, False)):
+                        judge(C[slow], set_imbalance(slow, fast, 1 + CLK_BALANCE * f, len(loads)), past)
+    lk = control("leak", f"hvt leakage {HVT_LEAK_MAX * PAST:g} x the kit's (limit {HVT_LEAK_MAX:g} x; "
+                 f"{HVT_LEAK_MAX * INSIDE:g} x passes)", f"sizing: hvt leakage <= {HVT_LEAK_MAX:g} x the kit's",
+                 "x the kit's")
+    for res in results:
+        if not res.get("hvt") or res["errors"]:
+            continue
+        for corner in leak:
+            for st in ("A0", "A1"):
+                for f, past in ((PAST, True), (INSIDE, False)):
+                    moved = copy.deepcopy(leak)
+                    moved[corner][res["cell"]][st] = f * HVT_LEAK_MAX * leak[corner][res["kit_cell"]][st] * res["kit_scale"]
+                    r = dict(copy.deepcopy(res), errors=[])
+                    check_leakage([r], moved)
+                    lk.judge(f"{res['cell']} {corner} {st}", [e for e in r["errors"] if f"leakage {corner} {st}:" in e]
+                             if past else r["errors"], past)
+    if small_run:
+        vals, dt, rc, wd = small_run
+        for tag, (fp, fi) in TIE_PAST.items():
+            lim = TIE_SWING_MAX[tag]
+            load = "with no load" if tag == "noload" else f"at {tag[:-2]} uA"
+            c = control("tie" + tag, f"tie swing {1000 * lim * fp:g} mV {load} (limit {1000 * lim:g} mV; "
+                        f"{1000 * lim * fi:g} mV passes)", "sizing: tie swing from the rail", f": {tag} output")
+            for t in TIES:
+                for f, past in ((fp, True), (fi, False)):
+                    v = lim * f
+                    moved = {**vals, f"v_{t}_{tag}".lower(): VDD - v if t.startswith("tiehi") else v}
+                    c.judge(f"{t} {tag}", tie_results(moved, dt, rc, wd)["errors"], past)
+        tag = f"start{TIE_LOADS[0] * 1e6:g}uA"
+        c = control("start", f"tie start-up at {TIE_LOADS[0] * 1e6:g} uA: {pct(PAST)} past mid-rail (limit VDD/2; "
+                    f"{pct(INSIDE)} inside passes)", "sizing: tie start-up beyond VDD/2", "does not start up",
+                    tag[5:] + " ")
+        for t in TIES:
+            for f, past in ((PAST, True), (INSIDE, False)):
+                loss = VDD / 2 * f
+                moved = {**vals, f"v_{t}_{tag}".lower(): VDD - loss if t.startswith("tiehi") else loss}
+                c.judge(f"{t} {tag}", tie_results(moved, dt, rc, wd)["errors"], past)
+        c = control("decap", f"decap capacitance {pct(DRIVE_PAST)} below the kit's (limit: the kit's; equal passes)",
+                    "sizing: decap capacitance at least the kit's", "< kit")
+        for d in DECAPS:
+            for f, past in ((1 / DRIVE_PAST, True), (1, False)):
+                moved = {**vals, f"c_ours_{d}": vals[f"c_kit_{d}"] * f}
+                c.judge(d, decap_results(moved, dt, rc, wd)["errors"], past)
+    finger_controls(C)
+    return [c.row() for c in C.values()]
+
+
+def finger_controls(C):
+    """The finger split's limits (WMIN, WMAX per device kind, the grid) on inv_1 and invh_1 as written, their
+    widths set past and at each limit: a finger one grid step under WMIN, one over WMAX (the other device of the
+    stage at WMIN, which allows only one finger), a width half a grid step off the grid."""
+    lo = C.setdefault("wmin", Control(f"finger {WMIN - GRID:g} um wide (limit {WMIN:g} um; {WMIN:g} um passes)",
+                                      "sizing: finger split of every device", ("share no even finger split",)))
+    hi = C.setdefault("wmax", Control(f"finger {GRID:g} um over its row's room, " + "/".join(WMAX) + " (at it passes)",
+                                      lo.check, ("share no even finger split",)))
+    off = C.setdefault("grid", Control(f"device W half a grid step off the {GRID:g} um grid (on it passes)", lo.check,
+                                       ("not on the",)))
+
+    def judge(c, what, devs, past):
+        try:
+            stage_fingers(devs)
+            errs = []
+        except ValueError as e:
+            errs = [str(e)]
+        c.judge(what, errs, past)
+    for cell in (f"{LIBNAME}__inv_1", f"{LIBNAME}__invh_1"):
+        _, devs = read_subckt(os.path.join(CELLS, cell + ".spice"), cell)
+        for d in devs:
+            other = [x for x in devs if x is not d]
+            kind = "pfet_hvt" if d["model"].endswith("_hvt") else dev_kind(d["model"])
+
+            def set_w(w, w_other=None):
+                return [dict(d, w=w)] + [dict(x, w=w_other if w_other is not None else x["w"]) for x in other]
+            judge(lo, f"{cell} {d['name']} {WMIN - GRID:g}", set_w(round(WMIN - GRID, 4)), True)
+            judge(lo, f"{cell} {d['name']} {WMIN:g}", set_w(WMIN), False)
+            judge(hi, f"{cell} {d['name']} {WMAX[kind] + GRID:g}", set_w(round(WMAX[kind] + GRID, 4), WMIN), True)
+            judge(hi, f"{cell} {d['name']} {WMAX[kind]:g}", set_w(WMAX[kind], WMIN), False)
+            judge(off, f"{cell} {d['name']} {WMIN + GRID / 2:g}", set_w(WMIN + GRID / 2), True)
+            judge(off, f"{cell} {d['name']} {WMIN:g}", set_w(WMIN), False)
 
 
 # ----------------------------------------------------------------------------------------------- reports
@@ -943,6 +1149,8 @@ def main():
     ap.add_argument("--vdd", type=float, default=VDD)
     ap.add_argument("--schematics", help="read the schematics from this folder (default cells/; reports go to build/)")
     ap.add_argument("--scratch", help="scratch and report folder of a non-sign-off run (default build/sizing_bench_<tag>)")
+    ap.add_argument("--fault-json", help="run every limit's controls on this run's measurements and write their "
+                    "fault-table rows here (JSON lines); a control not caught fails the run")
     a = ap.parse_args()
     CORNER, TEMP, VDD = a.corner, a.temp, a.vdd
     if a.schematics:
@@ -1000,17 +1208,28 @@ def main():
         sims = {}
         for f in tran_f:
             sims.update(f.result())
-        ties, decaps = small_f.result() if small_f else ({"errors": []}, {"errors": []})
+        ties, decaps, small_run = small_f.result() if small_f else ({"errors": []}, {"errors": []}, None)
         leak, leak_errs = {}, []
         for c, f in leak_f.items():
             leak[c], e = f.result()
             leak_errs += e
+    infos = copy.deepcopy(results)             # before judging: what the limit controls judge again
     for res, u in zip(results, cell_units):
         if u:
             (gate_result if res.get("gate") else driver_result)(res, u, sims)
     check_leakage(results, leak)
     wall = time.time() - t0
     errs = report(results, ties, decaps, leak, leak_errs)
+    if a.fault_json:
+        c0 = time.process_time()
+        rows = limit_controls(infos, results, cell_units, sims, leak, small_run)
+        print(f"limit controls: {len(rows)} rows in {time.process_time() - c0:.2f} s of CPU")
+        write_atomic(a.fault_json, "".join(json.dumps(r) + "\n" for r in rows))
+        for r in rows:
+            ok = r["pristine_ok"] and not r["damaged_ok"]
+            print(f"{'caught' if ok else 'NOT CAUGHT'}  {r['fault']} | {r['check']}: {r['detail']}; {r['pristine_detail']}")
+            if not ok:
+                errs.append(f"limit control not caught: {r['fault']}: {r['detail']}; {r['pristine_detail']}")
     hvt_report(results, leak)
     print(open(os.path.join(REPORTS, "sizing.md")).read())
     for e in errs:

@@ -22,6 +22,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 from test_cells import netgen  # noqa: E402  (netgen LVS with the kit setup, .out and .json read)
+import spacing_cuts  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 from magic_extract import w_per_net  # noqa: E402
 from inputs import ArgumentParser, guard, need_dir, need_file  # noqa: E402
@@ -77,18 +78,43 @@ def both_decks(lib, top, work):
     return m["total"] == 0 and k["total"] == 0, detail
 
 
-def drc_wrapped(cells, gds_dir, name, work):
-    """Magic drc(full) and KLayout mr on tap | cell | tap; returns (clean, detail)."""
-    os.makedirs(work, exist_ok=True)
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    tap = gdstk.read_gds(os.path.join(cells, "ifpac_12t__tap_1.gds"))["ifpac_12t__tap_1"]
-    cell = gdstk.read_gds(os.path.join(gds_dir, name + ".gds"))[name]
-    lib.add(tap, cell)
-    tw = json.load(open(os.path.join(cells, "ifpac_12t__tap_1.json")))["width"] * UM
-    w = json.load(open(os.path.join(cells, name + ".json")))["width"] * UM
-    top = lib.new_cell("wrap")
-    top.add(gdstk.Reference(tap, (0, 0)), gdstk.Reference(cell, (tw, 0)), gdstk.Reference(tap, (tw + w, 0)))
-    return both_decks(lib, "wrap", work)
+def spacing_cut_rows(cells, work):
+    """The DRC decks' spacing controls (tests/flow/spacing_cuts.py): per layer kind the cells draw, a gap one grid
+    step below its rule (each deck that has the rule must flag it by name) and the same construction at the rule
+    (both decks 0), on a real cell between taps; all copies in one Magic and one KLayout run. Returns table rows
+    (fault, check, pristine passes, caught, detail, pristine detail)."""
+    names = [l.split("#", 1)[0].strip() for l in open(TIGHTENING_CELLS)]
+    names = [n for n in names if n and n != TAP] + sorted(
+        f[:-5] for f in os.listdir(cells) if f.endswith(".json") and f[:-5] not in names and f[:-5] != TAP)
+    made, gds, rules = spacing_cuts.write_rows(cells, names, work)
+    tops = [t for *_, ts in made for t in ts.values()]
+    mj, kj = os.path.join(work, "magic.json"), os.path.join(work, "klayout.json")
+    for cmd, out in (([os.path.join(ROOT, "flow", "magic_drc.py"), "-o", mj, gds, "--cells"] + tops, mj),
+                     ([os.path.join(ROOT, "flow", "klayout_drc.py"), "-o", kj] + [f"{gds}:{t}" for t in tops], kj)):
+        r = run([sys.executable] + cmd)
+        if r.returncode not in (0, 1) or not os.path.exists(out):
+            raise RuntimeError(f"{os.path.basename(cmd[0])}: exit {r.returncode}: {r.stderr.strip()[-200:]}")
+    res = {"Magic": json.load(open(mj)), "KLayout": json.load(open(kj))}
+    # a deck's message names the rule: Magic's in parentheses at its end, KLayout's as the category
+    named = {"Magic": lambda why, rule: why.endswith(f"({rule})"), "KLayout": lambda cat, rule: cat == rule}
+    rows = []
+    for kind, cell, what, ts in made:
+        bad, ok = ts[min(ts)], ts[max(ts)]
+        decks = {d: r for d, r in (("Magic", kind.magic), ("KLayout", kind.klayout)) if r}
+        flagged = {d: sum(n for why, n in res[d][bad]["rules"].items() if named[d](why, r)) for d, r in decks.items()}
+        others = {d: sorted(why for why in res[d][bad]["rules"] if not (d in decks and named[d](why, decks[d])))
+                  for d in res}
+        caught = all(flagged.values())
+        clean = all(res[d][ok]["total"] == 0 for d in res)
+        rows.append((f"{kind.name} spacing {min(ts):g} um in {cell[len('ifpac_12t__'):]} ({kind.rule} {rules[kind.rule]:g} um; "
+                     f"{max(ts):g} passes)",
+                     "DRC, tap|cell|tap: " + ", ".join(f"{d} {r}" for d, r in decks.items()) +
+                     ("" if kind.magic else " (Magic has no such rule)"),
+                     clean, caught,
+                     f"{what}; " + "; ".join(f"{d} {r} x{flagged[d]}" for d, r in decks.items()) +
+                     "".join(f"; {d} also {', '.join(o)}" for d, o in others.items() if o),
+                     "; ".join(f"{d} {res[d][ok]['total']} {sorted(res[d][ok]['rules'])[:2]}" for d in res)))
+    return rows
 
 
 def drc_mirrored_diagonal(cells, gds_dir, hvt, svt, work):
@@ -214,18 +240,6 @@ def logic_function(gds_dir, name, work):
 
 
 # ------------------------------------------------------------------------------------------------ faults
-def narrow_li_gap(cell):
-    """Grow one li1 strip sideways until it is 0.16 um from its neighbour (li.3 is 0.17)."""
-    lis = sorted((bbox(p) for p in rects(cell, L_LI)), key=lambda b: b[0])
-    for a in lis:
-        for b in lis:
-            gap = b[0] - a[2]
-            if 0.2 < gap < 0.4 and min(a[3], b[3]) - max(a[1], b[1]) > 0.3 and a[1] > 0.2:
-                cell.add(gdstk.rectangle((a[2], a[1]), (b[0] - 0.16, a[3]), layer=L_LI[0], datatype=L_LI[1]))
-                return f"li1 at x={a[2]:.3f} widened to 0.16 um from the next strip"
-    raise RuntimeError("no li1 pair to narrow")
-
-
 def remove_gate_contact(cell):
     """Delete the only licon on poly (the gate contact) of a one-stage cell."""
     diffs = [bbox(p) for p in rects(cell, L_DIFF)]
@@ -239,6 +253,12 @@ def remove_gate_contact(cell):
 
 
 L_HVTP = (78, 44)
+TAP = "ifpac_12t__tap_1"
+# the cells that hold every structure the generator draws: the spacing cuts are looked for in them first
+TIGHTENING_CELLS = os.path.join(ROOT, "tests", "cases", "tightening_cells.txt")
+# the fault rows the limits' controls must write (case c-05): one file per gate, each line the text a row's fault
+# begins with
+LIMIT_ROWS = os.path.join(ROOT, "tests", "cases", "limit_controls")
 SWAP_FAULT = "two inputs of an asymmetric cell swapped"
 # (cell, the two pin labels exchanged); each cell present in cells/ must have its row in the table. In nand2_1 A
 # gates the nfet beside the output and B the one at the rail (the same function, another circuit); in clkmux2_2
@@ -357,13 +377,8 @@ def main():
         pending.append((fault, check, pristine, damaged))
 
     sol = lambda n: json.load(open(os.path.join(a.cells, f"ifpac_12t__{n}.json")))  # noqa: E731
-    # 1. a spacing cut below its rule
-    n = "ifpac_12t__inv_4"
-    d = os.path.join(work, "spacing")
-    what = damaged_copy(a.cells, n, d, narrow_li_gap)
-    case(f"li1 spacing cut below li.3 in inv_4 ({what})", "DRC: Magic drc(full) + KLayout mr, tap|cell|tap",
-         pool.submit(drc_wrapped, a.cells, a.cells, n, os.path.join(d, "pristine")),
-         pool.submit(drc_wrapped, a.cells, d, n, os.path.join(d, "damaged")))
+    # 1. a spacing cut one grid step below its rule on each layer kind, and the same at the rule
+    cuts = pool.submit(spacing_cut_rows, a.cells, os.path.join(work, "spacing"))
     # 2. the only contact of a node removed
     n = "ifpac_12t__inv_1"
     d = os.path.join(work, "contact")
@@ -463,6 +478,7 @@ def main():
             f.write(edit_smt2(open(os.path.join(a.cells, n + ".smt2")).read()))
         case(fault, "CP-SAT cross-check: z3's layout accepted, one site narrower infeasible",
              pool.submit(crosscheck, a.cells, n), pool.submit(crosscheck, d, n))
+    rows += cuts.result()
     for fault, check, pristine, damaged in pending:
         p, dmg = pristine.result(), damaged.result()
         rows.append((fault, check, p[0], not dmg[0], dmg[1], p[1]))
@@ -503,6 +519,14 @@ def extra_rows(rows, paths):
                 not any(r[0].startswith(f"{SWAP_FAULT}: {short} ") for r in rows):
             rows.append((f"{SWAP_FAULT}: {short} ({p} and {q})", "no row from the damage cases", False, False,
                          f"{short} is in cells/: its swapped-input case did not report", "missing"))
+    # every limit's controls just past and just inside it (case c-05): a table without one of their rows fails
+    for name in sorted(f for f in os.listdir(LIMIT_ROWS) if f.endswith(".txt")):
+        path = os.path.join(LIMIT_ROWS, name)
+        for n, line in enumerate(open(path), 1):
+            key = line.split("#", 1)[0].strip()
+            if key and not any(r[0].startswith(key) for r in rows):
+                rows.append((key, f"no row ({os.path.relpath(path, ROOT)}:{n})", False, False,
+                             "the gate that runs this limit's control did not report it", "missing"))
     return rows
 
 

@@ -8,74 +8,173 @@
     first-release library (the cells of tests/cases/cell_widths.tsv) under PER_CELL_S, and that library
     under TOTAL_S; the time of every cell and of the whole library are printed, cells past PER_CELL_S named.
 
-Usage: test_widths.py --cells build/cells [--widths tests/cases/cell_widths.tsv]"""
+With --fault-json, each limit's controls: copies of solve_times.tsv and cell_widths.tsv with one value moved just
+past the limit (must be flagged) and just inside it (must not), read and judged as the real files are, their
+fault-table rows written there as JSON lines; a control not caught fails the run.
+
+Usage: test_widths.py --cells build/cells [--widths tests/cases/cell_widths.tsv] [--fault-json FILE]"""
+import json
 import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
-from inputs import ArgumentParser, InputError, guard, need_dir, need_file, read_json  # noqa: E402
+from inputs import ArgumentParser, InputError, guard, need_dir, need_file, read_json, write_atomic  # noqa: E402
 PER_CELL_S = 2.0
 TOTAL_S = 10.0
+PAST, INSIDE = 1.05, 0.95          # time controls: 5 % past the limit, 5 % inside it
+
+
+def read_promised(path):
+    """{cell: (first-release sites, target sites or None)} from cell_widths.tsv."""
+    promised = {}
+    for n, line in enumerate(open(need_file(path)), 1):
+        if line.startswith("#") or not line.strip():
+            continue
+        w = line.split()
+        if len(w) != 3 or not w[1].isdigit() or not (w[2].isdigit() or w[2] == "-"):
+            raise InputError(path, "expected 'cell release1 target' (sites, target or -)", n)
+        promised[w[0]] = (int(w[1]), None if w[2] == "-" else int(w[2]))
+    return promised
+
+
+def read_times(path):
+    """{cell: CPU seconds} from solve_times.tsv."""
+    times = {}
+    for n, line in enumerate(open(need_file(path, "solve-time list (ifpac library)")).read().splitlines()[1:], 2):
+        w = line.split("\t")
+        try:
+            times[w[0]] = float(w[1])
+        except (IndexError, ValueError):
+            raise InputError(path, "expected 'cell<TAB>seconds'", n) from None
+    return times
+
+
+def judge(solutions, promised, times, widths_path):
+    """[(limit, cell or None, message)] of every failure: "solution" (not optimal, below its bound, no core),
+    "release", "target", "time" (a first-release cell over PER_CELL_S), "total" (the first release over TOTAL_S),
+    "missing"."""
+    out = []
+    for cell in sorted(times):
+        s = solutions.get(cell)
+        if s is None:
+            out.append(("solution", cell, f"{cell}: no solution"))
+            continue
+        if s["status"] != "optimal" or s["bound"] != s["sites"]:
+            out.append(("solution", cell, f"{cell}: {s['status']}, {s['sites']} sites, bound {s['bound']}"))
+        if s["sites"] < s["lower_bound"]:
+            out.append(("solution", cell, f"{cell}: {s['sites']} sites below the model-independent bound {s['lower_bound']}"))
+        if s["kind"] == "logic" and s["bound"] > 1 and not s["unsat_core_below_bound"]:
+            out.append(("solution", cell, f"{cell}: no unsat core below the bound"))
+        if cell in promised:
+            rel, target = promised[cell]
+            if s["sites"] > rel:
+                out.append(("release", cell, f"{cell}: {s['sites']} sites, wider than the first release ({rel})"))
+            if target is not None and s["sites"] > target:
+                out.append(("target", cell, f"{cell}: {s['sites']} sites, the target is {target}"))
+            if times[cell] > PER_CELL_S:
+                out.append(("time", cell, f"{cell}: solver time {times[cell]:.2f} s > {PER_CELL_S} s"))
+    out += [("missing", c, f"{c}: in {widths_path} but not built") for c in sorted(set(promised) - set(times))]
+    first = sum(t for c, t in times.items() if c in promised)
+    if first > TOTAL_S:
+        out.append(("total", None, f"first-release library solver time {first:.2f} s > {TOTAL_S} s"))
+    return out
+
+
+def controls(solutions, promised, times, widths_path, work):
+    """Fault-table rows of the limits' controls: each copy written to work/ and read back by the same readers."""
+    os.makedirs(work, exist_ok=True)
+    first = sorted(c for c in promised if c in times and c in solutions)
+    rows = []
+
+    def judged_times(tag, moved):
+        path = os.path.join(work, f"solve_times_{tag}.tsv")
+        write_atomic(path, "cell\tcpu_s\n" + "".join(f"{c}\t{t:.6f}\n" for c, t in sorted(moved.items())))
+        return judge(solutions, promised, read_times(path), widths_path)
+
+    def judged_widths(tag, moved):
+        path = os.path.join(work, f"cell_widths_{tag}.tsv")
+        write_atomic(path, "".join(f"{c}\t{r}\t{'-' if t is None else t}\n" for c, (r, t) in sorted(moved.items())))
+        return judge(solutions, read_promised(path), times, widths_path)
+
+    def row(fault, check, limit, copies):
+        """copies: [(what, cell, failures past the limit, failures just inside)]; caught when every past copy has
+        the limit's failure for its cell and no inside copy has it."""
+        missed = [w for w, c, past, _ in copies if not any(l == limit and k == c for l, k, _ in past)]
+        wrong = [(w, m) for w, c, _, ins in copies for l, k, m in ins if l == limit and k == c]
+        hit = next((m for _, c, past, _ in copies for l, k, m in past if l == limit and k == c), "")
+        rows.append(dict(fault=fault, check=check, pristine_ok=bool(copies) and not wrong, damaged_ok=bool(missed) or not copies,
+                         detail=f"{len(copies) - len(missed)} of {len(copies)} copies flagged" + (f", e.g. {hit}" if hit else "") +
+                         (f"; not flagged: {', '.join(missed[:3])}" if missed else ""),
+                         pristine_detail=f"{len(copies) - len(wrong)} of {len(copies)} just-inside copies pass" +
+                         (f"; {wrong[0][0]}: {wrong[0][1]}" if wrong else "")))
+    copies = []
+    for c in first:
+        copies.append((f"{c} {PER_CELL_S * PAST:g} s", c,
+                       judged_times(f"{c}_past", {**times, c: PER_CELL_S * PAST}),
+                       judged_times(f"{c}_inside", {**times, c: PER_CELL_S * INSIDE})))
+    row(f"solve time {PER_CELL_S * PAST:g} s, one first-release cell (limit {PER_CELL_S:g} s; {PER_CELL_S * INSIDE:g} s "
+        "passes)", f"widths: solver time <= {PER_CELL_S:g} s a first-release cell", "time", copies)
+    total = sum(times[c] for c in first)
+
+    def to_total(goal):
+        """The first release's times brought to `goal` in all: the difference spread evenly when it grows (no cell
+        nears PER_CELL_S), every time scaled when it shrinks (none below 0)."""
+        if goal >= total:
+            return {**times, **{c: times[c] + (goal - total) / len(first) for c in first}}
+        return {**times, **{c: times[c] * goal / total for c in first}}
+    row(f"solve time {TOTAL_S * PAST:g} s, the first release (limit {TOTAL_S:g} s; {TOTAL_S * INSIDE:g} s passes)",
+        f"widths: solver time <= {TOTAL_S:g} s in all", "total",
+        [(f"first release {total:.2f} s moved to {TOTAL_S * PAST:g} s", None,
+          judged_times("total_past", to_total(TOTAL_S * PAST)), judged_times("total_inside", to_total(TOTAL_S * INSIDE)))])
+    for limit, col, check in (("release", 0, "widths: never wider than the first release"),
+                              ("target", 1, "widths: each width target met")):
+        copies = []
+        for c in first:
+            sites = solutions[c]["sites"]
+
+            def at(n):
+                return {**promised, c: (n, promised[c][1]) if col == 0 else (promised[c][0], n)}
+            copies.append((f"{c} {limit} {sites - 1}", c, judged_widths(f"{c}_{limit}_past", at(sites - 1)),
+                           judged_widths(f"{c}_{limit}_inside", at(sites))))
+        row(f"a cell one site wider than its {'first-release width' if col == 0 else 'target'} (equal passes)",
+            check, limit, copies)
+    return rows
 
 
 def main():
     ap = ArgumentParser(description=__doc__)
     ap.add_argument("--cells", required=True)
     ap.add_argument("--widths", default=os.path.join(ROOT, "tests", "cases", "cell_widths.tsv"))
+    ap.add_argument("--fault-json", help="run the limits' controls and write their fault-table rows here (JSON lines)")
     a = ap.parse_args()
     need_dir(a.cells, "cells folder")
-    promised = {}
-    for n, line in enumerate(open(need_file(a.widths)), 1):
-        if line.startswith("#") or not line.strip():
-            continue
-        w = line.split()
-        if len(w) != 3 or not w[1].isdigit() or not (w[2].isdigit() or w[2] == "-"):
-            raise InputError(a.widths, "expected 'cell release1 target' (sites, target or -)", n)
-        promised[w[0]] = (int(w[1]), None if w[2] == "-" else int(w[2]))
-    times = {}
-    tpath = need_file(os.path.join(a.cells, "solve_times.tsv"), "solve-time list (ifpac library)")
-    for line in open(tpath).read().splitlines()[1:]:
-        c, s = line.split("\t")
-        times[c] = float(s)
-    failures, checked = [], 0
-    for cell in sorted(times):
-        p = os.path.join(a.cells, cell + ".json")
-        if not os.path.isfile(p):
-            failures.append(f"{cell}: no solution")
-            continue
-        s = read_json(p)
-        checked += 1
-        if s["status"] != "optimal" or s["bound"] != s["sites"]:
-            failures.append(f"{cell}: {s['status']}, {s['sites']} sites, bound {s['bound']}")
-        if s["sites"] < s["lower_bound"]:
-            failures.append(f"{cell}: {s['sites']} sites below the model-independent bound {s['lower_bound']}")
-        if s["kind"] == "logic" and s["bound"] > 1 and not s["unsat_core_below_bound"]:
-            failures.append(f"{cell}: no unsat core below the bound")
-        if cell in promised:
-            rel, target = promised[cell]
-            if s["sites"] > rel:
-                failures.append(f"{cell}: {s['sites']} sites, wider than the first release ({rel})")
-            if target is not None and s["sites"] > target:
-                failures.append(f"{cell}: {s['sites']} sites, the target is {target}")
-        if times[cell] > PER_CELL_S and cell in promised:
-            failures.append(f"{cell}: solver time {times[cell]:.2f} s > {PER_CELL_S} s")
-    missing = sorted(set(promised) - set(times))
-    failures += [f"{c}: in {a.widths} but not built" for c in missing]
+    promised = read_promised(a.widths)
+    times = read_times(os.path.join(a.cells, "solve_times.tsv"))
+    solutions = {c: read_json(os.path.join(a.cells, c + ".json")) for c in times
+                 if os.path.isfile(os.path.join(a.cells, c + ".json"))}
+    failures = [m for _, _, m in judge(solutions, promised, times, a.widths)]
     total = sum(times.values())
     first = sum(t for c, t in times.items() if c in promised)
     slow = max(times, key=times.get)
-    print(f"test_widths: {checked} cells; solver time {total:.2f} s in all, {first:.2f} s for the {len(promised)} cells "
+    print(f"test_widths: {len(solutions)} cells; solver time {total:.2f} s in all, {first:.2f} s for the {len(promised)} cells "
           f"of the first release (limit {TOTAL_S}); slowest {slow} {times[slow]:.2f} s (limit {PER_CELL_S} for the "
           "first-release cells)")
     over = sorted(c for c in times if times[c] > PER_CELL_S and c not in promised)
     if over:
         print("later cells over %g s: %s" % (PER_CELL_S, ", ".join(f"{c[11:]} {times[c]:.2f} s" for c in over)))
-    narrower = [(c, promised[c][0], read_json(os.path.join(a.cells, c + ".json"))["sites"]) for c in promised if c in times]
+    narrower = [(c, promised[c][0], solutions[c]["sites"]) for c in promised if c in solutions]
     print("narrower than the first release: " + (", ".join(f"{c[11:]} {r}->{w}" for c, r, w in narrower if w < r) or "none"))
-    if first > TOTAL_S:
-        failures.append(f"first-release library solver time {first:.2f} s > {TOTAL_S} s")
+    if a.fault_json:
+        rows = controls(solutions, promised, times, a.widths,
+                        os.path.join(os.path.dirname(os.path.abspath(a.cells)), "widths_controls"))
+        write_atomic(a.fault_json, "".join(json.dumps(r) + "\n" for r in rows))
+        for r in rows:
+            ok = r["pristine_ok"] and not r["damaged_ok"]
+            print(f"{'caught' if ok else 'NOT CAUGHT'}  {r['fault']} | {r['check']}: {r['detail']}; {r['pristine_detail']}")
+            if not ok:
+                failures.append(f"limit control not caught: {r['fault']}")
     for f in failures:
         print("FAIL " + f)
     print(f"{len(failures)} failure(s)" if failures else "all widths and times within bounds")
