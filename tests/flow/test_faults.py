@@ -108,10 +108,10 @@ def spacing_cut_rows(cells, work):
         clean = all(res[d][ok]["total"] == 0 for d in res)
         rows.append((f"{kind.name} spacing {min(ts):g} um in {cell[len('ifpac_12t__'):]} ({kind.rule} {rules[kind.rule]:g} um; "
                      f"{max(ts):g} passes)",
-                     "DRC, tap|cell|tap: " + ", ".join(f"{d} {r}" for d, r in decks.items()) +
+                     "DRC: " + " + ".join(f"{d} {r}" for d, r in decks.items()) +
                      ("" if kind.magic else " (Magic has no such rule)"),
                      clean, caught,
-                     f"{what}; " + "; ".join(f"{d} {r} x{flagged[d]}" for d, r in decks.items()) +
+                     f"{what}, tap|cell|tap; " + "; ".join(f"{d} {r} x{flagged[d]}" for d, r in decks.items()) +
                      "".join(f"; {d} also {', '.join(o)}" for d, o in others.items() if o),
                      "; ".join(f"{d} {res[d][ok]['total']} {sorted(res[d][ok]['rules'])[:2]}" for d in res)))
     return rows
