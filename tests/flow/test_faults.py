@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """The landing gate's fault catalogue: damage copies of cells in build/faults/, run the check that
 must catch each fault on the damaged copy AND on the pristine cell (which must pass, so no check is
-vacuous), and print the table fault / check / caught. Any fault not caught fails the run.
+vacuous), and print the table fault / check / caught. Any fault not caught fails the run. A limit's controls
+(a spacing cut per layer kind here, the sizing and widths stages' limits in theirs) put the damaged copy just past
+the limit and the pristine one just inside it; a table without a row listed in tests/cases/limit_controls/ fails.
 
 Usage: test_faults.py --cells build/cells --pcells build/pcells --ifpac build/ifpac [--extra-faults FILE ...]
          [--cases-json FILE | --no-cases]
@@ -30,7 +32,7 @@ from inputs import ArgumentParser, guard, need_dir, need_file  # noqa: E402
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
 LIB = os.path.join(PDK, "libs.tech", "combined", "sky130.lib.spice")
 SPINIT = os.path.join(PDK, "libs.tech", "combined", "spinit")
-L_LI, L_LICON, L_POLY, L_DIFF, L_DIODE = (67, 20), (66, 44), (66, 20), (65, 20), (81, 23)
+L_LICON, L_POLY, L_DIFF, L_DIODE = (66, 44), (66, 20), (65, 20), (81, 23)
 UM = 1e-3
 
 
