@@ -162,6 +162,7 @@ Solution solveDiode(const CellSpec& spec, const Tech& t, const SolveOptions& opt
         o.minimize(k);
         o.set(p);
         if (o.check() != z3::sat) throw TechError(spec.name + ": the placement at " + std::to_string(n) + " sites was not found within the resource limit");
+        sol.effort = rlimitCount(o.statistics());
         z3::model m = o.get_model();
         auto val = [&](const z3::expr& e) { return Coord(m.eval(e).get_numeral_int64()) * grid; };
         sol.sites = n;
@@ -181,6 +182,7 @@ Solution solveDiode(const CellSpec& spec, const Tech& t, const SolveOptions& opt
         return sol;
     }
     sol.status = "unsat";
+    sol.effort = rlimitCount(s.statistics());
     sol.core = core;
     sol.seconds = elapsed();
     return sol;

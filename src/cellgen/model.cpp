@@ -19,6 +19,12 @@
 
 namespace ifpac {
 
+unsigned long long rlimitCount(const z3::stats& st) {
+    for (unsigned i = 0; i < st.size(); ++i)
+        if (st.key(i) == "rlimit count") return st.is_uint(i) ? st.uint_value(i) : (unsigned long long)st.double_value(i);
+    return 0;
+}
+
 namespace {
 
 using Clock = std::chrono::steady_clock;
@@ -83,6 +89,8 @@ public:
     bool anyWidth(int maxSites, std::vector<std::string>* core);
     // Does the layout of `old` (its variable values) satisfy this model at its width?
     bool reuse(const Solution& old, Solution* out);
+    // Resource units spent in this model's context so far (every solver of the model shares it).
+    unsigned long long effort() { return rlimitUsed(); }
 
 private:
     struct StageVars {
@@ -165,12 +173,7 @@ private:
     E nBot(const StageVars& v) { return *nTop_ - v.wnF; }
     E pTop(const StageVars& v) { return *pBot_ + v.wpF; }
     E rowW(const StageVars& v, int row) { return row ? v.wpF : v.wnF; }
-    unsigned long rlimitUsed() {
-        z3::stats st = s_.statistics();
-        for (unsigned i = 0; i < st.size(); ++i)
-            if (st.key(i) == "rlimit count") return st.is_uint(i) ? st.uint_value(i) : (unsigned long)st.double_value(i);
-        return 0;
-    }
+    unsigned long rlimitUsed() { return ifpac::rlimitCount(s_.statistics()); }
     std::string rlimitCount() { return std::to_string(rlimitUsed()); }
     // An mcon on li1 at (x, y), the lower left of an li1-wide square (a strip, pad, riser or trunk end),
     // and the met1 of a trunk: its x range and m1.5 beyond it, m1.4 above and below its mcons.
@@ -1376,6 +1379,7 @@ Solution solveTap(const CellSpec& spec, const Tech& t, const SolveOptions& opt) 
     sol.cell = spec.name;
     sol.kind = "tap";
     if (o.check() != z3::sat) throw TechError(spec.name + ": no tap placement fits");
+    sol.effort = rlimitCount(o.statistics());
     z3::model m = o.get_model();
     sol.sites = int(m.eval(sites).get_numeral_int64());
     sol.bound = int(o.lower(h).get_numeral_int64());
@@ -1486,7 +1490,9 @@ Solution solveCell(const CellSpec& spec, const Tech& tech, const SolveOptions& o
     if (opt.reuse) {
         Model m(spec, tech, std::max(reach, opt.reuse->sites), start);
         m.build(opt);
-        if (m.reuse(*opt.reuse, &out)) {
+        bool kept = m.reuse(*opt.reuse, &out);
+        out.effort += m.effort();
+        if (kept) {
             out.dumpSeconds = m.dump(opt.smt2Path);
             core = opt.reuse->core;
             return finish("optimal", opt.reuse->bound);
@@ -1495,7 +1501,9 @@ Solution solveCell(const CellSpec& spec, const Tech& tech, const SolveOptions& o
     for (;;) {
         Model m(spec, tech, reach, start);
         m.build(opt);
-        if (m.scan(from, reach, opt, &core, &unknownAt, &out)) {
+        bool found = m.scan(from, reach, opt, &core, &unknownAt, &out);
+        out.effort += m.effort();
+        if (found) {
             out.dumpSeconds = m.dump(opt.smt2Path);
             if (out.sites < lb) throw TechError(spec.name + ": the model found " + std::to_string(out.sites) + " sites, below " + why);
             return finish(unknownAt ? "feasible" : "optimal", unknownAt ? unknownAt : out.sites);
@@ -1505,7 +1513,9 @@ Solution solveCell(const CellSpec& spec, const Tech& tech, const SolveOptions& o
             // else unsat, with the core of the whole model.
             out.dumpSeconds = m.dump(opt.smt2Path);
             if (unknownAt) return finish("unknown", unknownAt);
+            unsigned long long before = m.effort();
             m.anyWidth(opt.maxSites, &core);
+            out.effort += m.effort() - before;
             return finish("unsat", opt.maxSites + 1);
         }
         from = reach;

@@ -16,7 +16,12 @@
 #include "cellgen/spec.hpp"
 #include "tech/tech.hpp"
 
+namespace z3 { class stats; }
+
 namespace ifpac {
+
+// z3's "rlimit count" statistic: the resource units a context has spent so far (0 if absent).
+unsigned long long rlimitCount(const z3::stats& st);
 
 struct SolveOptions {
     // z3 resource units per solver call: deterministic, whatever the load (never wall time). The hardest

@@ -46,6 +46,9 @@ struct Solution {
     std::string tidy;                    // secondary objectives: optimal, or limited by the resource limit
     double seconds = 0;                  // run-dependent: never written to the JSON
     double dumpSeconds = 0;              // CPU time of writing the model as SMT-LIB2 (run-dependent too)
+    // z3 resource units the solve spent (every check of every model of the cell): the same on any machine and
+    // under any load, so limits on solver effort are judged on it; kept out of the JSON like the time.
+    unsigned long long effort = 0;
     Coord width = 0, height = 0;
     bool hvt = false;                    // hvt pull-ups: drawn with hvtp
     // Tap cell: a p-tap in a psdm band above VGND and an n-tap in an nsdm band below VPWR, in column

@@ -330,6 +330,7 @@ int cmdLibrary(const Options& o) {
     std::map<pid_t, Child> running;
     std::vector<std::string> failures;
     std::vector<double> cpu(names.size(), 0);
+    std::vector<unsigned long long> effort(names.size(), 0);
     std::set<std::string> rulesRead;
     size_t next = 0;
     int done = 0;
@@ -346,7 +347,8 @@ int cmdLibrary(const Options& o) {
             int rc = 0;
             try {
                 Solution sol = buildCell(names[i], tech, o);
-                line = describe(sol) + "\nsolver cpu: " + std::to_string(sol.seconds) + "\nrules read:";
+                line = describe(sol) + "\nsolver cpu: " + std::to_string(sol.seconds) + "\nsolver effort: " +
+                       std::to_string(sol.effort) + "\nrules read:";
                 for (auto& id : tech.rules.read()) line += " " + id;
             } catch (const std::exception& e) {
                 line = names[i] + ": FAILED: " + e.what();
@@ -377,7 +379,7 @@ int cmdLibrary(const Options& o) {
         if (nl != std::string::npos) {
             std::istringstream rest(line.substr(nl + 1));
             std::string word;
-            rest >> word >> word >> cpu[i] >> word >> word;   // "solver cpu: S" "rules read:"
+            rest >> word >> word >> cpu[i] >> word >> word >> effort[i] >> word >> word;   // "solver cpu: S" "solver effort: N" "rules read:"
             for (std::string id; rest >> id;) rulesRead.insert(id);
             line.resize(nl);
         }
@@ -389,9 +391,9 @@ int cmdLibrary(const Options& o) {
     size_t slowest = 0;
     double total = 0;
     std::ostringstream times;   // run-dependent: kept out of the solutions so that builds are byte-identical
-    times << "cell\tcpu_s\n";
+    times << "cell\tcpu_s\teffort\n";
     for (size_t i = 0; i < names.size(); ++i) {
-        times << names[i] << "\t" << cpu[i] << "\n";
+        times << names[i] << "\t" << cpu[i] << "\t" << effort[i] << "\n";
         total += cpu[i];
         if (cpu[i] > cpu[slowest]) slowest = i;
     }

@@ -6,8 +6,9 @@
 Builds the whole library twice at the same time, into OUT/j1 (`ifpac library -j1`) and OUT/j16
 (`taskset -c 0 ifpac library -j16`: sixteen solver threads fighting for one core, so every solve runs slowly
 and at a different pace), and compares every file of both with the normal build (REFERENCE, `make cells`)
-byte for byte: GDS, .mag, JSON, the library LEF and the SMT-LIB2 models. Only solve_times.tsv (CPU times,
-kept out of the views for this reason) is left out. Every differing, missing or extra file is listed.
+byte for byte: GDS, .mag, JSON, the library LEF and the SMT-LIB2 models. solve_times.tsv is compared by its
+effort column alone (z3 resource units per cell, the same in every build: the widths check judges solver effort
+on it); its CPU times are run-dependent. Every differing, missing or extra file is listed.
 Fault control: a copy of the -j16 build with one byte of one GDS changed must be reported as different.
 Limit: buf_16 solved with a resource budget far too small (--rlimit 1000) must stop with exit status 1, say
 so, and draw no layout (never a different one).
@@ -31,6 +32,12 @@ MUST_HAVE = (".gds", ".mag", ".json", ".lef")
 
 def files(d):
     return sorted(f for f in os.listdir(d) if os.path.isfile(os.path.join(d, f)) and f not in RUN_DEPENDENT)
+
+
+def efforts(d):
+    """{cell: z3 resource units} of a build's solve_times.tsv (columns cell, cpu_s, effort)."""
+    rows = [l.split("\t") for l in open(os.path.join(d, "solve_times.tsv")).read().splitlines()[1:] if l.strip()]
+    return {r[0]: int(r[2]) for r in rows}
 
 
 def compare(a, b):
@@ -85,6 +92,11 @@ def main():
             check("%s == %s byte for byte" % (x, y), n > 0 and not diff,
                   "%d files compared" % n + (": " + "; ".join(diff[:6]) + (" ... (+%d)" % (len(diff) - 6) if len(diff) > 6 else "")
                                              if diff else ""))
+        eff = {k: efforts(d) for k, d in dirs.items()}
+        differ = sorted(c for c in eff["reference"] if len({e.get(c) for e in eff.values()}) != 1)
+        check("solver effort per cell (z3 resource units) the same in every build", eff["reference"] and not differ,
+              "%d cells, %d units in all" % (len(eff["reference"]), sum(eff["reference"].values())) +
+              (": differs for " + ", ".join(differ[:6]) if differ else ""))
         # fault control: one byte of one GDS changed in a copy of the -j16 build
         bad = os.path.join(a.out, "j16_damaged")
         shutil.copytree(dirs["j16"], bad)
