@@ -4,9 +4,13 @@
   - every logic cell optimal in the model (bound = sites, a core of rule IDs below it) and never below
     the model-independent lower bound;
   - no cell wider than in the first release, and each width target met (tests/cases/cell_widths.tsv);
-  - solver time (CPU seconds of solving each cell, build/cells/solve_times.tsv): every cell of the
-    first-release library (the cells of tests/cases/cell_widths.tsv) under PER_CELL_S, and that library
-    under TOTAL_S; the time of every cell and of the whole library are printed, cells past PER_CELL_S named.
+  - solver effort (z3 resource units of solving each cell, build/cells/solve_times.tsv): every cell of the
+    first-release library (the cells of tests/cases/cell_widths.tsv) under PER_CELL_UNITS, and that library
+    under TOTAL_UNITS. Effort, not CPU time: z3 counts its units the same way on any machine and under any
+    load, so the verdict cannot change with what else runs (CPU time did: the same 28 solves took 9.3 s one
+    at a time and 13.0 s eight at once on eight hardware threads). The limits are the first release's 2 s a
+    cell and 10 s in all at UNITS_PER_S, the rate of those 28 cells measured one at a time (units over CPU
+    seconds in all). CPU times are printed, not judged; cells past the per-cell limit are named.
 
 With --fault-json, each limit's controls: copies of solve_times.tsv and cell_widths.tsv with one value moved just
 past the limit (must be flagged) and just inside it (must not), read and judged as the real files are, their
@@ -21,9 +25,14 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 from inputs import ArgumentParser, InputError, guard, need_dir, need_file, read_json, write_atomic  # noqa: E402
-PER_CELL_S = 2.0
-TOTAL_S = 10.0
-PAST, INSIDE = 1.05, 0.95          # time controls: 5 % past the limit, 5 % inside it
+UNITS_PER_S = 8.6e6                # z3 resource units per CPU second of the first-release cells
+PER_CELL_UNITS = round(2.0 * UNITS_PER_S)
+TOTAL_UNITS = round(10.0 * UNITS_PER_S)
+PAST, INSIDE = 1.05, 0.95          # effort controls: 5 % past the limit, 5 % inside it
+
+
+def mu(units):
+    return f"{units / 1e6:.2f} M"
 
 
 def read_promised(path):
@@ -40,21 +49,21 @@ def read_promised(path):
 
 
 def read_times(path):
-    """{cell: CPU seconds} from solve_times.tsv."""
+    """{cell: (CPU seconds, z3 resource units)} from solve_times.tsv."""
     times = {}
     for n, line in enumerate(open(need_file(path, "solve-time list (ifpac library)")).read().splitlines()[1:], 2):
         w = line.split("\t")
         try:
-            times[w[0]] = float(w[1])
+            times[w[0]] = (float(w[1]), int(w[2]))
         except (IndexError, ValueError):
-            raise InputError(path, "expected 'cell<TAB>seconds'", n) from None
+            raise InputError(path, "expected 'cell<TAB>seconds<TAB>resource units'", n) from None
     return times
 
 
 def judge(solutions, promised, times, widths_path):
     """[(limit, cell or None, message)] of every failure: "solution" (not optimal, below its bound, no core),
-    "release", "target", "time" (a first-release cell over PER_CELL_S), "total" (the first release over TOTAL_S),
-    "missing"."""
+    "release", "target", "effort" (a first-release cell over PER_CELL_UNITS), "total" (the first release over
+    TOTAL_UNITS), "missing"."""
     out = []
     for cell in sorted(times):
         s = solutions.get(cell)
@@ -73,12 +82,12 @@ def judge(solutions, promised, times, widths_path):
                 out.append(("release", cell, f"{cell}: {s['sites']} sites, wider than the first release ({rel})"))
             if target is not None and s["sites"] > target:
                 out.append(("target", cell, f"{cell}: {s['sites']} sites, the target is {target}"))
-            if times[cell] > PER_CELL_S:
-                out.append(("time", cell, f"{cell}: solver time {times[cell]:.2f} s > {PER_CELL_S} s"))
+            if times[cell][1] > PER_CELL_UNITS:
+                out.append(("effort", cell, f"{cell}: solver effort {mu(times[cell][1])} > {mu(PER_CELL_UNITS)} units"))
     out += [("missing", c, f"{c}: in {widths_path} but not built") for c in sorted(set(promised) - set(times))]
-    first = sum(t for c, t in times.items() if c in promised)
-    if first > TOTAL_S:
-        out.append(("total", None, f"first-release library solver time {first:.2f} s > {TOTAL_S} s"))
+    first = sum(e for c, (_, e) in times.items() if c in promised)
+    if first > TOTAL_UNITS:
+        out.append(("total", None, f"first-release library solver effort {mu(first)} > {mu(TOTAL_UNITS)} units"))
     return out
 
 
@@ -90,7 +99,7 @@ def controls(solutions, promised, times, widths_path, work):
 
     def judged_times(tag, moved):
         path = os.path.join(work, f"solve_times_{tag}.tsv")
-        write_atomic(path, "cell\tcpu_s\n" + "".join(f"{c}\t{t:.6f}\n" for c, t in sorted(moved.items())))
+        write_atomic(path, "cell\tcpu_s\teffort\n" + "".join(f"{c}\t{s:.6f}\t{e}\n" for c, (s, e) in sorted(moved.items())))
         return judge(solutions, promised, read_times(path), widths_path)
 
     def judged_widths(tag, moved):
@@ -109,25 +118,28 @@ def controls(solutions, promised, times, widths_path, work):
                          (f"; not flagged: {', '.join(missed[:3])}" if missed else ""),
                          pristine_detail=f"{len(copies) - len(wrong)} of {len(copies)} just-inside copies pass" +
                          (f"; {wrong[0][0]}: {wrong[0][1]}" if wrong else "")))
+    def effort(c, units):
+        return {**times, c: (times[c][0], round(units))}
     copies = []
     for c in first:
-        copies.append((f"{c} {PER_CELL_S * PAST:g} s", c,
-                       judged_times(f"{c}_past", {**times, c: PER_CELL_S * PAST}),
-                       judged_times(f"{c}_inside", {**times, c: PER_CELL_S * INSIDE})))
-    row(f"solve time {PER_CELL_S * PAST:g} s, one first-release cell (limit {PER_CELL_S:g} s; {PER_CELL_S * INSIDE:g} s "
-        "passes)", f"widths: solver time <= {PER_CELL_S:g} s a first-release cell", "time", copies)
-    total = sum(times[c] for c in first)
+        copies.append((f"{c} {mu(PER_CELL_UNITS * PAST)}", c,
+                       judged_times(f"{c}_past", effort(c, PER_CELL_UNITS * PAST)),
+                       judged_times(f"{c}_inside", effort(c, PER_CELL_UNITS * INSIDE))))
+    row(f"solver effort {mu(PER_CELL_UNITS * PAST)} units, one first-release cell (limit {mu(PER_CELL_UNITS)}; "
+        f"{mu(PER_CELL_UNITS * INSIDE)} passes)", f"widths: solver effort <= {mu(PER_CELL_UNITS)} units a first-release cell",
+        "effort", copies)
+    total = sum(times[c][1] for c in first)
 
     def to_total(goal):
-        """The first release's times brought to `goal` in all: the difference spread evenly when it grows (no cell
-        nears PER_CELL_S), every time scaled when it shrinks (none below 0)."""
+        """The first release's effort brought to `goal` in all: the difference spread evenly when it grows (no cell
+        nears PER_CELL_UNITS), every cell's scaled when it shrinks (none below 0)."""
         if goal >= total:
-            return {**times, **{c: times[c] + (goal - total) / len(first) for c in first}}
-        return {**times, **{c: times[c] * goal / total for c in first}}
-    row(f"solve time {TOTAL_S * PAST:g} s, the first release (limit {TOTAL_S:g} s; {TOTAL_S * INSIDE:g} s passes)",
-        f"widths: solver time <= {TOTAL_S:g} s in all", "total",
-        [(f"first release {total:.2f} s moved to {TOTAL_S * PAST:g} s", None,
-          judged_times("total_past", to_total(TOTAL_S * PAST)), judged_times("total_inside", to_total(TOTAL_S * INSIDE)))])
+            return {**times, **{c: (times[c][0], times[c][1] + round((goal - total) / len(first))) for c in first}}
+        return {**times, **{c: (times[c][0], round(times[c][1] * goal / total)) for c in first}}
+    row(f"solver effort {mu(TOTAL_UNITS * PAST)} units, the first release (limit {mu(TOTAL_UNITS)}; "
+        f"{mu(TOTAL_UNITS * INSIDE)} passes)", f"widths: solver effort <= {mu(TOTAL_UNITS)} units in all", "total",
+        [(f"first release {mu(total)} moved to {mu(TOTAL_UNITS * PAST)}", None,
+          judged_times("total_past", to_total(TOTAL_UNITS * PAST)), judged_times("total_inside", to_total(TOTAL_UNITS * INSIDE)))])
     for limit, col, check in (("release", 0, "widths: never wider than the first release"),
                               ("target", 1, "widths: each width target met")):
         copies = []
@@ -155,15 +167,16 @@ def main():
     solutions = {c: read_json(os.path.join(a.cells, c + ".json")) for c in times
                  if os.path.isfile(os.path.join(a.cells, c + ".json"))}
     failures = [m for _, _, m in judge(solutions, promised, times, a.widths)]
-    total = sum(times.values())
-    first = sum(t for c, t in times.items() if c in promised)
-    slow = max(times, key=times.get)
-    print(f"test_widths: {len(solutions)} cells; solver time {total:.2f} s in all, {first:.2f} s for the {len(promised)} cells "
-          f"of the first release (limit {TOTAL_S}); slowest {slow} {times[slow]:.2f} s (limit {PER_CELL_S} for the "
-          "first-release cells)")
-    over = sorted(c for c in times if times[c] > PER_CELL_S and c not in promised)
+    total = sum(e for _, e in times.values())
+    first = sum(e for c, (_, e) in times.items() if c in promised)
+    first_s = sum(s for c, (s, _) in times.items() if c in promised)
+    slow = max((c for c in times if c in promised), key=lambda c: times[c][1])
+    print(f"test_widths: {len(solutions)} cells; solver effort {mu(total)} units in all, {mu(first)} for the {len(promised)} "
+          f"cells of the first release (limit {mu(TOTAL_UNITS)}; their CPU time here {first_s:.2f} s, not judged); "
+          f"the first release's largest {slow} {mu(times[slow][1])} (limit {mu(PER_CELL_UNITS)} a cell)")
+    over = sorted(c for c in times if times[c][1] > PER_CELL_UNITS and c not in promised)
     if over:
-        print("later cells over %g s: %s" % (PER_CELL_S, ", ".join(f"{c[11:]} {times[c]:.2f} s" for c in over)))
+        print("later cells over %s (not bounded): %s" % (mu(PER_CELL_UNITS), ", ".join(f"{c[11:]} {mu(times[c][1])}" for c in over)))
     narrower = [(c, promised[c][0], solutions[c]["sites"]) for c in promised if c in solutions]
     print("narrower than the first release: " + (", ".join(f"{c[11:]} {r}->{w}" for c, r, w in narrower if w < r) or "none"))
     if a.fault_json:
@@ -177,7 +190,7 @@ def main():
                 failures.append(f"limit control not caught: {r['fault']}")
     for f in failures:
         print("FAIL " + f)
-    print(f"{len(failures)} failure(s)" if failures else "all widths and times within bounds")
+    print(f"{len(failures)} failure(s)" if failures else "all widths and solver efforts within bounds")
     return 1 if failures else 0
 
 

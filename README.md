@@ -83,7 +83,7 @@ ifpac pcell fet type=pfet_01v8 w=2 l=0.15 nf=4 gate=both body=tap --out DIR [--n
 ifpac pcell KIND --help                  # parameters and defaults of fet, tap, guard_ring, via_stack
 ifpac batch FILE --out DIR               # many PCells, 'NAME KIND key=value ...' per line, with timing
 ifpac cell ifpac_12t__inv_4 --out DIR    # solve, save .json/.smt2, draw .gds/.mag from the saved JSON
-ifpac library --out DIR -j 4             # every cell in cells/, with progress; CPU times in DIR/solve_times.tsv
+ifpac library --out DIR -j 4             # every cell in cells/, with progress; CPU times and effort in DIR/solve_times.tsv
 ```
 Any command takes `--rules FILE` (and `--template`, `--layers`) instead of the files in `tech/`.
 Bad input (a missing file, a malformed or off-grid line of a rule table, template, layer map, schematic or
@@ -200,7 +200,8 @@ layout is drawn only from the saved JSON. The model file ends with the tidy step
 integer `objective.li1` (it constrains nothing). `ifpac library --reuse DIR` keeps a cell's layout from `DIR`
 when it satisfies this run's model (the tightening test uses it). `IFPAC_TRACE=1` prints every solver call
 with its resource count and its time since the cell's solve began. Solve times (CPU seconds per cell: building
-the model, the scan and the tidy step; writing the SMT-LIB2 file is not counted) go to
+the model, the scan and the tidy step; writing the SMT-LIB2 file is not counted) and solver effort (the z3
+resource units of every check of the cell: deterministic, the measure the `widths` limits judge) go to
 `build/cells/solve_times.tsv`, never into committed files. z3 runs its legacy simplex (`arith.solver` 2),
 about a fifth faster on these models than the default. `ifpac cell` and `ifpac library` start themselves again
 with glibc's heap on transparent huge pages (`GLIBC_TUNABLES` `glibc.malloc.hugetlb=1`, unless the variable
@@ -256,7 +257,7 @@ deterministic single-threaded setting, like z3) change the run; about 4 min on 8
 | `bad-input` | every `ifpac` subcommand and flow script (78 cases, `tests/cases/bad_input/`, `tests/fixtures/c-03-unknown-device/`): missing file, malformed rule-table line, off-grid value, unknown cell name, a schematic device model the generator does not draw (a kit low-Vt nfet, a name no kit has, another diode), a text file given as GDS, LEF / Liberty / JSON that does not parse: exit 2, one stderr line naming FILE:LINE, no output left |
 | `pcell-tests` | 96-instance FET sweep (each type, pfet_01v8_hvt included, with 1 to 16 fingers; gate top, bottom, both; body tap, ring, none; L 0.15 to 1 um; W split exactly), the FETs at the latch-up edge and `tests/fixtures/c-02-fet-ring`, taps/rings/via stacks: Magic `drc(full)` 0 on each alone (a `body=none` FET: 0 inside a guard ring, alone only the tie rules LU.2/LU.3/nwell.4) and `sky130A_mr.drc` 0, extracted devices (model, L, nf devices, each W and the total exact), .mag/GDS XOR, continuity, ring check, bad parameters (an off-grid W split, a tie out of latch-up reach), `tests/fixtures/c-06-fet-w` (each line extracts to exactly its W or is refused naming w, nf and x.1b); controls: a ring edge 0.05 um toward the gate contact (Magic licon.14), a finger past the latch-up edge drawn with LU raised (Magic LU.2/LU.3) |
 | `cell-tests` | every cell between taps and in an abutment array (every pair adjacent, N and FS rows): both decks 0; netgen LVS against `cells/`; extracted device W per net (gates, sources/drains, per model) equal to the schematic; XOR against every `sky130_fd_sc_hd` cell; the abutment array holds hvt beside standard-Vt |
-| `widths` | every cell optimal in the model and at or above its model-independent bound; never wider than the first release (`tests/cases/cell_widths.tsv`), buf_1/buf_2/clkbuf_2 at 4 sites; solver time (CPU seconds, `build/cells/solve_times.tsv`) under 2 s each first-release cell and 10 s for all of them; each limit's controls, copies read and judged as the real files: solve_times.tsv with one first-release cell at 2.1 s (each in turn) and the first release brought to 10.5 s must fail, at 1.9 s and 9.5 s pass; cell_widths.tsv promising one site less than a cell's width, as its first-release width or its target (each cell in turn), must fail, its width passes |
+| `widths` | every cell optimal in the model and at or above its model-independent bound; never wider than the first release (`tests/cases/cell_widths.tsv`), buf_1/buf_2/clkbuf_2 at 4 sites; solver effort of the 28 first-release cells (their solve's z3 resource units, `build/cells/solve_times.tsv`, the same on any machine and under any load; the determinism stage requires it equal in all three builds) under 17.2 M units a cell and 86 M for all of them, the first release's 2 s and 10 s at 8.6 M units per CPU second, the rate of those 28 solves one at a time here (79.6 M units; the largest, buf_12, 14.0 M); CPU time is printed, not judged, as it changes with the load (the same 28 solves: 9.3 s one at a time, 13.0 s eight at once on eight hardware threads); the later cells are not bounded (the library's solve is 4.15 G units, about 3 min of CPU, clkmux2_4 alone 2.23 G, about 100 s); each limit's controls, copies read and judged as the real files: solve_times.tsv with one first-release cell at 18.06 M units (each in turn) and the first release brought to 90.3 M must fail, at 16.34 M and 81.7 M pass; cell_widths.tsv promising one site less than a cell's width, as its first-release width or its target (each cell in turn), must fail, its width passes |
 | `tightening` | every length rule of the table raised by 0.005 um: no cell narrower (or refused naming the rule), no violation at the new value in `ifpac check` and in `flow/klayout_rules.py` (each rule as the kit defines it) on every cell and a three-row abutment array with taps; on the cells of `tests/cases/tightening_cells.txt` (every structure the generator draws), and on the whole library with `make tightening-all` (`reports/tightening.md`) |
 | `crosscheck` | CP-SAT, on the translated z3 model of every logic cell, accepts z3's layout and proves one site narrower impossible; `make crosscheck-full` also has CP-SAT find a layout at z3's width on its own (`reports/crosscheck.md`) |
 | `sizing` | ngspice: drive at least the kit's (Rdh, Rdl; a gate on every arc, beside the kit's gate of the same drive, clkmux2 beside the kit's mux2, with its pin capacitance, rise/fall imbalance and its leakage in every input state), clock balance, tie swing and start-up, decap capacitance at least the kit's, every device's finger split (0.42 um to its row's room, on the grid); hvt cells: Rdh within 5 % of the standard-Vt cell, leakage within 2 x the kit's in both input states at tt and ss (`reports/hvt.md`); every limit's controls on the run's own measurements (below, `faults`) |
@@ -267,7 +268,7 @@ deterministic single-threaded setting, like z3) change the run; about 4 min on 8
 | `liberty-tests` | at tt and ss: the inputs digest in the committed Liberty's header equals that of the current layouts, schematics, characterisation code, kit models, tool versions and corner (else it names what changed: run `make lib`); every cell of `cells/` is in the Liberty with its pins, every input pin of a logic cell has its capacitance and each of its arcs (from the Verilog function: one per sense in which the output follows the pin) a timing arc of that sense and internal power to the output (copies without nand2_2, without nor2_1's B arc and without one of clkmux2_2's two S arcs must fail); extracted (RC) cells against the Verilog in every input state at DC and after each arc's edges, tie swing, physical-cell DC tests; every arc of every logic cell (one per input pin and sense, the other inputs at the values that make the output follow it) re-simulated rise and fall at one table point (a different one per arc and corner) within 10 %, and each input pin's capacitance (rise, fall; on a mux's select the mean of its two arcs, as the Liberty defines it) within 5 % of the extracted netlist, one single-threaded ngspice process per bench on the trimmed model copy, each copy checked digit for digit against the whole combined lib; OpenSTA reads it with no warning and times a chain through every kind of logic cell |
 | `corner-tests` | every corner's Liberty: inputs digest current, every cell of `cells/` and every input pin's arcs in it, OpenSTA reads it with no warning; at tt and ss one random arc of any logic cell (seeded by the date) re-simulated within 10 %, the trimmed model copy gives the whole lib's numbers |
 | `spine-test` | the clock spine in an hd block (below): band floorplan DEF = Tcl in OpenROAD, rail parity, bad input; the antenna diode read by OpenROAD as an antenna cell; ORFS's gcd with an ifpac_12t spine: 0 route violations, both DRC decks 0 and LVS on the whole merged GDS, every cell on its own site's rows, taps/fillers of both libraries, block power pins, tree of our cells with hd flops as sinks, STA at tt and ss; the keep-tree hooks keep a hand-built tree through ORFS (and without them it changes); controls: band taps deleted (Magic nwell.4), a moved clock pin (LVS). The hd-only comparison run and `reports/spine_block.md` are `make spine-gcd` |
-| `faults` | damaged copies are each caught by the right check (the table lists fault, check, caught): a spacing cut one grid step below its rule on every layer kind the cells draw (diff toward a tap, poly, licon, li1, mcon, met1, npc, nsdm, psdm, hvtp, nwell), each on a real cell between taps (`tests/flow/spacing_cuts.py` finds the place: a shape grown toward another net's, a cut moved toward its neighbour, a slot cut into a well or implant) and flagged by name by both decks where both have the rule (Magic has none for npc, nsdm, psdm, hvtp: KLayout mr alone), while the same construction at the rule is 0 in both (licon: the cell as drawn, whose contacts sit at licon.2); every numeric limit of the `sizing` and `widths` stages just past it on each side it bounds and just inside (hvt Rdh 5.5 % above and below the standard-Vt cell's / 4.5 %; hvt leakage 2.1 x / 1.9 x; clock cells 10.5 % slower to rise, and to fall / 9.5 %; Rdh and Rdl 1 % weaker than the kit's / equal, on every cell and arc, as written and fingered; tie swing 1.05 mV with no load, 21 mV at 1 uA, 155 mV at 10 uA / 0.95, 19, 145 mV, and start-up 5 % past mid-rail / 5 % inside; decap 1 % below the kit's / equal; a finger one grid step under 0.42 um or over its row's room, a width off the grid / at the limit; solver time and widths as in `widths`): these are results-record controls, the stage's own measured values (ngspice's output, before any judging code) or a copy of its input file moved to that point and judged by the same code as the real run, while the gross damaged schematics below (a simulated pull-up 20 % narrow, a standard-Vt pull-up) show the measurement path; a table without one of the rows listed in `tests/cases/limit_controls/` (case c-05) fails; lost contact, cut node, stripped drain (LVS and the W shortfall per net), broken ring, via without mcon, moved LEF pin (LEF check, and the routed block), LEF without OBS, 81/4 dropped, narrowed rail, raised nwell edge, moved implant split, pin off the grid, buf_8 cell_rise +15 % (tt, ss), buf_8 pin capacitance +10 %, a Liberty without a cell of `cells/` or without an input pin's timing arc, a changed byte in a rebuilt library, the corner spot checks, the maglef and pp.v views, lost hvtp, hvtp up to the shared VPWR edge in mirrored rows, narrow or standard-Vt hvt pull-up, the antenna diode without its marker (LVS), the spine without its band taps (Magic) and with a moved clock pin (LVS), the keep-tree hook dropped, z3's width one site wider than its optimum and a dumped model with its rule guards unasserted (the CP-SAT cross-check); two inputs of an asymmetric cell swapped: A and B in nand2_1 (A gates the nfet beside the output, B the one at the rail: LVS fails pin matching), S and A0 in clkmux2_2 (LVS fails pin matching, and the extracted layout simulated in every input state differs from the Verilog model); with two-input cells in `cells/` a table without a swapped-input row fails the gate, and so does one without the row of a swap case's cell present in `cells/` |
+| `faults` | damaged copies are each caught by the right check (the table lists fault, check, caught): a spacing cut one grid step below its rule on every layer kind the cells draw (diff toward a tap, poly, licon, li1, mcon, met1, npc, nsdm, psdm, hvtp, nwell), each on a real cell between taps (`tests/flow/spacing_cuts.py` finds the place: a shape grown toward another net's, a cut moved toward its neighbour, a slot cut into a well or implant) and flagged by name by both decks where both have the rule (Magic has none for npc, nsdm, psdm, hvtp: KLayout mr alone), while the same construction at the rule is 0 in both (licon: the cell as drawn, whose contacts sit at licon.2); every numeric limit of the `sizing` and `widths` stages just past it on each side it bounds and just inside (hvt Rdh 5.5 % above and below the standard-Vt cell's / 4.5 %; hvt leakage 2.1 x / 1.9 x; clock cells 10.5 % slower to rise, and to fall / 9.5 %; Rdh and Rdl 1 % weaker than the kit's / equal, on every cell and arc, as written and fingered; tie swing 1.05 mV with no load, 21 mV at 1 uA, 155 mV at 10 uA / 0.95, 19, 145 mV, and start-up 5 % past mid-rail / 5 % inside; decap 1 % below the kit's / equal; a finger one grid step under 0.42 um or over its row's room, a width off the grid / at the limit; solver effort and widths as in `widths`): these are results-record controls, the stage's own measured values (ngspice's output, before any judging code) or a copy of its input file moved to that point and judged by the same code as the real run, while the gross damaged schematics below (a simulated pull-up 20 % narrow, a standard-Vt pull-up) show the measurement path; a table without one of the rows listed in `tests/cases/limit_controls/` (case c-05) fails; lost contact, cut node, stripped drain (LVS and the W shortfall per net), broken ring, via without mcon, moved LEF pin (LEF check, and the routed block), LEF without OBS, 81/4 dropped, narrowed rail, raised nwell edge, moved implant split, pin off the grid, buf_8 cell_rise +15 % (tt, ss), buf_8 pin capacitance +10 %, a Liberty without a cell of `cells/` or without an input pin's timing arc, a changed byte in a rebuilt library, the corner spot checks, the maglef and pp.v views, lost hvtp, hvtp up to the shared VPWR edge in mirrored rows, narrow or standard-Vt hvt pull-up, the antenna diode without its marker (LVS), the spine without its band taps (Magic) and with a moved clock pin (LVS), the keep-tree hook dropped, z3's width one site wider than its optimum and a dumped model with its rule guards unasserted (the CP-SAT cross-check); two inputs of an asymmetric cell swapped: A and B in nand2_1 (A gates the nfet beside the output, B the one at the rail: LVS fails pin matching), S and A0 in clkmux2_2 (LVS fails pin matching, and the extracted layout simulated in every input state differs from the Verilog model); with two-input cells in `cells/` a table without a swapped-input row fails the gate, and so does one without the row of a swap case's cell present in `cells/` |
 
 `make views` copies the regenerated LEF and maglef over the committed ones and rewrites the SPICE netlist and the
 power-pin Verilog after a deliberate change. `make lib` re-characterises every corner into `views/lib/` (the one
