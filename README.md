@@ -260,7 +260,7 @@ deterministic single-threaded setting, like z3) change the run; about 4 min on 8
 | `widths` | every cell optimal in the model and at or above its model-independent bound; never wider than the first release (`tests/cases/cell_widths.tsv`), buf_1/buf_2/clkbuf_2 at 4 sites; solver effort of the 28 first-release cells (their solve's z3 resource units, `build/cells/solve_times.tsv`, the same on any machine and under any load; the determinism stage requires it equal in all three builds) under 17.2 M units a cell and 86 M for all of them, the first release's 2 s and 10 s at 8.6 M units per CPU second, the rate of those 28 solves one at a time here (79.6 M units; the largest, buf_12, 14.0 M); CPU time is printed, not judged, as it changes with the load (the same 28 solves: 9.3 s one at a time, 13.0 s eight at once on eight hardware threads); the later cells are not bounded (the library's solve is 4.15 G units, about 3 min of CPU, clkmux2_4 alone 2.23 G, about 100 s); each limit's controls, copies read and judged as the real files: solve_times.tsv with one first-release cell at 18.06 M units (each in turn) and the first release brought to 90.3 M must fail, at 16.34 M and 81.7 M pass; cell_widths.tsv promising one site less than a cell's width, as its first-release width or its target (each cell in turn), must fail, its width passes |
 | `tightening` | every length rule of the table raised by 0.005 um: no cell narrower (or refused naming the rule), no violation at the new value in `ifpac check` and in `flow/klayout_rules.py` (each rule as the kit defines it) on every cell and a three-row abutment array with taps; on the cells of `tests/cases/tightening_cells.txt` (every structure the generator draws), and on the whole library with `make tightening-all` (`reports/tightening.md`) |
 | `crosscheck` | CP-SAT, on the translated z3 model of every logic cell, accepts z3's layout and proves one site narrower impossible; `make crosscheck-full` also has CP-SAT find a layout at z3's width on its own (`reports/crosscheck.md`) |
-| `sizing` | ngspice: drive at least the kit's (Rdh, Rdl; a gate on every arc, beside the kit's gate of the same drive, clkmux2 beside the kit's mux2, with its pin capacitance, rise/fall imbalance and its leakage in every input state), clock balance, tie swing and start-up, decap capacitance at least the kit's, every device's finger split (0.42 um to its row's room, on the grid); hvt cells: Rdh within 5 % of the standard-Vt cell, leakage within 2 x the kit's in both input states at tt and ss (`reports/hvt.md`); every limit's controls on the run's own measurements (below, `faults`) |
+| `sizing` | ngspice on the hand schematics, as written and split into their fingers (tt, a 50 ps ramp, 10/20/40 fF x drive; not the extracted layouts, whose figures the cells section gives): drive at least the kit's schematic (Rdh, Rdl; a gate on every arc, beside the kit's gate of the same drive, clkmux2 beside the kit's mux2, with its pin capacitance, rise/fall imbalance and its leakage in every input state), clock balance, tie swing and start-up, decap capacitance at least the kit's, every device's finger split (0.42 um to its row's room, on the grid); hvt cells: Rdh within 5 % of the standard-Vt cell, leakage within 2 x the kit's in both input states at tt and ss, schematics against schematics (`reports/hvt.md`; the extracted layouts: `make hvt-leakage`, not in `make test`); every limit's controls on the run's own measurements (below, `faults`) |
 | `lef-test` | committed (`views/lef`) and regenerated LEF against the GDS: pins on their labelled shapes, every li1/met1/met2 shape under a pin or OBS, SIZE = outline; committed LEF = regenerated |
 | `template-test` | every cell GDS: areaid.standardc (81/4) = the cell boundary, met1 rails 0.48 um on both edges, nwell lower edge and nsdm/psdm split at y = 1.90 over the full width; every signal pin of `views/lef` on li1 holding an mcon on the 0.46 um pin grid |
 | `views-test` | SPICE netlist and pp.v = regenerated from `cells/` and the functional model; pp.v simulates as the functional model with the supplies up, x without; maglef = generator's, read by Magic its LEF equals ours |
