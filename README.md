@@ -228,14 +228,13 @@ characterised for its pin capacitance and reverse leakage.
 
 ## What `make test` checks
 
-From a clean clone on 2 cores (`taskset -c 0,1 .ci/run`), `make` and `make test` together took 20 min 35 s with
-clkmux2 (17 min 23 s before it; `make test` alone 35 min of CPU, the spine's gcd run through ORFS 5.6 of them), over
-the 20-minute target: clkmux2's solve (about 2 min of CPU) is paid in `make` and twice more in the determinism
-stage, and its CP-SAT cross-check adds about 1.5 min. That run predates the byte-for-byte regeneration of tt and ss
-in `liberty-tests`: the stage took 515 s of CPU before it and 1551 s with it (8-core machine, `--jobs 4`, lightly
-loaded; the two corners' characterisation 1190 s of it, the independent bench and the rest 150 s less than the
-per-arc re-simulation they replace), about 9 min more on 2 cores, not measured end to end there. `corner-tests`
-went from 32 to 44 s. `build/stage_times.txt` is printed at the end with each
+From a clean clone on 2 cores (`taskset -c 0,1 .ci/run`, this machine, nothing else running), `make` and `make test`
+together took 42 min 25 s (79 min of CPU): `make` about 4 min, `make test` about 38.5 min, far over the 20-minute
+target for `make test` and within the 60-minute goal for the whole check. The stages' CPU: liberty-tests 1529 s
+(1682 s wall, the longest stage; the byte-for-byte regeneration of tt and ss, 584 + 575 s of ngspice CPU, is most of
+it), spine-test 621 s (ORFS's gcd), determinism 536 s (the library built twice more), sizing 402 s, tightening 284 s,
+fault-cases 277 s, crosscheck 242 s, cell-tests 185 s, block-test 168 s, the others under 70 s each. Before the
+regeneration came in, this README gave 20 min 35 s for the same run. `build/stage_times.txt` is printed at the end with each
 stage's wall and CPU time. The long runs are targets of their own with their results in `reports/`: `make tightening-all`, `make crosscheck-full`,
 `make solver-comparison`, `make lib-check`, `make corners`, `make lib-reports`, `make rc-report`.
 
