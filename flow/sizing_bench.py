@@ -64,7 +64,8 @@ CELLS = os.path.join(ROOT, "cells")
 SCRATCH = os.path.join(ROOT, "build", "sizing_bench")
 REPORTS = os.path.join(ROOT, "reports")
 sys.path.insert(0, os.path.join(ROOT, "flow"))
-from inputs import ArgumentParser, cell_names, guard, read_rules, read_template, write_atomic  # noqa: E402
+from inputs import ArgumentParser, cell_names, guard, read_rules, read_template  # noqa: E402
+from faultrows import write_rows  # noqa: E402
 
 LIBNAME = "ifpac_12t"
 CORNER, TEMP, VDD = "tt", 25, 1.8   # --corner / --temp / --vdd change them (exploration only)
@@ -1224,12 +1225,7 @@ def main():
         c0 = time.process_time()
         rows = limit_controls(infos, results, cell_units, sims, leak, small_run)
         print(f"limit controls: {len(rows)} rows in {time.process_time() - c0:.2f} s of CPU")
-        write_atomic(a.fault_json, "".join(json.dumps(r) + "\n" for r in rows))
-        for r in rows:
-            ok = r["pristine_ok"] and not r["damaged_ok"]
-            print(f"{'caught' if ok else 'NOT CAUGHT'}  {r['fault']} | {r['check']}: {r['detail']}; {r['pristine_detail']}")
-            if not ok:
-                errs.append(f"limit control not caught: {r['fault']}: {r['detail']}; {r['pristine_detail']}")
+        errs += write_rows(a.fault_json, rows)
     hvt_report(results, leak)
     print(open(os.path.join(REPORTS, "sizing.md")).read())
     for e in errs:

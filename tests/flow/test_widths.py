@@ -17,7 +17,6 @@ past the limit (must be flagged) and just inside it (must not), read and judged 
 fault-table rows written there as JSON lines; a control not caught fails the run.
 
 Usage: test_widths.py --cells build/cells [--widths tests/cases/cell_widths.tsv] [--fault-json FILE]"""
-import json
 import os
 import sys
 
@@ -25,6 +24,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 from inputs import ArgumentParser, InputError, guard, need_dir, need_file, read_json, write_atomic  # noqa: E402
+from faultrows import write_rows  # noqa: E402
 UNITS_PER_S = 8.6e6                # z3 resource units per CPU second of the first-release cells
 PER_CELL_UNITS = round(2.0 * UNITS_PER_S)
 TOTAL_UNITS = round(10.0 * UNITS_PER_S)
@@ -182,12 +182,7 @@ def main():
     if a.fault_json:
         rows = controls(solutions, promised, times, a.widths,
                         os.path.join(os.path.dirname(os.path.abspath(a.cells)), "widths_controls"))
-        write_atomic(a.fault_json, "".join(json.dumps(r) + "\n" for r in rows))
-        for r in rows:
-            ok = r["pristine_ok"] and not r["damaged_ok"]
-            print(f"{'caught' if ok else 'NOT CAUGHT'}  {r['fault']} | {r['check']}: {r['detail']}; {r['pristine_detail']}")
-            if not ok:
-                failures.append(f"limit control not caught: {r['fault']}")
+        failures += write_rows(a.fault_json, rows)
     for f in failures:
         print("FAIL " + f)
     print(f"{len(failures)} failure(s)" if failures else "all widths and solver efforts within bounds")
