@@ -1,9 +1,12 @@
 """Independent re-simulation of every kind of number the Liberty views carry, written to issue 1's definitions
 (tests/fixtures/c-04-spec-values/spec.txt: thresholds and corners) with constants of its own. It takes nothing
-from flow/charlib/bench.py (no thresholds, ramp, windows, energy bookkeeping or measurement) nor the corners of
-flow/charlib/common.py; it shares only what a bench must: the Magic-extracted RC netlists (build/char), the
-trimmed copy of the kit's models (common.models_lib, itself checked against the whole combined lib) and the
-ngspice runner.
+from flow/charlib/bench.py (no thresholds, ramp, windows, energy bookkeeping or measurement; only its conversion
+of the antenna diode's netlist units) nor the corners of flow/charlib/common.py, nor the characterisation's
+extraction: it simulates netlists of its own (libbench_extract.py: the shipped GDS through a Magic script of its
+own, every coupling and substrate C and the extresist R network), so an error in the netlist the
+characterisation simulated shows.  It shares only what a bench must: Magic with the kit's magicrc, the trimmed
+copy of the kit's models (common.models_lib, itself checked against the whole combined lib) and the ngspice
+runner.
 
 Definitions, per arc (an input pin and a sense in which the output follows it: the side inputs at the first
 state in binary order, 1 before 0, that makes it so, from the Verilog model, as the README defines the arcs):
@@ -32,8 +35,8 @@ import os
 import re
 
 from charlib import common as C
-from charlib import extract as X
 from charlib import libread as LR
+from libbench_extract import netlist     # the bench's own extraction, never the characterisation's netlists
 
 PORT = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 PIN_CAP_POINT = (3, 3)          # the table point whose input charge is the Liberty's pin capacitance (README)
@@ -140,7 +143,7 @@ def arc_deck(cond, cell, ins, arc, stack, pts, spec, trimmed=True):
     in series of a one-stage cell's output (its inputs), 1 behind an output stage."""
     vdd = cond[2]
     th = spec["thresholds"]
-    net = X.netlist(cell)
+    net = netlist(cell)
     drive = drive_of(cell)
     pin = arc["pin"]
     L = header(cond, [net], f"independent re-simulation {cell} {arc['id']}", trimmed)
@@ -329,7 +332,7 @@ def plan(corner, cond, spec, lib_text, cells=None):
         i1, i2, _ = t.table("cell_rise")
         cell_arcs = arcs(ins, fn)
         stack = len(ins) if all(a["inverting"] for a in cell_arcs) else 1
-        net = X.netlist(cell)
+        net = netlist(cell)
         for arc in cell_arcs:
             ij = ((n + 2 * off) % len(i1), (3 * n + 1 + off) % len(i2))
             n += 1
@@ -341,16 +344,16 @@ def plan(corner, cond, spec, lib_text, cells=None):
                                                      os.path.join(wd, cell, arc["id"] + ("" if t_ else "_whole")), t_))))
     groups = {}
     for cell, ins, o, fn in logic:
-        net = X.netlist(cell)
+        net = netlist(cell)
         groups.setdefault((C.models_lib(cond[0], C.devices_of([net])), tuple(ins)), []).append((cell, net))
     if static:
-        nets = [(c, X.netlist(c, "RC" if os.path.exists(X.netlist(c, "RC")) else "C")) for c in static]
+        nets = [(c, netlist(c)) for c in static]
         groups[(C.models_lib(cond[0], C.devices_of([n for _, n in nets])), ())] = nets
     for k, ((mlib, pins), members) in enumerate(sorted(groups.items())):
         out[("dc", corner, k, None)] = (mlib, lambda t_, m=members, p=pins, k=k: dict(
             pins=p, run=run_dc(cond, m, p, os.path.join(wd, f"dc{k}" + ("" if t_ else "_whole")), t_)))
     if antenna:
-        nets = [(c, X.netlist(c, "RC")) for c in antenna]
+        nets = [(c, netlist(c)) for c in antenna]
         out[("diode", corner, None, None)] = (C.models_lib(cond[0], C.devices_of([n for _, n in nets])), (
             lambda t_: dict(run=run_diode(cond, nets, os.path.join(wd, "diode" + ("" if t_ else "_whole")), t_))))
     return out

@@ -22,30 +22,36 @@ Per corner (names: tt = tt_025C_1v80, ss = ss_125C_1v62, ff = ff_n40C_1v98):
               case's damage.py (tests/fixtures/c-01-liberty-edit: a cell_fall, a rise_power, a fall_transition
               value halved) and with a leakage_power value, a cell_leakage_power, a pin capacitance, an area and a
               max_capacitance changed must each fail the same comparison, naming the cell and what differs.
- 1 function   ngspice on the Magic-extracted netlist with parasitics (RC; the one the Liberty comes from):
-              every logic cell against its Verilog model (views/verilog/ifpac_12t.v) in every input state at DC,
-              and on each arc's benches (below) the output before, after the rising and after the falling input;
-              tiehi/tielo DC swing within 1 mV of the rail with no load, 20 mV at 1 uA, 150 mV at 10 uA (the bounds
-              of cells/ifpac_12t__tie*.spice / reports/sizing.md); tap/fill/decap: no VPWR-VGND leakage path
+ 1 function   ngspice on Magic-extracted netlists with parasitics (RC): every logic cell, on the bench's own
+              extraction (part 2), against its Verilog model (views/verilog/ifpac_12t.v) in every input state at
+              DC, and on each arc's benches (below) the output before, after the rising and after the falling
+              input; on the characterisation's netlists (the ones the Liberty comes from): tiehi/tielo DC swing
+              within 1 mV of the rail with no load, 20 mV at 1 uA, 150 mV at 10 uA (the bounds of
+              cells/ifpac_12t__tie*.spice / reports/sizing.md); tap/fill/decap: no VPWR-VGND leakage path
               (|I(VPWR)| <= 100 pA at the corner's VDD, with VPB = VPWR and VNB = VGND); decap small-signal
               capacitance, antenna diode capacitance and reverse current within 0.95 .. 1.5 x the hand
               schematic's (cells/) on the same bench and corner, the diode's reverse current at most 1 nA.
  2 bench      every entry of the Liberty re-simulated by an independent bench (tests/flow/libbench.py, written to
-              issue 1's definitions from tests/fixtures/c-04-spec-values/spec.txt, nothing of the
-              characterisation's bench): every arc of every logic cell at two points of its tables (one that
-              differs per arc and corner, and the pin-capacitance point): cell_rise/fall and rise/fall_transition
-              within 10 % (or 0.5 ps), rise/fall_power (internal energy) within 5 % (or, where more, 0.05 % of
-              C_load VDD^2 or 0.01 fJ), of the re-simulated value; every input pin's rise_capacitance,
-              fall_capacitance and capacitance within 5 %; leakage_power in every input state and
-              cell_leakage_power (logic, tie and physical cells; the antenna diode's, and its pin capacitance)
-              within 5 % (or 1e-4 nW).  The timing
-              group compared is the one with the sense the simulated output followed.  Fault controls (tt):
-              copies with every rise_power plus C_load VDD^2, nor2_1's cell_rise and cell_fall swapped, inv_4's
-              rise_power and fall_power swapped, nand2_2's timing_sense swapped, inv_4's leakage doubled; and for
-              each limit (tt, ss: buf_8's delay and transition; tt: its energy, pin capacitance and leakage, and
-              per kind the first value whose limit is a floor) a copy with that value just past the limit above
-              and below (1.05 x the limit; the pin capacitance 1.1 x: 5.5 %) must fail, one just inside (0.95 x;
-              0.9 x: 4.5 %) must pass.
+              issue 1's definitions from tests/fixtures/c-04-spec-values/spec.txt, nothing of the characterisation's
+              bench) on netlists of its own: tests/flow/libbench_extract.py extracts the shipped GDS (the
+              characterisation reads the .mag files) with a Magic script of its own, every coupling and substrate C
+              and the extresist R network (the C netlist alone in a cell without a device), in one Magic session per
+              chunk of cells, --jobs at once; it shares Magic and the kit's extraction rules with the
+              characterisation, not its netlists.  Every arc of every logic cell at two points of its tables (one
+              that differs per arc and corner, and the pin-capacitance point): cell_rise/fall and
+              rise/fall_transition within 10 % (or 0.5 ps), rise/fall_power (internal energy) within 5 % (or, where
+              more, 0.05 % of C_load VDD^2 or 0.01 fJ), of the re-simulated value; every input pin's
+              rise_capacitance, fall_capacitance and capacitance within 5 %; leakage_power in every input state and
+              cell_leakage_power (logic, tie and physical cells; the antenna diode's, and its pin capacitance) within
+              5 % (or 1e-4 nW).  The timing group compared is the one with the sense the simulated output followed.
+              Fault controls (tt): copies with every rise_power plus C_load VDD^2, nor2_1's cell_rise and cell_fall
+              swapped, inv_4's rise_power and fall_power swapped, nand2_2's timing_sense swapped, inv_4's leakage
+              doubled, and one whose inv_16, clkbuf_16 and nand2_4 the characterisation's sessions characterised
+              again on its C-only netlist (the extresist network left out: a Liberty of the wrong netlist; ~10 s of
+              CPU); and for each limit (tt, ss: buf_8's delay and transition; tt: its energy, pin capacitance and
+              leakage, and per kind the first value whose limit is a floor) a copy with that value just past the
+              limit above and below (1.05 x the limit; the pin capacitance 1.1 x: 5.5 %) must fail, one just inside
+              (0.95 x; 0.9 x: 4.5 %) must pass.
    models     the benches read the characterisation's trimmed copy of the kit's models (common.models_lib,
               ~0.2 s to load instead of ~7 s); for every trimmed copy used, the first bench reading it is run
               again on the whole combined lib and must print the same results digit for digit.
@@ -69,11 +75,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 import characterize as CH  # noqa: E402
 import libbench as LB  # noqa: E402
+import libbench_extract as LBX  # noqa: E402
 import libspec as S  # noqa: E402
 from charlib import bench as B  # noqa: E402
 from charlib import common as C  # noqa: E402
 from charlib import extract as X  # noqa: E402
 from charlib import libdiff as D  # noqa: E402
+from charlib import liberty as LIB  # noqa: E402
 from charlib import libread as LR  # noqa: E402
 from charlib import provenance as P  # noqa: E402
 from inputs import ArgumentParser, guard, liberty_syntax, need_dir  # noqa: E402
@@ -246,8 +254,9 @@ def diode_specs():
 
 def sessions(corners, texts, spec, regen):
     """{key (kind, corner, cell, detail): (model file or None, run(trimmed))} of every ngspice session: the
-    independent bench's (libbench.plan), the tie and physical benches, and with regen the characterisation's
-    sessions of each corner (flow/characterize.py: one per timed cell, one for the ties and physical cells)."""
+    independent bench's (libbench.plan), the tie and physical benches, on the first corner the characterisation's
+    sessions of NETLIST_FAULT_CELLS on their C-only netlists (netlist_fault), and with regen its sessions of each
+    corner (flow/characterize.py: one per timed cell, one for the ties and physical cells)."""
     out = {}
     for c in corners:
         out.update(LB.plan(c, spec["corners"][c], spec, texts[c]))
@@ -262,6 +271,10 @@ def sessions(corners, texts, spec, regen):
         for name, spec_ in zip(("diode", "diode_schematic"), diode_specs()):
             out[(name + "_bench", c, None, None)] = (None, lambda t, n=name, sp=spec_, c=c, wd=wd: B.run_diode(
                 c, sp, os.path.join(wd, n)))
+        if c == corners[0]:
+            for s in NETLIST_FAULT_CELLS:
+                out[("netlist_fault", c, s, None)] = (None, lambda t, s=s, c=c: CH.grid_task(s, c, kind="C",
+                                                                                              tag="_netlist_fault"))
         if regen:
             for k, n in C.TIMED:
                 out[("regen", c, f"{k}_{n}", None)] = (None, lambda t, s=f"{k}_{n}", c=c: CH.grid_task(s, c))
@@ -277,8 +290,10 @@ def cost(key):
         return 0, 0
     if kind == "regen":
         return 1, -CH.session_size(cell) if cell else 0
+    if kind == "netlist_fault":
+        return 1, -CH.session_size(cell, kind="C")
     if kind == "arc":
-        return 2, -os.path.getsize(X.netlist(cell))
+        return 2, -os.path.getsize(LB.netlist(cell))
     return 3, 0
 
 
@@ -555,6 +570,7 @@ def bench_check(corner, text, res, spec, controls):
     bench_controls(corner, text, sims, cond, rows, full=controls)
     if controls:
         bench_faults(corner, text, sims, cond)
+        netlist_fault(corner, text, res, sims, cond)
 
 
 def copy_with(text, row, value):
@@ -638,6 +654,41 @@ def bench_faults(corner, text, sims, cond):
         control(corner, f"Liberty {fault}", "independent re-simulation of every entry", pristine, bool(bad),
                 f"{len(bad)} values flagged, e.g. {bad[0]['cell']} {bad[0]['what']}: {bad[0]['detail']}" if bad else
                 "nothing flagged")
+
+
+NETLIST_FAULT_CELLS = ("inv_16", "clkbuf_16", "nand2_4")
+
+
+def netlist_fault(corner, text, res, sims, cond):
+    """A copy of the Liberty whose NETLIST_FAULT_CELLS the characterisation's own sessions characterised on its
+    C-only netlist (build/char/<cell>/<cell>.pexC.spice: the extresist network left out, issue 29's damage) must
+    fail the bench, which simulates its own extraction; the committed file passes on the same cells."""
+    got = {s: res.get(("netlist_fault", corner, s, None)) for s in NETLIST_FAULT_CELLS}
+    bad = [f"{s}: {r}" for s, r in got.items() if not isinstance(r, dict)]
+    fault = f"Liberty of {', '.join(NETLIST_FAULT_CELLS)} characterised on the C-only netlist (no extresist R)"
+    if bad:
+        check(f"{corner} fault control: {fault}: characterisation", False, "; ".join(bad))
+        return
+    damaged = text
+    for s, r in got.items():
+        a, b = cell_span(damaged, C.cell_name(s))
+        damaged = damaged[:a] + "\n".join(LIB.timed_cell(s, r)).lstrip() + damaged[b:]
+    os.makedirs(os.path.join(WORK, corner), exist_ok=True)
+    with open(os.path.join(WORK, corner, "netlist_fault.lib"), "w") as f:
+        f.write(damaged)
+    only = [C.cell_name(s) for s in NETLIST_FAULT_CELLS]
+    before, rows = LB.compare(text, sims, cond, only), LB.compare(damaged, sims, cond, only)
+    # caught on its numbers: every entry is still there, and some differ from the bench beyond their limits
+    intact = [r["what"] for r in rows] == [r["what"] for r in before] and all(r["lib"] is not None for r in rows)
+    flagged = sorted((r for r in rows if not r["ok"]), key=lambda r: -r["err"])
+    cpu = sum(r["cpu_s"] for r in got.values())
+    kinds = ", ".join(f"{k} {n}" for k in LB.KINDS if (n := sum(r["kind"] == k for r in flagged)))
+    detail = (f"{len(flagged)} of {len(rows)} values flagged ({kinds}; {cpu:.1f} s of ngspice CPU), the worst "
+              f"{flagged[0]['cell']} {flagged[0]['what']}: {flagged[0]['detail']}" if flagged else
+              f"nothing flagged among {len(rows)} values ({cpu:.1f} s of ngspice CPU)")
+    control(corner, fault, "independent re-simulation (its own extraction) of every entry",
+            all(r["ok"] for r in before), intact and bool(flagged),
+            detail if intact else f"the copy lost entries of the bench's: {detail}")
 
 
 def models_check(corner, res, first):
@@ -798,7 +849,8 @@ def main():
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     ap.add_argument("--fault-json", help="append the fault-control rows as JSON lines (for the fault gate)")
     ap.add_argument("--lib-dir", default=C.LIB_DIR, help="the Liberty files to check (default views/lib)")
-    ap.add_argument("--no-extract", action="store_true", help="reuse the netlists in build/char/")
+    ap.add_argument("--no-extract", action="store_true",
+                    help="reuse the characterisation's netlists in build/char/ (the bench extracts its own always)")
     ap.add_argument("--no-regen", action="store_true", help="do not characterise the corners again (development)")
     a = ap.parse_args()
     corners = [ALIASES.get(c, c) for c in a.corners]
@@ -820,6 +872,11 @@ def main():
     current = P.inputs(corners)
     errs = [] if a.no_extract else CH.do_extract()
     check(f"extraction of the {len(C.all_cells())} cells (C and RC netlists)", not errs, "; ".join(errs[:3]))
+    own, st = LBX.extract([C.cell_name(s) for s in C.all_cells()], a.jobs)
+    check(f"the bench's own extraction of the {len(C.all_cells())} cells from their GDS" + (
+          f" ({st['sessions']} Magic sessions: {st['wall_s']:.1f} s wall, {st['cpu_s']:.1f} s CPU)" if st else ""),
+          not own, "; ".join(own[:3]))
+    errs += own
     for c in corners:
         provenance_check(c, texts[c], current[c])
         coverage_check(c, texts[c], current[c])
