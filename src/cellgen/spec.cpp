@@ -52,38 +52,81 @@ std::string upper(std::string s) {
     return s;
 }
 
+// What a SPICE element letter names, for the refusal of a line the generator does not draw.
+std::string elementKind(char letter) {
+    static const std::map<char, const char*> kinds = {
+        {'R', "a resistor"}, {'C', "a capacitor"}, {'L', "an inductor"}, {'K', "a coupling"},
+        {'D', "a diode element"}, {'Q', "a bipolar transistor"}, {'J', "a JFET"}, {'Z', "a MESFET"},
+        {'V', "a voltage source"}, {'I', "a current source"}, {'E', "a controlled source"},
+        {'F', "a controlled source"}, {'G', "a controlled source"}, {'H', "a controlled source"},
+        {'B', "a behavioural source"}, {'S', "a switch"}, {'W', "a switch"}, {'T', "a transmission line"},
+        {'O', "a transmission line"}, {'U', "a transmission line"}, {'Y', "a transmission line"},
+        {'P', "a transmission line"}, {'A', "a code model"}, {'N', "an OSDI device"}};
+    auto it = kinds.find(letter);
+    return it == kinds.end() ? "an element" : it->second;
+}
+
+// ngspice's inline comments: ';' anywhere, '$' at the start of a word.
+std::string stripInlineComment(const std::string& line) {
+    for (size_t i = 0; i < line.size(); ++i) {
+        if (line[i] == ';') return line.substr(0, i);
+        if (line[i] == '$' && (i == 0 || std::isspace((unsigned char)line[i - 1]))) return line.substr(0, i);
+    }
+    return line;
+}
+
 }  // namespace
 
+// Every line of the cell's one .subckt is drawn or refused: a line the generator cannot draw is never
+// dropped, since the layout would then silently differ from the schematic LVS is held to.
 CellSpec readSchematic(const std::string& path, Coord grid) {
     std::ifstream in(path);
     if (!in) throw TechError(path + ": cannot open schematic");
     CellSpec spec;
-    std::string raw, logical;
-    std::vector<std::string> lines;
-    while (std::getline(in, raw)) {
-        if (!raw.empty() && raw[0] == '+') { if (!lines.empty()) lines.back() += " " + raw.substr(1); continue; }
-        lines.push_back(raw);
+    struct Logical { int lineNo; std::string text; };
+    std::vector<Logical> lines;
+    std::string raw;
+    for (int n = 1; std::getline(in, raw); ++n) {
+        auto first = raw.find_first_not_of(" \t\r");
+        bool comment = first != std::string::npos && raw[first] == '*';
+        if (!comment && first != std::string::npos && raw[first] == '+') {
+            if (lines.empty()) throw TechError(path + ":" + std::to_string(n) + ": continuation line with nothing to continue");
+            lines.back().text += " " + stripInlineComment(raw.substr(first + 1));
+            continue;
+        }
+        lines.push_back({n, comment ? std::string() : stripInlineComment(raw)});
     }
-    bool inside = false;
-    int lineNo = 0;
+    enum class Place { Before, Inside, After } place = Place::Before;
+    int subcktLine = 0;
     for (auto& line : lines) {
-        ++lineNo;
-        auto star = line.find_first_of("*;$");
-        std::string body = line.substr(0, star == 0 ? 0 : line.size());
-        std::istringstream ls(body);
+        std::istringstream ls(line.text);
         std::vector<std::string> w;
         for (std::string t; ls >> t;) w.push_back(t);
         if (w.empty()) continue;
         std::string key = upper(w[0]);
-        std::string where = path + ":" + std::to_string(lineNo);
+        std::string where = path + ":" + std::to_string(line.lineNo);
         if (key == ".SUBCKT") {
+            if (place != Place::Before)
+                throw TechError(where + ": a second .subckt (a schematic holds one cell, and nothing is nested)");
             if (w.size() < 2) throw TechError(where + ": .subckt needs a name");
             spec.name = w[1];
             spec.pins.assign(w.begin() + 2, w.end());
-            inside = true;
+            place = Place::Inside;
+            subcktLine = line.lineNo;
         } else if (key == ".ENDS") {
-            inside = false;
-        } else if (inside && (key[0] == 'X' || key[0] == 'M')) {
+            if (place != Place::Inside) throw TechError(where + ": .ends with no .subckt open");
+            place = Place::After;
+        } else if (key == ".END" && place != Place::Inside) {
+            continue;
+        } else if (key[0] == '.') {
+            throw TechError(where + ": '" + w[0] + "' is not read by the generator (a schematic holds one .subckt of " +
+                            "X and M device lines)");
+        } else if (place != Place::Inside) {
+            throw TechError(where + ": element '" + w[0] + "' lies outside the .subckt and would not be drawn");
+        } else if (key[0] != 'X' && key[0] != 'M') {
+            throw TechError(where + ": element '" + w[0] + "' (" + elementKind(key[0]) +
+                            ") cannot be drawn (the generator draws X and M lines of " + drawnModelList() + ")");
+        } else {
             if (readDiodeDevice(w, grid, where, spec)) continue;
             Device d;
             d.name = w[0];
@@ -113,6 +156,7 @@ CellSpec readSchematic(const std::string& path, Coord grid) {
         }
     }
     if (spec.name.empty()) throw TechError(path + ": no .subckt found");
+    if (place == Place::Inside) throw TechError(path + ":" + std::to_string(subcktLine) + ": .subckt '" + spec.name + "' has no .ends");
     for (auto& p : spec.pins)
         if (!isSupply(p)) spec.signalPins.push_back(p);
 

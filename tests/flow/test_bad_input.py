@@ -43,6 +43,14 @@ DIODE_MODEL = (os.path.join(CASES, "cells_diode_model", "ifpac_12t__diode_2.spic
 # c-03 (tests/fixtures): an inverter whose nfet is a kit device the generator does not draw, and one no kit has
 UNKNOWN_DEVICE = [(os.path.join(ROOT, "tests", "fixtures", "c-03-unknown-device", d, "ifpac_12t__inv_1.spice"), 3)
                   for d in ("lvt", "nokit")]
+# c-09 (tests/fixtures): an R, C, D or V line inside the inverter's .subckt (line 5); and the other lines a schematic
+# may hold that the generator does not draw (tests/cases/bad_input/schematic_lines/<case>, the line each names)
+ELEMENT_LINES = [(os.path.join(ROOT, "tests", "fixtures", "c-09-schematic-elements", d, "ifpac_12t__inv_1.spice"), 5)
+                 for d in ("res", "cap", "dio", "vsrc")]
+SCHEMATIC_LINES = [(os.path.join(CASES, "schematic_lines", d, "ifpac_12t__inv_1.spice"), line) for d, line in (
+    ("bipolar", 5), ("lower_case", 5), ("after_continuation", 6), ("param", 5), ("outside", 6), ("second_subckt", 6),
+    ("no_ends", 2))]
+SCHEMATIC_FORMS = os.path.join(ROOT, "tests", "cases", "schematic_forms")   # comments, continuations: good input
 RENDER_BAD = (os.path.join(CASES, "render_jobs_malformed.txt"), 2)
 SPACE_BAD = (os.path.join(CASES, "space_list_malformed.txt"), 2)
 SMT2_BAD = (os.path.join(CASES, "solutions_smt2", "ifpac_12t__inv_1.smt2"), 3)
@@ -88,6 +96,13 @@ def cases(ifpac, cells):
         for sub, name in (("cell", ["ifpac_12t__inv_1"]), ("library", [])):
             add(f"ifpac {sub}: device model it cannot draw ({os.path.basename(os.path.dirname(path))})",
                 [ifpac, sub] + name + ["--cells", os.path.dirname(path), "--out", "{out}"], path, line)
+    for path, line in ELEMENT_LINES:
+        for sub, name in (("cell", ["ifpac_12t__inv_1"]), ("library", [])):
+            add(f"ifpac {sub}: element line it cannot draw ({os.path.basename(os.path.dirname(path))})",
+                [ifpac, sub] + name + ["--cells", os.path.dirname(path), "--out", "{out}"], path, line)
+    for path, line in SCHEMATIC_LINES:
+        add(f"ifpac cell: schematic line it does not draw ({os.path.basename(os.path.dirname(path))})",
+            [ifpac, "cell", "ifpac_12t__inv_1", "--cells", os.path.dirname(path), "--out", "{out}"], path, line)
     add("ifpac cell: diode model it cannot draw", [ifpac, "cell", "ifpac_12t__diode_2", "--cells",
                                                    os.path.dirname(DIODE_MODEL[0]), "--out", "{out}"], *DIODE_MODEL)
     add("ifpac cell: rule off the grid", [ifpac, "cell", "ifpac_12t__inv_1", "--rules", RULES_OFF[0], "--out", "{out}"],
@@ -183,6 +198,8 @@ def controls(ifpac, cells):
     gds = os.path.join(cells, "ifpac_12t__inv_1.gds")
     return [("ifpac pcell on the tech/ files", [ifpac, "pcell", "fet", "type=nfet_01v8", "w=0.65", "l=0.15", "--out", "{out}"]),
             ("ifpac check on a cell GDS", [ifpac, "check", gds, "--name", "ifpac_12t__inv_1"]),
+            ("ifpac cell on a schematic with comments and continuations", [
+                ifpac, "cell", "ifpac_12t__inv_1", "--cells", SCHEMATIC_FORMS, "--out", "{out}"]),
             ("test_lef.py on views/lef", test("test_lef.py") + ["--cells", cells]),
             ("test_template.py on views/lef", test("test_template.py") + ["--cells", cells, "--out", "{out}"]),
             ("cell_report.py on the build", flow("cell_report.py") + ["--cells", cells, "--out", "{out}"]),

@@ -100,6 +100,26 @@ TEST(device_model_it_cannot_draw_is_refused_naming_line_and_model) {
     CHECK_EQ(spec("inv_test").devices.size(), size_t(2));   // the drawn models themselves are read
 }
 
+TEST(element_line_it_cannot_draw_is_refused_naming_its_line) {
+    // c-09: an R, C, D or V line inside the .subckt would otherwise be dropped and the cell drawn without it.
+    const std::pair<const char*, const char*> lines[] = {{"res", "'R1'"}, {"cap", "'C1'"}, {"dio", "'D1'"}, {"vsrc", "'V1'"}};
+    for (auto& [dir, element] : lines) {
+        std::string path = std::string("tests/fixtures/c-09-schematic-elements/") + dir + "/ifpac_12t__inv_1.spice";
+        try {
+            readSchematic(path, 5);
+            CHECK(false);
+        } catch (const TechError& e) {
+            std::string m = e.what();
+            CHECK(m.find(path + ":5:") != std::string::npos);
+            CHECK(m.find(element) != std::string::npos);
+        }
+    }
+    // comments, inline comments, continuation lines and .end are the forms that are read, not refused
+    CellSpec forms = readSchematic("tests/cases/schematic_forms/ifpac_12t__inv_1.spice", 5);
+    CHECK_EQ(forms.devices.size(), size_t(2));
+    CHECK_EQ(forms.devices[0].l, spec("inv_test").devices[0].l);
+}
+
 TEST(series_stack_shares_its_inner_node_uncontacted) {
     CellSpec n = spec("nand2_test");
     CHECK_EQ(n.stages.size(), size_t(2));

@@ -91,7 +91,11 @@ batch file, an unknown cell name, a schematic device whose model the generator d
 that does not parse) gives one line naming the file and the line, exit status 2, and nothing is written; bad
 parameters name the parameter and the rule. The generator draws `sky130_fd_pr__nfet_01v8`, `pfet_01v8`,
 `pfet_01v8_hvt` and the antenna diode's `diode_pw2nd_05v5`; any other model in a schematic (the kit's low-Vt
-devices, a name no kit has) is refused with its line and name, never drawn as one of these. The flow scripts
+devices, a name no kit has) is refused with its line and name, never drawn as one of these. A schematic is one
+`.subckt` of X and M device lines: every other line inside it (an R, C, D, V, I, Q or any other element, a
+`.param`), an element outside it, a second `.subckt` or a missing `.ends` is refused the same way, so no line is
+dropped unread; comment lines, inline `;` and `$` comments, `+` continuation lines and a closing `.end` are
+read as SPICE reads them (line numbers count the file's own lines). The flow scripts
 do the same for their inputs, LEF, Liberty and GDS included (`flow/inputs.py`; a file that is not GDS gives
 one line with gdstk's reason in it).
 For tests that must see a check fail, `--omit LAYER` drops a layer and `--cut X1,Y1,X2,Y2` clears a box.
@@ -257,7 +261,7 @@ deterministic single-threaded setting, like z3) change the run; about 4 min on 8
 |---|---|
 | `unit` | ctest: rule table, grid, Boost.Polygon, writers against golden files, PCells, cell model, rule check |
 | `determinism` | the library built again with `-j1` and with `-j16` pinned to one core (`taskset -c 0`), both at once: every GDS, .mag, JSON, .smt2 and the LEF equal the normal build byte for byte (differing files listed) |
-| `bad-input` | every `ifpac` subcommand and flow script (78 cases, `tests/cases/bad_input/`, `tests/fixtures/c-03-unknown-device/`): missing file, malformed rule-table line, off-grid value, unknown cell name, a schematic device model the generator does not draw (a kit low-Vt nfet, a name no kit has, another diode), a text file given as GDS, LEF / Liberty / JSON that does not parse: exit 2, one stderr line naming FILE:LINE, no output left |
+| `bad-input` | every `ifpac` subcommand and flow script (93 cases, `tests/cases/bad_input/`, `tests/fixtures/c-03-unknown-device/`, `tests/fixtures/c-09-schematic-elements/`): missing file, malformed rule-table line, off-grid value, unknown cell name, a schematic device model the generator does not draw (a kit low-Vt nfet, a name no kit has, another diode), a schematic line it does not draw (R, C, D, V, I, Q elements, `.param`, an element outside the `.subckt`, a second `.subckt`, no `.ends`; a control with comments and continuations must draw), a text file given as GDS, LEF / Liberty / JSON that does not parse: exit 2, one stderr line naming FILE:LINE, no output left |
 | `pcell-tests` | 96-instance FET sweep (each type, pfet_01v8_hvt included, with 1 to 16 fingers; gate top, bottom, both; body tap, ring, none; L 0.15 to 1 um; W split exactly), the FETs at the latch-up edge and `tests/fixtures/c-02-fet-ring`, taps/rings/via stacks: Magic `drc(full)` 0 on each alone (a `body=none` FET: 0 inside a guard ring, alone only the tie rules LU.2/LU.3/nwell.4) and `sky130A_mr.drc` 0, extracted devices (model, L, nf devices, each W and the total exact), .mag/GDS XOR, continuity, ring check, bad parameters (an off-grid W split, a tie out of latch-up reach), `tests/fixtures/c-06-fet-w` (each line extracts to exactly its W or is refused naming w, nf and x.1b); controls: a ring edge 0.05 um toward the gate contact (Magic licon.14), a finger past the latch-up edge drawn with LU raised (Magic LU.2/LU.3) |
 | `cell-tests` | every cell between taps and in an abutment array (every pair adjacent, N and FS rows): both decks 0; netgen LVS against `cells/`; extracted device W per net (gates, sources/drains, per model) equal to the schematic; XOR against every `sky130_fd_sc_hd` cell; the abutment array holds hvt beside standard-Vt |
 | `widths` | every cell optimal in the model and at or above its model-independent bound; never wider than the first release (`tests/cases/cell_widths.tsv`), buf_1/buf_2/clkbuf_2 at 4 sites; solver effort of the 28 first-release cells (their solve's z3 resource units, `build/cells/solve_times.tsv`, the same on any machine and under any load; the determinism stage requires it equal in all three builds) under 17.2 M units a cell and 86 M for all of them, the first release's 2 s and 10 s at 8.6 M units per CPU second, the rate of those 28 solves one at a time here (79.6 M units; the largest, buf_12, 14.0 M); CPU time is printed, not judged, as it changes with the load (the same 28 solves: 9.3 s one at a time, 13.0 s eight at once on eight hardware threads); the later cells are not bounded (the library's solve is 4.15 G units, about 3 min of CPU, clkmux2_4 alone 2.23 G, about 100 s); each limit's controls, copies read and judged as the real files: solve_times.tsv with one first-release cell at 18.06 M units (each in turn) and the first release brought to 90.3 M must fail, at 16.34 M and 81.7 M pass; cell_widths.tsv promising one site less than a cell's width, as its first-release width or its target (each cell in turn), must fail, its width passes |
