@@ -19,8 +19,9 @@ FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 sys.path.insert(0, os.path.join(ROOT, "tests", "flow"))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 from test_lef import parse_lef  # noqa: E402  (one LEF reader for the test and the datasheet)
-from inputs import ArgumentParser, guard, lef_syntax, liberty_syntax, need_dir, write_atomic  # noqa: E402
+from inputs import ArgumentParser, InputError, guard, lef_syntax, liberty_syntax, need_dir, write_atomic  # noqa: E402
 from charlib import common as C  # noqa: E402
+from charlib import libread as LR  # noqa: E402
 from charlib import reports as R  # noqa: E402
 
 PLOT_CORNERS = ("tt_025C_1v80", "ss_125C_1v62", "ff_n40C_1v98")
@@ -165,21 +166,27 @@ def plot(name, libs, png):
 
 
 def liberty(path):
-    """{cell: {"area", "leakage", "caps": {pin: pF}, "arcs": [(arc id, to, rise_ns, fall_ns)],
-    "tables": {arc id: {"cell_rise"/"cell_fall": (index_1, index_2, rows)}}}}; an arc's id as common.arc_id names
-    it (the related pin, and its sense on a pin with timing groups of both senses)."""
+    """{cell: {"area", "leakage" (nW), "caps": {pin: pF}, "arcs": [(arc id, to, rise_ns, fall_ns)],
+    "tables": {arc id: {"cell_rise"/"cell_fall": (index_1 ns, index_2 pF, rows ns)}}}}, every number converted from
+    the unit the file states (libread.units); an arc's id as common.arc_id names it (the related pin, and its sense
+    on a pin with timing groups of both senses)."""
     text = liberty_syntax(path)
+    try:
+        unit = LR.units(LR.parse(text))
+    except LR.UnitError as e:
+        raise InputError(path, str(e)) from None
+    ns, pf, nw = unit["time"] / 1e-9, unit["capacitance"] / 1e-12, unit["leakage_power"] / 1e-9
     out = {}
     for cname, body in blocks(text, "cell"):
         c = {"area": None, "leakage": None, "caps": {}, "arcs": [], "tables": {}}
         m = re.search(r"\barea\s*:\s*([0-9.eE+-]+)", body)
         c["area"] = float(m.group(1)) if m else None
         m = re.search(r"\bcell_leakage_power\s*:\s*([0-9.eE+-]+)", body)
-        c["leakage"] = float(m.group(1)) if m else None
+        c["leakage"] = float(m.group(1)) * nw if m else None
         for pname, pb in blocks(body, "pin"):
             m = re.search(r"\bcapacitance\s*:\s*([0-9.eE+-]+)", pb)
             if m and re.search(r"direction\s*:\s*\"?input", pb):
-                c["caps"][pname] = float(m.group(1))
+                c["caps"][pname] = float(m.group(1)) * pf
             groups = []
             for m_ in re.finditer(r"timing\s*\(\s*\)\s*\{", pb):
                 i, depth = m_.end(), 1
@@ -192,12 +199,13 @@ def liberty(path):
                 groups.append((rp.group(1) if rp else "?", sense.group(1) if sense else "", tb))
             for rel, sense, tb in groups:
                 aid = C.arc_id(rel, sense == C.SENSES[True], len({s for r, s, _ in groups if r == rel}) > 1)
-                c["arcs"].append((aid, pname, interp(tb, "cell_rise", SLEW_NS, LOAD_PF),
-                                  interp(tb, "cell_fall", SLEW_NS, LOAD_PF)))
+                at = lambda key: (lambda d: d * ns if d is not None else None)(interp(tb, key, SLEW_NS / ns, LOAD_PF / pf))
+                c["arcs"].append((aid, pname, at("cell_rise"), at("cell_fall")))
                 for key in ("cell_rise", "cell_fall"):
                     t = table(tb, key)
                     if t:
-                        c["tables"].setdefault(aid, {})[key] = t
+                        c["tables"].setdefault(aid, {})[key] = ([x * ns for x in t[0]], [x * pf for x in t[1]],
+                                                                [[x * ns for x in r] for r in t[2]])
         out[cname] = c
     return out
 

@@ -1,6 +1,7 @@
 """A small Liberty reader for the checks (tests/flow/test_liberty.py, test_corners.py): groups, simple and
-complex attributes, enough for our own files and the kit's.  It records nothing the characterisation writes, so
-it is not one of the inputs of the Liberty digest (provenance.CODE).
+complex attributes, enough for our own files and the kit's, and the units the file states (units()), so that
+a check compares its numbers in seconds, farads, volts and watts, never as bare numbers.  It records nothing the
+characterisation writes, so it is not one of the inputs of the Liberty digest (provenance.CODE).
 """
 import re
 
@@ -72,6 +73,55 @@ def parse(text):
     if stack or root is None:
         raise ValueError("Liberty: group not closed" if stack else "Liberty: no library group")
     return root
+
+
+PREFIX = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+# the library's unit attributes: (Liberty attribute, SI base the value ends in)
+UNIT_ATTRS = {"time": ("time_unit", "s"), "voltage": ("voltage_unit", "V"), "current": ("current_unit", "A"),
+              "resistance": ("pulling_resistance_unit", "ohm"), "leakage_power": ("leakage_power_unit", "W"),
+              "capacitance": ("capacitive_load_unit", "F")}
+
+
+class UnitError(ValueError):
+    """A unit the library does not state, or states in a form that is not a unit of its quantity."""
+
+
+def _unit_value(text, base, attr):
+    m = re.fullmatch(r"\s*([0-9.]+(?:[eE][-+]?\d+)?)\s*([kmunpf]?)(\w+)\s*", text)
+    if not m or m.group(3).lower() != base.lower():
+        raise UnitError(f"{attr} '{text}' is not a unit of {base} (e.g. '1n{base}')")
+    value = float(m.group(1)) * PREFIX[m.group(2)]
+    if value <= 0:
+        raise UnitError(f"{attr} '{text}' is not positive")
+    return value
+
+
+def units(lib):
+    """{quantity: SI value of one unit of the file} of a library group: time (s), voltage (V), current (A),
+    resistance (ohm), leakage_power (W), capacitance (F) as the file states them, and energy (J), the unit of
+    internal_power tables (capacitive_load_unit x voltage_unit^2, as Liberty defines it).  UnitError naming the
+    attribute when one is missing or is not a unit of its quantity: a number is right only in the unit its file
+    states, so no unit is assumed."""
+    out = {}
+    for q, (attr, base) in UNIT_ATTRS.items():
+        if q == "capacitance":
+            args = lib.complex.get(attr)
+            if not args:
+                raise UnitError(f"{attr} not stated")
+            parts = [a.strip().strip('"') for a in args[0].split(",")]
+            if len(parts) != 2:
+                raise UnitError(f"{attr} ({args[0]}): expected (value, unit)")
+            try:
+                n = float(parts[0])
+            except ValueError:
+                raise UnitError(f"{attr} ({args[0]}): '{parts[0]}' is not a number") from None
+            out[q] = n * _unit_value("1" + parts[1], base, attr)
+        elif attr not in lib.attrs:
+            raise UnitError(f"{attr} not stated")
+        else:
+            out[q] = _unit_value(lib.attrs[attr], base, attr)
+    out["energy"] = out["capacitance"] * out["voltage"] ** 2
+    return out
 
 
 def cells(text):

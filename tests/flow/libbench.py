@@ -24,7 +24,11 @@ state in binary order, 1 before 0, that makes it so, from the Verilog model, as 
                VDD x the reverse current of its pin at VDD ("DIODE"), 0 at 0 V, the mean of both; its pin
                capacitance the mean of the small-signal capacitance at 0 V and at VDD
 Each arc is simulated at two points of its tables: one that differs per arc and corner, and the pin-capacitance
-point; every timing and energy value of both points is compared.
+point; every timing and energy value of both points is compared.  Every number of the file is read in the unit
+the file states (charlib.libread.units: time_unit, capacitive_load_unit, voltage_unit, leakage_power_unit; the
+internal energy in capacitive_load_unit x voltage_unit^2, as Liberty defines it) and the simulations are in
+seconds, farads, joules and watts, so a number is right only in its file's unit; a file whose units cannot be
+read fails as a whole.
 """
 import itertools
 import math
@@ -196,8 +200,8 @@ def run_arc(cond, cell, ins, arc, stack, pts, spec, wd, trimmed=True):
 
 
 def arc_values(cond, arc, load, r):
-    """The Liberty quantities of one point from its two runs: {cell_rise, rise_transition, rise_power, cell_fall,
-    fall_transition, fall_power, cin_rise, cin_fall} (ns, pJ, pF), or a string saying what failed."""
+    """The Liberty quantities of one point (load in F) from its two runs: {cell_rise, rise_transition, rise_power,
+    cell_fall, fall_transition, fall_power, cin_rise, cin_fall} in s, J and F, or a string saying what failed."""
     vdd = cond[2]
     if set(r) != {"r", "f"}:
         return "no result"
@@ -216,10 +220,10 @@ def arc_values(cond, arc, load, r):
         if out_rises:
             energy -= load * vdd ** 2
         oe = "rise" if out_rises else "fall"
-        out[f"cell_{oe}"] = x["dly"] * 1e9
-        out[f"{oe}_transition"] = x["trn"] * 1e9
-        out[f"{oe}_power"] = energy * 1e12
-        out["cin_rise" if e == "r" else "cin_fall"] = (-x["qin"] if e == "r" else x["qin"]) / vdd * 1e12
+        out[f"cell_{oe}"] = x["dly"]
+        out[f"{oe}_transition"] = x["trn"]
+        out[f"{oe}_power"] = energy
+        out["cin_rise" if e == "r" else "cin_fall"] = (-x["qin"] if e == "r" else x["qin"]) / vdd
     return out
 
 
@@ -309,12 +313,18 @@ def classify(lib, models):
     return logic, static, antenna
 
 
-def plan(corner, cond, spec, lib_text, cells=None):
+def plan(corner, cond, spec, lib_text, cells=None, kinds=("arc", "dc", "diode")):
     """The sessions of one corner: {key: (model file or None, run(trimmed) -> result)}; keys ("arc", corner,
     cell, arc id), ("dc", corner, k, None), ("diode", corner, None, None). The points come from the Liberty's
-    own indices (the spec check holds their axes and size): per arc a table point that differs per arc and
-    corner, and the pin-capacitance point. cells: only these logic cells (no DC of the others)."""
+    own indices (the spec check holds their axes and size), read in seconds and farads through the file's units:
+    per arc a table point that differs per arc and corner, and the pin-capacitance point. cells: only these logic
+    cells (no DC of the others); kinds: only these kinds of session. A file whose units cannot be read gets no
+    session (compare names the unit)."""
     lib = LR.cells(lib_text)
+    try:
+        unit = LR.units(LR.parse(lib_text))
+    except LR.UnitError:
+        return {}                            # no physical point to simulate: compare names the unit
     logic, static, antenna = classify(lib, verilog_models())
     if cells is not None:
         logic, static, antenna = [x for x in logic if x[0] in cells], [], []
@@ -322,7 +332,7 @@ def plan(corner, cond, spec, lib_text, cells=None):
     off = sorted(spec["corners"]).index(corner)
     wd = os.path.join(C.CHAR_DIR, "test", corner, "indep")
     n = 0
-    for cell, ins, o, fn in logic:
+    for cell, ins, o, fn in (logic if "arc" in kinds else []):
         t = next((tm for p in lib[cell].sub("pin") for tm in p.sub("timing") if tm.sub("cell_rise")), None)
         if t is None:
             continue                         # a cell without tables: the coverage check names it
@@ -334,22 +344,22 @@ def plan(corner, cond, spec, lib_text, cells=None):
             ij = ((n + 2 * off) % len(i1), (3 * n + 1 + off) % len(i2))
             n += 1
             pts = [ij] + ([PIN_CAP_POINT] if ij != PIN_CAP_POINT else [])
-            sl = [(i1[a] * 1e-9, i2[b] * 1e-12) for a, b in pts]
+            sl = [(i1[a] * unit["time"], i2[b] * unit["capacitance"]) for a, b in pts]
             out[("arc", corner, cell, arc["id"])] = (C.models_lib(cond[0], C.devices_of([net])), (
                 lambda t_, cell=cell, ins=ins, arc=arc, stack=stack, sl=sl, pts=pts: dict(
                     points=pts, arc=arc, run=run_arc(cond, cell, ins, arc, stack, sl, spec,
                                                      os.path.join(wd, cell, arc["id"] + ("" if t_ else "_whole")), t_))))
     groups = {}
-    for cell, ins, o, fn in logic:
+    for cell, ins, o, fn in (logic if "dc" in kinds else []):
         net = X.netlist(cell)
         groups.setdefault((C.models_lib(cond[0], C.devices_of([net])), tuple(ins)), []).append((cell, net))
-    if static:
+    if static and "dc" in kinds:
         nets = [(c, X.netlist(c, "RC" if os.path.exists(X.netlist(c, "RC")) else "C")) for c in static]
         groups[(C.models_lib(cond[0], C.devices_of([n for _, n in nets])), ())] = nets
     for k, ((mlib, pins), members) in enumerate(sorted(groups.items())):
         out[("dc", corner, k, None)] = (mlib, lambda t_, m=members, p=pins, k=k: dict(
             pins=p, run=run_dc(cond, m, p, os.path.join(wd, f"dc{k}" + ("" if t_ else "_whole")), t_)))
-    if antenna:
+    if antenna and "diode" in kinds:
         nets = [(c, X.netlist(c, "RC")) for c in antenna]
         out[("diode", corner, None, None)] = (C.models_lib(cond[0], C.devices_of([n for _, n in nets])), (
             lambda t_: dict(run=run_diode(cond, nets, os.path.join(wd, "diode" + ("" if t_ else "_whole")), t_))))
@@ -357,10 +367,10 @@ def plan(corner, cond, spec, lib_text, cells=None):
 
 
 # ------------------------------------------------------------------------------------------------ comparison
-TIMING_TOL = 0.10        # delay and transition, relative to the re-simulated value, beyond TIMING_FLOOR_NS
+TIMING_TOL = 0.10        # delay and transition, relative to the re-simulated value, beyond TIMING_FLOOR_S
 # where a delay crosses zero (a slow input into a strong cell: ff clkinvh_16 at 1.4 ns, 48 fF, -0.2 ps): 0.5 ps,
 # under 10 % of the fastest value at tt and ss (7.2 ps)
-TIMING_FLOOR_NS = 5e-4
+TIMING_FLOOR_S = 0.5e-12
 PINCAP_TOL = 0.05        # rise and fall capacitance
 # internal energy: 5 %, 2.9 x the worst agreement measured on the committed files (1.75 %, ss nand2_1's fall_power
 # of -0.11 fJ at 0.5 fF; 0.9 % at tt; every other point below 0.5 %), so a factor of two, a swapped edge, or the
@@ -369,20 +379,36 @@ PINCAP_TOL = 0.05        # rise and fall capacitance
 # an energy crosses zero along the table; the smallest measured is 0.11 fJ)
 ENERGY_TOL = 0.05
 ENERGY_FLOOR = 5e-4      # x C_load VDD^2
-ENERGY_FLOOR_PJ = 1e-5
-LEAK_TOL = 0.05          # leakage per state and the cell's mean (worst measured 1.6 %), beyond LEAK_FLOOR_NW
+ENERGY_FLOOR_J = 1e-17
+LEAK_TOL = 0.05          # leakage per state and the cell's mean (worst measured 1.6 %), beyond LEAK_FLOOR_W
 # the resolution of a DC leakage: the characterisation's gmin (1e-15 S per junction) moves a cell's VPWR current
 # by up to ~1e-13 A (ff at -40 C, clkinv_8 with A low: 66 fW in the Liberty, 98 / 70 fW here with gmin 1e-15 / 1e-16)
-LEAK_FLOOR_NW = 1e-4
+LEAK_FLOOR_W = 1e-13
 KINDS = ("timing", "energy", "pincap", "leakage")
+# the unit of the file each kind is read in (libread.units)
+UNIT_OF = dict(timing="time", energy="energy", pincap="capacitance", leakage="leakage_power")
+BASE = dict(time="s", energy="J", capacitance="F", leakage_power="W")
+
+
+def si_text(value, base):
+    """A unit's size written as Liberty writes units: 1e-09 s -> '1ns'."""
+    for p, f in (("", 1.0), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18)):
+        if value >= f * (1 - 1e-9):
+            return f"{value / f:.4g}{p}{base}"
+    return f"{value:.4g}{base}"
+
+
+UNIT_ATTR = dict(time="time_unit", energy="capacitive_load_unit x voltage_unit^2", capacitance="capacitive_load_unit",
+                 leakage_power="leakage_power_unit")
 
 
 TOL = dict(timing=TIMING_TOL, pincap=PINCAP_TOL, energy=ENERGY_TOL, leakage=LEAK_TOL)
 
 
-def limit(kind, sim, floor=0.0):
-    """The largest |Liberty - re-simulated| a value may show (floor: the energy's C_load VDD^2 part, in pJ)."""
-    least = dict(timing=TIMING_FLOOR_NS, energy=ENERGY_FLOOR_PJ, leakage=LEAK_FLOOR_NW).get(kind, 0.0)
+def limit(kind, sim, floor=0.0, unit=1.0):
+    """The largest |Liberty - re-simulated| a value may show, in the unit `unit` (SI) that sim and floor (the
+    energy's C_load VDD^2 part) are given in."""
+    least = dict(timing=TIMING_FLOOR_S, energy=ENERGY_FLOOR_J, leakage=LEAK_FLOOR_W).get(kind, 0.0) / unit
     return max(TOL[kind] * abs(sim), floor, least)
 
 
@@ -404,14 +430,29 @@ def compare(lib_text, sims, cond, only=None):
     """Every Liberty entry the simulations of one corner cover, against them. sims: {key: plan's result or an
     exception}; only: these cells. -> [dict(cell, what, ok, detail, kind, err, lib, sim, limit, loc)] (err:
     |Liberty - sim| over its limit, above 1 fails; loc: where the value is, dict(group=(type, name or related pin,
-    sense or when) or None for the cell's own attribute, table and point, or attr)."""
+    sense or when) or None for the cell's own attribute, table and point, or attr). The simulations are in
+    seconds, joules, farads and watts; each is compared in the unit the file states for its kind (lib, sim and
+    limit are in that unit), so a number is right only if it is right in its file's unit."""
     vdd = cond[2]
-    lib = LR.cells(lib_text)
-    models = verilog_models()
     rows = []
 
-    def row(cell, what, lib_val, sim_val, kind, unit, loc, floor=0.0):
-        lim = limit(kind, sim_val, floor)
+    def fail(cell, what, detail, kind):
+        rows.append(dict(cell=cell, what=what, ok=False, detail=detail, kind=kind, err=math.inf, lib=None, sim=None,
+                         limit=None, loc=None))
+
+    try:
+        unit = LR.units(LR.parse(lib_text))
+    except LR.UnitError as e:
+        fail("library", "units", f"{e}: no number of the file can be compared", "timing")
+        return rows
+    lib = LR.cells(lib_text)
+    models = verilog_models()
+
+    def row(cell, what, lib_val, sim_si, kind, loc, floor_si=0.0):
+        u = unit[UNIT_OF[kind]]
+        sim_val = sim_si / u
+        lim = limit(kind, sim_val, floor_si / u, u)
+        name = f"[{UNIT_ATTR[UNIT_OF[kind]]} = {si_text(u, BASE[UNIT_OF[kind]])}]"
         if lib_val is None:
             rows.append(dict(cell=cell, what=what, ok=False, detail="not in the Liberty", kind=kind, err=math.inf,
                              lib=None, sim=sim_val, limit=lim, loc=loc))
@@ -419,13 +460,13 @@ def compare(lib_text, sims, cond, only=None):
         d = abs(lib_val - sim_val)
         err = d / lim if lim > 0 else (0.0 if d == 0 else math.inf)
         rel = f"{100 * d / abs(sim_val):.1f} %" if sim_val else "sim 0"
+        detail = f"Liberty {lib_val:.5g} vs re-simulated {sim_val:.5g} {name} ({rel}, limit {lim:.3g})"
+        ratio = abs(sim_val / lib_val) if lib_val and sim_val else 1.0
+        if err > 1.0 and (ratio >= 100 or ratio <= 0.01):
+            detail += (f": off by a factor of {ratio:.3g}, the numbers are not in the unit the file states "
+                       f"({name[1:-1]})")
         rows.append(dict(cell=cell, what=what, ok=err <= 1.0, kind=kind, err=err, lib=lib_val, sim=sim_val, limit=lim,
-                         loc=loc, detail=f"Liberty {lib_val:.5g} vs re-simulated {sim_val:.5g}{unit} ({rel}, limit "
-                                         f"{lim:.3g}{unit})"))
-
-    def fail(cell, what, detail, kind):
-        rows.append(dict(cell=cell, what=what, ok=False, detail=detail, kind=kind, err=math.inf, lib=None, sim=None,
-                         limit=None, loc=None))
+                         loc=loc, detail=detail))
 
     caps = {}
     for key in sorted(k for k in sims if k[0] == "arc"):
@@ -452,21 +493,21 @@ def compare(lib_text, sims, cond, only=None):
                 else None
             if src is None:
                 break
-            load = src[1][j]
-            at = f"arc {aid} point [{i}][{j}] ({src[0][i]:g} ns, {load * 1e3:g} fF)"
-            v = arc_values(cond, arc, load * 1e-12, r["run"][0].get(k, {}))
+            load = src[1][j] * unit["capacitance"]
+            at = f"arc {aid} point [{i}][{j}] ({src[0][i] * unit['time'] * 1e9:g} ns, {load * 1e15:g} fF)"
+            v = arc_values(cond, arc, load, r["run"][0].get(k, {}))
             if isinstance(v, str):
                 fail(cell, at, v, "timing")
                 continue
             for tname in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 tab = timing.table(tname) if timing is not None else None
                 if timing is not None:
-                    row(cell, f"{at} {tname}", tab[2][i][j] if tab else None, v[tname], "timing", " ns",
+                    row(cell, f"{at} {tname}", tab[2][i][j] if tab else None, v[tname], "timing",
                         dict(group=("timing", arc["pin"], sense), table=tname, point=(i, j)))
             for pname in ("rise_power", "fall_power"):
                 tab = power.table(pname) if power is not None else None
                 if power is not None:
-                    row(cell, f"{at} {pname}", tab[2][i][j] if tab else None, v[pname], "energy", " pJ",
+                    row(cell, f"{at} {pname}", tab[2][i][j] if tab else None, v[pname], "energy",
                         dict(group=("internal_power", arc["pin"], power.attrs.get("when")), table=pname, point=(i, j)),
                         ENERGY_FLOOR * load * vdd ** 2)
             if (i, j) == PIN_CAP_POINT:
@@ -477,7 +518,7 @@ def compare(lib_text, sims, cond, only=None):
                for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
         mr, mf = (sum(x[k] for x in vals) / len(vals) for k in (0, 1))
         for k, v in (("rise_capacitance", mr), ("fall_capacitance", mf), ("capacitance", (mr + mf) / 2)):
-            row(cell, f"pin {pin} {k}", got[k], v, "pincap", " pF", dict(group=("pin", pin, None), attr=k))
+            row(cell, f"pin {pin} {k}", got[k], v, "pincap", dict(group=("pin", pin, None), attr=k))
     for key in sorted(k for k in sims if k[0] == "dc"):
         r = sims[key]
         if isinstance(r, Exception) or r["run"][2] != 0:
@@ -492,16 +533,16 @@ def compare(lib_text, sims, cond, only=None):
             if len(vals) != len(sts):
                 fail(cell, "leakage", f"{len(vals)} of {len(sts)} input states simulated", "leakage")
                 continue
-            nw = [i * vdd * 1e9 for i, _ in vals]
+            watts = [i * vdd for i, _ in vals]
             if r["pins"]:
                 when = {tuple(sorted(parse_when(w.attrs.get("when", "")).items())): w for w in g.sub("leakage_power")}
-                for st, x in zip(sts, nw):
+                for st, x in zip(sts, watts):
                     w = when.get(tuple(sorted(st.items())))
                     row(cell, "leakage_power when " + "&".join(p if v else "!" + p for p, v in st.items()),
-                        float(w.attrs["value"]) if w is not None and "value" in w.attrs else None, x, "leakage", " nW",
+                        float(w.attrs["value"]) if w is not None and "value" in w.attrs else None, x, "leakage",
                         dict(group=("leakage_power", None, w.attrs.get("when") if w is not None else None), attr="value"))
             cl = g.attrs.get("cell_leakage_power")
-            row(cell, "cell_leakage_power", float(cl) if cl is not None else None, sum(nw) / len(nw), "leakage", " nW",
+            row(cell, "cell_leakage_power", float(cl) if cl is not None else None, sum(watts) / len(watts), "leakage",
                 dict(group=None, attr="cell_leakage_power"))
     r = sims.get(next((k for k in sims if k[0] == "diode"), None))
     if r is not None:
@@ -516,14 +557,14 @@ def compare(lib_text, sims, cond, only=None):
                 g = lib.get(cell)
                 ws = {w.attrs.get("when"): w for w in g.sub("leakage_power")} if g else {}
                 val = lambda w: float(ws[w].attrs["value"]) if w in ws and "value" in ws[w].attrs else None
-                nw = i * vdd * 1e9
-                for w, x in (("DIODE", nw), ("!DIODE", 0.0)):
-                    row(cell, f"leakage_power when {w}", val(w), x, "leakage", " nW",
+                watts = i * vdd
+                for w, x in (("DIODE", watts), ("!DIODE", 0.0)):
+                    row(cell, f"leakage_power when {w}", val(w), x, "leakage",
                         dict(group=("leakage_power", None, w), attr="value"))
                 cl = g.attrs.get("cell_leakage_power") if g else None
-                row(cell, "cell_leakage_power", float(cl) if cl is not None else None, nw / 2, "leakage", " nW",
+                row(cell, "cell_leakage_power", float(cl) if cl is not None else None, watts / 2, "leakage",
                     dict(group=None, attr="cell_leakage_power"))
                 p = next(iter(g.sub("pin", "DIODE")), None) if g else None
                 row(cell, "pin DIODE capacitance", float(p.attrs["capacitance"]) if p is not None else None,
-                    (clo + chi) / 2 * 1e12, "pincap", " pF", dict(group=("pin", "DIODE", None), attr="capacitance"))
+                    (clo + chi) / 2, "pincap", dict(group=("pin", "DIODE", None), attr="capacitance"))
     return rows

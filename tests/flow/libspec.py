@@ -143,7 +143,8 @@ def _index(g, key, templates):
 
 def problems(filename, text, spec, sizes=None):
     """What a Liberty file named `filename` (ifpac_12t__<corner>.lib) says against the spec: its corner and
-    conditions, thresholds, table templates and every table's size and axes; with `sizes` (lef_sizes) every
+    conditions (voltages in volts by its voltage_unit), that every unit is stated as a unit of its quantity,
+    thresholds, table templates and every table's size and axes; with `sizes` (lef_sizes) every
     cell's area against its LEF SIZE. [] if it agrees."""
     out = []
     m = re.fullmatch(rf"{LIB}__(\w+)\.lib", os.path.basename(filename))
@@ -159,24 +160,33 @@ def problems(filename, text, spec, sizes=None):
         return out + [str(e)]
     if lib.name != f"{LIB}__{corner}":
         out.append(f"library name {lib.name}, file name says {LIB}__{corner}")
+    # every unit stated, each a unit of its quantity; the voltages below are compared in volts
+    try:
+        volt = LR.units(lib)["voltage"]
+    except LR.UnitError as e:
+        out.append(f"units: {e}")
+        volt = None
     # conditions: nominal, operating_conditions (the default), supply map, and the models section in the header
-    for key, want in (("nom_temperature", temp), ("nom_voltage", vdd)):
+    for key, want, scale in (("nom_temperature", temp, 1.0), ("nom_voltage", vdd, volt)):
         got = _num(lib, key)
-        if got is None or abs(got - want) > 1e-9:
-            out.append(f"{key} {lib.attrs.get(key)}, spec {want:g}")
+        if got is None or scale is None or abs(got * scale - want) > 1e-9:
+            out.append(f"{key} {lib.attrs.get(key)}" + (f" x {scale:g} V" if key == "nom_voltage" and scale else "") +
+                       f", spec {want:g}")
     ocs = lib.sub("operating_conditions")
     if lib.attrs.get("default_operating_conditions") != corner or [o.name for o in ocs] != [corner]:
         out.append(f"operating_conditions {[o.name for o in ocs]} (default {lib.attrs.get('default_operating_conditions')}),"
                    f" expected one named {corner}")
     for o in ocs:
-        for key, want in (("temperature", temp), ("voltage", vdd), ("process", _num(lib, "nom_process"))):
+        for key, want, scale in (("temperature", temp, 1.0), ("voltage", vdd, volt),
+                                 ("process", _num(lib, "nom_process"), 1.0)):
             got = _num(o, key)
-            if got is None or want is None or abs(got - want) > 1e-9:
-                out.append(f"operating_conditions {o.name} {key} {o.attrs.get(key)}, expected {want}")
+            if got is None or want is None or scale is None or abs(got * scale - want) > 1e-9:
+                out.append(f"operating_conditions {o.name} {key} {o.attrs.get(key)}, expected {want} (in volts for "
+                           f"voltage)")
     maps = {a.split(",")[0].strip('" '): a.split(",")[1].strip() for a in lib.complex.get("voltage_map", [])}
     for pin, want in (("VPWR", vdd), ("VPB", vdd), ("VGND", 0.0), ("VNB", 0.0)):
-        if pin not in maps or abs(float(maps[pin]) - want) > 1e-9:
-            out.append(f"voltage_map {pin} {maps.get(pin)}, expected {want:g}")
+        if pin not in maps or volt is None or abs(float(maps[pin]) * volt - want) > 1e-9:
+            out.append(f"voltage_map {pin} {maps.get(pin)} (voltage_unit x {volt}), expected {want:g} V")
     hdr = re.search(r"section (\w+), (-?[0-9.]+) C, VDD ([0-9.]+) V", text[:2000])
     if not hdr or (hdr.group(1), float(hdr.group(2)), float(hdr.group(3))) != (proc, temp, vdd):
         out.append(f"header says models {hdr.group(0) if hdr else '(none)'}, spec: section {proc}, {temp:g} C, "

@@ -12,7 +12,10 @@ merged GDS complete; Magic drc(full) 0 and KLayout sky130A_mr (feol beol offgrid
 LVS 'Circuits match uniquely' without property errors, with the cells from views/spice and as black boxes from
 the power-pin Verilog views/verilog/ifpac_12t.pp.v (and a copy of it missing one power pin is caught); STA at
 every corner: ours at all characterised corners, the kit at every one of them it has a Liberty of that name for,
-latency and skew at the 64 leaves present and sane (ss slower than tt), no black box (a cell without Liberty),
+latency and skew at the 64 leaves present and sane (ss slower than tt), each STA figure (leaf latency, the logic
+chain's delay, report_power's energy per edge) within 0.5 to 2 x the kit tree's at every corner both have (controls:
+our record with every figure / 150, and moved 5 % past either end of the band, must fail; 5 % inside passes), no
+black box (a cell without Liberty),
 the chain of logic gates (d -> gate_q) timed through every one of its gates at every corner (ss slower than tt);
 every cell of the library (each cells/*.spice) placed at least once in the routed DEF (controls: a DEF copy without
 fill_8's instances, and a cells/ copy with one cell more, must each fail, naming the cell); the report written; the
@@ -170,6 +173,77 @@ def library_in_block(t, a, deff):
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"     # corners both libraries have, same names and conditions
 
 
+# Our tree against the kit's: the same design, die, SDC and flow with cells of the same drives, so each STA figure
+# of ours is within this factor of the kit's (measured: 0.70 to 1.23). Our Liberty's figures are only as true as
+# its numbers in the units it states; the kit's views are a reference made apart from ours.
+KIT_RATIO = (0.5, 2.0)
+
+
+def kit_figures(r, corner):
+    """{figure: value} of one platform's STA at a corner: the latest leaf latency (A, Y; clk rise, fall, ps), the
+    logic-gate chain's delay (d rise, fall, ps) and report_power's energy per clock edge (fJ)."""
+    s = r.get("sta", {}).get(corner, {})
+    out = {f"latency max at leaf {pin}, clk {e}": s.get(f"{e}_{pin}", {}).get("max_ps")
+           for e in ("rise", "fall") for pin in ("A", "Y")}
+    out.update({f"logic-gate chain, d {e}": s.get("gate_path", {}).get(e, {}).get("delay_ps") for e in ("rise", "fall")})
+    out["report_power energy per edge"] = s.get("report_power_energy_per_edge_fJ")
+    return out
+
+
+def kit_ratio_problems(us, kit, corners):
+    """[(corner, figure, ours, the kit's, ratio)] of the figures outside KIT_RATIO (or missing), and the ratios."""
+    bad, ratios = [], []
+    for c in corners:
+        k = kit_figures(kit, c)
+        for name, u in kit_figures(us, c).items():
+            ok = isinstance(u, (int, float)) and isinstance(k.get(name), (int, float)) and u > 0 and k[name] > 0
+            ratio = u / k[name] if ok else None
+            if ratio is not None:
+                ratios.append(ratio)
+            if ratio is None or not KIT_RATIO[0] <= ratio <= KIT_RATIO[1]:
+                bad.append((c, name, u, k.get(name), ratio))
+    return bad, ratios
+
+
+def scaled_record(r, f):
+    """A copy of a platform's results with every figure kit_figures reads multiplied by f."""
+    r = json.loads(json.dumps(r))
+    for s in r.get("sta", {}).values():
+        for key, x in s.items():
+            if isinstance(x, dict) and "max_ps" in x:
+                x["max_ps"] *= f
+        for x in s.get("gate_path", {}).values():
+            x["delay_ps"] *= f
+        if isinstance(s.get("report_power_energy_per_edge_fJ"), (int, float)):
+            s["report_power_energy_per_edge_fJ"] *= f
+    return r
+
+
+def kit_ratio_check(t, us, kit, corners, rows):
+    bad, ratios = kit_ratio_problems(us, kit, corners)
+    t.check("ifpac_12t: every STA figure within %g to %g x the kit tree's at %s" % (
+        KIT_RATIO[0], KIT_RATIO[1], ", ".join(corners)), ratios and not bad,
+        "; ".join("%s %s: %s vs %s" % (c, n, u, k) for c, n, u, k, _ in bad[:3]) or
+        "ratios %.2f .. %.2f" % (min(ratios), max(ratios)) if ratios else "no figures")
+    if not ratios:
+        return
+    lo, hi = min(ratios), max(ratios)
+    # the issue-30 damage (every delay 150 times too short), and the record moved just past each end of the band
+    # and just inside it
+    for what, f, inside in (("every figure / 150 (a Liberty read in the wrong unit)", 1 / 150, None),
+                            ("the largest ratio 5 %% above %g" % KIT_RATIO[1], KIT_RATIO[1] * 1.05 / hi,
+                             KIT_RATIO[1] * 0.95 / hi),
+                            ("the smallest ratio 5 %% below %g" % KIT_RATIO[0], KIT_RATIO[0] / 1.05 / lo,
+                             KIT_RATIO[0] / 0.95 / lo)):
+        caught = bool(kit_ratio_problems(scaled_record(us, f), kit, corners)[0])
+        inside_ok = inside is None or not kit_ratio_problems(scaled_record(us, inside), kit, corners)[0]
+        t.check("ifpac_12t: control: a results copy with %s fails the kit comparison%s" % (
+            what, "" if inside is None else " (5 % inside passes)"), caught and not bad and inside_ok,
+            "x %.4g" % f)
+        rows.append(dict(fault="block STA record: %s" % what, check="block: STA figures against the kit tree's",
+                         pristine_ok=not bad and inside_ok, damaged_ok=not caught, detail="x %.4g" % f))
+
+
 def gate_chain():
     """The logic-gate instances of the design, in chain order (d -> gate_q)."""
     return re.findall(r"^\s*\w+\s+(u_g_\w+)\s*\(", open(DESIGN).read(), re.M)
@@ -318,6 +392,12 @@ def main():
             common = sorted(set(kit.get("sta", {})) & set(us.get("sta", {})))
             t.check("both libraries timed at the same PVT names", len(common) >= 2 and TT in common and SS in common
                     and set(kit.get("sta", {})) <= set(us.get("sta", {})), ", ".join(common))
+            rows = []
+            kit_ratio_check(t, us, kit, common, rows)
+            if a.fault_json:
+                with open(a.fault_json, "a") as f:
+                    for r in rows:
+                        f.write(json.dumps(r) + "\n")
     if os.path.isfile(REPORT):
         txt = open(REPORT).read()
         t.check("reports/clock_tree.md written with both platforms", "sky130_fd_sc_hd" in txt and re.search(r"skew at leaf A \(ps\) \| [0-9.]+ \| [0-9.]+", txt),

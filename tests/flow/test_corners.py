@@ -6,7 +6,7 @@
 
 Per corner given:
  spot     one arc (an input pin and sense of a logic cell, the other inputs at the values that make the output
-          follow it) re-simulated in
+          follow it) at a point of its tables (slew and load as the file's indices and units give them) re-simulated in
           a deck of its own (the kit's combined lib read whole, ngspice's default tolerances, every step at most
           1/32 of the fastest edge): delay and transition within 10 % of the re-simulated value at that grid point.
           Arc (among every arc of every logic cell), edge and point are drawn at random, seeded by the date and
@@ -17,6 +17,13 @@ Per corner given:
  fault    the same comparison against copies of the Liberty with that table value halved, 10.5 % above and
           10.5 % below the re-simulated delay must fail; 9.5 % above and below must pass.
  sta      OpenSTA reads views/lib/ifpac_12t__<corner>.lib and times tests/cases/sta_chain.v with no warning.
+ seconds  OpenSTA (commands in ns and pF by set_cmd_units, whatever the file's units) times the six drivers of
+          tests/cases/sta_spice_chain.v (50 ps input slew, 20 fF load) and ngspice simulates them on the cells'
+          extracted netlists: each edge's arrival within 10 % (issue 1's limit for a re-simulated delay).
+ watts    every leakage_power state and cell_leakage_power of every cell (the antenna diode's too) against the
+          independent bench's DC (tests/flow/libbench.py, 5 % or 1e-4 nW), in watts through the file's
+          leakage_power_unit.  Fault controls (--sta-all) on copies of ff_100C_1v95 with time_unit "1ps",
+          capacitive_load_unit (1, "ff") and leakage_power_unit "1pW", every number left as it is: each must fail.
  provenance  the digest in that Liberty's header equals the digest of the current inputs
           (flow/charlib/provenance.py); else it fails naming the inputs that changed (run `make lib`).
  coverage every cell of cells/ is in that Liberty with every input pin's capacitance, timing and internal_power
@@ -25,11 +32,15 @@ Per corner given:
           tests/flow/libspec.py; never the characterisation's constants): one file per corner of the spec and no
           other, the corner its name encodes (process, temperature, VDD: ours from the spec, the kit's from the
           kit's sky130_fd_sc_hd Liberty file of that name) in nom_temperature, nom_voltage, its operating_conditions
-          (the default), voltage_map and the models section in its header; delay thresholds 50 %, slew thresholds
+          (the default), voltage_map (in volts through its voltage_unit) and the models section in its header;
+          every unit (time, voltage, current, pulling resistance, leakage power, capacitive load) stated as a
+          unit of its quantity; delay thresholds 50 %, slew thresholds
           30 % and 70 % (rise and fall); every table template and every table 7 x 7 with index_1 the input slew and
           index_2 the output load; every cell's area equal to its LEF SIZE (views/lef).  Fault controls on copies
           of ss_125C_1v62: slew thresholds at 20/80 %, each threshold 1 % either side, a 6x7, an 8x7 and a 7x6
-          table, the template's axes swapped, 1.60 V in place of 1.62 V, 10 mV and 1 C either side, the models
+          table, the template's axes swapped, 1.60 V in place of 1.62 V, 10 mV and 1 C either side, voltage_unit
+          "1mV" with the numbers left in volts, a time_unit that is not a time, no leakage_power_unit, a
+          capacitive_load_unit that is not a capacitance, the models
           of tt named in its header, the tt file under the ss name, an area changed: each must fail.
  derived  in every committed file the entries derived from others agree with them (4 significant digits: within
           0.1 %): cell_leakage_power the mean of the cell's leakage_power states, an input pin's capacitance the
@@ -40,8 +51,8 @@ Per corner given:
  regen    (--regen) the whole corner is characterised again into build/char/regen/ and must equal the committed
           Liberty byte for byte (a difference named by cell, group and table: flow/charlib/libdiff.py); the time of
           every cell and of the corner is printed.
---sta-all runs the sta, provenance, coverage and spec checks on every corner's committed Liberty (also those not
-given).  --report writes the
+--sta-all runs the sta, seconds, watts, provenance, coverage and spec checks on every corner's committed Liberty
+(also those not given).  Every Liberty number is read in the unit its file states (libread.units).  --report writes the
 times, the spot checks and the results as markdown.  Last line "N passed, M failed"; exit 1 if any failed.
 """
 import argparse
@@ -56,6 +67,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 import characterize as CH  # noqa: E402
+import libbench as LB  # noqa: E402
 from charlib import bench as B  # noqa: E402
 from charlib import common as C  # noqa: E402
 from charlib import extract as X  # noqa: E402
@@ -68,9 +80,13 @@ from test_liberty import coverage, find_group, set_point  # noqa: E402  (one cov
 
 WORK = os.path.join(C.CHAR_DIR, "corners")
 STA_CHAIN = os.path.join(ROOT, "tests", "cases", "sta_chain.v")
+SPICE_CHAIN = os.path.join(ROOT, "tests", "cases", "sta_spice_chain.v")
+CHAIN_SLEW, CHAIN_LOAD = 50e-12, 20e-15    # the chain's input slew (s) and output load (F), both sides
+# issue 1's limit for a re-simulated delay; measured on the committed views: 0.1 to 2.6 % (ff_n40C_1v98 rise)
+CHAIN_TOL = 0.10
 TOL = 0.10                 # re-simulation against the table, relative to the re-simulated value
 PAST, INSIDE = 1.05, 0.95  # fault controls: this far past the limit must fail, this far inside must pass
-MIN_NS = 0.020             # spot points: table delay and transition above this
+MIN_S = 20e-12             # spot points: table delay and transition above this
 RESIM_DIV = C.TMAX_DIV * 4  # re-simulation step: 1/32 of the fastest edge
 
 results = []
@@ -86,9 +102,16 @@ def lib_path(corner, d=C.LIB_DIR):
 
 
 def tables(text, cell, aid):
-    """{table: rows} of the timing tables of one cell's arc `aid` (common.arc_id) in a Liberty text."""
+    """{table: rows in s} of the timing tables of one cell's arc `aid` (common.arc_id) in a Liberty text, and
+    "slew" (s) and "load" (F), the indices of its cell_rise: every number in SI through the file's units
+    (libread.units; a UnitError names the unit the file does not state)."""
+    unit = LR.units(LR.parse(text))
     t = next(t for (i, _), t in LR.arcs(LR.cells(text)[cell]).items() if i == aid)
-    return {k: t.table(k)[2] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    out = {k: [[x * unit["time"] for x in r] for r in t.table(k)[2]]
+           for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    i1, i2, _ = t.table("cell_rise")
+    out.update(slew=[x * unit["time"] for x in i1], load=[x * unit["capacitance"] for x in i2], time_unit=unit["time"])
+    return out
 
 
 # ------------------------------------------------------------------------------------------------ spot check
@@ -99,8 +122,8 @@ def pick(corner, seed, text):
     short, aid = rng.choice(arcs)
     edge = rng.choice(("rise", "fall"))
     t = tables(text, C.cell_name(short), aid)
-    pts = [(i, j) for i in range(len(C.SLEWS_NS)) for j in range(len(C.LOADS_FF_PER_DRIVE))
-           if t[f"cell_{edge}"][i][j] > MIN_NS and t[f"{edge}_transition"][i][j] > MIN_NS]
+    pts = [(i, j) for i in range(len(t["slew"])) for j in range(len(t["load"]))
+           if t[f"cell_{edge}"][i][j] > MIN_S and t[f"{edge}_transition"][i][j] > MIN_S]
     i, j = rng.choice(pts)
     return short, aid, edge, i, j
 
@@ -146,10 +169,11 @@ def bench_lines(short, corner, slew_ns, load_pf, trimmed, wd):
 
 def spot_errors(text, short, aid, edge, i, j, d, tr):
     """(delay error, transition error, table delay, table transition) of a Liberty text's values at [i][j] of the
-    arc against the re-simulated delay d and transition tr (s), relative to the re-simulated values."""
+    arc (s, through the file's time_unit) against the re-simulated delay d and transition tr (s), relative to the
+    re-simulated values."""
     t = tables(text, C.cell_name(short), aid)
     td, tt = t[f"cell_{edge}"][i][j], t[f"{edge}_transition"][i][j]
-    return abs(td - d * 1e9) / (d * 1e9), abs(tt - tr * 1e9) / (tr * 1e9), td, tt
+    return abs(td - d) / d, abs(tt - tr) / tr, td, tt
 
 
 def spot(corner, seed, faults):
@@ -157,13 +181,15 @@ def spot(corner, seed, faults):
     lib = lib_path(corner)
     text = open(lib).read()
     short, aid, edge, i, j = pick(corner, seed, text)
-    sl, ld = C.SLEWS_NS[i], C.loads_pf(C.cell_info(short)["drive"])[j]
     t = tables(text, C.cell_name(short), aid)
+    # the point where the file puts it, in ns and pF for the benches
+    sl, ld = t["slew"][i] * 1e9, t["load"][j] * 1e12
     td, tt = t[f"cell_{edge}"][i][j], t[f"{edge}_transition"][i][j]
+    unit = t["time_unit"]
     wd = os.path.join(WORK, corner, short)
     d, tr = resim(short, aid, corner, sl, ld, edge, os.path.join(wd, "resim", aid))
     where = f"{short} {aid} {edge} at slew {C.sig(sl)} ns, load {C.sig(ld * 1e3)} fF (point {i + 1},{j + 1})"
-    row = dict(corner=corner, arc=where, table_ps=(td * 1e3, tt * 1e3))
+    row = dict(corner=corner, arc=where, table_ps=(td * 1e12, tt * 1e12))
     if d is None or tr is None:
         check(f"{corner} spot: {where}", False, "measurement failed")
         row.update(ok=False)
@@ -171,8 +197,9 @@ def spot(corner, seed, faults):
     ed, et, _, _ = spot_errors(text, short, aid, edge, i, j, d, tr)
     ok = ed <= TOL and et <= TOL
     check(f"{corner} spot: {where}", ok,
-          f"delay sim {d * 1e12:.2f} ps vs table {td * 1e3:.2f} ps ({100 * ed:.2f} %), transition sim "
-          f"{tr * 1e12:.2f} ps vs table {tt * 1e3:.2f} ps ({100 * et:.2f} %), limit {100 * TOL:g} %")
+          f"delay sim {d * 1e12:.2f} ps vs table {td * 1e12:.2f} ps ({100 * ed:.2f} %), transition sim "
+          f"{tr * 1e12:.2f} ps vs table {tt * 1e12:.2f} ps ({100 * et:.2f} %), limit {100 * TOL:g} % (the table in "
+          f"its time_unit of {unit * 1e12:g} ps)")
     row.update(ok=ok, sim_ps=(d * 1e12, tr * 1e12), err_pct=(100 * ed, 100 * et))
     # fault controls: copies with that table value halved, and just past (and inside) the limit either side of
     # the re-simulated delay, through the same comparison
@@ -180,18 +207,20 @@ def spot(corner, seed, faults):
     span = find_group(text, C.cell_name(short), "timing", related_pin=arc["pin"], timing_sense=arc["sense"])
     flagged = lambda v: spot_errors(set_point(text, span, f"cell_{edge}", i, j, v), short, aid, edge, i, j, d, tr)[0] > TOL
     check_name = f"corner spot check: re-simulation within {100 * TOL:g} %"
-    for fault, value, inside in (("delay halved", td / 2, None),
+    # the values written into the copies are in the file's time_unit
+    for fault, value, inside in (("delay halved", td / 2 / unit, None),
                                  (f"delay {100 * PAST * TOL:g} % above the re-simulated value",
-                                  d * 1e9 * (1 + PAST * TOL), d * 1e9 * (1 + INSIDE * TOL)),
+                                  d / unit * (1 + PAST * TOL), d / unit * (1 + INSIDE * TOL)),
                                  (f"delay {100 * PAST * TOL:g} % below the re-simulated value",
-                                  d * 1e9 * (1 - PAST * TOL), d * 1e9 * (1 - INSIDE * TOL))):
+                                  d / unit * (1 - PAST * TOL), d / unit * (1 - INSIDE * TOL))):
         caught, inside_ok = flagged(value), inside is None or not flagged(inside)
         label = (f"Liberty spot check: {fault}: {short} {aid} cell_{edge} point {i + 1},{j + 1}" +
                  (f" ({100 * INSIDE * TOL:g} % passes)" if inside else ""))
         check(f"{corner} fault control: {label} is flagged", caught and ok and inside_ok,
-              f"table {value * 1e3:.2f} ps vs sim {d * 1e12:.2f} ps")
+              f"table {value * unit * 1e12:.2f} ps vs sim {d * 1e12:.2f} ps")
         faults.append(dict(fault=f"{label} ({corner})", check=check_name, pristine_ok=ok and inside_ok,
-                           damaged_ok=not caught, detail=f"table {value * 1e3:.2f} ps vs re-simulated {d * 1e12:.2f} ps"))
+                           damaged_ok=not caught, detail=f"table {value * unit * 1e12:.2f} ps vs re-simulated "
+                                                         f"{d * 1e12:.2f} ps"))
     # the trimmed model copy gives the same numbers as the whole lib
     (ra, la), (rb, lb) = (bench_lines(short, corner, sl, ld, tr_, os.path.join(wd, "trimmed" if tr_ else "whole"))
                           for tr_ in (True, False))
@@ -201,6 +230,143 @@ def spot(corner, seed, faults):
           "identical PT and LEAK lines" if same else f"rc {ra}/{rb}; {la} vs {lb}")
     row.update(models_same=same)
     return row
+
+
+# ------------------------------------------------------------------------------------------------ in seconds
+def chain_stages(path=SPICE_CHAIN):
+    """[(cell, instance, input net, output net)] of the chain netlist, in order."""
+    return [(C.cell_name(m.group(1)), m.group(2), m.group(3), m.group(5)) for m in re.finditer(
+        r"^\s*ifpac_12t__(\w+)\s+(\w+)\s*\(\.A\((\w+)\),\s*\.(X|Y)\((\w+)\)\);", open(path).read(), re.M)]
+
+
+def chain_sta(lib, wd):
+    """OpenSTA's arrival at the chain's output (s) for the input rising and falling, the commands in seconds and
+    farads whatever the file's units (set_cmd_units), or the reason it has none."""
+    os.makedirs(wd, exist_ok=True)
+    tcl = os.path.join(wd, "chain.tcl")
+    with open(tcl, "w") as f:
+        f.write(f"""read_liberty {lib}
+read_verilog {SPICE_CHAIN}
+link_design sta_spice_chain
+set_cmd_units -time ns -capacitance pF
+create_clock -name vclk -period 20
+set_input_delay 0 -clock vclk [get_ports in]
+set_output_delay 0 -clock vclk [get_ports out]
+set_input_transition {CHAIN_SLEW * 1e9:.6g} [get_ports in]
+set_load {CHAIN_LOAD * 1e12:.6g} [get_ports out]
+foreach edge {{rise fall}} {{
+    report_checks -${{edge}}_from [get_ports in] -to [get_ports out] -path_delay max -digits 6
+}}
+""")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", tcl], capture_output=True, text=True, cwd=wd)
+    # each report prints the arrival twice, the second time negated in the slack sum
+    arr = [float(x) * 1e-9 for x in re.findall(r"^\s*([0-9.]+)\s+data arrival time", p.stdout, re.M)]
+    if p.returncode != 0 or len(arr) != 2:
+        return f"OpenSTA rc={p.returncode}, arrivals {arr}: {(p.stdout + p.stderr)[-300:]}"
+    return arr
+
+
+def chain_spice(corner, cond, spec, wd):
+    """ngspice's delay (s) from the input's to the output's 50 % crossing of the chain on the cells' extracted
+    netlists, an ideal ramp of CHAIN_SLEW (spec slew thresholds) rising, then falling, into the input and
+    CHAIN_LOAD on the output, or the reason it has none."""
+    vdd = cond[2]
+    th = spec["thresholds"]
+    stages = chain_stages()
+    nets = sorted({X.netlist(c) for c, *_ in stages})
+    ramp = CHAIN_SLEW / ((th["slew_upper_threshold_pct"] - th["slew_lower_threshold_pct"]) / 100)
+    t0, t1, tstop = 50e-12, 4e-9, 8e-9
+    L = LB.header(cond, nets, f"chain {corner}", True)
+    L += [f"Vpwr vpwr 0 {vdd:g}",
+          f"Vin in 0 pwl(0 0 {t0:.6e} 0 {t0 + ramp:.6e} {vdd:g} {t1:.6e} {vdd:g} {t1 + ramp:.6e} 0)"]
+    for cell, inst, a, y in stages:
+        conn = dict(LB.PORT, A=a, X=y, Y=y)
+        L.append(C.instance(f"X{inst}", cell, C.subckt_ports(X.netlist(cell), cell), conn))
+    mid_in, mid_out = vdd * th["delay_input_threshold_pct"] / 100, vdd * th["delay_output_threshold_pct"] / 100
+    L += [f"Cl out 0 {CHAIN_LOAD:.6e}", f".tran 0.5p {tstop:.6e} 0 2p",
+          f".meas tran drise trig v(in) val={mid_in:.6g} rise=1 targ v(out) val={mid_out:.6g} cross=1",
+          f".meas tran dfall trig v(in) val={mid_in:.6g} fall=1 targ v(out) val={mid_out:.6g} cross=2", ".end"]
+    out, _, rc = C.run_ngspice(wd, "chain.sp", "\n".join(L) + "\n")
+    vals = {m.group(1).lower(): float(m.group(2)) for m in re.finditer(r"^(drise|dfall)\s*=\s*([-+0-9.eE]+)", out,
+                                                                       re.M | re.I)}
+    if rc != 0 or set(vals) != {"drise", "dfall"}:
+        return f"ngspice rc={rc}, measured {vals}"
+    return [vals["drise"], vals["dfall"]]
+
+
+def chain_errors(sta_s, spice_s):
+    """Relative errors of OpenSTA's arrivals against ngspice's delays, or None."""
+    if isinstance(sta_s, str) or isinstance(spice_s, str):
+        return None
+    return [abs(a - b) / b for a, b in zip(sta_s, spice_s)]
+
+
+def seconds_check(corner, spec, faults, controls):
+    """The corner's Liberty in seconds and watts: OpenSTA's arrival over the chain against ngspice on the
+    extracted cells (CHAIN_TOL), and every leakage_power state and cell_leakage_power of every cell (and the
+    antenna diode's) against the independent bench's DC (libbench, 5 %). With controls, copies of the file with
+    time_unit 1ps, capacitive_load_unit ff and leakage_power_unit 1pW, the numbers unchanged, must fail."""
+    cond = spec["corners"][corner]
+    lib = lib_path(corner)
+    text = open(lib).read()
+    wd = os.path.join(WORK, corner, "seconds")
+    spice_s = chain_spice(corner, cond, spec, os.path.join(wd, "spice"))
+    judge = lambda path, tag: _judge_chain(path, os.path.join(wd, tag), spice_s)
+    sta_s, errs = judge(lib, "sta")
+    ok = errs is not None and max(errs) <= CHAIN_TOL
+    detail = (f"rise/fall: OpenSTA {sta_s[0] * 1e12:.1f} / {sta_s[1] * 1e12:.1f} ps, ngspice {spice_s[0] * 1e12:.1f} / "
+              f"{spice_s[1] * 1e12:.1f} ps ({100 * errs[0]:.1f} / {100 * errs[1]:.1f} %, limit {100 * CHAIN_TOL:g} %)"
+              if errs is not None else f"{sta_s if isinstance(sta_s, str) else spice_s}")
+    check(f"{corner} seconds: OpenSTA on the Liberty against ngspice on the extracted cells, "
+          f"{len(chain_stages())}-cell chain", ok, detail)
+    sessions = LB.plan(corner, cond, spec, text, kinds=("dc", "diode"))
+    sims = {}
+    for key, (_, run) in sorted(sessions.items()):
+        try:
+            sims[key] = run(True)
+        except Exception as e:      # noqa: BLE001  (a failed session is a failing row of compare)
+            sims[key] = e
+    leak = lambda t: [r for r in LB.compare(t, sims, cond) if r["kind"] == "leakage" or r["cell"] == "library"]
+    rows = leak(text)
+    bad = [r for r in rows if not r["ok"]]
+    worst = max(rows, key=lambda r: r["err"]) if rows else None
+    check(f"{corner} watts: every leakage state of every cell re-simulated at DC (independent bench) within "
+          f"{100 * LB.LEAK_TOL:g} %", rows and not bad,
+          "; ".join(f"{r['cell']} {r['what']}: {r['detail']}" for r in (bad or [worst])[:3]) if rows else "no rows")
+    if not controls:
+        return
+    for fault, damaged, how in (
+            ('time_unit "1ps" (the numbers left in ns)', text.replace('time_unit : "1ns";', 'time_unit : "1ps";', 1),
+             "chain"),
+            ('capacitive_load_unit (1, "ff") (the numbers left in pF)',
+             text.replace('capacitive_load_unit (1, "pf");', 'capacitive_load_unit (1, "ff");', 1), "chain"),
+            ('leakage_power_unit "1pW" (the numbers left in nW)',
+             text.replace('leakage_power_unit : "1nW";', 'leakage_power_unit : "1pW";', 1), "leakage")):
+        path = os.path.join(wd, "damaged.lib")
+        with open(path, "w") as f:
+            f.write(damaged)
+        if how == "chain":
+            d_sta, d_errs = judge(path, "damaged")
+            caught = d_errs is None or max(d_errs) > CHAIN_TOL
+            msg = (f"OpenSTA {d_sta[0] * 1e12:.3g} / {d_sta[1] * 1e12:.3g} ps against ngspice "
+                   f"{spice_s[0] * 1e12:.1f} / {spice_s[1] * 1e12:.1f} ps" if d_errs is not None else str(d_sta))
+            name = "Liberty in seconds: OpenSTA chain against ngspice"
+        else:
+            d_bad = [r for r in leak(damaged) if not r["ok"]]
+            caught = damaged != text and bool(d_bad)
+            msg = f"{len(d_bad)} leakage values flagged" + (f", e.g. {d_bad[0]['cell']} {d_bad[0]['what']}: "
+                                                            f"{d_bad[0]['detail']}" if d_bad else "")
+            name = "Liberty in watts: leakage re-simulated at DC"
+        pristine = ok if how == "chain" else bool(rows) and not bad
+        caught = caught and damaged != text
+        check(f"{corner} fault control: a copy with {fault} fails", caught and pristine, msg)
+        faults.append(dict(fault=f"Liberty {corner} copy: {fault}", check=name, pristine_ok=pristine,
+                           damaged_ok=not caught, detail=msg))
+
+
+def _judge_chain(path, wd, spice_s):
+    sta_s = chain_sta(path, wd)
+    return sta_s, chain_errors(sta_s, spice_s)
 
 
 # ------------------------------------------------------------------------------------------------ sta, regen
@@ -344,6 +510,12 @@ def spec_check(corners, faults, controls):
                 ("inv_4 area 1 % larger than its LEF SIZE", name, re.sub(
                     r"(cell \(\"%s\"\) \{\n\s*area : )([0-9.]+)" % C.cell_name("inv_4"),
                     lambda m: m.group(1) + f"{float(m.group(2)) * 1.01:.6g}", text))]
+    # units: volts stated as millivolts (every voltage 1000 times too small), a unit of another quantity, none
+    damaged += [('voltage_unit "1mV" (the numbers left in volts)', name, attrs([("voltage_unit", '"1mV"')])),
+                ('time_unit "1nV" (not a time)', name, attrs([("time_unit", '"1nV"')])),
+                ("leakage_power_unit not stated", name, re.sub(r"\n\s*leakage_power_unit : [^;]*;", "", text, 1)),
+                ('capacitive_load_unit (1, "pv")', name, re.sub(r'capacitive_load_unit \(1, "pf"\)',
+                                                                'capacitive_load_unit (1, "pv")', text, 1))]
     pristine = not S.problems(name, text, spec, sizes)
     for fault, fname, t in damaged:
         probs = S.problems(fname, t, spec, sizes) if t != text else []
@@ -458,6 +630,10 @@ def main():
             provenance(c, current[c])
             stas[c] = sta(c)
         spec_check(read, faults, a.sta_all)
+        spec = S.read_spec()
+        for c in read:
+            if os.path.exists(lib_path(c)):
+                seconds_check(c, spec, faults, controls=a.sta_all and c == DERIVED_CONTROL)
         for c in corners:
             if a.regen:
                 regens[c] = regen(c, a.jobs, current[c])

@@ -41,7 +41,9 @@ Per corner (names: tt = tt_025C_1v80, ss = ss_125C_1v62, ff = ff_n40C_1v98):
               within 5 % (or 1e-4 nW).  The timing
               group compared is the one with the sense the simulated output followed.  Fault controls (tt):
               copies with every rise_power plus C_load VDD^2, nor2_1's cell_rise and cell_fall swapped, inv_4's
-              rise_power and fall_power swapped, nand2_2's timing_sense swapped, inv_4's leakage doubled; and for
+              rise_power and fall_power swapped, nand2_2's timing_sense swapped, inv_4's leakage doubled, and
+              with time_unit 1ps, capacitive_load_unit ff, voltage_unit 1mV or leakage_power_unit 1pW, the
+              numbers left as they are (every number is compared in the unit its file states); and for
               each limit (tt, ss: buf_8's delay and transition; tt: its energy, pin capacitance and leakage, and
               per kind the first value whose limit is a floor) a copy with that value just past the limit above
               and below (1.05 x the limit; the pin capacitance 1.1 x: 5.5 %) must fail, one just inside (0.95 x;
@@ -632,6 +634,14 @@ def bench_faults(corner, text, sims, cond):
                   tsp("nand2_2")), [full("nand2_2")]),
              ("inv_4: every leakage_power and cell_leakage_power doubled",
               scale_values(text, cell_span(text, full("inv_4")), ("value", "cell_leakage_power"), 2.0), [full("inv_4")])]
+    # a unit the numbers are not in (each number left as it is): the file then says something else in seconds,
+    # farads, joules or watts
+    for unit, stated in (('time_unit : "1ns";', 'time_unit : "1ps";'),
+                         ('capacitive_load_unit (1, "pf");', 'capacitive_load_unit (1, "ff");'),
+                         ('voltage_unit : "1V";', 'voltage_unit : "1mV";'),
+                         ('leakage_power_unit : "1nW";', 'leakage_power_unit : "1pW";')):
+        cases.append((f"{stated.split()[0]} {stated.split(None, 1)[1].strip(' ;:')} (the numbers left as they are)",
+                      text.replace(unit, stated, 1), None))
     for fault, damaged, only in cases:
         pristine = all(r["ok"] for r in LB.compare(text, sims, cond, only))
         bad = [r for r in LB.compare(damaged, sims, cond, only) if not r["ok"]]
