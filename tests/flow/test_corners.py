@@ -116,7 +116,9 @@ def tables(text, cell, aid):
 
 # ------------------------------------------------------------------------------------------------ spot check
 def pick(corner, seed, text):
-    """(short, arc id, edge, i_slew, j_load) drawn with a generator seeded by seed and corner."""
+    """(short, arc id, edge, i_slew, j_load) drawn with a generator seeded by seed and corner; the point None
+    when no point of the arc's tables is above MIN_S (every cell is slower than that somewhere in its table, so a
+    table that is not says its numbers are not seconds in its time_unit)."""
     rng = random.Random(f"{seed}/{corner}")
     arcs = [(f"{k}_{n}", a["id"]) for k, n in C.TIMED for a in C.cell_info(f"{k}_{n}")["arcs"]]
     short, aid = rng.choice(arcs)
@@ -124,7 +126,7 @@ def pick(corner, seed, text):
     t = tables(text, C.cell_name(short), aid)
     pts = [(i, j) for i in range(len(t["slew"])) for j in range(len(t["load"]))
            if t[f"cell_{edge}"][i][j] > MIN_S and t[f"{edge}_transition"][i][j] > MIN_S]
-    i, j = rng.choice(pts)
+    i, j = rng.choice(pts) if pts else (None, None)
     return short, aid, edge, i, j
 
 
@@ -180,8 +182,16 @@ def spot(corner, seed, faults):
     """Spot check, model identity and fault control of one corner; returns a summary dict for the report."""
     lib = lib_path(corner)
     text = open(lib).read()
-    short, aid, edge, i, j = pick(corner, seed, text)
+    try:
+        short, aid, edge, i, j = pick(corner, seed, text)
+    except LR.UnitError as e:
+        check(f"{corner} spot: the Liberty's units", False, str(e))
+        return dict(corner=corner, ok=False)
     t = tables(text, C.cell_name(short), aid)
+    if i is None:
+        check(f"{corner} spot: {short} {aid} {edge}", False, f"no point of its tables above {MIN_S * 1e12:g} ps in "
+              f"seconds (the longest cell_{edge}: {max(map(max, t[f'cell_{edge}'])) * 1e12:.3g} ps)")
+        return dict(corner=corner, ok=False)
     # the point where the file puts it, in ns and pF for the benches
     sl, ld = t["slew"][i] * 1e9, t["load"][j] * 1e12
     td, tt = t[f"cell_{edge}"][i][j], t[f"{edge}_transition"][i][j]
@@ -382,6 +392,7 @@ def sta(corner):
         f.write(f"""read_liberty {lib}
 read_verilog {STA_CHAIN}
 link_design sta_chain
+set_cmd_units -time ns -capacitance pF
 create_clock -name vclk -period 5
 set_input_delay 0 -clock vclk [get_ports in]
 set_output_delay 0 -clock vclk [get_ports {{out out2}}]

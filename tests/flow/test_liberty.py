@@ -780,6 +780,7 @@ def sta_check(corner):
         f.write(f"""read_liberty {lib}
 read_verilog {STA_CHAIN}
 link_design sta_chain
+set_cmd_units -time ns -capacitance pF
 create_clock -name vclk -period 5
 set_input_delay 0 -clock vclk [get_ports in]
 set_output_delay 0 -clock vclk [get_ports {{out out2}}]
