@@ -245,7 +245,9 @@ def dc_deck(cond, cells, pins, trimmed=True):
         L += [f"Vp{k} p{k} 0 {vdd:g}", f"X{k} " + " ".join(conn.get(p, f"y{k}") for p in ports) + f" {c}"]
     ctl = [".control", "set noaskquit"]
     for k, st in enumerate(states(pins)):
-        ctl += [f"alter vin_{p.lower()} = {v * vdd:g}" for p, v in st.items()] + ["op"]
+        # each op starts from the solution before it; the first from none can end in ngspice's transient-op
+        # fallback, which is no DC solution (ss, -40 C: nA left in the supplies), so that state is solved twice
+        ctl += [f"alter vin_{p.lower()} = {v * vdd:g}" for p, v in st.items()] + ["op"] * (2 if k == 0 else 1)
         ctl += [f"let i{j} = i(vp{j})" for j in range(len(cells))]
         ctl += [f"let o{j} = v(y{j})" if has else f"let o{j} = 0" for j, has in enumerate(outs)]
         ctl.append(f'echo "DC {k} ' + " ".join(f"$&i{j}" for j in range(len(cells))) + " " +
