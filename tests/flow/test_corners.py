@@ -18,8 +18,9 @@ Per corner given:
           10.5 % below the re-simulated delay must fail; 9.5 % above and below must pass.
  sta      OpenSTA reads views/lib/ifpac_12t__<corner>.lib and times tests/cases/sta_chain.v with no warning.
  seconds  OpenSTA (commands in ns and pF by set_cmd_units, whatever the file's units) times the six drivers of
-          tests/cases/sta_spice_chain.v (50 ps input slew, 20 fF load) and ngspice simulates them on the cells'
-          extracted netlists: each edge's arrival within 10 % (issue 1's limit for a re-simulated delay).
+          tests/cases/sta_spice_chain.v (50 ps input slew, 20 fF load) and ngspice simulates them on the
+          netlists the independent bench extracts from the cells' GDS (tests/flow/libbench_extract.py): each edge's
+          arrival within 10 % (issue 1's limit for a re-simulated delay).
  watts    every leakage_power state and cell_leakage_power of every cell (the antenna diode's too) against the
           independent bench's DC (tests/flow/libbench.py on its own extraction, tests/flow/libbench_extract.py,
           always run, even with --no-extract; 5 % or 1e-4 nW), in watts through the file's
@@ -279,13 +280,14 @@ foreach edge {{rise fall}} {{
 
 
 def chain_spice(corner, cond, spec, wd):
-    """ngspice's delay (s) from the input's to the output's 50 % crossing of the chain on the cells' extracted
-    netlists, an ideal ramp of CHAIN_SLEW (spec slew thresholds) rising, then falling, into the input and
-    CHAIN_LOAD on the output, or the reason it has none."""
+    """ngspice's delay (s) from the input's to the output's 50 % crossing of the chain on the cells' netlists as
+    the independent bench extracts them from their GDS (libbench_extract, never the characterisation's), an ideal
+    ramp of CHAIN_SLEW (spec slew thresholds) rising, then falling, into the input and CHAIN_LOAD on the output,
+    or the reason it has none."""
     vdd = cond[2]
     th = spec["thresholds"]
     stages = chain_stages()
-    nets = sorted({X.netlist(c) for c, *_ in stages})
+    nets = sorted({LBX.netlist(c) for c, *_ in stages})
     ramp = CHAIN_SLEW / ((th["slew_upper_threshold_pct"] - th["slew_lower_threshold_pct"]) / 100)
     t0, t1, tstop = 50e-12, 4e-9, 8e-9
     L = LB.header(cond, nets, f"chain {corner}", True)
@@ -293,17 +295,22 @@ def chain_spice(corner, cond, spec, wd):
           f"Vin in 0 pwl(0 0 {t0:.6e} 0 {t0 + ramp:.6e} {vdd:g} {t1:.6e} {vdd:g} {t1 + ramp:.6e} 0)"]
     for cell, inst, a, y in stages:
         conn = dict(LB.PORT, A=a, X=y, Y=y)
-        L.append(C.instance(f"X{inst}", cell, C.subckt_ports(X.netlist(cell), cell), conn))
+        L.append(C.instance(f"X{inst}", cell, C.subckt_ports(LBX.netlist(cell), cell), conn))
     mid_in, mid_out = vdd * th["delay_input_threshold_pct"] / 100, vdd * th["delay_output_threshold_pct"] / 100
-    L += [f"Cl out 0 {CHAIN_LOAD:.6e}", f".tran 0.5p {tstop:.6e} 0 2p",
-          f".meas tran drise trig v(in) val={mid_in:.6g} rise=1 targ v(out) val={mid_out:.6g} cross=1",
-          f".meas tran dfall trig v(in) val={mid_in:.6g} fall=1 targ v(out) val={mid_out:.6g} cross=2", ".end"]
+    # measured in control mode: ngspice sometimes gives up on the run's very last step ("timestep too small" at
+    # tstop), after both edges; the measurements of what it did simulate stand, a run cut short before an edge
+    # has no measurement and fails
+    L += [f"Cl out 0 {CHAIN_LOAD:.6e}", ".control", "set noaskquit", f"tran 0.5p {tstop:.6e} 0 2p",
+          "let drise = -1", "let dfall = -1",
+          f"meas tran drise trig v(in) val={mid_in:.6g} rise=1 targ v(out) val={mid_out:.6g} cross=1",
+          f"meas tran dfall trig v(in) val={mid_in:.6g} fall=1 targ v(out) val={mid_out:.6g} cross=2",
+          'echo "CHAIN $&drise $&dfall"', "quit", ".endc", ".end"]
     out, _, rc = C.run_ngspice(wd, "chain.sp", "\n".join(L) + "\n")
-    vals = {m.group(1).lower(): float(m.group(2)) for m in re.finditer(r"^(drise|dfall)\s*=\s*([-+0-9.eE]+)", out,
-                                                                       re.M | re.I)}
-    if rc != 0 or set(vals) != {"drise", "dfall"}:
-        return f"ngspice rc={rc}, measured {vals}"
-    return [vals["drise"], vals["dfall"]]
+    m = re.search(r"^CHAIN (\S+) (\S+)$", out, re.M)
+    vals = [float(x) for x in m.groups()] if m else []
+    if len(vals) != 2 or min(vals) <= 0:
+        return f"ngspice rc={rc}, measured {vals or 'nothing'}"
+    return vals
 
 
 def chain_errors(sta_s, spice_s):
@@ -637,7 +644,7 @@ def main():
     current = P.inputs(read)
     errs = [] if a.no_extract else CH.do_extract()
     check(f"extraction of the {len(C.all_cells())} cells (C and RC netlists)", not errs, "; ".join(errs[:3]))
-    own, st = LBX.extract([C.cell_name(s) for s in C.all_cells()], a.jobs)     # the watts check's bench netlists
+    own, st = LBX.extract([C.cell_name(s) for s in C.all_cells()], a.jobs)     # the seconds and watts checks' netlists
     check(f"the bench's own extraction of the {len(C.all_cells())} cells from their GDS" + (
           f" ({st['sessions']} Magic sessions: {st['wall_s']:.1f} s wall, {st['cpu_s']:.1f} s CPU)" if st else ""),
           not own, "; ".join(own[:3]))
