@@ -6,9 +6,10 @@
 
 Per corner given:
  spot     one arc (an input pin and sense of a logic cell, the other inputs at the values that make the output
-          follow it) at a point of its tables (slew and load as the file's indices and units give them) re-simulated in
-          a deck of its own (the kit's combined lib read whole, ngspice's default tolerances, every step at most
-          1/32 of the fastest edge): delay and transition within 10 % of the re-simulated value at that grid point.
+          follow it) at a point of its tables (slew and load as the file's indices and units give them)
+          re-simulated in a deck of its own on the netlist the independent bench extracts from the GDS (the kit's
+          combined lib read whole, ngspice's default tolerances, every step at most 1/32 of the fastest edge):
+          delay and transition within 10 % of the re-simulated value at that grid point.
           Arc (among every arc of every logic cell), edge and point are drawn at random, seeded by the date and
           the corner (--seed overrides the date), among the points whose table delay and transition are both
           above 20 ps (a relative error of a delay near 0 says nothing).
@@ -134,8 +135,8 @@ def pick(corner, seed, text):
 
 
 def resim(short, aid, corner, slew_ns, load_pf, edge, wd):
-    """One edge of the input of arc `aid` (the other inputs at their DC value) on the extracted netlist with the
-    whole kit lib: (delay, transition) in s or None."""
+    """One edge of the input of arc `aid` (the other inputs at their DC value) on the netlist the independent bench
+    extracts from the cell's GDS, with the whole kit lib: (delay, transition) in s or None."""
     info = C.cell_info(short)
     n = info["drive"]
     arc = next(a for a in info["arcs"] if a["id"] == aid)
@@ -146,7 +147,7 @@ def resim(short, aid, corner, slew_ns, load_pf, edge, wd):
                                            info["stack"])
     tmax = C.tmax_for(ramp, load_pf * 1e-12, n, RESIM_DIV)
     v0, v1 = (0, vdd) if in_rise else (vdd, 0)
-    net = X.netlist(full)
+    net = LBX.netlist(full)             # the bench's own extraction of the GDS, not the characterisation's
     node = B.PORTMAP[arc["pin"]]
     L, _ = C.deck_header(corner, [net], f"spot check {short} {aid} {edge}")
     lo, hi = C.SLEW_LO * vdd, C.SLEW_HI * vdd
