@@ -63,7 +63,6 @@ import json
 import os
 import random
 import re
-import subprocess
 import sys
 import time
 
@@ -79,6 +78,7 @@ from charlib import libread as LR  # noqa: E402
 from charlib import provenance as P  # noqa: E402
 from inputs import ArgumentParser, guard, liberty_syntax  # noqa: E402
 import libspec as S  # noqa: E402
+from sta_run import run_sta  # noqa: E402
 from charlib import libdiff as D  # noqa: E402
 from test_liberty import coverage, find_group, set_point  # noqa: E402  (one coverage rule for both gates)
 
@@ -256,27 +256,17 @@ def chain_stages(path=SPICE_CHAIN):
 def chain_sta(lib, wd):
     """OpenSTA's arrival at the chain's output (s) for the input rising and falling, the commands in seconds and
     farads whatever the file's units (set_cmd_units), or the reason it has none."""
-    os.makedirs(wd, exist_ok=True)
-    tcl = os.path.join(wd, "chain.tcl")
-    with open(tcl, "w") as f:
-        f.write(f"""read_liberty {lib}
-read_verilog {SPICE_CHAIN}
-link_design sta_spice_chain
-set_cmd_units -time ns -capacitance pF
-create_clock -name vclk -period 20
-set_input_delay 0 -clock vclk [get_ports in]
-set_output_delay 0 -clock vclk [get_ports out]
-set_input_transition {CHAIN_SLEW * 1e9:.6g} [get_ports in]
-set_load {CHAIN_LOAD * 1e12:.6g} [get_ports out]
-foreach edge {{rise fall}} {{
-    report_checks -${{edge}}_from [get_ports in] -to [get_ports out] -path_delay max -digits 6
-}}
-""")
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", tcl], capture_output=True, text=True, cwd=wd)
+    rc, text = run_sta(lib, SPICE_CHAIN, "sta_spice_chain", wd, [
+        "set_output_delay 0 -clock vclk [get_ports out]",
+        f"set_input_transition {CHAIN_SLEW * 1e9:.6g} [get_ports in]",
+        f"set_load {CHAIN_LOAD * 1e12:.6g} [get_ports out]",
+        "foreach edge {rise fall} {",
+        "    report_checks -${edge}_from [get_ports in] -to [get_ports out] -path_delay max -digits 6",
+        "}"], period=20)
     # each report prints the arrival twice, the second time negated in the slack sum
-    arr = [float(x) * 1e-9 for x in re.findall(r"^\s*([0-9.]+)\s+data arrival time", p.stdout, re.M)]
-    if p.returncode != 0 or len(arr) != 2:
-        return f"OpenSTA rc={p.returncode}, arrivals {arr}: {(p.stdout + p.stderr)[-300:]}"
+    arr = [float(x) * 1e-9 for x in re.findall(r"^\s*([0-9.]+)\s+data arrival time", text, re.M)]
+    if rc != 0 or len(arr) != 2:
+        return f"OpenSTA rc={rc}, arrivals {arr}: {text[-300:]}"
     return arr
 
 
@@ -393,31 +383,17 @@ def _judge_chain(path, wd, spice_s):
 def sta(corner):
     lib = lib_path(corner)
     wd = os.path.join(WORK, corner, "sta")
-    os.makedirs(wd, exist_ok=True)
     if not os.path.exists(lib):
         check(f"{corner} sta: OpenSTA reads {os.path.relpath(lib, ROOT)}", False, "missing")
         return False
-    tcl = os.path.join(wd, "sta.tcl")
-    with open(tcl, "w") as f:
-        f.write(f"""read_liberty {lib}
-read_verilog {STA_CHAIN}
-link_design sta_chain
-set_cmd_units -time ns -capacitance pF
-create_clock -name vclk -period 5
-set_input_delay 0 -clock vclk [get_ports in]
-set_output_delay 0 -clock vclk [get_ports {{out out2}}]
-set_input_transition 0.05 [get_ports in]
-set_load 0.02 [get_ports out]
-report_checks -path_delay max -digits 4
-report_power
-""")
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", tcl], capture_output=True, text=True, cwd=wd)
-    text = p.stdout + p.stderr
+    rc, text = run_sta(lib, STA_CHAIN, "sta_chain", wd, [
+        "set_output_delay 0 -clock vclk [get_ports {out out2}]", "set_input_transition 0.05 [get_ports in]",
+        "set_load 0.02 [get_ports out]", "report_checks -path_delay max -digits 4", "report_power"])
     warn = [ln for ln in text.splitlines() if re.search(r"\b(warning|error)\b", ln, re.I)]
     arr = [float(x) for x in re.findall(r"^\s*([0-9.]+)\s+data arrival time", text, re.M)]
-    ok = p.returncode == 0 and not warn and len(arr) == 1 and arr[0] > 0
+    ok = rc == 0 and not warn and len(arr) == 1 and arr[0] > 0
     check(f"{corner} sta: OpenSTA reads {os.path.relpath(lib, ROOT)} with no warning and times sta_chain.v", ok,
-          "; ".join(warn[:3]) or (f"arrival {arr[0]} ns" if ok else f"rc={p.returncode}, arrivals {arr}"))
+          "; ".join(warn[:3]) or (f"arrival {arr[0]} ns" if ok else f"rc={rc}, arrivals {arr}"))
     return ok
 
 

@@ -86,6 +86,7 @@ from charlib import liberty as LIB  # noqa: E402
 from charlib import libread as LR  # noqa: E402
 from charlib import provenance as P  # noqa: E402
 from inputs import ArgumentParser, guard, liberty_syntax, need_dir  # noqa: E402
+from sta_run import run_sta  # noqa: E402
 from libbench import verilog_models  # noqa: E402,F401  (tests/flow/test_faults.py reads the model through here)
 
 ALIASES = {"tt": "tt_025C_1v80", "ss": "ss_125C_1v62", "ff": "ff_n40C_1v98"}
@@ -824,33 +825,15 @@ def coverage_check(corner, text, current):
 def sta_check(corner):
     lib = os.path.join(C.LIB_DIR, f"{C.LIBNAME}__{corner}.lib")
     wd = os.path.join(WORK, corner, "sta")
-    os.makedirs(wd, exist_ok=True)
-    tcl = os.path.join(wd, "sta.tcl")
-    with open(tcl, "w") as f:
-        f.write(f"""read_liberty {lib}
-read_verilog {STA_CHAIN}
-link_design sta_chain
-set_cmd_units -time ns -capacitance pF
-create_clock -name vclk -period 5
-set_input_delay 0 -clock vclk [get_ports in]
-set_output_delay 0 -clock vclk [get_ports {{out out2}}]
-set_input_transition 0.05 [get_ports in]
-set_load 0.02 [get_ports out]
-set_load 0.005 [get_ports out2]
-report_checks -path_delay max -digits 4
-report_checks -path_delay min -digits 4
-set_power_activity -input -activity 0.1
-report_power
-""")
-    p = subprocess.run(["sta", "-no_init", "-exit", tcl], capture_output=True, text=True, cwd=wd)
-    text = p.stdout + p.stderr
-    with open(os.path.join(wd, "sta.log"), "w") as f:
-        f.write(text)
+    rc, text = run_sta(lib, STA_CHAIN, "sta_chain", wd, [
+        "set_output_delay 0 -clock vclk [get_ports {out out2}]", "set_input_transition 0.05 [get_ports in]",
+        "set_load 0.02 [get_ports out]", "set_load 0.005 [get_ports out2]", "report_checks -path_delay max -digits 4",
+        "report_checks -path_delay min -digits 4", "set_power_activity -input -activity 0.1", "report_power"])
     warn = [l for l in text.splitlines() if re.search(r"\b(warning|error)\b", l, re.I)]
     arr = [float(x) for x in re.findall(r"^\s*([0-9.]+)\s+data arrival time", text, re.M)]
-    ok = p.returncode == 0 and not warn and len(arr) >= 2 and all(a > 0 for a in arr)
+    ok = rc == 0 and not warn and len(arr) >= 2 and all(a > 0 for a in arr)
     check(f"{corner} sta: OpenSTA reads the Liberty without warnings and times sta_chain.v", ok,
-          "; ".join(warn[:3]) or (f"arrivals {arr} ns" if ok else f"rc={p.returncode}, arrivals {arr}"))
+          "; ".join(warn[:3]) or (f"arrivals {arr} ns" if ok else f"rc={rc}, arrivals {arr}"))
 
 
 def main():
