@@ -13,6 +13,17 @@ using namespace ifpac;
 namespace {
 Tech& tech() { static Tech t = Tech::load(); return t; }
 CellSpec spec(const char* name) { return readSchematic(std::string("tests/cases/") + name + ".spice", 5); }
+// The schematic at `path` is refused with an error naming path:line and containing `needle`.
+void checkRefused(const std::string& path, int line, const std::string& needle) {
+    try {
+        readSchematic(path, 5);
+        CHECK(false);
+    } catch (const TechError& e) {
+        std::string m = e.what();
+        CHECK(m.find(path + ":" + std::to_string(line) + ":") != std::string::npos);
+        CHECK(m.find(needle) != std::string::npos);
+    }
+}
 Tech tightened(const std::string& rule, const std::string& value) {
     std::ifstream in(Tech::defaultDir() + "/sky130_12t.rules");
     std::stringstream ss;
@@ -85,35 +96,17 @@ TEST(bad_schematic_is_rejected) {
 
 TEST(device_model_it_cannot_draw_is_refused_naming_line_and_model) {
     // A kit device outside the drawn set (low-Vt) and a name no kit has: drawing either as nfet_01v8 would be wrong.
-    for (const char* dir : {"lvt", "nokit"}) {
-        std::string path = std::string("tests/fixtures/c-03-unknown-device/") + dir + "/ifpac_12t__inv_1.spice";
-        try {
-            readSchematic(path, 5);
-            CHECK(false);
-        } catch (const TechError& e) {
-            std::string m = e.what();
-            CHECK(m.find(path + ":3:") != std::string::npos);
-            CHECK(m.find(std::string("sky130_fd_pr__nfet_") + (dir == std::string("lvt") ? "01v8_lvt" : "nokit")) !=
-                  std::string::npos);
-        }
-    }
+    for (const char* dir : {"lvt", "nokit"})
+        checkRefused(std::string("tests/fixtures/c-03-unknown-device/") + dir + "/ifpac_12t__inv_1.spice", 3,
+                     std::string("sky130_fd_pr__nfet_") + (dir == std::string("lvt") ? "01v8_lvt" : "nokit"));
     CHECK_EQ(spec("inv_test").devices.size(), size_t(2));   // the drawn models themselves are read
 }
 
 TEST(element_line_it_cannot_draw_is_refused_naming_its_line) {
     // c-09: an R, C, D or V line inside the .subckt would otherwise be dropped and the cell drawn without it.
     const std::pair<const char*, const char*> lines[] = {{"res", "'R1'"}, {"cap", "'C1'"}, {"dio", "'D1'"}, {"vsrc", "'V1'"}};
-    for (auto& [dir, element] : lines) {
-        std::string path = std::string("tests/fixtures/c-09-schematic-elements/") + dir + "/ifpac_12t__inv_1.spice";
-        try {
-            readSchematic(path, 5);
-            CHECK(false);
-        } catch (const TechError& e) {
-            std::string m = e.what();
-            CHECK(m.find(path + ":5:") != std::string::npos);
-            CHECK(m.find(element) != std::string::npos);
-        }
-    }
+    for (auto& [dir, element] : lines)
+        checkRefused(std::string("tests/fixtures/c-09-schematic-elements/") + dir + "/ifpac_12t__inv_1.spice", 5, element);
     // comments, inline comments, continuation lines and .end are the forms that are read, not refused
     CellSpec forms = readSchematic("tests/cases/schematic_forms/ifpac_12t__inv_1.spice", 5);
     CHECK_EQ(forms.devices.size(), size_t(2));
