@@ -232,13 +232,14 @@ characterised for its pin capacitance and reverse leakage.
 
 ## What `make test` checks
 
-From a clean clone on 2 cores (`taskset -c 0,1 .ci/run`, this machine, nothing else running), `make` and `make test`
-together took 42 min 25 s (79 min of CPU): `make` about 4 min, `make test` about 38.5 min, far over the 20-minute
-target for `make test` and within the 60-minute goal for the whole check. The stages' CPU: liberty-tests 1529 s
-(1682 s wall, the longest stage; the byte-for-byte regeneration of tt and ss, 584 + 575 s of ngspice CPU, is most of
-it), spine-test 621 s (ORFS's gcd), determinism 536 s (the library built twice more), sizing 402 s, tightening 284 s,
-fault-cases 277 s, crosscheck 242 s, cell-tests 185 s, block-test 168 s, the others under 70 s each. Before the
-regeneration came in, this README gave 20 min 35 s for the same run. `build/stage_times.txt` is printed at the end with each
+From a clean clone on 2 cores (`taskset -c 0,1`, `make -j2` then `make test -j2` as `.ci/run` runs them, this
+machine, nothing else running), `make` took 94 s and `make test` 1001 s (16 min 41 s, under the 20-minute target;
+the whole check 18 min 15 s, within the 60-minute goal). The stages' CPU: liberty-tests 755 s (784 s wall, the
+longest stage; the byte-for-byte regeneration of tt and ss, 289 + 291 s of ngspice CPU, is most of it),
+determinism 228 s (the library built twice more), spine-test 225 s (ORFS's gcd), sizing 154 s, fault-cases 122 s,
+tightening 119 s, cell-tests 108 s, crosscheck 95 s, corner-tests 77 s, block-test 58 s, the others under 30 s
+each. The same run in an earlier round, on the machine of that round, took 42 min 25 s: the times depend on the
+machine and on what else it runs; the results do not. `build/stage_times.txt` is printed at the end with each
 stage's wall and CPU time. The long runs are targets of their own with their results in `reports/`: `make tightening-all`, `make crosscheck-full`,
 `make solver-comparison`, `make lib-check`, `make corners`, `make lib-reports`, `make rc-report`.
 
