@@ -274,7 +274,7 @@ deterministic single-threaded setting, like z3) change the run; about 4 min on 8
 | `views-test` | SPICE netlist and pp.v = regenerated from `cells/` and the functional model; pp.v simulates as the functional model with the supplies up, x without; maglef = generator's, read by Magic its LEF equals ours |
 | `block-test` | a 64-leaf clock tree (and every other logic cell, hvt ones included, off the tree; the logic gates in one chain whose side inputs sit on the tie cells, the data on A and B in turn, then on clkmux2_2's A0 and clkmux2_4's S and A1; and every cell without a signal pin, tap, decaps and fillers, once more, unconnected, as the filler step never chooses fill_4 or fill_8: the decap of the same width comes first) routed in OpenROAD on our platform with the committed `views/lef` and `views/lib`: every cell of `cells/` placed in the routed DEF (a DEF copy without fill_8 and a `cells/` copy with one cell more must fail), 0 violations, both DRC decks 0, LVS with the SPICE netlist and with the pp.v cells as black boxes, STA at every corner beside the kit at the same PVT names, each figure (leaf latency, the gate chain's delay, report_power's energy per edge) within 0.5 to 2 x the kit tree's at every corner both have (measured 0.70 to 1.23; copies of our record with every figure / 150, or moved 5 % past either end, must fail), every cell of the design with a Liberty cell (OpenROAD and OpenSTA would place, route and black-box one without) and the gate chain timed through every gate; the block routed again with a pin moved in a copy of `views/lef` must fail |
 | `liberty-tests` | at tt and ss: the inputs digest in the committed Liberty's header equals that of the current layouts, schematics, characterisation code, kit models, tool versions and corner (else it names what changed: run `make lib`); the corner characterised again from the current layouts (the characterisation's own sessions on this stage's extraction, in its pool) equals the committed file byte for byte, a difference named by cell, group, attribute or table and point (copies of the committed tt file damaged by the c-01 case's `damage.py`, `tests/fixtures/c-01-liberty-edit/`: a cell_fall, a rise_power and a fall_transition value halved, and with a leakage_power value, a cell_leakage_power, a pin capacitance, an area and a max_capacitance changed must each fail, naming the cell and what differs); every cell of `cells/` is in the Liberty with its pins, every input pin of a logic cell has its capacitance and each of its arcs (from the Verilog function: one per sense in which the output follows the pin) a timing arc of that sense and internal power to the output (copies without nand2_2, without nor2_1's B arc and without one of clkmux2_2's two S arcs must fail); extracted (RC) cells against the Verilog in every input state at DC and before and after each arc's edges, tie swing, physical-cell DC tests; an independent bench (`tests/flow/libbench.py`: issue 1's thresholds and corners read from `tests/fixtures/c-04-spec-values/spec.txt`, its own ramp, run windows, energy bookkeeping and measurements, nothing of the characterisation's bench but its conversion of the diode netlist's area units; netlists of its own, never the characterisation's: `tests/flow/libbench_extract.tcl` extracts the shipped GDS, where the characterisation reads the .mag files, with every coupling and substrate capacitance and the extresist resistance network, the C netlist alone in a cell without a device, so a Liberty simulated without the resistance network, without the coupling capacitances or with the capacitances under 0.1 fF dropped fails it (in trial runs at tt: 506, 442 and 296 values out of limit; a test control characterises inv_16, clkbuf_16 and nand2_4 on the C-only netlists and requires the failure); it still shares Magic and the kit's extraction rules with the characterisation, whose errors it cannot see) re-simulates every kind of number the file carries, each read in the unit its file states (`time_unit`, `capacitive_load_unit`, `voltage_unit`, `leakage_power_unit`; internal energy in capacitive_load_unit x voltage_unit^2, as Liberty defines it) and compared in seconds, farads, joules and watts: every arc of every logic cell (one per input pin and sense, the other inputs at the values that make the output follow it) at two points of its tables (one different per arc and corner, and the pin-capacitance point), cell_rise/fall and rise/fall_transition within 10 % (or 0.5 ps) and rise/fall_power (internal energy: the supply's energy less the static power and, on a rising output, C_load VDD^2, the switching energy STA adds) within 5 % (or, where more, 0.05 % of C_load VDD^2 or 0.01 fJ) of the re-simulated value, the timing group compared being the one with the sense the simulated output followed; every input pin's rise, fall and mean capacitance (a mux's select: the mean over its two arcs, as the Liberty defines it) within 5 %; leakage_power in every input state and cell_leakage_power of every cell (the antenna diode's, and its pin capacitance) within 5 % (or 1e-4 nW) (agreement measured at tt and ss: timing 0.4 %, energy 1.8 %, pin capacitance 0.1 %, leakage 1.6 %); copies with every rise_power plus C_load VDD^2, nor2_1's cell_rise and cell_fall swapped, inv_4's rise_power and fall_power swapped, nand2_2's timing_sense swapped and inv_4's leakage doubled must fail, and so must copies with `time_unit "1ps"`, `capacitive_load_unit (1, "ff")`, `voltage_unit "1mV"` or `leakage_power_unit "1pW"` and every number left as it is (the failure names the unit and the factor), and one whose inv_16, clkbuf_16 and nand2_4 the characterisation's own sessions characterised on its C-only netlist (no extresist resistance: issue 29's damage; about 10 s of CPU), and each limit of the stage (delay and transition, energy, pin capacitance, leakage, tie swing, decap and diode capacitance and reverse current, tap/fill/decap leakage) has a copy of the Liberty or of the measured record just past it on each side that must fail and one just inside that must pass, through the same check; one single-threaded ngspice process per session on the trimmed model copy, each copy checked digit for digit against the whole combined lib; OpenSTA reads it with no warning and times a chain through every kind of logic cell |
-| `corner-tests` | every corner's Liberty: inputs digest current, every cell of `cells/` and every input pin's arcs in it, OpenSTA reads it with no warning; in seconds and watts: OpenSTA's arrival over a chain of six drivers (`tests/cases/sta_spice_chain.v`, commands in ns and pF whatever the file's units) within 10 % of ngspice on the netlists the independent bench extracts from the cells' GDS (measured 0.1 to 2.6 %; the same chain simulated on the C-only netlists, without the layout's resistance, is 12 to 18 % faster at tt_025C_1v80, ff_n40C_1v98 and ss_n40C_1v60), and every leakage state of every cell within 5 % of the independent bench's DC (copies of ff_100C_1v95 with `time_unit "1ps"`, `capacitive_load_unit (1, "ff")` or `leakage_power_unit "1pW"` and the numbers left as they are must fail); every unit stated as a unit of its quantity (copies with `voltage_unit "1mV"` and the voltages left in volts, a time_unit that is not a time, no leakage_power_unit, a capacitive_load_unit that is not a capacitance must fail); issue 1's values (`tests/fixtures/c-04-spec-values/spec.txt`, `tests/flow/libspec.py`; never the characterisation's constants): one file per corner of the spec and no other, each with the process, temperature and VDD its name and the spec give (the kit's five corners as the kit's own `sky130_fd_sc_hd` Liberty files of those names state them) in its nominal and operating conditions, supply map and header, delay thresholds 50 % and slew thresholds 30 % and 70 % (rise and fall), every table 7 x 7 with index_1 the input slew and index_2 the load, every area equal to the cell's LEF SIZE, and the entries derived from others agree with them (cell_leakage_power the mean of the leakage_power states, a pin's capacitance the mean of rise and fall, max_capacitance and max_transition the tables' last load and slew; copies of ff_100C_1v95 with one 0.11 % off either way must fail, 0.09 % pass, and with one halved must fail) (copies at 20/80 %, with each threshold 1 % either side, a 6x7, an 8x7 and a 7x6 table, swapped template axes, 1.60, 1.61 or 1.63 V for 1.62 V, 124 or 126 C for 125 C, tt's models named, the tt file under the ss name, an area 1 % off must fail); at tt and ss one random arc of any logic cell (seeded by the date) re-simulated within 10 % (copies with that point halved or 10.5 % off either side must fail, 9.5 % off pass), the trimmed model copy gives the whole lib's numbers |
+| `corner-tests` | every corner's Liberty: inputs digest current, every cell of `cells/` and every input pin's arcs in it, OpenSTA reads it with no warning; in seconds and watts: OpenSTA's arrival over a chain of six drivers (`tests/cases/sta_spice_chain.v`, commands in ns and pF whatever the file's units) within 10 % of ngspice on the netlists the independent bench extracts from the cells' GDS (measured 0.1 to 2.6 %; in a trial with all nine corners characterised on the C-only netlists, without the layout's resistance, OpenSTA came out 11.9 to 16.8 % faster than ngspice and the check failed at every corner), and every leakage state of every cell within 5 % of the independent bench's DC (copies of ff_100C_1v95 with `time_unit "1ps"`, `capacitive_load_unit (1, "ff")` or `leakage_power_unit "1pW"` and the numbers left as they are must fail); every unit stated as a unit of its quantity (copies with `voltage_unit "1mV"` and the voltages left in volts, a time_unit that is not a time, no leakage_power_unit, a capacitive_load_unit that is not a capacitance must fail); issue 1's values (`tests/fixtures/c-04-spec-values/spec.txt`, `tests/flow/libspec.py`; never the characterisation's constants): one file per corner of the spec and no other, each with the process, temperature and VDD its name and the spec give (the kit's five corners as the kit's own `sky130_fd_sc_hd` Liberty files of those names state them) in its nominal and operating conditions, supply map and header, delay thresholds 50 % and slew thresholds 30 % and 70 % (rise and fall), every table 7 x 7 with index_1 the input slew and index_2 the load, every area equal to the cell's LEF SIZE, and the entries derived from others agree with them (cell_leakage_power the mean of the leakage_power states, a pin's capacitance the mean of rise and fall, max_capacitance and max_transition the tables' last load and slew; copies of ff_100C_1v95 with one 0.11 % off either way must fail, 0.09 % pass, and with one halved must fail) (copies at 20/80 %, with each threshold 1 % either side, a 6x7, an 8x7 and a 7x6 table, swapped template axes, 1.60, 1.61 or 1.63 V for 1.62 V, 124 or 126 C for 125 C, tt's models named, the tt file under the ss name, an area 1 % off must fail); at tt and ss one random arc of any logic cell (seeded by the date) re-simulated within 10 % (copies with that point halved or 10.5 % off either side must fail, 9.5 % off pass), the trimmed model copy gives the whole lib's numbers |
 | `spine-test` | the clock spine in an hd block (below): band floorplan DEF = Tcl in OpenROAD, rail parity, bad input; the antenna diode read by OpenROAD as an antenna cell; ORFS's gcd with an ifpac_12t spine: 0 route violations, both DRC decks 0 and LVS on the whole merged GDS, every cell on its own site's rows, taps/fillers of both libraries, block power pins, tree of our cells with hd flops as sinks, STA at tt and ss; the keep-tree hooks keep a hand-built tree through ORFS (and without them it changes); controls: band taps deleted (Magic nwell.4), a moved clock pin (LVS). The hd-only comparison run and `reports/spine_block.md` are `make spine-gcd` |
 | `faults` | damaged copies are each caught by the right check (the table lists fault, check, caught): a spacing cut one grid step below its rule on every layer kind the cells draw (diff toward a tap, poly, licon, li1, mcon, met1, npc, nsdm, psdm, hvtp, nwell), each on a real cell between taps (`tests/flow/spacing_cuts.py` finds the place: a shape grown toward another net's, a cut moved toward its neighbour, a slot cut into a well or implant) and flagged by name by both decks where both have the rule (Magic has none for npc, nsdm, psdm, hvtp: KLayout mr alone), while the same construction at the rule is 0 in both (licon: the cell as drawn, whose contacts sit at licon.2); every numeric limit of the `sizing` and `widths` stages just past it on each side it bounds and just inside (hvt Rdh 5.5 % above and below the standard-Vt cell's / 4.5 %; hvt leakage 2.1 x / 1.9 x; clock cells 10.5 % slower to rise, and to fall / 9.5 %; Rdh and Rdl 1 % weaker than the kit's / equal, on every cell and arc, as written and fingered; tie swing 1.05 mV with no load, 21 mV at 1 uA, 155 mV at 10 uA / 0.95, 19, 145 mV, and start-up 5 % past mid-rail / 5 % inside; decap 1 % below the kit's / equal; a finger one grid step under 0.42 um or over its row's room, a width off the grid / at the limit; solver effort and widths as in `widths`): these are results-record controls, the stage's own measured values (ngspice's output, before any judging code) or a copy of its input file moved to that point and judged by the same code as the real run, while the gross damaged schematics below (a simulated pull-up 20 % narrow, a standard-Vt pull-up) show the measurement path; a table without one of the rows listed in `tests/cases/limit_controls/` (case c-05) fails; lost contact, cut node, stripped drain (LVS and the W shortfall per net), broken ring, via without mcon, moved LEF pin (LEF check, and the routed block), LEF without OBS, 81/4 dropped, narrowed rail, raised nwell edge, moved implant split, pin off the grid, Liberty values just past each limit of liberty-tests and corner-tests on either side (with the copy just inside passing), hand edits of a committed Liberty (c-01), copies breaking issue 1's values (c-04), the bench's damages (C_load VDD^2 in rise_power, swapped rise/fall tables, a swapped timing_sense, doubled leakage, three cells characterised on the C-only netlist), a Liberty without a cell of `cells/` or without an input pin's timing arc, a changed byte in a rebuilt library, the corner spot checks, the maglef and pp.v views, lost hvtp, hvtp up to the shared VPWR edge in mirrored rows, narrow or standard-Vt hvt pull-up, the antenna diode without its marker (LVS), the spine without its band taps (Magic) and with a moved clock pin (LVS), the keep-tree hook dropped, z3's width one site wider than its optimum and a dumped model with its rule guards unasserted (the CP-SAT cross-check); two inputs of an asymmetric cell swapped: A and B in nand2_1 (A gates the nfet beside the output, B the one at the rail: LVS fails pin matching), S and A0 in clkmux2_2 (LVS fails pin matching, and the extracted layout simulated in every input state differs from the Verilog model); with two-input cells in `cells/` a table without a swapped-input row fails the gate, and so does one without the row of a swap case's cell present in `cells/` |
 
